@@ -1,0 +1,96 @@
+# herzlock: one Makefile drives the benches, the logic, the model and the tests.
+#   make loop      the main job: the whole transistor loop at typical, printing its lock figures
+#   make test      the project's own tests (measurements, model, logic bench)
+#   make signoff   signoff run, whole, on every configuration in signoff/, then the pending list
+# Both `make loop` and `make test` install what they need first (make deps).
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+CXX        ?= g++
+CXXFLAGS   ?= -O2 -std=c++17 -Wall -Wextra
+SIGNOFF    ?= signoff
+CONFIG     := signoff/herzlock.toml
+BUILD      := build
+CORNER     ?= tt
+
+.PHONY: all deps tools loop vco sizing cells test test-py test-model test-logic model logic \
+        signoff pending plots clean
+
+all: test
+
+# ---- set-up ----------------------------------------------------------------------------
+# Python packages from PyPI (pytest for the tests, matplotlib for the plots); the EDA tools
+# (ngspice, iverilog, yosys, signoff) come with the machine, and `tools` fails if one is missing.
+deps: tools
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+tools:
+	@for t in ngspice iverilog vvp yosys $(CXX) $(SIGNOFF); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+
+# ---- the main job ----------------------------------------------------------------------
+loop: deps
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+vco: deps
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+# gm/ID of sg13_lv and fT/IC of npn13G2 at typical; doc/sizing.md is generated from them.
+sizing: deps
+	$(SIGNOFF) sim $(CONFIG) gmid_nmos --corner tt
+	$(SIGNOFF) sim $(CONFIG) gmid_pmos --corner tt
+	$(SIGNOFF) sim $(CONFIG) ftic_npn --corner tt
+	$(PYTHON) benches/sizing/tables.py
+
+# Every cell's own bench at one corner (CORNER=slow make cells).
+CELL_BENCHES := coil vco_core capbank varactor outbuf cml_div2 cml2cmos tspc_div2 refbuf pfd \
+                cp lpf bias divider hold
+cells: deps
+	@for b in $(CELL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+# ---- model -------------------------------------------------------------------------------
+$(BUILD)/model/loop_linear: model/loop_linear.cpp model/loop_main.cpp model/loop_linear.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ model/loop_linear.cpp model/loop_main.cpp
+
+$(BUILD)/model/test_loop_linear: model/loop_linear.cpp tests/model/test_loop_linear.cpp model/loop_linear.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/loop_linear.cpp tests/model/test_loop_linear.cpp
+
+model: $(BUILD)/model/loop_linear
+
+# ---- logic -------------------------------------------------------------------------------
+RTL := $(sort $(wildcard rtl/*.sv))
+$(BUILD)/logic/tb_band_search.vvp: $(RTL) tb/tb_band_search.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s tb_band_search $(RTL) tb/tb_band_search.sv
+
+logic: $(BUILD)/logic/tb_band_search.vvp
+
+# ---- tests -------------------------------------------------------------------------------
+test-model: $(BUILD)/model/test_loop_linear
+	$(BUILD)/model/test_loop_linear
+
+test-logic: $(BUILD)/logic/tb_band_search.vvp
+	$(PYTHON) -m pytest -q tests/test_logic.py
+
+test-py: deps
+	$(PYTHON) -m pytest -q tests
+
+test: deps test-model logic
+	$(PYTHON) -m pytest tests
+
+# ---- sign-off ----------------------------------------------------------------------------
+pending:
+	@echo "== signoff/pending: rows, cells, benches and faults not yet met or built =="
+	@cat signoff/pending
+
+signoff: deps pending
+	$(SIGNOFF) run $(CONFIG)
+
+plots: deps
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf $(BUILD)

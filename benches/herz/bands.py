@@ -1,0 +1,109 @@
+"""Band table of the oscillator and the figures the specification asks of it.
+
+A band table maps (code, vtune) to the oscillator frequency in Hz. Bank bits add capacitance,
+so a higher code gives a lower frequency; the functions below do not assume that, and report
+what they find (a step that is not positive fails row osc_band_step by its own number).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from .measure import MeasureError
+
+CODES = range(64)
+
+
+def _need(table: dict, code: int, vt: float) -> float:
+    key = (code, round(vt, 4))
+    if key not in table:
+        raise MeasureError(f"band table has no frequency for code {code} at vtune {vt:.3f} V")
+    f = table[key]
+    if not np.isfinite(f) or f <= 0:
+        raise MeasureError(f"band table: code {code} at {vt:.3f} V has no valid frequency ({f})")
+    return f
+
+
+def normalise(table: dict) -> dict:
+    """Round vtune keys so that lookups by float agree."""
+    return {(int(c), round(float(v), 4)): float(f) for (c, v), f in table.items()}
+
+
+def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float = 16e9) -> dict:
+    """Figures of rows osc_low_end, osc_high_end, osc_band_overlap and osc_band_step, with
+    the oscillator gain at every code (DR-1) and the reach on each side of vmid (DR-6).
+
+    Units: GHz for frequencies, MHz for steps and reach, MHz/V for gain, % for overlap."""
+    if not v_lo < v_mid < v_hi:
+        raise MeasureError(f"tuning points must rise: {v_lo}, {v_mid}, {v_hi}")
+    t = normalise(table)
+    lo = {c: _need(t, c, v_lo) for c in CODES}
+    mid = {c: _need(t, c, v_mid) for c in CODES}
+    hi = {c: _need(t, c, v_hi) for c in CODES}
+    out = {
+        "f_low_ghz": min(min(lo.values()), min(hi.values())) / 1e9,
+        "f_high_ghz": max(max(lo.values()), max(hi.values())) / 1e9,
+    }
+    overlaps, steps = [], []
+    for c in range(63):
+        top = min(hi[c], hi[c + 1])
+        bottom = max(lo[c], lo[c + 1])
+        span = max(hi[c] - lo[c], hi[c + 1] - lo[c + 1])
+        if span <= 0:
+            overlaps.append(-100.0)
+        else:
+            overlaps.append(100.0 * (top - bottom) / span)
+        steps.append((mid[c] - mid[c + 1]) / 1e6)
+    out["overlap_min_pct"] = min(overlaps)
+    out["overlap_min_code"] = int(np.argmin(overlaps))
+    out["step_min_mhz"] = min(steps)
+    out["step_min_code"] = int(np.argmin(steps))
+    gains = []
+    for c in CODES:
+        gains.append((mid[c] - lo[c]) / (v_mid - v_lo) / 1e6)
+        gains.append((hi[c] - mid[c]) / (v_hi - v_mid) / 1e6)
+    out["kvco_min_mhz_per_v"] = min(gains)
+    chosen = min(CODES, key=lambda c: abs(mid[c] - f_target))
+    out["code_16g"] = chosen
+    out["reach_up_mhz"] = (hi[chosen] - mid[chosen]) / 1e6
+    out["reach_down_mhz"] = (mid[chosen] - lo[chosen]) / 1e6
+    out["f_mid_16g_ghz"] = mid[chosen] / 1e9
+    return out
+
+
+def gain_at_lock(vtunes, freqs, f_target: float = 16e9) -> dict:
+    """Oscillator gain from a fine vtune sweep at one code (DR-4).
+
+    Returns the gain at the vtune where f crosses f_target (MHz/V, by linear interpolation of
+    the local slopes), the mean gain over the sweep, and peak/mean of the local slopes."""
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if len(v) < 3 or len(v) != len(f):
+        raise MeasureError("a gain sweep needs three or more (vtune, f) points")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("vtune must rise through the gain sweep")
+    slopes = np.diff(f) / np.diff(v) / 1e6
+    centres = 0.5 * (v[1:] + v[:-1])
+    mean = (f[-1] - f[0]) / (v[-1] - v[0]) / 1e6
+    if mean <= 0:
+        raise MeasureError(f"mean gain is not positive ({mean:.4g} MHz/V)")
+    out = {"kvco_mean_mhz_per_v": mean, "kvco_peak_over_mean": float(np.max(slopes)) / mean,
+           "kvco_min_local_mhz_per_v": float(np.min(slopes))}
+    above = np.nonzero((f[:-1] - f_target) * (f[1:] - f_target) <= 0)[0]
+    if len(above) == 0:
+        raise MeasureError("the sweep does not cross the target frequency")
+    i = int(above[0])
+    v_lock = v[i] + (f_target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
+    out["vtune_lock_v"] = float(v_lock)
+    out["kvco_lock_mhz_per_v"] = float(np.interp(v_lock, centres, slopes))
+    return out
+
+
+def write_table(path, mid_freqs: dict, note: str) -> None:
+    """Band table for the search bench: '# note' then `code f_ghz` for codes 0..63."""
+    lines = [f"# {note}"]
+    for c in CODES:
+        if c not in mid_freqs:
+            raise MeasureError(f"band table for the search has no code {c}")
+        lines.append(f"{c} {mid_freqs[c] / 1e9:.6f}")
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")

@@ -1,0 +1,71 @@
+"""Pieces of the decks that the command benches write (vco, loop).
+
+Each deck takes its models, temperature, vdd and vcc from signoff's header and its cells from
+signoff's netlist; the levels above the cells (vco, divider, herzlock) come from levels/.
+What the logic drives (band code, pump current code, hold, bias enable, divider reset) is fed
+through the kit's own standard-cell buffers (sg13g2_buf_2), standing for the logic's output
+drivers; their inputs are the bench's stimulus, with 50 ps edges.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+               "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+EDGE = 50e-12          # logic-driver input edge
+T_LOGIC_ON = 0.2e-9    # logic outputs settle after this time
+
+
+def preamble(env: dict, title: str, levels: list[str]) -> str:
+    """Title, corner header, cells, standard cells and the levels named."""
+    lines = [f"* {title} ({env['corner']}, vdd {env['vdd']} V, vcc {env['vcc']} V, "
+             f"{env['temp']} C)",
+             f".include {env['header']}",
+             f".include {env['netlist']}",
+             f".include {STDCELL}"]
+    lines += [f".include levels/{name}.sp" for name in levels]
+    lines += ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def logic_bit(node: str, level: int | None = None, pwl: list[tuple[float, int]] | None = None) -> str:
+    """A logic output `node` driven by an sg13g2_buf_2 whose input is the stimulus.
+
+    level: a static 0/1; pwl: [(time, value), ...] changes with 50 ps edges."""
+    src = f"vlg_{node} lg_{node} 0 "
+    if pwl is None:
+        src += "{vdd}" if level else "0"
+    else:
+        # pwl[0] is the level at t = 0; each later (t, value) starts a 50 ps edge at t.
+        volts = lambda val: "{vdd}" if val else "0"
+        t0, first = pwl[0]
+        if t0 != 0:
+            raise ValueError("the first point of a logic waveform is at t = 0")
+        points = ["0", volts(first)]
+        prev = first
+        for t, val in pwl[1:]:
+            points += [f"{t:.6g}", volts(prev), f"{t + EDGE:.6g}", volts(val)]
+            prev = val
+        src += "PWL(" + " ".join(points) + ")"
+    return (src + "\n" +
+            f"xlg_{node} {node} lg_{node} vdd 0 sg13g2_buf_2\n")
+
+
+def band_bits(code: int) -> str:
+    if not 0 <= code <= 63:
+        raise ValueError(f"band code {code} is not 0..63")
+    return "".join(logic_bit(f"b{k}", (code >> k) & 1) for k in range(6))
+
+
+def icp_bits(code: int) -> str:
+    if not 0 <= code <= 7:
+        raise ValueError(f"pump code {code} is not 0..7")
+    return "".join(logic_bit(f"icp{k}", (code >> k) & 1) for k in range(3))
+
+
+def output_load() -> str:
+    """The output buffer's load: 50 fF per side, kit MIM capacitors (5.77 um square)."""
+    return ("xcload_p op 0 cap_cmim w=5.77u l=5.77u\n"
+            "xcload_n on 0 cap_cmim w=5.77u l=5.77u\n")

@@ -1,0 +1,104 @@
+"""Running ngspice from the project's command benches.
+
+A command bench of signoff gets $SIGNOFF_HEADER (models, temperature, vdd and vcc) and
+$SIGNOFF_NETLIST (the listed cells). Each ngspice run here gets a folder of its own, a
+.spiceinit that loads the kit's compiled device models and one thread, and fails loudly: a
+non-zero exit, an error line or a missing output file raises SpiceError.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class SpiceError(MeasureError):
+    """An ngspice run failed."""
+
+
+def spiceinit() -> str:
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise SpiceError(f"no compiled device models under {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {p}" for p in osdi]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def environment() -> dict:
+    """The corner as signoff gives it; fails when a command bench runs outside signoff."""
+    env = {}
+    for key in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VCC", "TEMP"):
+        val = os.environ.get(f"SIGNOFF_{key}")
+        if not val:
+            raise SpiceError(f"SIGNOFF_{key} is not set: run this bench through signoff")
+        env[key.lower()] = val
+    env["vdd"] = float(env["vdd"])
+    env["vcc"] = float(env["vcc"])
+    env["temp"] = float(env["temp"])
+    return env
+
+
+ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown subckt|"
+                      r"singular matrix.*(abort)|timestep too small|simulation\(s\) aborted",
+                      re.IGNORECASE)
+
+
+def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600) -> str:
+    """Write deck_text to folder/run.sp and run ngspice in batch mode there.
+
+    outputs: files the deck must leave in folder. Returns the log. Raises SpiceError on a
+    non-zero exit, an error line in the log, a time-out or a missing output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck_text)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    try:
+        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder}: ngspice ran past {timeout_s:.0f} s") from None
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {proc.returncode}; see run.log")
+    bad = [line for line in log.splitlines() if ERROR_RE.search(line)]
+    if bad:
+        raise SpiceError(f"{folder}: {bad[0].strip()}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise SpiceError(f"{folder}: ngspice left no {name}; see run.log")
+    return log
+
+
+def cpu_seconds(log: str) -> float:
+    """ngspice's own count of CPU time (from `rusage` lines), or NaN when it printed none."""
+    m = re.findall(r"(?:Total analysis time|Total elapsed time)\s*\(seconds\)\s*=\s*([0-9.]+)", log)
+    return float(m[-1]) if m else float("nan")
+
+
+def run_many(jobs: list, workers: int | None = None) -> list:
+    """Run callables in parallel (each starts its own ngspice process); first failure raises."""
+    workers = workers or int(os.environ.get("HERZ_WORKERS", os.cpu_count() or 2))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [f.result() for f in futures]
+
+
+def header_lines(env: dict) -> str:
+    """The corner's header and cells, as .include lines for a deck of our own."""
+    return f".include {env['header']}\n.include {env['netlist']}\n"
+
+
+def figure(name: str, value: float, unit_digits: int = 6) -> str:
+    """One figure line as signoff reads it."""
+    return f"{name} = {value:.{unit_digits}g}"

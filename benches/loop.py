@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the whole transistor loop, from the searched code to lock.
+
+Run by signoff as a command bench at each corner. In one call it
+1. measures the oscillator at every code with vtune on vmid, with its real loads (the band
+   table that the search counts against);
+2. runs the band search (rtl/, Icarus) on that table and takes the code it picks;
+3. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
+   code: hold high from the operating point (the pump ties vtune to vmid, the detector is held
+   in reset), then hold released with the reference edge placed 150 ps ahead of the feedback
+   edge, and in a second run 150 ps behind it (DR-1: lock from both signs); each run lasts
+   until the error has settled;
+4. prints lock_ppm (the worse of the two runs: frequency error of the feedback over the last
+   20 reference cycles), step_ps (the smaller phase error that a run starts from), power_mw
+   (both supplies, in lock, over the last 20 reference cycles) and the cost of the simulation.
+Exits non-zero when any run fails.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import vco  # noqa: E402
+from benches.herz import bands, decks, measure, spice  # noqa: E402
+
+F_REF = 500e6
+T_REF = 1 / F_REF
+STEP = 150e-12          # phase error placed at the release of hold
+T_PRE = 24e-9           # pre-run: hold high, to find the feedback's edges
+T_FIRST = 16e-9         # release hold before the first feedback edge after this time
+T_SETTLE = float(os.environ.get("HERZ_LOOP_SETTLE_NS", "1500")) * 1e-9
+ICP_CODE = 3            # 240 uA
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def loop_deck(env: dict, code: int, ref_delay: float, t_release: float, t_stop: float) -> str:
+    vcc = env["vcc"]
+    txt = decks.preamble(env, f"loop bench, code {code}", ["vco", "divider", "herzlock"])
+    txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
+    txt += decks.band_bits(code) + decks.icp_bits(ICP_CODE)
+    txt += decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
+    txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source\n"
+            f"vref rsrc 0 PULSE(0 0.8 {ref_delay:.6g} 100p 100p 900p 2n)\n"
+            "rref rsrc ref 50\n")
+    txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold en rstb "
+            "vcc vdd 0 herzlock\n" + decks.output_load())
+    txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
+    txt += (".option method=trap interp\n"
+            ".control\n"
+            f"tran 5p {t_stop:.6g} 0 1.25p\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            "wrdata wave.txt v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
+            "rusage totiter\n"
+            "quit\n.endc\n.end\n")
+    return txt
+
+
+def edges(data: dict, name: str, vdd: float) -> np.ndarray:
+    return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
+def band_table(env: dict, work: Path) -> Path:
+    jobs = [lambda c=c: vco.measure_run(env, work / f"band_c{c:02d}", c, None, False)
+            for c in range(64)]
+    res = spice.run_many(jobs)
+    vmid = vco.read_vmid(work / "band_c00")
+    path = work / "band_table.txt"
+    bands.write_table(path, {c: r["f"] for c, r in enumerate(res)},
+                      f"loop bench band table at vtune = vmid = {vmid:.4f} V, corner "
+                      f"{env['corner']}, {env['temp']} C (schematic)")
+    return path
+
+
+def search(table: Path, work: Path) -> int:
+    """The band search of rtl/, in Icarus, on the measured table; returns the code."""
+    exe = work / "tb_band_search.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(exe), "-s", "tb_band_search",
+           *sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")), str(ROOT / "tb/tb_band_search.sv")]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise measure.MeasureError(f"band search failed to compile: {proc.stderr.strip()[:400]}")
+    proc = subprocess.run(["vvp", "-n", str(exe), f"+table={table}", "+quiet"],
+                          capture_output=True, text=True, timeout=600)
+    (work / "search.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise measure.MeasureError(f"band search run failed; see {work / 'search.log'}")
+    code = fail = None
+    for line in proc.stdout.splitlines():
+        key, _, val = line.partition("=")
+        if key.strip() == "code":
+            code = int(val)
+        elif key.strip() == "cal_fail":
+            fail = int(val)
+    if code is None or fail is None:
+        raise measure.MeasureError("band search printed no code or no cal_fail")
+    if fail:
+        raise measure.MeasureError("band search ended in cal_fail on the measured table")
+    return code
+
+
+def main() -> int:
+    env = spice.environment()
+    work = Path(env["dir"])
+    vdd = env["vdd"]
+    t0 = time.time()
+    code = search(band_table(env, work), work)
+    print(spice.figure("code", code))
+
+    pre = work / "pre"
+    spice.run(loop_deck(env, code, 0.0, 1.0, T_PRE), pre, ["wave.txt"])
+    data = measure.read_wrdata(pre / "wave.txt")
+    fb_pre = edges(data, "v(fb)", vdd)
+    ref_pre = edges(data, "v(xh.refo)", vdd)
+    after = fb_pre[fb_pre >= T_FIRST]
+    if len(after) == 0 or len(ref_pre) == 0:
+        raise measure.MeasureError("pre-run: no feedback or reference edge to place the step on")
+    t_fb = float(after[0])
+    t_release = t_fb - 1e-9
+    t_ref0 = float(ref_pre[np.argmin(np.abs(ref_pre - t_fb))])
+    t_stop = t_release + T_SETTLE
+
+    runs = {}
+    for sign, offset in (("lead", -STEP), ("lag", STEP)):
+        delay = (t_fb + offset - t_ref0) % T_REF
+        runs[sign] = (work / sign, delay)
+    logs = spice.run_many([lambda f=f, d=d: spice.run(loop_deck(env, code, d, t_release, t_stop),
+                                                        f, ["wave.txt"])
+                           for f, d in runs.values()], workers=2)
+
+    lock, steps, settle = {}, {}, {}
+    for sign, (folder, _) in runs.items():
+        data = measure.read_wrdata(folder / "wave.txt")
+        fb = edges(data, "v(fb)", vdd)
+        ref = edges(data, "v(xh.refo)", vdd)
+        steps[sign] = measure.first_phase_step(ref, fb, t_release)
+        lock[sign] = measure.lock_error_ppm(fb, F_REF, 20)
+        errs = [measure.lock_error_ppm(fb[: k + 1], F_REF, 20) for k in range(20, len(fb))]
+        try:
+            settle[sign] = measure.settle_time(fb[20:], errs, 20.0) - t_release
+        except measure.MeasureError:
+            settle[sign] = float("nan")
+        if sign == "lead":
+            t = data["time"]
+            power = measure.mean_power_w(t, {"vcc": data["i(vvcc)"], "vdd": data["i(vvdd)"]},
+                                         {"vcc": env["vcc"], "vdd": vdd},
+                                         t[-1] - 20 * T_REF, t[-1])
+            phase_end = measure.phase_errors(ref, fb[-1:])[0]
+    worst_sign, worst_ppm = measure.worst({k: abs(v) for k, v in lock.items()})
+    least_sign, least_step = measure.worst({k: abs(v) for k, v in steps.items()}, largest=False)
+
+    print(spice.figure("lock_ppm", worst_ppm))
+    print(spice.figure("step_ps", least_step * 1e12))
+    print(spice.figure("power_mw", power * 1e3))
+    print(spice.figure("lock_lead_ppm", lock["lead"]))
+    print(spice.figure("lock_lag_ppm", lock["lag"]))
+    print(spice.figure("step_lead_ps", steps["lead"] * 1e12))
+    print(spice.figure("step_lag_ps", steps["lag"] * 1e12))
+    for sign in ("lead", "lag"):
+        if np.isfinite(settle[sign]):
+            print(spice.figure(f"settle_{sign}_ns", settle[sign] * 1e9))
+    print(spice.figure("phase_end_ps", phase_end * 1e12))
+    sim_ns = t_stop * 1e9
+    cpu = [spice.cpu_seconds(log) for log in logs]
+    if all(np.isfinite(cpu)):
+        print(spice.figure("cpu_s_per_ns", max(cpu) / sim_ns))
+    print(spice.figure("bench_wall_s", time.time() - t0))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as err:
+        print(f"loop bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

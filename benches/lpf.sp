@@ -1,0 +1,76 @@
+herzlock lpf: transimpedance of the loop filter by AC; zero, poles, element values, loop margin
+* A 1 A AC current (test stimulus) flows into in; out carries a cap_cmim of 1 pF that stands for
+* the varactor's vtune capacitance (the next stage) until the varactor is simulated with it.
+* From Z = v(out): with tz = R1 C1 (from v(in), v(n1)), t3 = R3 C3' (from v(in), v(out)) and
+* Ctot = C1 + C2' + C3' (from Z at 1 kHz), the denominator
+*   Ctot + s (C2' t3 + C2' tz + C3' tz + C1 t3) + s^2 C2' t3 tz
+* read at 5 MHz gives C2', then C1 and C3' (C2' = every shunt capacitance at in, C3' = at out).
+* The loop gain G = Icp Z Kvco / (j f N) at Icp = 240 uA, Kvco = 375 MHz/V, N = 32.
+iin 0 in dc 0 ac 1
+xf in out vss lpf
+xcvar out vss cap_cmim w=25.8u l=25.8u
+vss vss 0 dc 0
+.control
+* ---- low frequency: total capacitance
+ac lin 1 1e3 1e3
+let ctot = 1 / (2 * pi * 1e3 * mag(v(out)))
+set s_ctot = "$&ctot"
+* ---- 5 MHz: time constants and the denominator
+ac lin 1 5e6 5e6
+let w = 2 * pi * 5e6
+let ctot = $s_ctot
+let tz = imag((v(in) - v(xf.n1)) / v(xf.n1)) / w
+let t3 = imag((v(in) - v(out)) / v(out)) / w
+let fd = (1 + j(w * tz)) / (j(w) * ctot * v(out))
+let qa = (1 - real(fd)) / (w * w)
+let qb = imag(fd) / w
+let c2 = qa * ctot / (t3 * tz)
+let rest = qb * ctot - c2 * (t3 + tz)
+let c1 = (rest - (ctot - c2) * tz) / (t3 - tz)
+let c3 = ctot - c2 - c1
+let r1 = tz / c1
+let r3 = t3 / c3
+let disc = sqrt(qb * qb - 4 * qa)
+let fp2 = 1 / (2 * pi * (qb + disc) / 2)
+let fp3 = 1 / (2 * pi * (qb - disc) / 2)
+let fz = 1 / (2 * pi * tz)
+let fz_mhz = fz / 1e6
+let fp2_mhz = fp2 / 1e6
+let fp3_mhz = fp3 / 1e6
+let f3rc_mhz = 1 / (2 * pi * t3) / 1e6
+let c1_over_c2 = c1 / c2
+let r1_kohm = r1 / 1e3
+let r3_kohm = r3 / 1e3
+let c1_pf = c1 * 1e12
+let c2_pf = c2 * 1e12
+let c3_pf = c3 * 1e12
+echo "fz_mhz = $&fz_mhz"
+echo "fp2_mhz = $&fp2_mhz"
+echo "fp3_mhz = $&fp3_mhz"
+echo "f3rc_mhz = $&f3rc_mhz"
+echo "c1_over_c2 = $&c1_over_c2"
+echo "r1_kohm = $&r1_kohm"
+echo "c1_pf = $&c1_pf"
+echo "c2_pf = $&c2_pf"
+echo "r3_kohm = $&r3_kohm"
+echo "c3_pf = $&c3_pf"
+* ---- loop gain over frequency: crossover and phase margin
+ac dec 200 1e5 1e9
+let g = 240e-6 * v(out) * 375e6 / (j(2 * pi * frequency) * 32)
+let gm = mag(g)
+let nabove = sum(gm gt 1)
+let i0 = nabove - 1
+let f0 = real(frequency[i0])
+let f1 = real(frequency[nabove])
+let m0 = gm[i0]
+let m1 = gm[nabove]
+let fc = f0 * exp(ln(f1 / f0) * ln(m0) / ln(m0 / m1))
+let ph0 = 180 + cph(g[i0]) * 180 / pi
+let ph1 = 180 + cph(g[nabove]) * 180 / pi
+let pm_deg = ph0 + (ph1 - ph0) * ln(fc / f0) / ln(f1 / f0)
+let fc_mhz = fc / 1e6
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+let a500 = 20 * log10(mag(v(out)[nabove]))
+.endc
+.end

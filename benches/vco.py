@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Bench `vco`: the oscillator at every code, at the tuning window's ends and middle.
+
+Run by signoff as a command bench at each corner and temperature. Every run holds the whole
+oscillator level (coil, core, bank, varactor) with its real loads: the output buffer (50 fF
+per side) and the divider level (four cml_div2, cml2cmos, TSPC), all biased by the bias cell.
+The middle of the window is vmid itself: vtune is wired to the bias cell's vmid, as the pump
+ties it during the search. The ends are 0.30 and 0.90 V.
+
+Prints the figures of rows osc_low_end, osc_high_end, osc_band_overlap, osc_band_step and
+divider_follows, the oscillator gain at every code (DR-1), the reach on each side of vmid at
+the code nearest 16 GHz (DR-6), and the gain at the lock point from 25 mV steps with its
+peak/mean (DR-4). Writes band_table.txt (code, f at vmid) for the band search, and
+vco_table.csv with every run's frequency. Exits non-zero when any run fails.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.herz import bands, decks, measure, spice  # noqa: E402
+
+V_LO, V_HI = 0.30, 0.90
+T_SHORT = 2.5e-9        # mid-window runs: frequency only
+T_LONG = 5.0e-9         # window ends: frequency and the divide-by-16 check
+T_MEAS = 1.0e-9         # measure after the oscillator and the first stages have settled
+F_TARGET = 16e9
+
+# The CML chain's divide-by-16 output inside the divider level (4th cml_div2, differential).
+DIV16_P = "v(xdiv.xd4.op)"
+DIV16_N = "v(xdiv.xd4.on)"
+
+
+def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
+    """One oscillator run: vtune = None ties vtune to vmid."""
+    kick = 0.05
+    txt = decks.preamble(env, f"vco bench, code {code}", ["vco", "divider"])
+    txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
+    txt += decks.band_bits(code)
+    txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
+            "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
+            "xmcpref iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
+    if vtune is None:
+        txt += "rvt vtune vmid 1\n"
+        txt += "* vtune on vmid through 1 ohm, as the pump's hold switch ties it\n"
+    else:
+        txt += f"vvt vtune 0 {vtune:.4f}\n"
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
+            "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
+            "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
+    vcc = env["vcc"]
+    txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
+    txt += (".option method=trap\n"
+            ".control\n"
+            f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            "let tank = v(tp)-v(tn)\n"
+            f"let div16 = {DIV16_P}-{DIV16_N}\n"
+            "wrdata wave.txt tank div16 v(vmid)\n"
+            "quit\n.endc\n.end\n")
+    return txt
+
+
+def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool) -> dict:
+    t_stop = T_LONG if long else T_SHORT
+    spice.run(deck(env, code, vtune, t_stop), folder, ["wave.txt"])
+    data = measure.read_wrdata(folder / "wave.txt")
+    t = data["time"]
+    tank, div = data["tank"], data["div16"]
+    t0 = t_stop - (T_MEAS if not long else 2.0e-9)
+    f = measure.frequency(t, tank, 0.0, t_from=t0, min_cycles=10)
+    out = {"f": f, "div_ok": None}
+    if long:
+        try:
+            f_div = measure.frequency(t, div, 0.0, t_from=t_stop - 2.5e-9, min_cycles=2)
+            out["div_ok"] = abs(f / f_div / 16.0 - 1.0) < 0.01
+        except measure.MeasureError:
+            out["div_ok"] = False
+    return out
+
+
+def main() -> int:
+    env = spice.environment()
+    work = Path(env["dir"])
+    jobs, keys = [], []
+    for code in range(64):
+        for name, vt in (("lo", V_LO), ("mid", None), ("hi", V_HI)):
+            folder = work / f"c{code:02d}_{name}"
+            keys.append((code, name))
+            jobs.append(lambda f=folder, c=code, v=vt, long=(name != "mid"):
+                        measure_run(env, f, c, v, long))
+    results = dict(zip(keys, spice.run_many(jobs)))
+    vmid = read_vmid(work / "c00_mid")
+    table = {}
+    for (code, name), res in results.items():
+        vt = {"lo": V_LO, "mid": vmid, "hi": V_HI}[name]
+        table[(code, vt)] = res["f"]
+    fig = bands.figures(table, V_LO, vmid, V_HI, F_TARGET)
+    div_errors = sum(1 for (c, n), r in results.items() if n != "mid" and not r["div_ok"])
+
+    code = fig["code_16g"]
+    sweep = np.round(np.arange(V_LO, V_HI + 1e-9, 0.025), 4)
+    jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False)
+            for v in sweep]
+    gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
+
+    bands.write_table(work / "band_table.txt", {c: results[(c, "mid")]["f"] for c in range(64)},
+                      f"vco bench band table at vtune = vmid = {vmid:.4f} V, corner "
+                      f"{env['corner']}, {env['temp']} C (schematic)")
+    with open(work / "vco_table.csv", "w") as fh:
+        fh.write("code,vtune_v,f_ghz\n")
+        for (c, vt), f in sorted(table.items()):
+            fh.write(f"{c},{vt:.4f},{f / 1e9:.6f}\n")
+
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "step_min_mhz"):
+        print(spice.figure(name, fig[name]))
+    print(spice.figure("divider_errors", div_errors))
+    for name in ("overlap_min_code", "step_min_code", "kvco_min_mhz_per_v", "code_16g",
+                 "f_mid_16g_ghz", "reach_up_mhz", "reach_down_mhz"):
+        print(spice.figure(name, fig[name]))
+    for name in ("kvco_lock_mhz_per_v", "kvco_mean_mhz_per_v", "kvco_peak_over_mean",
+                 "vtune_lock_v"):
+        print(spice.figure(name, gain[name]))
+    print(spice.figure("vmid_v", vmid))
+    return 0
+
+
+def read_vmid(folder: Path) -> float:
+    """vmid as the bias cell gave it in one mid-window run, averaged over the run."""
+    data = measure.read_wrdata(folder / "wave.txt")
+    if "v(vmid)" not in data:
+        raise measure.MeasureError(f"{folder}: the run saved no v(vmid)")
+    return float(np.mean(data["v(vmid)"]))
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as err:
+        print(f"vco bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,158 @@
+"""Known-answer, both-order and bad-input tests of the project's measurements."""
+import math
+
+import numpy as np
+import pytest
+
+from benches.herz import bands, measure
+from benches.herz.measure import MeasureError
+
+
+def sine(f, t_end, dt, phase=0.0, amp=0.4, offset=0.0):
+    t = np.arange(0.0, t_end, dt)
+    return t, offset + amp * np.sin(2 * math.pi * f * t + phase)
+
+
+def pulse(period, duty, t_end, dt):
+    t = np.arange(0.0, t_end, dt)
+    v = np.where((t % period) < duty * period, 1.2, 0.0)
+    return t, v
+
+
+def test_frequency_known_answer():
+    t, v = sine(16e9, 4e-9, 1.25e-12)
+    f = measure.frequency(t, v, 0.0)
+    assert f == pytest.approx(16e9, rel=1e-4)   # a factor of 2 or a half period would miss
+
+
+def test_frequency_needs_cycles():
+    t, v = sine(1e9, 2e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.0, min_cycles=10)
+
+
+def test_crossings_edges_not_swapped():
+    t, v = pulse(1e-9, 0.3, 5e-9, 1e-12)
+    rise = measure.crossings(t, v, 0.6, "rise")
+    fall = measure.crossings(t, v, 0.6, "fall")
+    assert rise[0] == pytest.approx(1e-9, abs=2e-12)
+    assert fall[0] == pytest.approx(0.3e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.6, "both")
+
+
+def test_duty_known_answer_and_sense():
+    t, v = pulse(1e-9, 0.3, 12e-9, 1e-12)
+    assert measure.duty_pct(t, v, 0.6) == pytest.approx(30.0, abs=0.2)
+    assert measure.duty_pct(t, 1.2 - v, 0.6) == pytest.approx(70.0, abs=0.2)
+
+
+def test_lock_error_sign_and_size():
+    period = 2e-9 * (1 + 20e-6)          # slower than 500 MHz by 20 ppm
+    edges = np.arange(40) * period
+    err = measure.lock_error_ppm(edges, 500e6)
+    assert err == pytest.approx(-20.0, abs=0.01)
+    edges = np.arange(40) * 2e-9 / (1 + 40e-6)
+    assert measure.lock_error_ppm(edges, 500e6) == pytest.approx(40.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.lock_error_ppm(edges[:10], 500e6)
+
+
+def test_phase_error_sign():
+    ref = np.arange(10) * 2e-9 + 1e-9
+    fb = ref + 100e-12                   # the feedback lags: the reference leads
+    assert measure.phase_errors(ref, fb)[0] == pytest.approx(100e-12)
+    assert measure.first_phase_step(ref, ref - 150e-12, 2.5e-9) == pytest.approx(-150e-12)
+
+
+def test_settle_time():
+    times = np.arange(10.0)
+    errs = np.array([50, 30, 25, 10, 21, 5, 4, 3, 2, 1])
+    assert measure.settle_time(times, errs, 20) == 5.0
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, errs[::-1], 20)
+
+
+def test_power_known_answer():
+    t = np.linspace(0, 10e-9, 101)
+    p = measure.mean_power_w(t, {"vcc": np.full(101, -10e-3), "vdd": np.full(101, -1e-3)},
+                             {"vcc": 1.5, "vdd": 1.2}, 0, 10e-9)
+    assert p == pytest.approx(16.2e-3)
+    with pytest.raises(MeasureError):
+        measure.mean_power_w(t, {"vcc": np.zeros(101)}, {"vdd": 1.2}, 0, 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_both_orders(order):
+    items = list({"a": 3.0, "b": 7.0, "c": -1.0}.items())[::order]
+    assert measure.worst(dict(items)) == ("b", 7.0)
+    assert measure.worst(dict(items), largest=False) == ("c", -1.0)
+    with pytest.raises(MeasureError):
+        measure.worst({"a": float("nan"), "b": 1.0})
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "w.txt"
+    good.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 2e-12 0.3\n")
+    data = measure.read_wrdata(good)
+    assert list(data) == ["time", "v(a)"] and data["v(a)"][2] == 0.3
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_wrdata(tmp_path / "missing.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(a)\n 0 0.1\n 1e-12 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_wrdata(bad)
+    short = tmp_path / "short.txt"
+    short.write_text(" time v(a)\n 0 0.1\n 1e-12\n")
+    with pytest.raises(MeasureError, match="fields"):
+        measure.read_wrdata(short)
+    nohead = tmp_path / "nohead.txt"
+    nohead.write_text("0 0.1\n1e-12 0.2\n")
+    with pytest.raises(MeasureError, match="first line"):
+        measure.read_wrdata(nohead)
+
+
+def synthetic_table(step=50e6, kvco=400e6, f0=18.2e9, dip=None):
+    table = {}
+    for c in range(64):
+        f_mid = f0 - step * c
+        if dip is not None and c == dip:
+            f_mid += 1.5 * step           # a bank that is not monotonic at code `dip`
+        for v in (0.3, 0.6, 0.9):
+            table[(c, v)] = f_mid + kvco * (v - 0.6)
+    return table
+
+
+def test_band_figures_known_answer():
+    fig = bands.figures(synthetic_table(), 0.3, 0.6, 0.9)
+    assert fig["f_high_ghz"] == pytest.approx(18.2 + 0.12)
+    assert fig["f_low_ghz"] == pytest.approx((18.2e9 - 63 * 50e6 - 120e6) / 1e9)
+    assert fig["step_min_mhz"] == pytest.approx(50.0)
+    span = 240e6
+    assert fig["overlap_min_pct"] == pytest.approx(100 * (span - 50e6) / span)
+    assert fig["kvco_min_mhz_per_v"] == pytest.approx(400.0)
+    assert fig["reach_up_mhz"] == pytest.approx(120.0)
+    assert fig["code_16g"] == 44
+
+
+def test_band_figures_catch_a_reversed_step():
+    fig = bands.figures(synthetic_table(dip=20), 0.3, 0.6, 0.9)
+    assert fig["step_min_mhz"] < 0 and fig["step_min_code"] == 19
+
+
+def test_band_figures_missing_code():
+    table = synthetic_table()
+    del table[(17, 0.9)]
+    with pytest.raises(MeasureError, match="code 17"):
+        bands.figures(table, 0.3, 0.6, 0.9)
+
+
+def test_gain_at_lock():
+    v = np.arange(0.3, 0.9001, 0.025)
+    f = 15.9e9 + 375e6 * (v - 0.3) + 20e6 * np.sin(math.pi * (v - 0.3) / 0.6)
+    g = bands.gain_at_lock(v, f)
+    assert g["kvco_mean_mhz_per_v"] == pytest.approx(375.0, rel=1e-6)
+    assert g["kvco_peak_over_mean"] > 1.0
+    assert 0.3 < g["vtune_lock_v"] < 0.9
+    with pytest.raises(MeasureError):
+        bands.gain_at_lock(v[::-1], f[::-1])
