@@ -9,6 +9,8 @@
 // more start-up margin, whose worst case is the bank all on). If that error exceeds `thr` the
 // search restarts once; if it still does, `fail` rises. Either way `band` ends on the chosen
 // code. A window that timed out counts M = 0 (DR-11): its trial bit is dropped, its error is p.
+`timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
+
 module band_search #(
     parameter int PW   = 16,           // width of p and of the count
     parameter int IDLE = 32            // settle cycles after each code change

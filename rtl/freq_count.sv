@@ -10,6 +10,8 @@
 // its own two-flop synchroniser on cnt_clk. A window whose handshake has not returned 2p clk
 // cycles after it opened ends with m = 0 and timeout = 1 (DR-11), so a dead oscillator can not
 // hang the search.
+`timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
+
 module freq_count #(
     parameter int PW = 16              // width of p and of the count
 ) (

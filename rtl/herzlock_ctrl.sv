@@ -8,6 +8,8 @@
 // counter's cnt_clk domain has its own release inside freq_count.
 // Not yet here: lock_detect (locked, lol are tied low until it lands) and the register block
 // (band override, icp, P, threshold are parameters until then).
+`timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
+
 module herzlock_ctrl #(
     parameter int SETTLE_CYC = 250,    // 2 us oscillator start-up after bias_en, at 8 ns
     parameter int P_WIN      = 1024,   // count window, clk cycles: M = P at 16 GHz (DR-9)
@@ -45,9 +47,13 @@ module herzlock_ctrl #(
   assign rst_s_n = rs2;
 
   // ---------------------------------------------------------------- band search and counter
-  logic          search_start, fc_start, fc_ready, fc_done, fc_timeout;
+  logic          search_start, fc_start, fc_ready, fc_done;
   logic [PW-1:0] fc_m;
-  logic          s_busy, s_done, s_fail, s_restarted;
+  logic          s_done, s_fail;
+  // status for the register block (next): read by the bench until then
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic          fc_timeout, s_busy, s_restarted;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   freq_count #(.PW(PW)) u_count (
     .clk     (clk),

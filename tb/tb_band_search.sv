@@ -79,9 +79,13 @@ module tb_band_search;
   end
 
   // ------------------------------------------------------------------ table reader
-  function automatic bit is_blank_or_comment(string s);
-    for (int i = 0; i < s.len(); i++) begin
-      byte ch = s.getc(i);
+  // (loop variables are declared apart: a declaration with an initialiser inside this loop
+  //  crashes vvp 13)
+  function automatic bit is_blank_or_comment(input string s);
+    int  i;
+    byte ch;
+    for (i = 0; i < s.len(); i++) begin
+      ch = s[i];
       if (ch == "#") return 1'b1;
       if (ch != " " && ch != "\t" && ch != "\n" && ch != "\r") return 1'b0;
     end
@@ -120,7 +124,7 @@ module tb_band_search;
   endtask
 
   // ------------------------------------------------------------------ window monitor
-  int  n_win, n_win_bad, n_hold_bad, n_unknown, m_exact, n_exact;
+  int  n_win, n_timeouts, n_win_bad, n_hold_bad, n_unknown, m_exact, n_exact;
   bit  monitoring = 1'b0;
   bit  quiet = 1'b0;
 
@@ -134,6 +138,7 @@ module tb_band_search;
         x  = P * f / F_TARGET;             // expected count; the window gives floor or ceil
         mm = dut.fc_m;
         n_win++;
+        if (dut.fc_timeout) n_timeouts++;
         if (!hold) n_hold_bad++;
         if (f == 0.0 ? (mm != 0 || !dut.fc_timeout)
                      : (real'(mm) < $floor(x) || real'(mm) > $ceil(x) || dut.fc_timeout)) begin
@@ -165,7 +170,7 @@ module tb_band_search;
   //         -1 = not known (loop mode: checks that need no expectation only)
   task automatic run_case(input string name, input string fn, input int expect_fail,
                           input bit want_exact, output int code, output bit failed_flag);
-    real   t_rel, t_hold, t_end, t_search, t_total, tmax;
+    real   t_rel, t_hold, t_end, t_search, t_total, tmax, t_extra;
     int    ideal, nfail, restarts;
     string why;
     load_table(fn);
@@ -183,7 +188,7 @@ module tb_band_search;
       nfail++;
       why = {why, " reset-state"};
     end
-    n_win = 0; n_win_bad = 0; n_hold_bad = 0; n_unknown = 0; m_exact = P; n_exact = 0;
+    n_win = 0; n_timeouts = 0; n_win_bad = 0; n_hold_bad = 0; n_unknown = 0; m_exact = P; n_exact = 0;
     #(3.0 * T_CLK);
     rst_n = 1'b1;
     t_rel = $realtime;
@@ -231,9 +236,11 @@ module tb_band_search;
     end
     // checks against the expected outcome
     if (expect_fail == 0) begin
+      // a window that timed out (oscillator not started at that code) lasts 2P, not P
+      t_extra = n_timeouts * P * T_CLK / 1000.0;
       if (!cal_done) begin nfail++; why = {why, " no-cal_done"}; end
-      if (t_search < T_SEARCH_MIN || t_search > T_SEARCH_MAX ||
-          t_total > T_START + T_SEARCH_MAX + 0.1) begin
+      if (t_search < T_SEARCH_MIN + t_extra || t_search > T_SEARCH_MAX + t_extra ||
+          t_total > T_START + T_SEARCH_MAX + t_extra + 0.1) begin
         nfail++;
         why = {why, " time"};
       end
@@ -268,6 +275,7 @@ module tb_band_search;
       if (!$value$plusargs("cases=%s", dir)) dir = "tests/cases";
       run_case("typical", {dir, "/band_typical.txt"}, 0, 1'b0, code, fl);
       run_case("exact",   {dir, "/band_exact.txt"},   0, 1'b1, code, fl);
+      run_case("lowside", {dir, "/band_lowside.txt"}, 0, 1'b0, code, fl);
       run_case("top",     {dir, "/band_top.txt"},     0, 1'b0, code, fl);
       run_case("bottom",  {dir, "/band_bottom.txt"},  0, 1'b0, code, fl);
       run_case("deadtop", {dir, "/band_deadtop.txt"}, 0, 1'b0, code, fl);
@@ -278,7 +286,7 @@ module tb_band_search;
       $display("unreachable_flagged = %0d", unreachable_flagged);
       $display("reset_unknowns = %0d", reset_unknowns);
     end
-    $finish;
+    $finish(0);               // (0: no closing note, so code and cal_fail stay the last lines)
   end
 
 endmodule

@@ -62,6 +62,13 @@ def main():
           "typical shape scaled so that code {} is exactly 16.000000 GHz (DR-9: M = P)".format(c16),
           [fc * k for fc in base])
 
+    # the best code lies below 16 GHz, one code above the search's final code: the least error
+    # is found in window 6 between two measurements of a worse code (windows 4 and 7)
+    k = 15.995 / base[c16 + 1]
+    write(outdir, "band_lowside.txt",
+          "typical shape scaled to 15.995 GHz at code {}: best code just below 16 GHz".format(c16 + 1),
+          [fc * k for fc in base])
+
     k = 16.010 / base[0]
     write(outdir, "band_top.txt",
           "typical shape scaled to 16.010 GHz at 000000: target in band 000000", [fc * k for fc in base])
