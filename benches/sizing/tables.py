@@ -133,8 +133,8 @@ def load_npn(path, nx):
     return dict(lx=[math.log(x) for x in ic], ic=ic, vbe=vbe, beta=beta, ft=ft)
 
 
-def fmt(v, nd):
-    return "–" if v is None else ("%.*f" % (nd, v))
+def fmt3(v):
+    return "–" if v is None else ("%.3g" % v)
 
 
 def mos_tables(title, data):
@@ -143,7 +143,7 @@ def mos_tables(title, data):
              "| ID/W (uA/um) | " + " | ".join("L = %s um" % l for _, l in LENGTHS) + " |",
              "|---:|" + "---:|" * len(LENGTHS)]
     for x in IDW_ROWS:
-        cells = [fmt(interp(data[k]["lx"], data[k]["gmid"], math.log(x)), 1) for k, _ in LENGTHS]
+        cells = [fmt3(interp(data[k]["lx"], data[k]["gmid"], math.log(x))) for k, _ in LENGTHS]
         lines.append("| %g | %s |" % (x, " | ".join(cells)))
     lines += ["", "fT (GHz) / gm·ro / |VGS| (V) against ID/W:", "",
               "| ID/W (uA/um) | " + " | ".join("L = %s um" % l for _, l in LENGTHS) + " |",
@@ -194,7 +194,7 @@ def build_doc(build):
     lines += mos_tables("sg13_lv_nmos", nmos)
     lines += mos_tables("sg13_lv_pmos", pmos)
     lines += npn_table(n1, n4)
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
