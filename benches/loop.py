@@ -17,7 +17,6 @@ Exits non-zero when any run fails.
 """
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 import time
@@ -35,12 +34,14 @@ T_REF = 1 / F_REF
 STEP = 150e-12          # phase error placed at the release of hold
 T_PRE = 24e-9           # pre-run: hold high, to find the feedback's edges
 T_FIRST = 16e-9         # release hold before the first feedback edge after this time
-T_SETTLE = float(os.environ.get("HERZ_LOOP_SETTLE_NS", "1500")) * 1e-9
+T_SETTLE = 450e-9      # after release; the linear loop settles a 150 ps step in about 0.3 us
+DV_PRESET = 0.1         # vtune steps either side of vmid used to find the lock voltage
 ICP_CODE = 3            # 240 uA
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def loop_deck(env: dict, code: int, ref_delay: float, t_release: float, t_stop: float) -> str:
+def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release: float,
+              t_stop: float) -> str:
     vcc = env["vcc"]
     txt = decks.preamble(env, f"loop bench, code {code}", ["vco", "divider", "herzlock"])
     txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
@@ -52,12 +53,15 @@ def loop_deck(env: dict, code: int, ref_delay: float, t_release: float, t_stop: 
     txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold en rstb "
             "vcc vdd 0 herzlock\n" + decks.output_load())
     txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
-    txt += (".option method=trap interp\n"
+    txt += ("* vtune preset: the filter's capacitors start at the lock voltage found at this code\n"
+            f".ic v(xh.xlpf.n1)={v_preset:.4f} v(xh.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
+    txt += (".option method=trap interp klu\n"
+            ".save v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
             ".control\n"
             f"tran 5p {t_stop:.6g} 0 1.25p\n"
             "set wr_singlescale\nset wr_vecnames\n"
             "wrdata wave.txt v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
-            "rusage totiter\n"
+            "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
 
@@ -66,16 +70,33 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def band_table(env: dict, work: Path) -> Path:
+def band_table(env: dict, work: Path) -> tuple[Path, float, dict]:
+    """Every code with vtune on vmid, written as the search's table; returns its path, vmid and
+    the frequencies."""
     jobs = [lambda c=c: vco.measure_run(env, work / f"band_c{c:02d}", c, None, False)
             for c in range(64)]
     res = spice.run_many(jobs)
     vmid = vco.read_vmid(work / "band_c00")
+    freqs = {c: r["f"] for c, r in enumerate(res)}
     path = work / "band_table.txt"
-    bands.write_table(path, {c: r["f"] for c, r in enumerate(res)},
+    bands.write_table(path, freqs,
                       f"loop bench band table at vtune = vmid = {vmid:.4f} V, corner "
                       f"{env['corner']}, {env['temp']} C (schematic)")
-    return path
+    return path, vmid, freqs
+
+
+def lock_voltage(env: dict, work: Path, code: int, vmid: float, f_mid: float) -> float:
+    """vtune for 16 GHz at the searched code, by a line through vmid - 0.1, vmid, vmid + 0.1 V,
+    kept inside the tuning window (the loop corrects what remains)."""
+    pts = [vmid - DV_PRESET, vmid + DV_PRESET]
+    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"preset_{v:.3f}", code, v, False)
+                          for v in pts])
+    v = np.array([pts[0], vmid, pts[1]])
+    f = np.array([res[0]["f"], f_mid, res[1]["f"]])
+    slope, icept = np.polyfit(v, f, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"oscillator gain at code {code} is not positive ({slope:.4g} Hz/V)")
+    return float(np.clip((16e9 - icept) / slope, vco.V_LO, vco.V_HI))
 
 
 def search(table: Path, work: Path) -> int:
@@ -110,11 +131,15 @@ def main() -> int:
     work = Path(env["dir"])
     vdd = env["vdd"]
     t0 = time.time()
-    code = search(band_table(env, work), work)
+    table, vmid, freqs = band_table(env, work)
+    code = search(table, work)
+    v_preset = lock_voltage(env, work, code, vmid, freqs[code])
     print(spice.figure("code", code))
+    print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
+    print(spice.figure("vtune_preset_v", v_preset))
 
     pre = work / "pre"
-    spice.run(loop_deck(env, code, 0.0, 1.0, T_PRE), pre, ["wave.txt"])
+    spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), pre, ["wave.txt"])
     data = measure.read_wrdata(pre / "wave.txt")
     fb_pre = edges(data, "v(fb)", vdd)
     ref_pre = edges(data, "v(xh.refo)", vdd)
@@ -130,9 +155,9 @@ def main() -> int:
     for sign, offset in (("lead", -STEP), ("lag", STEP)):
         delay = (t_fb + offset - t_ref0) % T_REF
         runs[sign] = (work / sign, delay)
-    logs = spice.run_many([lambda f=f, d=d: spice.run(loop_deck(env, code, d, t_release, t_stop),
-                                                        f, ["wave.txt"])
-                           for f, d in runs.values()], workers=2)
+    logs = spice.run_many([lambda f=f, d=d: spice.run(
+        loop_deck(env, code, v_preset, d, t_release, t_stop), f, ["wave.txt"], timeout_s=6000)
+        for f, d in runs.values()], workers=2)
 
     lock, steps, settle = {}, {}, {}
     for sign, (folder, _) in runs.items():

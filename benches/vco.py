@@ -31,8 +31,8 @@ T_MEAS = 1.0e-9         # measure after the oscillator and the first stages have
 F_TARGET = 16e9
 
 # The CML chain's divide-by-16 output inside the divider level (4th cml_div2, differential).
-DIV16_P = "v(xdiv.xd4.op)"
-DIV16_N = "v(xdiv.xd4.on)"
+DIV16_P = "v(xdiv.d4p)"
+DIV16_N = "v(xdiv.d4n)"
 
 
 def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
@@ -54,13 +54,15 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
     vcc = env["vcc"]
     txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
-    txt += (".option method=trap\n"
+    txt += (".option method=trap klu\n"
+            f".save v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid)\n"
             ".control\n"
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
             "set wr_singlescale\nset wr_vecnames\n"
             "let tank = v(tp)-v(tn)\n"
             f"let div16 = {DIV16_P}-{DIV16_N}\n"
             "wrdata wave.txt tank div16 v(vmid)\n"
+            "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
 

@@ -134,7 +134,7 @@ xnmo om enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xnout vmid om vss vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; 100 uA at 6.25 uA/um, L = 0.25 um: gm/ID = 13, gm = 1.3 mS, VGS = 0.41 V (doc/sizing.md)
 xccm om vmid cap_cmim w=52u l=52u                                                       ; 4 pF Miller: GBW 1.8 MHz, below gm(Nout)/29 pF = 7 MHz with the filter capacitor on
 xpup vmid pbd vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u ; 50 uA pull-up (2 x Pb): with the replica vmid sources 100 uA into a held filter
-xnrep vvar vvar vmid vss sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u ; replica, 50 uA at 2.5 uA/um, L = 0.25 um: gm/ID = 19 (doc/sizing.md)
+xnrep vvar vvar vmid vss sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; replica, 50 uA at 20 uA/um, L = 0.25 um like the varactor: the density at which the varactor sections place their C-V steps about vmid (gm/ID = 9.5, doc/sizing.md)
 * wire: to cp, 500 um metal 3
 cwvm vmid vss 80f
 * wire: to varactor, 500 um metal 3
