@@ -9,7 +9,7 @@ ties it during the search. The ends are 0.30 and 0.90 V.
 
 Prints the figures of rows osc_low_end, osc_high_end, osc_band_overlap, osc_band_step and
 divider_follows, the oscillator gain at every code (DR-1), the reach on each side of vmid at
-the code nearest 16 GHz (DR-6), and the gain at the lock point from 25 mV steps with its
+the code nearest 16 GHz (DR-6), and the gain at the lock point from 50 mV steps with its
 peak/mean (DR-4). Writes band_table.txt (code, f at vmid) for the band search, and
 vco_table.csv with every run's frequency. Exits non-zero when any run fails.
 """
@@ -25,9 +25,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.herz import bands, decks, measure, spice  # noqa: E402
 
 V_LO, V_HI = 0.30, 0.90
-T_SHORT = 2.5e-9        # mid-window runs: frequency only
-T_LONG = 5.0e-9         # window ends: frequency and the divide-by-16 check
-T_MEAS = 1.0e-9         # measure after the oscillator and the first stages have settled
+# Run lengths. The oscillator starts from a 0.1 V kick; its frequency is within about 3 MHz of
+# its final value after 1.5 ns (the varactor's gate bias settles from the rectified swing).
+T_SHORT = 2.5e-9        # mid-window runs: frequency over 1.5..2.5 ns
+T_LONG = 3.0e-9         # window ends: frequency over 2.0..3.0 ns, divide-by-16 over 1.0..3.0 ns
+T_GAIN = 3.5e-9         # gain sweep at the 16 GHz code: frequency over 2.5..3.5 ns
+T_MEAS = 1.0e-9
+GAIN_STEP = 0.05        # V between the gain sweep's points
 F_TARGET = 16e9
 
 # The CML chain's divide-by-16 output inside the divider level (4th cml_div2, differential).
@@ -39,8 +43,9 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
     """One oscillator run: vtune = None ties vtune to vmid."""
     kick = 0.05
     txt = decks.preamble(env, f"vco bench, code {code}", ["vco", "divider"])
-    txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
-    txt += decks.band_bits(code)
+    txt += "* the bench's stimulus: band code, bias enable and divider reset as static levels\n"
+    txt += "ven en 0 {vdd}\nvrstb rstb 0 {vdd}\n"
+    txt += "".join(f"vb{k} b{k} 0 {{{'vdd' if (code >> k) & 1 else '0'}}}\n" for k in range(6))
     txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
             "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
             "xmcpref iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
@@ -67,22 +72,35 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
     return txt
 
 
-def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool) -> dict:
-    t_stop = T_LONG if long else T_SHORT
+def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
+                t_stop: float | None = None) -> dict:
+    """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
+    output has the period of 16 tank cycles (within 1 %) over its last 2 ns."""
+    t_stop = t_stop or (T_LONG if long else T_SHORT)
     spice.run(deck(env, code, vtune, t_stop), folder, ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]
-    t0 = t_stop - (T_MEAS if not long else 2.0e-9)
-    f = measure.frequency(t, tank, 0.0, t_from=t0, min_cycles=10)
+    f = measure.frequency(t, tank, 0.0, t_from=t_stop - T_MEAS, min_cycles=10)
     out = {"f": f, "div_ok": None}
     if long:
-        try:
-            f_div = measure.frequency(t, div, 0.0, t_from=t_stop - 2.5e-9, min_cycles=2)
-            out["div_ok"] = abs(f / f_div / 16.0 - 1.0) < 0.01
-        except measure.MeasureError:
-            out["div_ok"] = False
+        out["div_ok"] = divides_by(t, tank, div, 16, t_stop - 2.0e-9)
     return out
+
+
+def divides_by(t, tank, div, n: int, t_from: float) -> bool:
+    """True when the divided signal's last whole period equals n tank periods within 1 %."""
+    rise = measure.crossings(t, div, 0.0, "rise")
+    rise = rise[rise >= t_from]
+    if len(rise) < 2:
+        return False
+    a, b = rise[-2], rise[-1]
+    ct = measure.crossings(t, tank, 0.0, "rise")
+    ct = ct[(ct >= a) & (ct <= b)]
+    if len(ct) < 2:
+        return False
+    t_tank = (ct[-1] - ct[0]) / (len(ct) - 1)
+    return abs((b - a) / t_tank / n - 1.0) < 0.01
 
 
 def main() -> int:
@@ -105,8 +123,8 @@ def main() -> int:
     div_errors = sum(1 for (c, n), r in results.items() if n != "mid" and not r["div_ok"])
 
     code = fig["code_16g"]
-    sweep = np.round(np.arange(V_LO, V_HI + 1e-9, 0.025), 4)
-    jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False)
+    sweep = np.round(np.arange(V_LO, V_HI + 1e-9, GAIN_STEP), 4)
+    jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN)
             for v in sweep]
     gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
 

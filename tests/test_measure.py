@@ -156,3 +156,14 @@ def test_gain_at_lock():
     assert 0.3 < g["vtune_lock_v"] < 0.9
     with pytest.raises(MeasureError):
         bands.gain_at_lock(v[::-1], f[::-1])
+
+
+def test_divides_by_sixteen():
+    from benches.vco import divides_by
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    tank = np.sin(2 * math.pi * 16e9 * t)
+    by16 = np.sin(2 * math.pi * 1e9 * t + 0.3)
+    by8 = np.sin(2 * math.pi * 2e9 * t + 0.3)
+    assert divides_by(t, tank, by16, 16, 1e-9)
+    assert not divides_by(t, tank, by8, 16, 1e-9)
+    assert not divides_by(t, tank, np.zeros_like(t) - 0.1, 16, 1e-9)   # a dead divider

@@ -82,7 +82,7 @@ def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 360
 
 def cpu_seconds(log: str) -> float:
     """ngspice's own count of CPU time (from `rusage` lines), or NaN when it printed none."""
-    m = re.findall(r"(?:Total analysis time|Total elapsed time)\s*\(seconds\)\s*=\s*([0-9.]+)", log)
+    m = re.findall(r"Total analysis time\s*\(seconds\)\s*=\s*([0-9.]+)", log)
     return float(m[-1]) if m else float("nan")
 
 
