@@ -13,6 +13,15 @@ Run by signoff as a command bench at each corner. In one call it
 4. prints lock_ppm (the worse of the two runs: frequency error of the feedback over the last
    20 reference cycles), step_ps (the smaller phase error that a run starts from), power_mw
    (both supplies, in lock, over the last 20 reference cycles) and the cost of the simulation.
+
+The settling runs cost about 6 to 9 s of CPU per ns of loop on this machine, so a corner takes
+40 to 60 minutes. The specification's two-run form serves where a corner takes over 30 minutes:
+a settling run with behavioural oscillator and dividers fitted at that corner (which needs the
+model, not built yet) and ten reference cycles on transistors alone. At typical this bench runs
+the whole settling run (row lock_typical). At the other corners it runs the transistor half of
+the two-run form only: ten reference cycles from the same start, each sign, which show the
+count (one feedback edge a reference edge) and a correction of the right sign (the phase error
+shrinks without changing sign); it prints no lock_ppm there, so lock_corners stays open.
 Exits non-zero when any run fails.
 """
 from __future__ import annotations
@@ -31,10 +40,12 @@ from benches.herz import bands, decks, measure, spice  # noqa: E402
 
 F_REF = 500e6
 T_REF = 1 / F_REF
-STEP = 150e-12          # phase error placed at the release of hold
+STEP = 120e-12          # phase error placed at the release of hold (the row asks at least 100 ps)
 T_PRE = 24e-9           # pre-run: hold high, to find the feedback's edges
 T_FIRST = 16e-9         # release hold before the first feedback edge after this time
-T_SETTLE = 450e-9      # after release; the linear loop settles a 150 ps step in about 0.3 us
+T_SETTLE = 400e-9       # after release; the linear loop settles a 120 ps step in about 0.3 us
+SETTLE_CORNERS = {"tt"}  # corners that run the whole settling run; the others run SHORT_CYCLES
+SHORT_CYCLES = 10
 DV_PRESET = 0.1         # vtune steps either side of vmid used to find the lock voltage
 ICP_CODE = 3            # 240 uA
 ROOT = Path(__file__).resolve().parents[1]
@@ -149,7 +160,8 @@ def main() -> int:
     t_fb = float(after[0])
     t_release = t_fb - 1e-9
     t_ref0 = float(ref_pre[np.argmin(np.abs(ref_pre - t_fb))])
-    t_stop = t_release + T_SETTLE
+    settling = env["corner"] in SETTLE_CORNERS
+    t_stop = t_release + (T_SETTLE if settling else (SHORT_CYCLES + 0.5) * T_REF)
 
     runs = {}
     for sign, offset in (("lead", -STEP), ("lag", STEP)):
@@ -158,6 +170,9 @@ def main() -> int:
     logs = spice.run_many([lambda f=f, d=d: spice.run(
         loop_deck(env, code, v_preset, d, t_release, t_stop), f, ["wave.txt"], timeout_s=6000)
         for f, d in runs.values()], workers=2)
+
+    if not settling:
+        return short_form(env, runs, t_release, logs, t_stop)
 
     lock, steps, settle = {}, {}, {}
     for sign, (folder, _) in runs.items():
@@ -196,6 +211,31 @@ def main() -> int:
     if all(np.isfinite(cpu)):
         print(spice.figure("cpu_s_per_ns", max(cpu) / sim_ns))
     print(spice.figure("bench_wall_s", time.time() - t0))
+    return 0
+
+
+def short_form(env: dict, runs: dict, t_release: float, logs: list, t_stop: float) -> int:
+    """The transistor half of the two-run form: ten reference cycles from the release of hold."""
+    vdd = env["vdd"]
+    steps, count_ok, correct_ok = {}, {}, {}
+    for sign, (folder, _) in runs.items():
+        data = measure.read_wrdata(folder / "wave.txt")
+        fb = edges(data, "v(fb)", vdd)
+        ref = edges(data, "v(xh.refo)", vdd)
+        fb, ref = fb[fb >= t_release], ref[ref >= t_release - 0.5 * T_REF]
+        steps[sign] = measure.first_phase_step(ref, fb, t_release)
+        errs = measure.phase_errors(ref, fb)
+        count_ok[sign] = int(abs(len(fb) - len(ref)) <= 1 and np.all(np.abs(errs) < 0.5 * T_REF))
+        correct_ok[sign] = int(np.sign(errs[-1]) == np.sign(errs[0]) and abs(errs[-1]) < abs(errs[0]))
+        print(spice.figure(f"phase_start_{sign}_ps", errs[0] * 1e12))
+        print(spice.figure(f"phase_after{SHORT_CYCLES}_{sign}_ps", errs[-1] * 1e12))
+    least_sign, least_step = measure.worst({k: abs(v) for k, v in steps.items()}, largest=False)
+    print(spice.figure("step_ps", least_step * 1e12))
+    print(spice.figure("short_count_ok", min(count_ok.values())))
+    print(spice.figure("short_correction_ok", min(correct_ok.values())))
+    cpu = [spice.cpu_seconds(log) for log in logs]
+    if all(np.isfinite(cpu)):
+        print(spice.figure("cpu_s_per_ns", max(cpu) / (t_stop * 1e9)))
     return 0
 
 

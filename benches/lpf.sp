@@ -1,23 +1,60 @@
 herzlock lpf: transimpedance of the loop filter by AC; zero, poles, element values, loop margin
-* A 1 A AC current (test stimulus) flows into in; out carries a cap_cmim of 1 pF that stands for
-* the varactor's vtune capacitance (the next stage) until the varactor is simulated with it.
+* Two chains, each a 1 A AC current (test stimulus) into the filter's in, where the pump also sits
+* (its output stage at rest: both currents steered into its dump node, hold low), with its own
+* bias cell (the pump's iref; vvar):
+*   xf:  out loaded by a 1 pF cap_cmim that stands for the varactor as the loop model takes it
+*        (doc/loop_numbers.md); the element values, zero, poles and pm_deg come from it.
+*   xf2: out loaded by the varactor itself (tank nodes on vcc, the coil's centre tap); its vtune
+*        capacitance is not a plain capacitor (gates on high-ohm rppd), so only the loop's
+*        crossover and margin are read from it (fc_var_mhz, pm_var_deg).
 * From Z = v(out): with tz = R1 C1 (from v(in), v(n1)), t3 = R3 C3' (from v(in), v(out)) and
 * Ctot = C1 + C2' + C3' (from Z at 1 kHz), the denominator
 *   Ctot + s (C2' t3 + C2' tz + C3' tz + C1 t3) + s^2 C2' t3 tz
-* read at 5 MHz gives C2', then C1 and C3' (C2' = every shunt capacitance at in, C3' = at out).
+* read at 200 MHz (near the third pole, where C2' and C3' differ) gives C2', then C1 and C3'
+* (C2' = every shunt capacitance at in, C3' = at out).
 * The loop gain G = Icp Z Kvco / (j f N) at Icp = 240 uA, Kvco = 375 MHz/V, N = 32.
 iin 0 in dc 0 ac 1
 xf in out vss lpf
-xcvar out vss cap_cmim w=25.8u l=25.8u
 vss vss 0 dc 0
+vdd vdd 0 dc {vdd}
+vcc vcc 0 dc {vcc}
+xcvar out vss cap_cmim w=25.8u l=25.8u
+iin2 0 in2 dc 0 ac 1
+xf2 in2 out2 vss lpf
+xvar vcc vcc out2 vvar2 vss varactor
+* in sits at 0.6 V through 1 Gohm (test fixture: sets the operating point, nothing at AC)
+vin_dc vbias 0 dc 0.6
+rin_dc vbias in 1g
+rin_dc2 vbias in2 1g
+* the pump at icp = 3, up and dn low, hold low
+vhi hi 0 dc {vdd}
+vlo lo 0 dc 0
+xb hi iref b1 b2 b3 b4 b5 b6 b7 vmid vvar vdd vcc vss bias
+xq1 b1 b1 vss vss npn13G2 Nx=1     ; the bias outputs' destinations: one Vbe each
+xq2 b2 b2 vss vss npn13G2 Nx=1
+xq3 b3 b3 vss vss npn13G2 Nx=1
+xq4 b4 b4 vss vss npn13G2 Nx=1
+xq5 b5 b5 vss vss npn13G2 Nx=1
+xq6 b6 b6 vss vss npn13G2 Nx=1
+xq7 b7 b7 vss vss npn13G2 Nx=1
+xcp lo hi lo hi in lo vmid hi hi lo iref vdd vss cp
+xb2 hi iref2 d1 d2 d3 d4 d5 d6 d7 vmid2 vvar2 vdd vcc vss bias
+xr1 d1 d1 vss vss npn13G2 Nx=1
+xr2 d2 d2 vss vss npn13G2 Nx=1
+xr3 d3 d3 vss vss npn13G2 Nx=1
+xr4 d4 d4 vss vss npn13G2 Nx=1
+xr5 d5 d5 vss vss npn13G2 Nx=1
+xr6 d6 d6 vss vss npn13G2 Nx=1
+xr7 d7 d7 vss vss npn13G2 Nx=1
+xcp2 lo hi lo hi in2 lo vmid2 hi hi lo iref2 vdd vss cp
 .control
 * ---- low frequency: total capacitance
 ac lin 1 1e3 1e3
 let ctot = 1 / (2 * pi * 1e3 * mag(v(out)))
 set s_ctot = "$&ctot"
-* ---- 5 MHz: time constants and the denominator
-ac lin 1 5e6 5e6
-let w = 2 * pi * 5e6
+* ---- 200 MHz: time constants and the denominator
+ac lin 1 200e6 200e6
+let w = 2 * pi * 200e6
 let ctot = $s_ctot
 let tz = imag((v(in) - v(xf.n1)) / v(xf.n1)) / w
 let t3 = imag((v(in) - v(out)) / v(out)) / w
@@ -58,7 +95,7 @@ echo "c3_pf = $&c3_pf"
 ac dec 200 1e5 1e9
 let g = 240e-6 * v(out) * 375e6 / (j(2 * pi * frequency) * 32)
 let gm = mag(g)
-let nabove = sum(gm gt 1)
+let nabove = mean(gm gt 1) * length(gm)
 let i0 = nabove - 1
 let f0 = real(frequency[i0])
 let f1 = real(frequency[nabove])
@@ -71,6 +108,20 @@ let pm_deg = ph0 + (ph1 - ph0) * ln(fc / f0) / ln(f1 / f0)
 let fc_mhz = fc / 1e6
 echo "fc_mhz = $&fc_mhz"
 echo "pm_deg = $&pm_deg"
-let a500 = 20 * log10(mag(v(out)[nabove]))
+let g = 240e-6 * v(out2) * 375e6 / (j(2 * pi * frequency) * 32)
+let gm = mag(g)
+let nabove = mean(gm gt 1) * length(gm)
+let i0 = nabove - 1
+let f0 = real(frequency[i0])
+let f1 = real(frequency[nabove])
+let m0 = gm[i0]
+let m1 = gm[nabove]
+let fc = f0 * exp(ln(f1 / f0) * ln(m0) / ln(m0 / m1))
+let ph0 = 180 + cph(g[i0]) * 180 / pi
+let ph1 = 180 + cph(g[nabove]) * 180 / pi
+let pm_var_deg = ph0 + (ph1 - ph0) * ln(fc / f0) / ln(f1 / f0)
+let fc_var_mhz = fc / 1e6
+echo "fc_var_mhz = $&fc_var_mhz"
+echo "pm_var_deg = $&pm_var_deg"
 .endc
 .end

@@ -1,0 +1,70 @@
+herzlock hold: vtune held at vmid while the detector sees a reference 6 % off (DR-8)
+* refbuf + pfd + cp + lpf + varactor with hold high: ref is 500 MHz, fb 531 MHz (a trial band
+* 1 GHz off), both as square waves with 40 ps edges behind 50 ohm into a refbuf each (the
+* reference's own buffer; fb's real source, a tspc_div2, gives edges of the same kind). The bias
+* cell feeds the pump's iref, vmid and the varactor's vvar; the varactor (tank nodes on vcc, the
+* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 220 ns.
+* A second chain (xpfd2, xcp2, xf2, xvar2) holds only the pump (its hold high, the detector's
+* low): the detector then runs at the 31 MHz beat, so the pump's steering into its replica
+* branch, and the hold switch, are shown to hold vtune on their own (hold_dev_pump_mv). It has
+* its own bias cell (iref, vmid2, vvar2), so that the two chains do not share a node.
+vdd vdd 0 dc {vdd}
+vcc vcc 0 dc {vcc}
+vss vss 0 dc 0
+* ---- clocks: 50 ohm sources, real edges
+vref refs 0 pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
+rref refs refp 50
+xrb refp ref vdd vss refbuf
+vfb fbs 0 pulse(0 {vdd} 0.5n 40p 40p 0.9016n 1.8832n)
+rfb fbs fbp 50
+xfb fbp fb vdd vss refbuf
+* ---- control levels through kit inverters: hold = 1, icp = 3, bias on
+vhi hi 0 dc {vdd}
+vlo lo 0 dc 0
+.subckt drv in out vdd vss
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a logic output
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; P/N = 2
+.ends drv
+xd_on lo on vdd vss drv
+xd_off hi off vdd vss drv
+* ---- bias: the other outputs go into diode-connected npn13G2 as in their destinations
+xb on iref b1 b2 b3 b4 b5 b6 b7 vmid vvar vdd vcc vss bias
+xq1 b1 b1 vss vss npn13G2 Nx=1
+xq2 b2 b2 vss vss npn13G2 Nx=1
+xq3 b3 b3 vss vss npn13G2 Nx=1
+xq4 b4 b4 vss vss npn13G2 Nx=1
+xq5 b5 b5 vss vss npn13G2 Nx=1
+xq6 b6 b6 vss vss npn13G2 Nx=1
+xq7 b7 b7 vss vss npn13G2 Nx=1
+* ---- detector, pump, filter, varactor
+xpfd ref fb on up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cpo on vmid on on off iref vdd vss cp
+xf cpo vtune vss lpf
+xvar vcc vcc vtune vvar vss varactor
+* second chain: detector running (its hold falls at 5 ns, so that the operating point starts
+* from the reset state), pump held
+vh2 h2i 0 pwl(0 0 5n 0 5.04n {vdd})
+xd_h2 h2i h2 vdd vss drv
+xpfd2 ref fb h2 up2 upb2 dn2 dnb2 vdd vss pfd
+xcp2 up2 upb2 dn2 dnb2 cpo2 on vmid2 on on off iref2 vdd vss cp
+xf2 cpo2 vtune2 vss lpf
+xvar2 vcc vcc vtune2 vvar2 vss varactor
+xb2 on iref2 c1 c2 c3 c4 c5 c6 c7 vmid2 vvar2 vdd vcc vss bias
+xr1 c1 c1 vss vss npn13G2 Nx=1
+xr2 c2 c2 vss vss npn13G2 Nx=1
+xr3 c3 c3 vss vss npn13G2 Nx=1
+xr4 c4 c4 vss vss npn13G2 Nx=1
+xr5 c5 c5 vss vss npn13G2 Nx=1
+xr6 c6 c6 vss vss npn13G2 Nx=1
+xr7 c7 c7 vss vss npn13G2 Nx=1
+.control
+tran 5p 220n 0 5p
+let win = time ge 20e-9
+let hold_dev_mv = vecmax(abs(v(vtune) - v(vmid)) * win) * 1e3
+let hold_dev_pump_mv = vecmax(abs(v(vtune2) - v(vmid2)) * win) * 1e3
+let up2_max_v = vecmax(v(up2) * win)
+echo "hold_dev_mv = $&hold_dev_mv"
+echo "hold_dev_pump_mv = $&hold_dev_pump_mv"
+echo "up2 peak (detector running), V: $&up2_max_v"
+.endc
+.end
