@@ -44,7 +44,9 @@ let first_edge_ps = (t_q1 - t_clk1) * 1e12
 meas tran tq_r5 when v(q)=vh rise=5 > /dev/null
 meas tran tq_f5 when v(q)=vh fall=5 > /dev/null
 meas tran tq_r6 when v(q)=vh rise=6 > /dev/null
-let fdiv_mhz = 1e-6 / (tq_r6 - tq_r5)
+meas tran tq_r3 when v(q)=vh rise=3 > /dev/null
+meas tran tq_r8 when v(q)=vh rise=8 > /dev/null
+let fdiv_mhz = 5e-6 / (tq_r8 - tq_r3)
 let duty_pct = 100 * (tq_f5 - tq_r5) / (tq_r6 - tq_r5)
 meas tran iavg avg i(vdut) from=8n to=20n > /dev/null
 let power_uw = -iavg * vs * 1e6

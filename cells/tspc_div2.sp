@@ -12,10 +12,12 @@
 * divider's users (the next stage's clk, the PFD's fb) take q.
 * Dynamic nodes n1, n2 and x hold for at most half a clock period at 250 MHz (2 ns), in which
 * leakage at 105 C moves them by a few mV.
-* Sizes: L = 0.13 um everywhere for speed; a switch device works at Vgs = vdd, where
-* doc/sizing.md gives gm/ID of about 3 /V and the fastest fT at L = 0.13 um. Widths are for a
-* 1.5 GHz toggle at ss, 1.14 V, 105 C; P/N = 2 for the mobility ratio in doc/sizing.md.
-* Typical power at 1 GHz in: about 0.1 mW with its next stage as load.
+* Sizes: L = 0.13 um everywhere for speed: doc/sizing.md has the highest fT there (177 GHz
+* NMOS, 102 GHz PMOS at 100 uA/um, the top of its table; a switch at Vgs = vdd runs beyond
+* it). P/N = 2: at equal |VGS| the PMOS carries about half the NMOS's ID/W in those tables.
+* Widths give a 1.5 GHz toggle at slow (ss, 1.14 V, 105 C) with twice the margin: the
+* bench divides up to 3.0 GHz at slow and typical, 3.25 GHz at fast.
+* Power at 1 GHz in, typical: 46 uW with its next stage as load.
 .subckt tspc_div2 clk q qb rstb vdd vss
 * stage 1: n1 = not x while clk is low
 xm1 a1 x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; data pull-up, two PMOS in series: 1.5 um each
