@@ -30,7 +30,7 @@ xc1a n1 vss cap_cmim w=67u l=67u        ; C1 = 4 x 6.74 pF = 27.0 pF: zero at 0.
 xc1b n1 vss cap_cmim w=67u l=67u        ; as xc1a
 xc1c n1 vss cap_cmim w=67u l=67u        ; as xc1a
 xc1d n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc2 in vss cap_cmim w=5.8u l=5.8u       ; 0.05 pF: with the pump's 45 fF and the wire, C2 = 0.1 pF
+xc2 in vss cap_cmim w=17.3u l=17.3u     ; C2 = 0.45 pF (0.6 pF with the pump, wire and varactor): each pump pulse moves the pump output by about 50 mV, not 0.2 V, so the pump's steering stays balanced; margin 67 to 69 deg (model/loop_linear)
 xr3 in out vss rppd w=2u l=3.6u b=0     ; R3 = 0.5 kohm: keeps 500 MHz off vtune (276 ohm there); noise -142 dBc/Hz at 10 MHz
 * wire: in, 30 um of metal 3 from the pump; n1, 20 um of metal 3 inside the C1 array
 cwin in vss 4f
