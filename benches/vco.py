@@ -39,12 +39,17 @@ DIV16_P = "v(xdiv.d4p)"
 DIV16_N = "v(xdiv.d4n)"
 
 
-def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
-    """One oscillator run: vtune = None ties vtune to vmid."""
+def deck(env: dict, code: int, vtune: float | None, t_stop: float,
+         temp: float | None = None) -> str:
+    """One oscillator run: vtune = None ties vtune to vmid; temp overrides the corner's."""
     kick = 0.05
     txt = decks.preamble(env, f"vco bench, code {code}", ["vco", "divider"])
-    txt += "* the bench's stimulus: band code, bias enable and divider reset as static levels\n"
-    txt += "ven en 0 {vdd}\nvrstb rstb 0 {vdd}\n"
+    if temp is not None:
+        txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
+    txt += ("* the bench's stimulus: band code and bias enable as static levels; the divider's\n"
+            "* reset low at the operating point (its TSPC stages are bistable there), released\n"
+            "* at 0.3 ns\n")
+    txt += "ven en 0 {vdd}\nvrstb rstb 0 PWL(0 0 0.3n 0 0.35n {vdd})\n"
     txt += "".join(f"vb{k} b{k} 0 {{{'vdd' if (code >> k) & 1 else '0'}}}\n" for k in range(6))
     txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
             "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
@@ -73,11 +78,11 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float) -> str:
 
 
 def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
-                t_stop: float | None = None) -> dict:
+                t_stop: float | None = None, temp: float | None = None) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
     output has the period of 16 tank cycles (within 1 %) over its last 2 ns."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
-    spice.run(deck(env, code, vtune, t_stop), folder, ["wave.txt"])
+    spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]
@@ -89,18 +94,26 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
 
 
 def divides_by(t, tank, div, n: int, t_from: float) -> bool:
-    """True when the divided signal's last whole period equals n tank periods within 1 %."""
-    rise = measure.crossings(t, div, 0.0, "rise")
-    rise = rise[rise >= t_from]
-    if len(rise) < 2:
-        return False
-    a, b = rise[-2], rise[-1]
+    """True when the divided signal's last whole period after t_from, from rising edges and
+    from falling edges (each where two lie in the window; at least one), equals n tank periods
+    within 1 %."""
     ct = measure.crossings(t, tank, 0.0, "rise")
-    ct = ct[(ct >= a) & (ct <= b)]
-    if len(ct) < 2:
+    periods = []
+    for edge in ("rise", "fall"):
+        e = measure.crossings(t, div, 0.0, edge)
+        e = e[e >= t_from]
+        if len(e) >= 2:
+            periods.append((e[-2], e[-1]))
+    if not periods:
         return False
-    t_tank = (ct[-1] - ct[0]) / (len(ct) - 1)
-    return abs((b - a) / t_tank / n - 1.0) < 0.01
+    for a, b in periods:
+        c = ct[(ct >= a) & (ct <= b)]
+        if len(c) < 2:
+            return False
+        t_tank = (c[-1] - c[0]) / (len(c) - 1)
+        if abs((b - a) / t_tank / n - 1.0) >= 0.01:
+            return False
+    return True
 
 
 def main() -> int:

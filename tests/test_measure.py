@@ -167,3 +167,19 @@ def test_divides_by_sixteen():
     assert divides_by(t, tank, by16, 16, 1e-9)
     assert not divides_by(t, tank, by8, 16, 1e-9)
     assert not divides_by(t, tank, np.zeros_like(t) - 0.1, 16, 1e-9)   # a dead divider
+
+
+@pytest.mark.parametrize("offset", [0.0, 20e6, -20e6])
+def test_drift_pick_code_known_answer(monkeypatch, tmp_path, offset):
+    from benches import drift, vco
+    calls = []
+
+    def fake(env, folder, code, vtune, long, t_stop=None, temp=None):
+        calls.append(code)
+        return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
+
+    monkeypatch.setattr(vco, "measure_run", fake)
+    code, f = drift.pick_code({}, tmp_path, -40.0)
+    expect = min(range(64), key=lambda c: abs(18.2e9 + offset - 50e6 * c - 16e9))
+    assert code == expect and abs(f - 16e9) <= 25e6
+    assert len(set(calls)) <= 8          # a bisection, not a sweep of all 64 codes

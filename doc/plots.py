@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Makes the README's plots from the runs that `make vco` and `make loop` leave in build/.
+
+doc/tuning.png: frequency against vtune for every code (vco bench, typical, 27 C, schematic).
+doc/lock.png:   vtune and the phase error of the feedback in the loop bench's run with the
+                reference leading (typical, schematic, whole transistor loop).
+Fails with a message, and writes nothing, when a run's output is missing.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.herz import measure  # noqa: E402
+
+VCO_RUN = ROOT / "build/signoff/herzlock.sim.vco/spec/vco/tt"
+LOOP_RUN = ROOT / "build/signoff/herzlock.sim.loop/spec/loop/tt"
+
+
+def tuning(out: Path) -> None:
+    table = VCO_RUN / "vco_table.csv"
+    if not table.is_file():
+        raise measure.MeasureError(f"{table}: run `make vco` first")
+    rows = np.genfromtxt(table, delimiter=",", names=True)
+    fig, ax = plt.subplots(figsize=(6, 4.2), dpi=110)
+    for code in range(64):
+        sel = rows["code"] == code
+        order = np.argsort(rows["vtune_v"][sel])
+        ax.plot(rows["vtune_v"][sel][order], rows["f_ghz"][sel][order],
+                color=plt.cm.viridis(code / 63), lw=0.9)
+    ax.axhline(16.0, color="k", lw=0.6, ls="--")
+    ax.axhspan(15.6, 16.4, color="0.9", zorder=0)
+    ax.set_xlabel("vtune (V)")
+    ax.set_ylabel("f (GHz)")
+    ax.set_title("herzlock oscillator, 64 codes, typical, 27 C (schematic, vco bench)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(out: Path) -> None:
+    wave = LOOP_RUN / "lead" / "wave.txt"
+    data = measure.read_wrdata(wave)
+    t = data["time"]
+    fb = measure.crossings(t, data["v(fb)"], 0.6, "rise")
+    ref = measure.crossings(t, data["v(xh.refo)"], 0.6, "rise")
+    fb = fb[fb > 14e-9]
+    err = measure.phase_errors(ref, fb)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=110, sharex=True)
+    step = max(1, len(t) // 4000)
+    a1.plot(t[::step] * 1e9, data["v(vtune)"][::step], lw=0.5)
+    a1.set_ylabel("vtune (V)")
+    a2.plot(fb * 1e9, err * 1e12, ".", ms=2)
+    a2.axhline(0, color="k", lw=0.5)
+    a2.set_ylabel("fb - ref (ps)")
+    a2.set_xlabel("time (ns)")
+    a1.set_title("herzlock transistor loop, typical, reference 120 ps ahead (schematic, loop bench)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main() -> int:
+    try:
+        tuning(ROOT / "doc/tuning.png")
+        lock(ROOT / "doc/lock.png")
+    except measure.MeasureError as err:
+        print(f"plots: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
