@@ -122,15 +122,22 @@ xprs r vss rp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 xnrs r vdd rn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; replica down switch, always on: xnso / 4
 xnrc rn vcn rs vss sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; replica cascode: xncas / 4
 xnr rs iref vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; replica down source, 60 uA: as xnl0
-* amplifier: r on the diode side, out on the output side, output vbp (rises when r is above out)
+* amplifier: r on the diode side, outf on the output side, output vbp (rises when r is above out).
+* outf is out through a 1 us low-pass (xrf, xcf): the matching must follow the output's level,
+* not its motion. Fed from out directly, the loop (unity gain near 18 MHz) made r follow every
+* move of out by changing vbp, and so the up current: a rising out drew more up current, a
+* negative capacitance of about 0.8 pF on out that made the closed PLL ring and grow at 10 MHz
+* (doc/failures.md). At the PLL's crossover the filter leaves 1/30 of that.
+xrf out outf vss rppd w=0.5u l=192u b=0 ; 100 kohm at 260 ohm/sq: with xcf, 1.0 us (160 kHz); the amplifier's gates draw no current
+xcf outf vss cap_cmim w=81.6u l=81.6u   ; 10 pF
 xmnt mtn iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; tail 10 uA: x1/3 of xn0
 xmn1 mn1 r mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; input pair, as xan1
-xmn2 vbp out mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmn1
+xmn2 vbp outf mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmn1
 xmnl1 mn1 mn1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; mirror load, as xanl1
 xmnl2 vbp mn1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; as xmnl1
 xmpt mtp vbpb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; tail 10 uA, as xapt
 xmp1 mp1 r mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; input pair, as xap1
-xmp2 mp2 out mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmp1
+xmp2 mp2 outf mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmp1
 * its currents reach vbp through mirrors (pull-down of I(xmp1), pull-up of I(xmp2)), since vbp
 * (about 0.72 V) sits too close to this half's tail node (out + 0.45 V) for a direct output
 xmpl1 mp1 mp1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; mirror diode, 5 uA at 1 uA/um: gm/ID = 18 at L = 1 um, doc/sizing.md
