@@ -82,7 +82,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
     output has the period of 16 tank cycles (within 1 %) over its last 2 ns."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
-    spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"])
+    spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]

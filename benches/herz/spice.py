@@ -52,19 +52,22 @@ ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown s
                       re.IGNORECASE)
 
 
-def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600) -> str:
+def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600,
+        nice: int = 0) -> str:
     """Write deck_text to folder/run.sp and run ngspice in batch mode there.
 
-    outputs: files the deck must leave in folder. Returns the log. Raises SpiceError on a
-    non-zero exit, an error line in the log, a time-out or a missing output."""
+    outputs: files the deck must leave in folder. nice > 0 lowers the run's priority, so that
+    the many short runs of the band tables leave the cores to the loop's long runs when both
+    share the machine. Returns the log. Raises SpiceError on a non-zero exit, an error line in
+    the log, a time-out or a missing output."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck_text)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     try:
-        proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout_s)
+        cmd = (["nice", "-n", str(nice)] if nice > 0 else []) + ["ngspice", "-b", "run.sp"]
+        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{folder}: ngspice ran past {timeout_s:.0f} s") from None
     log = proc.stdout + proc.stderr
@@ -88,7 +91,7 @@ def cpu_seconds(log: str) -> float:
 
 def run_many(jobs: list, workers: int | None = None) -> list:
     """Run callables in parallel (each starts its own ngspice process); first failure raises."""
-    workers = workers or int(os.environ.get("HERZ_WORKERS", os.cpu_count() or 2))
+    workers = workers or int(os.environ.get("HERZ_WORKERS", max(2, (os.cpu_count() or 2) // 2)))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [f.result() for f in futures]
