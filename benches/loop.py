@@ -66,7 +66,7 @@ def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release
     txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
     txt += ("* vtune preset: the filter's capacitors start at the lock voltage found at this code\n"
             f".ic v(xh.xlpf.n1)={v_preset:.4f} v(xh.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
-    txt += (".option method=trap interp klu\n"
+    txt += (".option method=trap interp klu gmin=1e-10\n"
             ".save v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
             ".control\n"
             f"tran 5p {t_stop:.6g} 0 1.25p\n"

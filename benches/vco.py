@@ -64,7 +64,10 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
     vcc = env["vcc"]
     txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
-    txt += (".option method=trap klu\n"
+    # gmin 1e-10 S (1e-12 by default): the operating point of the whole oscillator level failed
+    # at fast, 105 C, with vtune at 0.90 V without it (doc/failures.md); 100 pA a volt is far
+    # below every bias current here.
+    txt += (".option method=trap klu gmin=1e-10\n"
             f".save v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid)\n"
             ".control\n"
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
