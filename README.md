@@ -30,7 +30,50 @@ vmid and vvar from one sg13_lv_nmos replica.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation in ngspice (no block is drawn or extracted
+yet) and names the run that made it. `signoff sim signoff/herzlock.toml BENCH --corner C` made
+each one; the rows of the specification are judged by `signoff run` in CI.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | LOCK_PPM ppm (worse of the two signs) | loop, tt |
+| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | STEP_PS ps (lead STEP_LEAD ps, lag STEP_LAG ps) | loop, tt |
+| power in lock, both supplies (power) | ≤ 55 mW | POWER_MW mW | loop, tt |
+| settling, reference 120 ps ahead / behind | (runs until settled) | SETTLE_LEAD / SETTLE_LAG ns after hold is released | loop, tt |
+| searched code and preset | | code 40, f(vmid) = 16.028 GHz, vtune preset 0.549 V | loop, tt |
+| lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | 14.72 GHz (27 C), 14.69 GHz (105 C) | vco, tt |
+| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | 19.03 GHz (27 C), 18.95 GHz (105 C) | vco, tt |
+| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 71.6 % (27 C), 71.4 % (105 C) | vco, tt |
+| least step between adjacent codes (osc_band_step) | ≥ 40 MHz | 46.5 MHz (codes 62 → 63) | vco, tt |
+| divider errors at the window's ends (divider_follows) | 0 | 0 (27 C and 105 C) | vco, tt |
+| oscillator gain, least over every code (DR-1) | > 0 | 326 MHz/V | vco, tt |
+| gain at the lock point, peak/mean (DR-4) | ≤ 1.3 | 492 MHz/V, 1.21 | vco, tt |
+| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | 116 / 130 MHz | vco, tt |
+| code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row) | ≥ 0 MHz | 34.9 MHz | drift, tt |
+| pump current up / down, mismatch 0.3 to 0.9 V | | 243.9 / 244.1 uA, 0.10 % | cp, tt |
+| Icp·R1 over corners and both temperature ends (DR-5) | within 2:1 | 2.49 to 3.05 V (1.22:1) | cp, tt/slow/fast at −40 and 105 C |
+| vtune off vmid with hold high, detector driven 6 % off (DR-8) | < 5 mV | 0.053 mV | hold, tt |
+| cnt_clk = f/128 (DR-9) | 128 | 128.01 | divider, tt (128 at every corner and temperature end) |
+| first divider's input range | 14 to 19.5 GHz | 12 to 20 GHz at tt, slow, fast and both temperature ends | cml_div2 |
+| output buffer duty at the crossing, 50 fF per side | 47 to 53 % | 50.0 % (nominal; no mismatch run yet) | outbuf, tt |
+| oscillator start-up loop gain, bank all on (DR-7) | ≥ 3 | 3.04 at slow | vco_core, slow, code 63 |
+| loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 69 deg, 6.8 MHz, 0.77 dB at Kvco 375 MHz/V; 6.0 MHz, 67 deg, 9.1 MHz, 0.63 dB at 490 MHz/V | model/loop_linear (linear model, nominal values, C2 = 0.6 pF with the pump and varactor) |
+| simulation cost of the whole transistor loop | | CPU_PER_NS s of CPU a ns of loop | loop, tt |
+
+Still open (signoff/pending holds each with its reason): the model bench (lock time, no
+restart, bandwidth, peaking, jitter), the spur and buffer benches, the loop at slow and fast
+beyond the transistor half of the two-run form, the logic's full bench and flow, the drawn
+bank, the four faults and the datasheet.
+
+![tuning curves](doc/tuning.png)
+
+*Oscillator frequency against vtune for all 64 codes, typical, 27 C: schematic, vco bench; the
+grey band is the 15.6 to 16.4 GHz that every corner must reach. Made by doc/plots.py.*
+
+![lock transient](doc/lock.png)
+
+*vtune and the feedback's phase error in the whole transistor loop at typical, reference 120 ps
+ahead at the release of hold: schematic, loop bench. Made by doc/plots.py.*
 
 ## Set-up and the two commands
 
