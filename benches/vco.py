@@ -98,8 +98,10 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
 
 def divides_by(t, tank, div, n: int, t_from: float) -> bool:
     """True when the divided signal's last whole period after t_from, from rising edges and
-    from falling edges (each where two lie in the window; at least one), equals n tank periods
-    within 1 %."""
+    from falling edges (each where two lie in the window; at least one), holds n tank periods:
+    the ratio of that period to the tank's mean period in it rounds to n. A slip gives n - 1 or
+    n + 1; the dividers' delay, which still drifts by some ps while their AC couplings settle
+    in the first ns, moves the ratio by a few hundredths only."""
     ct = measure.crossings(t, tank, 0.0, "rise")
     periods = []
     for edge in ("rise", "fall"):
@@ -114,7 +116,7 @@ def divides_by(t, tank, div, n: int, t_from: float) -> bool:
         if len(c) < 2:
             return False
         t_tank = (c[-1] - c[0]) / (len(c) - 1)
-        if abs((b - a) / t_tank / n - 1.0) >= 0.01:
+        if abs((b - a) / t_tank - n) >= 0.5:
             return False
     return True
 

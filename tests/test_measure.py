@@ -166,6 +166,10 @@ def test_divides_by_sixteen():
     by8 = np.sin(2 * math.pi * 2e9 * t + 0.3)
     assert divides_by(t, tank, by16, 16, 1e-9)
     assert not divides_by(t, tank, by8, 16, 1e-9)
+    by17 = np.sin(2 * math.pi * 16e9 / 17 * t + 0.3)
+    assert not divides_by(t, tank, by17, 16, 0.5e-9)      # one slip a period
+    late = np.sin(2 * math.pi * 1e9 * (t - 3e-12 * t / 1e-9) + 0.3)
+    assert divides_by(t, tank, late, 16, 1e-9)             # a delay drifting by 3 ps a ns
     assert not divides_by(t, tank, np.zeros_like(t) - 0.1, 16, 1e-9)   # a dead divider
 
 
