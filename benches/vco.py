@@ -85,7 +85,17 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
     output has the period of 16 tank cycles (within 1 %) over its last 2 ns."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
-    spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
+    try:
+        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
+    except spice.SpiceError as err:
+        # ngspice can stop on its very last time point ("timestep too small" at t = tstop,
+        # seen once in 192 runs at fast, 105 C); the same run 5 ps longer goes through. Any
+        # other failure, or a second one, stands.
+        if "imestep too small" not in str(err):
+            raise
+        t_stop += 5e-12
+        (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s\n")
+        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]
