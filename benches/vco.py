@@ -40,8 +40,9 @@ DIV16_N = "v(xdiv.d4n)"
 
 
 def deck(env: dict, code: int, vtune: float | None, t_stop: float,
-         temp: float | None = None) -> str:
-    """One oscillator run: vtune = None ties vtune to vmid; temp overrides the corner's."""
+         temp: float | None = None, shift: float = 0.0) -> str:
+    """One oscillator run: vtune = None ties vtune to vmid; temp overrides the corner's; shift
+    moves the divider's reset release (a breakpoint) later by that many seconds."""
     kick = 0.05
     txt = decks.preamble(env, f"vco bench, code {code}", ["vco", "divider"])
     if temp is not None:
@@ -49,7 +50,8 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
     txt += ("* the bench's stimulus: band code and bias enable as static levels; the divider's\n"
             "* reset low at the operating point (its TSPC stages are bistable there), released\n"
             "* at 0.3 ns\n")
-    txt += "ven en 0 {vdd}\nvrstb rstb 0 PWL(0 0 0.3n 0 0.35n {vdd})\n"
+    t_r = 0.3e-9 + shift
+    txt += f"ven en 0 {{vdd}}\nvrstb rstb 0 PWL(0 0 {t_r:.6g} 0 {t_r + 50e-12:.6g} {{vdd}})\n"
     txt += "".join(f"vb{k} b{k} 0 {{{'vdd' if (code >> k) & 1 else '0'}}}\n" for k in range(6))
     txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
             "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
@@ -88,14 +90,17 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
     try:
         spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
     except spice.SpiceError as err:
-        # ngspice can stop on its very last time point ("timestep too small" at t = tstop,
-        # seen once in 192 runs at fast, 105 C); the same run 5 ps longer goes through. Any
-        # other failure, or a second one, stands.
+        # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
+        # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
+        # reset release in 3 of 192 at -40 C); the same run with both breakpoints moved by a
+        # few ps goes through. Any other failure, or a second one, stands.
         if "imestep too small" not in str(err):
             raise
         t_stop += 5e-12
-        (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s\n")
-        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
+        (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
+                                          "with the reset released 7 ps later\n")
+        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12), folder, ["wave.txt"],
+                  nice=10)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]
