@@ -26,8 +26,19 @@ VCO_RUN = ROOT / "build/signoff/herzlock.sim.vco/spec/vco/tt"
 LOOP_RUN = ROOT / "build/signoff/herzlock.sim.loop/spec/loop/tt"
 
 
-def tuning(out: Path) -> None:
-    table = VCO_RUN / "vco_table.csv"
+def run_temp(folder: Path) -> str:
+    """The junction temperature of a run, from the header signoff wrote for it."""
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise measure.MeasureError(f"{header}: no header; not a signoff run folder")
+    for line in header.read_text().splitlines():
+        if line.startswith(".temp"):
+            return f"{float(line.split()[1]):g} C"
+    raise measure.MeasureError(f"{header}: no .temp line")
+
+
+def tuning(out: Path, run: Path = VCO_RUN) -> None:
+    table = run / "vco_table.csv"
     if not table.is_file():
         raise measure.MeasureError(f"{table}: run `make vco` first")
     rows = np.genfromtxt(table, delimiter=",", names=True)
@@ -41,13 +52,14 @@ def tuning(out: Path) -> None:
     ax.axhspan(15.6, 16.4, color="0.9", zorder=0)
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("herzlock oscillator, 64 codes, typical, 27 C (schematic, vco bench)", fontsize=9)
+    ax.set_title(f"herzlock oscillator, 64 codes, typical, {run_temp(run)} (schematic, vco bench)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def lock(out: Path) -> None:
-    wave = LOOP_RUN / "lead" / "wave.txt"
+def lock(out: Path, run: Path = LOOP_RUN) -> None:
+    wave = run / "lead" / "wave.txt"
     data = measure.read_wrdata(wave)
     t = data["time"]
     fb = measure.crossings(t, data["v(fb)"], 0.6, "rise")
@@ -69,9 +81,12 @@ def lock(out: Path) -> None:
 
 
 def main() -> int:
+    """doc/plots.py [VCO_RUN_FOLDER [LOOP_RUN_FOLDER]]: defaults are the folders that
+    `make vco` and `make loop` leave."""
+    args = [Path(a) for a in sys.argv[1:]]
     try:
-        tuning(ROOT / "doc/tuning.png")
-        lock(ROOT / "doc/lock.png")
+        tuning(ROOT / "doc/tuning.png", args[0] if args else VCO_RUN)
+        lock(ROOT / "doc/lock.png", args[1] if len(args) > 1 else LOOP_RUN)
     except measure.MeasureError as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1

@@ -36,20 +36,20 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | LOCK_PPM ppm (worse of the two signs) | loop, tt |
-| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | STEP_PS ps (lead STEP_LEAD ps, lag STEP_LAG ps) | loop, tt |
-| power in lock, both supplies (power) | ≤ 55 mW | POWER_MW mW | loop, tt |
-| settling, reference 120 ps ahead / behind | (runs until settled) | SETTLE_LEAD / SETTLE_LAG ns after hold is released | loop, tt |
+| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | **missed: 30.9 ppm** (reference 120 ps ahead, not settled after 400 ns); 7.2 ppm with it 118 ps behind | loop, tt |
+| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | 118.4 ps (+121.5 ps ahead, −118.4 ps behind) | loop, tt |
+| power in lock, both supplies (power) | ≤ 55 mW | 29.0 mW | loop, tt |
+| settling to 20 ppm, reference ahead / behind | | not within 400 ns (−31 ppm at the end, phase drifting −27 → −22 ps) / 257 ns | loop, tt |
 | searched code and preset | | code 40, f(vmid) = 16.028 GHz, vtune preset 0.549 V | loop, tt |
-| lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | 14.72 GHz (27 C), 14.69 GHz (105 C) | vco, tt |
-| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | 19.03 GHz (27 C), 18.95 GHz (105 C) | vco, tt |
-| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 71.6 % (27 C), 71.4 % (105 C) | vco, tt |
+| lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | tt 14.74 / 14.69 GHz (−40 / 105 C); slow 14.14 / 14.08; fast 15.39 / 15.35 | vco |
+| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | tt 19.06 / 18.95 GHz (−40 / 105 C); slow 18.67 / 18.51; fast 19.45 / 19.37 | vco |
+| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 68.4 % (fast, −40 C) at worst; tt 72.4 / 71.4 %, slow 71.3 / 70.3 % | vco |
 | least step between adjacent codes (osc_band_step) | ≥ 40 MHz | 46.5 MHz (codes 62 → 63) | vco, tt |
-| divider errors at the window's ends (divider_follows) | 0 | 0 (27 C and 105 C) | vco, tt |
-| oscillator gain, least over every code (DR-1) | > 0 | 326 MHz/V | vco, tt |
+| divider errors at the window's ends (divider_follows) | 0 | 0 at tt, slow and fast, each at −40 and 105 C | vco |
+| oscillator gain, least over every code (DR-1) | > 0 | 294 MHz/V (slow, −40 C) at worst; 326 at tt, 27 C | vco |
 | gain at the lock point, peak/mean (DR-4) | ≤ 1.3 | 492 MHz/V, 1.21 | vco, tt |
-| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | 116 / 130 MHz | vco, tt |
-| code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row) | ≥ 0 MHz | 34.9 MHz | drift, tt |
+| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | tt 116 / 130 MHz (27 C); least 100 / 109 MHz (fast) | vco |
+| code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row lock_across_temperature) | ≥ 0 MHz | tt 34.9, slow 42.5, fast 67.1 MHz | drift |
 | pump current up / down, mismatch 0.3 to 0.9 V | | 243.9 / 244.1 uA, 0.10 % | cp, tt |
 | Icp·R1 over corners and both temperature ends (DR-5) | within 2:1 | 2.49 to 3.05 V (1.22:1) | cp, tt/slow/fast at −40 and 105 C |
 | vtune off vmid with hold high, detector driven 6 % off (DR-8) | < 5 mV | 0.053 mV | hold, tt |
@@ -58,7 +58,7 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 | output buffer duty at the crossing, 50 fF per side | 47 to 53 % | 50.0 % (nominal; no mismatch run yet) | outbuf, tt |
 | oscillator start-up loop gain, bank all on (DR-7) | ≥ 3 | 3.04 at slow | vco_core, slow, code 63 |
 | loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 69 deg, 6.8 MHz, 0.77 dB at Kvco 375 MHz/V; 6.0 MHz, 67 deg, 9.1 MHz, 0.63 dB at 490 MHz/V | model/loop_linear (linear model, nominal values, C2 = 0.6 pF with the pump and varactor) |
-| simulation cost of the whole transistor loop | | CPU_PER_NS s of CPU a ns of loop | loop, tt |
+| simulation cost of the whole transistor loop | | 9.4 s of CPU a ns of loop; 72 min for the bench at tt | loop, tt |
 
 Still open (signoff/pending holds each with its reason): the model bench (lock time, no
 restart, bandwidth, peaking, jitter), the spur and buffer benches, the loop at slow and fast
@@ -67,13 +67,17 @@ bank, the four faults and the datasheet.
 
 ![tuning curves](doc/tuning.png)
 
-*Oscillator frequency against vtune for all 64 codes, typical, 27 C: schematic, vco bench; the
-grey band is the 15.6 to 16.4 GHz that every corner must reach. Made by doc/plots.py.*
+*Oscillator frequency against vtune (0.30, vmid, 0.90 V) for all 64 codes, typical, −40 C:
+schematic, `signoff sim signoff/herzlock.toml vco --corner tt --at temp=-40`; the grey band is
+the 15.6 to 16.4 GHz that every corner must reach. Made by doc/plots.py from that run.*
 
 ![lock transient](doc/lock.png)
 
 *vtune and the feedback's phase error in the whole transistor loop at typical, reference 120 ps
-ahead at the release of hold: schematic, loop bench. Made by doc/plots.py.*
+ahead at the release of hold: schematic, `make loop`. The phase settles on the detector and
+pump's static offset (about −20 ps) by a slow tail, still −31 ppm after 400 ns: lock_typical is
+not met yet. The vtune band is the oscillator's 32 GHz ripple at the varactor's sources and
+drains. Made by doc/plots.py from that run.*
 
 ## Set-up and the two commands
 

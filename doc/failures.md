@@ -1,0 +1,63 @@
+# herzlock design failures
+
+Each failure met while designing, as symptom | cause | fix. All runs are schematic simulations;
+the corner is typical unless the note names another.
+
+## logic (band search)
+- vvp 13 segfaulted at time 0 | a declaration with an initialiser inside a for-loop body in a function (`byte ch = s[i];`) | loop variables declared before the loop.
+- bench's time bound failed on the dead-top case | the bound assumed every window lasts P, a timed-out window lasts 2P | bound adds P per timed-out window.
+- `$finish called` line followed the loop-mode answer | Icarus prints it at $finish | `$finish(0)`.
+## loop numbers (linear model, behavioural loop)
+- third pole from the varactor's ~1 pF cost 10-15 deg of margin, 1.7 dB peaking at x1.4 | a 27 MHz pole with C3 = C2 + 0.55 pF interacts with the zero and with C2 (C1/(C2+C3) = 18.6) | no drawn C2, R3 = 500 ohm, R1 = 11 kohm.
+- behavioural loop started from ~1.9 ns of phase error instead of 100 ps | fb high at t = 0: the detector took a spurious down edge | both clocks start low.
+- lock error jumped in steps of 25 ppm near 2 us (false settle 1.86 us) | `meas` keeps 7 digits, edge times quantised to 1 ps | each edge measured as an offset from its nominal time.
+## sizing and bias
+- sizing figures wrong or spurious | ngspice reads `$nx[n]` as an index into a variable, and each `meas` prints `name = value`, which signoff takes as a figure | vectors copied to plain names; intermediate measures sent to /dev/null.
+- bias core stuck at nA after en rose | start-up sensed VBE with an nmos that already conducted at 0.5 V | start-up senses a copy of the core current.
+- vmid at 0.580 V, not 0.600 V | first amplifier's output rested at a level other than its load's: systematic offset | amplifier load at the output device's current density (0.5985 V).
+- vmid at 0.662 V and unsettled at slow, -40 C | an nmos input pair at 0.57 V leaves its tail no headroom | pmos input pairs on vcc in their own wells.
+- outputs leaked 0.5 to 1.1 uA with en low at fast-hot | the emitter foot's off leakage kept the core weakly running (L = 0.5 um leaks more here than 0.13 um) | two foot devices in series: 152 nA.
+## oscillator
+- coil came out as 0.06 nH | the two halves' coupling had opposite polarity, so the mutual inductance subtracted | second half written from the centre-tap side.
+- an off bank bit looked like an on bit (ratio 1.02, Q 8) | junction areas written `{w*0.34}` without the um unit: a square millimetre | `{w*0.34u}`.
+- bank bits up to 47 % off binary, LSB tiny | two 76 um rppd bias resistors a node (3.6 fF each) swamped the unit | one 19 kohm rppd a node to a per-bit bias node held at AC ground by the two sides; trimmed unit capacitors on the small bits.
+- varactor Q of 4.7 with one multi-finger device | the rfmode=1 model has a fixed 40 ohm gate contact resistance per instance | parallel 1 um single-finger copies with m=.
+- Kvco fell to 165 MHz/V at the top of the window (peak/mean >= 1.4) | with the replica near threshold every section's C-V step sat below vmid | replica at 20 uA/um, wider stagger (0.12 x vvar steps), larger end sections; the bias cell's replica moved to the same density (W = 2.5 um at 50 uA).
+- start-up loop gain 2.17 at slow with the bank all on (DR-7 needs 3) | tank only 238 ohm at 14 GHz where the coil's Q is 8.9 | coupling capacitor 80 -> 200 fF, tail x36 = 3.6 mA, pair Nx 4 -> 6, base resistors 5.5 -> 10 kohm.
+- bench frequencies up to 100 MHz off, one measure failed | the window fell while bias networks were settling, and ran past the end | measure 20 cycles from 2.5 ns, simulate to 4.2 ns.
+- band edges moved by about 11 fF of load between runs | the divider's input capacitance changed while it was designed | xcfix in levels/vco.sp re-centred whenever the load cells change.
+## pump and filter
+- down current 319 uA instead of 240 | the reference had 5 um fingers, the legs 10 um, and the model's current depends on finger width | 5 um fingers on every mirror device.
+- up/down mismatch 7.1 % at slow with out = 0.9 V | the up source nears triode; nmos gm*ro about 33 | replica branch and a matching amplifier setting the up sources' gates so that up equals down at the output's voltage.
+- at -40 C with out = 0.3 V the matching loop lost control | vbp (0.72 V) too close to the pmos half's tail node | that half's output goes through mirrors.
+- at -40 C the transient started with every source off, later 1.6 mA | a cascode bias depended on the branch it cascoded (a zero-current state) | bias branches uncascoded.
+- the matching loop oscillated near 100 MHz | two high-impedance poles | 2 pF Miller capacitor with 1.5 kohm rppd in series.
+- the pump's output capacitance (110-135 fF) alone exceeded C2 | large amplifier input pairs | 8 um x 0.25 um pairs, about 80 fF.
+- filter as first planned: 29 deg of margin, 6 dB of peaking | the varactor and C3 sit in parallel with C2 below the third pole | R1 11 kohm, C1 27 pF, C2 0.05 pF kit (0.13 pF with the pump), R3 0.5 kohm, no kit C3 (doc/loop_numbers.md).
+- the hold bench's operating point failed with the PFD running | its dynamic flip-flops have two stable states at DC | the PFD's hold released at 5 ns by a driven level.
+- R1 1 um wide against the bias cell's 2 um Rref | R1 made 2 um wide (DR-5 matching).
+## detector, reference buffer, TSPC
+- PFD reset pulse of 370 ps | the kit's gates take 35-55 ps each; a four-inverter delay chain sat on top of a five-stage loop | chain removed, loop shortened.
+- PFD too steep near lock (slope 1.25-1.6, pump charge 1.75) with a 100-130 ps reset | the AND gate's load on the flip-flop nodes changed with the other input's state, and such short pulses neither settle nor let the pump switch | one inverter a side isolates the reset path, series stacks mirrored: reset about 180 ps at typical, slopes 1.10 (outputs) and 1.13 (pump).
+- up/upb and dn/dnb crossed up to 15 ps apart (20 ps at slow) | the transmission-gate side was faster than the inverter side | first inverter and the gate resized: 3-7 ps at all corners.
+- refbuf duty read 64 % with a square input | the bench's pulse started at its low level, charging the coupling capacitor wrong | the square starts at its mid level; feedback resistor 50 -> 20 kohm (input re-settles in 20 ns).
+- refbuf jitter 1.16 ps an edge at the smallest input | noise of the small first two stages | widened 4x and 2x: 0.6 ps, +80 uW.
+- bench traps: `eq` and `asin` are reserved in ngspice; `let` vectors vanish after `reset` and a new `tran`; `meas` prints a figure-shaped line (intermediate measures to /dev/null); a noise input source needs `ac 1`.
+## CML buffer and dividers
+- stage 2 did not divide with the first cut (HBT data pairs over an nmos clock pair over an nmos tail): its output followed its 8 GHz input | a MOS clock pair needs about +-0.15 V to steer the tail and the coupled CML swing gave +-0.09 V; two HBT levels do not fit at slow-cold (1.425 - 0.95 = 0.47 V at the emitters) | single-level HBT latch with clock "stealer" transistors, which steers with about +-0.1 V.
+- fb = 1 GHz (f/16) at typical and fast, 105 C, with 450 ohm loads | stage 3's +-0.08 V at 0.375 mA was too small; stage 4 passed its clock through | 600 ohm loads: 0.22 V swing at stages 3 and 4, 0.45 V at stage 1.
+- cml2cmos duty 67 %, then 64 % | one mirror-loaded pair with +-0.055 V at its gates switched only partly; after a preamp the inverter's switching point sat 0.25 V below the middle of its input swing | preamp plus an AC-coupled first inverter held at its switching point by a replica: 52 to 53 %.
+- outbuf swing 1.04 V and 8.7 mW | a 500 um, L = 0.25 um tail whose drain capacitance drew surges from the 32 GHz emitter ripple | 200 um at L = 0.13 um and a 30 fF coupling capacitor: 7.9 mW.
+- the cml2cmos bench failed at 105 C (999 MHz out) | its 2 GHz sine stimulus left stage 4's latches half on long enough to ring | stage 4 driven with stage 3's real edges.
+- bench bugs: a +-1 edge-count tolerance falsely failed 18.5 GHz (now +-2); the cnt_clk measure ran past the end at fast (now 30 ns from 5 ns).
+- a 4.3 kohm bias resistor came out 8.4 kohm | rppd's head resistance and an l of twice the value | rppd sized as R = 260 l/w + 67/w (ohm, um).
+## benches (lead)
+- vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
+- every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
+## closed loop (lead)
+- the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
+- with C2 = 0.05 pF each pump pulse moved the pump output by about 0.2 V | C2 had been cut to keep the phase margin with the varactor's capacitance counted in it | C2 = 0.45 pF: 67 to 69 deg of margin in the linear model, about 50 mV a pulse.
+- the operating point of the oscillator level failed at fast, 105 C, with vtune at 0.90 V (48 of 192 vco runs, and the drift bench) | singular matrix at the core's collector and the varactor's bias resistors during gmin and source stepping | gmin 1e-10 S in the oscillator and loop decks (100 pA a volt, far below every bias current).
+- the vco bench counted 13 divider errors at slow, -40 C (codes 0 to 7 above 17.9 GHz) where the divide-by-16 period was 16.2 tank periods | the check allowed 1 % on the period, and the dividers' delay still drifts by about 10 ps while their AC couplings settle in the first ns | the check asks that the ratio round to 16 (a slip gives 15 or 17): 0 errors on the same runs.
+- vco runs at fast stopped with "timestep too small" on a breakpoint (1 of 192 at 105 C at t = tstop; 2 of 192 at -40 C at the divider reset release, 0.3 ns) | ngspice step control failing on the core HBT while the kicked tank starts | such a run is repeated once with both breakpoints moved by a few ps (recorded in retry.txt); any other failure, or a second one, stands.
+- lock_typical missed at typical, attempt 1: 30.9 ppm after 400 ns with the reference 120 ps ahead (7.2 ppm, settled at 257 ns, with it 118 ps behind) | in lock the feedback leads by about 15 to 27 ps (the detector and pump's static offset, about -20 ps in the pfd bench), so the lead run corrects about 145 ps and its slow integral tail (the zero at 0.54 MHz) still drifts the phase 1.2 ps every 40 ns at the end | open: remove the static offset, and size the run's length to the tail (at 9.4 s of CPU a ns of loop, 600 ns at typical costs about 95 minutes).
