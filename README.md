@@ -37,7 +37,8 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 | figure | limit | result | run |
 |---|---|---|---|
 | lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | **missed: 30.9 ppm** (reference 120 ps ahead, not settled after 400 ns); 7.2 ppm with it 118 ps behind | loop, tt |
-| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | 118.4 ps (+121.5 ps ahead, −118.4 ps behind) | loop, tt |
+| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | tt 118.4 ps (+121.5 ahead, −118.4 behind); slow 118.1; fast 116.3 | loop |
+| ten reference cycles on transistors at slow / fast (transistor half of the two-run form) | | one feedback edge a reference edge at both; phase error +124 → +60 / −118 → −99 ps (slow), +124 → +33 / −116 → −124 ps (fast: the lag run not yet correcting) | loop, slow and fast |
 | power in lock, both supplies (power) | ≤ 55 mW | 29.0 mW | loop, tt |
 | settling to 20 ppm, reference ahead / behind | | not within 400 ns (−31 ppm at the end, phase drifting −27 → −22 ps) / 257 ns | loop, tt |
 | searched code and preset | | code 40, f(vmid) = 16.028 GHz, vtune preset 0.549 V | loop, tt |
