@@ -61,8 +61,9 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 | loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 69 deg, 6.8 MHz, 0.77 dB at Kvco 375 MHz/V; 6.0 MHz, 67 deg, 9.1 MHz, 0.63 dB at 490 MHz/V | model/loop_linear (linear model, nominal values, C2 = 0.6 pF with the pump and varactor) |
 | simulation cost of the whole transistor loop | | 9.4 s of CPU a ns of loop; 72 min for the bench at tt | loop, tt |
 
-Still open (signoff/pending holds each with its reason): the model bench (lock time, no
-restart, bandwidth, peaking, jitter), the spur and buffer benches, the loop at slow and fast
+Still open (signoff/pending holds each with its reason): lock_typical (the first transistor
+loop locks from a reference behind but not yet, within its 400 ns, from one ahead: attempt 1 of
+the row), the model bench (lock time, no restart, bandwidth, peaking, jitter), the spur and buffer benches, the loop at slow and fast
 beyond the transistor half of the two-run form, the logic's full bench and flow, the drawn
 bank, the four faults and the datasheet.
 
@@ -85,7 +86,8 @@ drains. Made by doc/plots.py from that run.*
 On a fresh machine of this project's kind (Debian with ngspice, Icarus Verilog, Yosys, g++ and
 the `signoff` command), from a clone:
 
-    make loop     # the main job: band table, band search and the whole transistor loop at typical
+    make loop     # the main job: band table, band search and the whole transistor loop at
+                  # typical, printing its lock figures (about 70 minutes on 8 cores)
     make test     # the project's tests: measurements, the loop model, the band search bench
 
 Each installs what it needs first (`make deps`: the Python packages of requirements.txt) and
