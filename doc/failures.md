@@ -60,4 +60,4 @@ the corner is typical unless the note names another.
 - the operating point of the oscillator level failed at fast, 105 C, with vtune at 0.90 V (48 of 192 vco runs, and the drift bench) | singular matrix at the core's collector and the varactor's bias resistors during gmin and source stepping | gmin 1e-10 S in the oscillator and loop decks (100 pA a volt, far below every bias current).
 - the vco bench counted 13 divider errors at slow, -40 C (codes 0 to 7 above 17.9 GHz) where the divide-by-16 period was 16.2 tank periods | the check allowed 1 % on the period, and the dividers' delay still drifts by about 10 ps while their AC couplings settle in the first ns | the check asks that the ratio round to 16 (a slip gives 15 or 17): 0 errors on the same runs.
 - vco runs at fast stopped with "timestep too small" on a breakpoint (1 of 192 at 105 C at t = tstop; 2 of 192 at -40 C at the divider reset release, 0.3 ns) | ngspice step control failing on the core HBT while the kicked tank starts | such a run is repeated once with both breakpoints moved by a few ps (recorded in retry.txt); any other failure, or a second one, stands.
-- lock_typical missed at typical, attempt 1: 30.9 ppm after 400 ns with the reference 120 ps ahead (7.2 ppm, settled at 257 ns, with it 118 ps behind) | in lock the feedback leads by about 15 to 27 ps (the detector and pump's static offset, about -20 ps in the pfd bench), so the lead run corrects about 145 ps and its slow integral tail (the zero at 0.54 MHz) still drifts the phase 1.2 ps every 40 ns at the end | open: remove the static offset, and size the run's length to the tail (at 9.4 s of CPU a ns of loop, 600 ns at typical costs about 95 minutes).
+- lock_typical missed at typical, attempt 1: 30.9 ppm after 400 ns with the reference 120 ps ahead (7.2 ppm, settled at 257 ns, with it 118 ps behind) | in lock the feedback leads by about 15 to 27 ps (the detector and pump's static offset, about -20 ps in the pfd bench), so the run with the reference ahead corrects about 145 ps and its slow integral tail (the zero at 0.54 MHz) still drifts the phase 1.2 ps every 40 ns at the end | open: remove the static offset, and size the run's length to the tail (at 9.4 s of CPU a ns of loop, 600 ns at typical costs about 95 minutes).
