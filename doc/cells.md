@@ -33,7 +33,7 @@ diode-connected device to `vss` and mirrors it. Nominal values at typical:
 
 | port (bias) | port (cell) | reference | use in the cell |
 |---|---|---|---|
-| ivco | vco_core itail | 100 uA, from vcc | tail ≈ 3 mA (×30) |
+| ivco | vco_core itail | 100 uA, from vcc | tail 3.6 mA (×36: start-up gain ≥ 3 at slow with the bank all on) |
 | ibuf | outbuf ibias | 100 uA, from vcc | ≈ 6 mA in all |
 | idiv0 | cml_div2 ibias (stage 1, 16 GHz) | 150 uA, from vcc | ×20 in the cell: 3 mA |
 | idiv1 | cml_div2 ibias (stage 2) | 100 uA, from vcc | 2 mA |
@@ -48,8 +48,8 @@ constant-gm core leave its zero state when `en` rises.
 ## Tuning voltages (DR-1, DR-4, DR-6)
 - `vmid`: the hold level of vtune, ≈ 0.60 V, the middle of the window 0.30 to 0.90 V.
 - `vvar`: the varactor's gate bias = vmid + Vgs of one diode-connected sg13_lv_nmos replica
-  (l = 0.25 um, the varactor's length), so that the varactor's C-V step sits at vtune ≈ vmid at
-  every corner and temperature. The varactor may draw at most 2 uA from vvar; bias holds vvar
+  (l = 0.25 um, the varactor's length, at 20 uA/um: vvar ≈ vmid + 0.58 V at typical), so that
+  the varactor's staggered C-V steps sit about vtune ≈ vmid at every corner and temperature. The varactor may draw at most 2 uA from vvar; bias holds vvar
   within 5 mV under that load.
 - The varactor's gates are AC-coupled to the tank through cap_cmim and biased from vvar through
   rppd; vtune drives sources and drains, so capacitance falls and f rises with vtune.
@@ -69,5 +69,8 @@ constant-gm core leave its zero state when `en` rises.
 - `fb`: 500 MHz from the first TSPC ÷2; `cnt_clk` = fb ÷ 4 = f/128 (DR-9).
 
 ## Loop numbers (architecture, Loop budget)
-Kvco ≈ 375 MHz/V, Icp = 240 uA, N = 32, R1 ≈ 10.5 kΩ rppd, C1 ≈ 27 pF cap_cmim,
-C2 ≈ 0.45 pF, third pole ≈ 27 MHz (R3, C3).
+Planned: Kvco ≈ 375 MHz/V, Icp = 240 uA, N = 32, R1 ≈ 10.5 kΩ rppd, C1 ≈ 27 pF cap_cmim,
+C2 ≈ 0.45 pF, third pole ≈ 27 MHz (R3, C3). Built (doc/loop_numbers.md, cells/lpf.sp): R1 =
+11 kΩ, C1 = 27 pF, C2 = 0.45 pF drawn (about 0.6 pF with the pump, wire and varactor), R3 =
+0.5 kΩ with the varactor's own vtune capacitance as C3; the measured Kvco at the lock point is
+about 490 MHz/V at typical.
