@@ -31,9 +31,10 @@ LoopParams design() {
     p.n = 32;
     p.r1 = 11.0e3;   // 10.5 k of the budget raised 5 %: bandwidth at x0.7 back above 4.8 MHz
     p.c1 = 27e-12;
-    p.c2 = 0.1e-12;  // no drawn capacitor: pump output and wire; 0.45 pF here plus C3 costs 5 deg
+    p.c2 = 0.6e-12;  // 0.45 pF drawn (cells/lpf.sp) + pump output and wire: each pump pulse then
+                     // moves the pump output about 50 mV, not 0.2 V (doc/failures.md)
     p.r3 = 500.0;    // isolates the pump node from the tank; noise 2.9 nV/rtHz, pole far above crossover
-    p.c3 = 1.0e-12;  // the varactor's vtune node (about 1 pF) is all of C3
+    p.c3 = 0.2e-12;  // the varactor's vtune node (about 0.2 pF, lpf bench) is all of C3
     p.fref = 500e6;
     return p;
 }
