@@ -75,8 +75,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as err:
-        print(f"drift bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "drift")

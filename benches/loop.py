@@ -240,8 +240,4 @@ def short_form(env: dict, runs: dict, t_release: float, logs: list, t_stop: floa
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as err:
-        print(f"loop bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "loop")

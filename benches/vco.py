@@ -191,8 +191,4 @@ def read_vmid(folder: Path) -> float:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as err:
-        print(f"vco bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco")

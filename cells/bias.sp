@@ -100,9 +100,9 @@ xnto ntd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 
 * ---- reference string: vrm = vdd/2 (vmid and the iref_cp reference) -----------------------
 xrd1 vdd s3 vss rppd w=0.5u l=115u b=0                                                  ; 60 kohm units, four alike for the ratio; 5 uA in all
-xrd2 s3 vrm vss rppd w=0.5u l=115u b=0
-xrd3 vrm s1 vss rppd w=0.5u l=115u b=0
-xrd4 s1 sf vss rppd w=0.5u l=115u b=0
+xrd2 s3 vrm vss rppd w=0.5u l=115u b=0  ; as xrd1
+xrd3 vrm s1 vss rppd w=0.5u l=115u b=0  ; as xrd1
+xrd4 s1 sf vss rppd w=0.5u l=115u b=0  ; as xrd1
 xnsf sf en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; string foot, 5 uA in triode: < 1 mV (0.2 % of vrm); open when en low
 xcvr vrm vss cap_cmim w=20u l=20u                                                       ; 0.6 pF: string noise filtered (with 60 kohm: 4 MHz)
 
@@ -111,9 +111,9 @@ xcvr vrm vss cap_cmim w=20u l=20u                                               
 * vcc = 1.425 V and -40 C, where an NMOS pair would leave its tail none), NMOS mirror load.
 xpit ti pg vcc vcc sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u     ; tail 5 uA: a fifth of the core unit at the same density (doc/sizing.md)
 xpi1 di1 z ti ti sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u           ; pair, 2.5 uA each at 0.5 uA/um, L = 0.5 um: gm/ID = 18 (doc/sizing.md); own well at ti
-xpi2 oi vrm ti ti sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpi2 oi vrm ti ti sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; as xpi1, its matched half
 xni1 di1 di1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; mirror load, 2.5 uA/um, L = 1 um: VGS = 0.35 V, gm*ro = 33 (doc/sizing.md)
-xni2 oi di1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xni2 oi di1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xni1, its matched half
 xpio oi en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; off: Pm gates to vdd, iref_cp off
 xcci oi vdd cap_cmim w=37u l=37u                                                        ; 2 pF: dominant pole of the Rref loop
 xpm1 z oi vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u         ; 30 uA at 3 uA/um, L = 1 um: gm/ID = 7, VSG = 0.61 V (doc/sizing.md)
@@ -127,9 +127,9 @@ cwir iref_cp vss 80f
 * needs it (no systematic offset). Nout sinks the replica's 50 uA and Pup's 50 uA.
 xpmt tm pg vcc vcc sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u     ; tail 5 uA (doc/sizing.md)
 xpm1a dm1 vmid tm tm sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u        ; pair, 2.5 uA each, gm/ID = 18, gm = 45 uS (doc/sizing.md)
-xpm2a om vrm tm tm sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xpm2a om vrm tm tm sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; as xpm1a, its matched half
 xnl1 dm1 dm1 vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; mirror load at 6.25 uA/um, the density of Nout (1/40 of it)
-xnl2 om dm1 vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xnl2 om dm1 vss vss sg13_lv_nmos w=0.4u l=0.25u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; as xnl1, its matched half
 xnmo om enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off: Nout off
 xnout vmid om vss vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u ; 100 uA at 6.25 uA/um, L = 0.25 um: gm/ID = 13, gm = 1.3 mS, VGS = 0.41 V (doc/sizing.md)
 xccm om vmid cap_cmim w=52u l=52u                                                       ; 4 pF Miller: GBW 1.8 MHz, below gm(Nout)/29 pF = 7 MHz with the filter capacitor on

@@ -24,9 +24,9 @@
 xb0 tp tn b0 vdd vss capbank_bit units=1  cw=2.130u   ; LSB: Cu trimmed up for the fixed bias load
 xb1 tp tn b1 vdd vss capbank_bit units=2  cw=2.095u   ; trimmed as xb0
 xb2 tp tn b2 vdd vss capbank_bit units=4  cw=2.080u   ; trimmed as xb0
-xb3 tp tn b3 vdd vss capbank_bit units=8  cw=2.075u
-xb4 tp tn b4 vdd vss capbank_bit units=16 cw=2.070u
-xb5 tp tn b5 vdd vss capbank_bit units=32 cw=2.070u
+xb3 tp tn b3 vdd vss capbank_bit units=8  cw=2.075u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
+xb4 tp tn b4 vdd vss capbank_bit units=16 cw=2.070u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
+xb5 tp tn b5 vdd vss capbank_bit units=32 cw=2.070u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
 cwtp tp vss 4f   ; wire: tp feed along the bank, 100 um of TopMetal2 at 0.04 fF/um
 cwtn tn vss 4f   ; wire: tn feed along the bank, 100 um of TopMetal2 at 0.04 fF/um
 .ends capbank

@@ -16,10 +16,10 @@
 * gate contact resistance per device, which m divides (Q about 14 at full inversion, 20 depleted).
 * Ports: tp tn vtune vvar vss.
 .subckt varactor tp tn vtune vvar vss
-xs1 tp tn vtune vvar vss varactor_section nf=5 cw=7u
-xs2 tp tn vtune lv2 vss varactor_section nf=1 cw=3.2u
-xs3 tp tn vtune lv3 vss varactor_section nf=2 cw=4.5u
-xs4 tp tn vtune lv4 vss varactor_section nf=2 cw=4.5u
+xs1 tp tn vtune vvar vss varactor_section nf=5 cw=7u     ; gates at vvar: the step at the top of the window; the largest end section holds the gain up there (peak/mean 1.21, vco bench)
+xs2 tp tn vtune lv2 vss varactor_section nf=1 cw=3.2u    ; gates at 0.88 vvar: the step near vmid, where the others overlap; the smallest, so the gain does not peak there (DR-4)
+xs3 tp tn vtune lv3 vss varactor_section nf=2 cw=4.5u    ; gates at 0.76 vvar: the step below vmid
+xs4 tp tn vtune lv4 vss varactor_section nf=2 cw=4.5u    ; gates at 0.64 vvar: the step at the bottom of the window, end section
 * level divider: 3 x 72 + 384 kohm
 xrd1 vvar lv2 vss rppd w=0.4u l=22u b=4     ; 72 kohm: lv2 = 0.88 vvar
 xrd2 lv2 lv3 vss rppd w=0.4u l=22u b=4      ; 72 kohm: lv3 = 0.76 vvar

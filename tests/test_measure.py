@@ -187,3 +187,19 @@ def test_drift_pick_code_known_answer(monkeypatch, tmp_path, offset):
     expect = min(range(64), key=lambda c: abs(18.2e9 + offset - 50e6 * c - 16e9))
     assert code == expect and abs(f - 16e9) <= 25e6
     assert len(set(calls)) <= 8          # a bisection, not a sweep of all 64 codes
+
+
+def test_bench_main_fails_without_figure(capsys):
+    from benches.herz import spice
+
+    def broken():
+        raise MeasureError("no wave.txt")
+
+    with pytest.raises(SystemExit) as exc:
+        spice.bench_main(broken, "vco")
+    assert exc.value.code == 1
+    out = capsys.readouterr()
+    assert "vco bench failed: no wave.txt" in out.err and "=" not in out.out
+    with pytest.raises(SystemExit) as exc:
+        spice.bench_main(lambda: 0, "vco")
+    assert exc.value.code == 0

@@ -10,6 +10,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -105,3 +106,14 @@ def header_lines(env: dict) -> str:
 def figure(name: str, value: float, unit_digits: int = 6) -> str:
     """One figure line as signoff reads it."""
     return f"{name} = {value:.{unit_digits}g}"
+
+
+def bench_main(main, name: str) -> None:
+    """Run a command bench's main and exit with its code; a run or a measurement that fails
+    ends the bench with exit 1 and its message, and no figure."""
+    try:
+        code = main()
+    except MeasureError as err:
+        print(f"{name} bench failed: {err}", file=sys.stderr)
+        code = 1
+    sys.exit(code)
