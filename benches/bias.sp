@@ -3,7 +3,7 @@
 *
 * Loads: each vcc current into a diode-connected npn13G2 (Nx = 1, the destinations' input
 * device), iref_cp into a diode-connected sg13_lv_nmos (the pump's, w = 4 um, l = 0.5 um).
-* en rises at 20 ns through 2 kohm with 100 ps edges. At 2 us a 27 pF cap_cmim (the filter's
+* en rises at 20 ns through 2 kohm with 100 ps edges. At 2 us a 54 pF cap_cmim (the filter's
 * C1) precharged to 0.30 V is switched onto vmid through a transmission gate (the pump's hold
 * switch), at 4.6 us again from 0.90 V. At 6.5 us the varactor's bias resistors take 2 uA
 * from vvar; at 8.5 us vmid takes +5 uA, at 9.2 us -5 uA (pump leakage during hold).
@@ -35,7 +35,7 @@ xq7 l7 l7 0 0 npn13G2 Nx=1
 vm8 iref_cp l8 0
 xn8 l8 l8 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* hold: 27 pF precharged from vp through a pre switch, then switched onto vmid
+* hold: 54 pF (two 27 pF cap_cmim) precharged from vp through a pre switch, then switched onto vmid
 vp vp 0 pwl(0 0.3 3.5u 0.3 3.55u 0.9)
 vpre pre 0 pwl(0 {vdd} 1.9u {vdd} 1.9001u 0 3.6u 0 3.6001u {vdd} 4.5u {vdd} 4.5001u 0)
 vpreb preb 0 pwl(0 0 1.9u 0 1.9001u {vdd} 3.6u {vdd} 3.6001u 0 4.5u 0 4.5001u {vdd})
@@ -46,6 +46,7 @@ xsp2 ch preb vp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xsh1 ch hold vmid 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsh2 ch holdb vmid vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1 ch 0 cap_cmim w=134.2u l=134.2u
+xc1b ch 0 cap_cmim w=134.2u l=134.2u
 
 * varactor bias load and pump leakage
 ivar vvar 0 pwl(0 0 6.5u 0 6.51u 2u)

@@ -5,23 +5,29 @@ Run by signoff as a command bench at each corner. In one call it
 1. measures the oscillator at every code with vtune on vmid, with its real loads (the band
    table that the search counts against);
 2. runs the band search (rtl/, Icarus) on that table and takes the code it picks;
-3. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
-   code: hold high from the operating point (the pump ties vtune to vmid, the detector is held
-   in reset), then hold released with the reference edge placed 150 ps ahead of the feedback
-   edge, and in a second run 150 ps behind it (DR-1: lock from both signs); each run lasts
-   until the error has settled;
-4. prints lock_ppm (the worse of the two runs: frequency error of the feedback over the last
+3. finds the lock voltage at that code (a line through vmid and vmid +- 0.1 V, then a line
+   through two 6 ns runs 15 mV either side of that estimate) and presets the filter there;
+4. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
+   code: hold high from the operating point while the oscillator and the dividers start (the
+   pump ties vtune to vmid, the detector is held in reset), then hold released about 6 ns in,
+   with the reference edge placed 120 ps ahead of the feedback edge, and in a second run 120 ps
+   behind it (DR-1: lock from both signs); each run lasts until the error has settled;
+5. prints lock_ppm (the worse of the two runs: frequency error of the feedback over the last
    20 reference cycles), step_ps (the smaller phase error that a run starts from), power_mw
    (both supplies, in lock, over the last 20 reference cycles) and the cost of the simulation.
 
-The settling runs cost about 6 to 9 s of CPU per ns of loop on this machine, so a corner takes
-40 to 60 minutes. The specification's two-run form serves where a corner takes over 30 minutes:
-a settling run with behavioural oscillator and dividers fitted at that corner (which needs the
-model, not built yet) and ten reference cycles on transistors alone. At typical this bench runs
-the whole settling run (row lock_typical). At the other corners it runs the transistor half of
-the two-run form only: ten reference cycles from the same start, each sign, which show the
-count (one feedback edge a reference edge) and a correction of the right sign (the phase error
-shrinks without changing sign); it prints no lock_ppm there, so lock_corners stays open.
+Hold is kept short because its tie pulls the filter from the preset towards vmid: over 16 ns
+it moved C1 by about 4 mV (120 ppm of integral error, attempt 1 of lock_typical); over 6 ns, with
+C1 at 54 pF, it moves C1 by about 1 mV.
+The settling runs cost about 8 s of CPU per ns of loop on this machine, so a corner's settling
+run takes over 30 minutes. The specification's two-run form serves where a corner takes over
+30 minutes: a settling run with behavioural oscillator and dividers fitted at that corner (which
+needs the model, not built yet) and ten reference cycles on transistors alone. At typical this
+bench runs the whole settling run (row lock_typical). At the other corners it runs the
+transistor half of the two-run form only: ten reference cycles from the same start, each sign,
+which show the count (one feedback edge a reference edge) and a correction of the right sign
+(the phase error shrinks without changing sign); it prints no lock_ppm there, so lock_corners
+stays open.
 Exits non-zero when any run fails.
 """
 from __future__ import annotations
@@ -41,12 +47,17 @@ from benches.herz import bands, decks, measure, spice  # noqa: E402
 F_REF = 500e6
 T_REF = 1 / F_REF
 STEP = 120e-12          # phase error placed at the release of hold (the row asks at least 100 ps)
-T_PRE = 24e-9           # pre-run: hold high, to find the feedback's edges
-T_FIRST = 16e-9         # release hold before the first feedback edge after this time
-T_SETTLE = 400e-9       # after release; the linear loop settles a 120 ps step in about 0.3 us
+T_PRE = 12e-9           # pre-run: hold high, to find the feedback's edges
+T_FIRST = 6e-9          # release hold before the first feedback edge after this time: the
+                        # oscillator's frequency is within 3 MHz of its final value after 1.5 ns
+                        # and the divider's couplings settle in about 1 ns
+T_SETTLE = 260e-9       # after release; the linear loop settles a 120 ps step to 20 ppm (20-cycle
+                        # mean) in 0.12 to 0.21 us over gain x0.7 to x1.4 (the loop numbers)
 SETTLE_CORNERS = {"tt"}  # corners that run the whole settling run; the others run SHORT_CYCLES
 SHORT_CYCLES = 10
-DV_PRESET = 0.1         # vtune steps either side of vmid used to find the lock voltage
+DV_PRESET = 0.1         # vtune steps either side of vmid for the first estimate of the lock voltage
+DV_FINE = 0.015         # then either side of that estimate, in runs of T_FINE
+T_FINE = 6e-9           # frequency over 5..6 ns: as settled as the oscillator is at the release
 ICP_CODE = 3            # 240 uA
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -84,7 +95,7 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 def band_table(env: dict, work: Path) -> tuple[Path, float, dict]:
     """Every code with vtune on vmid, written as the search's table; returns its path, vmid and
     the frequencies."""
-    jobs = [lambda c=c: vco.measure_run(env, work / f"band_c{c:02d}", c, None, False)
+    jobs = [lambda c=c: vco.measure_run(env, work / f"band_c{c:02d}", c, None, False, nice=0)
             for c in range(64)]
     res = spice.run_many(jobs)
     vmid = vco.read_vmid(work / "band_c00")
@@ -96,14 +107,27 @@ def band_table(env: dict, work: Path) -> tuple[Path, float, dict]:
     return path, vmid, freqs
 
 
-def lock_voltage(env: dict, work: Path, code: int, vmid: float, f_mid: float) -> float:
-    """vtune for 16 GHz at the searched code, by a line through vmid - 0.1, vmid, vmid + 0.1 V,
-    kept inside the tuning window (the loop corrects what remains)."""
+def lock_voltage(env: dict, work: Path, code: int, vmid: float, f_mid: float) -> tuple[float, float]:
+    """vtune for 16 GHz at the searched code: a line through vmid - 0.1, vmid, vmid + 0.1 V
+    gives a first estimate; a line through two runs of T_FINE at DV_FINE either side of it gives
+    the preset (a millivolt of preset error is 30 ppm of integral error that the loop's slow
+    tail must remove). Returns (first estimate, preset), kept inside the tuning window."""
     pts = [vmid - DV_PRESET, vmid + DV_PRESET]
-    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"preset_{v:.3f}", code, v, False)
+    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"preset_{v:.3f}", code, v, False,
+                                                      nice=0)
                           for v in pts])
     v = np.array([pts[0], vmid, pts[1]])
     f = np.array([res[0]["f"], f_mid, res[1]["f"]])
+    v0 = line_crossing(v, f, code)
+    pts = [v0 - DV_FINE, v0 + DV_FINE]
+    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"fine_{v:.4f}", code, v, False,
+                                                      T_FINE, nice=0) for v in pts])
+    v1 = line_crossing(np.array(pts), np.array([r["f"] for r in res]), code)
+    return v0, v1
+
+
+def line_crossing(v: np.ndarray, f: np.ndarray, code: int) -> float:
+    """Where a least-squares line through (v, f) reaches 16 GHz, kept inside the window."""
     slope, icept = np.polyfit(v, f, 1)
     if slope <= 0:
         raise measure.MeasureError(f"oscillator gain at code {code} is not positive ({slope:.4g} Hz/V)")
@@ -144,9 +168,10 @@ def main() -> int:
     t0 = time.time()
     table, vmid, freqs = band_table(env, work)
     code = search(table, work)
-    v_preset = lock_voltage(env, work, code, vmid, freqs[code])
+    v_first, v_preset = lock_voltage(env, work, code, vmid, freqs[code])
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
+    print(spice.figure("vtune_first_v", v_first))
     print(spice.figure("vtune_preset_v", v_preset))
 
     pre = work / "pre"

@@ -7,11 +7,15 @@ per side) and the divider level (four cml_div2, cml2cmos, TSPC), all biased by t
 The middle of the window is vmid itself: vtune is wired to the bias cell's vmid, as the pump
 ties it during the search. The ends are 0.30 and 0.90 V.
 
-Prints the figures of rows osc_low_end, osc_high_end, osc_band_overlap, osc_band_step and
-divider_follows, the oscillator gain at every code (DR-1), the reach on each side of vmid at
-the code nearest 16 GHz (DR-6), and the gain at the lock point from 50 mV steps with its
-peak/mean (DR-4). Writes band_table.txt (code, f at vmid) for the band search, and
-vco_table.csv with every run's frequency. Exits non-zero when any run fails.
+At every run: each code at both window ends (rows osc_low_end, osc_high_end, osc_band_overlap
+and divider_follows, the gain across the window at every code, DR-1), and vmid at the codes
+around 16 GHz (the reach on each side of vmid at the code nearest 16 GHz, DR-6).
+Inside the junction range (the typical corner at 27 C, where row osc_band_step is judged) also
+every code at vmid (osc_band_step, the gain of each half of the window, the band table for the
+search) and the gain at the lock point from 50 mV steps with its peak/mean (DR-4). At the
+range's ends (-40 and 105 C) those are left out: no row is judged from them there.
+Writes vco_table.csv with every run's frequency, and band_table.txt (code, f at vmid) where
+every code ran at vmid. Exits non-zero when any run fails.
 """
 from __future__ import annotations
 
@@ -28,7 +32,7 @@ V_LO, V_HI = 0.30, 0.90
 # Run lengths. The oscillator starts from a 0.1 V kick; its frequency is within about 3 MHz of
 # its final value after 1.5 ns (the varactor's gate bias settles from the rectified swing).
 T_SHORT = 2.5e-9        # mid-window runs: frequency over 1.5..2.5 ns
-T_LONG = 3.0e-9         # window ends: frequency over 2.0..3.0 ns, divide-by-16 over 1.0..3.0 ns
+T_LONG = 2.5e-9         # window ends: frequency over 1.5..2.5 ns, divide-by-16 over 0.5..2.5 ns
 T_GAIN = 3.5e-9         # gain sweep at the 16 GHz code: frequency over 2.5..3.5 ns
 T_MEAS = 1.0e-9
 GAIN_STEP = 0.05        # V between the gain sweep's points
@@ -83,12 +87,13 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
 
 
 def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
-                t_stop: float | None = None, temp: float | None = None) -> dict:
+                t_stop: float | None = None, temp: float | None = None, nice: int = 10) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
-    output has the period of 16 tank cycles (within 1 %) over its last 2 ns."""
+    output has the period of 16 tank cycles (its last whole period over 2 ns). nice: the run's
+    priority; 10 leaves the cores to the loop bench, whose runs are on its critical path."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
     try:
-        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=10)
+        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=nice)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -100,7 +105,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12), folder, ["wave.txt"],
-                  nice=10)
+                  nice=nice)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]
@@ -136,48 +141,59 @@ def divides_by(t, tank, div, n: int, t_from: float) -> bool:
     return True
 
 
+def full_table(env: dict) -> bool:
+    """Every code at vmid and the gain sweep run inside the junction range only (the typical
+    corner at 27 C); at its ends (-40 and 105 C) no row is judged from them."""
+    return -40.0 < env["temp"] < 105.0
+
+
 def main() -> int:
     env = spice.environment()
     work = Path(env["dir"])
-    jobs, keys = [], []
-    for code in range(64):
-        for name, vt in (("lo", V_LO), ("mid", None), ("hi", V_HI)):
-            folder = work / f"c{code:02d}_{name}"
-            keys.append((code, name))
-            jobs.append(lambda f=folder, c=code, v=vt, long=(name != "mid"):
-                        measure_run(env, f, c, v, long))
-    results = dict(zip(keys, spice.run_many(jobs)))
-    vmid = read_vmid(work / "c00_mid")
-    table = {}
-    for (code, name), res in results.items():
-        vt = {"lo": V_LO, "mid": vmid, "hi": V_HI}[name]
-        table[(code, vt)] = res["f"]
-    fig = bands.figures(table, V_LO, vmid, V_HI, F_TARGET)
-    div_errors = sum(1 for (c, n), r in results.items() if n != "mid" and not r["div_ok"])
+    full = full_table(env)
+    ends = [(code, name, vt) for code in range(64) for name, vt in (("lo", V_LO), ("hi", V_HI))]
+    jobs = [lambda c=c, n=n, v=v: measure_run(env, work / f"c{c:02d}_{n}", c, v, True)
+            for c, n, v in ends]
+    results = {(c, n): r for (c, n, _), r in zip(ends, spice.run_many(jobs))}
+    lo = {c: results[(c, "lo")]["f"] for c in range(64)}
+    hi = {c: results[(c, "hi")]["f"] for c in range(64)}
+    mid_codes = list(range(64)) if full else bands.mid_candidates(lo, hi, F_TARGET)
+    jobs = [lambda c=c: measure_run(env, work / f"c{c:02d}_mid", c, None, False) for c in mid_codes]
+    mid = {c: r["f"] for c, r in zip(mid_codes, spice.run_many(jobs))}
+    vmid = read_vmid(work / f"c{mid_codes[0]:02d}_mid")
+    table = {(c, V_LO): lo[c] for c in range(64)}
+    table.update({(c, V_HI): hi[c] for c in range(64)})
+    table.update({(c, vmid): f for c, f in mid.items()})
+    fig = bands.figures(table, V_LO, vmid, V_HI, F_TARGET, all_mid=full)
+    div_errors = sum(1 for r in results.values() if not r["div_ok"])
 
-    code = fig["code_16g"]
-    sweep = np.round(np.arange(V_LO, V_HI + 1e-9, GAIN_STEP), 4)
-    jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN)
-            for v in sweep]
-    gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
-
-    bands.write_table(work / "band_table.txt", {c: results[(c, "mid")]["f"] for c in range(64)},
-                      f"vco bench band table at vtune = vmid = {vmid:.4f} V, corner "
-                      f"{env['corner']}, {env['temp']} C (schematic)")
     with open(work / "vco_table.csv", "w") as fh:
         fh.write("code,vtune_v,f_ghz\n")
         for (c, vt), f in sorted(table.items()):
             fh.write(f"{c},{vt:.4f},{f / 1e9:.6f}\n")
-
-    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "step_min_mhz"):
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct"):
         print(spice.figure(name, fig[name]))
+    if full:
+        print(spice.figure("step_min_mhz", fig["step_min_mhz"]))
     print(spice.figure("divider_errors", div_errors))
-    for name in ("overlap_min_code", "step_min_code", "kvco_min_mhz_per_v", "code_16g",
-                 "f_mid_16g_ghz", "reach_up_mhz", "reach_down_mhz"):
+    names = ["overlap_min_code", "kvco_min_mhz_per_v", "code_16g", "f_mid_16g_ghz",
+             "reach_up_mhz", "reach_down_mhz"]
+    if full:
+        names.insert(1, "step_min_code")
+    for name in names:
         print(spice.figure(name, fig[name]))
-    for name in ("kvco_lock_mhz_per_v", "kvco_mean_mhz_per_v", "kvco_peak_over_mean",
-                 "vtune_lock_v"):
-        print(spice.figure(name, gain[name]))
+    if full:
+        code = fig["code_16g"]
+        sweep = np.round(np.arange(V_LO, V_HI + 1e-9, GAIN_STEP), 4)
+        jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN)
+                for v in sweep]
+        gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
+        bands.write_table(work / "band_table.txt", mid,
+                          f"vco bench band table at vtune = vmid = {vmid:.4f} V, corner "
+                          f"{env['corner']}, {env['temp']} C (schematic)")
+        for name in ("kvco_lock_mhz_per_v", "kvco_mean_mhz_per_v", "kvco_peak_over_mean",
+                     "vtune_lock_v"):
+            print(spice.figure(name, gain[name]))
     print(spice.figure("vmid_v", vmid))
     return 0
 

@@ -24,7 +24,7 @@
 * vdd only (±5 % over the supply corners); rppd sheet, its temperature coefficient and
 * mobility cancel in R1/Rref (DR-5).
 *
-* vmid = vrm = vdd/2, buffered by Am and the sink Nout (Miller-compensated; it takes the 27 pF
+* vmid = vrm = vdd/2, buffered by Am and the sink Nout (Miller-compensated; it takes the 54 pF
 * filter capacitor and a few uA either way during hold, DR-8). vvar = vmid + VGS of Nrep, one
 * diode-connected sg13_lv_nmos of L = 0.25 um at 2.5 uA/um (near threshold, gm/ID = 19), fed
 * 50 uA from vcc; 2 uA taken from vvar moves it by about 2 mV (DR-6).

@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import loop as loop_bench  # noqa: E402
 from benches.herz import measure  # noqa: E402
 
 VCO_RUN = ROOT / "build/signoff/herzlock.sim.vco/spec/vco/tt"
@@ -64,7 +65,7 @@ def lock(out: Path, run: Path = LOOP_RUN) -> None:
     t = data["time"]
     fb = measure.crossings(t, data["v(fb)"], 0.6, "rise")
     ref = measure.crossings(t, data["v(xh.refo)"], 0.6, "rise")
-    fb = fb[fb > 14e-9]
+    fb = fb[fb >= loop_bench.T_FIRST]          # from the first comparison after hold's release
     err = measure.phase_errors(ref, fb)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=110, sharex=True)
     step = max(1, len(t) // 4000)

@@ -30,7 +30,8 @@ LoopParams design() {
     p.kvco = 375e6;
     p.n = 32;
     p.r1 = 11.0e3;   // 10.5 k of the budget raised 5 %: bandwidth at x0.7 back above 4.8 MHz
-    p.c1 = 27e-12;
+    p.c1 = 54e-12;   // the budget's 27 p doubled: the integral tail after a phase step falls as
+                     // fz^2 / crossover, a quarter; settles in 0.15 us, not 0.3 (doc/failures.md)
     p.c2 = 0.6e-12;  // 0.45 pF drawn (cells/lpf.sp) + pump output and wire: each pump pulse then
                      // moves the pump output about 50 mV, not 0.2 V (doc/failures.md)
     p.r3 = 500.0;    // isolates the pump node from the tank; noise 2.9 nV/rtHz, pole far above crossover
@@ -44,6 +45,7 @@ LoopParams design() {
 LoopParams budget(double c3) {
     LoopParams p = design();
     p.r1 = 10.5e3;
+    p.c1 = 27e-12;
     p.c2 = 0.45e-12;
     p.c3 = c3;
     p.r3 = 1 / (2 * kPi * 27e6 * c3);
@@ -124,7 +126,7 @@ void print_table(const LoopParams& p) {
                 "phase margin 60 to 67 deg, peaking <= 1.12 dB, bandwidth 4.8 to 10.6 MHz; "
                 "specification: bandwidth 4 to 12 MHz, peaking <= 1.5 dB.\n\n",
                 p.icp * 1e6, p.kvco / 1e6, p.n, p.fref / 1e6);
-    print_gain_rows("Chosen", p);
+    print_gain_rows("Chosen (C1 twice the budget's 27 pF, for the integral tail: see the lpf cell)", p);
     print_gain_rows("Budget values, third pole 27 MHz with C3 small (the budget's claim)", budget(0.01e-12));
     print_gain_rows("Budget values, third pole 27 MHz with C3 = the varactor's 1 pF", budget(1e-12));
     std::printf("Linear settle to 20 ppm of 16 GHz (frequency error, instantaneous and averaged over 20 "

@@ -147,6 +147,39 @@ def test_band_figures_missing_code():
         bands.figures(table, 0.3, 0.6, 0.9)
 
 
+def test_band_figures_at_the_range_ends():
+    """Without every code at vmid: the codes around 16 GHz serve, and no step is given."""
+    table = synthetic_table()
+    lo = {c: table[(c, 0.3)] for c in range(64)}
+    hi = {c: table[(c, 0.9)] for c in range(64)}
+    codes = bands.mid_candidates(lo, hi)
+    assert codes == [42, 43, 44, 45, 46]
+    part = {k: f for k, f in table.items() if k[1] != 0.6 or k[0] in codes}
+    fig = bands.figures(part, 0.3, 0.6, 0.9, all_mid=False)
+    full = bands.figures(table, 0.3, 0.6, 0.9)
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "code_16g", "reach_up_mhz",
+                 "reach_down_mhz", "kvco_min_mhz_per_v"):
+        assert fig[name] == pytest.approx(full[name])
+    assert "step_min_mhz" not in fig
+    # the nearest code at the edge of the codes run: its neighbour may be nearer, so it fails
+    edge = {k: f for k, f in table.items() if k[1] != 0.6 or k[0] in (44, 45, 46)}
+    with pytest.raises(MeasureError, match="neighbour 43"):
+        bands.figures(edge, 0.3, 0.6, 0.9, all_mid=False)
+    with pytest.raises(MeasureError, match="vtune 0.600"):
+        bands.figures({k: f for k, f in table.items() if k[1] != 0.6}, 0.3, 0.6, 0.9, all_mid=False)
+    del hi[12]
+    with pytest.raises(MeasureError, match="code 12"):
+        bands.mid_candidates(lo, hi)
+
+
+def test_mid_candidates_follow_the_target():
+    table = synthetic_table()
+    lo = {c: table[(c, 0.3)] for c in range(64)}
+    hi = {c: table[(c, 0.9)] for c in range(64)}
+    assert bands.mid_candidates(lo, hi, 18.2e9) == [0, 1, 2]
+    assert bands.mid_candidates(lo, hi, 18.2e9 - 63 * 50e6) == [61, 62, 63]
+
+
 def test_gain_at_lock():
     v = np.arange(0.3, 0.9001, 0.025)
     f = 15.9e9 + 375e6 * (v - 0.3) + 20e6 * np.sin(math.pi * (v - 0.3) / 0.6)

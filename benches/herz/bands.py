@@ -28,22 +28,32 @@ def normalise(table: dict) -> dict:
     return {(int(c), round(float(v), 4)): float(f) for (c, v), f in table.items()}
 
 
-def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float = 16e9) -> dict:
+def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float = 16e9,
+            all_mid: bool = True) -> dict:
     """Figures of rows osc_low_end, osc_high_end, osc_band_overlap and osc_band_step, with
     the oscillator gain at every code (DR-1) and the reach on each side of vmid (DR-6).
 
+    Every code must have a frequency at v_lo and v_hi. With all_mid, every code must have one
+    at v_mid too; without it, only the codes around f_target (mid_candidates) need one, the
+    step (osc_band_step) is not given, and the code nearest f_target must have its neighbours
+    among them (else the nearest code may lie outside and the call fails).
     Units: GHz for frequencies, MHz for steps and reach, MHz/V for gain, % for overlap."""
     if not v_lo < v_mid < v_hi:
         raise MeasureError(f"tuning points must rise: {v_lo}, {v_mid}, {v_hi}")
     t = normalise(table)
     lo = {c: _need(t, c, v_lo) for c in CODES}
-    mid = {c: _need(t, c, v_mid) for c in CODES}
     hi = {c: _need(t, c, v_hi) for c in CODES}
+    if all_mid:
+        mid = {c: _need(t, c, v_mid) for c in CODES}
+    else:
+        mid = {c: _need(t, c, v_mid) for c in CODES if (c, round(v_mid, 4)) in t}
+        if not mid:
+            raise MeasureError(f"band table has no frequency at vtune {v_mid:.3f} V")
     out = {
         "f_low_ghz": min(min(lo.values()), min(hi.values())) / 1e9,
         "f_high_ghz": max(max(lo.values()), max(hi.values())) / 1e9,
     }
-    overlaps, steps = [], []
+    overlaps = []
     for c in range(63):
         top = min(hi[c], hi[c + 1])
         bottom = max(lo[c], lo[c + 1])
@@ -52,22 +62,39 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
             overlaps.append(-100.0)
         else:
             overlaps.append(100.0 * (top - bottom) / span)
-        steps.append((mid[c] - mid[c + 1]) / 1e6)
     out["overlap_min_pct"] = min(overlaps)
     out["overlap_min_code"] = int(np.argmin(overlaps))
-    out["step_min_mhz"] = min(steps)
-    out["step_min_code"] = int(np.argmin(steps))
-    gains = []
-    for c in CODES:
-        gains.append((mid[c] - lo[c]) / (v_mid - v_lo) / 1e6)
-        gains.append((hi[c] - mid[c]) / (v_hi - v_mid) / 1e6)
+    if all_mid:
+        steps = [(mid[c] - mid[c + 1]) / 1e6 for c in range(63)]
+        out["step_min_mhz"] = min(steps)
+        out["step_min_code"] = int(np.argmin(steps))
+    gains = [(hi[c] - lo[c]) / (v_hi - v_lo) / 1e6 for c in CODES]
+    for c, f in mid.items():
+        gains.append((f - lo[c]) / (v_mid - v_lo) / 1e6)
+        gains.append((hi[c] - f) / (v_hi - v_mid) / 1e6)
     out["kvco_min_mhz_per_v"] = min(gains)
-    chosen = min(CODES, key=lambda c: abs(mid[c] - f_target))
+    chosen = min(mid, key=lambda c: abs(mid[c] - f_target))
+    if not all_mid:
+        missing = [n for n in (chosen - 1, chosen + 1) if n in CODES and n not in mid]
+        if missing:
+            raise MeasureError(f"code {chosen} is nearest {f_target / 1e9:g} GHz among the codes "
+                               f"run at vmid, but its neighbour {missing[0]} was not run")
     out["code_16g"] = chosen
     out["reach_up_mhz"] = (hi[chosen] - mid[chosen]) / 1e6
     out["reach_down_mhz"] = (mid[chosen] - lo[chosen]) / 1e6
     out["f_mid_16g_ghz"] = mid[chosen] / 1e9
     return out
+
+
+def mid_candidates(lo: dict, hi: dict, f_target: float = 16e9, spread: int = 2) -> list[int]:
+    """Codes to run at vmid when not every code is: the code whose window middle, (f(v_lo) +
+    f(v_hi)) / 2, lies nearest f_target, and `spread` codes either side of it."""
+    for name, d in (("low end", lo), ("high end", hi)):
+        bad = [c for c in CODES if c not in d or not np.isfinite(d[c]) or d[c] <= 0]
+        if bad:
+            raise MeasureError(f"no valid frequency at the window's {name} for code {bad[0]}")
+    centre = min(CODES, key=lambda c: abs(0.5 * (lo[c] + hi[c]) - f_target))
+    return [c for c in range(centre - spread, centre + spread + 1) if c in CODES]
 
 
 def gain_at_lock(vtunes, freqs, f_target: float = 16e9) -> dict:

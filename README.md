@@ -36,20 +36,20 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | **missed: 30.9 ppm** (reference 120 ps ahead, not settled after 400 ns); 7.2 ppm with it 118 ps behind | loop, tt |
-| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | tt 118.4 ps (+121.5 ahead, −118.4 behind); slow 118.1; fast 116.3 | loop |
+| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | 8.9 ppm with the reference 122 ps ahead, 4.5 ppm with it 118 ps behind, over the last 20 reference cycles of 260 ns | loop, tt |
+| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | tt 118.3 ps (+121.7 ahead, −118.3 behind); slow 118.1; fast 116.3 (earlier bench, hold 16 ns) | loop |
 | ten reference cycles on transistors at slow / fast (transistor half of the two-run form) | | one feedback edge a reference edge at both; phase error +124 → +60 / −118 → −99 ps (slow), +124 → +33 / −116 → −124 ps (fast: the lag run not yet correcting) | loop, slow and fast |
 | power in lock, both supplies (power) | ≤ 55 mW | 29.0 mW | loop, tt |
-| settling to 20 ppm, reference ahead / behind | | not within 400 ns (−31 ppm at the end, phase drifting −27 → −22 ps) / 257 ns | loop, tt |
-| searched code and preset | | code 40, f(vmid) = 16.028 GHz, vtune preset 0.549 V | loop, tt |
+| settling to 20 ppm (20-cycle mean), reference ahead / behind | | 119 ns / 221 ns after the release of hold; in lock the feedback sits 22 to 30 ps ahead of the reference (the detector and pump's static offset) | loop, tt |
+| searched code and preset | | code 40, f(vmid) = 16.028 GHz; lock voltage 0.549 V from 2.5 ns runs, 0.560 V from 6 ns runs (the preset) | loop, tt |
 | lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | tt 14.74 / 14.69 GHz (−40 / 105 C); slow 14.14 / 14.08; fast 15.39 / 15.35 | vco |
-| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | tt 19.06 / 18.95 GHz (−40 / 105 C); slow 18.67 / 18.51; fast 19.45 / 19.37 | vco |
-| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 68.4 % (fast, −40 C) at worst; tt 72.4 / 71.4 %, slow 71.3 / 70.3 % | vco |
+| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | tt 19.03 / 18.95 GHz (−40 / 105 C); slow 18.67 / 18.51; fast 19.45 / 19.37 | vco |
+| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 68.4 % (fast, −40 C) at worst; tt 71.8 / 70.9 %, slow 71.3 / 70.3 % | vco |
 | least step between adjacent codes (osc_band_step) | ≥ 40 MHz | 46.5 MHz (codes 62 → 63) | vco, tt |
 | divider errors at the window's ends (divider_follows) | 0 | 0 at tt, slow and fast, each at −40 and 105 C | vco |
-| oscillator gain, least over every code (DR-1) | > 0 | 294 MHz/V (slow, −40 C) at worst; 326 at tt, 27 C | vco |
+| oscillator gain, least over every code (DR-1) | > 0 | 294 MHz/V (slow, −40 C) at worst; 332 at tt, 27 C | vco |
 | gain at the lock point, peak/mean (DR-4) | ≤ 1.3 | 492 MHz/V, 1.21 | vco, tt |
-| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | tt 116 / 130 MHz (27 C); least 100 / 109 MHz (fast) | vco |
+| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | tt 113 / 130 MHz (27 C); least 100 / 109 MHz (fast) | vco |
 | code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row lock_across_temperature) | ≥ 0 MHz | tt 34.9, slow 42.5, fast 67.1 MHz | drift |
 | pump current up / down, mismatch 0.3 to 0.9 V | | 243.9 / 244.1 uA, 0.10 % | cp, tt |
 | Icp·R1 over corners and both temperature ends (DR-5) | within 2:1 | 2.49 to 3.05 V (1.22:1) | cp, tt/slow/fast at −40 and 105 C |
@@ -58,28 +58,28 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 | first divider's input range | 14 to 19.5 GHz | 12 to 20 GHz at tt, slow, fast and both temperature ends | cml_div2 |
 | output buffer duty at the crossing, 50 fF per side | 47 to 53 % | 50.0 % (nominal; no mismatch run yet) | outbuf, tt |
 | oscillator start-up loop gain, bank all on (DR-7) | ≥ 3 | 3.04 at slow | vco_core, slow, code 63 |
-| loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 69 deg, 6.8 MHz, 0.77 dB at Kvco 375 MHz/V; 6.0 MHz, 67 deg, 9.1 MHz, 0.63 dB at 490 MHz/V | model/loop_linear (linear model, nominal values, C2 = 0.6 pF with the pump and varactor) |
-| simulation cost of the whole transistor loop | | 9.4 s of CPU a ns of loop; 72 min for the bench at tt | loop, tt |
+| loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 72 deg, 6.6 MHz, 0.40 dB at Kvco 375 MHz/V; 6.05 MHz, 69 deg, 9.0 MHz, 0.32 dB at 492 MHz/V | model/loop_linear (linear model, nominal values: R1 11 kΩ, C1 54 pF, C2 0.6 pF with the pump and varactor) |
+| simulation cost of the whole transistor loop | | 9.0 s a ns of loop; 45 min for the bench at tt (its two 266 ns runs side by side) | loop, tt |
 
-Still open (signoff/pending holds each with its reason): lock_typical (the first transistor
-loop locks from a reference behind but not yet, within its 400 ns, from one ahead: attempt 1 of
-the row), the model bench (lock time, no restart, bandwidth, peaking, jitter), the spur and buffer benches, the loop at slow and fast
-beyond the transistor half of the two-run form, the logic's full bench and flow, the drawn
-bank, the four faults and the datasheet.
+Still open (signoff/pending holds each with its reason): lock at slow and fast (lock_corners:
+those corners run the transistor half of the two-run form only; its settling half needs the
+model), the model bench (lock time, no restart, bandwidth, peaking, jitter), the spur and buffer
+benches, the logic's full bench and flow, the drawn bank, the four faults and the datasheet.
 
 ![tuning curves](doc/tuning.png)
 
-*Oscillator frequency against vtune (0.30, vmid, 0.90 V) for all 64 codes, typical, −40 C:
-schematic, `signoff sim signoff/herzlock.toml vco --corner tt --at temp=-40`; the grey band is
+*Oscillator frequency against vtune (0.30, vmid, 0.90 V) for all 64 codes, typical, 27 C:
+schematic, `signoff sim signoff/herzlock.toml vco --corner tt` (its 27 C run); the grey band is
 the 15.6 to 16.4 GHz that every corner must reach. Made by doc/plots.py from that run.*
 
 ![lock transient](doc/lock.png)
 
-*vtune and the feedback's phase error in the whole transistor loop at typical, reference 120 ps
-ahead at the release of hold: schematic, `make loop`. The phase settles on the detector and
-pump's static offset (about −20 ps) by a slow tail, still −31 ppm after 400 ns: lock_typical is
-not met yet. The vtune band is the oscillator's 32 GHz ripple at the varactor's sources and
-drains. Made by doc/plots.py from that run.*
+*vtune and the feedback's phase error in the whole transistor loop at typical, reference 122 ps
+ahead at the first comparison after hold's release: schematic, `make loop`. The phase settles
+on the detector and pump's static offset (about −30 ps in this run) within 100 ns; the frequency
+error over 20 reference cycles is within 20 ppm from 119 ns and 8.9 ppm at the end. The vtune
+band is the oscillator's 32 GHz ripple at the varactor's sources and drains. Made by
+doc/plots.py from that run.*
 
 ## Set-up and the two commands
 
@@ -87,7 +87,7 @@ On a fresh machine of this project's kind (Debian with ngspice, Icarus Verilog, 
 the `signoff` command), from a clone:
 
     make loop     # the main job: band table, band search and the whole transistor loop at
-                  # typical, printing its lock figures (about 70 minutes on 8 cores)
+                  # typical, printing its lock figures (about 45 minutes on 8 cores)
     make test     # the project's tests: measurements, the loop model, the band search bench
 
 Each installs what it needs first (`make deps`: the Python packages of requirements.txt) and

@@ -71,6 +71,8 @@ constant-gm core leave its zero state when `en` rises.
 ## Loop numbers (architecture, Loop budget)
 Planned: Kvco ≈ 375 MHz/V, Icp = 240 uA, N = 32, R1 ≈ 10.5 kΩ rppd, C1 ≈ 27 pF cap_cmim,
 C2 ≈ 0.45 pF, third pole ≈ 27 MHz (R3, C3). Built (doc/loop_numbers.md, cells/lpf.sp): R1 =
-11 kΩ, C1 = 27 pF, C2 = 0.45 pF drawn (about 0.6 pF with the pump, wire and varactor), R3 =
-0.5 kΩ with the varactor's own vtune capacitance as C3; the measured Kvco at the lock point is
-about 490 MHz/V at typical.
+11 kΩ, C1 = 54 pF (twice the plan's: the integral tail after a phase step, or after the hold
+switch's charge at release, falls as the zero squared over the crossover; see the lpf cell),
+C2 = 0.45 pF drawn (about 0.6 pF with the pump, wire and varactor), R3 = 0.5 kΩ with the
+varactor's own vtune capacitance as C3; the measured Kvco at the lock point is about 490 MHz/V
+at typical.
