@@ -2,9 +2,10 @@
 """Bench `loop`: the whole transistor loop, from the searched code to lock.
 
 Run by signoff as a command bench at each corner. In one call it
-1. measures the oscillator at every code with vtune on vmid, with its real loads (the band
-   table that the search counts against);
-2. runs the band search (rtl/, Icarus) on that table and takes the code it picks;
+1. runs the band search (rtl/, Icarus) against the oscillator as it runs in hold at this
+   corner: each code the search sets is simulated when the search first asks for it (the
+   herzlock level in hold, vtune on vmid, with its real loads), and the search runs again;
+2. takes the code the search ends on;
 3. finds the lock voltage at that code (a line through vmid and vmid +- 0.1 V, then a line
    through two 6 ns runs 15 mV either side of that estimate) and presets the filter there;
 4. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
@@ -58,23 +59,14 @@ SHORT_CYCLES = 10
 DV_PRESET = 0.1         # vtune steps either side of vmid for the first estimate of the lock voltage
 DV_FINE = 0.015         # then either side of that estimate, in runs of T_FINE
 T_FINE = 6e-9           # frequency over 5..6 ns: as settled as the oscillator is at the release
-ICP_CODE = 3            # 240 uA
+ICP_CODE = decks.ICP_CODE  # 240 uA
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release: float,
               t_stop: float) -> str:
-    vcc = env["vcc"]
-    txt = decks.preamble(env, f"loop bench, code {code}", ["vco", "divider", "herzlock"])
-    txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
-    txt += decks.band_bits(code) + decks.icp_bits(ICP_CODE)
-    txt += decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
-    txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source\n"
-            f"vref rsrc 0 PULSE(0 0.8 {ref_delay:.6g} 100p 100p 900p 2n)\n"
-            "rref rsrc ref 50\n")
-    txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold en rstb "
-            "vcc vdd 0 herzlock\n" + decks.output_load())
-    txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
+    hold = decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
+    txt = decks.herzlock_level(env, f"loop bench, code {code}", code, ICP_CODE, hold, ref_delay)
     txt += ("* vtune preset: the filter's capacitors start at the lock voltage found at this code\n"
             f".ic v(xh.xlpf.n1)={v_preset:.4f} v(xh.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
     txt += (".option method=trap interp klu gmin=1e-10\n"
@@ -92,19 +84,28 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def band_table(env: dict, work: Path) -> tuple[Path, float, dict]:
-    """Every code with vtune on vmid, written as the search's table; returns its path, vmid and
-    the frequencies."""
-    jobs = [lambda c=c: vco.measure_run(env, work / f"band_c{c:02d}", c, None, False, nice=0)
-            for c in range(64)]
-    res = spice.run_many(jobs)
-    vmid = vco.read_vmid(work / "band_c00")
-    freqs = {c: r["f"] for c, r in enumerate(res)}
+def searched_code(env: dict, work: Path) -> tuple[int, float, dict]:
+    """The band search of rtl/ (Icarus, tb/tb_band_search.sv) on the oscillator as it runs in
+    hold at this corner. The bench's +partial mode stops with `need = N` when the search first
+    sets a code not simulated yet; that code is simulated (the herzlock level in hold, vco bench)
+    and the search runs again, until it ends. Returns the code, vmid and the codes' frequencies."""
+    exe = compile_search(work)
+    freqs: dict[int, float] = {}
     path = work / "band_table.txt"
-    bands.write_table(path, freqs,
-                      f"loop bench band table at vtune = vmid = {vmid:.4f} V, corner "
-                      f"{env['corner']}, {env['temp']} C (schematic)")
-    return path, vmid, freqs
+    for _ in range(65):
+        bands.write_table(path, freqs, f"loop bench: the codes the search visited, vtune on vmid "
+                          f"(hold), corner {env['corner']}, {env['temp']} C (schematic)",
+                          complete=False)
+        key, val = run_search(exe, path, work)
+        if key == "code":
+            if val not in freqs:
+                raise measure.MeasureError(f"band search ended on code {val}, never simulated")
+            first = min(freqs)
+            return val, vco.read_vmid(work / f"band_c{first:02d}"), freqs
+        if val in freqs:
+            raise measure.MeasureError(f"band search asked again for code {val}")
+        freqs[val] = vco.measure_run(env, work / f"band_c{val:02d}", val, None, False, nice=0)["f"]
+    raise measure.MeasureError("band search asked for more than 64 codes")
 
 
 def lock_voltage(env: dict, work: Path, code: int, vmid: float, f_mid: float) -> tuple[float, float]:
@@ -134,31 +135,43 @@ def line_crossing(v: np.ndarray, f: np.ndarray, code: int) -> float:
     return float(np.clip((16e9 - icept) / slope, vco.V_LO, vco.V_HI))
 
 
-def search(table: Path, work: Path) -> int:
-    """The band search of rtl/, in Icarus, on the measured table; returns the code."""
+def compile_search(work: Path) -> Path:
     exe = work / "tb_band_search.vvp"
     cmd = ["iverilog", "-g2012", "-o", str(exe), "-s", "tb_band_search",
            *sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")), str(ROOT / "tb/tb_band_search.sv")]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
         raise measure.MeasureError(f"band search failed to compile: {proc.stderr.strip()[:400]}")
-    proc = subprocess.run(["vvp", "-n", str(exe), f"+table={table}", "+quiet"],
+    return exe
+
+
+def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
+    """One run of the search bench on a partial table: ("need", N) when it asks for code N,
+    ("code", N) when it ended in cal_done on N. cal_fail, a failed run or output it does not
+    end with as documented raise MeasureError."""
+    proc = subprocess.run(["vvp", "-n", str(exe), f"+table={table}", "+partial", "+quiet"],
                           capture_output=True, text=True, timeout=600)
-    (work / "search.log").write_text(proc.stdout + proc.stderr)
+    with open(work / "search.log", "a") as fh:
+        fh.write(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise measure.MeasureError(f"band search run failed; see {work / 'search.log'}")
-    code = fail = None
+    found = {}
     for line in proc.stdout.splitlines():
-        key, _, val = line.partition("=")
-        if key.strip() == "code":
-            code = int(val)
-        elif key.strip() == "cal_fail":
-            fail = int(val)
-    if code is None or fail is None:
+        key, sep, val = line.partition("=")
+        if sep and key.strip() in ("need", "code", "cal_fail"):
+            try:
+                found[key.strip()] = int(val)
+            except ValueError:
+                raise measure.MeasureError(f"band search printed a garbled line: {line!r}") from None
+    if "need" in found:
+        if not 0 <= found["need"] <= 63:
+            raise measure.MeasureError(f"band search asked for code {found['need']}")
+        return "need", found["need"]
+    if "code" not in found or "cal_fail" not in found:
         raise measure.MeasureError("band search printed no code or no cal_fail")
-    if fail:
-        raise measure.MeasureError("band search ended in cal_fail on the measured table")
-    return code
+    if found["cal_fail"]:
+        raise measure.MeasureError("band search ended in cal_fail on the simulated codes")
+    return "code", found["code"]
 
 
 def main() -> int:
@@ -166,8 +179,7 @@ def main() -> int:
     work = Path(env["dir"])
     vdd = env["vdd"]
     t0 = time.time()
-    table, vmid, freqs = band_table(env, work)
-    code = search(table, work)
+    code, vmid, freqs = searched_code(env, work)
     v_first, v_preset = lock_voltage(env, work, code, vmid, freqs[code])
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))

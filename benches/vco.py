@@ -4,8 +4,11 @@
 Run by signoff as a command bench at each corner and temperature. Every run holds the whole
 oscillator level (coil, core, bank, varactor) with its real loads: the output buffer (50 fF
 per side) and the divider level (four cml_div2, cml2cmos, TSPC), all biased by the bias cell.
-The middle of the window is vmid itself: vtune is wired to the bias cell's vmid, as the pump
-ties it during the search. The ends are 0.30 and 0.90 V.
+The ends of the window, 0.30 and 0.90 V, are set on vtune through the loop filter (the pump's
+place). The middle is vmid itself,
+as the band search sees it: those runs are the whole herzlock level in hold (the pump's hold
+switch ties vtune to the bias cell's vmid through the filter, the detector is held in reset,
+the reference runs), with every logic input behind its logic driver.
 
 At every run: each code at both window ends (rows osc_low_end, osc_high_end, osc_band_overlap
 and divider_follows, the gain across the window at every code, DR-1), and vmid at the codes
@@ -45,8 +48,11 @@ DIV16_N = "v(xdiv.d4n)"
 
 def deck(env: dict, code: int, vtune: float | None, t_stop: float,
          temp: float | None = None, shift: float = 0.0) -> str:
-    """One oscillator run: vtune = None ties vtune to vmid; temp overrides the corner's; shift
-    moves the divider's reset release (a breakpoint) later by that many seconds."""
+    """One oscillator run: vtune = None runs the herzlock level in hold (hold_deck); temp
+    overrides the corner's; shift moves the divider's reset release (a breakpoint) later by
+    that many seconds."""
+    if vtune is None:
+        return hold_deck(env, code, t_stop, temp, shift)
     kick = 0.05
     txt = decks.preamble(env, f"vco bench, code {code}", ["vco", "divider"])
     if temp is not None:
@@ -60,11 +66,9 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
     txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
             "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
             "xmcpref iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
-    if vtune is None:
-        txt += "rvt vtune vmid 1\n"
-        txt += "* vtune on vmid through 1 ohm, as the pump's hold switch ties it\n"
-    else:
-        txt += f"vvt vtune 0 {vtune:.4f}\n"
+    txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in the\n"
+            "* loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node, as in lock\n"
+            f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune 0 lpf\n")
     txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
@@ -80,7 +84,29 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
             "set wr_singlescale\nset wr_vecnames\n"
             "let tank = v(tp)-v(tn)\n"
             f"let div16 = {DIV16_P}-{DIV16_N}\n"
-            "wrdata wave.txt tank div16 v(vmid)\n"
+            "let vmid_v = v(vmid)\n"
+            "wrdata wave.txt tank div16 vmid_v\n"
+            "rusage time totiter\n"
+            "quit\n.endc\n.end\n")
+    return txt
+
+
+def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
+              shift: float = 0.0) -> str:
+    """The herzlock level in hold at band `code`: vtune at vmid through the pump's hold switch
+    and the filter, as during the band search. The operating point sets the filter at vmid."""
+    hold = decks.logic_bit("hold", 1)
+    txt = decks.herzlock_level(env, f"vco bench, code {code}, herzlock level in hold", code,
+                               decks.ICP_CODE, hold, 0.0, temp, 0.3e-9 + shift)
+    txt += (".option method=trap klu gmin=1e-10\n"
+            ".save v(xh.tp) v(xh.tn) v(xh.xdiv.d4p) v(xh.xdiv.d4n) v(xh.vmid)\n"
+            ".control\n"
+            f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            "let tank = v(xh.tp)-v(xh.tn)\n"
+            "let div16 = v(xh.xdiv.d4p)-v(xh.xdiv.d4n)\n"
+            "let vmid_v = v(xh.vmid)\n"
+            "wrdata wave.txt tank div16 vmid_v\n"
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
@@ -201,9 +227,9 @@ def main() -> int:
 def read_vmid(folder: Path) -> float:
     """vmid as the bias cell gave it in one mid-window run, averaged over the run."""
     data = measure.read_wrdata(folder / "wave.txt")
-    if "v(vmid)" not in data:
-        raise measure.MeasureError(f"{folder}: the run saved no v(vmid)")
-    return float(np.mean(data["v(vmid)"]))
+    if "vmid_v" not in data:
+        raise measure.MeasureError(f"{folder}: the run saved no vmid_v")
+    return float(np.mean(data["vmid_v"]))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,11 @@
 //                            unreachable_flagged = N, reset_unknowns = N
 //   +table=FILE [+quiet]     one table; the last two lines are `code = N` and `cal_fail = 0|1`
 //                            (+quiet prints nothing else); for the loop bench
+//   +table=FILE +partial     as above, but codes may be missing from the table (not yet
+//                            simulated): when the oscillator is first asked for one, the run
+//                            ends with `need = N` as its last line. The loop bench simulates
+//                            that code, adds it and runs again, so that only the codes the
+//                            search visits are simulated.
 // A missing or garbled table, or a search that neither ends nor fails, stops with $fatal
 // (non-zero exit). Failed checks are counted, printed and do not stop the run.
 `timescale 1ns / 1fs
@@ -52,8 +57,9 @@ module tb_band_search;
     forever #(T_CLK / 2.0) clk = ~clk;
   end
 
-  real        ftab [0:63];
+  real        ftab [0:63];                 // GHz; -1: not in a partial table
   int         tbl_gen = 0;                 // bumps on every table load
+  bit         partial = 1'b0;              // +partial: missing codes end the run with `need`
   logic [5:0] band_osc;                    // code as the tank sees it, after OSC_SETTLE
   logic       osc_on = 1'b0;               // tail current on and oscillation started
 
@@ -68,6 +74,10 @@ module tb_band_search;
 
   function automatic real f_osc();
     if (!osc_on || $isunknown(band_osc)) return 0.0;
+    if (ftab[band_osc] < 0.0) begin        // partial table: this code is not simulated yet
+      $display("need = %0d", band_osc);
+      $finish(0);
+    end
     return ftab[band_osc];
   endfunction
 
@@ -119,7 +129,10 @@ module tb_band_search;
     end
     $fclose(fd);
     foreach (seen[i])
-      if (!seen[i]) $fatal(1, "band table %s: code %0d missing", fn, i);
+      if (!seen[i]) begin
+        if (!partial) $fatal(1, "band table %s: code %0d missing", fn, i);
+        ftab[i] = -1.0;
+      end
     tbl_gen++;
   endtask
 
@@ -160,9 +173,10 @@ module tb_band_search;
 
   // the code of least |f - 16 GHz| in the table (ties: the lower code, as the search's rule)
   function automatic int ideal_code();
-    int best = 0;
-    for (int c = 1; c < 64; c++)
-      if ($abs(ftab[c] - F_TARGET) < $abs(ftab[best] - F_TARGET)) best = c;
+    int best = -1;
+    for (int c = 0; c < 64; c++)
+      if (ftab[c] >= 0.0 && (best < 0 || $abs(ftab[c] - F_TARGET) < $abs(ftab[best] - F_TARGET)))
+        best = c;
     return best;
   endfunction
 
@@ -226,7 +240,8 @@ module tb_band_search;
     if (cal_done && (n_win != 7 || restarts != 0)) begin nfail++; why = {why, " restart-or-windows"}; end
     if (cal_fail && n_win != 14) begin nfail++; why = {why, " fail-windows"}; end
     // the chosen code: least |f - 16 GHz| or within one count of it (not for a dead oscillator)
-    if (expect_fail != 2 && ftab[code] > 0.0 &&
+    // (with +partial, among the codes the search visited: the others were never simulated)
+    if (expect_fail != 2 && ideal >= 0 && ftab[code] > 0.0 &&
         $abs(ftab[code] - F_TARGET) > $abs(ftab[ideal] - F_TARGET) + COUNT_GHZ) begin
       nfail++;
       why = {why, " code"};
@@ -266,6 +281,7 @@ module tb_band_search;
     int    code;
     bit    fl;
     quiet = $test$plusargs("quiet");
+    partial = $test$plusargs("partial");
     if ($value$plusargs("table=%s", table_fn)) begin
       run_case("table", table_fn, -1, 1'b0, code, fl);
       if (!quiet) $display("failures = %0d", failures);

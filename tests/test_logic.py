@@ -58,3 +58,42 @@ def test_bad_table_fails(bench, table):
     proc = run(bench, f"+table={table}", "+quiet")
     assert proc.returncode != 0
     assert "code =" not in proc.stdout
+
+
+def read_table(path):
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            code, f = line.split()
+            table[int(code)] = f
+    return table
+
+
+def test_partial_table_asks_for_the_codes_the_search_visits(bench, tmp_path):
+    """+partial: the bench names each code the search sets that the table lacks; filled in one
+    at a time, it ends on the code the complete table gives, having asked for few codes."""
+    full = read_table(ROOT / "tests/cases/band_typical.txt")
+    want = figures(run(bench, "+table=tests/cases/band_typical.txt", "+quiet").stdout)["code"]
+    part = tmp_path / "part.txt"
+    have = {}
+    for _ in range(65):
+        part.write_text("".join(f"{c} {f}\n" for c, f in sorted(have.items())))
+        proc = run(bench, f"+table={part}", "+partial", "+quiet")
+        assert proc.returncode == 0, proc.stdout[-1000:] + proc.stderr[-1000:]
+        fig = figures(proc.stdout)
+        if "need" in fig:
+            need = int(fig["need"])
+            assert need not in have and 0 <= need <= 63
+            have[need] = full[need]
+            continue
+        assert fig["code"] == want and fig["cal_fail"] == 0
+        break
+    else:
+        pytest.fail("the search never ended")
+    assert len(have) <= 10          # the start-up code, six decisions, the 7th window's code
+
+
+def test_partial_table_still_rejects_garbage(bench):
+    proc = run(bench, "+table=tests/cases/band_garbled.txt", "+partial", "+quiet")
+    assert proc.returncode != 0
+    assert "code =" not in proc.stdout and "need =" not in proc.stdout

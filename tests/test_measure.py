@@ -180,6 +180,23 @@ def test_mid_candidates_follow_the_target():
     assert bands.mid_candidates(lo, hi, 18.2e9 - 63 * 50e6) == [61, 62, 63]
 
 
+def test_write_table_complete_and_partial(tmp_path):
+    freqs = {c: 18.2e9 - 50e6 * c for c in range(64)}
+    path = tmp_path / "t.txt"
+    bands.write_table(path, freqs, "note")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# note" and lines[1] == "0 18.200000" and lines[-1] == "63 15.050000"
+    del freqs[5]
+    with pytest.raises(MeasureError, match="no code 5"):
+        bands.write_table(path, freqs, "note")
+    bands.write_table(path, {32: 16.2e9, 0: 18.2e9}, "part", complete=False)
+    assert path.read_text().splitlines()[1:] == ["0 18.200000", "32 16.200000"]
+    with pytest.raises(MeasureError, match="code 64"):
+        bands.write_table(path, {64: 16e9}, "part", complete=False)
+    with pytest.raises(MeasureError, match="code 3"):
+        bands.write_table(path, {3: float("nan")}, "part", complete=False)
+
+
 def test_gain_at_lock():
     v = np.arange(0.3, 0.9001, 0.025)
     f = 15.9e9 + 375e6 * (v - 0.3) + 20e6 * np.sin(math.pi * (v - 0.3) / 0.6)

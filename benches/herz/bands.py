@@ -125,12 +125,21 @@ def gain_at_lock(vtunes, freqs, f_target: float = 16e9) -> dict:
     return out
 
 
-def write_table(path, mid_freqs: dict, note: str) -> None:
-    """Band table for the search bench: '# note' then `code f_ghz` for codes 0..63."""
+def write_table(path, mid_freqs: dict, note: str, complete: bool = True) -> None:
+    """Band table for the search bench: '# note' then `code f_ghz`, for codes 0..63 or, when
+    not complete, for the codes given (the bench's +partial mode asks for the others)."""
     lines = [f"# {note}"]
+    for c in mid_freqs:
+        if c not in CODES:
+            raise MeasureError(f"band table: code {c} is not 0..63")
     for c in CODES:
         if c not in mid_freqs:
-            raise MeasureError(f"band table for the search has no code {c}")
-        lines.append(f"{c} {mid_freqs[c] / 1e9:.6f}")
+            if complete:
+                raise MeasureError(f"band table for the search has no code {c}")
+            continue
+        f = mid_freqs[c]
+        if not np.isfinite(f) or f < 0:
+            raise MeasureError(f"band table: code {c} has no valid frequency ({f})")
+        lines.append(f"{c} {f / 1e9:.6f}")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")

@@ -69,3 +69,29 @@ def output_load() -> str:
     """The output buffer's load: 50 fF per side, kit MIM capacitors (5.77 um square)."""
     return ("xcload_p op 0 cap_cmim w=5.77u l=5.77u\n"
             "xcload_n on 0 cap_cmim w=5.77u l=5.77u\n")
+
+
+ICP_CODE = 3   # the pump's current code out of reset: 240 uA
+
+
+def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
+                   ref_delay: float = 0.0, temp: float | None = None,
+                   rstb_at: float = 0.3e-9) -> str:
+    """The whole herzlock level (levels/herzlock.sp) at band `code` and pump code `icp_code`,
+    with every logic input behind its logic driver, the reference running, the output buffer
+    loaded, and the tank kicked; `hold` is the hold driver's stimulus (from logic_bit). The
+    caller adds its .ic, options and analysis. temp overrides the corner's temperature;
+    rstb_at is when the dividers' reset is released."""
+    vcc = env["vcc"]
+    txt = preamble(env, title, ["vco", "divider", "herzlock"])
+    if temp is not None:
+        txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
+    txt += logic_bit("en", 1) + logic_bit("rstb", pwl=[(0, 0), (rstb_at, 1)])
+    txt += band_bits(code) + icp_bits(icp_code) + hold
+    txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source\n"
+            f"vref rsrc 0 PULSE(0 0.8 {ref_delay:.6g} 100p 100p 900p 2n)\n"
+            "rref rsrc ref 50\n")
+    txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold en rstb "
+            "vcc vdd 0 herzlock\n" + output_load())
+    txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
+    return txt

@@ -62,5 +62,8 @@ the corner is typical unless the note names another.
 - vco runs at fast stopped with "timestep too small" on a breakpoint (1 of 192 at 105 C at t = tstop; 2 of 192 at -40 C at the divider reset release, 0.3 ns) | ngspice step control failing on the core HBT while the kicked tank starts | such a run is repeated once with both breakpoints moved by a few ps (recorded in retry.txt); any other failure, or a second one, stands.
 - lock_typical missed at typical, attempt 1: 30.9 ppm after 400 ns with the reference 120 ps ahead (7.2 ppm, settled at 257 ns, with it 118 ps behind) | in lock the feedback leads by about 15 to 27 ps (the detector and pump's static offset, about -20 ps in the pfd bench), so the run with the reference ahead corrects about 145 ps and its slow integral tail (the zero at 0.54 MHz) still drifts the phase 1.2 ps every 40 ns at the end | open: remove the static offset, and size the run's length to the tail (at 9.4 s of CPU a ns of loop, 600 ns at typical costs about 95 minutes).
 - lock_typical attempt 1, cause found afterwards in its waveforms: the reference-ahead run's phase sat 5 to 12 ps from its final value and drifted back at a steady 31 ppm for 150 ns, the behind run's barely | hold stayed high for 16 ns before the release; its tie held the pump output at vmid (48 mV above the 0.549 V preset), which charged C1 about 2.5 mV through R1, and C2 and C3's 38 fC landed on C1 at the release: about 4 mV on C1, 120 ppm of integral error, adding to the ahead run's phase step and cancelling part of the behind run's; with the zero at crossover/11 (C1 = 27 pF) it decays with R1 C1 = 0.3 us, and its frequency error scales as the zero squared over the crossover | attempt 2: hold released 6 ns in (C1 moves about 1 mV), the preset refined by a line through two 6 ns runs 15 mV either side of the first estimate, C1 = 54 pF (the tail a quarter; linear settle to 20 ppm in 0.15 us, not 0.3), runs of 260 ns: met, 8.9 ppm with the reference 122 ps ahead (within 20 ppm from 119 ns) and 4.5 ppm with it 118 ps behind (from 221 ns), loop bench at tt.
+- the oscillator bench's mid-window runs tied vtune to vmid through a 1 ohm resistor standing for the pump's hold switch, and its window ends drove vtune from a voltage source: at code 40 the frequency at vmid read 16.028 GHz against 16.036 GHz for the herzlock level in hold, and the lock voltage from source-driven 6 ns runs (0.560 V) lay 25 mV above the loop's mean vtune in lock (0.535 V, lock_typical attempt 2) | a tie and a source with no impedance short the tank's 32 GHz ripple on the varactor's node, which the filter's R3 leaves there in the loop | mid-window runs are the whole herzlock level in hold, as the search sees the oscillator; window ends and the preset's runs set vtune through the lpf cell (the preset then reads 0.523 V, 12 mV under the loop's mean vtune).
+- the loop bench simulated all 64 codes for the band search's table: 64 runs on the critical path of CI's loop at typical | the search visits seven codes | the search bench's +partial mode names each code the search sets that the table lacks; the bench simulates it and runs the search again (7 codes at typical: 0, 32, 48, 40, 44, 42, 41).
+- in lock the feedback period alternates 1.998 / 2.002 ns (a 250 MHz pattern of +-2 ps; it cancels in the 20-cycle lock error) | not found yet: the reference-side clock divider (250 MHz) coupling through vdd into the feedback TSPC is the first suspect | open, for the spur bench.
 ## CI
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), window-end runs last 2.5 ns (not 3), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
