@@ -6,8 +6,8 @@ Run by signoff as a command bench at each corner. In one call it
    corner: each code the search sets is simulated when the search first asks for it (the
    herzlock level in hold, vtune on vmid, with its real loads), and the search runs again;
 2. takes the code the search ends on;
-3. finds the lock voltage at that code (a line through vmid and vmid +- 0.1 V, then a line
-   through two 6 ns runs 15 mV either side of that estimate) and presets the filter there;
+3. finds the lock voltage at that code (a line through vmid +- 0.1 V, then a line through two
+   6 ns runs 15 mV either side of that estimate, vtune on a source) and presets the filter there;
 4. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
    code: hold high from the operating point while the oscillator and the dividers start (the
    pump ties vtune to vmid, the detector is held in reset), then hold released about 6 ns in,
@@ -108,21 +108,25 @@ def searched_code(env: dict, work: Path) -> tuple[int, float, dict]:
     raise measure.MeasureError("band search asked for more than 64 codes")
 
 
-def lock_voltage(env: dict, work: Path, code: int, vmid: float, f_mid: float) -> tuple[float, float]:
-    """vtune for 16 GHz at the searched code: a line through vmid - 0.1, vmid, vmid + 0.1 V
-    gives a first estimate; a line through two runs of T_FINE at DV_FINE either side of it gives
-    the preset (a millivolt of preset error is 30 ppm of integral error that the loop's slow
-    tail must remove). Returns (first estimate, preset), kept inside the tuning window."""
+def lock_voltage(env: dict, work: Path, code: int, vmid: float) -> tuple[float, float]:
+    """The filter's preset at the searched code: a line through runs at vmid - 0.1 and
+    vmid + 0.1 V gives a first estimate of the vtune for 16 GHz; a line through two runs of
+    T_FINE at DV_FINE either side of it gives the preset. Returns (first estimate, preset),
+    kept inside the tuning window.
+
+    These runs set vtune on its source, with no filter between (vco.deck's direct). In lock at
+    typical the loop's mean vtune (0.535 V) lies between the preset so found (0.560 V) and the
+    one from runs through the filter (0.523 V); from the first the loop settled in 120 to
+    220 ns, from the second it had not settled after 260 ns (failure notes: a preset under the
+    lock voltage)."""
     pts = [vmid - DV_PRESET, vmid + DV_PRESET]
     res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"preset_{v:.3f}", code, v, False,
-                                                      nice=0)
+                                                      nice=0, direct=True)
                           for v in pts])
-    v = np.array([pts[0], vmid, pts[1]])
-    f = np.array([res[0]["f"], f_mid, res[1]["f"]])
-    v0 = line_crossing(v, f, code)
+    v0 = line_crossing(np.array(pts), np.array([r["f"] for r in res]), code)
     pts = [v0 - DV_FINE, v0 + DV_FINE]
     res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"fine_{v:.4f}", code, v, False,
-                                                      T_FINE, nice=0) for v in pts])
+                                                      T_FINE, nice=0, direct=True) for v in pts])
     v1 = line_crossing(np.array(pts), np.array([r["f"] for r in res]), code)
     return v0, v1
 
@@ -180,7 +184,7 @@ def main() -> int:
     vdd = env["vdd"]
     t0 = time.time()
     code, vmid, freqs = searched_code(env, work)
-    v_first, v_preset = lock_voltage(env, work, code, vmid, freqs[code])
+    v_first, v_preset = lock_voltage(env, work, code, vmid)
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
     print(spice.figure("vtune_first_v", v_first))

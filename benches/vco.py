@@ -47,10 +47,11 @@ DIV16_N = "v(xdiv.d4n)"
 
 
 def deck(env: dict, code: int, vtune: float | None, t_stop: float,
-         temp: float | None = None, shift: float = 0.0) -> str:
+         temp: float | None = None, shift: float = 0.0, direct: bool = False) -> str:
     """One oscillator run: vtune = None runs the herzlock level in hold (hold_deck); temp
     overrides the corner's; shift moves the divider's reset release (a breakpoint) later by
-    that many seconds."""
+    that many seconds; direct sets vtune on its source with no filter between (the loop
+    bench's preset runs)."""
     if vtune is None:
         return hold_deck(env, code, t_stop, temp, shift)
     kick = 0.05
@@ -66,18 +67,22 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
     txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
             "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
             "xmcpref iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
-    txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in the\n"
-            "* loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node, as in lock\n"
-            f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune 0 lpf\n")
+    if direct:
+        txt += f"vvt vtune 0 {vtune:.4f}\n"
+    else:
+        txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in\n"
+                "* the loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node\n"
+                f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune 0 lpf\n")
     txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
     vcc = env["vcc"]
     txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
-    # gmin 1e-10 S (1e-12 by default): the operating point of the whole oscillator level failed
-    # at fast, 105 C, with vtune at 0.90 V without it (doc/failures.md); 100 pA a volt is far
-    # below every bias current here.
-    txt += (".option method=trap klu gmin=1e-10\n"
+    # gmin 1e-9 S (1e-12 by default): the operating point of the oscillator level failed at fast,
+    # 105 C, with vtune at 0.90 V at 1e-12, and with the filter in vtune's path (and in every
+    # run of the herzlock level in hold) at 1e-10 (doc/failures.md); 1 nA a volt is far below
+    # every bias current here, and 0.04 % of the varactor's 384 kohm bias foot.
+    txt += (".option method=trap klu gmin=1e-9\n"
             f".save v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid)\n"
             ".control\n"
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
@@ -98,7 +103,9 @@ def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
     hold = decks.logic_bit("hold", 1)
     txt = decks.herzlock_level(env, f"vco bench, code {code}, herzlock level in hold", code,
                                decks.ICP_CODE, hold, 0.0, temp, 0.3e-9 + shift)
-    txt += (".option method=trap klu gmin=1e-10\n"
+    # gmin as in deck(): at 1e-10 every run of the level in hold failed its operating point at
+    # fast, 105 C
+    txt += (".option method=trap klu gmin=1e-9\n"
             ".save v(xh.tp) v(xh.tn) v(xh.xdiv.d4p) v(xh.xdiv.d4n) v(xh.vmid)\n"
             ".control\n"
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
@@ -113,13 +120,16 @@ def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
 
 
 def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
-                t_stop: float | None = None, temp: float | None = None, nice: int = 10) -> dict:
+                t_stop: float | None = None, temp: float | None = None, nice: int = 10,
+                direct: bool = False) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
     output has the period of 16 tank cycles (its last whole period over 2 ns). nice: the run's
-    priority; 10 leaves the cores to the loop bench, whose runs are on its critical path."""
+    priority; 10 leaves the cores to the loop bench, whose runs are on its critical path.
+    direct: vtune on its source, no filter (deck())."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
     try:
-        spice.run(deck(env, code, vtune, t_stop, temp), folder, ["wave.txt"], nice=nice)
+        spice.run(deck(env, code, vtune, t_stop, temp, direct=direct), folder, ["wave.txt"],
+                  nice=nice)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -130,8 +140,8 @@ def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: b
         t_stop += 5e-12
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later\n")
-        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12), folder, ["wave.txt"],
-                  nice=nice)
+        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct), folder,
+                  ["wave.txt"], nice=nice)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank, div = data["tank"], data["div16"]

@@ -86,8 +86,9 @@ doc/plots.py from that run.*
 On a fresh machine of this project's kind (Debian with ngspice, Icarus Verilog, Yosys, g++ and
 the `signoff` command), from a clone:
 
-    make loop     # the main job: band table, band search and the whole transistor loop at
-                  # typical, printing its lock figures (about 45 minutes on 8 cores)
+    make loop     # the main job: the band search against the oscillator in hold, then the
+                  # whole transistor loop at typical from the code it picks, printing its
+                  # lock figures (about 45 minutes)
     make test     # the project's tests: measurements, the loop model, the band search bench
 
 Each installs what it needs first (`make deps`: the Python packages of requirements.txt) and

@@ -62,7 +62,9 @@ the corner is typical unless the note names another.
 - vco runs at fast stopped with "timestep too small" on a breakpoint (1 of 192 at 105 C at t = tstop; 2 of 192 at -40 C at the divider reset release, 0.3 ns) | ngspice step control failing on the core HBT while the kicked tank starts | such a run is repeated once with both breakpoints moved by a few ps (recorded in retry.txt); any other failure, or a second one, stands.
 - lock_typical missed at typical, attempt 1: 30.9 ppm after 400 ns with the reference 120 ps ahead (7.2 ppm, settled at 257 ns, with it 118 ps behind) | in lock the feedback leads by about 15 to 27 ps (the detector and pump's static offset, about -20 ps in the pfd bench), so the run with the reference ahead corrects about 145 ps and its slow integral tail (the zero at 0.54 MHz) still drifts the phase 1.2 ps every 40 ns at the end | open: remove the static offset, and size the run's length to the tail (at 9.4 s of CPU a ns of loop, 600 ns at typical costs about 95 minutes).
 - lock_typical attempt 1, cause found afterwards in its waveforms: the reference-ahead run's phase sat 5 to 12 ps from its final value and drifted back at a steady 31 ppm for 150 ns, the behind run's barely | hold stayed high for 16 ns before the release; its tie held the pump output at vmid (48 mV above the 0.549 V preset), which charged C1 about 2.5 mV through R1, and C2 and C3's 38 fC landed on C1 at the release: about 4 mV on C1, 120 ppm of integral error, adding to the ahead run's phase step and cancelling part of the behind run's; with the zero at crossover/11 (C1 = 27 pF) it decays with R1 C1 = 0.3 us, and its frequency error scales as the zero squared over the crossover | attempt 2: hold released 6 ns in (C1 moves about 1 mV), the preset refined by a line through two 6 ns runs 15 mV either side of the first estimate, C1 = 54 pF (the tail a quarter; linear settle to 20 ppm in 0.15 us, not 0.3), runs of 260 ns: met, 8.9 ppm with the reference 122 ps ahead (within 20 ppm from 119 ns) and 4.5 ppm with it 118 ps behind (from 221 ns), loop bench at tt.
-- the oscillator bench's mid-window runs tied vtune to vmid through a 1 ohm resistor standing for the pump's hold switch, and its window ends drove vtune from a voltage source: at code 40 the frequency at vmid read 16.028 GHz against 16.036 GHz for the herzlock level in hold, and the lock voltage from source-driven 6 ns runs (0.560 V) lay 25 mV above the loop's mean vtune in lock (0.535 V, lock_typical attempt 2) | a tie and a source with no impedance short the tank's 32 GHz ripple on the varactor's node, which the filter's R3 leaves there in the loop | mid-window runs are the whole herzlock level in hold, as the search sees the oscillator; window ends and the preset's runs set vtune through the lpf cell (the preset then reads 0.523 V, 12 mV under the loop's mean vtune).
+- the oscillator bench's mid-window runs tied vtune to vmid through a 1 ohm resistor standing for the pump's hold switch, and its window ends drove vtune from a voltage source: at code 40 the frequency at vmid read 16.028 GHz against 16.036 GHz for the herzlock level in hold, and the lock voltage from source-driven 6 ns runs (0.560 V) lay 25 mV above the loop's mean vtune in lock (0.535 V, lock_typical attempt 2) | a tie and a source with no impedance short the tank's 32 GHz ripple on the varactor's node, which the filter's R3 leaves there in the loop | mid-window runs are the whole herzlock level in hold, as the search sees the oscillator; window ends set vtune through the lpf cell (the loop's preset: see the next note).
+- `.ci/run` on a clean clone (run here before landing): the vco bench at fast, 105 C failed its operating point at code 0, 0.90 V ("Transient op failed", NaN from the bias cell on), and every run of the herzlock level in hold failed there too | the filter in vtune's path (and the pump's tie in hold) brought back the singular operating point that gmin 1e-10 S had cured with vtune on a source | gmin 1e-9 S in the oscillator bench's decks (1 nA a volt); all nine codes and tuning points tried at fast, 105 C then solve.
+- with the preset found through the filter (0.523 V, 12 mV under the loop's mean vtune in lock), the loop at typical had not settled after 260 ns: 71 ppm with the reference ahead, 90 ppm behind (local run of `.ci/run`); the run behind overshot to +27 ps and crept back at about 250 ppm, mean vtune 0.562 V at 100 to 140 ns and 0.541 V, still falling, at the end | not understood yet: from a preset 25 mV above the lock voltage (runs with vtune on a source, 0.560 V) the same loop settles in 120 to 220 ns; a start under the lock voltage overshoots it and leaves C1 (54 pF) above it, which the slow tail then removes | the preset's runs set vtune on a source again (as in attempt 2); open: the loop's settling from either side of its lock voltage, and a preset that finds the lock voltage as the loop holds it.
 - the loop bench simulated all 64 codes for the band search's table: 64 runs on the critical path of CI's loop at typical | the search visits seven codes | the search bench's +partial mode names each code the search sets that the table lacks; the bench simulates it and runs the search again (7 codes at typical: 0, 32, 48, 40, 44, 42, 41).
 - in lock the feedback period alternates 1.998 / 2.002 ns (a 250 MHz pattern of +-2 ps; it cancels in the 20-cycle lock error) | not found yet: the reference-side clock divider (250 MHz) coupling through vdd into the feedback TSPC is the first suspect | open, for the spur bench.
 ## CI
