@@ -35,7 +35,9 @@ V_LO, V_HI = 0.30, 0.90
 # Run lengths. The oscillator starts from a 0.1 V kick; its frequency is within about 3 MHz of
 # its final value after 1.5 ns (the varactor's gate bias settles from the rectified swing).
 T_SHORT = 2.5e-9        # mid-window runs: frequency over 1.5..2.5 ns
-T_LONG = 2.5e-9         # window ends: frequency over 1.5..2.5 ns, divide-by-16 over 0.5..2.5 ns
+T_LONG = 3.0e-9         # window ends: frequency over 2.0..3.0 ns, divide-by-16 over 1.0..3.0 ns
+                        # (at 2.5 ns the window caught the chain's short first period at the
+                        # lowest bands at 105 C: 12 tank periods, not 16)
 T_GAIN = 3.5e-9         # gain sweep at the 16 GHz code: frequency over 2.5..3.5 ns
 T_MEAS = 1.0e-9
 GAIN_STEP = 0.05        # V between the gain sweep's points

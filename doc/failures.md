@@ -36,6 +36,7 @@ the corner is typical unless the note names another.
 - filter as first planned: 29 deg of margin, 6 dB of peaking | the varactor and C3 sit in parallel with C2 below the third pole | R1 11 kohm, C1 27 pF, C2 0.05 pF kit (0.13 pF with the pump), R3 0.5 kohm, no kit C3 (doc/loop_numbers.md).
 - the hold bench's operating point failed with the PFD running | its dynamic flip-flops have two stable states at DC | the PFD's hold released at 5 ns by a driven level.
 - R1 1 um wide against the bias cell's 2 um Rref | R1 made 2 um wide (DR-5 matching).
+- the lpf bench reads C1 = 64.0 pF and R1 = 9.3 kohm for the drawn 53.9 pF and 11.0 kohm (27 pF drawn: 37.0 pF and 8.0 kohm); its zero, 0.268 MHz, is right | about 10 pF more seen at 1 kHz (Im(Y) gives the same as |Z|, so it is a capacitance, not the fixture's 1 Gohm): the fit takes the total from 1 kHz and counts it into C1 | open: find where the 10 pF sits (the pump at rest is the first suspect) before the model bench fits the filter.
 ## detector, reference buffer, TSPC
 - PFD reset pulse of 370 ps | the kit's gates take 35-55 ps each; a four-inverter delay chain sat on top of a five-stage loop | chain removed, loop shortened.
 - PFD too steep near lock (slope 1.25-1.6, pump charge 1.75) with a 100-130 ps reset | the AND gate's load on the flip-flop nodes changed with the other input's state, and such short pulses neither settle nor let the pump switch | one inverter a side isolates the reset path, series stacks mirrored: reset about 180 ps at typical, slopes 1.10 (outputs) and 1.13 (pump).
@@ -68,4 +69,5 @@ the corner is typical unless the note names another.
 - the loop bench simulated all 64 codes for the band search's table: 64 runs on the critical path of CI's loop at typical | the search visits seven codes | the search bench's +partial mode names each code the search sets that the table lacks; the bench simulates it and runs the search again (7 codes at typical: 0, 32, 48, 40, 44, 42, 41).
 - in lock the feedback period alternates 1.998 / 2.002 ns (a 250 MHz pattern of +-2 ps; it cancels in the 20-cycle lock error) | not found yet: the reference-side clock divider (250 MHz) coupling through vdd into the feedback TSPC is the first suspect | open, for the spur bench.
 ## CI
-- CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), window-end runs last 2.5 ns (not 3), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
+- CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
+- `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
