@@ -20,19 +20,18 @@ inside the tuning window at the other end. The lock detector flags loss of lock 
 recalibrate, so this is a requirement on the oscillator's drift against its reach.
 
 Run: the ``drift`` command bench (benches/drift.py), at each process corner with its supplies:
-it picks the code at one end as the search does (least error at vtune = vmid, by bisection over
-the monotonic bank), freezes it, and runs the oscillator at the other end with vtune at 0.30 and
-0.90 V. It prints ``margin_mhz``, the least distance of 16 GHz inside that range over both
-directions, held by the project's own row ``lock_across_temperature`` (at least 0 MHz) in
-signoff/herzlock.toml.
+it picks the code at one end as the search does (least error with vtune on vmid, the herzlock
+level in hold, by bisection over the monotonic bank), freezes it, and runs the oscillator at the
+other end with vtune at 0.30 and 0.90 V through the loop filter. It prints ``margin_mhz``, the
+least distance of 16 GHz inside that range over both directions, held by the project's own row
+``lock_across_temperature`` (at least 0 MHz) in signoff/herzlock.toml.
 
-Result (schematic, ``signoff sim signoff/herzlock.toml drift --corner C``): the case holds at
-every corner. At a frozen code and vmid the oscillator moves by 41 to 96 MHz over the 145 K (18 to
-41 ppm/K, falling as it warms), more than the plan's 20 MHz, and the reach of the built
-window covers it:
+Result (schematic, the drift bench in a whole ``.ci/run`` on a clean clone): the case holds at
+every corner. At a frozen code and vmid the oscillator moves by 42 to 99 MHz over the 145 K
+(falling as it warms), more than the plan's 20 MHz, and the reach of the built window covers it:
 
-- tt: codes 41 (picked cold) and 40 (picked hot); margin 34.9 MHz (cold to hot), 85.3 MHz (hot to cold).
-- slow: codes 31 and 30; margin 61.9 MHz and 42.5 MHz.
-- fast: codes 52 and 51; margin 67.5 MHz and 67.1 MHz.
+- tt: codes 41 (picked cold) and 40 (picked hot); margin 43.4 MHz (cold to hot), 73.5 MHz (hot to cold).
+- slow: codes 31 and 30; margin 67.2 MHz and 31.2 MHz.
+- fast: code 52 both ways; margin 79.5 MHz and 104.0 MHz.
 
 Status: fixed by the built oscillator's reach; kept as the row lock_across_temperature.

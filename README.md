@@ -31,26 +31,28 @@ vmid and vvar from one sg13_lv_nmos replica.
 ## Results
 
 Every figure below is from a schematic simulation in ngspice (no block is drawn or extracted
-yet) and names the run that made it. `signoff sim signoff/herzlock.toml BENCH --corner C` made
-each one; the rows of the specification are judged by `signoff run` in CI.
+yet) or from the linear loop model, and names the run that made it. "CI run" is `.ci/run` (the
+whole `signoff run`) on a clean clone of this version, run here before landing, with the bench
+that printed the figure; the other rows come from `signoff sim signoff/herzlock.toml BENCH
+--corner C` of the bench named, on the same cells.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | 8.9 ppm with the reference 122 ps ahead, 4.5 ppm with it 118 ps behind, over the last 20 reference cycles of 260 ns | loop, tt |
-| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | tt 118.3 ps (+121.7 ahead, −118.3 behind); slow 118.1; fast 116.3 (earlier bench, hold 16 ns) | loop |
-| ten reference cycles on transistors at slow / fast (transistor half of the two-run form) | | one feedback edge a reference edge at both; phase error +124 → +60 / −118 → −99 ps (slow), +124 → +33 / −116 → −124 ps (fast: the lag run not yet correcting) | loop, slow and fast |
-| power in lock, both supplies (power) | ≤ 55 mW | 29.0 mW | loop, tt |
-| settling to 20 ppm (20-cycle mean), reference ahead / behind | | 119 ns / 221 ns after the release of hold; in lock the feedback sits 22 to 30 ps ahead of the reference (the detector and pump's static offset) | loop, tt |
-| searched code and preset | | code 40, f(vmid) = 16.028 GHz; lock voltage 0.549 V from 2.5 ns runs, 0.560 V from 6 ns runs (the preset) | loop, tt |
-| lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | tt 14.74 / 14.69 GHz (−40 / 105 C); slow 14.14 / 14.08; fast 15.39 / 15.35 | vco |
-| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | tt 19.03 / 18.95 GHz (−40 / 105 C); slow 18.67 / 18.51; fast 19.45 / 19.37 | vco |
-| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 68.4 % (fast, −40 C) at worst; tt 71.8 / 70.9 %, slow 71.3 / 70.3 % | vco |
-| least step between adjacent codes (osc_band_step) | ≥ 40 MHz | 46.5 MHz (codes 62 → 63) | vco, tt |
-| divider errors at the window's ends (divider_follows) | 0 | 0 at tt, slow and fast, each at −40 and 105 C | vco |
-| oscillator gain, least over every code (DR-1) | > 0 | 294 MHz/V (slow, −40 C) at worst; 332 at tt, 27 C | vco |
-| gain at the lock point, peak/mean (DR-4) | ≤ 1.3 | 492 MHz/V, 1.21 | vco, tt |
-| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | tt 113 / 130 MHz (27 C); least 100 / 109 MHz (fast) | vco |
-| code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row lock_across_temperature) | ≥ 0 MHz | tt 34.9, slow 42.5, fast 67.1 MHz | drift |
+| lock error, transistor loop, typical (lock_typical) | ≤ 20 ppm | 8.9 ppm with the reference 122 ps ahead, 4.5 ppm with it 118 ps behind, over the last 20 reference cycles of 260 ns | CI run, loop, tt |
+| phase error the loop starts from (lock_phase_step) | ≥ 100 ps | tt 118.3 ps (+121.7 ahead, −118.3 behind); slow 118.1; fast 115.0 | CI run, loop |
+| ten reference cycles on transistors at slow / fast (transistor half of the two-run form) | | one feedback edge a reference edge at both; phase error +126.8 → +55.5 / −118.1 → −108.1 ps (slow, code 30), +125.0 → +54.7 / −115.0 → −106.2 ps (fast, code 52): right sign at both | CI run, loop, slow and fast |
+| power in lock, both supplies (power) | ≤ 55 mW | 29.0 mW | CI run, loop, tt |
+| settling to 20 ppm (20-cycle mean), reference ahead / behind | | 119 ns / 221 ns after the release of hold; in lock the feedback sits 22 to 30 ps ahead of the reference (static offset; the detector and pump alone give about −20 ps in the pfd bench) | CI run, loop, tt |
+| band search and preset | | the search (rtl/, Icarus) against the herzlock level in hold visits codes 0, 32, 48, 40, 44, 42, 41 and ends on 40 (16.036 GHz at vmid); preset 0.560 V | CI run, loop, tt |
+| lowest band at 0.30 V (osc_low_end) | ≤ 15.6 GHz | tt 14.75 / 14.69 GHz (−40 / 105 C), 14.73 at 27 C; slow 14.15 / 14.08; fast 15.40 / 15.36 | CI run, vco |
+| highest band at 0.90 V (osc_high_end) | ≥ 16.4 GHz | tt 19.08 / 18.97 GHz (−40 / 105 C); slow 18.67 / 18.52; fast 19.48 / 19.41 | CI run, vco |
+| least overlap of adjacent bands (osc_band_overlap) | ≥ 30 % | 69.7 % (slow, 105 C) at worst; tt 72.1 / 71.2 %, slow 70.5 / 69.7 %, fast 73.4 / 72.8 % | CI run, vco |
+| least step between adjacent codes (osc_band_step) | ≥ 40 MHz | 46.6 MHz (codes 62 → 63) | CI run, vco, tt |
+| divider errors at the window's ends (divider_follows) | 0 | 0 at tt, slow and fast, each at −40 and 105 C | CI run, vco |
+| oscillator gain, least over every code (DR-1) | > 0 | 329 MHz/V at tt, 27 C (both halves of the window at every code); 317 MHz/V (slow, 105 C) at worst over the temperature ends (whole window at every code, both halves at five codes) | CI run, vco |
+| gain at the lock point, peak/mean (DR-4) | ≤ 1.3 | 460 MHz/V at 0.636 V (code 41), 1.25 | CI run, vco, tt |
+| reach above / below vmid at the 16 GHz code (DR-6) | ≥ 73 MHz | tt 115 / 126 MHz (27 C, code 41); least 103 MHz up (fast, 105 C), 109 MHz down (fast, −40 C) | CI run, vco |
+| code picked at one temperature end, frozen: 16 GHz inside the window at the other (project row lock_across_temperature) | ≥ 0 MHz | tt 43.4, slow 31.2, fast 79.5 MHz | CI run, drift |
 | pump current up / down, mismatch 0.3 to 0.9 V | | 243.9 / 244.1 uA, 0.10 % | cp, tt |
 | Icp·R1 over corners and both temperature ends (DR-5) | within 2:1 | 2.49 to 3.05 V (1.22:1) | cp, tt/slow/fast at −40 and 105 C |
 | vtune off vmid with hold high, detector driven 6 % off (DR-8) | < 5 mV | 0.053 mV | hold, tt |
@@ -59,7 +61,7 @@ each one; the rows of the specification are judged by `signoff run` in CI.
 | output buffer duty at the crossing, 50 fF per side | 47 to 53 % | 50.0 % (nominal; no mismatch run yet) | outbuf, tt |
 | oscillator start-up loop gain, bank all on (DR-7) | ≥ 3 | 3.04 at slow | vco_core, slow, code 63 |
 | loop: crossover, margin, bandwidth, peaking | 4 to 12 MHz, ≤ 1.5 dB | 4.7 MHz, 72 deg, 6.6 MHz, 0.40 dB at Kvco 375 MHz/V; 6.05 MHz, 69 deg, 9.0 MHz, 0.32 dB at 492 MHz/V | model/loop_linear (linear model, nominal values: R1 11 kΩ, C1 54 pF, C2 0.6 pF with the pump and varactor) |
-| simulation cost of the whole transistor loop | | 9.0 s a ns of loop; 45 min for the bench at tt (its two 266 ns runs side by side) | loop, tt |
+| simulation cost of the whole transistor loop | | 8.5 s a ns of loop; 44 min for the bench at tt (its two 266 ns runs side by side) | CI run, loop, tt |
 
 Still open (signoff/pending holds each with its reason): lock at slow and fast (lock_corners:
 those corners run the transistor half of the two-run form only; its settling half needs the
@@ -69,13 +71,15 @@ benches, the logic's full bench and flow, the drawn bank, the four faults and th
 ![tuning curves](doc/tuning.png)
 
 *Oscillator frequency against vtune (0.30, vmid, 0.90 V) for all 64 codes, typical, 27 C:
-schematic, `signoff sim signoff/herzlock.toml vco --corner tt` (its 27 C run); the grey band is
-the 15.6 to 16.4 GHz that every corner must reach. Made by doc/plots.py from that run.*
+schematic, the CI run's vco bench at tt, 27 C (window ends through the loop filter, vmid as the
+herzlock level in hold); the grey band is the 15.6 to 16.4 GHz that every corner must reach.
+Made by doc/plots.py from that run.*
 
 ![lock transient](doc/lock.png)
 
 *vtune and the feedback's phase error in the whole transistor loop at typical, reference 122 ps
-ahead at the first comparison after hold's release: schematic, `make loop`. The phase settles
+ahead at the first comparison after hold's release: schematic, the CI run's loop bench at tt
+(`make loop` repeats it). The phase settles
 on the detector and pump's static offset (about −30 ps in this run) within 100 ns; the frequency
 error over 20 reference cycles is within 20 ppm from 119 ns and 8.9 ppm at the end. The vtune
 band is the oscillator's 32 GHz ripple at the varactor's sources and drains. Made by
