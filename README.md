@@ -97,7 +97,12 @@ the `signoff` command), from a clone:
 
 Each installs what it needs first (`make deps`: the Python packages of requirements.txt) and
 fails with a clear message if a tool is missing. `.ci/run` runs `make test`, then `signoff run`
-whole on each configuration in signoff/, and prints the pending list.
+whole on each configuration in signoff/, and prints the pending list. On 8 cores the whole of it took
+63 minutes here, over the 30 that CI aims at: the whole transistor loop at typical is 44 of
+them (two 266 ns runs at about 8.5 s a ns by ngspice's own count, side by side), and the
+oscillator bench's seven runs (every code at the window's ends at every corner and temperature
+end) share the rest of the machine. The specification's two-run form, once the model is built,
+would take the loop's settling off the transistors.
 
 ## Sign-off
 
