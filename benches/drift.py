@@ -2,10 +2,12 @@
 """Bench `drift`: lock across the junction range with the band code frozen.
 
 Second review of the plan, case 1. At the corner's process and supplies, the band code is
-picked at one end of the junction range (-40 or 105 C) as the search picks it: the code of
-least |f - 16 GHz| with vtune on vmid, found by bisection over the monotonic bank. The code is
-then frozen and the oscillator is run at the other end with vtune at the tuning window's ends
-(0.30 and 0.90 V). The margin is how far 16 GHz lies inside that window's frequency range:
+picked at one end of the junction range (-40 or 105 C): the code of least |f - 16 GHz| with
+vtune on vmid (the herzlock level in hold, as the search sees it), found by bisection over the
+monotonic bank. That is the search's aim; the search itself counts in steps of 15.6 MHz and may
+end on a neighbour within one count (loop bench). The code is then frozen and the oscillator is
+run at the other end with vtune at the tuning window's ends (0.30 and 0.90 V, through the loop
+filter). The margin is how far 16 GHz lies inside that window's frequency range:
 min(16 GHz - f(0.30 V), f(0.90 V) - 16 GHz), the worse of the two directions. A negative
 margin means the loop loses lock as the part warms or cools.
 

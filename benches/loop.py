@@ -20,7 +20,7 @@ Run by signoff as a command bench at each corner. In one call it
 Hold is kept short because its tie pulls the filter from the preset towards vmid: over 16 ns
 it moved C1 by about 4 mV (120 ppm of integral error, attempt 1 of lock_typical); over 6 ns, with
 C1 at 54 pF, it moves C1 by about 1 mV.
-The settling runs cost about 8 s of CPU per ns of loop on this machine, so a corner's settling
+The settling runs cost about 8.8 s per ns of loop by ngspice's own count, so a corner's settling
 run takes over 30 minutes. The specification's two-run form serves where a corner takes over
 30 minutes: a settling run with behavioural oscillator and dividers fitted at that corner (which
 needs the model, not built yet) and ten reference cycles on transistors alone. At typical this
@@ -151,8 +151,9 @@ def compile_search(work: Path) -> Path:
 
 def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
     """One run of the search bench on a partial table: ("need", N) when it asks for code N,
-    ("code", N) when it ended in cal_done on N. cal_fail, a failed run or output it does not
-    end with as documented raise MeasureError."""
+    ("code", N) when it ended in cal_done on N with none of the bench's own checks failed.
+    cal_fail, a failed check, a failed run or output it does not end with as documented raise
+    MeasureError."""
     proc = subprocess.run(["vvp", "-n", str(exe), f"+table={table}", "+partial", "+quiet"],
                           capture_output=True, text=True, timeout=600)
     with open(work / "search.log", "a") as fh:
@@ -162,7 +163,7 @@ def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
     found = {}
     for line in proc.stdout.splitlines():
         key, sep, val = line.partition("=")
-        if sep and key.strip() in ("need", "code", "cal_fail"):
+        if sep and key.strip() in ("need", "failures", "code", "cal_fail"):
             try:
                 found[key.strip()] = int(val)
             except ValueError:
@@ -171,8 +172,11 @@ def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
         if not 0 <= found["need"] <= 63:
             raise measure.MeasureError(f"band search asked for code {found['need']}")
         return "need", found["need"]
-    if "code" not in found or "cal_fail" not in found:
-        raise measure.MeasureError("band search printed no code or no cal_fail")
+    if "code" not in found or "cal_fail" not in found or "failures" not in found:
+        raise measure.MeasureError("band search printed no failures, code or cal_fail")
+    if found["failures"]:
+        raise measure.MeasureError(f"band search: {found['failures']} of the bench's checks failed "
+                                   f"on the simulated codes; see {work / 'search.log'}")
     if found["cal_fail"]:
         raise measure.MeasureError("band search ended in cal_fail on the simulated codes")
     return "code", found["code"]

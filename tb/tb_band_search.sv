@@ -10,8 +10,9 @@
 //   (no +table)              the suite: every case of tests/cases/band_*.txt below (folder by
 //                            +cases=DIR); prints one line per case, then failures = N,
 //                            unreachable_flagged = N, reset_unknowns = N
-//   +table=FILE [+quiet]     one table; the last two lines are `code = N` and `cal_fail = 0|1`
-//                            (+quiet prints nothing else); for the loop bench
+//   +table=FILE [+quiet]     one table; the last three lines are `failures = N` (the bench's
+//                            own checks on this run), `code = N` and `cal_fail = 0|1` (+quiet
+//                            prints nothing else); for the loop bench
 //   +table=FILE +partial     as above, but codes may be missing from the table (not yet
 //                            simulated): when the oscillator is first asked for one, the run
 //                            ends with `need = N` as its last line. The loop bench simulates
@@ -284,7 +285,7 @@ module tb_band_search;
     partial = $test$plusargs("partial");
     if ($value$plusargs("table=%s", table_fn)) begin
       run_case("table", table_fn, -1, 1'b0, code, fl);
-      if (!quiet) $display("failures = %0d", failures);
+      $display("failures = %0d", failures);
       $display("code = %0d", code);
       $display("cal_fail = %0d", fl);
     end else begin

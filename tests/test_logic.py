@@ -50,7 +50,8 @@ def test_loop_mode_prints_code(bench):
     proc = run(bench, "+table=tests/cases/band_exact.txt", "+quiet")
     assert proc.returncode == 0
     fig = figures(proc.stdout)
-    assert fig["code"] == 36 and fig["cal_fail"] == 0
+    assert fig["code"] == 36 and fig["cal_fail"] == 0 and fig["failures"] == 0
+    assert proc.stdout.split() == ["failures", "=", "0", "code", "=", "36", "cal_fail", "=", "0"]
 
 
 @pytest.mark.parametrize("table", ["tests/cases/band_garbled.txt", "tests/cases/no_such_table.txt"])
@@ -86,7 +87,7 @@ def test_partial_table_asks_for_the_codes_the_search_visits(bench, tmp_path):
             assert need not in have and 0 <= need <= 63
             have[need] = full[need]
             continue
-        assert fig["code"] == want and fig["cal_fail"] == 0
+        assert fig["code"] == want and fig["cal_fail"] == 0 and fig["failures"] == 0
         break
     else:
         pytest.fail("the search never ended")
@@ -97,3 +98,20 @@ def test_partial_table_still_rejects_garbage(bench):
     proc = run(bench, "+table=tests/cases/band_garbled.txt", "+partial", "+quiet")
     assert proc.returncode != 0
     assert "code =" not in proc.stdout and "need =" not in proc.stdout
+
+
+def test_loop_bench_reads_the_search(bench, tmp_path):
+    """The loop bench's reader of the search: a code it lacks, the code it ends on, a failed
+    check, and a garbled table, which must fail."""
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from benches import loop
+    from benches.herz.measure import MeasureError
+    part = tmp_path / "part.txt"
+    part.write_text("32 16.2\n")
+    assert loop.run_search(bench, part, tmp_path) == ("need", 0)
+    assert loop.run_search(bench, ROOT / "tests/cases/band_exact.txt", tmp_path) == ("code", 36)
+    with pytest.raises(MeasureError, match="cal_fail"):
+        loop.run_search(bench, ROOT / "tests/cases/band_above.txt", tmp_path)
+    with pytest.raises(MeasureError, match="run failed"):
+        loop.run_search(bench, ROOT / "tests/cases/band_garbled.txt", tmp_path)

@@ -74,5 +74,5 @@ C2 ≈ 0.45 pF, third pole ≈ 27 MHz (R3, C3). Built (doc/loop_numbers.md, cell
 11 kΩ, C1 = 54 pF (twice the plan's: the integral tail after a phase step, or after the hold
 switch's charge at release, falls as the zero squared over the crossover; see the lpf cell),
 C2 = 0.45 pF drawn (about 0.6 pF with the pump, wire and varactor), R3 = 0.5 kΩ with the
-varactor's own vtune capacitance as C3; the measured Kvco at the lock point is about 490 MHz/V
-at typical.
+varactor's own vtune capacitance as C3; the measured Kvco at the lock point is 460 to
+492 MHz/V at typical (codes 41 and 40, vco bench).

@@ -66,6 +66,7 @@ the corner is typical unless the note names another.
 - the oscillator bench's mid-window runs tied vtune to vmid through a 1 ohm resistor standing for the pump's hold switch, and its window ends drove vtune from a voltage source: at code 40 the frequency at vmid read 16.028 GHz against 16.036 GHz for the herzlock level in hold, and the lock voltage from source-driven 6 ns runs (0.560 V) lay 25 mV above the loop's mean vtune in lock (0.535 V, lock_typical attempt 2) | a tie and a source with no impedance short the tank's 32 GHz ripple on the varactor's node, which the filter's R3 leaves there in the loop | mid-window runs are the whole herzlock level in hold, as the search sees the oscillator; window ends set vtune through the lpf cell (the loop's preset: see the next note).
 - `.ci/run` on a clean clone (run here before landing): the vco bench at fast, 105 C failed its operating point at code 0, 0.90 V ("Transient op failed", NaN from the bias cell on), and every run of the herzlock level in hold failed there too | the filter in vtune's path (and the pump's tie in hold) brought back the singular operating point that gmin 1e-10 S had cured with vtune on a source | gmin 1e-9 S in the oscillator bench's decks (1 nA a volt); all nine codes and tuning points tried at fast, 105 C then solve.
 - with the preset found through the filter (0.523 V, 12 mV under the loop's mean vtune in lock), the loop at typical had not settled after 260 ns: 71 ppm with the reference ahead, 90 ppm behind (local run of `.ci/run`); the run behind overshot to +27 ps and crept back at about 250 ppm, mean vtune 0.562 V at 100 to 140 ns and 0.541 V, still falling, at the end | not understood yet: from a preset 25 mV above the lock voltage (runs with vtune on a source, 0.560 V) the same loop settles in 120 to 220 ns; a start under the lock voltage overshoots it and leaves C1 (54 pF) above it, which the slow tail then removes | the preset's runs set vtune on a source again (as in attempt 2); open: the loop's settling from either side of its lock voltage, and a preset that finds the lock voltage as the loop holds it.
+- found on reading the change again: the loop bench read only `code` and `cal_fail` from the search bench, whose own checks on the run (counts within a count of the table, hold during every window, the chosen code within one count of the nearest) were counted but not printed under +quiet, so they could fail unseen | the table mode printed `failures = N` only without +quiet | the table mode always prints `failures = N`, and the loop bench fails unless it is 0 (the CI run's visited codes at tt, slow and fast give 0).
 - the loop bench simulated all 64 codes for the band search's table: 64 runs on the critical path of CI's loop at typical | the search visits seven codes | the search bench's +partial mode names each code the search sets that the table lacks; the bench simulates it and runs the search again (7 codes at typical: 0, 32, 48, 40, 44, 42, 41).
 - in lock the feedback period alternates 1.998 / 2.002 ns (a 250 MHz pattern of +-2 ps; it cancels in the 20-cycle lock error) | not found yet: the reference-side clock divider (250 MHz) coupling through vdd into the feedback TSPC is the first suspect | open, for the spur bench.
 ## CI

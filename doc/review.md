@@ -13,7 +13,7 @@ are from schematics (no block is drawn yet).
 | DR-5 | Icp·R1 following mobility | Icp reference = vdd/2 across an rppd of R1's width (cells/bias.sp); `bias` bench prints Icp·R1 at each corner and both temperature ends; `cp` bench prints `icp_r1_v` | Icp·R1 2.49 to 3.05 V (1.22:1) over tt, slow, fast at -40 and 105 C (cp bench); bias bench: 2.36 to 2.67 V for Icp/8·R1 over the same |
 | DR-6 | reach short of the search error; hold level not tracking the C-V step | vmid and vvar from one sg13_lv_nmos replica (cells/bias.sp); `vco` bench prints `reach_up_mhz` and `reach_down_mhz` at the code nearest 16 GHz, at every corner and both temperature ends | at the code nearest 16 GHz, tt: 115 MHz up, 126 MHz down at 27 C (code 41); 117 / 120 MHz at 105 C. Least over every corner and both temperature ends: 103 MHz up (fast, 105 C), 109 MHz down (fast, −40 C) (vco, CI run; window ends through the loop filter, vmid as the herzlock level in hold). vmid 0.567 (slow) to 0.629 V (fast), vvar − vmid following the replica (bias) |
 | DR-7 | ≥ 40 MHz LSB against a short range | range 14.8 to 18.2 GHz at typical; row osc_band_step; `vco_core` bench at slow with the bank all on (start-up) | tt: 14.72 to 19.03 GHz, least step 46.5 MHz (vco); start-up loop gain 3.04 at slow with the bank all on (vco_core), a thin margin over 3 |
-| DR-8 | pump injecting during the search | hold steers both pump currents into the replica branch, holds the PFD in reset and ties vtune to vmid; `hold` bench with the PFD driven 6 % off prints `hold_dev_mv` | hold_dev_mv 0.053 / 0.042 / 0.054 mV at tt / slow / fast (hold) |
+| DR-8 | pump injecting during the search | hold steers both pump currents into the replica branch, holds the PFD in reset and ties vtune to vmid; `hold` bench with the PFD driven 6 % off prints `hold_dev_mv` | hold_dev_mv 0.057 / 0.047 / 0.066 mV at tt / slow / fast (hold, with the 54 pF filter) |
 | DR-9 | counter counting f/64 | cnt_clk = fb ÷ 4 = f/128 (levels/divider.sp); `divider` bench prints `cnt_ratio`; the logic bench has M = P = 1024 at 16.000 GHz | cnt_ratio 128.01 at tt and 128 at every corner and temperature end (divider); M = P = 1024 at 16.000 GHz in the logic bench's exact case |
 | DR-10 | final code never measured; one-sided cal_fail | 7th window on the final code (rtl/band_search.sv); logic bench cases with the target in bands 000000 and 111111 and just outside the bank | cases top (code 000000) and bottom (111111) end in cal_done with those codes; just above and just below the bank end in cal_fail after one restart (logic bench, Icarus; make test) |
 | DR-11 | dead counter clock hangs calibration | counter domain reset asynchronously, 2P timeout records M = 0 (rtl/freq_count.sv); logic bench cases with cnt_clk dead at every code and above code 47 | every code dead: cal_fail at 235 us; codes from 48 up dead: cal_done with code 36 (logic bench, Icarus; make test). The full logic bench around the model is pending |
