@@ -68,7 +68,7 @@ def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release
     hold = decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
     txt = decks.herzlock_level(env, f"loop bench, code {code}", code, ICP_CODE, hold, ref_delay)
     txt += ("* vtune preset: the filter's capacitors start at the lock voltage found at this code\n"
-            f".ic v(xh.xlpf.n1)={v_preset:.4f} v(xh.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
+            f".ic v(xh.xcore.xlpf.n1)={v_preset:.4f} v(xh.xcore.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
     txt += (".option method=trap interp klu gmin=1e-10\n"
             ".save v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
             ".control\n"

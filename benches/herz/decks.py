@@ -83,7 +83,7 @@ def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
     caller adds its .ic, options and analysis. temp overrides the corner's temperature;
     rstb_at is when the dividers' reset is released."""
     vcc = env["vcc"]
-    txt = preamble(env, title, ["vco", "divider", "herzlock"])
+    txt = preamble(env, title, ["vco", "divider", "loop_core", "herzlock"])
     if temp is not None:
         txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
     txt += logic_bit("en", 1) + logic_bit("rstb", pwl=[(0, 0), (rstb_at, 1)])
