@@ -1,39 +1,33 @@
-// herzlock_ctrl: the PLL's control logic at 125 MHz (reference / 4), first form.
-//
-// Sequencer: reset -> bias_en -> oscillator settle (SETTLE_CYC cycles) -> hold high -> band
-// search -> hold released, cal_done. On cal_fail hold stays high: vtune stays tied to vmid and
-// the PFD stays in reset, so a loop that can not reach 16 GHz does not drive vtune to a rail;
-// band holds the code of least measured error.
-// Reset: rst_n asserts asynchronously and is released synchronously to clk (two flops); the
-// counter's cnt_clk domain has its own release inside freq_count.
-// Not yet here: lock_detect (locked, lol are tied low until it lands) and the register block
-// (band override, icp, P, threshold are parameters until then).
+// Control logic of the PLL at 125 MHz: sequencer, band search, counter, lock watch, registers.
 `timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
 
 module herzlock_ctrl #(
-    parameter int SETTLE_CYC = 250,    // 2 us oscillator start-up after bias_en, at 8 ns
-    parameter int P_WIN      = 1024,   // count window, clk cycles: M = P at 16 GHz (DR-9)
-    parameter int THR        = 4,      // accepted |M - P|, counts (below the reach of DR-6)
-    parameter int IDLE       = 32,     // oscillator settle after each code change, cycles
-    parameter int ICP_DEF    = 3       // pump code: Icp = (1 + icp) x 60 uA = 240 uA
+    parameter int SETTLE_CYC = 250,    // 2 us oscillator start-up at 8 ns
+    parameter int IDLE       = 32      // oscillator settle after a code change, cycles
 ) (
-    input  logic       clk,            // 125 MHz logic clock
-    input  logic       rst_n,          // reset, active low
-    input  logic       cnt_clk,        // f/128 from the divider chain
-    output logic       bias_en,
-    output logic       hold,
-    output logic [5:0] band,
-    output logic [2:0] icp,
-    output logic       cal_done,
-    output logic       cal_fail,
-    output logic       locked,
-    output logic       lol
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cnt_clk,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    output logic        bias_en,
+    output logic        hold,
+    output logic [5:0]  band,
+    output logic [2:0]  icp,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        locked,
+    output logic        lol
 );
 
   localparam int PW = 16;
 
-  // ---------------------------------------------------------------- reset release
+  // RESET RELEASE
   logic rs1, rs2;
+  logic rst_s_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rs1 <= 1'b0;
@@ -43,23 +37,57 @@ module herzlock_ctrl #(
       rs2 <= rs1;
     end
   end
-  logic rst_s_n;
   assign rst_s_n = rs2;
 
-  // ---------------------------------------------------------------- band search and counter
-  logic          search_start, fc_start, fc_ready, fc_done;
+  // REGISTERS
+  logic [5:0]    r_band_code;
+  logic          r_band_override;
+  logic [PW-1:0] r_p;
+  logic [7:0]    r_thr, r_lock_tol;
+  logic [3:0]    r_lock_k;
+  logic          s_busy, s_restarted;
+  logic          fc_timeout;
   logic [PW-1:0] fc_m;
-  logic          s_done, s_fail;
-  // status for the register block (next): read by the bench until then
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic          fc_timeout, s_busy, s_restarted;
-  /* verilator lint_on UNUSEDSIGNAL */
+
+  regs u_regs (
+    .clk           (clk),
+    .rst_n         (rst_s_n),
+    .we            (reg_we),
+    .addr          (reg_addr),
+    .wdata         (reg_wdata),
+    .rdata         (reg_rdata),
+    .cal_done      (cal_done),
+    .cal_fail      (cal_fail),
+    .restarted     (s_restarted),
+    .locked        (locked),
+    .lol           (lol),
+    .busy          (s_busy),
+    .timeout       (fc_timeout),
+    .code          (band),
+    .count         (fc_m),
+    .band_code     (r_band_code),
+    .band_override (r_band_override),
+    .icp           (icp),
+    .p             (r_p),
+    .thr           (r_thr),
+    .lock_tol      (r_lock_tol),
+    .lock_k        (r_lock_k)
+  );
+
+  // COUNTER
+  logic          fc_start, fc_ready, fc_done;
+  logic [PW-1:0] fc_p;
+  logic          s_fc_start, l_fc_start, l_active;
+  logic [PW-1:0] s_fc_p, l_fc_p;
+
+  assign fc_start = s_fc_start | l_fc_start;
+  assign fc_p     = l_active ? l_fc_p : s_fc_p;
 
   freq_count #(.PW(PW)) u_count (
     .clk     (clk),
     .rst_n   (rst_s_n),
     .cnt_clk (cnt_clk),
-    .p       (PW'(P_WIN)),
+    .p       (fc_p),
     .start   (fc_start),
     .ready   (fc_ready),
     .done    (fc_done),
@@ -67,72 +95,64 @@ module herzlock_ctrl #(
     .timeout (fc_timeout)
   );
 
+  // BAND SEARCH
+  logic       search_start, s_done, s_fail;
+  logic [5:0] s_band;
+
   band_search #(.PW(PW), .IDLE(IDLE)) u_search (
     .clk       (clk),
     .rst_n     (rst_s_n),
     .start     (search_start),
-    .p         (PW'(P_WIN)),
-    .thr       (8'(THR)),
-    .fc_start  (fc_start),
+    .p         (r_p),
+    .thr       (r_thr),
+    .fc_start  (s_fc_start),
+    .fc_p      (s_fc_p),
     .fc_ready  (fc_ready),
-    .fc_done   (fc_done),
+    .fc_done   (fc_done & ~l_active),
     .fc_m      (fc_m),
-    .band      (band),
+    .band      (s_band),
     .busy      (s_busy),
     .done      (s_done),
     .fail      (s_fail),
     .restarted (s_restarted)
   );
 
-  // ---------------------------------------------------------------- sequencer
-  typedef enum logic [2:0] {Q_OFF, Q_SETTLE, Q_CAL, Q_RUN, Q_FAIL} seq_t;
-  seq_t        seq;
-  logic [15:0] settle_cnt;
+  // SEQUENCER
+  logic lock_start;
 
-  always_ff @(posedge clk or negedge rst_s_n) begin
-    if (!rst_s_n) begin
-      seq          <= Q_OFF;
-      bias_en      <= 1'b0;
-      hold         <= 1'b0;
-      cal_done     <= 1'b0;
-      cal_fail     <= 1'b0;
-      search_start <= 1'b0;
-      settle_cnt   <= '0;
-    end else begin
-      search_start <= 1'b0;
-      case (seq)
-        Q_OFF: begin                   // first cycle out of reset: bias on
-          bias_en    <= 1'b1;
-          settle_cnt <= '0;
-          seq        <= Q_SETTLE;
-        end
-        Q_SETTLE: begin                // oscillator start-up
-          if (settle_cnt == 16'(SETTLE_CYC - 1)) begin
-            hold         <= 1'b1;
-            search_start <= 1'b1;
-            seq          <= Q_CAL;
-          end else begin
-            settle_cnt <= settle_cnt + 1'b1;
-          end
-        end
-        Q_CAL: begin
-          if (s_done) begin
-            hold     <= 1'b0;
-            cal_done <= 1'b1;
-            seq      <= Q_RUN;
-          end else if (s_fail) begin
-            cal_fail <= 1'b1;          // hold stays high, see the header
-            seq      <= Q_FAIL;
-          end
-        end
-        default: ;                     // Q_RUN, Q_FAIL: wait for reset
-      endcase
-    end
-  end
+  seq #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE)) u_seq (
+    .clk           (clk),
+    .rst_n         (rst_s_n),
+    .band_override (r_band_override),
+    .band_code     (r_band_code),
+    .search_start  (search_start),
+    .search_done   (s_done),
+    .search_fail   (s_fail),
+    .search_band   (s_band),
+    .lock_start    (lock_start),
+    .bias_en       (bias_en),
+    .hold          (hold),
+    .band          (band),
+    .cal_done      (cal_done),
+    .cal_fail      (cal_fail)
+  );
 
-  assign icp    = 3'(ICP_DEF);
-  // lock_detect comes next: until then locked and lol are tied low.
-  assign locked = 1'b0;
-  assign lol    = 1'b0;
+  // LOCK WATCH
+  lock_detect #(.PW(PW)) u_lock (
+    .clk      (clk),
+    .rst_n    (rst_s_n),
+    .start    (lock_start),
+    .p        (r_p),
+    .tol      (r_lock_tol),
+    .k        (r_lock_k),
+    .fc_start (l_fc_start),
+    .fc_p     (l_fc_p),
+    .fc_ready (fc_ready),
+    .fc_done  (fc_done),
+    .fc_m     (fc_m),
+    .active   (l_active),
+    .locked   (locked),
+    .lol      (lol)
+  );
 
 endmodule

@@ -48,8 +48,13 @@ module tb_band_search;
   logic [5:0] band;
   logic [2:0] icp;
 
-  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .P_WIN(P), .THR(THR), .IDLE(IDLE)) dut (
-    .clk, .rst_n, .cnt_clk, .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0, reg_rdata;
+
+  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE)) dut (
+    .clk, .rst_n, .cnt_clk, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
   // ------------------------------------------------------------------ sources
