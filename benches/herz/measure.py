@@ -189,3 +189,111 @@ def worst(values: dict[str, float], largest: bool = True) -> tuple[str, float]:
             raise MeasureError(f"{key}: value is not finite")
     key = max(values, key=values.get) if largest else min(values, key=values.get)
     return key, values[key]
+
+
+# ---- Lock, slips and the model's agreement (two-run form) ---------------------------------
+
+def _edges(values, name: str) -> np.ndarray:
+    arr = np.asarray(values, dtype=float)
+    if arr.ndim != 1:
+        raise MeasureError(f"{name} must be one list of times")
+    if not np.all(np.isfinite(arr)):
+        raise MeasureError(f"{name}: a value is not finite")
+    if len(arr) > 1 and np.any(np.diff(arr) <= 0):
+        raise MeasureError(f"{name} do not rise in time")
+    return arr
+
+
+def lock_hold_ppm(fb_edges, f_ref: float, cycles: int = 20, last: int = 60) -> float:
+    """Worst |frequency error| (ppm) of the feedback over every window of `cycles` periods that
+    lies inside its last `last` periods, so that one quiet window does not pass a loop that
+    still moves."""
+    fb_edges = _edges(fb_edges, "feedback edges")
+    if not f_ref > 0:
+        raise MeasureError("reference frequency must be positive")
+    if not 0 < cycles <= last:
+        raise MeasureError(f"a window of {cycles} cycles does not fit in the last {last}")
+    if len(fb_edges) < last + 1:
+        raise MeasureError(f"only {len(fb_edges)} feedback edges where {last + 1} are needed")
+    tail = fb_edges[-(last + 1):]
+    spans = tail[cycles:] - tail[:-cycles]
+    errors = (cycles / spans / f_ref - 1.0) * 1e6
+    return float(np.max(np.abs(errors)))
+
+
+def paired_errors(ref_edges, fb_edges) -> np.ndarray:
+    """Phase error of each feedback edge against its own reference edge (s), unwrapped.
+
+    The first feedback edge is paired with its nearest reference edge and every later one with
+    the reference edge as many periods on, so a slipped cycle moves the error by a whole period
+    instead of folding it back into half a period."""
+    ref_edges = _edges(ref_edges, "reference edges")
+    fb_edges = _edges(fb_edges, "feedback edges")
+    if len(ref_edges) < 2 or len(fb_edges) < 2:
+        raise MeasureError("at least two reference and two feedback edges are needed")
+    first = int(np.argmin(np.abs(ref_edges - fb_edges[0])))
+    count = min(len(fb_edges), len(ref_edges) - first)
+    if count < 2:
+        raise MeasureError("the feedback runs past the last reference edge")
+    return fb_edges[:count] - ref_edges[first:first + count]
+
+
+def slips(ref_edges, fb_edges) -> int:
+    """Cycle slips: the whole reference periods that the unwrapped phase error moves through.
+
+    Each crossing of a half-period boundary, (m + 1/2) T, counts once: the error has then left
+    the reach of its own reference edge for that of the next (or the one before)."""
+    errors = paired_errors(ref_edges, fb_edges)
+    period = float(np.median(np.diff(_edges(ref_edges, "reference edges"))))
+    return int(np.sum(np.abs(np.diff(np.round(errors / period)))))
+
+
+def corrected(errors, cycles: int = 10) -> bool:
+    """True when the phase error after `cycles` cycles has the start's sign and at most 0.9 of
+    its size. errors: one a reference cycle, the start first (e.g. from paired_errors)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < cycles + 1:
+        raise MeasureError(f"{cycles + 1} phase errors are needed, one a cycle from the start")
+    if not np.all(np.isfinite(errors[:cycles + 1])):
+        raise MeasureError("a phase error is not finite")
+    start, after = errors[0], errors[cycles]
+    if start == 0:
+        raise MeasureError("the run starts with no phase error to correct")
+    return bool(np.sign(after) == np.sign(start) and abs(after) <= 0.9 * abs(start))
+
+
+def model_error_pct(t_ref, phase_transistor, phase_model, span: int = 4,
+                    min_cycles: int = 40) -> float:
+    """The model against the transistors on the change of phase error over `span` reference
+    cycles: the largest difference of that change, at each reference edge, as a percentage of
+    the transistor run's largest change. One phase error a reference edge in each record, on
+    the same edges t_ref, at least min_cycles of them."""
+    t_ref = _edges(t_ref, "reference edges")
+    p_tr = np.asarray(phase_transistor, dtype=float)
+    p_mo = np.asarray(phase_model, dtype=float)
+    if p_tr.ndim != 1 or p_mo.ndim != 1:
+        raise MeasureError("phase records must be one list each")
+    if not len(t_ref) == len(p_tr) == len(p_mo):
+        raise MeasureError(f"unequal records: {len(t_ref)} edges, {len(p_tr)} transistor and "
+                           f"{len(p_mo)} model phase errors")
+    if len(t_ref) < max(min_cycles, span + 1):
+        raise MeasureError(f"only {len(t_ref)} reference cycles where {min_cycles} are needed")
+    if not (np.all(np.isfinite(p_tr)) and np.all(np.isfinite(p_mo))):
+        raise MeasureError("a phase error is not finite")
+    d_tr = p_tr[span:] - p_tr[:-span]
+    d_mo = p_mo[span:] - p_mo[:-span]
+    scale = float(np.max(np.abs(d_tr)))
+    if scale == 0:
+        raise MeasureError("the transistor run's phase error does not move")
+    return 100.0 * float(np.max(np.abs(d_mo - d_tr))) / scale
+
+
+def settle_run_length(settle_s: float, f_ref: float = 500e6, cycles: int = 60,
+                      margin_s: float = 40e-9) -> float:
+    """Length of a settling run after the release of hold (s): the model's settle time for the
+    run's own start, then `cycles` reference cycles to judge lock on, and a margin."""
+    if not (math.isfinite(settle_s) and settle_s >= 0):
+        raise MeasureError(f"settle time {settle_s!r} is not a time")
+    if not f_ref > 0:
+        raise MeasureError("reference frequency must be positive")
+    return settle_s + cycles / f_ref + margin_s
