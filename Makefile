@@ -50,6 +50,33 @@ cells: deps
 	@for b in $(CELL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
 
 # ---- model -------------------------------------------------------------------------------
+# The event model links the Verilated herzlock_ctrl (a library built once into build/model/vobj).
+MODEL_RTL  := $(sort $(wildcard rtl/*.sv))
+VLT_DIR    := $(BUILD)/model/vobj
+VLT_ROOT   := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VLT_LIBS   := $(VLT_DIR)/libVherzlock_ctrl.a $(VLT_DIR)/libverilated.a
+MODEL_OBJ  := $(BUILD)/model/obj
+MODEL_HDR  := $(wildcard model/*.hpp)
+MODEL_LIB  := params filter oscillator pump pfd loop_sim measure lock_point step_bandwidth replay \
+              search logic loop_linear
+MODEL_OBJS := $(MODEL_LIB:%=$(MODEL_OBJ)/%.o)
+
+$(VLT_LIBS) $(VLT_DIR)/Vherzlock_ctrl.h &: $(MODEL_RTL)
+	@mkdir -p $(VLT_DIR)
+	verilator --cc --build -j 1 -Wall -Wno-fatal --top-module herzlock_ctrl --Mdir $(VLT_DIR) \
+	  -CFLAGS "-O2 -std=c++17" $(MODEL_RTL)
+
+$(MODEL_OBJ)/logic.o: $(VLT_DIR)/Vherzlock_ctrl.h
+$(MODEL_OBJ)/%.o: model/%.cpp $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -I$(VLT_DIR) -isystem $(VLT_ROOT)/include -isystem $(VLT_ROOT)/include/vltstd -c -o $@ $<
+
+$(BUILD)/model/herzlock_model: model/herzlock_model.cpp $(MODEL_OBJS) $(VLT_LIBS) $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/herzlock_model.cpp $(MODEL_OBJS) $(VLT_LIBS) -pthread
+
+$(BUILD)/model/test_model: tests/model/test_model.cpp $(MODEL_OBJS) $(VLT_LIBS) $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_OBJS) $(VLT_LIBS) -pthread
+
 $(BUILD)/model/loop_linear: model/loop_linear.cpp model/loop_main.cpp model/loop_linear.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ model/loop_linear.cpp model/loop_main.cpp
@@ -58,7 +85,7 @@ $(BUILD)/model/test_loop_linear: model/loop_linear.cpp tests/model/test_loop_lin
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/loop_linear.cpp tests/model/test_loop_linear.cpp
 
-model: $(BUILD)/model/loop_linear
+model: $(BUILD)/model/loop_linear $(BUILD)/model/herzlock_model
 
 # ---- logic -------------------------------------------------------------------------------
 RTL := $(sort $(wildcard rtl/*.sv))
@@ -69,8 +96,9 @@ $(BUILD)/logic/tb_band_search.vvp: $(RTL) tb/tb_band_search.sv
 logic: $(BUILD)/logic/tb_band_search.vvp
 
 # ---- tests -------------------------------------------------------------------------------
-test-model: $(BUILD)/model/test_loop_linear
+test-model: $(BUILD)/model/test_loop_linear $(BUILD)/model/test_model $(BUILD)/model/herzlock_model
 	$(BUILD)/model/test_loop_linear
+	$(BUILD)/model/test_model tests/cases/model_params_tt.txt $(BUILD)/model/herzlock_model
 
 test-logic: $(BUILD)/logic/tb_band_search.vvp
 	$(PYTHON) -m pytest -q tests/test_logic.py

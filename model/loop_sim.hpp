@@ -1,0 +1,130 @@
+#pragma once
+
+#include <queue>
+#include <vector>
+
+#include "filter.hpp"
+#include "oscillator.hpp"
+#include "params.hpp"
+#include "pfd.hpp"
+#include "pump.hpp"
+
+namespace herzlock {
+
+// What the logic drives into the analog loop.
+struct Controls {
+    bool bias_en = true;
+    bool hold = false;
+    int band = 0;
+    int icp = 3;
+};
+
+enum class EventKind {
+    ref,         // reference edge at the loop's input
+    ref_at_pfd,  // the same edge where the detector's up flip-flop sees it
+    fb,          // feedback edge: tank crossing plus div_delay
+    fb_at_pfd,   // the same edge where the dn flip-flop sees it
+    pfd_reset,   // the detector's reset pulse ends
+    cnt_rise,
+    cnt_fall,
+    clk_rise,    // logic clock, reference / 4
+    clk_fall,
+    control,     // scheduled change of the controls
+};
+
+struct Event {
+    double t;
+    long seq;
+    EventKind kind;
+    long token;
+};
+
+struct LoopOptions {
+    double gain_scale = 1.0;
+    int cnt_dead_from_code = 64;     // cnt_clk stops while band >= this code
+    bool logic_clock = false;        // schedule clk edges for a logic driver
+    double max_substep = 250e-12;    // s, phase integration step between events
+};
+
+// The loop between events: the filter solved exactly, the oscillator's phase integrated
+// through the exact vtune(t), the detector and pump as a state machine.
+//
+//   i(t)       = Iup(v_pump) up - Idn(v_pump) dn, held over each sub-step             (1)
+//   phi(t)     = integral f(band, vtune(t)) dt, in tank cycles                         (2)
+//   fb edge    at each crossing of phi through a multiple of n_div, plus div_delay     (3)
+//   cnt_clk    rises at every 4th fb crossing and falls halfway, plus cnt_delay        (4)
+//   pfd inputs ref + max(0, -pfd_skew), fb + max(0, pfd_skew)                          (5)
+//
+// Sub-steps of (2) use Simpson's rule on f at the start, middle and end (exact vtune at each),
+// at most max_substep and at most half the time constant of any filter mode still moving;
+// a crossing inside a sub-step is found on that quadratic f.
+class LoopSim {
+public:
+    LoopSim(const ModelParams& p, const LoopOptions& options);
+
+    // SET-UP (before the first event)
+    void set_reference(double first_edge);                 // edges at first_edge + k / f_ref
+    void set_reference_step(double from, double shift);    // edges at or after `from` move by shift
+    void set_capacitors(double v_c1, double v_c2, double v_c3) { filter_.set_capacitors(v_c1, v_c2, v_c3); }
+    void set_phase(double cycles);                         // tank cycles since the last fb crossing
+
+    // RUN
+    void set_controls(const Controls& c);                  // now
+    void schedule_controls(double t, const Controls& c);
+    Event next();                                          // advance to the next event, handle it
+
+    // STATE
+    double time() const { return t_; }
+    const Controls& controls() const { return controls_; }
+    const std::vector<double>& ref_edges() const { return ref_edges_; }
+    const std::vector<double>& fb_edges() const { return fb_edges_; }
+    FilterVoltages voltages() const { return filter_.voltages(i_, controls_.hold); }
+    double frequency() const;
+    double phase() const { return phase_; }
+    const ModelParams& params() const { return params_; }
+    const Oscillator& oscillator() const { return oscillator_; }
+    const ChargePump& pump() const { return pump_; }
+    bool up() const { return pfd_.up(); }
+    bool dn() const { return pfd_.dn(); }
+
+private:
+    struct Later {
+        bool operator()(const Event& a, const Event& b) const {
+            return a.t > b.t || (a.t == b.t && a.seq > b.seq);
+        }
+    };
+
+    void schedule(double t, EventKind kind, long token = 0);
+    bool advance_to(double t_end);
+    void crossing();
+    void handle(const Event& e);
+    double pump_current() const;
+    double reference_time(long k) const;
+
+    ModelParams params_;
+    LoopOptions options_;
+    Oscillator oscillator_;
+    ChargePump pump_;
+    LoopFilter filter_;
+    PhaseDetector pfd_;
+
+    std::priority_queue<Event, std::vector<Event>, Later> queue_;
+    long seq_ = 0;
+    double t_ = 0;
+    Controls controls_;
+    std::vector<Controls> pending_;
+
+    double t_ref_period_;
+    double ref_first_ = 0;
+    double step_from_ = 1e300, step_shift_ = 0;
+    bool started_ = false;
+
+    double phase_ = 0;            // tank cycles since the last fb crossing
+    long crossings_ = 0;
+    double i_ = 0;                // pump current of the present sub-step
+    double ref_lag_, fb_lag_;
+
+    std::vector<double> ref_edges_, fb_edges_;
+};
+
+}  // namespace herzlock
