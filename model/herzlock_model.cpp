@@ -121,8 +121,11 @@ int run_search_mode(ModelParams p, const Options& o) {
     }
     print("cpu_s", cpu_seconds());
     if (!r.lock) {
-        std::fprintf(stderr, "herzlock_model: no lock by %g s (cal_done %d, cal_fail %d, locked %d)\n",
-                     so.until_s, r.status.cal_done, r.status.cal_fail, r.status.locked);
+        if (r.status.cal_fail)
+            std::fprintf(stderr, "herzlock_model: cal_fail at %g s\n", r.t_end);
+        else
+            std::fprintf(stderr, "herzlock_model: no lock by %g s (cal_done %d, logic's locked %d)\n",
+                         so.until_s, r.status.cal_done, r.status.locked);
         return 1;
     }
     return 0;

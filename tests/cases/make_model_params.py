@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Write tests/cases/model_params_tt.txt, a model parameter file at typical for the C++ model's
-tests, from the project's own numbers (schematic runs, not a fit):
-
-- bank: code 40 at 16.036 GHz and code 41 at 15.979 GHz at vmid (search bench, tt), binary
-  weights from that 57 MHz step; code 0 then sits near 18.9 GHz and code 63 near 14.9 GHz;
-- varactor: a staggered-section gain of 300 MHz/V plus a 170 MHz/V bump at 0.62 V, which gives
-  389 MHz/V mean over 0.30 to 0.90 V, peak/mean 1.21, 113 and 120 MHz of reach below and above
-  vmid, and about 460 MHz/V where code 41 locks (0.655 V) and 425 MHz/V where code 40 would;
-- pump 240 uA at code 3 with a few tenths of a per cent of slope and mismatch; detector reset
-  180 ps (pfd cell); a dn delay 20 ps longer than up's, which reproduces the static offset of
-  about -20 ps that the detector and pump show alone;
-- filter as built: R1 11 kohm, C1 54 pF, C2 0.6 pF, R3 0.5 kohm, C3 0.2 pF; hold switch
-  0.4 kohm (cp cell); vmid 0.600 V.
-
-Usage: python3 tests/cases/make_model_params.py [OUT]
-"""
+"""Writes tests/cases/model_params_tt.txt (or OUT) from the project's numbers at typical."""
 import math
 import os
 import sys
@@ -22,25 +7,27 @@ import sys
 F_REF = 500e6
 N_DIV = 32
 VMID = 0.600
+
+# BANK: codes 40 and 41 at vmid from the search bench at tt; binary weights from their 57 MHz
+# step put code 0 near 18.98 GHz and code 63 near 14.86 GHz
 F_CODE40 = 16.036e9
 F_CODE41 = 15.979e9
 
+# VARACTOR: staggered sections as a 300 MHz/V floor with a bump, so that the mean over 0.30 to
+# 0.90 V is 389 MHz/V (peak/mean 1.21) and code 41 locks near 0.65 V at about 460 MHz/V
 K_BASE = 300e6        # Hz/V
 K_BUMP = 170e6        # Hz/V
 V_BUMP = 0.62         # V
 W_BUMP = 0.18         # V
+V_POINTS = [round(0.30 + 0.025 * k, 3) for k in range(25)]  # the fit's 25 mV steps
 
-V_POINTS = [round(0.30 + 0.025 * k, 3) for k in range(25)]
+# PUMP: 240 uA at code 3, a few tenths of a per cent of slope and mismatch over the window
 CP_V = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 ICP = 240e-6
 
 
 def lc(f):
     return 1.0 / (2 * math.pi * f) ** 2
-
-
-def gain(v):
-    return K_BASE + K_BUMP * math.exp(-((v - V_BUMP) / W_BUMP) ** 2)
 
 
 def f_code40(v):
@@ -80,8 +67,8 @@ def main():
         f"osc_lcv = {row(lcv, '{:.9e}')}",
         "div_delay = 150e-12",
         "cnt_delay = 230e-12",
-        "pfd_reset = 180e-12",
-        "pfd_skew = 20e-12",
+        "pfd_reset = 180e-12      # pfd cell at typical",
+        "pfd_skew = 20e-12        # the detector and pump's static offset of about -20 ps",
         f"cp_v = {row(CP_V, '{:.2f}')}",
         f"cp_iup = {row(iup)}",
         f"cp_idn = {row(idn)}",
@@ -92,7 +79,7 @@ def main():
         "r3 = 500",
         "c3 = 0.2e-12",
         f"vmid = {VMID:.3f}",
-        "r_hold = 400",
+        "r_hold = 400             # hold switch, cp cell",
     ]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")

@@ -1,6 +1,3 @@
-// Known-answer tests of the event model (model/): filter, type-I loop, gain, loop sign, detector
-// offset, measures, parameter reader, replay's sensitivity to gain, and the search to lock.
-// Usage: test_model PARAMS HERZLOCK_MODEL
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
