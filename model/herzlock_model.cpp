@@ -112,6 +112,7 @@ int run_search_mode(ModelParams p, const Options& o) {
     print("cal_done", r.status.cal_done);
     print("cal_fail", r.status.cal_fail);
     print("locked", r.lock ? 1 : 0);
+    print("logic_locked", r.status.locked);
     print("lol", r.status.lol);
     print("lock_hold_ppm", r.worst_hold_ppm);
     if (r.lock) {
