@@ -1,41 +1,12 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole transistor loop, from the searched code to lock.
-
-Run by signoff as a command bench at each corner. In one call it
-1. runs the band search (rtl/, Icarus) against the oscillator as it runs in hold at this
-   corner: each code the search sets is simulated when the search first asks for it (the
-   herzlock level in hold, vtune on vmid, with its real loads), and the search runs again;
-2. takes the code the search ends on;
-3. finds the lock voltage at that code (a line through vmid +- 0.1 V, then a line through two
-   6 ns runs 15 mV either side of that estimate, vtune on a source) and presets the filter there;
-4. runs the corner's whole herzlock level (levels/herzlock.sp; no behavioural block) at that
-   code: hold high from the operating point while the oscillator and the dividers start (the
-   pump ties vtune to vmid, the detector is held in reset), then hold released about 6 ns in,
-   with the reference edge placed 120 ps ahead of the feedback edge, and in a second run 120 ps
-   behind it (DR-1: lock from both signs); each run lasts until the error has settled;
-5. prints lock_ppm (the worse of the two runs: frequency error of the feedback over the last
-   20 reference cycles), step_ps (the smaller phase error that a run starts from), power_mw
-   (both supplies, in lock, over the last 20 reference cycles) and the cost of the simulation.
-
-Hold is kept short because its tie pulls the filter from the preset towards vmid: over 16 ns
-it moved C1 by about 4 mV (120 ppm of integral error, attempt 1 of lock_typical); over 6 ns, with
-C1 at 54 pF, it moves C1 by about 1 mV.
-The settling runs cost about 8.8 s per ns of loop by ngspice's own count, so a corner's settling
-run takes over 30 minutes. The specification's two-run form serves where a corner takes over
-30 minutes: a settling run with behavioural oscillator and dividers fitted at that corner (which
-needs the model, not built yet) and ten reference cycles on transistors alone. At typical this
-bench runs the whole settling run (row lock_typical). At the other corners it runs the
-transistor half of the two-run form only: ten reference cycles from the same start, each sign,
-which show the count (one feedback edge a reference edge) and a correction of the right sign
-(the phase error shrinks without changing sign); it prints no lock_ppm there, so lock_corners
-stays open.
-Exits non-zero when any run fails.
-"""
 from __future__ import annotations
 
+import math
+import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,52 +14,118 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import vco  # noqa: E402
-from benches.herz import bands, decks, measure, spice  # noqa: E402
+from benches.herz import bands, decks, fits, measure, settle, spice  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build/model/herzlock_model"
 F_REF = 500e6
 T_REF = 1 / F_REF
-STEP = 120e-12          # phase error placed at the release of hold (the row asks at least 100 ps)
-T_PRE = 12e-9           # pre-run: hold high, to find the feedback's edges
-T_FIRST = 6e-9          # release hold before the first feedback edge after this time: the
-                        # oscillator's frequency is within 3 MHz of its final value after 1.5 ns
-                        # and the divider's couplings settle in about 1 ns
-T_SETTLE = 260e-9       # after release; the linear loop settles a 120 ps step to 20 ppm (20-cycle
-                        # mean) in 0.12 to 0.21 us over gain x0.7 to x1.4 (the loop numbers)
-SETTLE_CORNERS = {"tt"}  # corners that run the whole settling run; the others run SHORT_CYCLES
-SHORT_CYCLES = 10
-DV_PRESET = 0.1         # vtune steps either side of vmid for the first estimate of the lock voltage
-DV_FINE = 0.015         # then either side of that estimate, in runs of T_FINE
-T_FINE = 6e-9           # frequency over 5..6 ns: as settled as the oscillator is at the release
-ICP_CODE = decks.ICP_CODE  # 240 uA
-ROOT = Path(__file__).resolve().parents[1]
+STEP = 120e-12          # phase error at the first comparison after hold; the row asks >= 100 ps
+T_PRE = 8e-9            # pre-run in hold, to place the reference against the feedback's edges
+T_FIRST = 6e-9          # first comparison after this: the oscillator is within 3 MHz of its
+                        # final frequency after 1.5 ns and the divider's couplings settle in 1 ns
+CYCLES_LONG = 40        # transistor runs of the two-run form: 40 cycles for the reference
+CYCLES_SHORT = 10       # ahead, 10 for it behind (DR-19, DR-26)
+ICP_CODE = decks.ICP_CODE
+FULL_DEFAULT_NS = 380   # whole transistor settling run when the model gives no settle time
 
 
-def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release: float,
-              t_stop: float) -> str:
-    hold = decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
-    txt = decks.herzlock_level(env, f"loop bench, code {code}", code, ICP_CODE, hold, ref_delay)
-    txt += ("* vtune preset: the filter's capacitors start at the lock voltage found at this code\n"
-            f".ic v(xh.xcore.xlpf.n1)={v_preset:.4f} v(xh.xcore.cpo)={v_preset:.4f} v(vtune)={v_preset:.4f}\n")
-    txt += (".option method=trap interp klu gmin=1e-10\n"
-            ".save v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
-            ".control\n"
-            f"tran 5p {t_stop:.6g} 0 1.25p\n"
-            "set wr_singlescale\nset wr_vecnames\n"
-            "wrdata wave.txt v(xh.refo) v(fb) v(vtune) i(vvcc) i(vvdd)\n"
-            "rusage time totiter\n"
-            "quit\n.endc\n.end\n")
-    return txt
+# ---- MODEL
+
+def build_model() -> None:
+    proc = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if proc.returncode != 0 or not MODEL.is_file():
+        raise measure.MeasureError(f"the C++ model did not build: {proc.stderr.strip()[-600:]}")
 
 
-def edges(data: dict, name: str, vdd: float) -> np.ndarray:
-    return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+def run_model(params: Path, mode: str, *args: str, out: Path | None = None,
+              allow_fail: bool = False) -> dict:
+    """One call of the C++ model; its `name = number` lines as a dict. Exit 2 (bad input) always
+    fails; exit 1 (no lock, cal_fail) fails unless allow_fail, which keeps the figures."""
+    cmd = [str(MODEL), str(params), mode, *args]
+    if out is not None:
+        cmd += ["--out", str(out)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    log = params.parent / f"model_{mode}.log"
+    with open(log, "a") as fh:
+        fh.write(" ".join(cmd) + "\n" + proc.stdout + proc.stderr)
+    if proc.returncode == 2 or (proc.returncode != 0 and not allow_fail):
+        raise measure.MeasureError(f"model {mode} exited {proc.returncode}: "
+                                   f"{proc.stderr.strip()[:300]}")
+    figs = {}
+    for line in proc.stdout.splitlines():
+        key, sep, val = line.partition("=")
+        if not sep:
+            continue
+        try:
+            figs[key.strip()] = float(val)
+        except ValueError:
+            raise measure.MeasureError(f"model printed a garbled line: {line!r}") from None
+    if not figs:
+        raise measure.MeasureError(f"model {mode} printed no figure")
+    figs["exit"] = proc.returncode
+    return figs
 
 
-def searched_code(env: dict, work: Path) -> tuple[int, float, dict]:
+def need(figs: dict, *names: str) -> list[float]:
+    missing = [n for n in names if n not in figs]
+    if missing:
+        raise measure.MeasureError(f"the model printed no {', '.join(missing)}")
+    return [figs[n] for n in names]
+
+
+def replay(params: Path, code: int, c1: float, start: dict, cycles: int, out: Path) -> dict:
+    return run_model(params, "replay", "--code", str(code), "--c1", f"{c1:.6f}",
+                     "--t-release", f"{start['t_release']:.9e}", "--fb0", f"{start['fb0']:.9e}",
+                     "--ref0", f"{start['ref0']:.9e}", "--cycles", str(cycles), out=out)
+
+
+def read_replay(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    rows = []
+    for n, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            t, e = (float(x) for x in line.split())
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{n}: garbled replay line {line!r}") from None
+        rows.append((t, e))
+    if not rows:
+        raise measure.MeasureError(f"{path}: the model wrote no phase error")
+    arr = np.asarray(rows)
+    return arr[:, 0], arr[:, 1]
+
+
+def agreement(t_ref: np.ndarray, errors: np.ndarray, model_path: Path, cycles: int) -> float:
+    """model_error_pct on the first `cycles` reference edges after the release, the model's
+    record taken at the transistor run's own reference edges."""
+    t_mod, e_mod = read_replay(model_path)
+    if len(t_ref) < cycles or len(t_mod) < cycles:
+        raise measure.MeasureError(f"fewer than {cycles} cycles to compare with the model")
+    t_ref, errors = t_ref[:cycles], errors[:cycles]
+    idx = np.searchsorted(t_mod, t_ref - 0.25 * T_REF)
+    if np.any(idx >= len(t_mod)) or np.any(np.abs(t_mod[np.clip(idx, 0, len(t_mod) - 1)] - t_ref)
+                                            > 0.25 * T_REF):
+        raise measure.MeasureError("the model's reference edges do not meet the transistor run's")
+    return measure.model_error_pct(t_ref, errors, e_mod[idx], span=4, min_cycles=cycles)
+
+
+# ---- FITS
+
+def fitted(env: dict, work: Path, code: int | None = None) -> tuple[dict, Path]:
+    params = fits.fit_all(env, work / "fit", code=code)
+    path = work / "model_params.txt"
+    fits.write_params(path, params)
+    return params, path
+
+
+# ---- TRANSISTOR SEARCH
+
+def searched_code(env: dict, work: Path) -> tuple[int, dict]:
     """The band search of rtl/ (Icarus, tb/tb_band_search.sv) on the oscillator as it runs in
-    hold at this corner. The bench's +partial mode stops with `need = N` when the search first
-    sets a code not simulated yet; that code is simulated (the herzlock level in hold, vco bench)
-    and the search runs again, until it ends. Returns the code, vmid and the codes' frequencies."""
+    hold at this corner: the bench's +partial mode stops with `need = N` when the search first
+    sets a code not simulated yet, which is then simulated (the herzlock level in hold) before
+    the search runs again."""
     exe = compile_search(work)
     freqs: dict[int, float] = {}
     path = work / "band_table.txt"
@@ -100,43 +137,11 @@ def searched_code(env: dict, work: Path) -> tuple[int, float, dict]:
         if key == "code":
             if val not in freqs:
                 raise measure.MeasureError(f"band search ended on code {val}, never simulated")
-            first = min(freqs)
-            return val, vco.read_vmid(work / f"band_c{first:02d}"), freqs
+            return val, freqs
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
         freqs[val] = vco.measure_run(env, work / f"band_c{val:02d}", val, None, False, nice=0)["f"]
     raise measure.MeasureError("band search asked for more than 64 codes")
-
-
-def lock_voltage(env: dict, work: Path, code: int, vmid: float) -> tuple[float, float]:
-    """The filter's preset at the searched code: a line through runs at vmid - 0.1 and
-    vmid + 0.1 V gives a first estimate of the vtune for 16 GHz; a line through two runs of
-    T_FINE at DV_FINE either side of it gives the preset. Returns (first estimate, preset),
-    kept inside the tuning window.
-
-    These runs set vtune on its source, with no filter between (vco.deck's direct). In lock at
-    typical the loop's mean vtune (0.535 V) lies between the preset so found (0.560 V) and the
-    one from runs through the filter (0.523 V); from the first the loop settled in 120 to
-    220 ns, from the second it had not settled after 260 ns (failure notes: a preset under the
-    lock voltage)."""
-    pts = [vmid - DV_PRESET, vmid + DV_PRESET]
-    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"preset_{v:.3f}", code, v, False,
-                                                      nice=0, direct=True)
-                          for v in pts])
-    v0 = line_crossing(np.array(pts), np.array([r["f"] for r in res]), code)
-    pts = [v0 - DV_FINE, v0 + DV_FINE]
-    res = spice.run_many([lambda v=v: vco.measure_run(env, work / f"fine_{v:.4f}", code, v, False,
-                                                      T_FINE, nice=0, direct=True) for v in pts])
-    v1 = line_crossing(np.array(pts), np.array([r["f"] for r in res]), code)
-    return v0, v1
-
-
-def line_crossing(v: np.ndarray, f: np.ndarray, code: int) -> float:
-    """Where a least-squares line through (v, f) reaches 16 GHz, kept inside the window."""
-    slope, icept = np.polyfit(v, f, 1)
-    if slope <= 0:
-        raise measure.MeasureError(f"oscillator gain at code {code} is not positive ({slope:.4g} Hz/V)")
-    return float(np.clip((16e9 - icept) / slope, vco.V_LO, vco.V_HI))
 
 
 def compile_search(work: Path) -> Path:
@@ -152,8 +157,7 @@ def compile_search(work: Path) -> Path:
 def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
     """One run of the search bench on a partial table: ("need", N) when it asks for code N,
     ("code", N) when it ended in cal_done on N with none of the bench's own checks failed.
-    cal_fail, a failed check, a failed run or output it does not end with as documented raise
-    MeasureError."""
+    cal_fail, a failed check, a failed run or output it does not end with raise."""
     proc = subprocess.run(["vvp", "-n", str(exe), f"+table={table}", "+partial", "+quiet"],
                           capture_output=True, text=True, timeout=600)
     with open(work / "search.log", "a") as fh:
@@ -182,106 +186,238 @@ def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
     return "code", found["code"]
 
 
-def main() -> int:
-    env = spice.environment()
-    work = Path(env["dir"])
-    vdd = env["vdd"]
-    t0 = time.time()
-    code, vmid, freqs = searched_code(env, work)
-    v_first, v_preset = lock_voltage(env, work, code, vmid)
-    print(spice.figure("code", code))
-    print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
-    print(spice.figure("vtune_first_v", v_first))
-    print(spice.figure("vtune_preset_v", v_preset))
+# ---- TRANSISTOR RUNS
 
-    pre = work / "pre"
-    spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), pre, ["wave.txt"])
-    data = measure.read_wrdata(pre / "wave.txt")
-    fb_pre = edges(data, "v(fb)", vdd)
-    ref_pre = edges(data, "v(xh.refo)", vdd)
-    after = fb_pre[fb_pre >= T_FIRST]
-    if len(after) == 0 or len(ref_pre) == 0:
+def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release: float,
+              t_stop: float) -> str:
+    hold = decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
+    txt = decks.herzlock_level(env, f"loop bench, code {code}", code, ICP_CODE, hold, ref_delay)
+    txt += ("* the filter's capacitors start at the lock voltage\n"
+            f".ic v(xh.xcore.c1)={v_preset:.4f} v(xh.xcore.cpo)={v_preset:.4f} "
+            f"v(vtune)={v_preset:.4f}\n")
+    txt += (".option method=trap interp klu gmin=1e-10\n"
+            ".save v(xh.refo) v(fb) v(vtune) v(xh.xcore.c1) i(vvcc) i(vvdd)\n"
+            ".control\n"
+            f"tran 5p {t_stop:.6g} 0 1.25p\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            "wrdata wave.txt v(xh.refo) v(fb) v(vtune) v(xh.xcore.c1) i(vvcc) i(vvdd)\n"
+            "rusage time totiter\n"
+            "quit\n.endc\n.end\n")
+    return txt
+
+
+def edges(data: dict, name: str, vdd: float) -> np.ndarray:
+    return measure.crossings(data["time"], data[name], vdd / 2, "rise")
+
+
+def transistor_start(env: dict, work: Path, code: int, v_preset: float) -> dict:
+    """Pre-run in hold: the first feedback edge after T_FIRST and the reference edge nearest it,
+    from which each run places its reference edges."""
+    log = spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), work / "pre", ["wave.txt"])
+    data = measure.read_wrdata(work / "pre" / "wave.txt")
+    fb = edges(data, "v(fb)", env["vdd"])
+    ref = edges(data, "v(xh.refo)", env["vdd"])
+    after = fb[fb >= T_FIRST]
+    if len(after) == 0 or len(ref) == 0:
         raise measure.MeasureError("pre-run: no feedback or reference edge to place the step on")
     t_fb = float(after[0])
-    t_release = t_fb - 1e-9
-    t_ref0 = float(ref_pre[np.argmin(np.abs(ref_pre - t_fb))])
-    settling = env["corner"] in SETTLE_CORNERS
-    t_stop = t_release + (T_SETTLE if settling else (SHORT_CYCLES + 0.5) * T_REF)
+    return {"t_fb": t_fb, "t_ref0": float(ref[np.argmin(np.abs(ref - t_fb))]),
+            "cpu_s": spice.cpu_seconds(log)}
 
-    runs = {}
-    for sign, offset in (("lead", -STEP), ("lag", STEP)):
-        delay = (t_fb + offset - t_ref0) % T_REF
-        runs[sign] = (work / sign, delay)
-    logs = spice.run_many([lambda f=f, d=d: spice.run(
-        loop_deck(env, code, v_preset, d, t_release, t_stop), f, ["wave.txt"], timeout_s=6000)
-        for f, d in runs.values()], workers=2)
 
-    if not settling:
-        return short_form(env, runs, t_release, logs, t_stop)
+def transistor_run(env: dict, folder: Path, code: int, v_preset: float, pre: dict, step: float,
+                   cycles: int) -> dict:
+    """Whole transistor level from the lock voltage: hold released 1 ns before the first
+    feedback edge after T_FIRST, the reference `step` ahead of it (positive: reference leads),
+    then `cycles` reference cycles."""
+    delay = (pre["t_fb"] - step - pre["t_ref0"]) % T_REF
+    t_release = pre["t_fb"] - 1e-9
+    t_stop = t_release + (cycles + 0.6) * T_REF
+    log = spice.run(loop_deck(env, code, v_preset, delay, t_release, t_stop), folder, ["wave.txt"],
+                    timeout_s=7200)
+    data = measure.read_wrdata(folder / "wave.txt")
+    fb = edges(data, "v(fb)", env["vdd"])
+    ref = edges(data, "v(xh.refo)", env["vdd"])
+    fb = fb[fb >= t_release]
+    ref = ref[ref >= t_release - 0.5 * T_REF]
+    errors = measure.paired_errors(ref, fb)
+    first = int(np.argmin(np.abs(ref - fb[0])))
+    t_ref = ref[first:first + len(errors)]
+    return {"t_release": t_release, "t_stop": t_stop, "fb0": float(fb[0]),
+            "ref0": float(t_ref[0] - round((t_ref[0] - pre["t_ref0"]) / T_REF) * T_REF),
+            "t_ref": t_ref, "errors": errors, "slips": measure.slips(ref, fb),
+            "step": measure.first_phase_step(ref, fb, t_release),
+            "corrected": measure.corrected(errors, CYCLES_SHORT),
+            "data": data, "cpu_s": spice.cpu_seconds(log)}
 
-    lock, steps, settle = {}, {}, {}
-    for sign, (folder, _) in runs.items():
-        data = measure.read_wrdata(folder / "wave.txt")
-        fb = edges(data, "v(fb)", vdd)
-        ref = edges(data, "v(xh.refo)", vdd)
-        steps[sign] = measure.first_phase_step(ref, fb, t_release)
-        lock[sign] = measure.lock_error_ppm(fb, F_REF, 20)
-        errs = [measure.lock_error_ppm(fb[: k + 1], F_REF, 20) for k in range(20, len(fb))]
-        try:
-            settle[sign] = measure.settle_time(fb[20:], errs, 20.0) - t_release
-        except measure.MeasureError:
-            settle[sign] = float("nan")
-        if sign == "lead":
-            t = data["time"]
-            power = measure.mean_power_w(t, {"vcc": data["i(vvcc)"], "vdd": data["i(vvdd)"]},
-                                         {"vcc": env["vcc"], "vdd": vdd},
-                                         t[-1] - 20 * T_REF, t[-1])
-            phase_end = measure.phase_errors(ref, fb[-1:])[0]
-    worst_sign, worst_ppm = measure.worst({k: abs(v) for k, v in lock.items()})
-    least_sign, least_step = measure.worst({k: abs(v) for k, v in steps.items()}, largest=False)
 
-    print(spice.figure("lock_ppm", worst_ppm))
-    print(spice.figure("step_ps", least_step * 1e12))
-    print(spice.figure("power_mw", power * 1e3))
-    print(spice.figure("lock_lead_ppm", lock["lead"]))
-    print(spice.figure("lock_lag_ppm", lock["lag"]))
-    print(spice.figure("step_lead_ps", steps["lead"] * 1e12))
-    print(spice.figure("step_lag_ps", steps["lag"] * 1e12))
-    for sign in ("lead", "lag"):
-        if np.isfinite(settle[sign]):
-            print(spice.figure(f"settle_{sign}_ns", settle[sign] * 1e9))
-    print(spice.figure("phase_end_ps", phase_end * 1e12))
-    sim_ns = t_stop * 1e9
-    cpu = [spice.cpu_seconds(log) for log in logs]
-    if all(np.isfinite(cpu)):
-        print(spice.figure("cpu_s_per_ns", max(cpu) / sim_ns))
-    print(spice.figure("bench_wall_s", time.time() - t0))
+def power_w(env: dict, data: dict, cycles: int) -> float:
+    t = data["time"]
+    return measure.mean_power_w(t, {"vcc": data["i(vvcc)"], "vdd": data["i(vvdd)"]},
+                                {"vcc": env["vcc"], "vdd": env["vdd"]},
+                                t[-1] - cycles * T_REF, t[-1])
+
+
+# ---- SETTLING RUNS (two-run form, oscillator and dividers behavioural)
+
+def settle_runs(env: dict, work: Path, params: dict, params_path: Path, code: int) -> dict:
+    """The settling run of each sign from vmid, as the search leaves the loop; each lasts the
+    model's settle time for its own start plus 60 reference cycles and 40 ns (DR-25)."""
+    pre = settle.prerun(env, params, code, work / "settle_pre")
+    vmid = params["vmid"]
+    lengths = {}
+    for name, step in (("lead", STEP), ("lag", -STEP)):
+        _, t_release = settle.place(pre, step)
+        target = pre["ref"] + step
+        start = {"t_release": t_release, "fb0": target, "ref0": pre["ref"] - 20 * T_REF}
+        figs = replay(params_path, code, vmid, start, 60, work / f"settle_plan_{name}.txt")
+        lengths[name] = measure.settle_run_length(need(figs, "settle_ns")[0] * 1e-9, F_REF)
+    runs = spice.run_many([lambda n=n, s=s: settle.settling_run(env, params, code, s, lengths[n],
+                                                               work / f"settle_{n}", pre)
+                           for n, s in (("lead", STEP), ("lag", -STEP))], workers=2)
+    return {"lead": runs[0], "lag": runs[1], "lengths": lengths, "pre_cpu_s": pre["cpu_s"]}
+
+
+def settle_figures(run: dict) -> dict:
+    fb = run["fb"][run["fb"] >= run["t_release"]]
+    ref = run["ref"][run["ref"] >= run["t_release"] - 0.5 * T_REF]
+    return {"lock_ppm": abs(measure.lock_error_ppm(fb, F_REF, 20)),
+            "lock_hold_ppm": measure.lock_hold_ppm(fb, F_REF),
+            "step": run["step"], "slips": measure.slips(ref, fb),
+            "settle": settle.settle_time(run, F_REF)}
+
+
+# ---- BENCHES
+
+def bench_model(env: dict, work: Path) -> int:
+    """Fits every block at the corner, runs the model from reset through the search to lock."""
+    params, path = fitted(env, work)
+    figs = run_model(path, "search", allow_fail=True)
+    for name in ("lock_time_us", "restarts", "bandwidth_mhz", "peaking_db", "crossover_mhz",
+                 "margin_deg", "kvco_lock_mhz_per_v", "icp_ua", "vtune_lock_v", "code",
+                 "bandwidth_step_mhz", "cal_done", "cal_fail", "locked", "lol"):
+        if name in figs:
+            print(spice.figure(name, figs[name]))
+    need(figs, "lock_time_us", "restarts", "bandwidth_mhz", "peaking_db")
+    for name in ("fit_error_mhz", "kvco_fit_mhz_per_v"):
+        if name in params:
+            print(spice.figure(name, params[name]))
     return 0
 
 
-def short_form(env: dict, runs: dict, t_release: float, logs: list, t_stop: float) -> int:
-    """The transistor half of the two-run form: ten reference cycles from the release of hold."""
-    vdd = env["vdd"]
-    steps, count_ok, correct_ok = {}, {}, {}
-    for sign, (folder, _) in runs.items():
-        data = measure.read_wrdata(folder / "wave.txt")
-        fb = edges(data, "v(fb)", vdd)
-        ref = edges(data, "v(xh.refo)", vdd)
-        fb, ref = fb[fb >= t_release], ref[ref >= t_release - 0.5 * T_REF]
-        steps[sign] = measure.first_phase_step(ref, fb, t_release)
-        errs = measure.phase_errors(ref, fb)
-        count_ok[sign] = int(abs(len(fb) - len(ref)) <= 1 and np.all(np.abs(errs) < 0.5 * T_REF))
-        correct_ok[sign] = int(np.sign(errs[-1]) == np.sign(errs[0]) and abs(errs[-1]) < abs(errs[0]))
-        print(spice.figure(f"phase_start_{sign}_ps", errs[0] * 1e12))
-        print(spice.figure(f"phase_after{SHORT_CYCLES}_{sign}_ps", errs[-1] * 1e12))
-    least_sign, least_step = measure.worst({k: abs(v) for k, v in steps.items()}, largest=False)
-    print(spice.figure("step_ps", least_step * 1e12))
-    print(spice.figure("short_count_ok", min(count_ok.values())))
-    print(spice.figure("short_correction_ok", min(correct_ok.values())))
-    cpu = [spice.cpu_seconds(log) for log in logs]
-    if all(np.isfinite(cpu)):
-        print(spice.figure("cpu_s_per_ns", max(cpu) / (t_stop * 1e9)))
+def bench_loop(env: dict, work: Path) -> int:
+    """The two-run form at this corner, with the model's agreement."""
+    code, freqs = searched_code(env, work)
+    print(spice.figure("code", code))
+    print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
+
+    params, path = fitted(env, work, code)
+    lin = run_model(path, "linear", "--code", str(code))
+    v_lock = need(lin, "vtune_lock_v")[0]
+    print(spice.figure("vtune_preset_v", v_lock))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle_runs, env, work, params, path, code)
+        pre = transistor_start(env, work, code, v_lock)
+        long_run = pool.submit(transistor_run, env, work / "lead", code, v_lock, pre, STEP,
+                               CYCLES_LONG)
+        short = transistor_run(env, work / "lag", code, v_lock, pre, -STEP, CYCLES_SHORT)
+        long = long_run.result()
+        sett = settling.result()
+
+    trans = {"lead": long, "lag": short}
+    figs_s = {k: settle_figures(sett[k]) for k in ("lead", "lag")}
+    _, lock_ppm = measure.worst({k: v["lock_ppm"] for k, v in figs_s.items()})
+    _, hold_ppm = measure.worst({k: v["lock_hold_ppm"] for k, v in figs_s.items()})
+    steps = {f"settle_{k}": abs(v["step"]) for k, v in figs_s.items()}
+    steps.update({f"transistor_{k}": abs(v["step"]) for k, v in trans.items()})
+    _, step = measure.worst(steps, largest=False)
+    slips = sum(v["slips"] for v in figs_s.values()) + sum(v["slips"] for v in trans.values())
+    correction = min(int(v["corrected"]) for v in trans.values())
+
+    out = work / "replay_lead.txt"
+    replay(path, code, v_lock, long, CYCLES_LONG, out)
+    error_pct = agreement(long["t_ref"], long["errors"], out, CYCLES_LONG)
+
+    print(spice.figure("lock_ppm", lock_ppm))
+    print(spice.figure("lock_hold_ppm", hold_ppm))
+    print(spice.figure("step_ps", step * 1e12))
+    print(spice.figure("slips", slips))
+    print(spice.figure("correction_ok", correction))
+    print(spice.figure("power_mw", power_w(env, long["data"], 20) * 1e3))
+    print(spice.figure("model_error_pct", error_pct))
+    for k, v in figs_s.items():
+        print(spice.figure(f"settle_{k}_lock_ppm", v["lock_ppm"]))
+        print(spice.figure(f"settle_{k}_hold_ppm", v["lock_hold_ppm"]))
+        print(spice.figure(f"settle_{k}_step_ps", v["step"] * 1e12))
+        if math.isfinite(v["settle"]):
+            print(spice.figure(f"settle_{k}_ns", v["settle"] * 1e9))
+        print(spice.figure(f"settle_{k}_length_ns", sett["lengths"][k] * 1e9))
+        print(spice.figure(f"settle_{k}_vtune_end_v", sett[k]["vtune_end"]))
+    for k, v in trans.items():
+        n = len(v["errors"]) - 1
+        print(spice.figure(f"transistor_{k}_start_ps", v["errors"][0] * 1e12))
+        print(spice.figure(f"transistor_{k}_after{CYCLES_SHORT}_ps", v["errors"][CYCLES_SHORT] * 1e12))
+        print(spice.figure(f"transistor_{k}_end_ps", v["errors"][n] * 1e12))
+    cpu = {"settle": sum(sett[k]["cpu_s"] for k in ("lead", "lag")) + sett["pre_cpu_s"],
+           "transistor": long["cpu_s"] + short["cpu_s"] + pre["cpu_s"]}
+    print(spice.figure("settle_cpu_s_per_ns", sett["lead"]["cpu_s"] / (sett["lead"]["t_stop"] * 1e9)))
+    print(spice.figure("transistor_cpu_s_per_ns", long["cpu_s"] / (long["t_stop"] * 1e9)))
+    for k, v in cpu.items():
+        print(spice.figure(f"{k}_core_min", v / 60))
     return 0
+
+
+def bench_full(env: dict, work: Path) -> int:
+    """The main job: the whole transistor settling run at this corner from the searched code,
+    each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns."""
+    code, freqs = searched_code(env, work)
+    params, path = fitted(env, work, code)
+    v_lock = need(run_model(path, "linear", "--code", str(code)), "vtune_lock_v")[0]
+    pre = transistor_start(env, work, code, v_lock)
+    lengths = {}
+    for name, step in (("lead", STEP), ("lag", -STEP)):
+        start = {"t_release": pre["t_fb"] - 1e-9, "fb0": pre["t_fb"], "ref0": pre["t_fb"] - step}
+        figs = replay(path, code, v_lock, start, 60, work / f"plan_{name}.txt")
+        lengths[name] = measure.settle_run_length(need(figs, "settle_ns")[0] * 1e-9, F_REF)
+    runs = spice.run_many([lambda n=n, s=s: transistor_run(
+        env, work / n, code, v_lock, pre, s, int(lengths[n] / T_REF)) for n, s in
+        (("lead", STEP), ("lag", -STEP))], workers=2)
+    lock, hold = {}, {}
+    for name, run in zip(("lead", "lag"), runs):
+        fb = edges(run["data"], "v(fb)", env["vdd"])
+        fb = fb[fb >= run["t_release"]]
+        lock[name] = abs(measure.lock_error_ppm(fb, F_REF, 20))
+        hold[name] = measure.lock_hold_ppm(fb, F_REF)
+        print(spice.figure(f"lock_{name}_ppm", lock[name]))
+        print(spice.figure(f"lock_hold_{name}_ppm", hold[name]))
+        print(spice.figure(f"step_{name}_ps", run["step"] * 1e12))
+        print(spice.figure(f"length_{name}_ns", lengths[name] * 1e9))
+    print(spice.figure("code", code))
+    print(spice.figure("lock_ppm", measure.worst(lock)[1]))
+    print(spice.figure("lock_hold_ppm", measure.worst(hold)[1]))
+    print(spice.figure("step_ps", min(abs(r["step"]) for r in runs) * 1e12))
+    print(spice.figure("power_mw", power_w(env, runs[0]["data"], 20) * 1e3))
+    print(spice.figure("cpu_s_per_ns", max(r["cpu_s"] / (r["t_stop"] * 1e9) for r in runs)))
+    return 0
+
+
+def main() -> int:
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    benches = {"model": bench_model, "loop": bench_loop, "full": bench_full}
+    if mode not in benches:
+        raise measure.MeasureError(f"usage: loop.py {'|'.join(benches)}")
+    env = spice.environment()
+    work = Path(env["dir"])
+    t0 = time.time()
+    cpu0 = os.times()
+    build_model()
+    code = benches[mode](env, work)
+    cpu1 = os.times()
+    children = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
+    print(spice.figure("cpu_core_min", children / 60))
+    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    return code
 
 
 if __name__ == "__main__":
