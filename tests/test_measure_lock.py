@@ -236,3 +236,52 @@ def test_settle_run_length_bad_inputs():
             measure.settle_run_length(bad)
     with pytest.raises(MeasureError):
         measure.settle_run_length(1e-6, f_ref=0)
+
+
+# ---- settling run's parameters (benches/herz/settle.py)
+
+def test_own_parameters_give_the_project_numbers():
+    from benches.herz import settle
+    params = settle.own_params()
+    assert settle.frequency(params, 40, 0.600) == pytest.approx(16.036e9, rel=1e-9)
+    assert settle.frequency(params, 41, 0.600) == pytest.approx(15.979e9, rel=1e-4)
+    kvco = (settle.frequency(params, 40, 0.55) - settle.frequency(params, 40, 0.50)) / 0.05
+    assert kvco == pytest.approx(460e6, rel=0.02)       # rises with vtune, at 460 MHz/V
+
+
+def test_table_padding_keeps_the_function():
+    from benches.herz import settle
+    params = settle.own_params()
+    slots = settle.table_slots(params)
+    assert len(slots) == settle.TABLE_SLOTS
+    v, x = zip(*slots)
+    assert np.all(np.diff(v) > 0)
+    for probe in (0.3, 0.41, 0.6, 0.77, 0.9):
+        assert np.interp(probe, v, x) == pytest.approx(
+            np.interp(probe, params["osc_v"], params["osc_lcv"]), rel=1e-12, abs=1e-40)
+    # beyond the table the pads follow the last segment, as pwl extends it
+    slope = (params["osc_lcv"][-1] - params["osc_lcv"][-2]) / 0.15
+    assert x[-1] == pytest.approx(params["osc_lcv"][-1] + slope * (v[-1] - 0.9), rel=1e-9)
+
+
+def test_parameter_file_bad_inputs(tmp_path):
+    from benches.herz import settle
+    good = ("f_ref = 500e6\nn_div = 32\nosc_lc0 = 7e-23\nosc_ldc = 1e-25 2e-25 4e-25 8e-25 "
+            "16e-25 32e-25  # bank\nosc_v = 0.3 0.6 0.9\nosc_lcv = 1e-24 0 -1e-24\n"
+            "div_delay = 150e-12\nc3 = 0.2e-12\n")
+    path = tmp_path / "p.txt"
+    path.write_text(good)
+    params = settle.load_params(path)
+    assert params["osc_ldc"][5] == pytest.approx(32e-25)
+    assert params["div_delay"] == pytest.approx(150e-12)
+    for bad in (good.replace("c3 = 0.2e-12\n", ""),                    # missing key
+                good.replace("n_div = 32", "n_div = 3x2"),              # garbled number
+                good.replace("osc_lcv = 1e-24 0 -1e-24", "osc_lcv = 1e-24 0"),   # unequal lists
+                good.replace("osc_v = 0.3 0.6 0.9", "osc_v = 0.3 0.9 0.6"),      # not rising
+                good.replace("n_div = 32", "n_div 32"),
+                good.replace("c3 = 0.2e-12", "c3 = 0.2e-12 0.3e-12")):
+        path.write_text(bad)
+        with pytest.raises(MeasureError):
+            settle.load_params(path)
+    with pytest.raises(MeasureError):
+        settle.load_params(tmp_path / "absent.txt")
