@@ -22,6 +22,7 @@ module freq_count #(
   logic          ack_s1, ack_s2;
   logic [PW-1:0] cnt_c;                // stable while req_c is high
   logic          req_c;
+  logic          open_c;               // any of win_s1..3 high
   logic          win;                  // clk domain
   logic          ack;                  // clk domain
 
@@ -46,10 +47,12 @@ module freq_count #(
       ack_s2 <= 1'b0;
       cnt_c  <= '0;
       req_c  <= 1'b0;
+      open_c <= 1'b0;
     end else begin
       win_s1 <= win;
       win_s2 <= win_s1;
       win_s3 <= win_s2;
+      open_c <= win | win_s1 | win_s2;
       ack_s1 <= ack;
       ack_s2 <= ack_s1;
 
@@ -65,9 +68,10 @@ module freq_count #(
   end
 
   // CLK DOMAIN
-  typedef enum logic [1:0] {S_IDLE, S_WIN, S_REQ, S_ACK} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_WIN, S_REQ, S_ACK, S_FLUSH} state_t;
   state_t        state;
   logic          req_s1, req_s2;
+  logic          open_s1, open_s2;
   logic          req_low;              // request seen low since this window opened
   logic [PW-1:0] p_win;                // p of the open window
   logic [PW:0]   timer;                // saturates
@@ -80,11 +84,15 @@ module freq_count #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      req_s1 <= 1'b0;
-      req_s2 <= 1'b0;
+      req_s1  <= 1'b0;
+      req_s2  <= 1'b0;
+      open_s1 <= 1'b0;
+      open_s2 <= 1'b0;
     end else begin
-      req_s1 <= req_c;
-      req_s2 <= req_s1;
+      req_s1  <= req_c;
+      req_s2  <= req_s1;
+      open_s1 <= open_c;
+      open_s2 <= open_s1;
     end
   end
 
@@ -105,12 +113,18 @@ module freq_count #(
       if (!req_s2) req_low <= 1'b1;
 
       case (state)
+        // cnt_clk stopped inside the last window: a window opened now could add to its count,
+        // so this one stays shut and times out, and the counter sees win low when it restarts.
         S_IDLE: if (start) begin
           p_win   <= p;
-          win     <= 1'b1;
           timer   <= '0;
           req_low <= 1'b0;
-          state   <= S_WIN;
+          if (open_s2) begin
+            state <= S_FLUSH;
+          end else begin
+            win   <= 1'b1;
+            state <= S_WIN;
+          end
         end
 
         S_WIN: if (win_end || time_out) begin
@@ -135,6 +149,13 @@ module freq_count #(
         S_ACK: if (!req_s2 || time_out) begin
           ack   <= 1'b0;
           state <= S_IDLE;
+        end
+
+        S_FLUSH: if (time_out) begin
+          m       <= '0;
+          timeout <= 1'b1;
+          done    <= 1'b1;
+          state   <= S_IDLE;
         end
 
         default: state <= S_IDLE;

@@ -37,6 +37,15 @@ def nearest(f, target=16.0):
     return min(range(64), key=lambda c: abs(f[c] - target))
 
 
+def split_shape(base, split, count_hi, count_lo, p=1024):
+    """The shape scaled to count_hi at code split and to count_lo at code split + 1."""
+    k_hi = 16.0 * count_hi / p / base[split]
+    k_lo = 16.0 * count_lo / p / base[split + 1]
+    out = [fc * (k_hi if c <= split else k_lo) for c, fc in enumerate(base)]
+    assert all(out[c] > out[c + 1] for c in range(63)), "split shape must fall as the code rises"
+    return out
+
+
 def write(outdir, name, how, f, fmt="{:.6f}"):
     path = os.path.join(outdir, name)
     with open(path, "w") as fh:
@@ -95,6 +104,20 @@ def main():
     write(outdir, "band_deadtop.txt",
           "typical shape, but 0 GHz (no start-up) at codes 48 and above: trials there time out",
           [fc if c < 48 else 0.0 for c, fc in enumerate(base)])
+
+    # DR-20: the search's own rules. Codes up to `split` keep the typical shape scaled so that
+    # code `split` gives count P + e_hi; codes above it, scaled so that code split + 1 gives
+    # P - e_lo, as a bank whose step there is too large would. Each count sits 0.002 above an
+    # integer, so the window gives that integer unless an edge falls within 0.2 % of a period.
+    write(outdir, "band_tie.txt",
+          "codes 30 and 31 both 3 counts off (+3, -3): the tie goes to the lower code, 30",
+          split_shape(base, 30, 1027.002, 1021.002))
+    write(outdir, "band_atthr.txt",
+          "code 31 4 counts high (the threshold), code 32 below by more: cal_done on 31, no restart",
+          split_shape(base, 31, 1028.002, 1016.502))
+    write(outdir, "band_overthr.txt",
+          "code 31 5 counts high (one over the threshold), code 32 below by more: restart, cal_fail",
+          split_shape(base, 31, 1029.002, 1016.502))
 
     # negative input: must make the bench stop with a clear message and a non-zero exit
     path = write(outdir, "band_garbled.txt",

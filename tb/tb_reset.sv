@@ -1,0 +1,131 @@
+// Reset test of herzlock_ctrl in Icarus: X on every input during reset, no X or Z on any output after.
+//
+// Two resets: at power-up, and asynchronously in the middle of the band search. During each,
+// cnt_clk, reg_we, reg_addr and reg_wdata are X, and clk is first X, then toggles. After each
+// release the inputs are clean: an oscillator model on cnt_clk, every register address read in
+// turn, until cal_done and a few lock windows. Prints reset_unknowns = N, the output bits seen
+// X or Z at any clock edge after reset was asserted, and reset_cal_done = N, the releases that
+// reached cal_done.
+`timescale 1ns / 1fs
+
+module tb_reset;
+
+  localparam real T_CLK = 8.0;
+
+  logic        clk = 1'bx, rst_n = 1'bx, cnt_clk = 1'bx;
+  logic        reg_we = 1'bx;
+  logic [3:0]  reg_addr = 4'bx;
+  logic [15:0] reg_wdata = 16'bx, reg_rdata;
+  logic        bias_en, hold, cal_done, cal_fail, locked, lol;
+  logic [5:0]  band;
+  logic [2:0]  icp;
+
+  herzlock_ctrl dut (
+    .clk, .rst_n, .cnt_clk, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
+  );
+
+  // CLOCK
+  bit clk_run = 1'b0;
+  always begin
+    wait (clk_run);
+    #(T_CLK / 2.0) if (clk_run) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+  end
+
+  // OSCILLATOR
+  // 18.2 GHz at code 0 down to 14.8 GHz at 63 in hold; 16 GHz once hold is released
+  bit  osc_run = 1'b0;
+  real f_ghz;
+  always begin
+    wait (osc_run);
+    f_ghz = hold === 1'b0 && cal_done === 1'b1 ? 16.0
+          : $isunknown(band) ? 16.0 : 18.2 - 3.4 * band / 63.0;
+    #(64.0 / f_ghz) if (osc_run) cnt_clk = (cnt_clk === 1'b1) ? 1'b0 : 1'b1;
+  end
+
+  // MONITOR
+  logic [30:0] outs, seen;
+  bit          checking = 1'b0;
+  assign outs = {bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata};
+
+  function automatic logic [30:0] unknown_bits(input logic [30:0] v);
+    logic [30:0] u;
+    for (int i = 0; i < 31; i++) u[i] = (v[i] !== 1'b0 && v[i] !== 1'b1);
+    return u;
+  endfunction
+
+  // clk can be X while reset is asserted: sample on a time grid as well as on clk
+  always @(posedge clk or negedge clk) if (checking) seen |= unknown_bits(outs);
+  always #(1.0) if (checking && rst_n !== 1'b1) seen |= unknown_bits(outs);
+
+  // READS
+  bit reading = 1'b0;
+  always @(negedge clk) if (reading) reg_addr <= reg_addr + 1'b1;
+
+  // RESET WITH X ON THE INPUTS
+  task automatic reset_with_x();
+    reading   = 1'b0;
+    clk_run   = 1'b0;
+    osc_run   = 1'b0;
+    #(1.3);
+    rst_n     = 1'b0;
+    #(0.5);
+    checking  = 1'b1;
+    clk       = 1'bx;
+    cnt_clk   = 1'bx;
+    reg_we    = 1'bx;
+    reg_addr  = 4'bx;
+    reg_wdata = 16'bx;
+    #(50.0);
+    // X edges on cnt_clk, then clk running, inputs still X
+    repeat (4) begin
+      #(4.0) cnt_clk = 1'b1;
+      #(4.0) cnt_clk = 1'bx;
+    end
+    clk = 1'b0;
+    clk_run = 1'b1;
+    repeat (6) @(posedge clk);
+    // clean inputs, then release between clock edges
+    @(negedge clk);
+    reg_we    = 1'b0;
+    reg_addr  = 4'd0;
+    reg_wdata = 16'd0;
+    cnt_clk   = 1'b0;
+    osc_run   = 1'b1;
+    #(1.7);
+    rst_n   = 1'b1;
+    reading = 1'b1;
+  endtask
+
+  task automatic run_until_lock(output bit reached);
+    real t_end;
+    t_end = $realtime + 200000.0;
+    while (!(cal_done === 1'b1 || cal_fail === 1'b1) && $realtime < t_end) @(posedge clk);
+    reached = (cal_done === 1'b1);
+    repeat (5 * 1100) @(posedge clk);
+  endtask
+
+  int n_done = 0, n_unknown;
+  bit reached;
+
+  initial begin
+    seen = '0;
+    reset_with_x();
+    run_until_lock(reached);
+    n_done += reached;
+
+    // second reset in the middle of the search
+    reset_with_x();
+    repeat (250 + 3 * 1100) @(posedge clk);
+    reset_with_x();
+    run_until_lock(reached);
+    n_done += reached;
+
+    checking = 1'b0;
+    n_unknown = $countones(seen);
+    $display("reset_cal_done = %0d", n_done);
+    $display("reset_unknowns = %0d", n_unknown);
+    $finish(0);
+  end
+
+endmodule
