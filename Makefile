@@ -88,19 +88,33 @@ $(BUILD)/model/test_loop_linear: model/loop_linear.cpp tests/model/test_loop_lin
 model: $(BUILD)/model/loop_linear $(BUILD)/model/herzlock_model
 
 # ---- logic -------------------------------------------------------------------------------
+# The Icarus benches (`make logic`), and lint plus a yosys synthesis check of the top
+# (`make logic-check`, needs verilator).
 RTL := $(sort $(wildcard rtl/*.sv))
-$(BUILD)/logic/tb_band_search.vvp: $(RTL) tb/tb_band_search.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ -s tb_band_search $(RTL) tb/tb_band_search.sv
+LOGIC_BENCHES := $(BUILD)/logic/tb_band_search.vvp $(BUILD)/logic/tb_reset.vvp \
+                 $(BUILD)/logic/tb_freq_count.vvp
 
-logic: $(BUILD)/logic/tb_band_search.vvp
+$(BUILD)/logic/tb_band_search.vvp $(BUILD)/logic/tb_reset.vvp: $(BUILD)/logic/%.vvp: $(RTL) tb/%.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s $* $(RTL) tb/$*.sv
+
+$(BUILD)/logic/tb_freq_count.vvp: rtl/freq_count.sv tb/tb_freq_count.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s tb_freq_count rtl/freq_count.sv tb/tb_freq_count.sv
+
+logic: $(LOGIC_BENCHES)
+
+.PHONY: logic-check
+logic-check: $(RTL)
+	verilator --lint-only -Wall --quiet --top-module herzlock_ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL) --top herzlock_ctrl; synth -top herzlock_ctrl; check -assert"
 
 # ---- tests -------------------------------------------------------------------------------
 test-model: $(BUILD)/model/test_loop_linear $(BUILD)/model/test_model $(BUILD)/model/herzlock_model
 	$(BUILD)/model/test_loop_linear
 	$(BUILD)/model/test_model tests/cases/model_params_tt.txt $(BUILD)/model/herzlock_model
 
-test-logic: $(BUILD)/logic/tb_band_search.vvp
+test-logic: $(LOGIC_BENCHES)
 	$(PYTHON) -m pytest -q tests/test_logic.py
 
 test-py: deps

@@ -1,28 +1,51 @@
-"""The band search's self-checking bench in Icarus, run from pytest.
-
-The bench (tb/tb_band_search.sv) runs every case in tests/cases/band_*.txt and prints
-`failures = N`; a garbled or missing table must stop it with a non-zero exit."""
+"""The logic's Icarus benches, run from pytest: the search bench (tb/tb_band_search.sv), the
+reset test (tb/tb_reset.sv) and the counter bench (tb/tb_freq_count.sv). Planted slips are
+patches on a copy of rtl/ in a temporary folder."""
+import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-VVP = ROOT / "build/logic/tb_band_search.vvp"
+BUILD = ROOT / "build/logic"
+VVP = BUILD / "tb_band_search.vvp"
+CASES = ["typical", "exact", "lowside", "top", "bottom", "deadtop", "above", "below", "dead",
+         "tie", "atthr", "overthr", "override", "writes", "lockloss"]
+
+
+def rtl_files(folder=ROOT / "rtl"):
+    return sorted(str(p) for p in Path(folder).glob("*.sv"))
+
+
+def compile_bench(top, out, rtl):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), "-s", top, *rtl,
+                    str(ROOT / f"tb/{top}.sv")], check=True, cwd=ROOT)
+    return out
+
+
+def planted(tmp_path, filename, old, new, what):
+    """rtl/ copied to tmp_path with one deliberate slip in filename; returns its files."""
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    path = folder / filename
+    text = path.read_text()
+    assert text.count(old) == 1, f"{filename}: the line to plant the slip on is not unique"
+    path.write_text(f"// deliberate test bug (tests/test_logic.py): {what}\n" + text.replace(old, new))
+    return rtl_files(folder)
 
 
 @pytest.fixture(scope="module")
 def bench():
-    rtl = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    VVP.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(VVP), "-s", "tb_band_search",
-                    *rtl, str(ROOT / "tb/tb_band_search.sv")], check=True, cwd=ROOT)
-    return VVP
+    return compile_bench("tb_band_search", VVP, rtl_files())
 
 
-def run(vvp, *args):
+def run(vvp, *args, timeout=300):
     return subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True,
-                          cwd=ROOT, timeout=300)
+                          cwd=ROOT, timeout=timeout)
 
 
 def figures(text):
@@ -37,13 +60,18 @@ def figures(text):
     return out
 
 
+# ---- the search bench's suite and its loop mode
+
 def test_every_case_passes(bench):
     proc = run(bench)
     assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
     fig = figures(proc.stdout)
     assert fig.get("failures") == 0
-    assert fig.get("unreachable_flagged", 0) >= 1
+    assert fig.get("unreachable_flagged") == 2
     assert fig.get("reset_unknowns") == 0
+    verdicts = dict(re.findall(r"^case (\S+) .* : (\S+)", proc.stdout, re.M))
+    assert sorted(verdicts) == sorted(CASES)
+    assert set(verdicts.values()) == {"pass"}
 
 
 def test_loop_mode_prints_code(bench):
@@ -52,6 +80,26 @@ def test_loop_mode_prints_code(bench):
     fig = figures(proc.stdout)
     assert fig["code"] == 36 and fig["cal_fail"] == 0 and fig["failures"] == 0
     assert proc.stdout.split() == ["failures", "=", "0", "code", "=", "36", "cal_fail", "=", "0"]
+
+
+@pytest.mark.parametrize("table, code, cal_fail", [("tie", 30, 0), ("atthr", 31, 0),
+                                                   ("overthr", 31, 1)])
+def test_search_rule_tables(bench, table, code, cal_fail):
+    """DR-20: a tie goes to the lower code, an error equal to the threshold passes, one count
+    over restarts and fails."""
+    proc = run(bench, f"+table=tests/cases/band_{table}.txt", "+quiet")
+    assert proc.returncode == 0
+    fig = figures(proc.stdout)
+    assert (fig["failures"], fig["code"], fig["cal_fail"]) == (0, code, cal_fail)
+
+
+def test_tables_come_from_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "tests/cases/make_band_tables.py"), str(tmp_path)],
+                   check=True)
+    made = sorted(p.name for p in tmp_path.glob("band_*.txt"))
+    assert "band_tie.txt" in made and "band_overthr.txt" in made
+    for name in made:
+        assert (tmp_path / name).read_text() == (ROOT / "tests/cases" / name).read_text(), name
 
 
 @pytest.mark.parametrize("table", ["tests/cases/band_garbled.txt", "tests/cases/no_such_table.txt"])
@@ -103,7 +151,6 @@ def test_partial_table_still_rejects_garbage(bench):
 def test_loop_bench_reads_the_search(bench, tmp_path):
     """The loop bench's reader of the search: a code it lacks, the code it ends on, a failed
     check, and a garbled table, which must fail."""
-    import sys
     sys.path.insert(0, str(ROOT))
     from benches import loop
     from benches.herz.measure import MeasureError
@@ -115,3 +162,88 @@ def test_loop_bench_reads_the_search(bench, tmp_path):
         loop.run_search(bench, ROOT / "tests/cases/band_above.txt", tmp_path)
     with pytest.raises(MeasureError, match="run failed"):
         loop.run_search(bench, ROOT / "tests/cases/band_garbled.txt", tmp_path)
+
+
+# ---- the bench's reference model against planted slips (DR-20, DR-27)
+
+SEARCH_SLIPS = {
+    "tie to the higher code": ("band_search.sv", "(err == best_err && band < best_code)",
+                               "(err == best_err && band > best_code)", "band_tie.txt"),
+    "later code wins a tie": ("band_search.sv",
+                              "if (err < best_err || (err == best_err && band < best_code))",
+                              "if (err <= best_err)", "band_tie.txt"),
+    "bit kept on M >= P": ("band_search.sv", "assign above     = (fc_m > fc_p);",
+                           "assign above     = (fc_m >= fc_p);", "band_exact.txt"),
+    "strict threshold": ("band_search.sv", "if (best_err <= {{(PW-8){1'b0}}, thr_s})",
+                         "if (best_err < {{(PW-8){1'b0}}, thr_s})", "band_atthr.txt"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(SEARCH_SLIPS))
+def test_reference_model_catches_search_slip(tmp_path, slip):
+    filename, old, new, table = SEARCH_SLIPS[slip]
+    vvp = compile_bench("tb_band_search", tmp_path / "tb.vvp",
+                        planted(tmp_path, filename, old, new, slip))
+    proc = run(vvp, f"+table=tests/cases/{table}", "+quiet")
+    assert proc.returncode == 0
+    assert figures(proc.stdout)["failures"] > 0
+
+
+LATCH_SLIPS = {
+    "search threshold read live": ("band_search.sv", "if (best_err <= {{(PW-8){1'b0}}, thr_s})",
+                                   "if (best_err <= {{(PW-8){1'b0}}, thr})"),
+    "lock tolerance read live": ("lock_detect.sv",
+                                 "assign in_tol   = (err <= {{(PW-8){1'b0}}, tol_w});",
+                                 "assign in_tol   = (err <= {{(PW-8){1'b0}}, tol});"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(LATCH_SLIPS))
+def test_writes_case_catches_live_values(tmp_path, slip):
+    vvp = compile_bench("tb_band_search", tmp_path / "tb.vvp",
+                        planted(tmp_path, *LATCH_SLIPS[slip], slip))
+    proc = run(vvp)
+    assert proc.returncode == 0
+    assert re.search(r"^case writes .* : FAIL", proc.stdout, re.M)
+    assert figures(proc.stdout)["failures"] > 0
+
+
+# ---- reset test
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    vvp = compile_bench("tb_reset", BUILD / "tb_reset.vvp", rtl_files())
+    proc = run(vvp)
+    assert proc.returncode == 0, proc.stderr[-2000:]
+    fig = figures(proc.stdout)
+    assert fig["reset_unknowns"] == 0 and fig["reset_cal_done"] == 2
+
+
+def test_reset_test_sees_a_register_without_reset(tmp_path):
+    rtl = planted(tmp_path, "lock_detect.sv", "      lol      <= 1'b0;\n", "",
+                  "lol left without reset")
+    proc = run(compile_bench("tb_reset", tmp_path / "tb_reset.vvp", rtl))
+    assert proc.returncode == 0
+    assert figures(proc.stdout)["reset_unknowns"] > 0
+
+
+# ---- counter bench
+
+def freq_count_bench(out, rtl_folder=ROOT / "rtl"):
+    return compile_bench("tb_freq_count", out, [str(Path(rtl_folder) / "freq_count.sv")])
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_counter_survives_cnt_clk_stopping(seed):
+    proc = run(freq_count_bench(BUILD / "tb_freq_count.vvp"), f"+seed={seed}")
+    assert proc.returncode == 0
+    fig = figures(proc.stdout)
+    assert fig["failures"] == 0 and fig["windows"] == 600
+    assert 100 < fig["timeouts"] < 500        # both kinds of window were drawn
+
+
+def test_counter_bench_sees_a_stale_count(tmp_path):
+    planted(tmp_path, "freq_count.sv", "S_REQ: if (req_s2 && req_low) begin",
+            "S_REQ: if (req_s2) begin", "a request left from a timed-out window is taken")
+    proc = run(freq_count_bench(tmp_path / "tb_freq_count.vvp", tmp_path / "rtl"))
+    assert proc.returncode == 0
+    assert figures(proc.stdout)["failures"] > 0
