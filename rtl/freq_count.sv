@@ -22,7 +22,7 @@ module freq_count #(
   logic          ack_s1, ack_s2;
   logic [PW-1:0] cnt_c;                // stable while req_c is high
   logic          req_c;
-  logic          open_c;               // any of win_s1..3 high
+  logic          open_c;               // inside a window
   logic          win;                  // clk domain
   logic          ack;                  // clk domain
 
@@ -52,6 +52,8 @@ module freq_count #(
       win_s1 <= win;
       win_s2 <= win_s1;
       win_s3 <= win_s2;
+      // win_s1..3 as they stand after this edge. It takes win beside win_s1, so that a cnt_clk
+      // that stops just after taking a window still shows the counter inside it.
       open_c <= win | win_s1 | win_s2;
       ack_s1 <= ack;
       ack_s2 <= ack_s1;
