@@ -51,8 +51,11 @@ module seq #(
       band         <= fixed ? fixed_code : search_band;
 
       case (state)
+        // Hold rises with the bias, so that the pump does not run vtune to a rail while the
+        // oscillator starts at code 0.
         Q_OFF: begin
           bias_en <= 1'b1;
+          hold    <= 1'b1;
           cnt     <= '0;
           state   <= Q_SETTLE;
         end
@@ -60,8 +63,7 @@ module seq #(
         // The override is taken once, here; later writes wait for the next reset.
         Q_SETTLE: begin
           if (cnt == CW'(SETTLE_CYC - 1)) begin
-            hold <= 1'b1;
-            cnt  <= '0;
+            cnt <= '0;
             if (band_override) begin
               fixed      <= 1'b1;
               fixed_code <= band_code;

@@ -331,8 +331,9 @@ module tb_band_search;
       if ($isunknown({bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata}))
         n_unknown++;
 
-      // search start: band_search takes P and THR at this edge, seq took the override at the last
-      if (hold && !hold_seen) begin
+      // search start: band_search takes P and THR at this edge, seq took the override at the
+      // last (hold is already high from the bias's rise)
+      if ((dut.search_start || dut.u_seq.fixed) && !hold_seen) begin
         hold_seen   = 1'b1;
         ms_p        = sh.p;
         ms_thr      = sh.thr;
@@ -633,10 +634,9 @@ module tb_band_search;
     wrote  = 1'b0;
     while (!(cal_done || cal_fail) && $realtime < tmax) begin
       @(posedge clk);
-      if (hold && t_hold < 0.0) begin
-        t_hold = $realtime;
-        if (!bias_en) begin nfail++; why = {why, " hold-before-bias"}; end
-      end
+      if (hold && !bias_en) begin nfail++; why = {why, " hold-before-bias"}; end
+      // the search's time runs from its first start; hold rises earlier, with the bias
+      if (dut.search_start && t_hold < 0.0) t_hold = $realtime;
       // DR-27: P and THR written 300 cycles into the third window of the search
       if (scenario == SC_WRITES && !wrote && n_search_starts == 3 && n_win == 2) begin
         wrote = 1'b1;
