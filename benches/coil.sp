@@ -2,6 +2,7 @@ herzlock coil: differential L and Q at 16 GHz by AC
 * The coil alone, centre tap on vcc. A differential AC test current of 1 A (the bench's
 * stimulus, not part of the IP) drives p against n: Z = v(p) - v(n), L = Im(Z)/w, Q = Im(Z)/Re(Z).
 * The sweep has a point every 0.5 GHz, so 14, 16 and 19 GHz are points 4, 8 and 14.
+* The winding's loss follows the corner's temperature: Q = 10 at 16 GHz holds at 27 C only.
 vcc vcc 0 dc {vcc}
 xl p n vcc coil
 ip vcc p dc 0 ac 1
