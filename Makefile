@@ -61,10 +61,14 @@ MODEL_LIB  := params filter oscillator pump pfd loop_sim measure lock_point step
               search logic loop_linear
 MODEL_OBJS := $(MODEL_LIB:%=$(MODEL_OBJ)/%.o)
 
-$(VLT_LIBS) $(VLT_DIR)/Vherzlock_ctrl.h &: $(MODEL_RTL)
+# herzlock_ctrl.vlt keeps the nets that the logic bench watches under their own names.
+MODEL_VLT  := model/herzlock_ctrl.vlt
+BENCH_OBJS := $(MODEL_OBJS) $(MODEL_OBJ)/logic_bench.o
+
+$(VLT_LIBS) $(VLT_DIR)/Vherzlock_ctrl.h &: $(MODEL_RTL) $(MODEL_VLT)
 	@mkdir -p $(VLT_DIR)
 	verilator --cc --build -j 1 -Wall -Wno-fatal --top-module herzlock_ctrl --Mdir $(VLT_DIR) \
-	  -CFLAGS "-O2 -std=c++17" $(MODEL_RTL)
+	  -CFLAGS "-O2 -std=c++17" $(MODEL_VLT) $(MODEL_RTL)
 
 $(MODEL_OBJ)/logic.o: $(VLT_DIR)/Vherzlock_ctrl.h
 $(MODEL_OBJ)/%.o: model/%.cpp $(MODEL_HDR)
@@ -77,6 +81,12 @@ $(BUILD)/model/herzlock_model: model/herzlock_model.cpp $(MODEL_OBJS) $(VLT_LIBS
 $(BUILD)/model/test_model: tests/model/test_model.cpp $(MODEL_OBJS) $(VLT_LIBS) $(MODEL_HDR)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_OBJS) $(VLT_LIBS) -pthread
 
+$(BUILD)/model/logic_bench: model/logic_bench_main.cpp $(BENCH_OBJS) $(VLT_LIBS) $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/logic_bench_main.cpp $(BENCH_OBJS) $(VLT_LIBS) -pthread
+
+$(BUILD)/model/test_logic_bench: tests/model/test_logic_bench.cpp $(BENCH_OBJS) $(VLT_LIBS) $(MODEL_HDR)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_logic_bench.cpp $(BENCH_OBJS) $(VLT_LIBS) -pthread
+
 $(BUILD)/model/loop_linear: model/loop_linear.cpp model/loop_main.cpp model/loop_linear.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ model/loop_linear.cpp model/loop_main.cpp
@@ -85,7 +95,7 @@ $(BUILD)/model/test_loop_linear: model/loop_linear.cpp tests/model/test_loop_lin
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/loop_linear.cpp tests/model/test_loop_linear.cpp
 
-model: $(BUILD)/model/loop_linear $(BUILD)/model/herzlock_model
+model: $(BUILD)/model/loop_linear $(BUILD)/model/herzlock_model $(BUILD)/model/logic_bench
 
 # ---- logic -------------------------------------------------------------------------------
 # The Icarus benches (`make logic`), and lint plus a yosys synthesis check of the top
@@ -110,9 +120,11 @@ logic-check: $(RTL)
 	yosys -q -p "read_slang $(RTL) --top herzlock_ctrl; synth -top herzlock_ctrl; check -assert"
 
 # ---- tests -------------------------------------------------------------------------------
-test-model: $(BUILD)/model/test_loop_linear $(BUILD)/model/test_model $(BUILD)/model/herzlock_model
+test-model: $(BUILD)/model/test_loop_linear $(BUILD)/model/test_model $(BUILD)/model/herzlock_model \
+            $(BUILD)/model/test_logic_bench
 	$(BUILD)/model/test_loop_linear
 	$(BUILD)/model/test_model tests/cases/model_params_tt.txt $(BUILD)/model/herzlock_model
+	$(BUILD)/model/test_logic_bench tests/cases/model_params_tt.txt
 
 test-logic: $(LOGIC_BENCHES)
 	$(PYTHON) -m pytest -q tests/test_logic.py

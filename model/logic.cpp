@@ -1,6 +1,9 @@
 #include "logic.hpp"
 
+#include <stdexcept>
+
 #include "Vherzlock_ctrl.h"
+#include "Vherzlock_ctrl___024root.h"
 #include "verilated.h"
 
 namespace herzlock {
@@ -33,8 +36,29 @@ void Logic::set_reset(bool asserted) {
 }
 
 void Logic::set_clk(bool level) {
-    design_->top.clk = level;
-    design_->top.eval();
+    auto& t = design_->top;
+    const bool write = level && !t.clk && write_pending_;
+    if (write) {
+        t.reg_we = 1;
+        t.reg_addr = static_cast<CData>(write_addr_);
+        t.reg_wdata = static_cast<SData>(write_data_);
+        t.eval();
+    }
+    t.clk = level;
+    t.eval();
+    if (write) {
+        write_pending_ = false;
+        t.reg_we = 0;
+        t.reg_addr = kStatusAddr;
+        t.eval();
+    }
+}
+
+void Logic::write_register(int addr, unsigned data) {
+    if (addr < 0 || addr > 15 || data > 0xffff) throw std::invalid_argument("logic: register write out of range");
+    write_pending_ = true;
+    write_addr_ = addr;
+    write_data_ = data;
 }
 
 void Logic::set_cnt_clk(bool level) {
@@ -63,6 +87,24 @@ LogicStatus Logic::status() const {
     s.busy = r >> 5 & 1;
     s.code = static_cast<int>(r >> 8 & 0x3f);
     return s;
+}
+
+LogicFlags Logic::flags() const {
+    const auto& t = design_->top;
+    return {t.cal_done != 0, t.cal_fail != 0, t.locked != 0, t.lol != 0};
+}
+
+LogicProbe Logic::probe() const {
+    const auto* r = design_->top.rootp;
+    LogicProbe p;
+    p.search_start = r->herzlock_ctrl__DOT__search_start;
+    p.count_start = r->herzlock_ctrl__DOT__fc_start;
+    p.window = r->herzlock_ctrl__DOT__u_count__DOT__win;
+    p.count_done = r->herzlock_ctrl__DOT__fc_done;
+    p.timeout = r->herzlock_ctrl__DOT__fc_timeout;
+    p.lock_watch = r->herzlock_ctrl__DOT__l_active;
+    p.count = r->herzlock_ctrl__DOT__fc_m;
+    return p;
 }
 
 }  // namespace herzlock

@@ -67,9 +67,14 @@ void LoopSim::schedule_controls(double t, const Controls& c) {
     schedule(t, EventKind::control, static_cast<long>(pending_.size() - 1));
 }
 
+void LoopSim::set_frequency_scale(double scale) {
+    if (!(scale > 0)) throw std::invalid_argument("loop: frequency scale must be > 0");
+    f_scale_ = scale;
+}
+
 double LoopSim::frequency() const {
     if (!controls_.bias_en) return 0.0;
-    return oscillator_.frequency(controls_.band, voltages().tune);
+    return oscillator_frequency(controls_.band, voltages().tune);
 }
 
 // Eq. (1).
@@ -119,9 +124,9 @@ bool LoopSim::advance_to(double t_end) {
 
         // SIMPSON SUB-STEP OF (2)
         const int band = controls_.band;
-        const double f0 = oscillator_.frequency(band, filter_.voltages(i_, hold).tune);
-        const double fm = oscillator_.frequency(band, filter_.voltages_after(0.5 * h, i_, hold).tune);
-        const double fe = oscillator_.frequency(band, filter_.voltages_after(h, i_, hold).tune);
+        const double f0 = oscillator_frequency(band, filter_.voltages(i_, hold).tune);
+        const double fm = oscillator_frequency(band, filter_.voltages_after(0.5 * h, i_, hold).tune);
+        const double fe = oscillator_frequency(band, filter_.voltages_after(h, i_, hold).tune);
         const double dphi = h / 6 * (f0 + 4 * fm + fe);
         const double to_go = n - phase_;
 
@@ -154,7 +159,8 @@ bool LoopSim::advance_to(double t_end) {
 void LoopSim::crossing() {
     ++crossings_;
     schedule(t_ + params_.div_delay, EventKind::fb);
-    if (controls_.band >= options_.cnt_dead_from_code) return;
+    const int band = controls_.band;
+    if (band >= options_.cnt_dead_from_code || (options_.cnt_dead_codes >> band & 1)) return;
     if (crossings_ % 4 == 0) schedule(t_ + params_.cnt_delay, EventKind::cnt_rise);
     if (crossings_ % 4 == 2) schedule(t_ + params_.cnt_delay, EventKind::cnt_fall);
 }

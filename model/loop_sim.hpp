@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdint>
 #include <queue>
 #include <vector>
 
@@ -42,6 +43,7 @@ struct Event {
 struct LoopOptions {
     double gain_scale = 1.0;
     int cnt_dead_from_code = 64;     // cnt_clk stops while band >= this code
+    std::uint64_t cnt_dead_codes = 0;  // and while band is one of these (bit c for code c)
     bool logic_clock = false;        // schedule clk edges for a logic driver
     double max_substep = 250e-12;    // s, phase integration step between events
 };
@@ -73,6 +75,10 @@ public:
     void schedule_controls(double t, const Controls& c);
     Event next();                                          // advance to the next event, handle it
 
+    // DISTURBANCES (any time)
+    void set_frequency_scale(double scale);                // f(code, vtune) times scale from now on
+    void set_cnt_dead_codes(std::uint64_t codes) { options_.cnt_dead_codes = codes; }
+
     // STATE
     double time() const { return t_; }
     const Controls& controls() const { return controls_; }
@@ -86,6 +92,7 @@ public:
     const ChargePump& pump() const { return pump_; }
     bool up() const { return pfd_.up(); }
     bool dn() const { return pfd_.dn(); }
+    double current() const { return i_; }                 // pump current of the last sub-step
 
 private:
     struct Later {
@@ -100,6 +107,7 @@ private:
     void handle(const Event& e);
     double pump_current() const;
     double reference_time(long k) const;
+    double oscillator_frequency(int band, double vtune) const { return f_scale_ * oscillator_.frequency(band, vtune); }
 
     ModelParams params_;
     LoopOptions options_;
@@ -113,6 +121,8 @@ private:
     double t_ = 0;
     Controls controls_;
     std::vector<Controls> pending_;
+
+    double f_scale_ = 1.0;
 
     double t_ref_period_;
     double ref_first_ = 0;

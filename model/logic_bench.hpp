@@ -1,0 +1,211 @@
+#pragma once
+
+#include <deque>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "logic.hpp"
+#include "loop_sim.hpp"
+#include "params.hpp"
+
+namespace herzlock {
+
+// REFERENCE OF THE BAND SEARCH
+// The decisions the search must take from the counts M it saw, with P and the threshold of
+// its start:
+//   a trial bit stays when M > P (bank bits lower f)                                    (1)
+//   six decisions from bit 5 down, then a 7th window on the decided code               (2)
+//   best = least |M - P| over the windows of the pass, the lower code on a tie          (3)
+//   after the 7th window: done when best <= threshold, else one restart, then fail       (4)
+class SearchReference {
+public:
+    enum class Outcome { running, done, restart, fail };
+
+    void begin(unsigned p, unsigned threshold);
+    bool active() const { return active_; }
+
+    // The code the next window must measure.
+    int expected_code() const { return trial_; }
+
+    // One finished window at `code` with count m. Returns a message when the code is not the
+    // one the rules ask for; the reference then follows the logic's code.
+    std::string window(int code, unsigned m);
+
+    Outcome last_pass() const { return last_pass_; }   // outcome of the pass that ended last
+    Outcome outcome() const;                            // running until done or fail
+    int best_code() const { return best_code_; }
+    long best_error() const { return best_error_; }
+    unsigned p() const { return p_; }
+    int pass() const { return pass_; }
+    int windows() const { return windows_; }
+
+private:
+    void start_pass();
+
+    bool active_ = false;
+    unsigned p_ = 0, threshold_ = 0;
+    int code_ = 0, bit_ = 5, trial_ = 32;
+    bool last_ = false;
+    int best_code_ = 0;
+    long best_error_ = -1;
+    int pass_ = 0, windows_ = 0;
+    Outcome last_pass_ = Outcome::running;
+};
+
+// REFERENCE OF THE LOCK WATCH
+// Each window is judged against the P, tolerance and K taken at its own start: locked after
+// K windows in a row within tolerance (K = 0 counts as 1), locked falls on a window outside,
+// and lol rises then when locked was high and stays until reset.
+class LockReference {
+public:
+    void window(unsigned p, unsigned tolerance, unsigned k, unsigned m);
+    bool locked() const { return locked_; }
+    bool lol() const { return lol_; }
+
+private:
+    unsigned run_ = 0;
+    bool locked_ = false, lol_ = false;
+};
+
+// CASES
+enum class Ending { done, fail };
+
+struct Expectation {
+    Ending ending = Ending::done;
+    bool restarted = false;
+    int code = -1;               // final code known from the table (-1: see codes)
+    std::vector<int> codes;      // else one of these (-1 and empty: the reference's best)
+    long best_error = -1;        // the search's best error that the case is built on (-1: any)
+    bool lock = true;            // locked at the end, fb within 20 ppm, no lol
+    bool lol = false;            // lol high at the end
+    bool search = true;          // false: the band override skips the search
+    bool unreachable = false;    // target outside the bank
+};
+
+class BenchRun;
+
+struct BenchCase {
+    std::string name;
+    ModelParams params;          // f_ref = target / n_div
+    LoopOptions loop;
+    Expectation expect;
+    std::function<void(BenchRun&)> on_clock;  // after each rising clk edge out of reset
+    int watch_windows = 6;       // lock windows watched after cal_done
+    double limit_s = 0;          // 0: two searches of timed-out windows and the watch
+    std::string setup_error;     // the case's table does not hold what the case rests on
+};
+
+struct CaseResult {
+    std::string name;
+    bool pass = false;
+    bool unreachable_flagged = false;
+    std::vector<std::string> failures;
+    std::string summary;
+};
+
+// One case from reset to its end: the Verilated logic inside the event model, every count
+// window watched and judged by the references, then the case's expectation.
+CaseResult run_case(const BenchCase& c);
+
+struct Corner {
+    std::string name;
+    ModelParams params;
+};
+
+// Every case: one fit case a corner, the rest built on the corner named tt.
+std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners);
+
+// TABLE (the oscillator in hold: vtune at vmid, as the search sees it)
+double hold_frequency(const ModelParams& p, int code);
+double target_frequency(const ModelParams& p);
+double ideal_error(const ModelParams& p, int code, unsigned window);  // counts, signed
+int least_error_code(const ModelParams& p);
+std::vector<int> near_codes(const ModelParams& p, unsigned window, double counts);
+
+// THE RUN
+struct Registers {
+    unsigned band = 0, icp = 3, p = 1024, threshold = 4, lock_tol = 2, lock_k = 4;
+    void write(int addr, unsigned data);
+};
+
+class BenchRun {
+public:
+    explicit BenchRun(const BenchCase& c);
+    CaseResult execute();
+
+    // FOR THE CASES' HOOKS
+    double time() const { return sim_.time(); }
+    long cycle() const { return cycle_; }
+    long release_cycle() const { return release_cycle_; }    // last release of reset
+    LoopSim& sim() { return sim_; }
+    const Logic& logic() const { return logic_; }
+    const LogicStatus& status() const { return status_; }
+    LogicFlags flags() const { return logic_.flags(); }
+    const Registers& registers() const { return shadow_; }
+    void write(int addr, unsigned data);         // on the next free rising edge
+    void reset(int cycles);                      // asserted now, released after `cycles` edges
+    int search_windows() const { return search_windows_; }   // finished since the last reset
+    int lock_windows() const { return lock_windows_; }
+    bool window_open() const { return window_.open && window_high_; }
+    int window_cycles() const { return window_.cycles; }
+    bool window_is_lock() const { return window_.lock; }
+    void clear_peak_current() { peak_current_ = 0; }
+    double peak_current() const { return peak_current_; }
+    void fail(const std::string& message);
+    void note(const std::string& text) { notes_.push_back(text); }
+
+private:
+    struct Window {
+        bool open = false, lock = false;
+        long start_cycle = 0;
+        int code = 0;
+        bool code_moved = false;
+        unsigned p = 0, tol = 0, k = 0;
+        int cycles = 0;          // rising edges with the window high
+        long own_count = 0;      // cnt_clk rising edges the bench saw while it was high
+    };
+
+    void clock_rise();
+    void clock_fall();
+    void watch();
+    void window_done(const LogicProbe& probe);
+    void check_reset_values(const char* when);
+    void clear_after_reset();
+    bool finished();
+    void judge_end(CaseResult& r);
+
+    const BenchCase& case_;
+    LoopSim sim_;
+    Logic logic_;
+
+    long cycle_ = 0;
+    bool in_reset_ = true;
+    long release_after_ = 0, release_cycle_ = 0;
+    int resets_ = 0;
+    double first_release_s_ = 20e-9;
+    std::deque<std::pair<int, unsigned>> writes_;
+    bool wrote_last_edge_ = false;
+    Registers shadow_, shadow_before_;
+    LogicStatus status_{};
+
+    SearchReference search_;
+    LockReference lock_;
+    Window window_;
+    bool window_high_ = false;
+    int search_windows_ = 0, lock_windows_ = 0;
+    int searches_ = 0, restarts_seen_ = 0;
+    long outcome_check_at_ = -1;
+    bool lock_check_due_ = false;
+    long max_timeout_cycles_ = 0;
+    int timeouts_ = 0;
+    double t_search_start_ = -1, t_outcome_ = -1;
+
+    double t_cal_done_ = -1, t_cal_fail_ = -1, t_locked_ = -1, t_lol_ = -1;
+    int band_at_end_ = -1;
+    double peak_current_ = 0;
+
+    std::vector<std::string> failures_, notes_;
+};
+
+}  // namespace herzlock
