@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 from __future__ import annotations
 
+import fcntl
 import math
 import os
 import subprocess
@@ -33,7 +34,12 @@ FULL_DEFAULT_NS = 380   # whole transistor settling run when the model gives no 
 # ---- MODEL
 
 def build_model() -> None:
-    proc = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    # Benches of every corner start side by side; one make at a time builds the shared model.
+    lock = ROOT / "build/model.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        proc = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
     if proc.returncode != 0 or not MODEL.is_file():
         raise measure.MeasureError(f"the C++ model did not build: {proc.stderr.strip()[-600:]}")
 
