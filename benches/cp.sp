@@ -34,24 +34,24 @@ xd_off hi off vdd vss drv
 * pump with up on
 xbu on iru bu1 bu2 bu3 bu4 bu5 bu6 bu7 bmidu bvaru vdd vcc vss bias
 xlu bu1 bu2 bu3 bu4 bu5 bu6 bu7 vss bload
-xpu on off off on oup off vmid on on off iru vdd vss cp
+xpu on off off on oup vo off vmid on on off iru vdd vss cp
 vmu oup vo dc 0
 * pump with dn on
 xbd on ird bd1 bd2 bd3 bd4 bd5 bd6 bd7 bmidd bvard vdd vcc vss bias
 xld bd1 bd2 bd3 bd4 bd5 bd6 bd7 vss bload
-xpd off on on off odn off vmid on on off ird vdd vss cp
+xpd off on on off odn vo off vmid on on off ird vdd vss cp
 vmd odn vo dc 0
 * pump with both off
 * (its own supply, for the pump's power at rest; iref's 30 uA comes from the bias cell's share)
 vddo vddo 0 dc {vdd}
 xbo on iro bo1 bo2 bo3 bo4 bo5 bo6 bo7 bmido bvaro vdd vcc vss bias
 xlo bo1 bo2 bo3 bo4 bo5 bo6 bo7 vss bload
-xpo off on off on oof off vmid on on off iro vddo vss cp
+xpo off on off on oof vo off vmid on on off iro vddo vss cp
 vmo oof vo dc 0
 * ---- the loop filter's R1 at this corner
-xf fin fout vss lpf
+xf fin fout fc1 vss lpf
 vfin fin 0 dc 0.6
-vfn1 xf.n1 0 dc 0.5
+vfc1 fc1 0 dc 0.5
 .control
 dc vo 0.3 0.9 0.01
 let iup = i(vmu)

@@ -3,7 +3,8 @@ herzlock hold: vtune held at vmid while the detector sees a reference 6 % off (D
 * 1 GHz off), both as square waves with 40 ps edges behind 50 ohm into a refbuf each (the
 * reference's own buffer; fb's real source, a tspc_div2, gives edges of the same kind). The bias
 * cell feeds the pump's iref, vmid and the varactor's vvar; the varactor (tank nodes on vcc, the
-* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 220 ns.
+* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 220 ns
+* (hold_dev_mv); dev_mv is the worse of the two chains (DR-8 asks under 5 mV).
 * A second chain (xpfd2, xcp2, xf2, xvar2) holds only the pump (its hold high, the detector's
 * low): the detector then runs at the 31 MHz beat, so the pump's steering into its replica
 * branch, and the hold switch, are shown to hold vtune on their own (hold_dev_pump_mv). It has
@@ -38,16 +39,16 @@ xq6 b6 b6 vss vss npn13G2 Nx=1
 xq7 b7 b7 vss vss npn13G2 Nx=1
 * ---- detector, pump, filter, varactor
 xpfd ref fb on up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cpo on vmid on on off iref vdd vss cp
-xf cpo vtune vss lpf
+xcp up upb dn dnb cpo cf1 on vmid on on off iref vdd vss cp
+xf cpo vtune cf1 vss lpf
 xvar vcc vcc vtune vvar vss varactor
 * second chain: detector running (its hold falls at 5 ns, so that the operating point starts
 * from the reset state), pump held
 vh2 h2i 0 pwl(0 0 5n 0 5.04n {vdd})
 xd_h2 h2i h2 vdd vss drv
 xpfd2 ref fb h2 up2 upb2 dn2 dnb2 vdd vss pfd
-xcp2 up2 upb2 dn2 dnb2 cpo2 on vmid2 on on off iref2 vdd vss cp
-xf2 cpo2 vtune2 vss lpf
+xcp2 up2 upb2 dn2 dnb2 cpo2 cf2 on vmid2 on on off iref2 vdd vss cp
+xf2 cpo2 vtune2 cf2 vss lpf
 xvar2 vcc vcc vtune2 vvar2 vss varactor
 xb2 on iref2 c1 c2 c3 c4 c5 c6 c7 vmid2 vvar2 vdd vcc vss bias
 xr1 c1 c1 vss vss npn13G2 Nx=1
@@ -63,8 +64,13 @@ let win = time ge 20e-9
 let hold_dev_mv = vecmax(abs(v(vtune) - v(vmid)) * win) * 1e3
 let hold_dev_pump_mv = vecmax(abs(v(vtune2) - v(vmid2)) * win) * 1e3
 let up2_max_v = vecmax(v(up2) * win)
+let dev_mv = hold_dev_mv
+if hold_dev_pump_mv gt dev_mv
+  let dev_mv = hold_dev_pump_mv
+end
 echo "hold_dev_mv = $&hold_dev_mv"
 echo "hold_dev_pump_mv = $&hold_dev_pump_mv"
+echo "dev_mv = $&dev_mv"
 echo "up2 peak (detector running), V: $&up2_max_v"
 .endc
 .end

@@ -43,7 +43,7 @@ xdut ref fb hold up upb dn dnb vddd 0 pfd
 * load: the pump at icp = 3, its output on 0.6 V
 vmid vmid 0 dc 0.6
 iref vdd iref dc 30u
-xcp up upb dn dnb cpo 0 vmid vdd vdd 0 iref vdd 0 cp
+xcp up upb dn dnb cpo cpo 0 vmid vdd vdd 0 iref vdd 0 cp
 vtune cpo 0 dc 0.6
 .control
 set num_threads=1

@@ -74,7 +74,7 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
     else:
         txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in\n"
                 "* the loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node\n"
-                f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune 0 lpf\n")
+                f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune c1 0 lpf\n")
     txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")

@@ -1,5 +1,5 @@
 * cp: current-steering charge pump with a unity-gain replica amplifier and a hold switch (1.2 V)
-* Ports: up upb dn dnb out hold vmid icp0 icp1 icp2 iref vdd vss
+* Ports: up upb dn dnb out sense hold vmid icp0 icp1 icp2 iref vdd vss
 *
 * Icp = (1 + icp[2:0]) x 60 uA, 240 uA at icp = 3 (icp0..2: 1.2 V CMOS, static).
 * iref: 30 uA sourced into the cell by the bias cell (a vdd fraction over an rppd matched to the
@@ -17,8 +17,9 @@
 *   the 2 pF at dump (a 100 ps pulse of 240 uA moves it 12 mV).
 * Matching: a quarter-scale replica of both sources and switches, always on, meets at r; the
 *   matching amplifier (xm*, built as the unity-gain one) drives vbp, the gates of every up leg,
-*   until v(r) = v(out). Up then equals down at the output's voltage: the down source's finite
-*   ro and the up source's approach to triode at the top of the window cancel.
+*   until v(r) = v(sense), the filter's C1 (the output's mean level). Up then equals down at the
+*   output's voltage: the down source's finite ro and the up source's approach to triode at the
+*   top of the window cancel.
 * hold (high): both pairs steer into dump (no charge into out) and a transmission gate ties out
 *   to vmid (DR-8). The steering gates are single NAND/NOR stages of (up, upb, dn, dnb, hold), so
 *   that both sides of each pair see one gate delay.
@@ -30,7 +31,7 @@
 * Supply current at icp = 3: 240 uA through the pump (up into dump, dn out of it, at rest),
 *   30 uA PMOS reference, 15 uA cascode bias, 20 uA unity-gain amplifier,
 *   60 uA replica and 30 uA matching amplifier: about 0.5 mW at 1.2 V.
-.subckt cp up upb dn dnb out hold vmid icp0 icp1 icp2 iref vdd vss
+.subckt cp up upb dn dnb out sense hold vmid icp0 icp1 icp2 iref vdd vss
 * ---- reference and bias: vbn = v(iref), vcn for the NMOS cascodes, vbp for the PMOS legs
 xnc0 iref vcn a0 vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; reference cascode, 30 uA at 3 uA/um: gm/ID = 17.6 at L = 0.25 um, doc/sizing.md
 xn0 a0 iref vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; reference, 30 uA at 1 uA/um: gm/ID = 18, VGS = 0.29 V at L = 1 um, doc/sizing.md
@@ -122,22 +123,18 @@ xprs r vss rp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 xnrs r vdd rn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; replica down switch, always on: xnso / 4
 xnrc rn vcn rs vss sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; replica cascode: xncas / 4
 xnr rs iref vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; replica down source, 60 uA: as xnl0
-* amplifier: r on the diode side, outf on the output side, output vbp (rises when r is above out).
-* outf is out through a 1 us low-pass (xrf, xcf): the matching must follow the output's level,
-* not its motion. Fed from out directly, the loop (unity gain near 18 MHz) made r follow every
-* move of out by changing vbp, and so the up current: a rising out drew more up current, a
-* negative capacitance of about 0.8 pF on out that made the closed PLL ring and grow at 10 MHz
-* (doc/failures.md). At the PLL's crossover the filter leaves 1/30 of that.
-xrf out outf vss rppd w=0.5u l=192u b=0 ; 100 kohm at 260 ohm/sq: with xcf, 1.0 us (160 kHz); the amplifier's gates draw no current
-xcf outf vss cap_cmim w=81.6u l=81.6u   ; 10 pF
+* amplifier: r on the diode side, sense on the output side, output vbp (rises when r is above
+* sense). sense is the filter's C1 top plate: the matching follows the output's level, not its
+* pulses, and hangs nothing on the filter but two gates (DR-14). Read from out directly, the loop
+* made a rising out draw more up current, a negative capacitance that made the PLL ring.
 xmnt mtn iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; tail 10 uA: x1/3 of xn0
 xmn1 mn1 r mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; input pair, as xan1
-xmn2 vbp outf mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmn1
+xmn2 vbp sense mtn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmn1
 xmnl1 mn1 mn1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; mirror load, as xanl1
 xmnl2 vbp mn1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; as xmnl1
 xmpt mtp vbpb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; tail 10 uA, as xapt
 xmp1 mp1 r mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; input pair, as xap1
-xmp2 mp2 outf mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmp1
+xmp2 mp2 sense mtp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmp1
 * its currents reach vbp through mirrors (pull-down of I(xmp1), pull-up of I(xmp2)), since vbp
 * (about 0.72 V) sits too close to this half's tail node (out + 0.45 V) for a direct output
 xmpl1 mp1 mp1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; mirror diode, 5 uA at 1 uA/um: gm/ID = 18 at L = 1 um, doc/sizing.md

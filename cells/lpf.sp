@@ -1,7 +1,8 @@
 * lpf: third-order passive loop filter, kit rppd and cap_cmim only
-* Ports: in out vss
+* Ports: in out c1 vss
 *   in  : the charge pump's output (cp out)
 *   out : vtune, to the varactor's sources and drains
+*   c1  : C1's top plate, read by the pump's matching amplifier (no current)
 *
 *   in --R1--C1-- vss      zero fz = 1/(2 pi R1 C1) = 0.27 MHz, crossover/17 at 375 MHz/V
 *   in --C2------ vss      second pole: C2 with the pump's output capacitance
@@ -26,19 +27,19 @@
 * Sizes: rppd at w = 2 um: 129.2 ohm/um of length plus 35 ohm of heads; cap_cmim 1.50 fF/um^2
 * (both simulated at typical). R1's width, 2 um, is that of the bias cell's Rref, across which
 * Icp is made, so that Icp R1 does not follow the sheet (DR-5).
-.subckt lpf in out vss
-xr1 in n1 vss rppd w=2u l=84.85u b=0   ; R1 = 11.0 kohm: Icp R1 Kvco sets the crossover, 4.5 MHz
-xc1a n1 vss cap_cmim w=67u l=67u        ; C1 = 8 x 6.74 pF = 53.9 pF: zero at 0.27 MHz; tail a quarter of 27 pF's (see above)
-xc1b n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1c n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1d n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1e n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1f n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1g n1 vss cap_cmim w=67u l=67u        ; as xc1a
-xc1h n1 vss cap_cmim w=67u l=67u        ; as xc1a
+.subckt lpf in out c1 vss
+xr1 in c1 vss rppd w=2u l=84.85u b=0   ; R1 = 11.0 kohm: Icp R1 Kvco sets the crossover, 4.5 MHz
+xc1a c1 vss cap_cmim w=67u l=67u        ; C1 = 8 x 6.74 pF = 53.9 pF: zero at 0.27 MHz; tail a quarter of 27 pF's (see above)
+xc1b c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1c c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1d c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1e c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1f c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1g c1 vss cap_cmim w=67u l=67u        ; as xc1a
+xc1h c1 vss cap_cmim w=67u l=67u        ; as xc1a
 xc2 in vss cap_cmim w=17.3u l=17.3u     ; C2 = 0.45 pF (0.6 pF with the pump, wire and varactor): each pump pulse moves the pump output by about 50 mV, not 0.2 V, so the pump's steering stays balanced
 xr3 in out vss rppd w=2u l=3.6u b=0     ; R3 = 0.5 kohm: keeps 500 MHz off vtune (|Z| 386 ohm there); noise -142 dBc/Hz at 10 MHz
-* wire: in, 30 um of metal 3 from the pump; n1, 40 um of metal 3 inside the C1 array
+* wire: in, 30 um of metal 3 from the pump; c1, 40 um of metal 3 inside the C1 array
 cwin in vss 4f
-cwn1 n1 vss 6f
+cwc1 c1 vss 6f
 .ends lpf
