@@ -1,0 +1,285 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.herz import fits
+from benches.herz.fits import ParamError
+from benches.herz.measure import MeasureError
+
+# BANK: a 0.4 nH coil, 245 fF fixed, binary steps of 1.9 fF (code 0 near 16.1 GHz)
+L_TANK = 0.4e-9
+LC0 = L_TANK * 245e-15
+LDC = [L_TANK * 1.9e-15 * (1 << k) * (1 + 0.01 * k) for k in range(6)]
+
+
+def f_of(x):
+    return 1 / (2 * math.pi * math.sqrt(x))
+
+
+def bank_f(code, lc0=LC0, ldc=LDC):
+    return f_of(lc0 + sum(d for k, d in enumerate(ldc) if code >> k & 1))
+
+
+def typical_params(**changes):
+    params = {"f_ref": 500e6, "n_div": 32, "osc_lc0": LC0, "osc_ldc": list(LDC),
+              "osc_v": [0.3, 0.45, 0.6, 0.75, 0.9], "osc_lcv": [3e-26, 1.5e-26, 0.0, -1.4e-26, -2.7e-26],
+              "div_delay": 410e-12, "cnt_delay": 644e-12, "pfd_reset": 180e-12, "pfd_skew": 11e-12,
+              "cp_v": [0.3, 0.6, 0.9], "cp_iup": [240e-6, 244e-6, 244.3e-6],
+              "cp_idn": [240.2e-6, 244.1e-6, 244.5e-6], "cp_code": 3, "r1": 11e3, "c1": 54e-12,
+              "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12, "vmid": 0.6, "r_hold": 1.1e3}
+    params.update(changes)
+    return params
+
+
+# ---- TANK EQUATION
+
+def test_tank_fit_recovers_known_bank():
+    freqs = {c: bank_f(c) for c in fits.FIT_CODES}
+    lc0, ldc = fits.fit_tank(freqs)
+    assert lc0 == pytest.approx(LC0, rel=1e-4)
+    for got, want in zip(ldc, LDC):
+        assert got == pytest.approx(want, rel=1e-4)   # a swapped bit or a factor of 2 would miss
+
+
+def test_tank_fit_held_back_exact_and_off_by_10_mhz():
+    lc0, ldc = fits.fit_tank({c: bank_f(c) for c in fits.FIT_CODES})
+    held = {c: bank_f(c) for c in (63, 42, 21)}
+    errors = fits.held_back_errors(lc0, ldc, held)
+    assert max(abs(e) for e in errors.values()) < 1e3
+    held[42] -= 10e6   # the simulated code 42 runs 10 MHz low: the fit reads 10 MHz high there
+    errors = fits.held_back_errors(lc0, ldc, held)
+    code, err = fits.worst_error(errors)
+    assert code == 42 and err == pytest.approx(10e6, rel=1e-3)
+    assert abs(err) / 1e6 > fits.FIT_TOL_MHZ
+
+
+def test_worst_error_both_orders():
+    assert fits.worst_error({21: 1e6, 42: -7e6, 63: 3e6}) == (42, -7e6)
+    assert fits.worst_error({63: 3e6, 42: -7e6, 21: 1e6}) == (42, -7e6)
+    assert fits.worst_error({21: -7e6, 42: 1e6}) == (21, -7e6)
+
+
+def test_tank_fit_needs_every_bit():
+    freqs = {c: bank_f(c) for c in (0, 1, 2, 4, 8, 16, 48)}   # bit 5 never alone, bit 4 tied to it
+    freqs.pop(16)
+    with pytest.raises(MeasureError):
+        fits.fit_tank(freqs)
+
+
+def test_held_back_codes():
+    assert fits.held_back_codes(None) == [63, 42, 21]
+    assert fits.held_back_codes(37) == [37, 63, 42]
+    assert fits.held_back_codes(32) == [63, 42, 21]   # a fit code is not held back
+
+
+# ---- VARACTOR TABLE AND GAIN
+
+def curve(v):
+    """A known tuning curve at code 37: 16.0 GHz at 0.62 V, 380 MHz/V there, bending."""
+    return 16.0e9 + 380e6 * (v - 0.62) + 150e6 * (v - 0.62) ** 2 - 400e6 * (v - 0.62) ** 3
+
+
+def gain_curve(v):
+    return 380e6 + 300e6 * (v - 0.62) - 1200e6 * (v - 0.62) ** 2
+
+
+def fitted_curve(vmid=0.6, code=37):
+    """Parameters as fit_all builds them from runs on curve(): the bank fitted to put code at
+    curve(vmid), the coarse table, then 25 mV either side of the lock point."""
+    ldc = list(LDC)
+    lc0 = fits.lc_of(curve(vmid)) - sum(d for k, d in enumerate(ldc) if code >> k & 1)
+    points = sorted(set(fits.VAR_POINTS) | {vmid})
+    freqs = {v: curve(v) for v in points}
+    params = typical_params(osc_lc0=lc0, osc_ldc=ldc, vmid=vmid)
+    params["osc_v"], params["osc_lcv"] = fits.varactor_table(freqs, (), vmid)
+    fine = [v for v in fits.kvco_points(fits.lock_vtune(params, code), vmid) if v not in freqs]
+    freqs.update({v: curve(v) for v in fine})
+    params["osc_v"], params["osc_lcv"] = fits.varactor_table(freqs, fine, vmid)
+    return params, fine
+
+
+def test_kvco_from_25_mv_steps_on_known_curve():
+    params, fine = fitted_curve()
+    assert len(fine) == 2 and fine[1] - fine[0] == pytest.approx(0.05)
+    v_lock = fits.lock_vtune(params, 37)
+    assert v_lock == pytest.approx(0.62, abs=1e-3)
+    assert fits.model_gain(params, 37, v_lock) == pytest.approx(gain_curve(0.62), rel=0.01)
+
+
+def test_kvco_from_coarse_table_alone_misses():
+    params, _ = fitted_curve()
+    coarse = dict(params)
+    coarse["osc_v"], coarse["osc_lcv"] = fits.varactor_table(
+        {v: curve(v) for v in sorted(set(fits.VAR_POINTS) | {0.6})}, (), 0.6)
+    v_lock = fits.lock_vtune(coarse, 37)
+    gain = fits.model_gain(coarse, 37, v_lock)
+    assert abs(gain / gain_curve(0.62) - 1) > 0.02   # the 25 mV points are what the fit adds
+
+
+def test_varactor_table_is_zero_at_vmid_and_rises():
+    params, _ = fitted_curve()
+    v, lcv = params["osc_v"], params["osc_lcv"]
+    assert all(b > a for a, b in zip(v, v[1:]))
+    assert lcv[v.index(0.6)] == 0.0
+    assert lcv[0] > 0 > lcv[-1]   # capacitance falls as vtune rises (Kvco > 0)
+    assert fits.model_frequency(params, 37, 0.6) == pytest.approx(curve(0.6), rel=1e-9)
+    assert fits.model_frequency(params, 37, 0.3) == pytest.approx(curve(0.3), rel=1e-9)
+
+
+def test_merge_keeps_vmid_and_replaces_close_points():
+    v, x = fits.merge_table({0.3: 1.0, 0.6: 0.0, 0.75: -1.0}, {0.748: -0.9, 0.603: 0.1}, 0.6)
+    assert v == [0.3, 0.6, 0.748] and x == [1.0, 0.0, -0.9]
+
+
+def test_lock_vtune_outside_window_fails():
+    params, _ = fitted_curve()
+    with pytest.raises(MeasureError):
+        fits.lock_vtune(params, 37, f=17e9)
+
+
+def test_kvco_points_stay_in_window():
+    assert fits.kvco_points(0.62, 0.6) == [0.595, 0.645]
+    assert fits.kvco_points(0.603, 0.6) == [0.575, 0.625]   # centred on vmid
+    assert fits.kvco_points(0.89, 0.6) == [0.85, 0.9]
+
+
+def test_relative_lc_needs_vmid():
+    with pytest.raises(MeasureError):
+        fits.relative_lc({0.3: 16e9, 0.9: 16.2e9}, 0.6)
+
+
+# ---- FILTER
+
+def filter_voltages(freq, r1, c1, c2, r3, c3):
+    """Node voltages of R1 + C1 and C2 at the input, R3 to C3, for 1 A into the input."""
+    s = 2j * math.pi * np.asarray(freq)
+    y1 = 1 / (r1 + 1 / (s * c1))
+    y3 = 1 / (r3 + 1 / (s * c3))
+    vin = 1 / (s * c2 + y1 + y3)
+    vn1 = vin * y1 / (s * c1)
+    vout = vin * y3 / (s * c3)
+    return vin, vn1, vout
+
+
+def test_filter_fit_on_known_admittance():
+    want = {"r1": 11.0e3, "c1": 54e-12, "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12}
+    freq = np.logspace(4, math.log10(3e9), 23)
+    got = fits.fit_filter_admittance(freq, *filter_voltages(freq, **want))
+    for key, val in want.items():
+        assert got[key] == pytest.approx(val, rel=1e-6), key
+
+
+def test_filter_fit_tells_c2_from_c3():
+    want = {"r1": 11.0e3, "c1": 54e-12, "c2": 0.09e-12, "r3": 480.0, "c3": 0.52e-12}
+    freq = np.logspace(4, math.log10(3e9), 23)
+    got = fits.fit_filter_admittance(freq, *filter_voltages(freq, **want))
+    assert got["c2"] == pytest.approx(0.09e-12, rel=1e-6)
+    assert got["c3"] == pytest.approx(0.52e-12, rel=1e-6)
+
+
+def test_filter_fit_bad_input():
+    freq = np.logspace(4, 9, 6)
+    vin, vn1, vout = filter_voltages(freq, 11e3, 54e-12, 0.5e-12, 480.0, 0.1e-12)
+    with pytest.raises(MeasureError):
+        fits.fit_filter_admittance(freq[:-1], vin, vn1, vout)
+    with pytest.raises(MeasureError):
+        fits.fit_filter_admittance(np.logspace(4, 6, 6), vin, vn1, vout)   # R3's band not reached
+
+
+# ---- DETECTOR AND DIVIDER
+
+def test_pump_zero_known_line():
+    phases = np.array([41, -45, -33, -17, -2, 16]) * 1e-12
+    charges = 244e-6 * 0.9 * (phases + 10.8e-12)
+    assert fits.pump_zero(phases, charges, 244e-6) == pytest.approx(-10.8e-12, abs=1e-15)
+    assert fits.pump_zero(phases[::-1], charges[::-1], 244e-6) == pytest.approx(-10.8e-12, abs=1e-15)
+
+
+def test_pump_zero_needs_a_sign_change():
+    phases = np.array([10, 20, 30, 40]) * 1e-12
+    with pytest.raises(MeasureError):
+        fits.pump_zero(phases, 244e-6 * phases, 244e-6)
+
+
+def test_hop_delay_takes_latest_and_skips_a_release():
+    clk = np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    out = np.array([1.05e-9, 1.63e-9])       # 1.05 ns: a reset's release, 550 ps after a clock
+    assert fits.hop_delay(out, clk, 0.4e-9) == pytest.approx(130e-12)
+    with pytest.raises(MeasureError):
+        fits.hop_delay(np.array([1.05e-9]), clk, 0.4e-9)
+
+
+# ---- PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    params = typical_params()
+    path = tmp_path / "params.txt"
+    fits.write_params(path, params)
+    back = fits.read_params(path)
+    assert set(back) == set(fits.KEYS)
+    for key in fits.KEYS:
+        if key in fits.LISTS:
+            assert back[key] == pytest.approx(params[key], rel=1e-9), key
+        else:
+            assert back[key] == pytest.approx(params[key], rel=1e-9), key
+    assert isinstance(back["n_div"], int) and isinstance(back["cp_code"], int)
+
+
+def test_params_several_pairs_a_line_and_comments():
+    text = "\n".join(f"{k} = {' '.join(map(str, v)) if isinstance(v, list) else v}"
+                     for k, v in typical_params().items() if k not in ("r1", "c1"))
+    text += "\n# filter\nr1 = 11e3  c1 = 54e-12   # R1 and C1\n"
+    back = fits.parse_params(text)
+    assert back["r1"] == 11e3 and back["c1"] == 54e-12
+
+
+def test_params_missing_key(tmp_path):
+    path = tmp_path / "params.txt"
+    fits.write_params(path, typical_params())
+    text = "\n".join(ln for ln in path.read_text().splitlines() if not ln.startswith("r_hold"))
+    path.write_text(text)
+    with pytest.raises(ParamError, match="r_hold"):
+        fits.read_params(path)
+    params = typical_params()
+    del params["c3"]
+    with pytest.raises(ParamError, match="c3"):
+        fits.write_params(tmp_path / "other.txt", params)
+
+
+def test_params_garbled_number(tmp_path):
+    path = tmp_path / "params.txt"
+    fits.write_params(path, typical_params())
+    path.write_text(path.read_text().replace("c1 = 5.4e-11", "c1 = 5.4e-1l"))
+    with pytest.raises(ParamError, match="c1"):
+        fits.read_params(path)
+    path.write_text(path.read_text().replace("c1 = 5.4e-1l", "c1 = nan"))
+    with pytest.raises(ParamError, match="c1"):
+        fits.read_params(path)
+    with pytest.raises(ParamError):
+        fits.write_params(path, typical_params(r1=float("inf")))
+
+
+def test_params_unequal_lists(tmp_path):
+    path = tmp_path / "params.txt"
+    with pytest.raises(ParamError, match="unequal"):
+        fits.write_params(path, typical_params(cp_idn=[240e-6, 244e-6]))
+    fits.write_params(path, typical_params())
+    text = path.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("osc_lcv"))
+    path.write_text(text.replace(line, line.split("#")[0].strip().rsplit(" ", 1)[0]))
+    with pytest.raises(ParamError, match="unequal"):
+        fits.read_params(path)
+
+
+def test_params_other_faults(tmp_path):
+    with pytest.raises(ParamError):
+        fits.parse_params("f_ref = 5e8\nf_ref = 5e8\n")
+    with pytest.raises(ParamError):
+        fits.parse_params("bogus = 1\n")
+    with pytest.raises(ParamError):
+        fits.write_params(tmp_path / "p.txt", typical_params(osc_v=[0.3, 0.75, 0.6, 0.45, 0.9]))
+    with pytest.raises(ParamError):
+        fits.write_params(tmp_path / "p.txt", typical_params(n_div=32.5))
+    with pytest.raises(ParamError):
+        fits.read_params(tmp_path / "absent.txt")
