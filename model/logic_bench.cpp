@@ -213,6 +213,7 @@ void BenchRun::clear_after_reset() {
     searches_ = restarts_seen_ = 0;
     outcome_check_at_ = -1;
     lock_check_due_ = false;
+    lock_count_low_ = lock_count_high_ = -1;
     t_search_start_ = t_cal_done_ = t_cal_fail_ = t_locked_ = t_lol_ = -1;
     band_at_end_ = -1;
 }
@@ -383,6 +384,10 @@ void BenchRun::window_done(const LogicProbe& probe) {
 
     if (window_.lock) {
         ++lock_windows_;
+        if (lock_.locked() && window_.p == kWindow) {
+            lock_count_low_ = lock_count_low_ < 0 ? m : std::min<long>(lock_count_low_, m);
+            lock_count_high_ = std::max<long>(lock_count_high_, m);
+        }
         lock_.window(window_.p, window_.tol, window_.k, m);
         lock_check_due_ = true;
         return;
@@ -504,6 +509,7 @@ void BenchRun::judge_end(CaseResult& r) {
     if (t_lol_ >= 0) s += format(", lol at %.1f us", t_lol_ * 1e6);
     if (x.lock) s += format(", %.1f ppm", worst_ppm);
     s += format(", %d lock windows", lock_windows_);
+    if (lock_count_low_ >= 0) s += format(" (counts %ld to %ld of P %u in lock)", lock_count_low_, lock_count_high_, kWindow);
     for (const std::string& n : notes_) s += ", " + n;
     r.summary = s;
 }
@@ -560,6 +566,7 @@ BenchCase tie_case(const std::string& name, const ModelParams& tt) {
     c.params = with_target(p, hold_frequency(p, code) * kWindow / (kWindow + 2.0));
     c.expect.code = code;
     c.expect.best_error = 2;
+    if (code == 0) c.setup_error = "code 0 is measured in the 7th window alone, so it cannot tie before it";
     const auto others = codes_within(c.params, 2.5, code, code + 1);
     if (!others.empty()) c.setup_error = format("codes %s lie within 2.5 counts of the target", list(others).c_str());
     if (!(p.osc_ldc[0] < p.osc_ldc[1])) c.setup_error = "bit 0's step exceeds bit 1's";

@@ -198,6 +198,7 @@ private:
     long outcome_check_at_ = -1;
     bool lock_check_due_ = false;
     long max_timeout_cycles_ = 0;
+    long lock_count_low_ = -1, lock_count_high_ = -1;  // counts of lock windows while locked
     int timeouts_ = 0;
     double t_search_start_ = -1, t_outcome_ = -1;
 
