@@ -197,7 +197,6 @@ void BenchRun::reset(int cycles) {
     sim_.set_controls(logic_.controls());
     in_reset_ = true;
     release_after_ = cycle_ + cycles;
-    ++resets_;
     check_reset_values("at reset");
     clear_after_reset();
 }
@@ -310,7 +309,6 @@ void BenchRun::watch() {
                             f.cal_done, f.cal_fail, done ? "done" : "fail"));
             if (c.band != search_.best_code())
                 fail(format("search ended on band %d, the code of least error is %d", c.band, search_.best_code()));
-            t_outcome_ = time();
         } else if (f.cal_done || f.cal_fail) {
             fail("the search ended where the reference restarts it");
         }

@@ -182,7 +182,6 @@ private:
     long cycle_ = 0;
     bool in_reset_ = true;
     long release_after_ = 0, release_cycle_ = 0;
-    int resets_ = 0;
     double first_release_s_ = 20e-9;
     std::deque<std::pair<int, unsigned>> writes_;
     bool wrote_last_edge_ = false;
@@ -200,7 +199,7 @@ private:
     long max_timeout_cycles_ = 0;
     long lock_count_low_ = -1, lock_count_high_ = -1;  // counts of lock windows while locked
     int timeouts_ = 0;
-    double t_search_start_ = -1, t_outcome_ = -1;
+    double t_search_start_ = -1;
 
     double t_cal_done_ = -1, t_cal_fail_ = -1, t_locked_ = -1, t_lol_ = -1;
     int band_at_end_ = -1;
