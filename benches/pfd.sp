@@ -1,155 +1,215 @@
-* pfd bench: reset pulse, sign, dead zone, gain near zero, hold, pair alignment, power at 500 MHz
-* ref and fb come from pulse sources of 40 ps edges behind 50 ohm, each through two inverters
-* of the size of the cells that drive them (1 um / 2 um, then 2 um / 4 um): real edges, the
-* same path for both, so that offset 0 is a true zero. The outputs drive the real pump (cp at
-* icp = 3, hold low), whose output sits on a stiff 0.6 V level (the middle of the tuning
-* window) through vtune, which also measures the pump's charge. The pump's iref is a 30 uA
-* bench reference and vmid a bench level, as in the cp bench, until the bias cell feeds them.
-* Offset off > 0: ref leads fb by off. Widths and integrals are time-weighted over the last
-* three of five reference cycles (no measure that may fail), per cycle; widths at vdd/2.
-* Figures:
-*   reset_ps: mean width of up and dn with ref and fb aligned
-*   up_lead_ps, dn_lead_ps: ref leads by 100 ps; up_lag_ps, dn_lag_ps: ref lags by 100 ps
-*   dead_zone_ps: largest of the offsets 1, 2, 5, 10, 20 ps (either sign) at which the net
-*     output (up minus dn, integrated over vdd, per cycle) misses the offset by more than half
-*     of it; 0 if none
-*   gain_err_pct: slope of that net output between -5 and +5 ps, against 1
-*   pump_gain_err_pct: slope of the pump's net charge (over 240 uA, in ps) between -5 and +5 ps,
-*     against 1; pump_offset_ps: the pump's net charge with aligned inputs, in ps of 240 uA
-*   pair_skew_ps: largest crossing skew of up against upb and dn against dnb, both edges
-*   hold_up_mv, hold_dn_mv: highest up and dn with hold high and ref leading by 300 ps
-*   power_uw: the PFD's own supply, aligned inputs
-.param off = 0
-.param hld = 0
-.param tedge = 40p
-vsup vdd 0 {vdd}
-vdut vddd 0 {vdd}
-vrs rs 0 pulse(0 {vdd} {0.5n+max(-off,0)} {tedge} {tedge} {1n-tedge} 2n)
-vfs fs 0 pulse(0 {vdd} {0.5n+max(off,0)} {tedge} {tedge} {1n-tedge} 2n)
-rrs rs r0 50
-rfs fs f0 50
-xr1p r1 r0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xr1n r1 r0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xr2p ref r1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xr2n ref r1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xf1p f1 f0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xf1n f1 f0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xf2p fb f1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xf2n fb f1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-* hold: a static logic level behind 1 kohm
-vhs hs 0 dc {hld*vdd}
-rhs hs hold 1k
-xdut ref fb hold up upb dn dnb vddd 0 pfd
-* load: the pump at icp = 3, its output on 0.6 V
-vmid vmid 0 dc 0.6
-iref vdd iref dc 30u
-xcp up upb dn dnb cpo cpo 0 vmid vdd vdd 0 iref vdd 0 cp
-vtune cpo 0 dc 0.6
+herzlock pfd: static phase offset, gain, reset pulse and skew of the detector in the loop
+.param lev = 0.535
+.param dly = 0
+.param tck = 0.165n
+vdd vdd 0 dc {vdd}
+vcc vcc 0 dc {vcc}
+vdut vddd 0 dc {vdd}
+
+* LOGIC LEVELS: icp = 3, bias on, rstb released at 1.8 ns, hold released at 3.75 ns
+vhi hi 0 dc {vdd}
+vlo lo 0 dc 0
+.subckt drv in out vdd vss
+xn out in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a logic output
+xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; P/N = 2
+.ends drv
+xd_on lo on vdd 0 drv
+xd_off hi off vdd 0 drv
+vrs rs 0 pwl(0 {vdd} 1.8n {vdd} 1.84n 0)
+xd_rst rs rstb vdd 0 drv
+* hold falls while both clocks are low, so that the detector starts from its reset state
+vhs hs 0 pwl(0 0 3.75n 0 3.79n {vdd})
+xd_hold hs hold vdd 0 drv
+
+* BIAS: the pump's reference through an ammeter; the other outputs into their destinations' diodes
+xb on irefb ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmidb vvar vdd vcc 0 bias
+vir irefb iref dc 0
+xq1 ivco ivco 0 0 npn13G2 Nx=1
+xq2 idiv0 idiv0 0 0 npn13G2 Nx=1
+xq3 idiv1 idiv1 0 0 npn13G2 Nx=1
+xq4 idiv2 idiv2 0 0 npn13G2 Nx=1
+xq5 idiv3 idiv3 0 0 npn13G2 Nx=1
+xq6 ibuf ibuf 0 0 npn13G2 Nx=1
+xq7 icml icml 0 0 npn13G2 Nx=1
+
+* REFERENCE: 500 MHz, 0.8 V with 100 ps edges behind 50 ohm, as in the loop. The wave starts at
+* its mean, so the operating point charges refbuf's coupling capacitor as a running reference would.
+vref rsrc 0 pwl(0 0.4 0.2n 0.4 0.3n 0.8 1.2n 0.8 1.3n 0 2.2n 0 2.3n 0.8 r=0.3n)
+rref rsrc refp 50
+xref refp refo vdd 0 refbuf
+cwref refo 0 10f
+xlck1 refo c250 c250b rstb vdd 0 tspc_div2
+xlck2 c250 clk clkb rstb vdd 0 tspc_div2
+
+* FEEDBACK: 1 GHz behind 50 ohm through cml2cmos's two output inverters, then the divider's
+* three tspc_div2 as levels/divider.sp has them, and loop_core's wire to the detector
+vck csrc 0 pulse(0 {vdd} {tck+dly} 40p 40p 460p 1n)
+rck csrc c0 50
+xc1p c1 c0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1n c1 c0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc2p ck1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xc2n ck1 c1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwck1 ck1 0 2f
+xt1 ck1 fb fbb rstb vdd 0 tspc_div2
+xt2 fb q2 q2b rstb vdd 0 tspc_div2
+xt3 q2 cnt q3b rstb vdd 0 tspc_div2
+cwq2 q2 0 2f
+rwfb fb fbl 60
+cwfb fbl 0 15f
+
+* DETECTOR, PUMP AND FILTER as in loop_core; vtune starts at lev through the pump's hold switch
+* and the pump's charge into the filter is read by the ammeter vq
+vlev vlev 0 dc {lev}
+xdut refo fbl hold up upb dn dnb vddd 0 pfd
+xcp up upb dn dnb cpo cf1 hold vlev on on off iref vdd 0 cp
+vq cpo cpf dc 0
+cwcp cpf 0 5f
+xlpf cpf vtune cf1 0 lpf
+cwvt vtune 0 20f
+xvar vcc vcc vtune vvar 0 varactor
+
 .control
 set num_threads=1
-* ---------- aligned: reset pulse, pump offset, power
-tran 1.25p 10n 0 1.25p
-let vs = v(vdd)[0]
-let vh = vs/2
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let tm = time[0,n-2]
-let win = (tm ge 4n) * (tm lt 10n)
-let upw0 = 1e12 * mean(dt * win * (v(up)[0,n-2] gt vh)) * length(dt) / 3
-let dnw0 = 1e12 * mean(dt * win * (v(dn)[0,n-2] gt vh)) * length(dt) / 3
-let reset_ps = (upw0 + dnw0) / 2
-print reset_ps
-let pump_offset_ps = 1e12 * mean(dt * win * i(vtune)[0,n-2]) * length(dt) / 3 / 240e-6
-print pump_offset_ps
-meas tran iavg avg i(vdut) from=4n to=10n > /dev/null
-let power_uw = -iavg * vs * 1e6
-print power_uw
-* ---------- ref leads by 100 ps
-alterparam off = 100p
-reset
-tran 1.25p 10n 0 1.25p
-let vs = v(vdd)[0]
-let vh = vs/2
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let tm = time[0,n-2]
-let win = (tm ge 4n) * (tm lt 10n)
-let up_lead_ps = 1e12 * mean(dt * win * (v(up)[0,n-2] gt vh)) * length(dt) / 3
-let dn_lead_ps = 1e12 * mean(dt * win * (v(dn)[0,n-2] gt vh)) * length(dt) / 3
-print up_lead_ps
-print dn_lead_ps
-* crossing skew of up against upb on the long up pulse
-meas tran tu1 when v(up)=vh rise=1 td=4n > /dev/null
-meas tran tu2 when v(upb)=vh fall=1 td=4n > /dev/null
-meas tran tu3 when v(up)=vh fall=1 td=4n > /dev/null
-meas tran tu4 when v(upb)=vh rise=1 td=4n > /dev/null
-let sku = max(abs(tu1 - tu2), abs(tu3 - tu4)) * 1e12
-set sku = $&sku
-* ---------- ref lags by 100 ps
-alterparam off = -100p
-reset
-tran 1.25p 10n 0 1.25p
-let vs = v(vdd)[0]
-let vh = vs/2
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let tm = time[0,n-2]
-let win = (tm ge 4n) * (tm lt 10n)
-let up_lag_ps = 1e12 * mean(dt * win * (v(up)[0,n-2] gt vh)) * length(dt) / 3
-let dn_lag_ps = 1e12 * mean(dt * win * (v(dn)[0,n-2] gt vh)) * length(dt) / 3
-print up_lag_ps
-print dn_lag_ps
-meas tran td1 when v(dn)=vh rise=1 td=4n > /dev/null
-meas tran td2 when v(dnb)=vh fall=1 td=4n > /dev/null
-meas tran td3 when v(dn)=vh fall=1 td=4n > /dev/null
-meas tran td4 when v(dnb)=vh rise=1 td=4n > /dev/null
-let skd = max(abs(td1 - td2), abs(td3 - td4)) * 1e12
-let pair_skew_ps = $sku
-if skd gt pair_skew_ps
-  let pair_skew_ps = skd
-end
-print pair_skew_ps
-* ---------- dead zone and gain near zero
-set dz = 0
-foreach ofs 1 -1 2 -2 5 -5 10 -10 20 -20
-  alterparam off = $ofs*1p
+* Runs 1 and 2 at 0.535 V, at least 10 ps apart about the zero of the pump's charge, give the
+* offset and the gain; runs 3 and 4 at 0.30 and 0.90 V sit at that offset and correct for their
+* own charge with that gain. Window: four reference cycles between quiet points, 7.75 to 15.75 ns.
+set altfb = 0
+set altnode = 0
+set altref = 0
+foreach run 1 2 3 4
+  if $run = 1
+    alterparam lev = 0.535
+    alterparam dly = 0
+  end
+  if $run = 2
+    alterparam dly = $d2
+  end
+  if $run = 3
+    alterparam lev = 0.30
+    alterparam dly = $dz
+  end
+  if $run = 4
+    alterparam lev = 0.90
+    alterparam dly = $dz
+  end
   reset
-  tran 1.25p 10n 0 1.25p
-  let vs = v(vdd)[0]
-  let n = length(time)
-  let dt = time[1,n-1] - time[0,n-2]
-  let tm = time[0,n-2]
-  let win = (tm ge 4n) * (tm lt 10n)
-  let net = 1e12 * mean(dt * win * (v(up)[0,n-2] - v(dn)[0,n-2])) * length(dt) / 3 / vs
-  let qnet = 1e12 * mean(dt * win * i(vtune)[0,n-2]) * length(dt) / 3 / 240e-6
-  if abs(net - $ofs) gt 0.5 * abs($ofs)
-    set dz = $ofs
+  tran 5p 16n 0 5p
+  let vh = v(vdd)[0] / 2
+  meas tran qwin integ i(vq) from=7.75n to=15.75n > /dev/null
+  meas tran irefm avg i(vir) from=7.75n to=15.75n > /dev/null
+  meas tran iddm avg i(vdut) from=7.75n to=15.75n > /dev/null
+  meas tran vtm avg v(vtune) from=7.75n to=15.75n > /dev/null
+
+  * EDGES: phase error, reset pulse, skew; third differences of the edge times for alternation
+  let pe = 0
+  let rst = 0
+  let skw = 0
+  let afb = 0
+  let anode = 0
+  let aref = 0
+  foreach k 0 1 2 3
+    let tk = 7.75e-9 + 2e-9 * $k
+    meas tran tr when v(refo)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tf when v(fb)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tfi when v(xdut.fbi)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tri when v(xdut.refi)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tur when v(up)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tdr when v(dn)=$&vh rise=1 from=$&tk > /dev/null
+    meas tran tuf when v(up)=$&vh fall=1 from=$&tk > /dev/null
+    meas tran tdf when v(dn)=$&vh fall=1 from=$&tk > /dev/null
+    let pe = pe + (tf - tr) / 4
+    let rst = rst + ((tuf + tdf) / 2 - max(tur, tdr)) / 4
+    let skw = skw + ((tdr - tf) - (tur - tr)) / 4
+    let w = -0.5
+    if $k = 1
+      let w = 1.5
+    end
+    if $k = 2
+      let w = -1.5
+    end
+    if $k = 3
+      let w = 0.5
+    end
+    let afb = afb + w * tfi
+    let anode = anode + w * tf
+    let aref = aref + w * tri
   end
-  if $ofs = 5
-    set netp = $&net
-    set qp = $&qnet
+  let qc = qwin / 4
+  let icpi = 8 * irefm
+  let afb = abs(afb) * 1e12
+  let anode = abs(anode) * 1e12
+  let aref = abs(aref) * 1e12
+  if afb gt $altfb
+    set altfb = $&afb
   end
-  if $ofs = -5
-    set netm = $&net
-    set qm = $&qnet
+  if anode gt $altnode
+    set altnode = $&anode
+  end
+  if aref gt $altref
+    set altref = $&aref
+  end
+  echo "run $run: vtune $&vtm V, fb - refo $&pe s, pump charge $&qc C a cycle, ideal Icp $&icpi A"
+
+  * SOLVE
+  if $run = 1
+    let dp = -qc / icpi
+    let sg = 2 * (dp ge 0) - 1
+    let d2 = dp + 10e-12 * sg * (abs(dp) lt 10e-12)
+    set d2 = $&d2
+    set pe1 = $&pe
+    set q1 = $&qc
+    set rst1 = $&rst
+    set skw1 = $&skw
+    set icp = $&icpi
+    let pw = -iddm * v(vdd)[0]
+    set pw = $&pw
+  end
+  if $run = 2
+    let sl = (qc - $q1) / (pe - $pe1)
+    let off = $pe1 - $q1 / sl
+    let dz = off - $pe1
+    set dz = $&dz
+    set slope = $&sl
+    set off0535 = $&off
+    let rsta = ($rst1 + rst) / 2
+    let skwa = ($skw1 + skw) / 2
+    set rsta = $&rsta
+    set skwa = $&skwa
+  end
+  if $run = 3
+    let off = pe - qc / $slope
+    set off030 = $&off
+  end
+  if $run = 4
+    let off = pe - qc / $slope
+    set off090 = $&off
   end
 end
-let dead_zone_ps = abs($dz)
-print dead_zone_ps
-let gain_err_pct = 100 * (($netp - $netm) / 10 - 1)
-print gain_err_pct
-let pump_gain_err_pct = 100 * (($qp - $qm) / 10 - 1)
-print pump_gain_err_pct
-* ---------- hold high, ref leading by 300 ps
-alterparam off = 300p
-alterparam hld = 1
-reset
-tran 1.25p 10n 0 1.25p
-meas tran hupmax max v(up) from=1n to=10n > /dev/null
-meas tran hdnmax max v(dn) from=1n to=10n > /dev/null
-let hold_up_mv = hupmax * 1000
-let hold_dn_mv = hdnmax * 1000
-print hold_up_mv
-print hold_dn_mv
+
+* FIGURES
+let static_offset_030_ps = $off030 * 1e12
+let static_offset_0535_ps = $off0535 * 1e12
+let static_offset_090_ps = $off090 * 1e12
+let static_offset_ps = max(abs(static_offset_030_ps), max(abs(static_offset_0535_ps), abs(static_offset_090_ps)))
+let pfd_gain_ua_per_rad = $slope / (2 * pi) * 1e6
+let pfd_gain_ratio = $slope / $icp
+let pfd_reset_ps = $rsta * 1e12
+let pfd_skew_ps = $skwa * 1e12
+let fb_period_alternation_ps = $altfb
+let fb_node_alternation_ps = $altnode
+let ref_period_alternation_ps = $altref
+let power_uw = $pw * 1e6
+print static_offset_ps
+print static_offset_030_ps
+print static_offset_0535_ps
+print static_offset_090_ps
+print pfd_gain_ua_per_rad
+print pfd_gain_ratio
+print pfd_reset_ps
+print pfd_skew_ps
+print fb_period_alternation_ps
+print fb_node_alternation_ps
+print ref_period_alternation_ps
+print power_uw
 .endc
 .end
