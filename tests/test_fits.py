@@ -23,7 +23,8 @@ def bank_f(code, lc0=LC0, ldc=LDC):
 
 def typical_params(**changes):
     params = {"f_ref": 500e6, "n_div": 32, "osc_lc0": LC0, "osc_ldc": list(LDC),
-              "osc_v": [0.3, 0.45, 0.6, 0.75, 0.9], "osc_lcv": [3e-26, 1.5e-26, 0.0, -1.4e-26, -2.7e-26],
+              "osc_v": [0.3, 0.45, 0.6, 0.75, 0.9],
+              "osc_lcv": [3e-26, 1.5e-26, 0.0, -1.4e-26, -2.7e-26],
               "div_delay": 410e-12, "cnt_delay": 644e-12, "pfd_reset": 180e-12, "pfd_skew": 11e-12,
               "cp_v": [0.3, 0.6, 0.9], "cp_iup": [240e-6, 244e-6, 244.3e-6],
               "cp_idn": [240.2e-6, 244.1e-6, 244.5e-6], "cp_code": 3, "r1": 11e3, "c1": 54e-12,
@@ -193,7 +194,8 @@ def test_pump_zero_known_line():
     phases = np.array([41, -45, -33, -17, -2, 16]) * 1e-12
     charges = 244e-6 * 0.9 * (phases + 10.8e-12)
     assert fits.pump_zero(phases, charges, 244e-6) == pytest.approx(-10.8e-12, abs=1e-15)
-    assert fits.pump_zero(phases[::-1], charges[::-1], 244e-6) == pytest.approx(-10.8e-12, abs=1e-15)
+    back = fits.pump_zero(phases[::-1], charges[::-1], 244e-6)
+    assert back == pytest.approx(-10.8e-12, abs=1e-15)
 
 
 def test_pump_zero_needs_a_sign_change():
@@ -208,6 +210,45 @@ def test_hop_delay_takes_latest_and_skips_a_release():
     assert fits.hop_delay(out, clk, 0.4e-9) == pytest.approx(130e-12)
     with pytest.raises(MeasureError):
         fits.hop_delay(np.array([1.05e-9]), clk, 0.4e-9)
+
+
+def divider_waves(f, d1, d2, d3, d4, conv, tspc, wire, q2, cnt, vdd=1.2):
+    """Known-delay waveforms of the divider level: sine tank and CML stages, square CMOS
+    stages (low before their first rising edge)."""
+    t = np.arange(0.0, 3e-9, 0.25e-12)
+
+    def square(first, period):
+        return np.where((t >= first) & (((t - first) % period) < period / 2), vdd, 0.0)
+
+    t4 = d1 + d2 + d3 + d4
+    ck1 = t4 + conv
+    data = {"time": t, "tank": np.sin(2 * math.pi * f * t),
+            "d1": np.sin(math.pi * f * (t - d1)),
+            "d2": np.sin(math.pi * f / 2 * (t - d1 - d2)),
+            "d3": np.sin(math.pi * f / 4 * (t - d1 - d2 - d3)),
+            "d4": np.sin(math.pi * f / 8 * (t - t4)),
+            "ck1": square(ck1, 16 / f), "fb": square(ck1 + tspc, 32 / f),
+            "fbl": square(ck1 + tspc + wire, 32 / f),
+            "q2": square(ck1 + tspc + q2, 64 / f), "cnt": square(ck1 + tspc + q2 + cnt, 128 / f)}
+    return data
+
+
+def test_divider_delays_known_answer():
+    data = divider_waves(16e9, 17e-12, 21e-12, 25e-12, 30e-12, 190e-12, 130e-12, 1.5e-12,
+                         125e-12, 105e-12)
+    div, cnt, first = fits.divider_delays(data, 1.2)
+    assert div == pytest.approx(17e-12 + 21e-12 + 25e-12 + 30e-12 + 190e-12 + 130e-12 + 1.5e-12,
+                                abs=0.2e-12)
+    assert cnt == pytest.approx(17e-12 + 21e-12 + 25e-12 + 30e-12 + 190e-12 + 130e-12 + 125e-12
+                                + 105e-12, abs=0.2e-12)
+    assert first == pytest.approx(17e-12, abs=0.2e-12)
+
+
+def test_divider_delays_ambiguous_first_stage():
+    data = divider_waves(16e9, 29e-12, 21e-12, 25e-12, 30e-12, 190e-12, 130e-12, 1.5e-12,
+                         125e-12, 105e-12)
+    with pytest.raises(MeasureError, match="ambiguous"):
+        fits.divider_delays(data, 1.2)
 
 
 # ---- PARAMETER FILE

@@ -135,7 +135,8 @@ def parse_params(text: str, source: str = "parameters") -> dict:
                 try:
                     val = float(tokens[i])
                 except ValueError:
-                    raise ParamError(f"{source}:{n}: {key}: '{tokens[i]}' is not a number") from None
+                    raise ParamError(f"{source}:{n}: {key}: '{tokens[i]}' is not a number"
+                                     ) from None
                 if not math.isfinite(val):
                     raise ParamError(f"{source}:{n}: {key}: '{tokens[i]}' is not finite")
                 values.append(val)
@@ -349,12 +350,20 @@ def divider_delays(data: dict, vdd: float) -> tuple[float, float, float]:
     half = vdd / 2
     tank = all_crossings(t, data["tank"])
     cml = [all_crossings(t, data[f"d{k}"]) for k in (1, 2, 3, 4)]
-    rise = {k: measure.crossings(t, data[k], half, "rise") for k in ("ck1", "fb", "fbl", "q2", "cnt")}
+    rise = {k: measure.crossings(t, data[k], half, "rise")
+            for k in ("ck1", "fb", "fbl", "q2", "cnt")}
     hops = [hop_delay(cml[0], tank, 1.0)]
     hops += [hop_delay(cml[k + 1], cml[k], 1.0) for k in range(3)]
-    to_fb = sum(hops) + hop_delay(rise["ck1"], cml[3], 1.0) + hop_delay(rise["fb"], rise["ck1"], TSPC_GAP)
+    half_period = 0.5 / measure.frequency(t, data["tank"], 0.0, t_from=t[-1] - T_MEAS, min_cycles=5)
+    if hops[0] > 0.9 * half_period:
+        raise MeasureError(f"the first divider stage's delay ({hops[0] * 1e12:.1f} ps) is near "
+                           f"half a tank period ({half_period * 1e12:.1f} ps): the tank edge that "
+                           "clocked it is ambiguous")
+    to_fb = (sum(hops) + hop_delay(rise["ck1"], cml[3], 1.0) +
+             hop_delay(rise["fb"], rise["ck1"], TSPC_GAP))
     div = to_fb + hop_delay(rise["fbl"], rise["fb"], TSPC_GAP)
-    cnt = to_fb + hop_delay(rise["q2"], rise["fb"], TSPC_GAP) + hop_delay(rise["cnt"], rise["q2"], TSPC_GAP)
+    cnt = (to_fb + hop_delay(rise["q2"], rise["fb"], TSPC_GAP) +
+           hop_delay(rise["cnt"], rise["q2"], TSPC_GAP))
     return div, cnt, hops[0]
 
 
@@ -397,6 +406,12 @@ def pump(env: dict, name: str, out: str, sense: str, iref: str, vmid: str,
         "vdd": "vdd", "vss": "0"})
 
 
+def detector(env: dict, ref: str, fb: str) -> str:
+    return instance(env, "xpfd", "pfd", {"ref": ref, "fb": fb, "hold": "hold", "up": "up",
+                                         "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd",
+                                         "vss": "0"})
+
+
 def pfd_inverter(name: str, inp: str, out: str) -> str:
     """A detector-sized output inverter (1 um / 2 um), the pump's real drive at DC."""
     return (f"x{name}n {out} {inp} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p "
@@ -411,7 +426,7 @@ def write_block(names: dict, path: str = "data.txt") -> str:
     return lets + "set wr_singlescale\nset wr_vecnames\n" + f"wrdata {path} {' '.join(names)}\n"
 
 
-def hold_deck(env: dict, v_lo: float, v_hi: float, step: float) -> str:
+def hold_switch_deck(env: dict, v_lo: float, v_hi: float, step: float) -> str:
     """The pump in hold at code 3 with its output on a swept source; the bias cell's vmid and
     pump reference, the varactor's divider on vvar."""
     txt = decks.preamble(env, "fits: hold level and hold switch", [])
@@ -482,7 +497,7 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC) -> str:
     txt += decks.logic_bit("en", 1) + decks.band_bits(code) + decks.logic_bit("hold", 1)
     txt += decks.logic_bit("rstb", pwl=[(0, 0), (T_RSTB, 1)])
     txt += bias_block(loads=False)
-    txt += ("* the pump's reference input, as a diode-connected nmos (the pump is not in this deck)\n"
+    txt += ("* the pump's reference input, as a diode-connected nmos (no pump in this deck)\n"
             "xmcpref iref iref 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
     txt += f"vvt vtin 0 {vtune:.4f}\n"
     txt += instance(env, "xlpf", "lpf", {"in": "vtin", "out": "vtune", "c1": "n1", "vss": "0"})
@@ -490,16 +505,15 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC) -> str:
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
             "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n"
             "rwfb fb fbl 60  ; wire: as in the loop core\n"
-            "cwfb fbl 0 15f  ; wire: as in the loop core\n"
-            "xpfd 0 fbl hold up upb dn dnb vdd 0 pfd\n" +
-            pfd_inverter("icnt", "cnt_clk", "cntl"))
+            "cwfb fbl 0 15f  ; wire: as in the loop core\n" +
+            detector(env, "0", "fbl") + pfd_inverter("icnt", "cnt_clk", "cntl"))
     txt += f".ic v(tp)={vcc + KICK:.4f} v(tn)={vcc - KICK:.4f}\n"
-    # gmin as in the vco bench's decks, whose operating point failed at fast, 105 C, without it
     names = {"tank": "v(tp)-v(tn)", "fb": "v(fb)", "fbl": "v(fbl)", "cnt": "v(cnt_clk)",
              "q2": "v(xdiv.q2)", "ck1": "v(xdiv.ck1)", "vmid_v": "v(vmid)"}
     names.update({f"d{k}": f"v(xdiv.d{k}p)-v(xdiv.d{k}n)" for k in range(1, 5)})
     saves = ("v(tp) v(tn) v(fb) v(fbl) v(cnt_clk) v(xdiv.q2) v(xdiv.ck1) v(vmid) " +
              " ".join(f"v(xdiv.d{k}p) v(xdiv.d{k}n)" for k in range(1, 5)))
+    # gmin as in the vco bench's decks, whose operating point failed at fast, 105 C, without it
     txt += (".option method=trap klu gmin=1e-9\n"
             f".save {saves}\n"
             ".control\n"
@@ -520,7 +534,7 @@ def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
     txt += decks.logic_bit("hold", pwl=[(0, 1), (T_HOLD, 0)])
     txt += decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
     txt += bias_block()
-    txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source, as in the whole level\n"
+    txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source, as in the level\n"
             f"vref rsrc 0 PULSE(0 0.8 {T_REF0 - 50e-12:.6g} 100p 100p 900p 2n)\n"
             "rref rsrc ref 50\n"
             "xref ref refo vdd 0 refbuf\n"
@@ -547,8 +561,7 @@ def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
             "xt1 ck1 fb fbb rstb vdd 0 tspc_div2\n"
             "xt2 fb q2 q2b rstb vdd 0 tspc_div2\n"
             "rwfb fb fbl 60  ; wire: as in the loop core\n"
-            "cwfb fbl 0 15f  ; wire: as in the loop core\n"
-            "xpfd refo fbl hold up upb dn dnb vdd 0 pfd\n")
+            "cwfb fbl 0 15f  ; wire: as in the loop core\n" + detector(env, "refo", "fbl"))
     txt += pump(env, "xcp", "cpx", "n1", "iref", "vmid", "up", "upb", "dn", "dnb")
     txt += ("vcpm cpx cpo 0  ; the pump's current out of its own port\n" +
             instance(env, "xlpf", "lpf", {"in": "cpo", "out": "vtune", "c1": "n1", "vss": "0"}) +
@@ -570,7 +583,7 @@ def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
 def fit_hold(env: dict, folder: Path) -> dict:
     """vmid: where the held pump node draws no current; r_hold: its slope there."""
     mid = env["vdd"] / 2
-    spice.run(hold_deck(env, mid - 0.1, mid + 0.1, 0.005), folder, ["data.txt"])
+    spice.run(hold_switch_deck(env, mid - 0.1, mid + 0.1, 0.005), folder, ["data.txt"])
     d = read_columns(folder / "data.txt")
     v, i = d["vpo_v"], d["ipo"]
     k = np.nonzero((i[:-1] <= 0) & (i[1:] > 0))[0]
@@ -609,14 +622,16 @@ def fit_filter_admittance(freq, vin, vn1, vout) -> dict:
     freq = np.asarray(freq, dtype=float)
     vin, vn1, vout = (np.asarray(x, dtype=complex) for x in (vin, vn1, vout))
     if not (len(freq) == len(vin) == len(vn1) == len(vout)) or len(freq) < 4:
-        raise MeasureError("the filter fit needs four or more frequencies, each with three voltages")
+        raise MeasureError("the filter fit needs four or more frequencies, each with three "
+                           "voltages")
     jw = 2j * math.pi * freq
     cols = np.stack([jw * vn1, jw * vin, jw * vout], axis=1)
     a = np.concatenate([cols.real, cols.imag])
     b = np.concatenate([np.ones(len(freq)), np.zeros(len(freq))])
     c1, c2, c3 = np.linalg.lstsq(a, b, rcond=None)[0]
     if not (c1 > 0 and c2 > 0 and c3 > 0):
-        raise MeasureError(f"filter capacitances not positive: C1 {c1:.4g}, C2 {c2:.4g}, C3 {c3:.4g} F")
+        raise MeasureError(f"filter capacitances not positive: C1 {c1:.4g}, C2 {c2:.4g}, "
+                           f"C3 {c3:.4g} F")
     r1_band = (freq >= R1_BAND[0]) & (freq <= R1_BAND[1])
     r3_band = (freq >= R3_BAND[0]) & (freq <= R3_BAND[1])
     if not r1_band.any() or not r3_band.any():
@@ -657,7 +672,8 @@ def pump_zero(phases, charges, icp: float) -> float:
         raise MeasureError("fewer than three cycles near the pump's zero crossing")
     slope, icept = np.polyfit(p[near], q[near], 1)
     if not slope > 0:
-        raise MeasureError(f"the pump's charge falls as the reference leads more (slope {slope:.3g})")
+        raise MeasureError(f"the pump's charge falls as the reference leads more "
+                           f"(slope {slope:.3g})")
     return float(-icept / slope)
 
 
@@ -681,7 +697,8 @@ def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
         lo, hi = t_ref - 0.7e-9, t_ref + 1.1e-9
         near = fb[(fb > lo) & (fb < hi)]
         if len(near) != 1:
-            raise MeasureError(f"{len(near)} fb edges about the reference edge at {t_ref * 1e9:.3f} ns")
+            raise MeasureError(f"{len(near)} fb edges about the reference edge at "
+                               f"{t_ref * 1e9:.3f} ns")
         sel = (t >= lo) & (t <= hi)
         charges.append(float(np.trapezoid(d["icp"][sel], t[sel])))
         phases.append(float(near[0] - t_ref))
@@ -696,7 +713,7 @@ def osc_run(env: dict, folder: Path, code: int, vtune: float) -> tuple[float, di
     """Frequency (Hz) over the run's last T_MEAS, and the run's waveforms."""
     spice.run(osc_deck(env, code, vtune), folder, ["data.txt"])
     data = read_columns(folder / "data.txt")
-    f = measure.frequency(data["time"], data["tank"], 0.0, t_from=T_OSC - T_MEAS, min_cycles=10)
+    f = measure.frequency(data["time"], data["tank"], 0.0, t_from=T_OSC - T_MEAS, min_cycles=5)
     return f, data
 
 
@@ -751,12 +768,14 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
               "vmid": vmid, "r_hold": hold["r_hold"], "cp_code": CP_CODE}
     params.update(found["pump"][0])
     params.update(found["filter"][0])
-    params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, (), vmid)
+    params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, (),
+                                                        vmid)
 
     # SECOND ROUND: 25 mV either side of the lock point (DR-4)
     fine = [v for v in kvco_points(lock_vtune(params, code), vmid) if v not in runs]
     runs.update({v: r for _, v, r in spice.run_many([osc_job("gain", code, v) for v in fine])})
-    params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, fine, vmid)
+    params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, fine,
+                                                        vmid)
     v_lock = lock_vtune(params, code)
 
     # DIVIDER: from the run nearest the lock point
