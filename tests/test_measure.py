@@ -224,19 +224,22 @@ def test_divides_by_sixteen():
 
 
 @pytest.mark.parametrize("offset", [0.0, 20e6, -20e6])
-def test_drift_pick_code_known_answer(monkeypatch, tmp_path, offset):
-    from benches import drift, vco
-    calls = []
+def test_drift_bracket_known_answer(offset):
+    from benches import drift
 
-    def fake(env, folder, code, vtune, long, t_stop=None, temp=None):
-        calls.append(code)
-        return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
+    def f(code):                     # 1/f^2 is not linear in the code here, as in the tank
+        return 18.2e9 + offset - 50e6 * code - 0.2e6 * code ** 2
 
-    monkeypatch.setattr(vco, "measure_run", fake)
-    code, f = drift.pick_code({}, tmp_path, -40.0)
-    expect = min(range(64), key=lambda c: abs(18.2e9 + offset - 50e6 * c - 16e9))
-    assert code == expect and abs(f - 16e9) <= 25e6
-    assert len(set(calls)) <= 8          # a bisection, not a sweep of all 64 codes
+    seen, rounds = {}, 0
+    while True:
+        codes = drift.next_codes(seen)
+        if not codes:
+            break
+        seen.update({c: f(c) for c in codes})
+        rounds += 1
+    above = max(c for c in range(64) if f(c) > 16e9)
+    assert drift.bracket(seen) == {"above": above, "below": above + 1}
+    assert len(seen) <= 10 and rounds <= 3      # a search, not a sweep of all 64 codes
 
 
 def test_bench_main_fails_without_figure(capsys):
