@@ -25,7 +25,10 @@ T_FIRST = 80e-9          # first comparison after this: refbuf's input coupling 
                          # moved 27 ps in the next 35 ns
 T_LEAD = 1e-9            # hold released this long before the first comparison
 T_PRE = T_FIRST + 6e-9   # pre-run, hold high throughout, to place the edges
-T_MAX = 50e-12           # largest time step; the reference's and detector's edges set the rest
+T_MAX = 10e-12           # largest time step: at 50 ps the pump's pulses came out 8 to 16 ps long
+                         # and vtune dipped by 5 mV wherever the edges crossed the step pattern;
+                         # 10 ps gives the phase error of 5 ps steps within 0.1 ps
+T_MAX_PRE = 50e-12       # the pre-run only places the edges, to a few ps
 ICP_CODE = decks.ICP_CODE
 
 # The project's own numbers until the model bench's fit at the corner exists: code 40 at
@@ -130,7 +133,8 @@ def table_slots(params: dict) -> list[tuple[float, float]]:
 
 # ---- DECK
 
-def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_stop: float) -> str:
+def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_stop: float,
+         max_step: float = T_MAX) -> str:
     """loop_core with osc_div at `code`; hold falls at t_release (stimulus time)."""
     txt = decks.preamble(env, f"settling run, code {code}, behavioural oscillator and dividers",
                          ["loop_core"])
@@ -158,7 +162,7 @@ def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_sto
     txt += (".option method=trap klu\n"
             ".save v(refo) v(fb) v(vtune) v(xosc.ph) v(xosc.fdev)\n"
             ".control\n"
-            f"tran 10p {t_stop:.6g} 0 {T_MAX:.3g}\n"
+            f"tran 10p {t_stop:.6g} 0 {max_step:.3g}\n"
             "set wr_singlescale\nset wr_vecnames\n"
             "wrdata wave.txt v(refo) v(fb) v(vtune) v(xosc.ph) v(xosc.fdev)\n"
             "rusage time totiter\n"
@@ -174,7 +178,8 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 
 def prerun(env: dict, params: dict, code: int, folder: Path) -> dict:
     """Hold high throughout: the edges from which each run's start is placed."""
-    log = spice.run(deck(env, params, code, 0.0, 2 * T_PRE, T_PRE), folder, ["wave.txt"])
+    log = spice.run(deck(env, params, code, 0.0, 2 * T_PRE, T_PRE, T_MAX_PRE), folder,
+                    ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
     fb = edges(data, "v(fb)", env["vdd"])
@@ -196,7 +201,7 @@ def place(pre: dict, step_s: float) -> tuple[float, float]:
 
 
 def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: float,
-                 folder: Path, pre: dict, timeout_s: float = 7200) -> dict:
+                 folder: Path, pre: dict, timeout_s: float = 7200, max_step: float = T_MAX) -> dict:
     """One settling run: hold released T_LEAD before the first comparison, at which the
     feedback is step_s late (positive: the reference leads), then length_s more.
 
@@ -204,8 +209,8 @@ def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: fl
     takes it (t_release, fb0, ref0, vtune at the release) and the run's CPU (ngspice's count)."""
     ph0, t_release = place(pre, step_s)
     t_stop = t_release + length_s
-    log = spice.run(deck(env, params, code, ph0, t_release, t_stop), folder, ["wave.txt"],
-                    timeout_s=timeout_s)
+    log = spice.run(deck(env, params, code, ph0, t_release, t_stop, max_step), folder,
+                    ["wave.txt"], timeout_s=timeout_s)
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
     fb = edges(data, "v(fb)", env["vdd"])
@@ -244,6 +249,8 @@ def main() -> int:
     parser.add_argument("--length-ns", type=float, default=1500.0,
                         help="run length after the release of hold")
     parser.add_argument("--steps-ps", default="120,-120", help="phase errors at the first comparison")
+    parser.add_argument("--max-step-ps", type=float, default=T_MAX * 1e12,
+                        help="largest time step of the runs (a check of their accuracy)")
     args = parser.parse_args()
     env = spice.environment()
     work = Path(env["dir"])
@@ -264,13 +271,16 @@ def main() -> int:
     pre = prerun(env, params, code, work / "pre")
     print(spice.figure("vtune_hold_v", pre["vtune"]))
     print(spice.figure("f_hold_ghz", pre["f_fb"] * params["n_div"] / 1e9))
+    print(spice.figure("cpu_pre_s", pre["cpu_s"]))
 
     steps = [float(s) * 1e-12 for s in args.steps_ps.split(",")]
     names = ["lead" if s > 0 else "lag" for s in steps]
     if len(set(names)) < len(names):
         names = [f"{name}{k}" for k, name in enumerate(names)]
     length = args.length_ns * 1e-9
-    runs = spice.run_many([lambda s=s, n=n: settling_run(env, params, code, s, length, work / n, pre)
+    max_step = args.max_step_ps * 1e-12
+    runs = spice.run_many([lambda s=s, n=n: settling_run(env, params, code, s, length, work / n, pre,
+                                                         max_step=max_step)
                            for s, n in zip(steps, names)], workers=2)
     for name, run in zip(names, runs):
         fb = run["fb"][run["fb"] >= run["t_release"]]
