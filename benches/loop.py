@@ -118,8 +118,9 @@ def agreement(t_ref: np.ndarray, errors: np.ndarray, model_path: Path, cycles: i
 
 # ---- FITS
 
-def fitted(env: dict, work: Path, code: int | None = None) -> tuple[dict, Path]:
-    params = fits.fit_all(env, work / "fit", code=code)
+def fitted(env: dict, work: Path, code: int | None = None, bank: bool = True,
+           report: dict | None = None) -> tuple[dict, Path]:
+    params = fits.fit_all(env, work / "fit", code=code, report=report, bank=bank)
     path = work / "model_params.txt"
     fits.write_params(path, params)
     return params, path
@@ -297,7 +298,8 @@ def settle_figures(run: dict) -> dict:
 
 def bench_model(env: dict, work: Path) -> int:
     """Fits every block at the corner, runs the model from reset through the search to lock."""
-    params, path = fitted(env, work)
+    report: dict = {}
+    params, path = fitted(env, work, report=report)
     figs = run_model(path, "search", allow_fail=True)
     for name in ("lock_time_us", "restarts", "bandwidth_mhz", "peaking_db", "crossover_mhz",
                  "margin_deg", "kvco_lock_mhz_per_v", "icp_ua", "vtune_lock_v", "code",
@@ -305,9 +307,9 @@ def bench_model(env: dict, work: Path) -> int:
         if name in figs:
             print(spice.figure(name, figs[name]))
     need(figs, "lock_time_us", "restarts", "bandwidth_mhz", "peaking_db")
-    for name in ("fit_error_mhz", "kvco_fit_mhz_per_v"):
-        if name in params:
-            print(spice.figure(name, params[name]))
+    for name in ("fit_error_mhz", "fit_error_code", "fit_flagged", "pfd_offset_ps",
+                 "fit_cpu_s"):
+        print(spice.figure(name, need(report, name)[0]))
     return 0
 
 
@@ -317,7 +319,7 @@ def bench_loop(env: dict, work: Path) -> int:
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
 
-    params, path = fitted(env, work, code)
+    params, path = fitted(env, work, code, bank=False)
     lin = run_model(path, "linear", "--code", str(code))
     v_lock = need(lin, "vtune_lock_v")[0]
     print(spice.figure("vtune_preset_v", v_lock))
@@ -378,7 +380,7 @@ def bench_full(env: dict, work: Path) -> int:
     """The main job: the whole transistor settling run at this corner from the searched code,
     each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns."""
     code, freqs = searched_code(env, work)
-    params, path = fitted(env, work, code)
+    params, path = fitted(env, work, code, bank=False)
     v_lock = need(run_model(path, "linear", "--code", str(code)), "vtune_lock_v")[0]
     pre = transistor_start(env, work, code, v_lock)
     lengths = {}

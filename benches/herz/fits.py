@@ -729,14 +729,19 @@ def child_cpu() -> float:
 
 # ---- ALL BLOCKS --------------------------------------------------------------------------
 
-def fit_all(env: dict, work, code: int | None = None, report: dict | None = None) -> dict:
+def fit_all(env: dict, work, code: int | None = None, report: dict | None = None,
+            bank: bool = True) -> dict:
     """Every block's fit at the corner of env; returns the parameter set of contracts section 2.
     code: the band code whose varactor table and gain are fitted (None: the code that the bank
-    fit puts nearest 16 GHz at vmid). report, when given, receives the fit's own figures."""
+    fit puts nearest 16 GHz at vmid). report, when given, receives the fit's own figures.
+    bank=False (with a code) skips the bank: osc_lc0 is the code's own tank at vmid and every
+    osc_ldc is 0, so the parameters hold for that code alone."""
     work = Path(work)
     t0, cpu0 = time.time(), child_cpu()
     vdd = env["vdd"]
-    held = held_back_codes(code)
+    if not bank and code is None:
+        raise MeasureError("a fit without the bank needs its code")
+    held = held_back_codes(code) if bank else []
     hold = fit_hold(env, work / "hold")
     vmid = round(hold["vmid"], 4)
     table_points = sorted(set(VAR_POINTS) | {vmid})
@@ -746,7 +751,7 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
 
     # FIRST ROUND: bank at vmid, varactor table when the code is given, pump, filter, detector
     jobs = [lambda c=c: ("code", c, code_frequency(env, work / f"code{c:02d}", c))
-            for c in list(FIT_CODES) + held]
+            for c in (list(FIT_CODES) + held if bank else [])]
     if code is not None:
         jobs += [osc_job("table", code, v) for v in table_points]
     jobs += [lambda: ("pfd", 0, fit_detector(env, work / "pfd")),
@@ -755,9 +760,12 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     found: dict = {}
     for kind, key, val in spice.run_many(jobs):
         found.setdefault(kind, {})[key] = val
-    freqs = found["code"]
-    lc0, ldc = fit_tank({c: freqs[c] for c in FIT_CODES})
-    errors = held_back_errors(lc0, ldc, {c: freqs[c] for c in held})
+    if bank:
+        freqs = found["code"]
+        lc0, ldc = fit_tank({c: freqs[c] for c in FIT_CODES})
+        errors = held_back_errors(lc0, ldc, {c: freqs[c] for c in held})
+    else:
+        lc0, ldc, errors = lc_of(found["table"][vmid][0]), [0.0] * 6, {}
     if code is None:
         code = min(range(64), key=lambda c: abs(tank_frequency(lc0, ldc, c) - F_TARGET))
         found["table"] = {v: r for _, v, r in spice.run_many(
@@ -793,12 +801,13 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     params["pfd_skew"] = -phase0 - (i_up - i_dn) / i_up * params["pfd_reset"]
     check_params(params)
 
-    if report is not None:
+    if report is not None and bank:
         err_code, err = worst_error(errors)
         report.update({
             "code": code, "fit_error_mhz": abs(err) / 1e6, "fit_error_code": err_code,
             "fit_flagged": sum(1 for e in errors.values() if abs(e) > FIT_TOL_MHZ * 1e6)})
         report.update({f"held_c{c:02d}_error_mhz": errors[c] / 1e6 for c in held})
+    if report is not None:
         report.update({
             "f_code_vmid_ghz": tank_frequency(lc0, ldc, code) / 1e9, "vtune_lock_v": v_lock,
             "kvco_lock_mhz_per_v": model_gain(params, code, v_lock) / 1e6,
