@@ -104,6 +104,7 @@ foreach run 1 2 3 4
   let pe = 0
   let rst = 0
   let skw = 0
+  let lead = 0
   let afb = 0
   let anode = 0
   let aref = 0
@@ -120,6 +121,7 @@ foreach run 1 2 3 4
     let pe = pe + (tf - tr) / 4
     let rst = rst + ((tuf + tdf) / 2 - max(tur, tdr)) / 4
     let skw = skw + ((tdr - tf) - (tur - tr)) / 4
+    let lead = lead + (tdr - tur) / 4
     let w = -0.5
     if $k = 1
       let w = 1.5
@@ -160,6 +162,7 @@ foreach run 1 2 3 4
     set q1 = $&qc
     set rst1 = $&rst
     set skw1 = $&skw
+    set lead1 = $&lead
     set icp = $&icpi
     let pw = -iddm * v(vdd)[0]
     set pw = $&pw
@@ -175,14 +178,20 @@ foreach run 1 2 3 4
     let skwa = ($skw1 + skw) / 2
     set rsta = $&rsta
     set skwa = $&skwa
+    let pz = ($lead1 + lead) / 2 + off - ($pe1 + pe) / 2
+    set pump0535 = $&pz
   end
   if $run = 3
     let off = pe - qc / $slope
     set off030 = $&off
+    let pz = lead + off - pe
+    set pump030 = $&pz
   end
   if $run = 4
     let off = pe - qc / $slope
     set off090 = $&off
+    let pz = lead + off - pe
+    set pump090 = $&pz
   end
 end
 
@@ -191,6 +200,9 @@ let static_offset_030_ps = $off030 * 1e12
 let static_offset_0535_ps = $off0535 * 1e12
 let static_offset_090_ps = $off090 * 1e12
 let static_offset_ps = max(abs(static_offset_030_ps), max(abs(static_offset_0535_ps), abs(static_offset_090_ps)))
+let pump_offset_030_ps = $pump030 * 1e12
+let pump_offset_0535_ps = $pump0535 * 1e12
+let pump_offset_090_ps = $pump090 * 1e12
 let pfd_gain_ua_per_rad = $slope / (2 * pi) * 1e6
 let pfd_gain_ratio = $slope / $icp
 let pfd_reset_ps = $rsta * 1e12
@@ -203,6 +215,9 @@ print static_offset_ps
 print static_offset_030_ps
 print static_offset_0535_ps
 print static_offset_090_ps
+print pump_offset_030_ps
+print pump_offset_0535_ps
+print pump_offset_090_ps
 print pfd_gain_ua_per_rad
 print pfd_gain_ratio
 print pfd_reset_ps

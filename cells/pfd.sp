@@ -1,17 +1,14 @@
 .subckt pfd ref fb hold up upb dn dnb vdd vss
 * INPUT BUFFERS
-* Both inputs go through the same two inverters, so the flip-flops see equal edges whatever
-* drives the ports (DR-15). fb arrives slow, from the divider's 2 um / 1 um TSPC output through
-* 150 um of wire (about 105 ps from 20 to 80 % at typical against refbuf's 30 ps), and its first
-* inverter takes about 30 ps longer for it. The dummy gate xbrd on ref's first inverter costs
-* ref the same time, so the two paths match from refo and from the divider's fb within 4 ps at
-* every corner. It is sized for that divider output and wire: resize it if either changes.
+* Both inputs take the same two inverters (DR-15). fb's edge, from the divider's 2 um / 1 um TSPC
+* output through 150 um of wire, is three times slower than refbuf's and costs its first inverter
+* about 30 ps more; the dummy gate xbrd costs ref the same. Resize xbrd if that output or wire changes.
 xbr1p refa ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 3 um of gate on the port, under the 3.8 um that the flip-flop's own clock input put on fb
 xbr1n refa ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; P/N = 2 puts the switching point near vdd/2 (doc/sizing.md)
 xbr2p refi refa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as refbuf's last stage: a 20 ps edge into the flip-flop's clock
 xbr2n refi refa vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  ; P/N = 2, as xbr2p
-xbrdp refd refa vdd vdd sg13_lv_pmos w=6.8u l=0.13u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u  ; dummy, output open: its gate on refa balances fb's slow edge (tt, slow and fast runs of the pfd bench)
-xbrdn refd refa vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 as=1.156p ad=0.646p ps=8.16u pd=4.16u  ; P/N = 2, as xbrdp
+xbrdp refd refa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; dummy, output open: its gate on refa balances fb's slow edge (tt, slow and fast runs of the pfd bench)
+xbrdn refd refa vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; P/N = 2, as xbrdp
 xbf1p fba fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xbr1p: the same path for fb
 xbf1n fba fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xbr1n
 xbf2p fbi fba vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; as xbr2p

@@ -76,3 +76,110 @@ switch's charge at release, falls as the zero squared over the crossover; see th
 C2 = 0.45 pF drawn (about 0.6 pF with the pump, wire and varactor), R3 = 0.5 kΩ with the
 varactor's own vtune capacitance as C3; the measured Kvco at the lock point is 460 to
 492 MHz/V at typical (codes 41 and 40, vco bench).
+
+## Detector (pfd)
+The detector is a tri-state PFD of two dynamic flip-flops and one reset path, sg13_lv at
+L = 0.13 um on every signal path. A rising edge of ref sets up, one of fb sets dn, and once both
+are set the reset clears them again. hold high keeps the reset asserted, so that up and dn stay
+low whatever the clocks do (DR-8).
+
+| port | direction | connection |
+|---|---|---|
+| ref | in | refbuf's output (refo), shared with the logic clock divider |
+| fb | in | the divider's fb after 150 um of Metal3 (loop_core's rwfb, cwfb) |
+| hold | in | 1.2 V CMOS from the logic, high during calibration |
+| up, upb | out | the pump's up steering pair |
+| dn, dnb | out | the pump's down steering pair |
+| vdd, vss | supply | 1.2 V domain |
+
+### Input buffers (DR-15)
+Each input goes through two inverters, 2 um / 1 um and then 8 um / 4 um (refbuf's last stage),
+so that both flip-flops are clocked by edges of about 20 ps. The two inputs do not arrive alike.
+refo rises in about 30 ps (20 to 80 %), while fb, driven by the divider's 2 um / 1 um TSPC output
+into the counter's next TSPC, the wire and this cell, takes about 105 ps at typical. The first
+inverter then spends about 30 ps longer on fb than on ref. A dummy inverter (6 um / 3 um, output
+open) on ref's first stage costs ref the same time, so that the detector's up/down skew
+measured from refo and from the divider's fb stays within 2 ps at every corner (table below).
+The balance holds for the divider output and wire of levels/divider.sp and levels/loop_core.sp
+and must be redone if either changes.
+
+### Flip-flops, reset and outputs
+Each half precharges x while rst and its clock are low. The clock's rising edge pulls y low
+through two series NMOS, and u = not y sets the output. rst pulls x low and x pulls y high again.
+x then stays low until the clock falls, so a reset that has begun always completes, and a clock
+edge inside the reset pulse is lost (the blind zone, near 2 pi only). A weak keeper at
+L = 0.5 um holds y static.
+
+The reset path takes one inverter from each y (so that the NAND's load, which changes with the
+other input's state, stays off y), then r0 = nand(ru, rd) and rst = nand(r0, holdb). The pulse
+at up and dn is 130 to 250 ps after the later edge (fast to slow). A shorter pulse with the
+NAND on y directly was not linear (doc/failures.md), and the pulse's width does not set the
+static offset (see below).
+
+out is two inverters from u; outb is an always-on transmission gate (matching the first
+inverter's delay) and one inverter. A weak cross-coupled pair at L = 1 um aligns the two
+crossings. Both halves and the NAND's two series stacks are mirrored, so up and dn see the same
+delays.
+
+### Bench (benches/pfd.sp)
+The bench holds the detector as the loop does. ref comes through refbuf from a 500 MHz, 0.8 V
+source with 100 ps edges behind 50 ohm, with the logic clock divider's two TSPC on refo. fb
+comes from a tspc_div2 clocked at 1 GHz through 50 ohm and two inverters of cml2cmos's output
+size, with the counter's two TSPC on fb as levels/divider.sp has them, and loop_core's wire to
+the detector. The pump (icp = 3, iref from the bias cell), the filter and the varactor follow,
+and vtune starts at 0.30, 0.535 or 0.90 V through the pump's hold switch. The pump's charge
+into the filter is read through a 0 V ammeter over four reference cycles.
+
+The phase error is the fb edge minus the refo edge at vdd/2, the loop's own convention. Two runs
+at 0.535 V about the zero of the pump's charge give the static offset (the phase error at zero
+net charge a reference cycle) and the gain. One run at each window end sits at that offset and
+corrects for its own small charge with the same gain.
+
+| figure | meaning |
+|---|---|
+| static_offset_ps | worst of the three below, absolute (row static_offset, at most 10 ps) |
+| static_offset_030_ps, _0535_ps, _090_ps | phase error at zero net pump charge, at each vtune |
+| pump_offset_030_ps, _0535_ps, _090_ps | how far up must lead dn at the detector's outputs for zero net charge (positive: the pump's down side gives more) |
+| pfd_gain_ua_per_rad | slope of the pump's mean current against phase near zero, over 2 pi |
+| pfd_gain_ratio | that slope against the ideal Icp / 2 pi, Icp = 8 iref as measured |
+| pfd_reset_ps | mean of up's and dn's fall after the later rise (the model's pfd_reset) |
+| pfd_skew_ps | dn's delay from fb minus up's delay from refo (the model's pfd_skew) |
+| fb_period_alternation_ps | difference of consecutive periods of the edge the flip-flop sees (after the buffer) |
+| fb_node_alternation_ps | the same at the divider's fb node |
+| ref_period_alternation_ps | the same for ref after its buffer |
+| power_uw | the detector's own supply at 500 MHz near zero phase |
+
+The static offset is the pump's offset less the detector's skew, so pump_offset and pfd_skew
+together show which block sets it.
+
+### Results
+Schematic, `signoff sim signoff/herzlock.toml pfd` at each corner, with cells/cp.sp and
+cells/lpf.sp as of commit 6370e04 (the pump's matching amplifier on C1).
+
+| figure | tt | slow | fast |
+|---|---:|---:|---:|
+| static offset at 0.30 / 0.535 / 0.90 V (ps) | 11.2 / 13.4 / 11.8 | 15.2 / 16.3 / 18.5 | 12.9 / 13.9 / 9.3 |
+| pump offset at 0.30 / 0.535 / 0.90 V (ps) | 13.1 / 15.2 / 13.6 | 16.3 / 17.3 / 19.5 | 12.7 / 13.7 / 9.1 |
+| pfd_skew_ps | 1.8 | 1.0 | −0.2 |
+| pfd_reset_ps | 180 | 246 | 130 |
+| pfd_gain_ua_per_rad (ratio to Icp / 2 pi) | 35.1 (0.91) | 28.2 (0.87) | 41.4 (0.91) |
+| fb period alternation, after the buffer / at the divider's fb (ps) | 8.4 / 4.0 | 10.4 / 4.9 | 6.6 / 3.2 |
+| ref period alternation after the buffer (ps) | 1.6 | 1.8 | 1.4 |
+| power (uW) | 284 | 247 | 328 |
+
+The bench takes about 3.5 minutes of CPU at each corner.
+
+The static offset misses its 10 ps row at every corner, and the pump sets it. The detector's
+own skew stays within 2 ps, while the pump needs up to lead dn by 9 to 20 ps for zero net
+charge. Its DC currents match to 0.1 % (cp bench), and the offset does not follow the reset
+pulse. In bench variants at tt with 8 and 20 fF added on rst (pulses of 203 and 234 ps) it read
+18.0 and 17.9 ps against 17.7 ps at 180 ps. The error is therefore a fixed charge at the pump's
+switching edges, not a current mismatch while both sides conduct, which is DR-16's finding.
+
+The buffers do not remove the alternation of fb's period. Its source is the counter's first
+TSPC, whose clock load changes with its state on the fb node itself, ahead of any buffer in
+this cell. The first inverter also turns the alternating slope of fb's edge into delay, which
+doubles it. Clocking that TSPC from fbb (the first TSPC's qb) in place of fb takes its load off
+fb. In a bench variant at tt the alternation then read 0.22 ps after the buffer and 0.02 ps at
+fb. fb's edge also becomes faster, so the dummy must shrink to about 4 um / 2 um (with
+5.2 um / 2.6 um the skew read −4.7 ps).
