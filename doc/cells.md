@@ -171,10 +171,10 @@ The bench takes about 3.5 minutes of CPU at each corner.
 
 The static offset misses its 10 ps row at every corner, and the pump sets it. The detector's
 own skew stays within 2 ps, while the pump needs up to lead dn by 9 to 20 ps for zero net
-charge. Its DC currents match to 0.1 % (cp bench), and the offset does not follow the reset
-pulse. In bench variants at tt with 8 and 20 fF added on rst (pulses of 203 and 234 ps) it read
-18.0 and 17.9 ps against 17.7 ps at 180 ps. The error is therefore a fixed charge at the pump's
-switching edges, not a current mismatch while both sides conduct, which is DR-16's finding.
+charge. That offset does not follow the reset pulse. In bench variants at tt, with an earlier
+6.8 um / 3.4 um dummy and 8 or 20 fF added on rst (pulses of 203 and 234 ps), it read 18.0 and
+17.9 ps against 17.7 ps at 180 ps. The error is therefore a fixed charge at the pump's switching
+edges, not a current mismatch while both sides conduct, which is DR-16's finding.
 
 The buffers do not remove the alternation of fb's period. Its source is the counter's first
 TSPC, whose clock load changes with its state on the fb node itself, ahead of any buffer in
