@@ -29,6 +29,7 @@ non-zero when any run fails.
 """
 from __future__ import annotations
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -40,8 +41,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.herz import bands, decks, measure, spice, steps  # noqa: E402
 
 V_LO, V_HI = 0.30, 0.90
-# Run lengths. The oscillator starts from a 0.1 V kick; its frequency is within about 3 MHz of
-# its final value after 1.5 ns (the varactor's gate bias settles from the rectified swing).
+# Single runs (measure_run). The oscillator starts from a 0.1 V kick. With the core's bases
+# AC-coupled through 0.73 pF and biased through 10 kohm (a 7 ns time constant), the frequency
+# moves for tens of ns after the start: at tt, 27 C, vtune 0.30 V, code 1 reads 80 MHz below
+# its value at 23 ns over 2..3 ns, and still 1.7 MHz below at 17 ns; codes 41, 44 and 46 read
+# 1 to 5 MHz above their values at 39 ns (runs of 24 and 40 ns, schematic).
 T_SHORT = 2.5e-9        # mid-window runs: frequency over 1.5..2.5 ns
 T_LONG = 3.0e-9         # window ends: frequency over 2.0..3.0 ns, divide-by-16 over 1.0..3.0 ns
                         # (at 2.5 ns the window caught the chain's short first period at the
@@ -51,9 +55,13 @@ T_MEAS = 1.0e-9
 GAIN_STEP = 0.05        # V between the gain sweep's points
 F_TARGET = 16e9
 
-# Stepped runs (steps.plan). PROVISIONAL, to be set from the settling runs.
+# Stepped runs (steps.plan), for a frequency within about 1 MHz of its settled value. After a
+# code change the bank's switch nodes of each changed bit return through their bias resistors,
+# slower the larger the bit, and the swing's change moves the core's base bias: at tt, 27 C,
+# with each of bits 0 to 3 turned on and off in 8 ns segments, a change of bit 0 settled within
+# 1 MHz in 4 to 5 ns; bit 1 turned off left up to 2 MHz after 8 ns, bit 2 3 to 7 MHz, bit 3
+# 10 to 23 MHz (vtune 0.30 V and the herzlock level in hold, schematic).
 T_FIRST = 30e-9         # the first code, from the kick
-KICK_STEP = 0.15        # V on each side of the tank at the start of a stepped run
 T_STEP = 0.5e-9         # frequency over a segment's last T_STEP
 SETTLE = (5e-9, 11e-9, 16e-9, 30e-9, 60e-9, 120e-9)   # after a change whose top bit is b0..b5
 T_DIV = 2e-9            # divide-by-16 over a segment's last 2 ns (not before its start)
@@ -70,15 +78,15 @@ DIV16_N = "v(xdiv.d4n)"
 
 def deck(env: dict, code: int, vtune: float | None, t_stop: float,
          temp: float | None = None, shift: float = 0.0, direct: bool = False,
-         bits: str | None = None, kick: float = 0.05) -> str:
+         bits: str | None = None) -> str:
     """One oscillator run: vtune = None runs the herzlock level in hold (hold_deck); temp
     overrides the corner's; shift moves the divider's reset release (a breakpoint) later by
     that many seconds; direct sets vtune on its source with no filter between (the loop
     bench's preset runs); bits, the band bits behind their logic drivers for a stepped run
-    (steps.bit_drivers), in place of static levels at `code`; kick, the tank's start (V on
-    each side)."""
+    (steps.bit_drivers), in place of static levels at `code`."""
     if vtune is None:
-        return hold_deck(env, code, t_stop, temp, shift, bits, kick)
+        return hold_deck(env, code, t_stop, temp, shift, bits)
+    kick = 0.05
     title = f"vco bench, code {code}" if bits is None else f"vco bench, stepped from code {code}"
     txt = decks.preamble(env, title, ["vco", "divider"])
     if temp is not None:
@@ -124,19 +132,18 @@ def deck(env: dict, code: int, vtune: float | None, t_stop: float,
 
 
 def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
-              shift: float = 0.0, bits: str | None = None, kick: float = 0.05) -> str:
+              shift: float = 0.0, bits: str | None = None) -> str:
     """The herzlock level in hold at band `code`: vtune at vmid through the pump's hold switch
     and the filter, as during the band search. The operating point sets the filter at vmid.
-    bits and kick: as in deck()."""
+    bits: as in deck()."""
     hold = decks.logic_bit("hold", 1)
     txt = decks.herzlock_level(env, f"vco bench, code {code}, herzlock level in hold", code,
                                decks.ICP_CODE, hold, 0.0, temp, 0.3e-9 + shift)
     if bits is not None:
-        txt = replace_once(txt, decks.band_bits(code), bits)
-    if kick != 0.05:
-        vcc = env["vcc"]
-        txt = replace_once(txt, f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n",
-                           f".ic v(xh.tp)={vcc + kick:.4f} v(xh.tn)={vcc - kick:.4f}\n")
+        static = decks.band_bits(code)
+        if txt.count(static) != 1:
+            raise measure.MeasureError("the herzlock level's band drivers were not found once")
+        txt = txt.replace(static, bits)
     # gmin as in deck(): at 1e-10 every run of the level in hold failed its operating point at
     # fast, 105 C
     txt += (".option method=trap klu gmin=1e-9\n"
@@ -151,14 +158,6 @@ def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
-
-
-def replace_once(txt: str, old: str, new: str) -> str:
-    """The herzlock level's deck with one of its lines replaced; fails unless found once."""
-    if txt.count(old) != 1:
-        raise measure.MeasureError(f"the herzlock level's deck holds {txt.count(old)} of "
-                                   f"{old.strip()[:40]!r}, not one")
-    return txt.replace(old, new)
 
 
 def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
@@ -233,7 +232,7 @@ def stepped_run(env: dict, folder: Path, path: list[int], vtune: float | None,
     cpu_first = 0.0
     try:
         log = spice.run(deck(env, path[0], vtune, segments[-1].t_end, temp, direct=direct,
-                             bits=steps.bit_drivers(segments), kick=KICK_STEP),
+                             bits=steps.bit_drivers(segments)),
                         folder, ["wave.txt"], nice=nice)
     except spice.SpiceError as err:
         # as in measure_run: one rerun with every breakpoint a few ps later
@@ -244,7 +243,7 @@ def stepped_run(env: dict, folder: Path, path: list[int], vtune: float | None,
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun with every code "
                                           "change and the reset 7 ps later\n")
         log = spice.run(deck(env, path[0], vtune, segments[-1].t_end, temp, shift=7e-12,
-                             direct=direct, bits=steps.bit_drivers(segments), kick=KICK_STEP),
+                             direct=direct, bits=steps.bit_drivers(segments)),
                         folder, ["wave.txt"], nice=nice)
     data = measure.read_wrdata(folder / "wave.txt")
     for name in ("tank", "div16"):
@@ -265,13 +264,16 @@ def code_jobs(env: dict, folder: Path, codes, vtune: float | None, temp: float |
               pieces: int | None = None, divider: bool = True, nice: int = 10,
               direct: bool = False) -> tuple[list, list[Path]]:
     """The stepped runs that measure `codes` at one vtune: the codes in an order of least
-    settling (steps.order), cut into `pieces` runs at the slowest changes (by default, at
-    every change that settles slower than a fresh start). Returns the runs as callables for
+    settling (steps.order), cut into `pieces` runs at the slowest changes. By default the
+    order is cut at every change that settles no faster than a fresh start, and into at least
+    as many runs as there are workers (HERZ_WORKERS). Returns the runs as callables for
     spice.run_many, and their folders."""
     path = steps.order(codes, SETTLE)
     if pieces is None:
-        slow = [a for a, b in zip(path[:-1], path[1:]) if steps.settle_time(a, b, SETTLE) > T_FIRST]
-        pieces = 1 + len(slow)
+        slow = [a for a, b in zip(path[:-1], path[1:])
+                if steps.settle_time(a, b, SETTLE) >= T_FIRST]
+        workers = int(os.environ.get("HERZ_WORKERS", max(2, (os.cpu_count() or 2) // 2)))
+        pieces = max(1 + len(slow), workers)
     runs = steps.split(path, SETTLE, pieces)
     folders = [folder / f"run{i}" for i in range(len(runs))]
     jobs = [lambda f=f, r=r: stepped_run(env, f, r, vtune, temp, divider, nice, direct)

@@ -1,12 +1,5 @@
-"""Stepped oscillator runs: several band codes in one ngspice run, one segment a code.
+"""Stepped oscillator runs: several band codes in one ngspice run, one segment a code."""
 
-A run starts at one code from the operating point and the oscillator's kick; at each later
-segment's start the logic drivers move the band bits to the next code. A segment's frequency
-is measured over its last part, and the divide-by-16 check runs on the segment alone. How long
-a segment must last depends on the largest bank bit that changed at its start, since each bit's
-switch nodes return through their own bias resistor (capbank) with a time constant that grows
-with the bit's size.
-"""
 from __future__ import annotations
 
 import itertools
@@ -19,7 +12,7 @@ from .measure import MeasureError
 
 BITS = 6
 CODES = range(1 << BITS)
-EXACT_ORDER = 9         # sets up to this size get the path of least settling time by search
+EXACT_ORDER = 8         # sets up to this size get the path of least settling time by search
 
 
 def gray(i: int) -> int:
