@@ -116,7 +116,7 @@ def lc_at_code(params: dict, code: int) -> float:
 
 
 def frequency(params: dict, code: int, vtune: float) -> float:
-    """The model's f(code, vtune), as osc_div computes it."""
+    """The model's f(code, vtune), as osc_div computes it inside the table."""
     lcv = float(np.interp(vtune, params["osc_v"], params["osc_lcv"]))
     return 1 / (2 * math.pi * math.sqrt(lc_at_code(params, code) + lcv))
 
@@ -160,11 +160,11 @@ def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_sto
         txt += f"xqb{k} {node} {node} 0 0 npn13G2 Nx=1\n"
     # no .ic: with hold high from the operating point the pump ties C1, C2 and vtune to vmid
     txt += (".option method=trap klu\n"
-            ".save v(refo) v(fb) v(vtune) v(xosc.ph) v(xosc.fdev)\n"
+            ".save v(refo) v(fb) v(vtune) v(xosc.fdev)\n"
             ".control\n"
             f"tran 10p {t_stop:.6g} 0 {max_step:.3g}\n"
             "set wr_singlescale\nset wr_vecnames\n"
-            "wrdata wave.txt v(refo) v(fb) v(vtune) v(xosc.ph) v(xosc.fdev)\n"
+            "wrdata wave.txt v(refo) v(fb) v(vtune) v(xosc.fdev)\n"
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
