@@ -28,7 +28,8 @@ T_FIRST = 6e-9          # first comparison after this: the oscillator is within 
 CYCLES_LONG = 40        # transistor runs of the two-run form: 40 cycles for the reference
 CYCLES_SHORT = 10       # ahead, 10 for it behind (DR-19, DR-26)
 ICP_CODE = decks.ICP_CODE
-FULL_DEFAULT_NS = 380   # whole transistor settling run when the model gives no settle time
+T_FIRST_SETTLE = 30e-9  # settling runs from the lock voltage: first comparison after refbuf's
+                        # input coupling has mostly settled (27 ps of drift over 35 ns after 6 ns)
 
 
 # ---- MODEL
@@ -267,21 +268,23 @@ def power_w(env: dict, data: dict, cycles: int) -> float:
 
 # ---- SETTLING RUNS (two-run form, oscillator and dividers behavioural)
 
-def settle_runs(env: dict, work: Path, params: dict, params_path: Path, code: int) -> dict:
-    """The settling run of each sign from vmid, as the search leaves the loop; each lasts the
+def settle_runs(env: dict, work: Path, params: dict, params_path: Path, code: int,
+                preset: float | None, t_first: float, tag: str = "settle") -> dict:
+    """The settling run of each sign, oscillator and dividers behavioural. preset: C1, C2 and
+    vtune start there (None: at vmid, as the search leaves the loop). Each run lasts the
     model's settle time for its own start plus 60 reference cycles and 40 ns (DR-25)."""
-    pre = settle.prerun(env, params, code, work / "settle_pre")
-    vmid = params["vmid"]
+    pre = settle.prerun(env, params, code, work / f"{tag}_pre", t_first)
+    c1 = params["vmid"] if preset is None else preset
     lengths = {}
     for name, step in (("lead", STEP), ("lag", -STEP)):
         _, t_release = settle.place(pre, step)
-        target = pre["ref"] + step
-        start = {"t_release": t_release, "fb0": target, "ref0": pre["ref"] - 20 * T_REF}
-        figs = replay(params_path, code, vmid, start, 60, work / f"settle_plan_{name}.txt")
+        start = {"t_release": t_release, "fb0": pre["ref"] + step,
+                 "ref0": pre["ref"] - 20 * T_REF}
+        figs = replay(params_path, code, c1, start, 60, work / f"{tag}_plan_{name}.txt")
         lengths[name] = measure.settle_run_length(need(figs, "settle_ns")[0] * 1e-9, F_REF)
-    runs = spice.run_many([lambda n=n, s=s: settle.settling_run(env, params, code, s, lengths[n],
-                                                               work / f"settle_{n}", pre)
-                           for n, s in (("lead", STEP), ("lag", -STEP))], workers=2)
+    runs = spice.run_many([lambda n=n, s=s: settle.settling_run(
+        env, params, code, s, lengths[n], work / f"{tag}_{n}", pre, preset=preset)
+        for n, s in (("lead", STEP), ("lag", -STEP))], workers=2)
     return {"lead": runs[0], "lag": runs[1], "lengths": lengths, "pre_cpu_s": pre["cpu_s"]}
 
 
@@ -325,7 +328,7 @@ def bench_loop(env: dict, work: Path) -> int:
     print(spice.figure("vtune_preset_v", v_lock))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle_runs, env, work, params, path, code)
+        settling = pool.submit(settle_runs, env, work, params, path, code, v_lock, T_FIRST_SETTLE)
         pre = transistor_start(env, work, code, v_lock)
         long_run = pool.submit(transistor_run, env, work / "lead", code, v_lock, pre, STEP,
                                CYCLES_LONG)
@@ -378,7 +381,9 @@ def bench_loop(env: dict, work: Path) -> int:
 
 def bench_full(env: dict, work: Path) -> int:
     """The main job: the whole transistor settling run at this corner from the searched code,
-    each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns."""
+    each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns; and
+    beside it the settling runs with the behavioural oscillator from vmid, as the search leaves
+    the loop (about 35 core-minutes each, too long for CI)."""
     code, freqs = searched_code(env, work)
     params, path = fitted(env, work, code, bank=False)
     v_lock = need(run_model(path, "linear", "--code", str(code)), "vtune_lock_v")[0]
@@ -388,9 +393,22 @@ def bench_full(env: dict, work: Path) -> int:
         start = {"t_release": pre["t_fb"] - 1e-9, "fb0": pre["t_fb"], "ref0": pre["t_fb"] - step}
         figs = replay(path, code, v_lock, start, 60, work / f"plan_{name}.txt")
         lengths[name] = measure.settle_run_length(need(figs, "settle_ns")[0] * 1e-9, F_REF)
-    runs = spice.run_many([lambda n=n, s=s: transistor_run(
-        env, work / n, code, v_lock, pre, s, int(lengths[n] / T_REF)) for n, s in
-        (("lead", STEP), ("lag", -STEP))], workers=2)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        vmid_runs = pool.submit(settle_runs, env, work, params, path, code, None, settle.T_FIRST,
+                                "vmid")
+        runs = spice.run_many([lambda n=n, s=s: transistor_run(
+            env, work / n, code, v_lock, pre, s, int(lengths[n] / T_REF)) for n, s in
+            (("lead", STEP), ("lag", -STEP))], workers=2)
+        sett = vmid_runs.result()
+    # the architecture's settling run, from vmid as the search leaves the loop
+    for name in ("lead", "lag"):
+        fig = settle_figures(sett[name])
+        print(spice.figure(f"vmid_{name}_lock_ppm", fig["lock_ppm"]))
+        print(spice.figure(f"vmid_{name}_hold_ppm", fig["lock_hold_ppm"]))
+        print(spice.figure(f"vmid_{name}_step_ps", fig["step"] * 1e12))
+        print(spice.figure(f"vmid_{name}_slips", fig["slips"]))
+        if math.isfinite(fig["settle"]):
+            print(spice.figure(f"vmid_{name}_settle_ns", fig["settle"] * 1e9))
     lock, hold = {}, {}
     for name, run in zip(("lead", "lag"), runs):
         fb = edges(run["data"], "v(fb)", env["vdd"])

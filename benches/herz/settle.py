@@ -24,7 +24,6 @@ T_FIRST = 80e-9          # first comparison after this: refbuf's input coupling 
                          # settled, as it has when the search ends; at 6 ns its output still
                          # moved 27 ps in the next 35 ns
 T_LEAD = 1e-9            # hold released this long before the first comparison
-T_PRE = T_FIRST + 6e-9   # pre-run, hold high throughout, to place the edges
 T_MAX = 10e-12           # largest time step: at 50 ps the pump's pulses came out 8 to 16 ps long
                          # and vtune dipped by 5 mV wherever the edges crossed the step pattern;
                          # 10 ps gives the phase error of 5 ps steps within 0.1 ps
@@ -134,8 +133,9 @@ def table_slots(params: dict) -> list[tuple[float, float]]:
 # ---- DECK
 
 def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_stop: float,
-         max_step: float = T_MAX) -> str:
-    """loop_core with osc_div at `code`; hold falls at t_release (stimulus time)."""
+         max_step: float = T_MAX, preset: float | None = None) -> str:
+    """loop_core with osc_div at `code`; hold falls at t_release (stimulus time). preset: the
+    filter's capacitors start at this voltage (None: at vmid, through hold's tie)."""
     txt = decks.preamble(env, f"settling run, code {code}, behavioural oscillator and dividers",
                          ["loop_core"])
     txt += ".include behav/osc_div.sp\n"
@@ -158,7 +158,10 @@ def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_sto
             "xlck refo lck1 lck1b rstb vdd 0 tspc_div2\n")
     for k, node in enumerate(("ivco", "idiv0", "idiv1", "idiv2", "idiv3", "ibuf", "icml")):
         txt += f"xqb{k} {node} {node} 0 0 npn13G2 Nx=1\n"
-    # no .ic: with hold high from the operating point the pump ties C1, C2 and vtune to vmid
+    # with no preset, hold's tie from the operating point sets C1, C2 and vtune at vmid
+    if preset is not None:
+        txt += (f".ic v(xcore.c1)={preset:.5f} v(xcore.cpo)={preset:.5f} "
+                f"v(vtune)={preset:.5f}\n")
     txt += (".option method=trap klu\n"
             ".save v(refo) v(fb) v(vtune) v(xosc.fdev)\n"
             ".control\n"
@@ -176,15 +179,17 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 
 # ---- RUNS
 
-def prerun(env: dict, params: dict, code: int, folder: Path) -> dict:
-    """Hold high throughout: the edges from which each run's start is placed."""
-    log = spice.run(deck(env, params, code, 0.0, 2 * T_PRE, T_PRE, T_MAX_PRE), folder,
+def prerun(env: dict, params: dict, code: int, folder: Path, t_first: float = T_FIRST) -> dict:
+    """Hold high throughout: the edges from which each run's start is placed, the first
+    comparison at the first reference edge after t_first."""
+    t_pre = t_first + 6e-9
+    log = spice.run(deck(env, params, code, 0.0, 2 * t_pre, t_pre, T_MAX_PRE), folder,
                     ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
     fb = edges(data, "v(fb)", env["vdd"])
-    ref_first = ref[ref >= T_FIRST]
-    fb_hold = fb[fb >= T_FIRST - 4e-9]
+    ref_first = ref[ref >= t_first]
+    fb_hold = fb[fb >= t_first - 4e-9]
     if len(ref_first) == 0 or len(fb_hold) < 3:
         raise measure.MeasureError("pre-run: too few reference or feedback edges")
     vtune = float(data["v(vtune)"][-1])
@@ -201,7 +206,8 @@ def place(pre: dict, step_s: float) -> tuple[float, float]:
 
 
 def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: float,
-                 folder: Path, pre: dict, timeout_s: float = 7200, max_step: float = T_MAX) -> dict:
+                 folder: Path, pre: dict, timeout_s: float = 7200, max_step: float = T_MAX,
+                 preset: float | None = None) -> dict:
     """One settling run: hold released T_LEAD before the first comparison, at which the
     feedback is step_s late (positive: the reference leads), then length_s more.
 
@@ -209,7 +215,7 @@ def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: fl
     takes it (t_release, fb0, ref0, vtune at the release) and the run's CPU (ngspice's count)."""
     ph0, t_release = place(pre, step_s)
     t_stop = t_release + length_s
-    log = spice.run(deck(env, params, code, ph0, t_release, t_stop, max_step), folder,
+    log = spice.run(deck(env, params, code, ph0, t_release, t_stop, max_step, preset), folder,
                     ["wave.txt"], timeout_s=timeout_s)
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
