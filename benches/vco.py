@@ -302,6 +302,7 @@ def measure_codes(env: dict, folder: Path, codes, vtune: float | None,
     stepped runs run in parallel (HERZ_WORKERS). Returns f {code: Hz}, div_ok {code: bool, or
     None without divider}, drift {code: Hz, the change over the segment's last two windows},
     cpu_s (ngspice's own count, all runs) and, in hold, vmid (V)."""
+    codes = list(codes)
     jobs, folders = code_jobs(env, folder, codes, vtune, temp, pieces, divider, nice, direct)
     out = collect(spice.run_many(jobs))
     missing = [c for c in codes if c not in out["f"]]
