@@ -259,3 +259,13 @@ def test_vco_main_prints_every_figure(monkeypatch, tmp_path, capsys, temp):
     runs = 2 * vco.PIECES_END + (vco.PIECES_MID if temp == 27.0 else vco.PIECES_NEAR)
     gain = 13 * 30.0 if temp == 27.0 else 0.0
     assert float(out["cpu_core_min"]) == pytest.approx((runs * 60.0 + gain) / 60)
+
+
+def test_code_jobs_default_pieces(monkeypatch, tmp_path):
+    from benches import vco
+    monkeypatch.setenv("HERZ_WORKERS", "3")
+    jobs, folders = vco.code_jobs(fake_env(tmp_path), tmp_path, range(64), 0.3)
+    slow = sum(1 for b in range(6) if vco.SETTLE[b] >= vco.T_FIRST)
+    assert len(jobs) == 2 ** slow and len(folders) == len(jobs)
+    jobs, _ = vco.code_jobs(fake_env(tmp_path), tmp_path, [40, 41], 0.3)
+    assert len(jobs) == 2                                  # one a worker, never more than codes
