@@ -223,23 +223,21 @@ def test_divides_by_sixteen():
     assert not divides_by(t, tank, np.zeros_like(t) - 0.1, 16, 1e-9)   # a dead divider
 
 
-@pytest.mark.parametrize("offset", [0.0, 20e6, -20e6])
-def test_drift_bracket_known_answer(offset):
-    from benches import drift
+@pytest.mark.parametrize("offset", [0.0, 20e6, -20e6, 30e6])
+def test_drift_brackets_16ghz_known_answer(monkeypatch, tmp_path, offset):
+    from benches import drift, vco
+    calls = []
 
-    def f(code):                     # 1/f^2 is not linear in the code here, as in the tank
-        return 18.2e9 + offset - 50e6 * code - 0.2e6 * code ** 2
+    def fake(env, folder, code, vtune, long, t_stop=None, temp=None):
+        calls.append(code)
+        return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
 
-    seen, rounds = {}, 0
-    while True:
-        codes = drift.next_codes(seen)
-        if not codes:
-            break
-        seen.update({c: f(c) for c in codes})
-        rounds += 1
-    above = max(c for c in range(64) if f(c) > 16e9)
-    assert drift.bracket(seen) == {"above": above, "below": above + 1}
-    assert len(seen) <= 10 and rounds <= 3      # a search, not a sweep of all 64 codes
+    monkeypatch.setattr(vco, "measure_run", fake)
+    found = drift.bracket({}, tmp_path, -40.0)
+    above = max(c for c in range(64) if 18.2e9 + offset - 50e6 * c > 16e9)
+    assert sorted(found) == [above, above + 1]            # just above and just below 16 GHz
+    assert found[above] > 16e9 >= found[above + 1]
+    assert len(set(calls)) <= 8          # a bisection, not a sweep of all 64 codes
 
 
 def test_bench_main_fails_without_figure(capsys):
