@@ -1,25 +1,4 @@
 #!/usr/bin/env python3
-"""Bench `vco`: the oscillator at every code, at the tuning window's ends and middle.
-
-Run by signoff as a command bench at each corner and temperature. Every run holds the whole
-oscillator level (coil, core, bank, varactor) with its real loads: the output buffer (50 fF
-per side) and the divider level (four cml_div2, cml2cmos, TSPC), all biased by the bias cell.
-The ends of the window, 0.30 and 0.90 V, are set on vtune through the loop filter (the pump's
-place). The middle is vmid itself,
-as the band search sees it: those runs are the whole herzlock level in hold (the pump's hold
-switch ties vtune to the bias cell's vmid through the filter, the detector is held in reset,
-the reference runs), with every logic input behind its logic driver.
-
-At every run: each code at both window ends (rows osc_low_end, osc_high_end, osc_band_overlap
-and divider_follows, the gain across the window at every code, DR-1), and vmid at the codes
-around 16 GHz (the reach on each side of vmid at the code nearest 16 GHz, DR-6).
-Inside the junction range (the typical corner at 27 C, where row osc_band_step is judged) also
-every code at vmid (osc_band_step, the gain of each half of the window, the band table for the
-search) and the gain at the lock point from 50 mV steps with its peak/mean (DR-4). At the
-range's ends (-40 and 105 C) those are left out: no row is judged from them there.
-Writes vco_table.csv with every run's frequency, and band_table.txt (code, f at vmid) where
-every code ran at vmid. Exits non-zero when any run fails.
-"""
 from __future__ import annotations
 
 import os
@@ -182,8 +161,8 @@ def divides_by(t, tank, div, n: int, t_from: float) -> bool:
 
 
 def full_table(env: dict) -> bool:
-    """Every code at vmid and the gain sweep run inside the junction range only (the typical
-    corner at 27 C); at its ends (-40 and 105 C) no row is judged from them."""
+    """The gain sweep runs inside the junction range only (the typical corner at 27 C); at its
+    ends (-40 and 105 C) no row is judged from it."""
     return -40.0 < env["temp"] < 105.0
 
 
@@ -198,14 +177,14 @@ def main() -> int:
     results = {(c, n): r for (c, n, _), r in zip(ends, spice.run_many(jobs))}
     lo = {c: results[(c, "lo")]["f"] for c in range(64)}
     hi = {c: results[(c, "hi")]["f"] for c in range(64)}
-    mid_codes = list(range(64)) if full else bands.mid_candidates(lo, hi, F_TARGET)
+    mid_codes = bands.mid_candidates(lo, hi, F_TARGET)
     jobs = [lambda c=c: measure_run(env, work / f"c{c:02d}_mid", c, None, False) for c in mid_codes]
     mid = {c: r["f"] for c, r in zip(mid_codes, spice.run_many(jobs))}
     vmid = read_vmid(work / f"c{mid_codes[0]:02d}_mid")
     table = {(c, V_LO): lo[c] for c in range(64)}
     table.update({(c, V_HI): hi[c] for c in range(64)})
     table.update({(c, vmid): f for c, f in mid.items()})
-    fig = bands.figures(table, V_LO, vmid, V_HI, F_TARGET, all_mid=full)
+    fig = bands.figures(table, V_LO, vmid, V_HI, F_TARGET, all_mid=False)
     div_errors = sum(1 for r in results.values() if not r["div_ok"])
 
     with open(work / "vco_table.csv", "w") as fh:
@@ -229,9 +208,6 @@ def main() -> int:
         jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN)
                 for v in sweep]
         gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
-        bands.write_table(work / "band_table.txt", mid,
-                          f"vco bench band table at vtune = vmid = {vmid:.4f} V, corner "
-                          f"{env['corner']}, {env['temp']} C (schematic)")
         for name in ("kvco_lock_mhz_per_v", "kvco_mean_mhz_per_v", "kvco_peak_over_mean",
                      "vtune_lock_v"):
             print(spice.figure(name, gain[name]))

@@ -140,6 +140,14 @@ def test_band_figures_catch_a_reversed_step():
     assert fig["step_min_mhz"] < 0 and fig["step_min_code"] == 19
 
 
+@pytest.mark.parametrize("end", [0.3, 0.9])
+def test_band_step_is_the_lesser_of_the_window_ends(end):
+    table = synthetic_table()
+    table[(30, end)] -= 8e6            # code 30 sits 8 MHz lower at one end only
+    fig = bands.figures(table, 0.3, 0.6, 0.9)
+    assert fig["step_min_mhz"] == pytest.approx(42.0) and fig["step_min_code"] == 30
+
+
 def test_band_figures_missing_code():
     table = synthetic_table()
     del table[(17, 0.9)]
@@ -160,7 +168,7 @@ def test_band_figures_at_the_range_ends():
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "code_16g", "reach_up_mhz",
                  "reach_down_mhz", "kvco_min_mhz_per_v"):
         assert fig[name] == pytest.approx(full[name])
-    assert "step_min_mhz" not in fig
+    assert fig["step_min_mhz"] == pytest.approx(full["step_min_mhz"])
     # the nearest code at the edge of the codes run: its neighbour may be nearer, so it fails
     edge = {k: f for k, f in table.items() if k[1] != 0.6 or k[0] in (44, 45, 46)}
     with pytest.raises(MeasureError, match="neighbour 43"):

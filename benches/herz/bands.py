@@ -34,9 +34,9 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
     the oscillator gain at every code (DR-1) and the reach on each side of vmid (DR-6).
 
     Every code must have a frequency at v_lo and v_hi. With all_mid, every code must have one
-    at v_mid too; without it, only the codes around f_target (mid_candidates) need one, the
-    step (osc_band_step) is not given, and the code nearest f_target must have its neighbours
-    among them (else the nearest code may lie outside and the call fails).
+    at v_mid too; without it, only the codes around f_target (mid_candidates) need one, and the
+    code nearest f_target must have its neighbours among them (else the nearest code may lie
+    outside and the call fails). The step (osc_band_step) is the least over both window ends.
     Units: GHz for frequencies, MHz for steps and reach, MHz/V for gain, % for overlap."""
     if not v_lo < v_mid < v_hi:
         raise MeasureError(f"tuning points must rise: {v_lo}, {v_mid}, {v_hi}")
@@ -64,10 +64,11 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
             overlaps.append(100.0 * (top - bottom) / span)
     out["overlap_min_pct"] = min(overlaps)
     out["overlap_min_code"] = int(np.argmin(overlaps))
-    if all_mid:
-        steps = [(mid[c] - mid[c + 1]) / 1e6 for c in range(63)]
-        out["step_min_mhz"] = min(steps)
-        out["step_min_code"] = int(np.argmin(steps))
+    # step between adjacent codes at each window end, the lesser of the two: step goes as f^3,
+    # so the step at vmid lies between them
+    steps = [min(lo[c] - lo[c + 1], hi[c] - hi[c + 1]) / 1e6 for c in range(63)]
+    out["step_min_mhz"] = min(steps)
+    out["step_min_code"] = int(np.argmin(steps))
     gains = [(hi[c] - lo[c]) / (v_hi - v_lo) / 1e6 for c in CODES]
     for c, f in mid.items():
         gains.append((f - lo[c]) / (v_mid - v_lo) / 1e6)
