@@ -21,10 +21,10 @@
 .param foff  = 30e6       $ oscillator offset at vmid: half a band step, fast
 .param icp   = 240e-6     $ pump current
 .param r1v   = 11.0e3
-.param c1v   = 27e-12
-.param c2v   = 0.1e-12
+.param c1v   = 54e-12
+.param c2v   = 0.6e-12
 .param r3v   = 500
-.param c3v   = 1.0e-12
+.param c3v   = 0.2e-12
 .param tref0 = 0.5e-9     $ first reference edge (50 % point); ref and fb start low
 .param tstep = 100e-12    $ reference ahead of feedback by this (negative: behind)
 .param vpre  = 0.60       $ vtune (and every filter node) at t = 0

@@ -7,10 +7,23 @@ the corner is typical unless the note names another.
 - vvp 13 segfaulted at time 0 | a declaration with an initialiser inside a for-loop body in a function (`byte ch = s[i];`) | loop variables declared before the loop.
 - bench's time bound failed on the dead-top case | the bound assumed every window lasts P, a timed-out window lasts 2P | bound adds P per timed-out window.
 - `$finish called` line followed the loop-mode answer | Icarus prints it at $finish | `$finish(0)`.
+- freq_count returned a stale, too large count (m = 430 where 121 was due) after cnt_clk stopped inside a window and restarted near the next window's start | the counter domain stopped with its synchronised window still high, so on restart it never saw the boundary; a stale first synchroniser flop also opened a window one edge early | a registered in-window flag of the counter domain, read through two clk flops: a start while it is high keeps the window shut and times it out with M = 0.
+- after cnt_clk stopped between the count's request and its acknowledge, the next window with a dead oscillator took the old count as valid | the request stayed high and was accepted without a check | a request is taken only after it has been seen low since the window opened.
+- a write of P or the threshold reached an open window (DR-27) | P compared by equality with the live register | freq_count latches P at its start and ends on timer >= P - 1; band_search and lock_detect latch P and the thresholds when they start.
+- with hold low during the oscillator's start-up, the pump ran vtune to a rail at code 0 (event model) | the sequencer raised hold only at the search's start | hold rises with bias_en.
+- lock_detect raised locked on a loop whose sign was inverted (event model: vtune swinging rail to rail, 20-cycle error up to 8500 ppm) | a count over P = 1024 cycles averages the limit cycle to within 2 counts | open: a phase or vtune-window check beside the count.
 ## loop numbers (linear model, behavioural loop)
 - third pole from the varactor's ~1 pF cost 10-15 deg of margin, 1.7 dB peaking at x1.4 | a 27 MHz pole with C3 = C2 + 0.55 pF interacts with the zero and with C2 (C1/(C2+C3) = 18.6) | no drawn C2, R3 = 500 ohm, R1 = 11 kohm.
 - behavioural loop started from ~1.9 ns of phase error instead of 100 ps | fb high at t = 0: the detector took a spurious down edge | both clocks start low.
 - lock error jumped in steps of 25 ppm near 2 us (false settle 1.86 us) | `meas` keeps 7 digits, edge times quantised to 1 ps | each edge measured as an offset from its nominal time.
+## event model and fits
+- model_agreement as defined (the 4-cycle change of phase error) read 17.8 to 21.3 % for a model at 0.75 and 1.25 times the gain from the lock voltage, and 12 to 30 % from vmid | the largest 4-cycle change comes in the first cycles, where the start transient is the same at every gain | the comparison runs on the 40 transistor cycles from the lock voltage; open: a bound that does not rest on the start.
+- the tank fit missed code 63 by 29 MHz, and the transistor search ended on code 28 where the fit put 16 GHz at code 35 | with the 0.73 pF core coupling (see oscillator) the 2.5 ns runs of the herzlock level in hold still moved 35 to 100 MHz a 0.5 ns at their end | the core taken back to 200 fF.
+- stepped vtune runs read Kvco 11 to 15 % low | the varactor's gate levels take 5 to 10 ns to follow a vtune step | one vtune a run, 3 ns, frequency over its last 0.5 ns.
+- the filter fit read R1 9.66 kohm and C1 61.5 pF | the pump's 100 kohm / 10 pF low-pass (DR-14) | the matching amplifier reads C1 through the new sense port: 11.0 kohm and 54.0 pF.
+- the first fb edge came with no clock edge behind it | the TSPC reset released while ck1 was high | reset at 0.3 ns; delays summed stage by stage.
+- the pump-charge slope read 0.85 to 0.94 of Icp/2pi | charge left on the pump's own output at the end of the window | only the zero crossing is used.
+
 ## sizing and bias
 - sizing figures wrong or spurious | ngspice reads `$nx[n]` as an index into a variable, and each `meas` prints `name = value`, which signoff takes as a figure | vectors copied to plain names; intermediate measures sent to /dev/null.
 - bias core stuck at nA after en rose | start-up sensed VBE with an nmos that already conducted at 0.5 V | start-up senses a copy of the core current.
@@ -26,6 +39,8 @@ the corner is typical unless the note names another.
 - start-up loop gain 2.17 at slow with the bank all on (DR-7 needs 3) | tank only 238 ohm at 14 GHz where the coil's Q is 8.9 | coupling capacitor 80 -> 200 fF, tail x36 = 3.6 mA, pair Nx 4 -> 6, base resistors 5.5 -> 10 kohm.
 - bench frequencies up to 100 MHz off, one measure failed | the window fell while bias networks were settling, and ran past the end | measure 20 cycles from 2.5 ns, simulate to 4.2 ns.
 - band edges moved by about 11 fF of load between runs | the divider's input capacitance changed while it was designed | xcfix in levels/vco.sp re-centred whenever the load cells change.
+- start-up loop gain at slow, 105 C, code 63 fell below 3 with the coil's loss at temperature (TopMetal2's temperature coefficient) and the bias cell's tail (DR-17) | the margin of 3.04 rested on a coil lossless with temperature and an ideal 100 uA tail | attempt: 0.73 pF coupling and a x45 tail gave 3.13, but its base bias (0.73 pF into 10 kohm, 7.3 ns) moved the frequency for 20 to 30 ns after every start and code change, so every short oscillator run read 30 to 80 MHz off; taken back to 200 fF and x36, open.
+- stepping the band code inside one run cost about four times the runs of one code each | each bank bit's switch nodes recharge through the bank's bias resistors: bit 0 settles within 1 MHz in 4 to 5 ns, bit 3 is still 10 to 23 MHz out after 8 ns | one run a code again; the least step is taken from the window ends, so vmid runs only at the five codes about 16 GHz.
 ## pump and filter
 - down current 319 uA instead of 240 | the reference had 5 um fingers, the legs 10 um, and the model's current depends on finger width | 5 um fingers on every mirror device.
 - up/down mismatch 7.1 % at slow with out = 0.9 V | the up source nears triode; nmos gm*ro about 33 | replica branch and a matching amplifier setting the up sources' gates so that up equals down at the output's voltage.
@@ -44,6 +59,9 @@ the corner is typical unless the note names another.
 - refbuf duty read 64 % with a square input | the bench's pulse started at its low level, charging the coupling capacitor wrong | the square starts at its mid level; feedback resistor 50 -> 20 kohm (input re-settles in 20 ns).
 - refbuf jitter 1.16 ps an edge at the smallest input | noise of the small first two stages | widened 4x and 2x: 0.6 ps, +80 uW.
 - bench traps: `eq` and `asin` are reserved in ngspice; `let` vectors vanish after `reset` and a new `tran`; `meas` prints a figure-shaped line (intermediate measures to /dev/null); a noise input source needs `ac 1`.
+- the fb buffer alone left the static offset at -22 to -24 ps | fb's slow edge (about 105 ps) costs the first inverter about 33 ps more than refo's | a dummy gate on ref's first inverter (6 um / 3 um): detector skew within 2 ps at every corner (DR-15).
+- fb's period alternation after the buffer doubled (8.4 ps against 4.0 at fb) | the counter's first TSPC loads fb with a load that changes with its state, and the buffer turns the alternating slope into delay | open: clock the counter's TSPC from fbb (0.02 ps in a bench variant), with the dummy resized.
+- the static offset stays at 13 to 18 ps | the pump's own charge at its switching edges; it does not move with the reset pulse | open, DR-16.
 ## CML buffer and dividers
 - stage 2 did not divide with the first cut (HBT data pairs over an nmos clock pair over an nmos tail): its output followed its 8 GHz input | a MOS clock pair needs about +-0.15 V to steer the tail and the coupled CML swing gave +-0.09 V; two HBT levels do not fit at slow-cold (1.425 - 0.95 = 0.47 V at the emitters) | single-level HBT latch with clock "stealer" transistors, which steers with about +-0.1 V.
 - fb = 1 GHz (f/16) at typical and fast, 105 C, with 450 ohm loads | stage 3's +-0.08 V at 0.375 mA was too small; stage 4 passed its clock through | 600 ohm loads: 0.22 V swing at stages 3 and 4, 0.45 V at stage 1.
@@ -52,10 +70,10 @@ the corner is typical unless the note names another.
 - the cml2cmos bench failed at 105 C (999 MHz out) | its 2 GHz sine stimulus left stage 4's latches half on long enough to ring | stage 4 driven with stage 3's real edges.
 - bench bugs: a +-1 edge-count tolerance falsely failed 18.5 GHz (now +-2); the cnt_clk measure ran past the end at fast (now 30 ns from 5 ns).
 - a 4.3 kohm bias resistor came out 8.4 kohm | rppd's head resistance and an l of twice the value | rppd sized as R = 260 l/w + 67/w (ohm, um).
-## benches (lead)
+## oscillator bench
 - vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
 - every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
-## closed loop (lead)
+## closed loop
 - the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
 - with C2 = 0.05 pF each pump pulse moved the pump output by about 0.2 V | C2 had been cut to keep the phase margin with the varactor's capacitance counted in it | C2 = 0.45 pF: 67 to 69 deg of margin in the linear model, about 50 mV a pulse.
 - the operating point of the oscillator level failed at fast, 105 C, with vtune at 0.90 V (48 of 192 vco runs, and the drift bench) | singular matrix at the core's collector and the varactor's bias resistors during gmin and source stepping | gmin 1e-10 S in the oscillator and loop decks (100 pA a volt, far below every bias current).
@@ -69,6 +87,10 @@ the corner is typical unless the note names another.
 - found on reading the change again: the loop bench read only `code` and `cal_fail` from the search bench, whose own checks on the run (counts within a count of the table, hold during every window, the chosen code within one count of the nearest) were counted but not printed under +quiet, so they could fail unseen | the table mode printed `failures = N` only without +quiet | the table mode always prints `failures = N`, and the loop bench fails unless it is 0 (the CI run's visited codes at tt, slow and fast give 0).
 - the loop bench simulated all 64 codes for the band search's table: 64 runs on the critical path of CI's loop at typical | the search visits seven codes | the search bench's +partial mode names each code the search sets that the table lacks; the bench simulates it and runs the search again (7 codes at typical: 0, 32, 48, 40, 44, 42, 41).
 - in lock the feedback period alternates 1.998 / 2.002 ns (a 250 MHz pattern of +-2 ps; it cancels in the 20-cycle lock error) | not found yet: the reference-side clock divider (250 MHz) coupling through vdd into the feedback TSPC is the first suspect | open, for the spur bench.
+- the settling run of the two-run form at a 50 ps largest step dipped vtune by 5 to 7 mV after lock and read lock_hold 20.9 ppm | the step control left the pump's pulses 8 to 16 ps long | largest step 10 ps (within 0.1 ps of 5 ps runs).
+- the settling run from vmid costs about 35 core-minutes (1.2 s of CPU a ns of loop over 1.6 to 1.8 us, the code's offset at vmid being absorbed) | in hold and in lock the transistor refbuf, detector, pump and bias cost as much a ns as the loop itself | CI's settling runs start from the lock voltage (the model's cold start and the search cover vmid); the runs from vmid stay in the main job, `make loop`.
+- the settling run's reference edges moved 27 ps over 35 ns after a release at 6 ns | refbuf's input coupling settles in about 20 ns | first comparison after 30 ns (from the lock voltage) or 80 ns (from vmid).
+- osc_div failed at the operating point ("out of range for sqrt") | Newton's trial vtune left the table | L C held above a quarter of its value.
 ## CI
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
