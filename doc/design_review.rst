@@ -1,37 +1,238 @@
-herzlock: cases from the second review of the plan
-====================================================
+herzlock design review table
+============================
 
-Cases found by reading the plan and the specification, each taken through the shortest run
-that shows it, and kept as a row of the project's own configuration or as a pending item.
+Every finding of the reviews (DR-1 to DR-12 on the plan, DR-13 to DR-22 at the first loop,
+DR-23 to DR-27 on the extended plan) and the second review's case, with the failing case, its
+severity, the fix or the reason for none, the test or run that shows it, and the result. All
+figures are schematic simulations or the event model; nothing is drawn yet. "CI run" is the
+whole ``.ci/run`` on a clean clone of the commit named in the README; a cell bench's figures
+come from ``signoff sim signoff/herzlock.toml BENCH --corner C``.
 
-Case 1: lock across the junction range with the code frozen
------------------------------------------------------------
+Severity: *lock* (the loop would not lock or would lock wrong), *row* (a specification row
+would fail or pass falsely), *margin* (a budget is thinner than planned).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-1
+     - MOS varactor gaining capacitance as vtune rises: the loop runs to a rail
+     - lock
+     - gates AC-coupled and biased at vvar, vtune on sources and drains
+     - vco bench ``kvco_min_mhz_per_v`` (row ``kvco_positive``, every corner, both temperature
+       ends); loop bench from both signs of phase error
+     - RESULT_DR1
+   * - DR-2
+     - divider clock inputs at the tank's 1.5 V common mode: nothing divides
+     - lock
+     - every cml_div2 input AC-coupled and biased from a Vbe-referenced level
+     - divider bench at every corner (row ``counter_ratio_low`` / ``_high`` runs it)
+     - RESULT_DR2
+   * - DR-3
+     - filter sized from crossover: 45 to 49 deg, 1.9 to 2.4 dB
+     - row
+     - crossover about 5 MHz, zero far below, C1/C2 about 90, third pole from R3 and the varactor
+     - model bench ``bandwidth_mhz`` and ``peaking_db`` (rows ``loop_bandwidth``,
+       ``loop_peaking``) at every corner
+     - RESULT_DR3
+   * - DR-4
+     - lock on the varactor's steepest slope, hidden by a 3-point Kvco table
+     - row
+     - four staggered sections; the model fits Kvco at the lock point from 25 mV steps
+     - vco bench ``kvco_peak_over_mean`` (row ``kvco_flatness``, tt); model bench
+       ``kvco_lock_mhz_per_v``
+     - RESULT_DR4
+   * - DR-5
+     - Icp R1 following mobility: 0.75 to 1.35 over corners
+     - margin
+     - Icp from a voltage across an rppd matched to R1
+     - cp bench ``icp_r1_v`` at every corner and both temperature ends (row ``icp_r1``, 2 to 4 V)
+     - RESULT_DR5
+   * - DR-6
+     - reach short of the search error; vmid not tracking the C-V step
+     - lock
+     - window span of at least 225 MHz; vmid and vvar from one replica
+     - vco bench ``reach_up_mhz``, ``reach_down_mhz`` (rows ``reach_up``, ``reach_down``,
+       at least 73 MHz)
+     - RESULT_DR6
+   * - DR-7
+     - a 40 MHz step against a short range; start-up at slow with the bank all on
+     - row
+     - range 14.8 to 18.2 GHz at tt; start-up gain of at least 3 at slow
+     - row ``osc_band_step``; vco_core bench (row ``startup_gain``)
+     - RESULT_DR7
+   * - DR-8
+     - pump injecting during the search: 25 to 50 MHz of band error
+     - lock
+     - hold steers the pump into its replica, holds the detector in reset, ties vtune to vmid
+     - hold bench ``dev_mv`` (row ``hold_deviation``, under 5 mV)
+     - RESULT_DR8
+   * - DR-9
+     - counter counting f/64: cal_fail at every corner
+     - lock
+     - cnt_clk = fb / 4 = f/128
+     - divider bench ``cnt_ratio`` (rows ``counter_ratio_low`` and ``_high``); logic bench
+       M = P = 1024 at 16.000 GHz
+     - RESULT_DR9
+   * - DR-10
+     - final code never measured; one-sided cal_fail
+     - lock
+     - a 7th window on the final code; cal_fail on the best error of all windows
+     - logic bench cases on codes 0, 41 and 63, at and one over the threshold above and below
+       the bank
+     - every case passes (logic bench, CI run); the Icarus search bench's ``top``, ``bottom``,
+       ``atthr`` and ``overthr`` tables pass too
+   * - DR-11
+     - a dead counter clock hangs calibration
+     - lock
+     - counter domain reset asynchronously; every window times out at 2P with M = 0
+     - logic bench cases ``dead_cnt_clk`` and ``dead_cnt_clk_upper_half``; randomised counter
+       bench (tb/tb_freq_count.sv)
+     - cal_fail at 235 us with 14 timed-out windows; cal_fail on code 31 with the upper half
+       dead; counter bench: 0 failures over seeds 1 to 60
+   * - DR-12
+     - first divider failing at the top of the range
+     - row
+     - first cml_div2 divides over the oscillator's whole range
+     - row ``divider_follows`` at every corner and both temperature ends
+     - RESULT_DR12
+   * - DR-13
+     - the review's own checks never ran in CI
+     - row
+     - a row of the project's own for each figure the review relies on
+     - the rows ``kvco_positive``, ``reach_up``, ``reach_down``, ``kvco_flatness``,
+       ``startup_gain``, ``hold_deviation``, ``counter_ratio_low``, ``counter_ratio_high``,
+       ``icp_r1``, ``static_offset``, ``filter_c1``, ``filter_r1``, ``lock_hold``, ``no_slip``,
+       ``correction`` in signoff/herzlock.toml
+     - each is judged in the CI run; the ones missed stand in signoff/pending with their figures
+   * - DR-14
+     - the pump's matching amplifier hung 10 pF on the filter (C1 read 64 pF)
+     - row
+     - the amplifier reads C1's top plate through the new ``sense`` port; its low-pass is gone
+     - lpf bench ``c1_err_pct``, ``r1_err_pct`` with the pump attached (rows ``filter_c1``,
+       ``filter_r1``, within 5 %)
+     - RESULT_DR14
+   * - DR-15
+     - fb's weak edge and state-dependent load: lock 22 to 30 ps off
+     - row
+     - a buffer for each detector input inside the pfd cell, sized like refbuf's last stage, with
+       a dummy load balancing fb's slower edge
+     - pfd bench with refbuf and a loaded TSPC at vtune 0.30, 0.535 and 0.90 V (row
+       ``static_offset``, 10 ps)
+     - detector skew +1.8 / +1.0 / -0.2 ps (tt / slow / fast); the static offset stays at
+       13.4 / 18.5 / 13.9 ps, set by the pump (DR-16): open. fb's period alternation after the
+       buffer is 8.4 ps at tt (the counter's TSPC loads fb): open
+   * - DR-16
+     - the pump's switches not driven to VGS = vdd: its offset moves with vtune
+     - row
+     - open: the pump's offset is 13 to 20 ps at the three vtune points
+     - pfd bench ``pump_offset`` at 0.30, 0.535 and 0.90 V
+     - tt 13.1 / 15.2 / 13.6 ps, slow 16.3 / 17.3 / 19.5, fast 12.7 / 13.7 / 9.1 (pfd bench):
+       open, in signoff/pending under ``static_offset``
+   * - DR-17
+     - start-up margin at slow-hot resting on a lossless coil and an ideal tail
+     - margin
+     - the coil's loss follows TopMetal2's temperature coefficient; vco_core's bench is fed by the
+       bias cell; the core's resizing is open (see doc/failures.md, oscillator)
+     - vco_core bench at slow, code 63 (row ``startup_gain``)
+     - RESULT_DR17
+   * - DR-18
+     - one quiet 40 ns window passed lock; the preset was a guess
+     - row
+     - ``lock_hold_ppm`` over the last 60 cycles; the preset is the lock voltage of the fitted
+       model at the searched code
+     - loop bench ``lock_hold_ppm`` (row ``lock_hold``) at every corner
+     - RESULT_DR18
+   * - DR-19
+     - the ten-cycle checks could not fail
+     - row
+     - slips counted on the unwrapped phase; correction when the error after ten cycles is at most
+       0.9 of the start with the same sign
+     - measurement tests with a full slip and a constant error (tests/test_measure_lock.py); loop
+       bench ``slips`` and ``correction_ok`` (rows ``no_slip``, ``correction``)
+     - RESULT_DR19
+   * - DR-20
+     - the band search's own rules checked by nothing
+     - row
+     - a reference model of the search in the Icarus bench and in the logic bench; tables with a
+       tie, an error at the threshold and one over
+     - logic bench; planted tie-rule slip (fault ``logic_tie_rule``)
+     - RESULT_DR20
+   * - DR-21
+     - the drift row froze the ideal code, not the searched one
+     - row
+     - both codes that bracket 16 GHz at vmid are frozen; the worse margin is printed
+     - drift bench ``margin_mhz`` (row ``lock_across_temperature``)
+     - RESULT_DR21
+   * - DR-22
+     - every deck feeds vdd and vcc from ideal sources
+     - row
+     - open: comes with the spur bench (package model and decoupling cell)
+     - spur bench
+     - not built
+   * - DR-23
+     - the settling run would cost more than the loop it stands in for
+     - margin
+     - behavioural oscillator and dividers with no 16 GHz node; cost measured
+     - settling run at tt: 1.16 to 1.26 s of CPU a ns of loop at a 10 ps largest step, about
+       35 core-minutes for a run from vmid
+     - from vmid too long for CI: CI's settling runs start from the lock voltage, the runs from
+       vmid are in the main job (``make loop``)
+   * - DR-24
+     - CI bound by total CPU and its longest chain
+     - margin
+     - budgets a bench; the two-run form at every corner; faults on short rows
+     - CI run's CPU and wall time a bench (README)
+     - RESULT_DR24
+   * - DR-25
+     - judging lock over 60 cycles fails a loop that settles late in its run
+     - row
+     - each settling run lasts the model's settle time for its own start, plus 60 cycles and 40 ns
+     - loop bench ``settle_*_length_ns`` and ``lock_hold_ppm``
+     - RESULT_DR25
+   * - DR-26
+     - model agreement blind to loop gain, dominated by the start
+     - row
+     - the change of phase error over 4 cycles, over 40 cycles, with the model replaying the
+       hold release
+     - measurement test with 0.75 and 1.25 times the gain (22.0 and 20.5 %); loop bench
+       ``model_error_pct`` (row ``model_agreement``)
+     - RESULT_DR26
+   * - DR-27
+     - a write of P during an open window hangs the search
+     - lock
+     - P and the thresholds latched at each start; the window ends on timer >= P - 1 with a
+       time-out
+     - logic bench cases ``writes_mid_window``, ``writes_mid_search``, ``writes_in_lock_watch``;
+       Icarus case ``writes``
+     - every case passes (logic bench, CI run)
+   * - case 1
+     - a code picked at one temperature end and frozen loses 16 GHz at the other
+     - lock
+     - the built window's reach covers the drift
+     - drift bench (row ``lock_across_temperature``)
+     - RESULT_CASE1
+
+Case 1 in detail
+----------------
 
 The reach of the tuning window about vmid (at least 73 MHz a side) was sized as half a band
 step plus 1.5 counts plus 20 MHz of drift. A part calibrated at one end of the junction range
 and then taken to the other keeps its code, so the whole frequency drift of the tank over
 145 K must fit in what is left of the reach. About 40 % of the tank capacitance is neither
-bank nor varactor (junctions of the core, the stage inputs, wire), and a drift of 100 ppm/K
-there alone moves the frequency by about 46 MHz, more than the 20 MHz budget. Each row of the
-specification picks its code at the temperature where it is judged, so none of them sees this.
+bank nor varactor, and a drift of 100 ppm/K there alone moves the frequency by about 46 MHz,
+more than the 20 MHz budget. The lock detector flags loss of lock and does not recalibrate,
+so this is a requirement on the oscillator's drift against its reach: a code picked at either
+temperature end, frozen, must leave 16 GHz inside the tuning window at the other end.
 
-Rule (held for the plan): a code picked at either temperature end, frozen, must leave 16 GHz
-inside the tuning window at the other end. The lock detector flags loss of lock and does not
-recalibrate, so this is a requirement on the oscillator's drift against its reach.
-
-Run: the ``drift`` command bench (benches/drift.py), at each process corner with its supplies:
-it picks the code at one end as the search does (least error with vtune on vmid, the herzlock
-level in hold, by bisection over the monotonic bank), freezes it, and runs the oscillator at the
-other end with vtune at 0.30 and 0.90 V through the loop filter. It prints ``margin_mhz``, the
-least distance of 16 GHz inside that range over both directions, held by the project's own row
-``lock_across_temperature`` (at least 0 MHz) in signoff/herzlock.toml.
-
-Result (schematic, the drift bench in a whole ``.ci/run`` on a clean clone): the case holds at
-every corner. At a frozen code and vmid the oscillator moves by 42 to 99 MHz over the 145 K
-(falling as it warms), more than the plan's 20 MHz, and the reach of the built window covers it:
-
-- tt: codes 41 (picked cold) and 40 (picked hot); margin 43.4 MHz (cold to hot), 73.5 MHz (hot to cold).
-- slow: codes 31 and 30; margin 67.2 MHz and 31.2 MHz.
-- fast: code 52 both ways; margin 79.5 MHz and 104.0 MHz.
-
-Status: fixed by the built oscillator's reach; kept as the row lock_across_temperature.
+The drift bench finds the two codes that bracket 16 GHz at vmid at each end (the herzlock
+level in hold, by bisection over the monotonic bank), since the search may end on either
+(DR-21), freezes each, and runs the oscillator at the other end with vtune at 0.30 and 0.90 V
+through the loop filter. It prints the least distance of 16 GHz inside that range as
+``margin_mhz``.
