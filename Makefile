@@ -1,5 +1,6 @@
 # herzlock: one Makefile drives the benches, the logic, the model and the tests.
 #   make loop      the main job: the whole transistor loop at typical, printing its lock figures
+#   make two-run   the loop bench of CI at one corner (CORNER=slow make two-run)
 #   make test      the project's own tests (measurements, model, logic bench)
 #   make signoff   signoff run, whole, on every configuration in signoff/, then the pending list
 # Both `make loop` and `make test` install what they need first (make deps).
@@ -13,7 +14,7 @@ CONFIG     := signoff/herzlock.toml
 BUILD      := build
 CORNER     ?= tt
 
-.PHONY: all deps tools loop vco sizing cells test test-py test-model test-logic model logic \
+.PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
         signoff pending plots clean
 
 all: test
@@ -31,6 +32,9 @@ tools:
 
 # ---- the main job ----------------------------------------------------------------------
 loop: deps
+	$(SIGNOFF) sim $(CONFIG) full --corner $(CORNER)
+
+two-run: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 vco: deps
