@@ -42,13 +42,13 @@ names follow in brackets.
 | restarts (search_no_restart) | 0 | 0 | 0 | 0 | model fitted at the corner (model) |
 | closed-loop bandwidth (loop_bandwidth) | 4 to 12 MHz | 8.93 MHz | 9.38 MHz | 7.00 MHz | model fitted at the corner (model) |
 | peaking (loop_peaking) | ≤ 1.5 dB | 0.30 dB | 0.25 dB | 0.42 dB | model fitted at the corner (model) |
-| lock error, last 20 cycles of the settling runs (lock_typical, lock_corners) | ≤ 20 ppm | 10.2 ppm | 5.4 ppm | not run | schematic, oscillator and dividers behavioural (loop) |
-| worst 20-cycle error over the last 60 cycles (lock_hold) | ≤ 20 ppm | 15.6 ppm | 7.1 ppm | not run | schematic, oscillator and dividers behavioural (loop) |
-| least phase error a run starts from (lock_phase_step) | ≥ 100 ps | 114 ps | 118 ps | not run | schematic (loop) |
-| cycle slips, every run (no_slip) | 0 | 0 | 0 | not run | schematic (loop) |
-| error after ten cycles within 0.9 of the start (correction) | 1 | 1 | 1 | not run | schematic, whole transistor level (loop) |
-| model against transistors, 40 cycles (model_agreement) | ≤ 20 % | 21.1 % | 9.6 % | not run | schematic and model (loop) |
-| power in lock, both supplies (power) | ≤ 55 mW at tt | 29.1 mW | 23.6 mW | not run | schematic, whole transistor level (loop) |
+| lock error, last 20 cycles of the settling runs (lock_typical, lock_corners) | ≤ 20 ppm | 10.2 ppm | 5.4 ppm | 18.1 ppm | schematic, oscillator and dividers behavioural (loop) |
+| worst 20-cycle error over the last 60 cycles (lock_hold) | ≤ 20 ppm | 15.6 ppm | 7.1 ppm | 20.0 ppm | schematic, oscillator and dividers behavioural (loop) |
+| least phase error a run starts from (lock_phase_step) | ≥ 100 ps | 114 ps | 118 ps | 10 ps | schematic (loop) |
+| cycle slips, every run (no_slip) | 0 | 0 | 0 | 0 | schematic (loop) |
+| error after ten cycles within 0.9 of the start (correction) | 1 | 1 | 1 | 1 | schematic, whole transistor level (loop) |
+| model against transistors, 40 cycles (model_agreement) | ≤ 20 % | 21.1 % | 9.6 % | 80.7 % | schematic and model (loop) |
+| power in lock, both supplies (power) | ≤ 55 mW at tt | 29.1 mW | 23.6 mW | 35.1 mW | schematic, whole transistor level (loop) |
 | logic bench failures / unreachable flagged / reset unknowns | 0 / ≥ 1 / 0 | 0 / 4 / 0 |  |  | Verilated logic in the model; Icarus (logic) |
 | start-up loop gain, code 63 (startup_gain) | ≥ 3 at slow |  | 2.36 |  | schematic (vco_core) |
 | vtune off vmid in hold (hold_deviation) | < 5 mV | 0.48 mV | 0.36 mV | 0.64 mV | schematic (hold) |
@@ -148,6 +148,7 @@ clone of dd194fa, on 8 cores, with other simulations on the machine for its firs
 | loop | 3 | 63.8 / 61.3 | 44.3 / 40.0 |
 | drift | 3 | 22.7 / 21.8 / 23.7 | 40.5 / 40.0 / 40.8 |
 | logic | 1 | 0.4 | 0.6 |
+| loop (fast) | | 88.1 | 61.7 |
 | vco | 7 | not measured: stopped at minute 43 with about a fifth of its 931 runs done | |
 
 The oscillator bench is the largest part: every code at both window ends at six corner and
@@ -174,12 +175,13 @@ built, each with its reason.
 Pending (signoff/pending, as it stands):
 
 - `herzlock:spec:lock_across_temperature`: -60.3 MHz at slow (drift bench, CI run of dd194fa), now that both codes bracketing 16 GHz are frozen (DR-21): code 32, picked at -40 C, reaches only 15.940 GHz at 105 C; tt 63.3 MHz, fast 2.4 MHz. The tank drifts about 150 MHz over the junction range at slow, more than the window's reach; open: more reach or less drift
+- `herzlock:spec:lock_phase_step`: 9.8 ps at fast (loop bench, CI run of dd194fa; tt 114, slow 118 ps): the settling run places its first comparison from a pre-run in hold at vmid, but the run itself starts C1 at the lock voltage under hold for 30 ns, and at fast that moved the first comparison by about 130 ps (reference ahead -9.8 ps, behind -248.9 ps); the transistor runs at fast start at +120.2 and -119.7 ps
 - `herzlock:spec:jitter`: bench model prints no jitter_ps yet: no impulse sensitivity function or .noise runs, and the bank is not drawn or extracted (next issue)
 - `herzlock:spec:ref_spur`: bench spur not built yet
 - `herzlock:spec:ref_spur_mismatch`: bench spur not built yet
 - `herzlock:spec:duty_cycle`: bench buf not built yet (the outbuf cell bench gives 50.0 % at tt, slow and fast without mismatch)
 - `herzlock:spec:duty_cycle_mismatch`: bench buf not built yet
-- `herzlock:spec:model_agreement`: 21.1 % at tt (CI run of dd194fa; 39.5 % in a first run whose fit came from unsettled oscillator runs): the 4-cycle change of phase error is largest in the first cycles after hold's release, where the model's start (hold's tie, the pump's first pulses) differs most
+- `herzlock:spec:model_agreement`: 21.1 % at tt, 9.6 % at slow, 80.7 % at fast (CI run of dd194fa; at fast the 40-cycle transistor run ends at +124.9 ps, back where it started, while the model settles: the lock voltage from the fit is off there; 39.5 % in a first run whose fit came from unsettled oscillator runs): the 4-cycle change of phase error is largest in the first cycles after hold's release, where the model's start (hold's tie, the pump's first pulses) differs most
 - `herzlock:spec:logic_routed`: bench flow (the kit's OpenROAD flow on the logic) not built yet
 - `herzlock:spec:logic_setup_slack`: bench flow not built yet
 - `herzlock:spec:logic_hold_slack`: bench flow not built yet
