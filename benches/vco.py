@@ -103,11 +103,12 @@ def hold_deck(env: dict, code: int, t_stop: float, temp: float | None = None,
 
 
 def measure_run(env: dict, folder: Path, code: int, vtune: float | None, long: bool,
-                t_stop: float | None = None, temp: float | None = None, nice: int = 10,
+                t_stop: float | None = None, temp: float | None = None, nice: int = 0,
                 direct: bool = False) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with long, also whether the CML chain's
     output has the period of 16 tank cycles (its last whole period over 2 ns). nice: the run's
-    priority; 10 leaves the cores to the loop bench, whose runs are on its critical path.
+    priority (0 by default: signoff holds the oscillator's seven jobs in seven of its eight slots, and
+    a niced bench there would keep the rest waiting).
     direct: vtune on its source, no filter (deck())."""
     t_stop = t_stop or (T_LONG if long else T_SHORT)
     try:
