@@ -135,7 +135,9 @@ clone of dd194fa, on 8 cores, with other simulations on the machine for its firs
     one slot at a time;
   - the oscillator jobs run niced below the loop's runs, and had done about a fifth of their
     runs at minute 43;
-  - they were then stopped by hand so that the rest could finish.
+  - they were then stopped by hand so that the rest could finish;
+  - since then the oscillator's runs have the same priority as the rest. Niced, they kept seven
+    slots busy while everything else queued behind them.
 - My estimate of a whole run on this machine, from the table below: about 700 core-minutes
   (oscillator bench 350 to 450, loop 190, model 55, drift 70, cell benches 40). That is 95 to
   110 minutes on 8 cores: within CI's limit of 120, far over 45.
