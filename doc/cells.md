@@ -33,7 +33,7 @@ diode-connected device to `vss` and mirrors it. Nominal values at typical:
 
 | port (bias) | port (cell) | reference | use in the cell |
 |---|---|---|---|
-| ivco | vco_core itail | 100 uA, from vcc | tail 3.6 mA (×36: start-up gain ≥ 3 at slow with the bank all on) |
+| ivco | vco_core itail | 100 uA, from vcc | tail 3.6 mA (×36); see Oscillator for the start-up gain |
 | ibuf | outbuf ibias | 100 uA, from vcc | ≈ 6 mA in all |
 | idiv0 | cml_div2 ibias (stage 1, 16 GHz) | 150 uA, from vcc | ×20 in the cell: 3 mA |
 | idiv1 | cml_div2 ibias (stage 2) | 100 uA, from vcc | 2 mA |
@@ -44,6 +44,45 @@ diode-connected device to `vss` and mirrors it. Nominal values at typical:
 
 `en` (bias_en, 1.2 V logic): low turns every output off; a start-up circuit makes the
 constant-gm core leave its zero state when `en` rises.
+
+## Oscillator (coil, vco_core)
+The coil is a pi model of a centre-tapped turn on TopMetal2: 0.40 nH differential and Q = 10
+at 16 GHz at 27 °C. Its winding loss follows the metal's sheet-resistance temperature
+coefficient, TC1RSTM2 = 3800 ppm/K about 27 °C (SG13G2 Process Specification Rev. 1.2, section
+2.13, Resistances, Line Width Deltas, Temperature Coefficients). The kit's corner libraries
+leave metal resistance at its typical value, so the coil has no process corner, although the
+same table allows 7.5 to 14.5 mΩ/sq for TopMetal2.
+
+| corner | coil Q at 16 GHz | coil Q at 14 GHz |
+|---|---|---|
+| slow, 105 °C | 7.79 | 6.97 |
+| tt, 27 °C | 10.01 | 8.98 |
+| fast, −40 °C | 13.23 | 11.95 |
+
+*Coil bench, schematic, `signoff sim signoff/herzlock.toml coil --corner C`.*
+
+The core's bench runs the vco level at code 63 and vtune = 0.30 V, with itail, vvar and the
+loads' currents from the bias cell. With the core as drawn (×36 tail, 200 fF coupling), it
+prints the following.
+
+| corner | startup_gain | itail (uA) | core current (mA) | core power (mW) | swing (V, diff. peak) | Vbc max (V) | f (GHz) |
+|---|---|---|---|---|---|---|---|
+| slow, 105 °C | 2.36 | 92.6 | 3.13 | 4.46 | 0.40 | 0.11 | 13.98 |
+| tt, 27 °C | 4.53 | 100.2 | 3.68 | 5.52 | 0.73 | 0.46 | 14.72 |
+| fast, −40 °C | 8.62 | 108.3 | 4.40 | 6.93 | 1.23 | 0.85 | 15.32 |
+
+*vco_core bench, schematic, `signoff sim signoff/herzlock.toml vco_core --corner C`.*
+
+The start-up gain at slow is below the 3 that DR-7 asks for (row startup_gain, pending). Two
+things took it from the earlier 3.04: the coil's loss at 105 °C and the bias cell's tail
+reference, 7 % low at slow (and 19 % low at slow, −40 °C: 81.5 uA). The tail's power at
+typical is over its 4.5 mW budget already. A tail or coupling large enough for a gain of 3 at
+slow drives the pair into saturation at −40 °C, where the coil's Q is 13. The frequency of a
+frozen code then falls at −40 °C, and its drift from −40 to 105 °C goes from −61 to +286 MHz at
+fast (×45 tail, 0.73 pF coupling, code 52). The coil's temperature coefficient alone moves that
+drift at slow from −99 to −154 MHz (code 30). Both come from the vco_core bench's deck run at
+vtune = 0.60 V at −40 and 105 °C (schematic, frequency over 2.5 to 4.2 ns, or over 18 to 19 ns
+where the core settles slowly).
 
 ## Tuning voltages (DR-1, DR-4, DR-6)
 - `vmid`: the hold level of vtune, ≈ 0.60 V, the middle of the window 0.30 to 0.90 V.
