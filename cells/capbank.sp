@@ -27,8 +27,6 @@ xb2 tp tn b2 vdd vss capbank_bit units=4  cw=2.080u   ; trimmed as xb0
 xb3 tp tn b3 vdd vss capbank_bit units=8  cw=2.075u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
 xb4 tp tn b4 vdd vss capbank_bit units=16 cw=2.070u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
 xb5 tp tn b5 vdd vss capbank_bit units=32 cw=2.070u   ; binary weight; Cu trimmed less as the bit grows, since the fixed bias load is shared by more units
-cwtp tp vss 4f   ; wire: tp feed along the bank, 100 um of TopMetal2 at 0.04 fF/um
-cwtn tn vss 4f   ; wire: tn feed along the bank, 100 um of TopMetal2 at 0.04 fF/um
 .ends capbank
 
 * One bit of the bank: `units` unit cells in parallel, Cu = cw x cw of cap_cmim.
@@ -38,10 +36,8 @@ xca tp a cap_cmim w={cw} l={cw} m={units}   ; Cu = 6.4 fF a side (1.5 fF/um^2): 
 xcb tn b cap_cmim w={cw} l={cw} m={units}   ; Cu, the tn side of the unit
 xsw a g b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 m={units} as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
 + rfmode=1   ; 7 um: Ron = 90 ohm (630 ohm um at vgs = 1.2 V), so an on unit has Q = 1/(w Ron/2 Cu) = 32 at 16 GHz; off 0.78 fF/um a side; L = 0.13 um, the least, for the least Ron * Coff; one finger (two fingers gave more C for the same Ron)
-cwa a vss {0.3f*units}   ; wire: a, Metal2 from the MIM bottom plate (Metal5 stack) down to the switch, 6 um a unit
-cwb b vss {0.3f*units}   ; wire: b, as a
-xra a nbias vss rppd w=0.4u l=30u b=0     ; 19 kohm: loss k^2/R of a node under 0.4 % of the tank's conductance; 1.3 fF to substrate
-xrb b nbias vss rppd w=0.4u l=30u b=0     ; as xra, for b
+xra a nbias vss rppd w=0.5u l=37.5u b=0   ; 19 kohm: loss k^2/R of a node under 0.4 % of the tank's conductance; 0.5 um, the least width that rule Rppd.a allows
+xrb b nbias vss rppd w=0.5u l=37.5u b=0   ; as xra, for b
 xrt nb nbias vss rppd w=0.5u l=30u b=0    ; 16 kohm: with xrd sets nbias = 0.75 vdd when the bit is off, 19 uA from vdd
 xrd nbias vss vss rppd w=0.5u l=90u b=0   ; 47 kohm to vss: 0.9 V off, 0 V on
 * drivers, one pair a bit
