@@ -2,7 +2,7 @@
 #   make loop      the main job: the whole transistor loop at typical, printing its lock figures
 #   make two-run   the loop bench of CI at one corner (CORNER=slow make two-run)
 #   make test      the project's own tests (measurements, model, logic bench)
-#   make signoff   signoff run, whole, on every configuration in signoff/, then the pending list
+#   make signoff   the layout, the pending list, then signoff run, whole, on every configuration
 # Both `make loop` and `make test` install what they need first (make deps).
 
 SHELL      := /bin/bash
@@ -15,7 +15,7 @@ BUILD      := build
 CORNER     ?= tt
 
 .PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
-        signoff pending plots clean
+        layout signoff pending plots clean
 
 all: test
 
@@ -23,7 +23,7 @@ all: test
 # Python packages from PyPI (pytest for the tests, matplotlib for the plots); the EDA tools
 # (ngspice, iverilog, yosys, signoff) come with the machine, and `tools` fails if one is missing.
 deps: tools
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, gdstk" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 tools:
@@ -139,16 +139,23 @@ test-py: deps
 test: deps test-model logic
 	$(PYTHON) -m pytest tests
 
+# ---- layout ------------------------------------------------------------------------------
+# The drawn bank: build/layout/capbank.gds (never committed); `make plots` redraws its picture.
+layout: deps
+	$(PYTHON) layout/capbank.py
+
 # ---- sign-off ----------------------------------------------------------------------------
 pending:
 	@echo "== signoff/pending: rows, cells, benches and faults not yet met or built =="
 	@cat signoff/pending
 
-signoff: deps pending
-	$(SIGNOFF) run $(CONFIG)
+signoff: deps layout pending
+	@status=0; for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$cfg || status=$$?; done; exit $$status
 
 plots: deps
 	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/capbank.py --picture doc/capbank_layout.png
 
 clean:
 	rm -rf $(BUILD)

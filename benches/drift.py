@@ -24,7 +24,7 @@ def bracket(env: dict, work: Path, temp: float) -> dict[int, float]:
     def f(code: int) -> float:
         if code not in seen:
             tag = f"t{temp:+.0f}_c{code:02d}_mid"
-            seen[code] = vco.measure_run(env, work / tag, code, None, False, temp=temp)["f"]
+            seen[code] = vco.measure_run(env, work / tag, code, vco.VMID, temp=temp)["f"]
         return seen[code]
 
     lo, hi = 0, 63
@@ -47,10 +47,10 @@ def main() -> int:
     for t_cal, t_run in (ENDS, ENDS[::-1]):
         name = "cold_to_hot" if t_cal < t_run else "hot_to_cold"
         for code in codes[t_cal]:
-            for v, end in ((vco.V_LO, "lo"), (vco.V_HI, "hi"), (None, "mid")):
+            for v, end in ((vco.V_LO, "lo"), (vco.V_HI, "hi"), (vco.VMID, "mid")):
                 keys.append((name, code, end))
                 jobs.append(lambda n=name, c=code, v=v, e=end, tr=t_run: vco.measure_run(
-                    env, work / f"{n}_c{c:02d}_{e}", c, v, False, temp=tr)["f"])
+                    env, work / f"{n}_c{c:02d}_{e}", c, v, temp=tr)["f"])
     found = dict(zip(keys, spice.run_many(jobs)))
     margins = {}
     for t_cal, t_run in (ENDS, ENDS[::-1]):

@@ -22,11 +22,15 @@ MODEL = ROOT / "build/model/herzlock_model"
 F_REF = 500e6
 T_REF = 1 / F_REF
 STEP = 120e-12          # phase error at the first comparison after hold; the row asks >= 100 ps
-T_PRE = 8e-9            # pre-run in hold, to place the reference against the feedback's edges
-T_FIRST = 6e-9          # first comparison after this: the oscillator is within 3 MHz of its
+T_FIRST = 4e-9          # first comparison after this: the oscillator is within 3 MHz of its
                         # final frequency after 1.5 ns and the divider's couplings settle in 1 ns
+T_PRE = T_FIRST + 2.5e-9   # pre-run in hold, to place the reference against the feedback's edges
 CYCLES_LONG = 40        # transistor runs of the two-run form: 40 cycles for the reference
 CYCLES_SHORT = 10       # ahead, 10 for it behind (DR-19, DR-26)
+CYCLES_POWER = 20       # power over the last 20 reference cycles of the long run
+KVCO_EST = 450e6        # Hz/V: the transistor runs' start, vmid + (16 GHz - f(vmid)) / KVCO_EST,
+                        # lies within about 0.02 V of the fitted lock voltage for a code within
+                        # half a step (25 MHz) of 16 GHz and a gain between 350 and 550 MHz/V
 ICP_CODE = decks.ICP_CODE
 T_FIRST_SETTLE = 30e-9  # settling runs from the lock voltage: first comparison after refbuf's
                         # input coupling has mostly settled (27 ps of drift over 35 ns after 6 ns)
@@ -129,13 +133,14 @@ def fitted(env: dict, work: Path, code: int | None = None, bank: bool = True,
 
 # ---- TRANSISTOR SEARCH
 
-def searched_code(env: dict, work: Path) -> tuple[int, dict]:
+def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
     """The band search of rtl/ (Icarus, tb/tb_band_search.sv) on the oscillator as it runs in
     hold at this corner: the bench's +partial mode stops with `need = N` when the search first
-    sets a code not simulated yet, which is then simulated (the herzlock level in hold) before
-    the search runs again."""
+    sets a code not simulated yet, which is then simulated (vco bench: vtune held at the bias
+    cell's vmid through the filter, as hold holds it) before the search runs again."""
     exe = compile_search(work)
     freqs: dict[int, float] = {}
+    vmids: dict[int, float] = {}
     path = work / "band_table.txt"
     for _ in range(65):
         bands.write_table(path, freqs, f"loop bench: the codes the search visited, vtune on vmid "
@@ -145,10 +150,11 @@ def searched_code(env: dict, work: Path) -> tuple[int, dict]:
         if key == "code":
             if val not in freqs:
                 raise measure.MeasureError(f"band search ended on code {val}, never simulated")
-            return val, freqs
+            return val, freqs, vmids[val]
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
-        freqs[val] = vco.measure_run(env, work / f"band_c{val:02d}", val, None, False, nice=0)["f"]
+        run = vco.measure_run(env, work / f"band_c{val:02d}", val, vco.VMID)
+        freqs[val], vmids[val] = run["f"], run["vmid"]
     raise measure.MeasureError("band search asked for more than 64 codes")
 
 
@@ -273,7 +279,7 @@ def settle_runs(env: dict, work: Path, params: dict, params_path: Path, code: in
     """The settling run of each sign, oscillator and dividers behavioural. preset: C1, C2 and
     vtune start there (None: at vmid, as the search leaves the loop). Each run lasts the
     model's settle time for its own start plus 60 reference cycles and 40 ns (DR-25)."""
-    pre = settle.prerun(env, params, code, work / f"{tag}_pre", t_first)
+    pre = settle.prerun(env, params, code, work / f"{tag}_pre", t_first, preset)
     c1 = params["vmid"] if preset is None else preset
     lengths = {}
     for name, step in (("lead", STEP), ("lag", -STEP)):
@@ -317,24 +323,29 @@ def bench_model(env: dict, work: Path) -> int:
 
 
 def bench_loop(env: dict, work: Path) -> int:
-    """The two-run form at this corner, with the model's agreement."""
-    code, freqs = searched_code(env, work)
+    """The two-run form at this corner, with the model's agreement. The transistor runs start
+    from a lock voltage estimated from the searched code's frequency at vmid, so that they run
+    beside the fit; the settling runs and the replays start where the transistor runs did."""
+    code, freqs, vmid = searched_code(env, work)
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
+    v_pre = round(vmid + (fits.F_TARGET - freqs[code]) / KVCO_EST, 4)
+    print(spice.figure("vtune_preset_v", v_pre))
 
-    params, path = fitted(env, work, code, bank=False)
-    lin = run_model(path, "linear", "--code", str(code))
-    v_lock = need(lin, "vtune_lock_v")[0]
-    print(spice.figure("vtune_preset_v", v_lock))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle_runs, env, work, params, path, code, v_lock, T_FIRST_SETTLE)
-        pre = transistor_start(env, work, code, v_lock)
-        long_run = pool.submit(transistor_run, env, work / "lead", code, v_lock, pre, STEP,
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        fit = pool.submit(fitted, env, work, code, False)
+        pre = transistor_start(env, work, code, v_pre)
+        long_run = pool.submit(transistor_run, env, work / "lead", code, v_pre, pre, STEP,
                                CYCLES_LONG)
-        short = transistor_run(env, work / "lag", code, v_lock, pre, -STEP, CYCLES_SHORT)
+        short_run = pool.submit(transistor_run, env, work / "lag", code, v_pre, pre, -STEP,
+                                CYCLES_SHORT)
+        params, path = fit.result()
+        lin = run_model(path, "linear", "--code", str(code))
+        print(spice.figure("vtune_lock_fit_v", need(lin, "vtune_lock_v")[0]))
+        sett = settle_runs(env, work, params, path, code, v_pre, T_FIRST_SETTLE)
         long = long_run.result()
-        sett = settling.result()
+        short = short_run.result()
+    v_lock = v_pre
 
     trans = {"lead": long, "lag": short}
     figs_s = {k: settle_figures(sett[k]) for k in ("lead", "lag")}
@@ -355,7 +366,7 @@ def bench_loop(env: dict, work: Path) -> int:
     print(spice.figure("step_ps", step * 1e12))
     print(spice.figure("slips", slips))
     print(spice.figure("correction_ok", correction))
-    print(spice.figure("power_mw", power_w(env, long["data"], 20) * 1e3))
+    print(spice.figure("power_mw", power_w(env, long["data"], CYCLES_POWER) * 1e3))
     print(spice.figure("model_error_pct", error_pct))
     for k, v in figs_s.items():
         print(spice.figure(f"settle_{k}_lock_ppm", v["lock_ppm"]))
@@ -384,7 +395,7 @@ def bench_full(env: dict, work: Path) -> int:
     each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns; and
     beside it the settling runs with the behavioural oscillator from vmid, as the search leaves
     the loop (about 35 core-minutes each, too long for CI)."""
-    code, freqs = searched_code(env, work)
+    code, freqs, _ = searched_code(env, work)
     params, path = fitted(env, work, code, bank=False)
     v_lock = need(run_model(path, "linear", "--code", str(code)), "vtune_lock_v")[0]
     pre = transistor_start(env, work, code, v_lock)

@@ -175,9 +175,68 @@ def test_band_figures_at_the_range_ends():
         bands.figures(edge, 0.3, 0.6, 0.9, all_mid=False)
     with pytest.raises(MeasureError, match="vtune 0.600"):
         bands.figures({k: f for k, f in table.items() if k[1] != 0.6}, 0.3, 0.6, 0.9, all_mid=False)
-    del hi[12]
+    hi[12] = float("nan")
     with pytest.raises(MeasureError, match="code 12"):
         bands.mid_candidates(lo, hi)
+    del hi[12]
+    with pytest.raises(MeasureError, match="different codes"):
+        bands.mid_candidates(lo, hi)
+
+
+CARRIES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63)
+
+
+def test_band_figures_on_the_carry_codes():
+    """A table of the bank's carries gives the whole table's ends, overlap and gain; a step
+    made large at the 31 -> 32 carry is found there."""
+    from benches import vco
+    assert {0, 63} <= set(vco.CARRY_CODES)
+    assert all({2 ** j - 1, 2 ** j} <= set(vco.CARRY_CODES) for j in range(6))
+    table = synthetic_table()
+    part = {k: f for k, f in table.items() if k[0] in CARRIES and k[1] != 0.6}
+    part.update({(c, v): table[(c, v)] for c in (42, 43, 44, 45, 46) for v in (0.3, 0.6, 0.9)})
+    codes = sorted({c for c, _ in part})
+    fig = bands.figures(part, 0.3, 0.6, 0.9, all_mid=False, codes=codes)
+    full = bands.figures(table, 0.3, 0.6, 0.9)
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "code_16g", "reach_up_mhz",
+                 "kvco_min_mhz_per_v"):
+        assert fig[name] == pytest.approx(full[name])
+    wide = dict(part)
+    for c in range(32, 64):
+        for v in (0.3, 0.6, 0.9):
+            if (c, v) in wide:
+                wide[(c, v)] -= 100e6          # 150 MHz from 31 to 32, 50 elsewhere
+    fig = bands.figures(wide, 0.3, 0.6, 0.9, all_mid=False, codes=codes)
+    assert fig["overlap_min_code"] == 31
+    assert fig["overlap_min_pct"] == pytest.approx(100 * (240e6 - 150e6) / 240e6)
+    assert fig["step_min_mhz"] == pytest.approx(50.0)
+
+
+def test_band_part_needs_its_ends():
+    table = synthetic_table()
+    for drop in (0, 63):
+        codes = [c for c in CARRIES if c != drop]
+        with pytest.raises(MeasureError, match="codes 0 and 63"):
+            bands.figures(table, 0.3, 0.6, 0.9, codes=codes)
+    with pytest.raises(MeasureError, match="adjacent"):
+        bands.figures(table, 0.3, 0.6, 0.9, codes=[0, 2, 63])
+    with pytest.raises(MeasureError, match="code 16 at"):
+        bands.figures({k: f for k, f in table.items() if k[0] != 16}, 0.3, 0.6, 0.9,
+                      codes=CARRIES)
+
+
+@pytest.mark.parametrize("target", [16e9, 17.0e9, 15.3e9])
+def test_mid_candidates_on_the_carry_codes(target):
+    """Interpolated between the carries, the code nearest the target is the whole table's."""
+    table = synthetic_table()
+    lo = {c: table[(c, 0.3)] for c in range(64)}
+    hi = {c: table[(c, 0.9)] for c in range(64)}
+    want = bands.mid_candidates(lo, hi, target)
+    assert bands.mid_candidates({c: lo[c] for c in CARRIES}, {c: hi[c] for c in CARRIES},
+                                target) == want
+    rising = {c: 10e9 + 50e6 * c for c in CARRIES}
+    with pytest.raises(MeasureError, match="does not fall"):
+        bands.mid_candidates(rising, rising, target)
 
 
 def test_mid_candidates_follow_the_target():
@@ -236,7 +295,7 @@ def test_drift_brackets_16ghz_known_answer(monkeypatch, tmp_path, offset):
     from benches import drift, vco
     calls = []
 
-    def fake(env, folder, code, vtune, long, t_stop=None, temp=None):
+    def fake(env, folder, code, vtune, chain=False, t_stop=None, temp=None):
         calls.append(code)
         return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
 

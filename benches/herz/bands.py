@@ -29,7 +29,7 @@ def normalise(table: dict) -> dict:
 
 
 def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float = 16e9,
-            all_mid: bool = True) -> dict:
+            all_mid: bool = True, codes=None) -> dict:
     """Figures of rows osc_low_end, osc_high_end, osc_band_overlap and osc_band_step, with
     the oscillator gain at every code (DR-1) and the reach on each side of vmid (DR-6).
 
@@ -37,16 +37,22 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
     at v_mid too; without it, only the codes around f_target (mid_candidates) need one, and the
     code nearest f_target must have its neighbours among them (else the nearest code may lie
     outside and the call fails). The step (osc_band_step) is the least over both window ends.
+    codes: the codes run (all 64 by default); a part must hold codes 0 and 63, the bank's ends,
+    and overlap and step are then taken over the adjacent pairs inside it.
     Units: GHz for frequencies, MHz for steps and reach, MHz/V for gain, % for overlap."""
     if not v_lo < v_mid < v_hi:
         raise MeasureError(f"tuning points must rise: {v_lo}, {v_mid}, {v_hi}")
     t = normalise(table)
-    lo = {c: _need(t, c, v_lo) for c in CODES}
-    hi = {c: _need(t, c, v_hi) for c in CODES}
+    run = part_codes(codes)
+    lo = {c: _need(t, c, v_lo) for c in run}
+    hi = {c: _need(t, c, v_hi) for c in run}
+    pairs = [c for c in run if c + 1 in lo]
+    if not pairs:
+        raise MeasureError("the codes run hold no two adjacent codes")
     if all_mid:
-        mid = {c: _need(t, c, v_mid) for c in CODES}
+        mid = {c: _need(t, c, v_mid) for c in run}
     else:
-        mid = {c: _need(t, c, v_mid) for c in CODES if (c, round(v_mid, 4)) in t}
+        mid = {c: _need(t, c, v_mid) for c in run if (c, round(v_mid, 4)) in t}
         if not mid:
             raise MeasureError(f"band table has no frequency at vtune {v_mid:.3f} V")
     out = {
@@ -54,7 +60,7 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
         "f_high_ghz": max(max(lo.values()), max(hi.values())) / 1e9,
     }
     overlaps = []
-    for c in range(63):
+    for c in pairs:
         top = min(hi[c], hi[c + 1])
         bottom = max(lo[c], lo[c + 1])
         span = max(hi[c] - lo[c], hi[c + 1] - lo[c + 1])
@@ -63,20 +69,20 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
         else:
             overlaps.append(100.0 * (top - bottom) / span)
     out["overlap_min_pct"] = min(overlaps)
-    out["overlap_min_code"] = int(np.argmin(overlaps))
+    out["overlap_min_code"] = pairs[int(np.argmin(overlaps))]
     # step between adjacent codes at each window end, the lesser of the two: step goes as f^3,
     # so the step at vmid lies between them
-    steps = [min(lo[c] - lo[c + 1], hi[c] - hi[c + 1]) / 1e6 for c in range(63)]
+    steps = [min(lo[c] - lo[c + 1], hi[c] - hi[c + 1]) / 1e6 for c in pairs]
     out["step_min_mhz"] = min(steps)
-    out["step_min_code"] = int(np.argmin(steps))
-    gains = [(hi[c] - lo[c]) / (v_hi - v_lo) / 1e6 for c in CODES]
+    out["step_min_code"] = pairs[int(np.argmin(steps))]
+    gains = [(hi[c] - lo[c]) / (v_hi - v_lo) / 1e6 for c in run]
     for c, f in mid.items():
         gains.append((f - lo[c]) / (v_mid - v_lo) / 1e6)
         gains.append((hi[c] - f) / (v_hi - v_mid) / 1e6)
     out["kvco_min_mhz_per_v"] = min(gains)
     chosen = min(mid, key=lambda c: abs(mid[c] - f_target))
     if not all_mid:
-        missing = [n for n in (chosen - 1, chosen + 1) if n in CODES and n not in mid]
+        missing = [n for n in (chosen - 1, chosen + 1) if n in run and n not in mid]
         if missing:
             raise MeasureError(f"code {chosen} is nearest {f_target / 1e9:g} GHz among the codes "
                                f"run at vmid, but its neighbour {missing[0]} was not run")
@@ -87,14 +93,39 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
     return out
 
 
+def part_codes(codes=None) -> list[int]:
+    """The codes of a band table, sorted: all 64 by default; a part must hold both of the bank's
+    ends (0 and 63), where the lowest and highest frequencies lie."""
+    run = sorted(set(CODES if codes is None else codes))
+    if any(c not in CODES for c in run):
+        raise MeasureError(f"band table: codes must lie in 0..63, not {run}")
+    if 0 not in run or 63 not in run:
+        raise MeasureError("a part of the band table must hold codes 0 and 63")
+    return run
+
+
 def mid_candidates(lo: dict, hi: dict, f_target: float = 16e9, spread: int = 2) -> list[int]:
     """Codes to run at vmid when not every code is: the code whose window middle, (f(v_lo) +
-    f(v_hi)) / 2, lies nearest f_target, and `spread` codes either side of it."""
+    f(v_hi)) / 2, lies nearest f_target, and `spread` codes either side of it. With all 64
+    codes in lo and hi that code is picked among them; with a part (part_codes), the window
+    middle is interpolated in the code between the codes run, and the code nearest f_target on
+    that line is taken."""
+    if set(lo) != set(hi):
+        raise MeasureError("the window's two ends hold different codes")
+    run = part_codes(lo)
     for name, d in (("low end", lo), ("high end", hi)):
-        bad = [c for c in CODES if c not in d or not np.isfinite(d[c]) or d[c] <= 0]
+        bad = [c for c in run if not np.isfinite(d[c]) or d[c] <= 0]
         if bad:
             raise MeasureError(f"no valid frequency at the window's {name} for code {bad[0]}")
-    centre = min(CODES, key=lambda c: abs(0.5 * (lo[c] + hi[c]) - f_target))
+    middle = {c: 0.5 * (lo[c] + hi[c]) for c in run}
+    if len(run) == len(CODES):
+        centre = min(run, key=lambda c: abs(middle[c] - f_target))
+    else:
+        if any(middle[a] <= middle[b] for a, b in zip(run, run[1:])):
+            raise MeasureError("the window middle does not fall as the code rises")
+        codes = np.arange(64)
+        line = np.interp(codes, run, [middle[c] for c in run])
+        centre = int(np.argmin(np.abs(line - f_target)))
     return [c for c in range(centre - spread, centre + spread + 1) if c in CODES]
 
 

@@ -488,31 +488,48 @@ def lpf_deck(env: dict) -> str:
     return txt
 
 
-def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC) -> str:
-    """The oscillator level with its loads (output buffer, divider level, fb's wire and the
-    detector's input, the counter's input), vtune set through the filter."""
+def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC,
+             chain: bool = False) -> str:
+    """The oscillator level with its loads, vtune set through the filter. With chain: outbuf,
+    the divider level, fb's wire and the detector's input, the counter's input (the run that
+    gives the divider's delays); without: outbuf and the divider's first two stages (the vco
+    bench's table runs), the bias cell's other divider outputs into their stages' input
+    diodes."""
     vcc = env["vcc"]
     txt = decks.preamble(env, f"fits: oscillator at code {code}, vtune {vtune:.4f} V",
-                         ["vco", "divider"])
+                         ["vco", "divider"] if chain else ["vco"])
     txt += decks.logic_bit("en", 1) + decks.band_bits(code) + decks.logic_bit("hold", 1)
-    txt += decks.logic_bit("rstb", pwl=[(0, 0), (T_RSTB, 1)])
     txt += bias_block(loads=False)
     txt += ("* the pump's reference input, as a diode-connected nmos (no pump in this deck)\n"
             "xmcpref iref iref 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
     txt += f"vvt vtin 0 {vtune:.4f}\n"
     txt += instance(env, "xlpf", "lpf", {"in": "vtin", "out": "vtune", "c1": "n1", "vss": "0"})
     txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
-            "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load() +
-            "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n"
-            "rwfb fb fbl 60  ; wire: as in the loop core\n"
-            "cwfb fbl 0 15f  ; wire: as in the loop core\n" +
-            detector(env, "0", "fbl") + pfd_inverter("icnt", "cnt_clk", "cntl"))
+            "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
+    names = {"tank": "v(tp)-v(tn)", "vmid_v": "v(vmid)"}
+    saves = "v(tp) v(tn) v(vmid)"
+    if chain:
+        txt += decks.logic_bit("rstb", pwl=[(0, 0), (T_RSTB, 1)])
+        txt += ("xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n"
+                "rwfb fb fbl 60  ; wire: as in the loop core\n"
+                "cwfb fbl 0 15f  ; wire: as in the loop core\n" +
+                detector(env, "0", "fbl") + pfd_inverter("icnt", "cnt_clk", "cntl"))
+        names.update({"fb": "v(fb)", "fbl": "v(fbl)", "cnt": "v(cnt_clk)", "q2": "v(xdiv.q2)",
+                      "ck1": "v(xdiv.ck1)"})
+        names.update({f"d{k}": f"v(xdiv.d{k}p)-v(xdiv.d{k}n)" for k in range(1, 5)})
+        saves += (" v(fb) v(fbl) v(cnt_clk) v(xdiv.q2) v(xdiv.ck1) " +
+                  " ".join(f"v(xdiv.d{k}p) v(xdiv.d{k}n)" for k in range(1, 5)))
+    else:
+        txt += ("xd1 tp tn d1p d1n idiv0 vcc 0 cml_div2\n"
+                "xd2 d1p d1n d2p d2n idiv1 vcc 0 cml_div2\n"
+                "cwd1p d1p 0 4f   ; wire: as in the divider level\n"
+                "cwd1n d1n 0 4f   ; wire: as in the divider level\n"
+                "cwd2p d2p 0 4f   ; wire: as in the divider level, its third stage left out\n"
+                "cwd2n d2n 0 4f   ; wire: as cwd2p\n"
+                "xqidiv2 idiv2 idiv2 0 0 npn13G2 Nx=1\n"
+                "xqidiv3 idiv3 idiv3 0 0 npn13G2 Nx=1\n"
+                "xqicml icml icml 0 0 npn13G2 Nx=1\n")
     txt += f".ic v(tp)={vcc + KICK:.4f} v(tn)={vcc - KICK:.4f}\n"
-    names = {"tank": "v(tp)-v(tn)", "fb": "v(fb)", "fbl": "v(fbl)", "cnt": "v(cnt_clk)",
-             "q2": "v(xdiv.q2)", "ck1": "v(xdiv.ck1)", "vmid_v": "v(vmid)"}
-    names.update({f"d{k}": f"v(xdiv.d{k}p)-v(xdiv.d{k}n)" for k in range(1, 5)})
-    saves = ("v(tp) v(tn) v(fb) v(fbl) v(cnt_clk) v(xdiv.q2) v(xdiv.ck1) v(vmid) " +
-             " ".join(f"v(xdiv.d{k}p) v(xdiv.d{k}n)" for k in range(1, 5)))
     # gmin as in the vco bench's decks, whose operating point failed at fast, 105 C, without it
     txt += (".option method=trap klu gmin=1e-9\n"
             f".save {saves}\n"
@@ -709,17 +726,19 @@ def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
     return {"phases": phases, "charges": charges, "resets": resets}
 
 
-def osc_run(env: dict, folder: Path, code: int, vtune: float) -> tuple[float, dict]:
-    """Frequency (Hz) over the run's last T_MEAS, and the run's waveforms."""
-    spice.run(osc_deck(env, code, vtune), folder, ["data.txt"])
+def osc_run(env: dict, folder: Path, code: int, vtune: float,
+            chain: bool = False) -> tuple[float, dict]:
+    """Frequency (Hz) over the run's last T_MEAS, and the run's waveforms (osc_deck)."""
+    spice.run(osc_deck(env, code, vtune, chain=chain), folder, ["data.txt"])
     data = read_columns(folder / "data.txt")
     f = measure.frequency(data["time"], data["tank"], 0.0, t_from=T_OSC - T_MEAS, min_cycles=5)
     return f, data
 
 
 def code_frequency(env: dict, folder: Path, code: int) -> float:
-    """f at vmid (Hz): the herzlock level in hold, as the band search sees it."""
-    return vco.measure_run(env, folder, code, None, False, nice=0)["f"]
+    """f at vmid (Hz): vtune held at the bias cell's vmid through the filter, as the band
+    search sees it (vco bench)."""
+    return vco.measure_run(env, folder, code, vco.VMID)["f"]
 
 
 def child_cpu() -> float:
@@ -747,7 +766,9 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     table_points = sorted(set(VAR_POINTS) | {vmid})
 
     def osc_job(kind: str, c: int, v: float):
-        return lambda: (kind, v, osc_run(env, work / f"{kind}_c{c:02d}_{v:.4f}", c, v))
+        # the run at vmid carries the whole divider level, for the divider's delays
+        chain = kind == "table" and v == vmid
+        return lambda: (kind, v, osc_run(env, work / f"{kind}_c{c:02d}_{v:.4f}", c, v, chain))
 
     # FIRST ROUND: bank at vmid, varactor table when the code is given, pump, filter, detector
     jobs = [lambda c=c: ("code", c, code_frequency(env, work / f"code{c:02d}", c))
@@ -786,9 +807,8 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
                                                         vmid)
     v_lock = lock_vtune(params, code)
 
-    # DIVIDER: from the run nearest the lock point
-    near = min(runs, key=lambda v: abs(v - v_lock))
-    div, cnt, first_stage = divider_delays(runs[near][1], vdd)
+    # DIVIDER: from the run at vmid, the one run with the whole divider level
+    div, cnt, first_stage = divider_delays(runs[vmid][1], vdd)
     params["div_delay"], params["cnt_delay"] = div, cnt
 
     # DETECTOR: the pump's zero crossing with its own mismatch over the reset taken out

@@ -179,11 +179,13 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 
 # ---- RUNS
 
-def prerun(env: dict, params: dict, code: int, folder: Path, t_first: float = T_FIRST) -> dict:
+def prerun(env: dict, params: dict, code: int, folder: Path, t_first: float = T_FIRST,
+           preset: float | None = None) -> dict:
     """Hold high throughout: the edges from which each run's start is placed, the first
-    comparison at the first reference edge after t_first."""
+    comparison at the first reference edge after t_first. preset: as the runs it places start
+    (their filter's start moves vtune, and so the feedback's phase, while hold is high)."""
     t_pre = t_first + 6e-9
-    log = spice.run(deck(env, params, code, 0.0, 2 * t_pre, t_pre, T_MAX_PRE), folder,
+    log = spice.run(deck(env, params, code, 0.0, 2 * t_pre, t_pre, T_MAX_PRE, preset), folder,
                     ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
