@@ -153,7 +153,7 @@ def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
             return val, freqs, vmids[val]
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
-        run = vco.measure_run(env, work / f"band_c{val:02d}", val, vco.VMID)
+        run = vco.measure_run(env, work / f"band_c{val:02d}", val, vco.VMID, critical=True)
         freqs[val], vmids[val] = run["f"], run["vmid"]
     raise measure.MeasureError("band search asked for more than 64 codes")
 
@@ -227,7 +227,8 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 def transistor_start(env: dict, work: Path, code: int, v_preset: float) -> dict:
     """Pre-run in hold: the first feedback edge after T_FIRST and the reference edge nearest it,
     from which each run places its reference edges."""
-    log = spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), work / "pre", ["wave.txt"])
+    log = spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), work / "pre", ["wave.txt"],
+                    critical=True)
     data = measure.read_wrdata(work / "pre" / "wave.txt")
     fb = edges(data, "v(fb)", env["vdd"])
     ref = edges(data, "v(xh.refo)", env["vdd"])
@@ -240,7 +241,7 @@ def transistor_start(env: dict, work: Path, code: int, v_preset: float) -> dict:
 
 
 def transistor_run(env: dict, folder: Path, code: int, v_preset: float, pre: dict, step: float,
-                   cycles: int) -> dict:
+                   cycles: int, critical: bool = False) -> dict:
     """Whole transistor level from the lock voltage: hold released 1 ns before the first
     feedback edge after T_FIRST, the reference `step` ahead of it (positive: reference leads),
     then `cycles` reference cycles."""
@@ -248,7 +249,7 @@ def transistor_run(env: dict, folder: Path, code: int, v_preset: float, pre: dic
     t_release = pre["t_fb"] - 1e-9
     t_stop = t_release + (cycles + 0.6) * T_REF
     log = spice.run(loop_deck(env, code, v_preset, delay, t_release, t_stop), folder, ["wave.txt"],
-                    timeout_s=7200)
+                    timeout_s=7200, critical=critical)
     data = measure.read_wrdata(folder / "wave.txt")
     fb = edges(data, "v(fb)", env["vdd"])
     ref = edges(data, "v(xh.refo)", env["vdd"])
@@ -336,7 +337,7 @@ def bench_loop(env: dict, work: Path) -> int:
         fit = pool.submit(fitted, env, work, code, False)
         pre = transistor_start(env, work, code, v_pre)
         long_run = pool.submit(transistor_run, env, work / "lead", code, v_pre, pre, STEP,
-                               CYCLES_LONG)
+                               CYCLES_LONG, True)
         short_run = pool.submit(transistor_run, env, work / "lag", code, v_pre, pre, -STEP,
                                 CYCLES_SHORT)
         params, path = fit.result()

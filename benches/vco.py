@@ -118,15 +118,16 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
 
 def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
-                direct: bool = False) -> dict:
+                direct: bool = False, critical: bool = False) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with chain, also whether the CML chain's
     output has the period of 16 tank cycles (its last whole period over 2 ns). vtune: a voltage
     or VMID (deck()). nice: the run's priority (0 by default: signoff holds the oscillator's
-    jobs in its slots, and a niced bench there would keep the rest waiting)."""
+    jobs in its slots, and a niced bench there would keep the rest waiting). critical: a run
+    on the loop bench's critical chain (spice.run)."""
     t_stop = t_stop or (T_CHAIN if chain else T_RUN)
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain), folder,
-                  ["wave.txt"], nice=nice)
+                  ["wave.txt"], nice=nice, critical=critical)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -138,7 +139,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain),
-                  folder, ["wave.txt"], nice=nice)
+                  folder, ["wave.txt"], nice=nice, critical=critical)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank = data["tank"]

@@ -7,16 +7,20 @@ non-zero exit, an error line or a missing output file raises SpiceError.
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
+SLOTS = ROOT / "build/slots"   # one lock file a core: the machine's ngspice runs, shared by benches
 
 
 class SpiceError(MeasureError):
@@ -53,14 +57,42 @@ ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown s
                       re.IGNORECASE)
 
 
-def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600,
-        nice: int = 0) -> str:
-    """Write deck_text to folder/run.sp and run ngspice in batch mode there.
+@contextmanager
+def core_slot(skip: bool = False):
+    """Holds one of the machine's cores for an ngspice run: signoff runs up to eight benches
+    side by side, each with its own pool of runs, so the runs of every bench wait here for one
+    of os.cpu_count() slots (a lock file each under build/slots) instead of sharing the cores
+    four and five to one. skip: a run on the loop bench's critical chain, which takes a core
+    of its own without waiting."""
+    if skip:
+        yield
+        return
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    n = os.cpu_count() or 2
+    while True:
+        for k in range(n):
+            fh = open(SLOTS / f"core{k}", "w")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                fh.close()
+                continue
+            try:
+                yield
+            finally:
+                fh.close()
+            return
+        time.sleep(0.2)
 
-    outputs: files the deck must leave in folder. nice > 0 lowers the run's priority, so that
-    the many short runs of the band tables leave the cores to the loop's long runs when both
-    share the machine. Returns the log. Raises SpiceError on a non-zero exit, an error line in
-    the log, a time-out or a missing output."""
+
+def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600,
+        nice: int = 0, critical: bool = False) -> str:
+    """Write deck_text to folder/run.sp and run ngspice in batch mode there, in a core slot
+    (core_slot; critical: the loop bench's critical chain, without waiting).
+
+    outputs: files the deck must leave in folder. nice > 0 lowers the run's priority. Returns
+    the log. Raises SpiceError on a non-zero exit, an error line in the log, a time-out or a
+    missing output."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck_text)
@@ -68,7 +100,9 @@ def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 360
         (folder / name).unlink(missing_ok=True)
     try:
         cmd = (["nice", "-n", str(nice)] if nice > 0 else []) + ["ngspice", "-b", "run.sp"]
-        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+        with core_slot(critical):
+            proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{folder}: ngspice ran past {timeout_s:.0f} s") from None
     log = proc.stdout + proc.stderr
@@ -92,7 +126,7 @@ def cpu_seconds(log: str) -> float:
 
 def run_many(jobs: list, workers: int | None = None) -> list:
     """Run callables in parallel (each starts its own ngspice process); first failure raises."""
-    workers = workers or int(os.environ.get("HERZ_WORKERS", max(2, (os.cpu_count() or 2) // 2)))
+    workers = workers or int(os.environ.get("HERZ_WORKERS", os.cpu_count() or 2))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [f.result() for f in futures]

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+
+import results  # noqa: E402
+
+LOW = {"name": "osc_low_end", "max": 15.6, "unit": "GHz"}
+HIGH = {"name": "osc_high_end", "min": 16.4, "unit": "GHz"}
+BAND = {"name": "loop_bandwidth", "min": 4, "max": 12, "unit": "MHz"}
+
+
+def test_margin_known_answer():
+    assert results.margin(LOW, 14.7) == pytest.approx(0.9)
+    assert results.margin(HIGH, 19.0) == pytest.approx(2.6)
+    assert results.margin(HIGH, 16.0) == pytest.approx(-0.4)
+    assert results.margin(BAND, 9.0) == pytest.approx(3.0)      # nearer the top
+    assert results.margin(BAND, 5.0) == pytest.approx(1.0)      # nearer the bottom
+    with pytest.raises(results.ResultsError):
+        results.margin({"name": "x"}, 1.0)
+
+
+@pytest.mark.parametrize("values", [[14.7, 15.1], [15.1, 14.7]])
+def test_worst_in_both_orders(values):
+    assert results.worst(LOW, values) == 15.1
+    assert results.worst(HIGH, [v + 3 for v in values]) == 17.7
+    assert results.worst(BAND, [5.0, 9.0] if values[0] < 15 else [9.0, 5.0]) == 5.0
+
+
+def test_limit_text():
+    assert results.limit_text(BAND) == "4 to 12 MHz"
+    assert results.limit_text(LOW) == "≤ 15.6 GHz"
+    assert results.limit_text(HIGH) == "≥ 16.4 GHz"
+
+
+def test_values_missing_or_garbled(tmp_path):
+    with pytest.raises(results.ResultsError, match="no values.csv"):
+        results.read_values(tmp_path / "values.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("row,where,value,unit,netlist\nosc_low_end,tt,fourteen,GHz,schematic\n")
+    with pytest.raises(results.ResultsError, match="garbled"):
+        results.read_values(bad)
+    head = tmp_path / "head.csv"
+    head.write_text("a,b\n1,2\n")
+    with pytest.raises(results.ResultsError, match="header"):
+        results.read_values(head)
+    good = tmp_path / "good.csv"
+    good.write_text("row,where,value,unit,netlist\nosc_low_end,tt temp=-40,14.7,GHz,schematic\n")
+    assert results.read_values(good) == {"osc_low_end": [("tt temp=-40", 14.7, "schematic")]}
+
+
+def test_replace_between_markers():
+    text = f"intro\n{results.BEGIN}\nold\n{results.END}\nafter\n"
+    assert results.replace_between(text, "new\n", "doc") == (
+        f"intro\n{results.BEGIN}\nnew\n{results.END}\nafter\n")
+    with pytest.raises(results.ResultsError):
+        results.replace_between("no markers", "new\n", "doc")
+    with pytest.raises(results.ResultsError):
+        results.replace_between(f"{results.END}\n{results.BEGIN}\n", "new\n", "doc")
