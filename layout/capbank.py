@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -37,23 +38,25 @@ DEVICE_PARAMS = {
 }
 
 # ---- FLOORPLAN (um) -------------------------------------------------------------------
-UNIT = 8.0          # unit pitch along a column: the switch's 7 um finger and its gate contact
-COLUMN = 11.0       # column pitch; odd columns are mirrored, so neighbours share a tank strip
-# bits by column and row (bottom up); the spare slot stays empty
-COLUMNS = [[5] * 8] * 4 + [[4] * 8] * 2 + [[3] * 8] + [[0, 1, 1, 2, 2, 2, 2, None]]
-ROWS = 8
-HEIGHT = ROWS * UNIT
-SPINE = (-1.05, -0.65)    # a side: via spine on Metal4 (column-local x)
-MIM_EDGE = -4.7           # a side: outer edge of the MIM
-PLATE = (-5.3, -0.6)      # a side: Metal5 bottom plate
-STRIP = (-5.5, -1.87)     # a side: TopMetal1 strip, 0.7 um clear of the MIM
-EDGE_GATE = {1: -6.6, 2: -5.9}   # column-local x of the gate lines that leave the small bits' column upwards
-BAR_TOP = -1.5            # first routing level below the array
-BAR_PITCH = 0.9
-SLICE = 11.0              # periphery width per bit
-SLICES = {5: 8.0, 4: 41.0, 2: 52.0, 3: 63.0, 0: 85.0, 1: 96.0}   # left edge of each bit's periphery, clear of the lines that leave the array
-YB = -50.5                # bottom of the resistor bodies
-D0 = YB - 9.0             # bottom of the driver rows
+# The tank's axis is x = 0: a nodes, their plates and tp lie left of it, b nodes, their plates
+# and tn are the mirror image on the right. Each bit is one band of switches with one plate a
+# side, bit 0 lowest; drivers and dividers sit below the array, bias resistors beside it.
+UNITS = [1, 2, 4, 8, 16, 32]
+MIM_COLUMNS = [1, 2, 2, 3, 3, 3]
+PITCH = 1.21          # switch pitch up a band: 0.81 um of active and 0.4 um for exits and gate pads
+END = 3.5             # fingers run across the axis from -END to END
+STACK = 4.75          # x of the via stacks from the exits to the plates
+PLATE = 4.5           # inner edge of the plates
+GATE = 3.9            # x of the gate contacts and of the bit's Metal2 gate line
+MIM_SPACE = 0.6       # rules MIM.b and MIM.c
+BAND_GAP = 2.0
+TAP_X = 6.0           # substrate ties in the gaps between bands, LU.b
+TAP_UNDER = 7.2       # and under the tall plates
+LEVEL_TOP, LEVEL_PITCH = -2.2, 0.9   # channel bars below the array
+YB = -44.0            # bottom of the divider resistors
+D0 = YB - 9.0         # bottom of the driver rows
+SLICE = 11.0
+SLICES = {bit: -33.0 + SLICE * bit for bit in range(6)}   # left edge of each bit's drivers
 
 
 def write_devices(path):
@@ -109,6 +112,7 @@ class Sheet:
         self.lines.append((net, *self.rect(METAL[3], x - width / 2, y0, x + width / 2, y1)))
 
     def via(self, level, x, y):
+        x, y = snap(x), snap(y)
         self.rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def stack(self, low, high, x, y):
@@ -118,8 +122,9 @@ class Sheet:
         for level in range(low + 1, high):
             self.rect(METAL[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+    def place(self, device, x, y, turn=0):
+        """A kit cell, turned by turn quarter turns anticlockwise."""
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=turn * math.pi / 2))
 
     def pin(self, metal, name, x0, y0, x1, y1):
         layer = METAL[metal][0]
@@ -134,123 +139,107 @@ class Sheet:
                     sys.exit(f"capbank.py: Metal3 lines of {net} and {other} collide near x = {a[0]:.2f}")
 
 
-class Column:
-    """Column-local drawing: local x < 0 is the a side (tp), mirrored on odd columns."""
-
-    def __init__(self, sheet, index):
-        self.sheet, self.x, self.sign = sheet, index * COLUMN, -1 if index % 2 else 1
-
-    def at(self, x):
-        return self.x + self.sign * x
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.sheet.rect(layer, self.at(x0), y0, self.at(x1), y1)
-
-    def both(self, layer, x0, y0, x1, y1):
-        """The a side as given and the b side as its mirror image about the column's axis."""
-        self.rect(layer, x0, y0, x1, y1)
-        self.rect(layer, -x0, y0, -x1, y1)
-
-    def via(self, level, x, y):
-        self.sheet.via(level, self.at(x), y)
+def bands():
+    """Per bit: bottom and height of its band, and the height of its switch column."""
+    found, y = [], 0.0
+    for bit, units in enumerate(UNITS):
+        column = (units - 1) * PITCH + 0.81 + 0.6
+        rows = -(-units // MIM_COLUMNS[bit])
+        plate = rows * CW[bit] + (rows - 1) * MIM_SPACE + 2 * MIM_SPACE
+        height = snap(max(column, plate))
+        found.append((y, height, column))
+        y = snap(y + height + BAND_GAP)
+    return found
 
 
-def unit(column, switch, tap, y0, cw):
-    """One unit: the switch's finger on the column's axis and one Cu on each side."""
-    column.sheet.place(switch, column.x - 0.405, y0 + 0.5)
-
-    # gate contact below the finger
-    column.rect(GATPOLY, -0.15, y0, 0.15, y0 + 0.35)
-    column.rect(CONT, -0.08, y0 + 0.08, 0.08, y0 + 0.24)
-    column.rect(METAL[1], -0.2, y0, 0.2, y0 + 0.3)
-    column.via(1, 0, y0 + 0.15)
-
-    # source and drain out to the spine, up to the plate
-    column.both(METAL[1], SPINE[0], y0 + 0.5, -0.175, y0 + 7.5)
-    for k in range(8):
-        for level in (1, 2, 3):
-            column.via(level, -0.85, y0 + 0.9 + 0.8 * k)
-            column.via(level, 0.85, y0 + 0.9 + 0.8 * k)
-        for level in (2, 3):
-            column.both(METAL[level], SPINE[0], y0 + 0.7 + 0.8 * k, SPINE[1], y0 + 1.1 + 0.8 * k)
-    bottom = y0 + 2.935
-    for k in range(4):
-        column.via(4, -0.85, bottom + 0.3 + 0.45 * k)
-        column.via(4, 0.85, bottom + 0.3 + 0.45 * k)
-    column.both(METAL[5], PLATE[0], bottom - 0.6, PLATE[1], bottom + 2.73)
-    column.both(MIM, MIM_EDGE, bottom, MIM_EDGE + cw, bottom + cw)
-    column.both(VMIM, -3.86, bottom + 0.855, -3.44, bottom + 1.275)
-
-    # substrate ties under the plates, for latch-up (LU.b)
-    for x in (-3.39, 2.61):
-        column.sheet.place(tap, min(column.at(x), column.at(x + 0.78)), y0 + 3.6)
+def plate_edge(bit):
+    """Outer edge of a bit's plates."""
+    columns = MIM_COLUMNS[bit]
+    return snap(PLATE + 2 * MIM_SPACE + columns * CW[bit] + (columns - 1) * MIM_SPACE)
 
 
-def array(sheet, devices):
-    """The units, their spines and the lines that leave the array: {(bit, net): [x, ...]} at y = -0.75."""
-    drops = {}
-    for index, bits in enumerate(COLUMNS):
-        column = Column(sheet, index)
-        runs = []
-        for row, bit in enumerate(bits):
-            if bit is not None:
-                unit(column, devices["sw"], devices["ptap"], row * UNIT, CW[bit])
-                if runs and runs[-1][0] == bit:
-                    runs[-1][2] = row
-                else:
-                    runs.append([bit, row, row])
-
-        # tank strips: tp over the a side up to its bar, tn over the b side down to its bar
-        column.rect(METAL[6], STRIP[0], -0.5, STRIP[1], HEIGHT + 5.5)
-        column.rect(METAL[6], -STRIP[0], -6.0, -STRIP[1], HEIGHT + 0.5)
-
-        for n, (bit, first, last) in enumerate(runs):
-            y0, y1 = first * UNIT, (last + 1) * UNIT
-            column.both(METAL[4], SPINE[0], y0 + 0.5, SPINE[1], y1 - 0.5)
-            if n == 0:
-                # the lowest run leaves straight down
-                side = -0.85
-                column.both(METAL[3], -1.0, -0.75, -0.7, y0 + 1.0)
-                column.rect(METAL[2], -0.15, -0.8, 0.15, y1 - UNIT + 0.3)
-                column.via(2, 0, -0.6)
-                column.rect(METAL[3], -0.15, -0.8, 0.15, -0.4)
-                gate = 0.0
-            else:
-                # a and b step outwards beside the runs below; the gate leaves upwards past the spare slot
-                side = -1.8 - 0.8 * (n - 1)
-                column.both(METAL[3], side - 0.15, y0 + 0.5, SPINE[0], y0 + 0.9)
-                column.both(METAL[3], side - 0.15, -0.75, side + 0.15, y0 + 0.9)
-                gate = EDGE_GATE[n]
-                if n == 2:
-                    column.rect(METAL[2], -0.15, y0, 0.15, HEIGHT + 0.6)
-                    column.rect(METAL[2], gate - 0.2, HEIGHT + 0.2, 0.15, HEIGHT + 0.6)
-                    column.via(2, gate, HEIGHT + 0.4)
-                    column.rect(METAL[3], gate - 0.2, -0.75, gate + 0.2, HEIGHT + 0.6)
-                else:
-                    column.rect(METAL[2], -0.15, y0, 0.15, y1 - UNIT + 0.3)
-                    column.via(2, 0, y0 + 0.6)
-                    column.rect(METAL[3], -0.15, y0 + 0.4, 0.15, HEIGHT + 1.4)
-                    column.rect(METAL[3], gate - 0.2, HEIGHT + 1.0, 0.15, HEIGHT + 1.4)
-                    column.rect(METAL[3], gate - 0.2, -0.75, gate + 0.2, HEIGHT + 1.4)
-            drops.setdefault((bit, "a"), []).append(column.at(side))
-            drops.setdefault((bit, "b"), []).append(column.at(-side))
-            drops.setdefault((bit, "g"), []).append(column.at(gate))
-    return drops
+def exit_stub(sheet, side, low, high):
+    """Source or drain strips between low and high out to a via stack up to the plate (side -1: a, 1: b)."""
+    middle = snap((low + high) / 2)
+    sheet.rect(METAL[1], side * (END - 0.15), low, side * (END + 0.1), high)
+    sheet.rect(METAL[1], side * (END + 0.1), middle - 0.08, side * (STACK - 0.18), middle + 0.08)
+    sheet.rect(METAL[1], side * (STACK - 0.18), middle - 0.18, side * (STACK + 0.18), middle + 0.18)
+    sheet.stack(1, 5, side * STACK, middle)
 
 
-def tank(sheet):
-    """TopMetal2 bars for tp (above) and tn (below), joined to the TopMetal1 strips."""
-    left, right = -COLUMN / 2, (len(COLUMNS) - 0.5) * COLUMN
-    sheet.rect(METAL[7], left, HEIGHT + 1.5, right, HEIGHT + 5.5)
-    sheet.rect(METAL[7], left, -6.0, right, -2.0)
-    for index in range(len(COLUMNS)):
-        column = Column(sheet, index)
-        for y in (HEIGHT + 2.05, HEIGHT + 4.01):
-            column.rect(TOPVIA2, -4.15, y, -3.25, y + 0.9)
-        for y in (-5.45, -3.49):
-            column.rect(TOPVIA2, 4.15, y, 3.25, y + 0.9)
-    sheet.pin(7, "tp", left, HEIGHT + 1.5, left + 4.0, HEIGHT + 5.5)
-    sheet.pin(7, "tn", left, -6.0, left + 4.0, -2.0)
+def gate_pad(sheet, low, high, contact):
+    """A poly bar joining the fingers' ends between low and high, contacted at height contact."""
+    contact = snap(contact)
+    sheet.rect(GATPOLY, END + 0.1, low, GATE + 0.25, high)
+    sheet.rect(CONT, GATE - 0.08, contact - 0.08, GATE + 0.08, contact + 0.08)
+    sheet.rect(METAL[1], GATE - 0.18, contact - 0.18, GATE + 0.18, contact + 0.18)
+    sheet.via(1, GATE, contact)
+
+
+def switches(sheet, switch, units, y0):
+    """The bit's switches up from y0, fingers across the axis: heights of the gate contacts."""
+    for i in range(units):
+        y = y0 + i * PITCH
+        if i % 2:
+            sheet.place(switch, -END, y + 0.81, -1)   # source (a) on top
+        else:
+            sheet.place(switch, END, y, 1)            # source (a) below
+
+    # neighbours share their drains (b, exits right) or their sources (a, exits left, gate pad right)
+    gates = []
+    for i in range(units - 1):
+        y = y0 + i * PITCH
+        if i % 2:
+            exit_stub(sheet, -1, y + 0.58, y + PITCH + 0.23)
+            gate_pad(sheet, y + 0.34, y + PITCH + 0.47, y + 1.01)
+            gates.append(y + 1.01)
+        else:
+            exit_stub(sheet, 1, y + 0.58, y + PITCH + 0.23)
+
+    # the first finger's source below; the last finger's source or drain above
+    exit_stub(sheet, -1, y0 - 0.13, y0 + 0.23)
+    gate_pad(sheet, y0 - 0.3, y0 + 0.47, y0 - 0.05)
+    gates.append(y0 - 0.05)
+    top = y0 + (units - 1) * PITCH
+    if units % 2:
+        exit_stub(sheet, 1, top + 0.58, top + 0.94)
+    else:
+        exit_stub(sheet, -1, top + 0.58, top + 0.94)
+        gate_pad(sheet, top + 0.34, top + 1.11, top + 0.86)
+        gates.append(top + 0.86)
+
+    sheet.rect(METAL[2], GATE - 0.15, min(gates) - 0.15, GATE + 0.15, max(gates) + 0.15)
+    return sorted(gates)
+
+
+def plates(sheet, bit, bottom, height):
+    """The bit's capacitors on one Metal5 plate a side; TopMetal1 over them, as wide as the plate."""
+    cw, columns = CW[bit], MIM_COLUMNS[bit]
+    rows = -(-UNITS[bit] // columns)
+    edge = plate_edge(bit)
+    rise = (height - 2 * MIM_SPACE - cw) / (rows - 1) if rows > 1 else 0.0
+    first = bottom + MIM_SPACE if rows > 1 else bottom + (height - cw) / 2
+    for side in (-1, 1):
+        sheet.rect(METAL[5], side * PLATE, bottom, side * edge, bottom + height)
+        sheet.rect(METAL[6], side * PLATE, bottom, side * edge, bottom + height)
+        for k in range(UNITS[bit]):
+            x = PLATE + MIM_SPACE + (k % columns) * (cw + MIM_SPACE)
+            y = snap(first + (k // columns) * rise)
+            sheet.rect(MIM, side * x, y, side * (x + cw), y + cw)
+            sheet.rect(VMIM, side * (x + cw / 2 - 0.21), y + cw / 2 - 0.21, side * (x + cw / 2 + 0.21), y + cw / 2 + 0.21)
+
+
+def bias_resistors(sheet, resistor, bit, y):
+    """xra left and xrb right at height y, their near ends under the plates' outer margins: x of the far ends."""
+    (across, near_end), (_, far_end) = pads(resistor)
+    near = plate_edge(bit) - 0.3
+    sheet.place(resistor, -near + near_end, y - across, 1)
+    sheet.place(resistor, near - near_end, y + across, -1)
+    far = near + far_end - near_end
+    for side in (-1, 1):
+        sheet.stack(1, 5, side * near, y)
+        sheet.via(1, side * far, y)
+    return far
 
 
 def pads(cell):
@@ -263,27 +252,37 @@ def pads(cell):
     return sorted(found)
 
 
-def periphery(sheet, devices, bit):
-    """One bit's bias network and drivers below the array: {net: (x, y) where its Metal3 line ends}."""
-    xl = SLICES[bit]
-    bias, div = pads(devices["rbias"]), pads(devices["rdiv"])
+def array(sheet, devices):
+    """Bands of switches and plates: per bit, the heights of its gate exit, resistors and band."""
+    layout = {}
+    for bit, (bottom, height, column) in enumerate(bands()):
+        y0 = snap(bottom + (height - column) / 2 + 0.3)
+        gates = switches(sheet, devices["sw"], UNITS[bit], y0)
+        plates(sheet, bit, bottom, height)
+        gate = gates[-1]
+        resistor = bottom + height - 0.8 if UNITS[bit] == 1 else bottom + 0.8
+        far = bias_resistors(sheet, devices["rbias"], bit, resistor)
+        layout[bit] = {"gate": gate, "resistor": resistor, "far": far, "bottom": bottom, "height": height}
+    return layout
 
-    # RESISTORS: xra, xrt, xrd (three pieces in series), xrb, bodies up from YB
-    kinds = ["rbias", "rdiv", "rdiv", "rdiv", "rdiv", "rbias"]
-    places = [xl + 0.8 + 1.4 * k for k in range(6)]
+def periphery(sheet, devices, bit):
+    """One bit's divider and drivers below the array: {net: (x, y) where its Metal3 drop starts}."""
+    xl = SLICES[bit]
+    div = pads(devices["rdiv"])
+
+    # RESISTORS: xrt, then xrd in three pieces in series, bodies up from YB
     ends = []
-    for kind, x in zip(kinds, places):
-        sheet.place(devices[kind], x, YB)
-        (bx, by), (tx, ty) = bias if kind == "rbias" else div
+    for k in range(4):
+        x = xl + 2.2 + 1.4 * k
+        sheet.place(devices["rdiv"], x, YB)
+        (bx, by), (tx, ty) = div
         ends.append(((x + bx, YB + by), (x + tx, YB + ty)))
-    a_end, nb_end, d3_high, b_end = ends[0][1], ends[1][1], ends[4][1], ends[5][1]
+    nb_end, d3_high = ends[0][1], ends[3][1]
     low = ends[0][0][1]
-    sheet.rect(METAL[1], ends[0][0][0] - 0.18, low - 0.15, ends[2][0][0] + 0.18, low + 0.15)    # nbias
-    sheet.rect(METAL[1], ends[3][0][0] - 0.18, low - 0.15, ends[4][0][0] + 0.18, low + 0.15)    # xrd, second to third
-    sheet.rect(METAL[1], ends[2][1][0] - 0.18, ends[2][1][1] - 0.15, ends[3][1][0] + 0.18, ends[2][1][1] + 0.15)
-    for x in (ends[2][0][0], ends[5][0][0]):
-        sheet.via(1, x, low)
-    sheet.rect(METAL[2], ends[2][0][0] - 0.15, low - 0.15, ends[5][0][0] + 0.15, low + 0.15)    # nbias to xrb
+    sheet.rect(METAL[1], ends[0][0][0] - 0.18, low - 0.15, ends[1][0][0] + 0.18, low + 0.15)    # nbias
+    sheet.rect(METAL[1], ends[2][0][0] - 0.18, low - 0.15, ends[3][0][0] + 0.18, low + 0.15)    # xrd, second to third
+    sheet.rect(METAL[1], ends[1][1][0] - 0.18, ends[1][1][1] - 0.15, ends[2][1][0] + 0.18, ends[1][1][1] + 0.15)
+    sheet.stack(1, 3, ends[1][0][0], low)
 
     # DRIVERS: bit -> nb (inv1), nb -> g (inv2); pmos row on vdd below, nmos row on vss above
     inv1, inv2 = xl + 1.8, xl + 4.0
@@ -328,26 +327,74 @@ def periphery(sheet, devices, bit):
     sheet.stack(1, 3, *d3_high)
     sheet.stack(1, 3, d3_high[0], D0 + 7.0)
     sheet.line("vss", d3_high[0], D0 + 6.8, d3_high[1] + 0.2)
-    # a and b at xra's and xrb's far ends
-    sheet.stack(1, 3, *a_end)
-    sheet.stack(1, 3, *b_end)
-    return {"a": a_end, "b": b_end, "g": (inv2 + 0.66, D0 + 4.2)}
+    return {"nbias": (ends[1][0][0], low), "g": (inv2 + 0.66, D0 + 4.2)}
 
 
-def channel(sheet, drops, ends):
-    """Per bit, one level holds the a (Metal4) and b (Metal2) bars and the next the g bar (Metal4)."""
-    for bit in range(6):
-        for net in "abg":
-            level = BAR_TOP - BAR_PITCH * (2 * bit + (net == "g"))
-            metal, via = (2, 2) if net == "b" else (4, 3)
-            end_x, end_y = ends[bit][net]
-            xs = drops[bit, net] + [end_x]
-            sheet.rect(METAL[metal], min(xs) - 0.2, level - 0.2, max(xs) + 0.2, level + 0.2)
-            for x in drops[bit, net]:
-                sheet.line(f"{net}{bit}", x, level - 0.2, -0.75)
-                sheet.via(via if net == "b" else 3, x, level)
-            sheet.line(f"{net}{bit}", end_x, end_y - 0.2, level + 0.2)
-            sheet.via(via if net == "b" else 3, end_x, level)
+def routes(sheet, layout, ends):
+    """nbias and g from each slice up to a bar of its own below the array, out to the sides and up to the band.
+
+    nbias reaches xra's far end up the left side and xrb's up the right; g reaches the gate exit up
+    the right side. Bars run on Metal2, the lines between them on Metal3."""
+    outer = max(entry["far"] for entry in layout.values()) + 1.0
+    for bit, entry in layout.items():
+        bias_level = LEVEL_TOP - LEVEL_PITCH * 2 * bit
+        gate_level = bias_level - LEVEL_PITCH
+        left, right, gate = -(outer + 0.8 * bit), outer + 1.6 * bit, outer + 0.8 + 1.6 * bit
+
+        # nbias: bar from the left line to the right one, drop from the divider
+        x, y = ends[bit]["nbias"]
+        sheet.rect(METAL[2], left - 0.2, bias_level - 0.2, right + 0.2, bias_level + 0.2)
+        sheet.line(f"nbias{bit}", x, y - 0.2, bias_level + 0.2)
+        sheet.via(2, x, bias_level)
+        for side, track in ((-1, left), (1, right)):
+            sheet.line(f"nbias{bit}", track, bias_level - 0.2, entry["resistor"] + 0.2)
+            sheet.via(2, track, bias_level)
+            sheet.via(2, track, entry["resistor"])
+            sheet.rect(METAL[2], side * (entry["far"] - 0.2), entry["resistor"] - 0.2, track + side * 0.2, entry["resistor"] + 0.2)
+
+        # g: bar from the driver to the right, up to the band and in under the b plate to the gate line
+        x, y = ends[bit]["g"]
+        sheet.rect(METAL[2], x - 0.2, gate_level - 0.2, gate + 0.2, gate_level + 0.2)
+        sheet.line(f"g{bit}", x, y - 0.2, gate_level + 0.2)
+        sheet.via(2, x, gate_level)
+        sheet.line(f"g{bit}", gate, gate_level - 0.2, entry["gate"] + 0.2)
+        sheet.via(2, gate, gate_level)
+        sheet.via(2, gate, entry["gate"])
+        sheet.rect(METAL[2], GATE - 0.15, entry["gate"] - 0.15, gate + 0.2, entry["gate"] + 0.15)
+
+
+def ties(sheet, tap, layout):
+    """Substrate ties in every gap between bands and under the tall plates, for latch-up (LU.b)."""
+    rows = [-1.0] + [entry["bottom"] + entry["height"] + BAND_GAP / 2 for entry in layout.values()]
+    for y in rows:
+        for x in (-TAP_X, TAP_X):
+            sheet.place(tap, x - 0.39, y - 0.39)
+    for bit, entry in layout.items():
+        count = int(entry["height"] // 12.0)
+        for k in range(1, count + 1):
+            y = entry["bottom"] + k * entry["height"] / (count + 1)
+            for x in (-TAP_UNDER, TAP_UNDER):
+                sheet.place(tap, x - 0.39, y - 0.39)
+
+
+def tank(sheet, layout):
+    """TopMetal1 joined across the gaps between bands; tp and tn on TopMetal2 over bit 5's plates."""
+    for bit in range(5):
+        low, high = layout[bit], layout[bit + 1]
+        edge = min(plate_edge(bit), plate_edge(bit + 1))
+        for side in (-1, 1):
+            sheet.rect(METAL[6], side * PLATE, low["bottom"] + low["height"], side * edge, high["bottom"])
+    top = layout[5]
+    x0, x1 = PLATE + 0.5, plate_edge(5) - 0.5
+    y0, y1 = top["bottom"] + 0.5, top["bottom"] + top["height"] - 0.5
+    for side, name in ((-1, "tp"), (1, "tn")):
+        sheet.rect(METAL[7], side * x0, y0, side * x1, y1)
+        middle = side * (x0 + x1) / 2
+        y = y0 + 0.5
+        while y + 0.9 <= y1 - 0.5:
+            sheet.rect(TOPVIA2, middle - 0.45, y, middle + 0.45, y + 0.9)
+            y += 2.0
+        sheet.pin(7, name, side * x0, y1 - 2.0, side * x1, y1)
 
 
 def build():
@@ -360,10 +407,11 @@ def build():
     top = lib.new_cell("capbank")
     sheet = Sheet(top)
 
-    drops = array(sheet, devices)
-    tank(sheet)
+    layout = array(sheet, devices)
+    ties(sheet, devices["ptap"], layout)
+    tank(sheet, layout)
     ends = {bit: periphery(sheet, devices, bit) for bit in range(6)}
-    channel(sheet, drops, ends)
+    routes(sheet, layout, ends)
 
     # supply rails across every bit's drivers
     left, right = min(SLICES.values()), max(SLICES.values()) + SLICE

@@ -95,3 +95,7 @@ the corner is typical unless the note names another.
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
 - CI did not finish within its 120 minutes (CI run of ad49388) | the oscillator bench ran 931 simulations of the whole oscillator level with the whole divider chain (about 30 s of CPU each), and each loop bench's 40-cycle transistor run started only after the band search on the herzlock level in hold and the fit | the band table's runs last 2 ns (frequency over 1.0 to 2.0 ns, within 3 MHz of a 6 ns run's last ns at tt, code 41) and load the tank with outbuf and the divider's first two stages (0.3 to 0.8 MHz from the whole chain at tt and slow); every code runs at tt and 27 C, the bank's ends and carries elsewhere; the whole chain divides at the highest and lowest input frequency; the band search and the drift bench's runs hold vtune at vmid through the filter from the bias cell's vmid (4.8 MHz under the herzlock level in hold at tt, code 41: a third of a search count); the loop bench's transistor runs start from a lock voltage estimated from the searched code's frequency, beside the fit.
+## capbank layout
+Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's extraction of the drawn bank (capacitance only), whose schematic gives a least step of 45.3 MHz, code 0 at 19.07 GHz and code 63 at 14.70 GHz.
+- attempt 1 (commit 2a0373e): least step 26.2 MHz against 40 (25.2 MHz before its via spines were trimmed), code 0 at 15.98 GHz, code 63 at 13.38 GHz, 813 fF of wiring | each unit had its switch on a column's axis, with source and drain Metal1 widened out to a via spine on each side and the bit's Metal2 gate line running over the finger between them, and the TopMetal1 strips of tp and tn ran side by side up every column: per unit on bit 5, 1.4 fF a to b, 1.2 fF from each of a and b to vss and 0.7 fF to the gate line on top of the switch's own 5.5 fF, which cut the switched capacitance a unit by about 18 %, while 23 fF from tp to tn and 42 fF from tp and tn to vss lowered the whole band | attempt 2: each bit is one band across the tank's axis, bit 0 lowest. Its switches are turned so that their fingers cross the axis, neighbours sharing source or drain; sources leave left and drains right through a short Metal1 neck to one via stack at the inner edge of a Metal5 plate that carries all the bit's capacitors. tp's TopMetal1 lies only over the a plates and tn's only over the b plates, 9 um apart. The gate line runs beside the fingers' right ends and leaves under the b plate; the bias resistors lie beside the plates with their near ends under the plates' outer margins; dividers and drivers stay below the array.
+- attempt 2: least step 40.4 MHz, code 0 at 18.30 GHz, code 63 at 14.36 GHz, 580 fF of wiring, 17,237 um² | per unit on bit 5 the wiring is down to 0.73 fF a to b (0.72 fF of it the switch's own source and drain strips), 0.33 fF to vss and 0.13 fF from b to the gate line, and tp to tn is below Magic's reach; most of the 580 fF sits on the dividers, gate lines and nbias, which are AC grounds. The least step is still the one where bit 0 turns on at the bottom of the band (code 62 to 63), since bit 0 carries 1.09 fF from a to vss against 0.33 fF a unit on bit 5, from the edge of its one-capacitor plate and the via stack of its bias resistor | open.
