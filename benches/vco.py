@@ -14,10 +14,14 @@ from benches.herz import bands, decks, measure, spice  # noqa: E402
 
 V_LO, V_HI = 0.30, 0.90
 VMID = "vmid"           # vtune held at the bias cell's vmid through the filter, as in hold
-# Run lengths. The oscillator starts from a 0.05 V kick; at tt, code 41, its frequency over
-# 1.0..2.0 ns is within 3 MHz of that over 5.0..6.0 ns, and runs of one length differ from
-# run to run by about 2 MHz (the time steps ngspice takes; doc/failures.md).
+# Run lengths. The oscillator starts from a 0.05 V kick, and its frequency then settles as the
+# varactor's gate bias recovers from the start (20 kohm a gate): at 27 and 105 C its frequency
+# over 1.0..2.0 ns lies within 8 MHz of that over 5.0..6.0 ns; at -40 C it rises with a time
+# constant of about 0.6 ns and reads 50 to 90 MHz low over 1.0..2.0 ns, and 1 to 6 MHz off over
+# 3.0..4.0 ns (tt, slow and fast; doc/failures.md). Runs of one length differ from run to run by
+# about 2 MHz (the time steps ngspice takes).
 T_RUN = 2.0e-9          # band table: frequency over 1.0..2.0 ns
+T_RUN_COLD = 4.0e-9     # the same below 0 C: frequency over 3.0..4.0 ns
 T_CHAIN = 3.0e-9        # chain runs: divide-by-16 over 1.0..3.0 ns (at 2.5 ns the window caught
                         # the chain's short first period at the lowest bands at 105 C: 12 tank
                         # periods, not 16)
@@ -124,7 +128,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
     or VMID (deck()). nice: the run's priority (0 by default: signoff holds the oscillator's
     jobs in its slots, and a niced bench there would keep the rest waiting). critical: a run
     on the loop bench's critical chain (spice.run)."""
-    t_stop = t_stop or (T_CHAIN if chain else T_RUN)
+    t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain), folder,
                   ["wave.txt"], nice=nice, critical=critical)
@@ -148,6 +152,11 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
     if chain:
         out["div_ok"] = divides_by(t, tank, data["div16"], 16, t_stop - 2.0e-9)
     return out
+
+
+def run_length(env: dict, temp: float | None = None) -> float:
+    """A table run's length at the junction temperature of the run (temp, else the corner's)."""
+    return T_RUN_COLD if (env["temp"] if temp is None else temp) < 0 else T_RUN
 
 
 def divides_by(t, tank, div, n: int, t_from: float) -> bool:

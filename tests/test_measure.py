@@ -321,3 +321,13 @@ def test_bench_main_fails_without_figure(capsys):
     with pytest.raises(SystemExit) as exc:
         spice.bench_main(lambda: 0, "vco")
     assert exc.value.code == 0
+
+
+def test_table_runs_are_longer_when_cold():
+    from benches import vco
+    assert vco.run_length({"temp": 27.0}) == vco.T_RUN
+    assert vco.run_length({"temp": 105.0}) == vco.T_RUN
+    assert vco.run_length({"temp": -40.0}) == vco.T_RUN_COLD
+    assert vco.run_length({"temp": 27.0}, temp=-40.0) == vco.T_RUN_COLD    # the run's own
+    assert vco.run_length({"temp": -40.0}, temp=105.0) == vco.T_RUN
+    assert vco.T_RUN_COLD >= 2 * vco.T_RUN

@@ -36,6 +36,7 @@ KVCO_SPAN = 1              # steps each side of the lock vtune (DR-4)
 MERGE_V = 0.005            # a gain point this close to a table point replaces it
 T_OSC = 3.0e-9             # at 2.5 ns the tank still drifted 17 MHz in 0.25 ns at tt, and the
 T_MEAS = 0.5e-9            # table's spread by 1 % with it
+T_OSC_COLD = 4.5e-9        # below 0 C the tank settles with about 0.6 ns (vco bench's T_RUN_COLD)
 T_RSTB = 0.3e-9            # divider reset released, as in the vco bench
 TSPC_GAP = 0.4e-9          # a TSPC stage's clock to output; a longer gap is its reset's release
 KICK = 0.05
@@ -488,7 +489,11 @@ def lpf_deck(env: dict) -> str:
     return txt
 
 
-def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC,
+def osc_length(env: dict) -> float:
+    return T_OSC_COLD if env["temp"] < 0 else T_OSC
+
+
+def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
              chain: bool = False) -> str:
     """The oscillator level with its loads, vtune set through the filter. With chain: outbuf,
     the divider level, fb's wire and the detector's input, the counter's input (the run that
@@ -496,6 +501,7 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float = T_OSC,
     bench's table runs), the bias cell's other divider outputs into their stages' input
     diodes."""
     vcc = env["vcc"]
+    t_stop = t_stop or osc_length(env)
     txt = decks.preamble(env, f"fits: oscillator at code {code}, vtune {vtune:.4f} V",
                          ["vco", "divider"] if chain else ["vco"])
     txt += decks.logic_bit("en", 1) + decks.band_bits(code) + decks.logic_bit("hold", 1)
@@ -731,7 +737,8 @@ def osc_run(env: dict, folder: Path, code: int, vtune: float,
     """Frequency (Hz) over the run's last T_MEAS, and the run's waveforms (osc_deck)."""
     spice.run(osc_deck(env, code, vtune, chain=chain), folder, ["data.txt"])
     data = read_columns(folder / "data.txt")
-    f = measure.frequency(data["time"], data["tank"], 0.0, t_from=T_OSC - T_MEAS, min_cycles=5)
+    f = measure.frequency(data["time"], data["tank"], 0.0, t_from=osc_length(env) - T_MEAS,
+                          min_cycles=5)
     return f, data
 
 
