@@ -40,7 +40,7 @@ DEVICE_PARAMS = {
 # ---- FLOORPLAN (um) -------------------------------------------------------------------
 # The tank's axis is x = 0: a nodes, their plates and tp lie left of it, b nodes, their plates
 # and tn are the mirror image on the right. Each bit is one band of switches with one plate a
-# side, bit 0 lowest; drivers and dividers sit below the array, bias resistors beside it.
+# side, bit 0 lowest; its bias resistors run out under the plates, drivers and dividers sit below.
 UNITS = [1, 2, 4, 8, 16, 32]
 MIM_COLUMNS = [1, 2, 2, 3, 3, 3]
 PITCH = 1.21          # switch pitch up a band: 0.81 um of active and 0.4 um for exits and gate pads
@@ -225,20 +225,19 @@ def plates(sheet, bit, bottom, height):
         for k in range(UNITS[bit]):
             x = PLATE + MIM_SPACE + (k % columns) * (cw + MIM_SPACE)
             y = snap(first + (k // columns) * rise)
+            middle, centre = snap(x + cw / 2), snap(y + cw / 2)
             sheet.rect(MIM, side * x, y, side * (x + cw), y + cw)
-            sheet.rect(VMIM, side * (x + cw / 2 - 0.21), y + cw / 2 - 0.21, side * (x + cw / 2 + 0.21), y + cw / 2 + 0.21)
+            sheet.rect(VMIM, side * (middle - 0.21), centre - 0.21, side * (middle + 0.21), centre + 0.21)
 
 
-def bias_resistors(sheet, resistor, bit, y):
-    """xra left and xrb right at height y, their near ends under the plates' outer margins: x of the far ends."""
+def bias_resistors(sheet, resistor, heights):
+    """xra and xrb from the bit's lowest a and b via stacks outwards under the plates: x of their far ends."""
     (across, near_end), (_, far_end) = pads(resistor)
-    near = plate_edge(bit) - 0.3
-    sheet.place(resistor, -near + near_end, y - across, 1)
-    sheet.place(resistor, near - near_end, y + across, -1)
-    far = near + far_end - near_end
+    sheet.place(resistor, -STACK + near_end, heights[-1] - across, 1)
+    sheet.place(resistor, STACK - near_end, heights[1] + across, -1)
+    far = STACK + far_end - near_end
     for side in (-1, 1):
-        sheet.stack(1, 5, side * near, y)
-        sheet.via(1, side * far, y)
+        sheet.via(1, side * far, heights[side])
     return far
 
 
@@ -253,17 +252,17 @@ def pads(cell):
 
 
 def array(sheet, devices):
-    """Bands of switches and plates: per bit, the heights of its gate exit, resistors and band."""
+    """Bands of switches and plates: per bit, the heights of its gate exit, of xra and xrb, and of its band."""
     layout = {}
     for bit, (bottom, height, column) in enumerate(bands()):
         y0 = snap(bottom + (height - column) / 2 + 0.3)
         gates = switches(sheet, devices["sw"], UNITS[bit], y0)
         plates(sheet, bit, bottom, height)
-        gate = gates[-1]
-        resistor = bottom + height - 0.8 if UNITS[bit] == 1 else bottom + 0.8
-        far = bias_resistors(sheet, devices["rbias"], bit, resistor)
-        layout[bit] = {"gate": gate, "resistor": resistor, "far": far, "bottom": bottom, "height": height}
+        heights = {-1: y0 + 0.05, 1: y0 + (0.76 if UNITS[bit] == 1 else 1.01)}
+        far = bias_resistors(sheet, devices["rbias"], heights)
+        layout[bit] = {"gate": gates[-1], "a": heights[-1], "b": heights[1], "far": far, "bottom": bottom, "height": height}
     return layout
+
 
 def periphery(sheet, devices, bit):
     """One bit's divider and drivers below the array: {net: (x, y) where its Metal3 drop starts}."""
@@ -346,11 +345,11 @@ def routes(sheet, layout, ends):
         sheet.rect(METAL[2], left - 0.2, bias_level - 0.2, right + 0.2, bias_level + 0.2)
         sheet.line(f"nbias{bit}", x, y - 0.2, bias_level + 0.2)
         sheet.via(2, x, bias_level)
-        for side, track in ((-1, left), (1, right)):
-            sheet.line(f"nbias{bit}", track, bias_level - 0.2, entry["resistor"] + 0.2)
+        for side, track, height in ((-1, left, entry["a"]), (1, right, entry["b"])):
+            sheet.line(f"nbias{bit}", track, bias_level - 0.2, height + 0.2)
             sheet.via(2, track, bias_level)
-            sheet.via(2, track, entry["resistor"])
-            sheet.rect(METAL[2], side * (entry["far"] - 0.2), entry["resistor"] - 0.2, track + side * 0.2, entry["resistor"] + 0.2)
+            sheet.via(2, track, height)
+            sheet.rect(METAL[2], side * (entry["far"] - 0.2), height - 0.2, track + side * 0.2, height + 0.2)
 
         # g: bar from the driver to the right, up to the band and in under the b plate to the gate line
         x, y = ends[bit]["g"]
