@@ -59,3 +59,12 @@ def test_replace_between_markers():
         results.replace_between("no markers", "new\n", "doc")
     with pytest.raises(results.ResultsError):
         results.replace_between(f"{results.END}\n{results.BEGIN}\n", "new\n", "doc")
+
+
+def test_pending_text(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("herzlock:spec:jitter   not built yet\n\nbench_flow the flow\n")
+    assert results.pending_text(p) == "- `herzlock:spec:jitter`: not built yet\n- `bench_flow`: the flow\n"
+    p.write_text("herzlock:spec:jitter\n")
+    with pytest.raises(results.ResultsError, match="no reason"):
+        results.pending_text(p)

@@ -73,6 +73,7 @@ the corner is typical unless the note names another.
 ## oscillator bench
 - vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
 - every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
+- the buffer bench's code table at fast came out two codes off: a 2 ns oscillator run at fast read code 49 at 16.014 GHz, which settles at 16.174 GHz in a 6 ns run | at -40 C (every corner) the frequency rises after the start with a time constant of about 0.6 ns, as the varactor's gate bias (20 kohm a gate) and the core's base bias recover from the start; over 1.0 to 2.0 ns it reads 50 to 90 MHz low at -40 C, within 8 MHz at 27 and 105 C (6 ns runs at tt, slow and fast, vtune at vmid and 0.90 V) | table runs below 0 C last 4 ns and measure over 3.0 to 4.0 ns (1 to 6 MHz from the 6 ns runs' last ns), the fits' runs 4.5 ns.
 ## closed loop
 - the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
 - with C2 = 0.05 pF each pump pulse moved the pump output by about 0.2 V | C2 had been cut to keep the phase margin with the varactor's capacitance counted in it | C2 = 0.45 pF: 67 to 69 deg of margin in the linear model, about 50 mV a pulse.
@@ -100,4 +101,3 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - attempt 1 (commit 2a0373e): least step 26.2 MHz against 40 (25.2 MHz before its via spines were trimmed), code 0 at 15.98 GHz, code 63 at 13.38 GHz, 813 fF of wiring | each unit had its switch on a column's axis, with source and drain Metal1 widened out to a via spine on each side and the bit's Metal2 gate line running over the finger between them, and the TopMetal1 strips of tp and tn ran side by side up every column: per unit on bit 5, 1.4 fF a to b, 1.2 fF from each of a and b to vss and 0.7 fF to the gate line on top of the switch's own 5.5 fF, which cut the switched capacitance a unit by about 18 %, while 23 fF from tp to tn and 42 fF from tp and tn to vss lowered the whole band | attempt 2: each bit is one band across the tank's axis, bit 0 lowest. Its switches are turned so that their fingers cross the axis, neighbours sharing source or drain; sources leave left and drains right through a short Metal1 neck to one via stack at the inner edge of a Metal5 plate that carries all the bit's capacitors. tp's TopMetal1 lies only over the a plates and tn's only over the b plates, 9 um apart. The gate line runs beside the fingers' right ends and leaves under the b plate; the bias resistors lie beside the plates with their near ends under the plates' outer margins; dividers and drivers stay below the array.
 - attempt 2: least step 40.4 MHz, code 0 at 18.30 GHz, code 63 at 14.36 GHz, 580 fF of wiring, 17,237 um² | per unit on bit 5 the wiring is down to 0.73 fF a to b (0.72 fF of it the switch's own source and drain strips), 0.33 fF to vss and 0.13 fF from b to the gate line, and tp to tn is below Magic's reach; most of the 580 fF sits on the dividers, gate lines and nbias, which are AC grounds. The least step is still the one where bit 0 turns on at the bottom of the band (code 62 to 63), since bit 0 carries 1.09 fF from a to vss against 0.33 fF a unit on bit 5, from the edge of its one-capacitor plate and the via stack of its bias resistor (0.23 fF of it, found by drawing the bank without its resistors) | attempt 3: each bias resistor starts at the bit's lowest exit stack on its side, which it shares, and runs out under the plate, so it needs no via stack of its own.
 - attempt 3: least step 41.0 MHz, code 0 at 18.31 GHz, code 63 at 14.36 GHz, 561 fF of wiring, 14,857 um² | bit 0 now carries 0.87 fF from a and 0.78 fF from b to vss; the rest of that load is the edge of its one-capacitor plate, the switch's own strips and its exits, so the least step still comes where bit 0 turns on (code 62 to 63), and the carry from bit 0 to bit 1 (code 61 to 62) gives 44.4 MHz. tp and tn each keep 9 fF to vss, mostly at the edges of their TopMetal1 | row met; a wider margin would need the schematic (bit 0's trimmed capacitor sized for the drawn loads), not the drawing.
-- the buffer bench's code table at fast came out two codes off: a 2 ns oscillator run at fast read code 49 at 16.014 GHz, which settles at 16.174 GHz in a 6 ns run | at -40 C (every corner) the frequency rises after the start with a time constant of about 0.6 ns, as the varactor's gate bias (20 kohm a gate) and the core's base bias recover from the start; over 1.0 to 2.0 ns it reads 50 to 90 MHz low at -40 C, within 8 MHz at 27 and 105 C (6 ns runs at tt, slow and fast, vtune at vmid and 0.90 V) | table runs below 0 C last 4 ns and measure over 3.0 to 4.0 ns (1 to 6 MHz from the 6 ns runs' last ns), the fits' runs 4.5 ns.
