@@ -101,3 +101,4 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - attempt 1 (commit 2a0373e): least step 26.2 MHz against 40 (25.2 MHz before its via spines were trimmed), code 0 at 15.98 GHz, code 63 at 13.38 GHz, 813 fF of wiring | each unit had its switch on a column's axis, with source and drain Metal1 widened out to a via spine on each side and the bit's Metal2 gate line running over the finger between them, and the TopMetal1 strips of tp and tn ran side by side up every column: per unit on bit 5, 1.4 fF a to b, 1.2 fF from each of a and b to vss and 0.7 fF to the gate line on top of the switch's own 5.5 fF, which cut the switched capacitance a unit by about 18 %, while 23 fF from tp to tn and 42 fF from tp and tn to vss lowered the whole band | attempt 2: each bit is one band across the tank's axis, bit 0 lowest. Its switches are turned so that their fingers cross the axis, neighbours sharing source or drain; sources leave left and drains right through a short Metal1 neck to one via stack at the inner edge of a Metal5 plate that carries all the bit's capacitors. tp's TopMetal1 lies only over the a plates and tn's only over the b plates, 9 um apart. The gate line runs beside the fingers' right ends and leaves under the b plate; the bias resistors lie beside the plates with their near ends under the plates' outer margins; dividers and drivers stay below the array.
 - attempt 2: least step 40.4 MHz, code 0 at 18.30 GHz, code 63 at 14.36 GHz, 580 fF of wiring, 17,237 um² | per unit on bit 5 the wiring is down to 0.73 fF a to b (0.72 fF of it the switch's own source and drain strips), 0.33 fF to vss and 0.13 fF from b to the gate line, and tp to tn is below Magic's reach; most of the 580 fF sits on the dividers, gate lines and nbias, which are AC grounds. The least step is still the one where bit 0 turns on at the bottom of the band (code 62 to 63), since bit 0 carries 1.09 fF from a to vss against 0.33 fF a unit on bit 5, from the edge of its one-capacitor plate and the via stack of its bias resistor (0.23 fF of it, found by drawing the bank without its resistors) | attempt 3: each bias resistor starts at the bit's lowest exit stack on its side, which it shares, and runs out under the plate, so it needs no via stack of its own.
 - attempt 3: least step 41.0 MHz, code 0 at 18.31 GHz, code 63 at 14.36 GHz, 561 fF of wiring, 14,857 um² | bit 0 now carries 0.87 fF from a and 0.78 fF from b to vss; the rest of that load is the edge of its one-capacitor plate, the switch's own strips and its exits, so the least step still comes where bit 0 turns on (code 62 to 63), and the carry from bit 0 to bit 1 (code 61 to 62) gives 44.4 MHz. tp and tn each keep 9 fF to vss, mostly at the edges of their TopMetal1 | row met; a wider margin would need the schematic (bit 0's trimmed capacitor sized for the drawn loads), not the drawing.
+- the loop and drift rows, moved into a file included ahead of the locked limits so that their long chains would start first, still started after the oscillator's and model's jobs (CI run of 2740f29, watched at minute 8) | signoff merges the locked limits file first whatever the include order ("the specification's go first") and starts its runs in the merged rows' order | taken back; the loop bench's chain waits for about ten earlier jobs, and the core slots keep those from holding more than the machine's cores.
