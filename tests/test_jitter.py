@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.herz import jitter
+from benches.herz.measure import MeasureError
+
+PERIOD = 62.5e-12
+T0 = 1.0e-9
+
+
+# ---- IMPULSE SENSITIVITY
+
+def tank_crossings(isf, plan, t_end, duty_shift=0.3e-12):
+    """Rising and falling zero crossings of an oscillator whose phase advances by isf(x) q at
+    each kick of the plan (x the kick's phase after the last rising crossing)."""
+    rises, falls = [], []
+    shift, j, k = 0.0, 0, 0
+    while k * PERIOD - shift <= t_end:
+        t_rise = k * PERIOD - shift
+        t_fall = t_rise + PERIOD / 2 + duty_shift
+        while j < len(plan) and plan[j][0] < t_rise + PERIOD:
+            t_kick, q = plan[j]
+            step = isf(2 * math.pi * (t_kick - t_rise) / PERIOD) * q * PERIOD / (2 * math.pi)
+            if t_kick < t_fall:
+                t_fall -= step
+            shift += step
+            j += 1
+        rises.append(t_rise)
+        falls.append(t_fall)
+        k += 1
+    return np.array(rises), np.array(falls)
+
+
+def test_sinusoidal_isf_recovered():
+    amp, theta = 4e12, 0.7                     # rad/C: 8 mrad for a 2 fC kick
+    isf = lambda x: amp * math.cos(x + theta)  # noqa: E731
+    plan = jitter.kick_plan(T0, PERIOD)
+    rises, falls = tank_crossings(isf, plan, plan[-1][0] + 12 * PERIOD)
+    phases, sens = jitter.kick_response(rises, falls, plan)
+    assert len(sens) == jitter.KICKS
+    for x, h in zip(phases, sens):
+        assert h == pytest.approx(isf(x), abs=0.01 * amp)
+    c = jitter.fourier_fit(phases, sens)
+    order = jitter.ISF_ORDER
+    assert abs(c[order]) < 0.01 * amp
+    assert c[order + 1] == pytest.approx(amp / 2 * np.exp(1j * theta), abs=0.01 * amp)
+
+
+def test_sign_of_sensitivity_follows_the_phase_advance():
+    plan = jitter.kick_plan(T0, PERIOD)
+    rises, falls = tank_crossings(lambda x: 3e12, plan, plan[-1][0] + 12 * PERIOD)
+    _, sens = jitter.kick_response(rises, falls, plan)
+    assert np.all(sens == pytest.approx(3e12, rel=0.01))
+
+
+def test_white_noise_through_sinusoidal_isf_gives_closed_form():
+    # h(x) = H cos x, white current noise W: L(f) = H^2 W / (4 (2 pi f)^2)
+    amp, white = 5e12, 1e-22
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    f = np.array([1e5, 1e6, 1e8])
+    base = np.full((k, 3), white)
+    harm = np.full((k, jitter.HARMONICS), white)
+    s_phi = jitter.oscillator_phase_noise(amp * np.cos(phases), phases, np.ones(k),
+                                          [1e5, 1e6, 1e8], base, harm, 16e9, f)
+    assert s_phi / 2 == pytest.approx(amp ** 2 * white / (4 * (2 * math.pi * f) ** 2), rel=1e-6)
+
+
+def test_dc_isf_term_takes_the_baseband_noise():
+    # h(x) = H0: only the baseband noise counts, S_phi = H0^2 S(f) / (2 pi f)^2
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    f = np.array([1e5, 1e6])
+    base = np.tile([1e-20, 1e-21], (k, 1))
+    harm = np.zeros((k, jitter.HARMONICS))
+    s_phi = jitter.oscillator_phase_noise(np.full(k, 2e12), phases, np.ones(k), f, base, harm,
+                                          16e9, f)
+    assert s_phi == pytest.approx(4e24 * np.array([1e-20, 1e-21]) / (2 * math.pi * f) ** 2)
+
+
+def test_common_mode_sign_cancels_the_dc_term():
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    signs = np.where(np.arange(k) < k // 2, 1.0, -1.0)
+    base = np.full((k, 1), 1e-20)
+    harm = np.zeros((k, jitter.HARMONICS))
+    s_phi = jitter.oscillator_phase_noise(np.full(k, 2e12), phases, signs, [1e6], base, harm,
+                                          16e9, np.array([1e6]))
+    assert s_phi[0] < 1e-30
+
+
+# ---- INTEGRALS
+
+def test_white_phase_noise_integral():
+    s = 1e-13                                   # rad^2/Hz, flat over the band
+    f = np.logspace(5, 8, 301)
+    want = math.sqrt(s * (1e8 - 1e5)) / (2 * math.pi * jitter.F_OUT)
+    assert jitter.integrate_jitter(f, np.full_like(f, s)) == pytest.approx(want, rel=1e-9)
+
+
+def test_powerlaw_integral_of_one_over_f_squared():
+    f = np.logspace(5, 8, 7)
+    assert jitter.powerlaw_integral(f, 1e-2 / f ** 2) == pytest.approx(1e-2 * (1e-5 - 1e-8),
+                                                                        rel=1e-9)
+
+
+def test_white_edge_noise_folds_into_twice_its_variance_over_the_rate():
+    freq = np.logspace(5, 11, 31)
+    s_v, slew, rate = 1e-18, 2e10, 500e6
+    got = jitter.edge_timing_psd(freq, np.full_like(freq, s_v), slew, 0.5, rate,
+                                 np.array([1e6, 1e7]))
+    sigma2 = s_v * (1e11 - rate / 2) / slew ** 2
+    assert got == pytest.approx(2 * sigma2 / rate + s_v / slew ** 2, rel=1e-6)
+
+
+def test_reference_floor_reaches_the_output_times_n_squared_in_band():
+    params = {"r1": 11e3, "c1": 54e-12, "c2": 0.5e-12, "r3": 500.0, "c3": 0.1e-12, "n_div": 32}
+    _, h = jitter.loop_transfers(params, 240e-6, 400e6, np.array([1e4, 1e9]))
+    assert abs(h[0]) == pytest.approx(32, rel=1e-3)
+    assert abs(h[1]) < 1
+
+
+# ---- .NOISE OUTPUT
+
+def write_raw(path, names, rows, points=None):
+    rows = np.asarray(rows, dtype="<f8")
+    head = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points or rows.shape[0]}",
+            "Variables:"]
+    head += [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + rows.tobytes())
+
+
+NAMES = ["frequency", "onoise_spectrum", "onoise_r.xlpf.xr1", "onoise_n.xcp.xm1.nsg13_lv_nmos",
+         "onoise_n.xcp.xm1.nsg13_lv_nmos_idid", "onoise_n.xcp.xm1.nsg13_lv_nmos_flicker"]
+
+
+def good_rows():
+    r1, white, flick = 3e-9, 4e-9, np.array([12e-9, 4e-9])
+    dev = np.sqrt(white ** 2 + flick ** 2)
+    total = np.sqrt(r1 ** 2 + dev ** 2)
+    return [[1e5, total[0], r1, dev[0], white, flick[0]],
+            [1e6, total[1], r1, dev[1], white, flick[1]]]
+
+
+def test_noise_devices_reads_each_device_and_its_flicker(tmp_path):
+    write_raw(tmp_path / "n.raw", NAMES, good_rows())
+    freq, dev = jitter.noise_devices(tmp_path / "n.raw")
+    assert list(freq) == [1e5, 1e6]
+    assert set(dev) == {"xlpf.xr1", "xcp.xm1.nsg13_lv_nmos"}
+    white, flick = dev["xcp.xm1.nsg13_lv_nmos"]
+    assert white == pytest.approx([16e-18, 16e-18])
+    assert flick == pytest.approx([144e-18, 16e-18])
+    assert dev["xlpf.xr1"][0] == pytest.approx([9e-18, 9e-18])
+
+
+def test_missing_noise_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such raw file"):
+        jitter.noise_devices(tmp_path / "none.raw")
+
+
+def test_truncated_noise_output_fails(tmp_path):
+    write_raw(tmp_path / "n.raw", NAMES, good_rows(), points=3)
+    with pytest.raises(MeasureError, match="bytes of data"):
+        jitter.noise_devices(tmp_path / "n.raw")
+
+
+def test_noise_output_whose_devices_do_not_add_up_fails(tmp_path):
+    rows = good_rows()
+    rows[1][1] *= 2
+    write_raw(tmp_path / "n.raw", NAMES, rows)
+    with pytest.raises(MeasureError, match="does not add up"):
+        jitter.noise_devices(tmp_path / "n.raw")
+
+
+def test_noise_output_without_contributions_fails(tmp_path):
+    write_raw(tmp_path / "n.raw", NAMES[:2], [r[:2] for r in good_rows()])
+    with pytest.raises(MeasureError, match="no device contributions"):
+        jitter.noise_devices(tmp_path / "n.raw")
+
+
+def test_text_in_place_of_a_raw_file_fails(tmp_path):
+    (tmp_path / "n.raw").write_text("frequency onoise_spectrum\n1e5 1e-9\n")
+    with pytest.raises(MeasureError, match="not a binary raw file"):
+        jitter.noise_devices(tmp_path / "n.raw")
+
+
+# ---- FROZEN BIAS POINTS
+
+def test_frozen_deck_refuses_klu():
+    with pytest.raises(MeasureError, match="KLU"):
+        jitter.frozen_deck(".option method=trap klu\n", {"a": 0.5})
+
+
+def test_nodes_driven_by_sources_are_not_frozen():
+    deck = "vvcc vcc 0 1.5\nvm x y 0\nr1 a b 1k\n"
+    held = jitter.held_nodes(deck)
+    assert {"vcc", "y"} <= held and "x" not in held and "a" not in held
