@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches.herz import jitter
+from benches.herz import fits, jitter
 from benches.herz.measure import MeasureError
 
 PERIOD = 62.5e-12
@@ -120,6 +121,19 @@ def test_reference_floor_reaches_the_output_times_n_squared_in_band():
     _, h = jitter.loop_transfers(params, 240e-6, 400e6, np.array([1e4, 1e9]))
     assert abs(h[0]) == pytest.approx(32, rel=1e-3)
     assert abs(h[1]) < 1
+
+
+def test_loop_agrees_with_the_linear_model():
+    # herzlock_model tests/cases/model_params_tt.txt linear: code 41, bandwidth 8.37646 MHz,
+    # peaking 0.340414 dB, Kvco 460.818 MHz/V, Icp 239.958 uA
+    params = fits.read_params(Path(__file__).parent / "cases/model_params_tt.txt")
+    lock = jitter.loop_point(params, 41)
+    assert lock["kvco"] == pytest.approx(460.818e6, rel=1e-5)
+    assert lock["icp"] == pytest.approx(239.958e-6, rel=1e-5)
+    assert jitter.bandwidth_hz(params, lock["icp"], lock["kvco"]) == pytest.approx(8.37646e6,
+                                                                                 rel=1e-3)
+    _, h = jitter.loop_transfers(params, lock["icp"], lock["kvco"], np.logspace(5, 8, 3001))
+    assert 20 * math.log10(np.max(np.abs(h)) / 32) == pytest.approx(0.340414, abs=1e-3)
 
 
 # ---- .NOISE OUTPUT

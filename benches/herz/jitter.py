@@ -459,13 +459,18 @@ def loop_transfers(params: dict, icp: float, kvco: float, f):
 
 
 def bandwidth_hz(params: dict, icp: float, kvco: float) -> float:
+    """Where |H / N| falls through -3 dB, interpolated in log frequency as the linear model
+    does."""
     f = np.logspace(4, 10, 6001)
     _, h = loop_transfers(params, icp, kvco, f)
-    mag = np.abs(h) / params["n_div"]
-    below = np.nonzero(mag < 1 / math.sqrt(2))[0]
+    db = 20 * np.log10(np.abs(h) / params["n_div"])
+    minus3 = 20 * math.log10(1 / math.sqrt(2))
+    below = np.nonzero((db[:-1] >= minus3) & (db[1:] < minus3))[0]
     if len(below) == 0:
         raise MeasureError("the closed loop does not fall 3 dB below 10 GHz")
-    return float(f[below[0]])
+    k = int(below[0])
+    x = (db[k] - minus3) / (db[k] - db[k + 1])
+    return float(10 ** (math.log10(f[k]) + x * math.log10(f[k + 1] / f[k])))
 
 
 def integrate_jitter(f, s_phi) -> float:
