@@ -15,7 +15,7 @@ BUILD      := build
 CORNER     ?= tt
 
 .PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
-        layout signoff pending plots clean
+        layout flow signoff pending plots clean
 
 all: test
 
@@ -138,6 +138,11 @@ test-py: deps
 
 test: deps test-model logic
 	$(PYTHON) -m pytest tests
+
+# ---- logic flow --------------------------------------------------------------------------
+# The kit's stock OpenROAD flow on the logic (ORFS, ihp-sg13g2), once.
+flow: deps
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # ---- layout ------------------------------------------------------------------------------
 # The drawn bank: build/layout/capbank.gds (never committed); `make plots` redraws its picture.

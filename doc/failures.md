@@ -102,3 +102,17 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - attempt 2: least step 40.4 MHz, code 0 at 18.30 GHz, code 63 at 14.36 GHz, 580 fF of wiring, 17,237 um² | per unit on bit 5 the wiring is down to 0.73 fF a to b (0.72 fF of it the switch's own source and drain strips), 0.33 fF to vss and 0.13 fF from b to the gate line, and tp to tn is below Magic's reach; most of the 580 fF sits on the dividers, gate lines and nbias, which are AC grounds. The least step is still the one where bit 0 turns on at the bottom of the band (code 62 to 63), since bit 0 carries 1.09 fF from a to vss against 0.33 fF a unit on bit 5, from the edge of its one-capacitor plate and the via stack of its bias resistor (0.23 fF of it, found by drawing the bank without its resistors) | attempt 3: each bias resistor starts at the bit's lowest exit stack on its side, which it shares, and runs out under the plate, so it needs no via stack of its own.
 - attempt 3: least step 41.0 MHz, code 0 at 18.31 GHz, code 63 at 14.36 GHz, 561 fF of wiring, 14,857 um² | bit 0 now carries 0.87 fF from a and 0.78 fF from b to vss; the rest of that load is the edge of its one-capacitor plate, the switch's own strips and its exits, so the least step still comes where bit 0 turns on (code 62 to 63), and the carry from bit 0 to bit 1 (code 61 to 62) gives 44.4 MHz. tp and tn each keep 9 fF to vss, mostly at the edges of their TopMetal1 | row met; a wider margin would need the schematic (bit 0's trimmed capacitor sized for the drawn loads), not the drawing.
 - the loop and drift rows, moved into a file included ahead of the locked limits so that their long chains would start first, still started after the oscillator's and model's jobs (CI run of 2740f29, watched at minute 8) | signoff merges the locked limits file first whatever the include order ("the specification's go first") and starts its runs in the merged rows' order | taken back; the loop bench's chain waits for about ten earlier jobs, and the core slots keep those from holding more than the machine's cores.
+## spur bench
+- the first run in lock failed its operating point at tt ("timestep too small" at the bias cell) | with hold low the pump's output has no DC path (C1, C2 and osc_div's input), and a plain `op` ignores the .ic lines that pin it | the start is taken from the transient's own operating point (a 2 ps transient), where the .ic lines hold.
+- at slow the operating point still failed with KLU (vdd at 1e6 V in source stepping) | not found | the bench's runs use ngspice's default sparse solver, which solves every corner (1.05 s of CPU a ns of loop at slow, against 1.16 with KLU at tt).
+- the first 150-cycle run at tt started with vtune 0.3 V above its preset and read the reference spur within 0.5 dB only after 60 cycles | the .ic meant to leave both detector halves idle named the half's internal node (xhu.y) for its port (yu); ngspice ignored it with a warning | .ic on yu and yd; the bench fails when ngspice reports an .ic on a node that does not exist.
+- at fast vtune fell 0.34 V before the first edge | the feedback was high at t = 0, so the down half's clock was high at the operating point (as in the behavioural loop's note above) | the first reference edge at 0.7 ns, so that both clocks start low.
+- the 250 MHz spur read -83 to -91 dBc at a 25 ps largest step, -73.8 dBc at 10 ps (tt, 60 cycles) | the 250 MHz ripple comes from edges that alternate by fractions of a ps (the logic clock's divider loads refo differently in each state, DR-15), which the coarse step does not resolve | 10 ps, as in the settling runs.
+- over one 8 ns period of the ripple the 125 MHz spur read -36 dBc where two periods give -97 dBc | over one period the quadratic fitted for the loop's own settling and the 125 MHz harmonic are nearly the same function | the ripple is read over two periods (16 ns).
+- a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); the reading from the fourth cycle then lies within 0.3 dB (reference spur) and 0.9 dB (250 MHz) of the 60th at tt.
+- the table's lock point at tt moved from 0.532 to 0.584 V, and its code from 40 to 42, between two runs an hour apart | the bank's schematic lost its wire loads (2a0373e) in between | without mismatch the bench fails when its code meets 16 GHz more than 25 mV from the table's point, and the table is made again by its own bench (spur_table) after each change of the oscillator.
+- under mismatch at tt the table's code met 16 GHz anywhere from 0.52 to 0.87 V (5 of 10 samples more than 50 mV from the table's point, which the first bench refused) | mismatch of the varactor and of vvar's replica moves the tank by up to 130 MHz, more than a bank step, where the search would pick a neighbouring code | the bench keeps the corner's code and measures the gain on two runs 50 mV apart about the lock point wherever it lies in the window (a third run when the first misses it by more than 25 mV).
+## logic flow
+- detailed routing ran 16 to 18 core-minutes (the whole flow 21 to 22) | with the kit notes' 0.3 layer adjustment the first routing pass left about 900 Metal2 spacing and short violations, and each pass costs 2 to 4 core-minutes | layer adjustment 0.7 (about 500 violations after the first pass, four passes) and `-no_pin_access` in detailed routing: 11.1 core-minutes (flow bench at 05c14f2); CUGR global routing was tried and taken back (one pass of its detailed routing ran 10 core-minutes).
+- the per-corner slack hook stopped the final report (STA-0562) | this OpenROAD's `report_worst_slack` has no `-corner` option | `report_checks -path_delay min_max -scenes CORNER`.
+- plain asynchronous clock groups erased the crossings' bounds | the groups cut every clk/cnt_clk path, so a `set_max_delay` on a synchroniser found no path | `-allow_paths`, so the listed crossings keep their bound and any other crossing stays timed (the first check found exactly the listed flops).
