@@ -1,6 +1,7 @@
 # herzlock: one Makefile drives the benches, the logic, the model and the tests.
 #   make loop      the main job: the whole transistor loop at typical, printing its lock figures
 #   make two-run   the loop bench of CI at one corner (CORNER=slow make two-run)
+#   make jitter    the jitter estimate alone at one corner (CORNER=slow make jitter)
 #   make test      the project's own tests (measurements, model, logic bench)
 #   make signoff   the layout, the pending list, then signoff run, whole, on every configuration
 # Both `make loop` and `make test` install what they need first (make deps).
@@ -15,7 +16,7 @@ BUILD      := build
 CORNER     ?= tt
 
 .PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
-        layout flow signoff pending plots clean
+        layout flow jitter jitter-plot signoff pending plots clean
 
 all: test
 
@@ -39,6 +40,12 @@ two-run: deps
 
 vco: deps
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+jitter: deps
+	$(SIGNOFF) sim $(CONFIG) jitter --corner $(CORNER)
+
+jitter-plot: deps
+	$(SIGNOFF) sim $(CONFIG) jitter_plot --corner slow
 
 # gm/ID of sg13_lv and fT/IC of npn13G2 at typical; doc/sizing.md is generated from them.
 sizing: deps

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import vco  # noqa: E402
-from benches.herz import bands, decks, fits, measure, settle, spice  # noqa: E402
+from benches.herz import bands, decks, fits, jitter, measure, settle, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build/model/herzlock_model"
@@ -320,6 +320,12 @@ def bench_model(env: dict, work: Path) -> int:
     for name in ("fit_error_mhz", "fit_error_code", "fit_flagged", "pfd_offset_ps",
                  "fit_cpu_s"):
         print(spice.figure(name, need(report, name)[0]))
+    if env["corner"] == "slow":
+        # jitter at slow alone: an estimate from simulated sensitivities and device noise
+        noise = jitter.jitter(env, params, int(need(report, "code")[0]), work / "jitter")
+        noise["jitter_core_min"] = noise.pop("cpu_core_min")
+        for name, val in noise.items():
+            print(spice.figure(name, val))
     return 0
 
 

@@ -116,3 +116,9 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - detailed routing ran 16 to 18 core-minutes (the whole flow 21 to 22) | with the kit notes' 0.3 layer adjustment the first routing pass left about 900 Metal2 spacing and short violations, and each pass costs 2 to 4 core-minutes | layer adjustment 0.7 (about 500 violations after the first pass, four passes) and `-no_pin_access` in detailed routing: 11.1 core-minutes (flow bench at 05c14f2); CUGR global routing was tried and taken back (one pass of its detailed routing ran 10 core-minutes).
 - the per-corner slack hook stopped the final report (STA-0562) | this OpenROAD's `report_worst_slack` has no `-corner` option | `report_checks -path_delay min_max -scenes CORNER`.
 - plain asynchronous clock groups erased the crossings' bounds | the groups cut every clk/cnt_clk path, so a `set_max_delay` on a synchroniser found no path | `-allow_paths`, so the listed crossings keep their bound and any other crossing stays timed (the first check found exactly the listed flops).
+## jitter estimate
+- `.noise` aborted with "ac input not found" | the input source had no AC value | the inputs carry `ac 1`.
+- "no such plot named ac1" | ngspice numbers its plots across analyses (ac4 and ac5 after two noise analyses) | each plot is written right after its analysis.
+- the TSPC stage gave 0.9 ps an edge | its dynamic node, held only by its choke, gathered noise over about 0.5 ns instead of its 70 ps edge | below slew / (2 pi swing) the spectrum is held flat: 92 fs.
+- the oscillator tail's share swings from 0.56 ps at tt to 0.07 ps at slow | it rests on a few degrees of offset between the sensitivity and the pair's switching (+5 deg at tt, -3 deg at slow), and .noise gives magnitudes only, so the tail, base-bias and bias-cell devices take the sign of v(b1) - v(b2) | open: xrr (36 kohm in the tail reference's base) turns its thermal noise straight into tail current, about 1.4 nA/sqrt(Hz) referred to the tank, most of the typical figure; a capacitor on vbr or a smaller xrr would cut it.
+
