@@ -266,11 +266,11 @@ def transistor_run(env: dict, folder: Path, code: int, v_preset: float, pre: dic
             "data": data, "cpu_s": spice.cpu_seconds(log)}
 
 
-def power_w(env: dict, data: dict, cycles: int) -> float:
+def power_w(env: dict, data: dict, cycles: int, supplies=("vcc", "vdd")) -> float:
+    """Mean power over the run's last `cycles` reference cycles, from the supplies named."""
     t = data["time"]
-    return measure.mean_power_w(t, {"vcc": data["i(vvcc)"], "vdd": data["i(vvdd)"]},
-                                {"vcc": env["vcc"], "vdd": env["vdd"]},
-                                t[-1] - cycles * T_REF, t[-1])
+    return measure.mean_power_w(t, {s: data[f"i(v{s})"] for s in supplies},
+                                {s: env[s] for s in supplies}, t[-1] - cycles * T_REF, t[-1])
 
 
 # ---- SETTLING RUNS (two-run form, oscillator and dividers behavioural)
@@ -374,6 +374,9 @@ def bench_loop(env: dict, work: Path) -> int:
     print(spice.figure("slips", slips))
     print(spice.figure("correction_ok", correction))
     print(spice.figure("power_mw", power_w(env, long["data"], CYCLES_POWER) * 1e3))
+    for supply in ("vcc", "vdd"):
+        print(spice.figure(f"power_{supply}_mw",
+                           power_w(env, long["data"], CYCLES_POWER, (supply,)) * 1e3))
     print(spice.figure("model_error_pct", error_pct))
     for k, v in figs_s.items():
         print(spice.figure(f"settle_{k}_lock_ppm", v["lock_ppm"]))
