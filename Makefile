@@ -16,7 +16,7 @@ BUILD      := build
 CORNER     ?= tt
 
 .PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
-        layout flow jitter jitter-plot signoff pending plots clean
+        layout flow jitter jitter-plot crossings signoff pending plots clean
 
 all: test
 
@@ -59,6 +59,22 @@ CELL_BENCHES := coil vco_core capbank varactor outbuf cml_div2 cml2cmos tspc_div
                 cp lpf bias divider hold
 cells: deps
 	@for b in $(CELL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+# ---- crossings -------------------------------------------------------------------------
+# The crossing corners of benches/crossings/crossings.toml, once and outside CI
+# (doc/crossings.md): every cell bench at each, tspc_div2 (MOS alone) at the first two, hold
+# at slow_cold. About 60 core-minutes; a missed row fails the target after every run.
+CROSSINGS     := benches/crossings/crossings.toml
+CROSS_CORNERS := slow_cold fast_hot_low rc_wcs_ff rc_bcs_ss
+CROSS_BENCHES := vco_core capbank varactor outbuf cml2cmos refbuf pfd cp lpf bias divider
+crossings: deps
+	@status=0; \
+	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$b --corner $$c || status=1; done; done; \
+	for c in slow_cold fast_hot_low; do \
+	  $(SIGNOFF) sim $(CROSSINGS) tspc_div2 --corner $$c || status=1; done; \
+	$(SIGNOFF) sim $(CROSSINGS) hold --corner slow_cold || status=1; \
+	exit $$status
 
 # ---- model -------------------------------------------------------------------------------
 # The event model links the Verilated herzlock_ctrl (a library built once into build/model/vobj).
