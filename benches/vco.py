@@ -122,16 +122,16 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
 
 def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
-                direct: bool = False, critical: bool = False) -> dict:
+                direct: bool = False, critical: bool = False, prio: int = 1) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS; with chain, also whether the CML chain's
     output has the period of 16 tank cycles (its last whole period over 2 ns). vtune: a voltage
     or VMID (deck()). nice: the run's priority (0 by default: signoff holds the oscillator's
     jobs in its slots, and a niced bench there would keep the rest waiting). critical: a run
-    on the loop bench's critical chain (spice.run)."""
+    on the loop bench's critical chain; prio: its place in the queue for a core (spice.run)."""
     t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain), folder,
-                  ["wave.txt"], nice=nice, critical=critical)
+                  ["wave.txt"], nice=nice, critical=critical, prio=prio)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -143,7 +143,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain),
-                  folder, ["wave.txt"], nice=nice, critical=critical)
+                  folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank = data["tank"]
@@ -197,9 +197,11 @@ def main() -> int:
     full = full_table(env)
     codes = list(bands.CODES) if full else list(CARRY_CODES)
     ends = [(c, n, v) for c in codes for n, v in (("lo", V_LO), ("hi", V_HI))]
-    chain_jobs = [lambda c=c, v=v: measure_run(env, work / f"chain_c{c:02d}_{v:.2f}", c, v, True)
+    bulk = spice.BULK     # the table's runs fill the cores that other benches leave
+    chain_jobs = [lambda c=c, v=v: measure_run(env, work / f"chain_c{c:02d}_{v:.2f}", c, v, True,
+                                               prio=bulk)
                   for c, v in CHAIN_POINTS]
-    jobs = [lambda c=c, n=n, v=v: measure_run(env, work / f"c{c:02d}_{n}", c, v)
+    jobs = [lambda c=c, n=n, v=v: measure_run(env, work / f"c{c:02d}_{n}", c, v, prio=bulk)
             for c, n, v in ends]
     found = spice.run_many(chain_jobs + jobs)
     chain, table_runs = found[:len(chain_jobs)], found[len(chain_jobs):]
@@ -209,8 +211,9 @@ def main() -> int:
     mid_codes = bands.mid_candidates(lo, hi, F_TARGET, MID_SPREAD)
     extra = [(c, n, v) for c in mid_codes if c not in lo
              for n, v in (("lo", V_LO), ("hi", V_HI))]
-    jobs = [lambda c=c: measure_run(env, work / f"c{c:02d}_mid", c, VMID) for c in mid_codes]
-    jobs += [lambda c=c, n=n, v=v: measure_run(env, work / f"c{c:02d}_{n}", c, v)
+    jobs = [lambda c=c: measure_run(env, work / f"c{c:02d}_mid", c, VMID, prio=bulk)
+            for c in mid_codes]
+    jobs += [lambda c=c, n=n, v=v: measure_run(env, work / f"c{c:02d}_{n}", c, v, prio=bulk)
              for c, n, v in extra]
     found = spice.run_many(jobs)
     mid_runs = found[:len(mid_codes)]
@@ -244,7 +247,8 @@ def main() -> int:
     if full:
         code = fig["code_16g"]
         sweep = np.round(np.arange(V_LO, V_HI + 1e-9, GAIN_STEP), 4)
-        jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN)
+        jobs = [lambda v=v: measure_run(env, work / f"k{code:02d}_{v:.3f}", code, v, False, T_GAIN,
+                                        prio=bulk)
                 for v in sweep]
         gain = bands.gain_at_lock(sweep, [r["f"] for r in spice.run_many(jobs)], F_TARGET)
         for name in ("kvco_lock_mhz_per_v", "kvco_mean_mhz_per_v", "kvco_peak_over_mean",

@@ -12,6 +12,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
@@ -57,36 +58,77 @@ ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown s
                       re.IGNORECASE)
 
 
+BULK = 2      # priority of the oscillator bench's band-table runs: after every other bench's
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _waiting(queue: Path) -> list[str]:
+    """The queue's tickets in order (priority, then arrival); a dead process's are removed."""
+    names = []
+    for name in sorted(os.listdir(queue)):
+        try:
+            pid = int(name.split(".")[2])
+        except (IndexError, ValueError):
+            continue
+        if _alive(pid):
+            names.append(name)
+        else:
+            (queue / name).unlink(missing_ok=True)
+    return names
+
+
 @contextmanager
-def core_slot(skip: bool = False):
-    """Holds one of the machine's cores for an ngspice run: signoff runs up to eight benches
-    side by side, each with its own pool of runs, so the runs of every bench wait here for one
-    of os.cpu_count() slots (a lock file each under build/slots) instead of sharing the cores
-    four and five to one. skip: a run on the loop bench's critical chain, which takes a core
-    of its own without waiting."""
+def core_slot(skip: bool = False, prio: int = 1):
+    """Holds one of the machine's cores for an ngspice run. signoff runs up to eight benches
+    side by side, each with its own pool of runs; here every run waits in one queue for one of
+    os.cpu_count() slots (a lock file each under build/slots), instead of the benches sharing
+    the cores four and five to one. The queue is a folder of tickets named by priority and
+    arrival; the first cpu_count() waiters in it try the slots. prio: 1 for most runs, BULK for
+    the oscillator bench's table, which then fills the cores that other benches leave. skip: a
+    run on the loop bench's critical chain, which takes a core of its own without waiting."""
     if skip:
         yield
         return
-    SLOTS.mkdir(parents=True, exist_ok=True)
+    queue = SLOTS / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     n = os.cpu_count() or 2
-    while True:
-        for k in range(n):
-            fh = open(SLOTS / f"core{k}", "w")
-            try:
-                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                fh.close()
-                continue
-            try:
-                yield
-            finally:
-                fh.close()
-            return
-        time.sleep(0.2)
+    ticket = queue / f"{prio}.{time.time_ns():020d}.{os.getpid()}.{threading.get_ident()}"
+    ticket.touch()
+    held = None
+    try:
+        while held is None:
+            waiting = _waiting(queue)
+            if ticket.name in waiting[:n]:
+                for k in range(n):
+                    fh = open(SLOTS / f"core{k}", "w")
+                    try:
+                        fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        fh.close()
+                        continue
+                    held = fh
+                    break
+            if held is None:
+                time.sleep(0.1)
+        ticket.unlink(missing_ok=True)
+        yield
+    finally:
+        ticket.unlink(missing_ok=True)
+        if held is not None:
+            held.close()
 
 
 def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600,
-        nice: int = 0, critical: bool = False) -> str:
+        nice: int = 0, critical: bool = False, prio: int = 1) -> str:
     """Write deck_text to folder/run.sp and run ngspice in batch mode there, in a core slot
     (core_slot; critical: the loop bench's critical chain, without waiting).
 
@@ -100,7 +142,7 @@ def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 360
         (folder / name).unlink(missing_ok=True)
     try:
         cmd = (["nice", "-n", str(nice)] if nice > 0 else []) + ["ngspice", "-b", "run.sp"]
-        with core_slot(critical):
+        with core_slot(critical, prio):
             proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True,
                                   timeout=timeout_s)
     except subprocess.TimeoutExpired:

@@ -109,7 +109,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - at fast vtune fell 0.34 V before the first edge | the feedback was high at t = 0, so the down half's clock was high at the operating point (as in the behavioural loop's note above) | the first reference edge at 0.7 ns, so that both clocks start low.
 - the 250 MHz spur read -83 to -91 dBc at a 25 ps largest step, -73.8 dBc at 10 ps (tt, 60 cycles) | the 250 MHz ripple comes from edges that alternate by fractions of a ps (the logic clock's divider loads refo differently in each state, DR-15), which the coarse step does not resolve | 10 ps, as in the settling runs.
 - over one 8 ns period of the ripple the 125 MHz spur read -36 dBc where two periods give -97 dBc | over one period the quadratic fitted for the loop's own settling and the 125 MHz harmonic are nearly the same function | the ripple is read over two periods (16 ns).
-- a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); the reading from the fourth cycle then lies within 0.3 dB (reference spur) and 0.9 dB (250 MHz) of the 60th at tt.
+- a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); read from the second cycle, the reference spur then lies within 0.3 dB of a read after 60 cycles at tt, the 250 MHz spur 1.9 dB under it (0.9 dB from the fourth cycle, which CI's time does not allow).
 - the table's lock point at tt moved from 0.532 to 0.584 V, and its code from 40 to 42, between two runs an hour apart | the bank's schematic lost its wire loads (2a0373e) in between | without mismatch the bench fails when its code meets 16 GHz more than 25 mV from the table's point, and the table is made again by its own bench (spur_table) after each change of the oscillator.
 - under mismatch at tt the table's code met 16 GHz anywhere from 0.52 to 0.87 V (5 of 10 samples more than 50 mV from the table's point, which the first bench refused) | mismatch of the varactor and of vvar's replica moves the tank by up to 130 MHz, more than a bank step, where the search would pick a neighbouring code | the bench keeps the corner's code and measures the gain on two runs 50 mV apart about the lock point wherever it lies in the window (a third run when the first misses it by more than 25 mV).
 ## logic flow
@@ -122,3 +122,4 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - the TSPC stage gave 0.9 ps an edge | its dynamic node, held only by its choke, gathered noise over about 0.5 ns instead of its 70 ps edge | below slew / (2 pi swing) the spectrum is held flat: 92 fs.
 - the oscillator tail's share swings from 0.56 ps at tt to 0.07 ps at slow | it rests on a few degrees of offset between the sensitivity and the pair's switching (+5 deg at tt, -3 deg at slow), and .noise gives magnitudes only, so the tail, base-bias and bias-cell devices take the sign of v(b1) - v(b2) | open: xrr (36 kohm in the tail reference's base) turns its thermal noise straight into tail current, about 1.4 nA/sqrt(Hz) referred to the tank, most of the typical figure; a capacitor on vbr or a smaller xrr would cut it.
 
+- the model bench at tt stopped at its 30-minute limit in a CI run made beside other work (CI run of 2740f29) | its fit's runs waited for cores among the oscillator bench's many table runs, each job's runs taking a core in turn | runs queue for a core by priority, then arrival, the oscillator's table last (benches/herz/spice.py), and every bench's limit is at least the whole CI's time.
