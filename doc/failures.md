@@ -109,7 +109,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - at fast vtune fell 0.34 V before the first edge | the feedback was high at t = 0, so the down half's clock was high at the operating point (as in the behavioural loop's note above) | the first reference edge at 0.7 ns, so that both clocks start low.
 - the 250 MHz spur read -83 to -91 dBc at a 25 ps largest step, -73.8 dBc at 10 ps (tt, 60 cycles) | the 250 MHz ripple comes from edges that alternate by fractions of a ps (the logic clock's divider loads refo differently in each state, DR-15), which the coarse step does not resolve | 10 ps, as in the settling runs.
 - over one 8 ns period of the ripple the 125 MHz spur read -36 dBc where two periods give -97 dBc | over one period the quadratic fitted for the loop's own settling and the 125 MHz harmonic are nearly the same function | the ripple is read over two periods (16 ns).
-- a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); read from the second cycle, the reference spur then lies within 0.3 dB of a read after 60 cycles at tt, the 250 MHz spur 1.9 dB under it (0.9 dB from the fourth cycle, which CI's time does not allow).
+- a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); read from the first or second cycle, the reference spur then lies within 0.3 dB (tt) and 1.2 dB (fast) of a read after 60 cycles, the 250 MHz spur within 1.9 dB (0.9 dB from the fourth cycle, which CI's time does not allow).
 - the table's lock point at tt moved from 0.532 to 0.584 V, and its code from 40 to 42, between two runs an hour apart | the bank's schematic lost its wire loads (2a0373e) in between | without mismatch the bench fails when its code meets 16 GHz more than 25 mV from the table's point, and the table is made again by its own bench (spur_table) after each change of the oscillator.
 - under mismatch at tt the table's code met 16 GHz anywhere from 0.52 to 0.87 V (5 of 10 samples more than 50 mV from the table's point, which the first bench refused) | mismatch of the varactor and of vvar's replica moves the tank by up to 130 MHz, more than a bank step, where the search would pick a neighbouring code | the bench keeps the corner's code and measures the gain on two runs 50 mV apart about the lock point wherever it lies in the window (a third run when the first misses it by more than 25 mV).
 ## logic flow
