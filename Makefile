@@ -16,7 +16,7 @@ BUILD      := build
 CORNER     ?= tt
 
 .PHONY: all deps tools loop two-run vco sizing cells test test-py test-model test-logic model logic \
-        layout flow jitter jitter-plot crossings signoff pending plots clean
+        layout flow jitter jitter-plot spur-table crossings signoff pending plots clean
 
 all: test
 
@@ -46,6 +46,10 @@ jitter: deps
 
 jitter-plot: deps
 	$(SIGNOFF) sim $(CONFIG) jitter_plot --corner slow
+
+# The spur bench's table of the searched code and lock point, after a change of the oscillator.
+spur-table: deps
+	$(SIGNOFF) sim $(CONFIG) spur_table --corner $(CORNER)
 
 # gm/ID of sg13_lv and fT/IC of npn13G2 at typical; doc/sizing.md is generated from them.
 sizing: deps

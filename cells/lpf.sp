@@ -10,7 +10,8 @@
 *
 * Values are those of the linear loop model's design point (doc/loop_numbers.md): R1 = 11 kohm,
 * C1 = 54 pF, C2 = 0.6 pF (0.45 pF drawn, the rest the pump's output, wire and varactor),
-* R3 = 0.5 kohm, C3 = 0.2 pF (the varactor's vtune node alone).
+* R3 = 0.5 kohm; C3 is the varactor's vtune node alone: planned at 0.2 pF, fitted at about
+* 75 fF (slow) to 94 fF (tt, fast) with vtune's 20 fF wire (model bench's filter fit).
 * Why C1 is 54 pF and not the budget's 27 pF: with the zero at crossover/8 the loop's slow
 * integral tail (time constant R1 C1 = 0.3 us) after a 120 ps phase step, or after the hold
 * switch's charge at release, still held the transistor loop 31 ppm off after 0.4 us (lock_typical
@@ -21,7 +22,8 @@
 * Why C2 and C3 are small: below the third pole every capacitance at in and out sits in
 * parallel with C2 and sets the second pole; a kit C3 on top of the varactor's own vtune
 * capacitance costs about 4 deg of margin per 0.3 pF, so C3 is the varactor's alone.
-* R3 with C3: 1/(2 pi R3 C3) = 1.6 GHz; |Z| at 500 MHz = 386 ohm (linear model).
+* R3 with C3: 1/(2 pi R3 C3) = 1.6 GHz at the planned 0.2 pF, about 3.4 GHz at the fitted
+* 94 fF; |Z| at 500 MHz = 386 ohm (linear model, planned C3).
 * Noise of R3 at 10 MHz: 4kT R3 = (2.9 nV)^2/Hz; L = (375 MHz/V x 2.9 nV / 10 MHz)^2 / 2 =
 *   -142 dBc/Hz, 22 dB under the oscillator's -120 dBc/Hz at 10 MHz.
 * Sizes: rppd at w = 2 um: 129.2 ohm/um of length plus 35 ohm of heads; cap_cmim 1.50 fF/um^2

@@ -20,6 +20,7 @@ from benches.herz import decks, measure, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE_SLOTS = 33         # (v, x) pairs of osc_div's varactor table
+VT_WIRE = 20e-15         # levels/loop_core.sp, cwvt: the filter's output wire on vtune
 T_FIRST = 80e-9          # first comparison after this: refbuf's input coupling (about 20 ns) has
                          # settled, as it has when the search ends; at 6 ns its output still
                          # moved 27 ps in the next 35 ns
@@ -149,9 +150,13 @@ def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_sto
             "icp0 icp1 icp2 hold en vcc vdd 0 loop_core\n")
     table = " ".join(f"v{i}={v:.6g} x{i}={x:.10g}" for i, (v, x) in
                      enumerate(table_slots(params), start=1))
+    # the fitted C3 holds loop_core's own wire on vtune, which loop_core already carries
+    c3 = params["c3"] - VT_WIRE
+    if c3 <= 0:
+        raise measure.MeasureError(f"fitted C3 ({params['c3']:.3g} F) is under vtune's wire")
     txt += (f"xosc vtune fb vdd 0 osc_div lcc={lc_at_code(params, code):.12g} "
             f"fref={params['f_ref']:.10g} ndiv={int(params['n_div'])} "
-            f"tdel={params['div_delay']:.6g} ph0={ph0:.10f} c3={params['c3']:.6g}\n+ {table}\n")
+            f"tdel={params['div_delay']:.6g} ph0={ph0:.10f} c3={c3:.6g}\n+ {table}\n")
     txt += ("* loads: the counter's first stage on fb, the logic clock's on refo; the bias cell's\n"
             "* vcc outputs each into a one-Vbe diode, as at their destinations\n"
             "xcnt fb cnt1 cnt1b rstb vdd 0 tspc_div2\n"
