@@ -332,7 +332,9 @@ def bench_model(env: dict, work: Path) -> int:
 def bench_loop(env: dict, work: Path) -> int:
     """The two-run form at this corner, with the model's agreement. The transistor runs start
     from a lock voltage estimated from the searched code's frequency at vmid, so that they run
-    beside the fit; the settling runs and the replays start where the transistor runs did."""
+    beside the fit, and the model's replay starts where they did; the settling runs start from
+    the fitted model's lock voltage (from the estimate, 11 to 17 mV off, the reference-ahead
+    run at fast needed 585 ns: loop bench at fast, commit 05a35dc)."""
     code, freqs, vmid = searched_code(env, work)
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
@@ -348,8 +350,9 @@ def bench_loop(env: dict, work: Path) -> int:
                                 CYCLES_SHORT)
         params, path = fit.result()
         lin = run_model(path, "linear", "--code", str(code))
-        print(spice.figure("vtune_lock_fit_v", need(lin, "vtune_lock_v")[0]))
-        sett = settle_runs(env, work, params, path, code, v_pre, T_FIRST_SETTLE)
+        v_fit = round(need(lin, "vtune_lock_v")[0], 4)
+        print(spice.figure("vtune_lock_fit_v", v_fit))
+        sett = settle_runs(env, work, params, path, code, v_fit, T_FIRST_SETTLE)
         long = long_run.result()
         short = short_run.result()
     v_lock = v_pre
