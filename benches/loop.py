@@ -334,7 +334,7 @@ def bench_loop(env: dict, work: Path) -> int:
     from a lock voltage estimated from the searched code's frequency at vmid, so that they run
     beside the fit, and the model's replay starts where they did; the settling runs start from
     the fitted model's lock voltage (from the estimate, 11 to 17 mV off, the reference-ahead
-    run at fast needed 585 ns: loop bench at fast, commit 05a35dc)."""
+    run at fast needed 585 ns, in a run of this bench at fast before this change)."""
     code, freqs, vmid = searched_code(env, work)
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
