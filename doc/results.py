@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md and doc/datasheet.md from a sign-off run.
-
-    python3 doc/results.py BUILD_DIR COMMIT
-
-BUILD_DIR holds signoff's output of a whole `signoff run` (BUILD_DIR/signoff/NAME/spec/
-values.csv for each configuration in signoff/); COMMIT names the commit that run checked out.
-Each row of the specification gets its limit, its worst figure at each corner (over the
-temperatures and samples signoff ran there), its margin against the limit, and what made it.
-The table replaces the text between the two marker lines in each document; README.md also
-gets signoff/pending as a list between its own two markers. A row with no
-figure is printed as not run, never left out; a missing values.csv or a garbled line fails.
-"""
+"""Usage: doc/results.py BUILD_DIR COMMIT (BUILD_DIR holds a whole `signoff run`'s build/)."""
 from __future__ import annotations
 
 import csv

@@ -59,6 +59,7 @@ ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown s
 
 
 BULK = 2      # priority of the oscillator bench's band-table runs: after every other bench's
+NICE_REST = 5  # niceness of every run off the loop bench's critical chain
 
 
 def _alive(pid: int) -> bool:
@@ -141,6 +142,9 @@ def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 360
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     try:
+        # every run but the critical chain's a little niced, so that the chain keeps its core
+        # when signoff's deck benches and other tools crowd the machine
+        nice = nice or (0 if critical else NICE_REST)
         cmd = (["nice", "-n", str(nice)] if nice > 0 else []) + ["ngspice", "-b", "run.sp"]
         with core_slot(critical, prio):
             proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True,
