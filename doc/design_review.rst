@@ -4,7 +4,8 @@ herzlock design review table
 Every finding of the reviews (DR-1 to DR-12 on the plan, DR-13 to DR-22 at the first loop,
 DR-23 to DR-27 on the extended plan) and the second review's case, with the failing case, its
 severity, the fix or the reason for none, the test or run that shows it, and the result. All
-figures are schematic simulations or the event model; nothing is drawn yet. "CI run" is the
+figures are schematic simulations or the event model; the drawn bank is checked on its own
+(signoff/capbank.toml) and not yet in the loop. "CI run" is the
 whole ``.ci/run`` on a clean clone of the commit named in the README; a cell bench's figures
 come from ``signoff sim signoff/herzlock.toml BENCH --corner C``.
 
@@ -27,59 +28,59 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - gates AC-coupled and biased at vvar, vtune on sources and drains
      - vco bench ``kvco_min_mhz_per_v`` (row ``kvco_positive``, every corner, both temperature
        ends); loop bench from both signs of phase error
-     - RESULT_DR1
+     - met: least gain 304 to 374 MHz/V over every code run and both halves, every corner and both temperature ends (CI run of 88cd4a5)
    * - DR-2
      - divider clock inputs at the tank's 1.5 V common mode: nothing divides
      - lock
      - every cml_div2 input AC-coupled and biased from a Vbe-referenced level
      - divider bench at every corner (row ``counter_ratio_low`` / ``_high`` runs it)
-     - RESULT_DR2
+     - met: cnt_clk / f = 128.00 to 128.02 at every corner (divider bench, CI run of 88cd4a5)
    * - DR-3
      - filter sized from crossover: 45 to 49 deg, 1.9 to 2.4 dB
      - row
      - crossover about 5 MHz, zero far below, C1/C2 about 90, third pole from R3 and the varactor
      - model bench ``bandwidth_mhz`` and ``peaking_db`` (rows ``loop_bandwidth``,
        ``loop_peaking``) at every corner
-     - RESULT_DR3
+     - met: 9.0 / 9.3 / 7.0 MHz and 0.30 / 0.25 / 0.42 dB at tt / slow / fast (model bench, CI run of 88cd4a5)
    * - DR-4
      - lock on the varactor's steepest slope, hidden by a 3-point Kvco table
      - row
      - four staggered sections; the model fits Kvco at the lock point from 25 mV steps
      - vco bench ``kvco_peak_over_mean`` (row ``kvco_flatness``, tt); model bench
        ``kvco_lock_mhz_per_v``
-     - RESULT_DR4
+     - met: peak/mean 1.25 at tt, 27 C; 503 / 535 / 393 MHz/V at the lock point (vco and model benches, CI run of 88cd4a5)
    * - DR-5
      - Icp R1 following mobility: 0.75 to 1.35 over corners
      - margin
      - Icp from a voltage across an rppd matched to R1
      - cp bench ``icp_r1_v`` at every corner and both temperature ends (row ``icp_r1``, 2 to 4 V)
-     - RESULT_DR5
+     - met: 2.49 to 3.05 V over every corner and both temperature ends (cp bench, CI run of 88cd4a5)
    * - DR-6
      - reach short of the search error; vmid not tracking the C-V step
      - lock
      - window span of at least 225 MHz; vmid and vvar from one replica
      - vco bench ``reach_up_mhz``, ``reach_down_mhz`` (rows ``reach_up``, ``reach_down``,
        at least 73 MHz)
-     - RESULT_DR6
+     - met: at least 84.7 MHz up (fast, -40 C) and 122.1 MHz down (tt, -40 C; vco bench, CI run of 88cd4a5)
    * - DR-7
      - a 40 MHz step against a short range; start-up at slow with the bank all on
      - row
      - range 14.8 to 18.2 GHz at tt; start-up gain of at least 3 at slow
      - row ``osc_band_step``; vco_core bench (row ``startup_gain``)
-     - RESULT_DR7
+     - step 45.1 MHz at tt met; start-up gain 2.37 at slow missed, open in signoff/pending (CI run of 88cd4a5)
    * - DR-8
      - pump injecting during the search: 25 to 50 MHz of band error
      - lock
      - hold steers the pump into its replica, holds the detector in reset, ties vtune to vmid
      - hold bench ``dev_mv`` (row ``hold_deviation``, under 5 mV)
-     - RESULT_DR8
+     - met: 0.48 / 0.36 / 0.64 mV at tt / slow / fast (hold bench, CI run of 88cd4a5)
    * - DR-9
      - counter counting f/64: cal_fail at every corner
      - lock
      - cnt_clk = fb / 4 = f/128
      - divider bench ``cnt_ratio`` (rows ``counter_ratio_low`` and ``_high``); logic bench
        M = P = 1024 at 16.000 GHz
-     - RESULT_DR9
+     - met: 128.00 to 128.02 (divider bench, CI run of 88cd4a5); the logic bench passes
    * - DR-10
      - final code never measured; one-sided cal_fail
      - lock
@@ -101,7 +102,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - row
      - first cml_div2 divides over the oscillator's whole range
      - row ``divider_follows`` at every corner and both temperature ends
-     - RESULT_DR12
+     - missed at slow, -40 C: the chain fails to divide at code 0, 0.90 V (18.79 GHz), open in signoff/pending; it divides at every other point, up to 19.77 GHz at fast, 105 C (vco bench, CI run of 88cd4a5)
    * - DR-13
      - the review's own checks never ran in CI
      - row
@@ -117,7 +118,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - the amplifier reads C1's top plate through the new ``sense`` port; its low-pass is gone
      - lpf bench ``c1_err_pct``, ``r1_err_pct`` with the pump attached (rows ``filter_c1``,
        ``filter_r1``, within 5 %)
-     - RESULT_DR14
+     - met: C1 within 0.03 % and R1 within 0.04 % at every corner (lpf bench, CI run of 88cd4a5)
    * - DR-15
      - fb's weak edge and state-dependent load: lock 22 to 30 ps off
      - row
@@ -141,14 +142,14 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - the coil's loss follows TopMetal2's temperature coefficient; vco_core's bench is fed by the
        bias cell; the core's resizing is open (see doc/failures.md, oscillator)
      - vco_core bench at slow, code 63 (row ``startup_gain``)
-     - RESULT_DR17
+     - 2.37 at slow, code 63, with the coil's loss at 105 C and the bias cell's tail (vco_core bench, CI run of 88cd4a5): under 3, open (signoff/pending lists the attempts)
    * - DR-18
      - one quiet 40 ns window passed lock; the preset was a guess
      - row
      - ``lock_hold_ppm`` over the last 60 cycles; the preset is the lock voltage of the fitted
        model at the searched code
      - loop bench ``lock_hold_ppm`` (row ``lock_hold``) at every corner
-     - RESULT_DR18
+     - met: 11.2 / 7.0 / 19.3 ppm at tt / slow / fast (loop bench, CI run of 88cd4a5)
    * - DR-19
      - the ten-cycle checks could not fail
      - row
@@ -156,26 +157,29 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        0.9 of the start with the same sign
      - measurement tests with a full slip and a constant error (tests/test_measure_lock.py); loop
        bench ``slips`` and ``correction_ok`` (rows ``no_slip``, ``correction``)
-     - RESULT_DR19
+     - met: no slip in any run, and every transistor run corrects (loop bench, CI run of 88cd4a5); the measurement tests fail a slip and a constant error
    * - DR-20
      - the band search's own rules checked by nothing
      - row
      - a reference model of the search in the Icarus bench and in the logic bench; tables with a
        tie, an error at the threshold and one over
      - logic bench; planted tie-rule slip (fault ``logic_tie_rule``)
-     - RESULT_DR20
+     - met: the logic bench passes and the planted tie-rule slip is caught (CI run of 88cd4a5)
    * - DR-21
      - the drift row froze the ideal code, not the searched one
      - row
      - both codes that bracket 16 GHz at vmid are frozen; the worse margin is printed
      - drift bench ``margin_mhz`` (row ``lock_across_temperature``)
-     - RESULT_DR21
+     - missed: -90.8 MHz at slow, -13.3 at tt, +57.7 at fast (drift bench, CI run of 88cd4a5), open in signoff/pending
    * - DR-22
      - every deck feeds vdd and vcc from ideal sources
      - row
-     - open: comes with the spur bench (package model and decoupling cell)
-     - spur bench
-     - not built
+     - the spur bench feeds vdd and vcc through a package model (1 nH and 0.1 ohm a wire) with the
+       decap cell of kit MIM capacitors
+     - spur bench ``ref_spur_dbc``, ``spur_250m_dbc``, ``spur_125m_dbc`` (rows ``ref_spur``,
+       ``ref_spur_mismatch``, ``spur_250m``, ``spur_125m``)
+     - met: -68.1 / -68.1 / -70.5 dBc at tt / slow / fast, -63.0 dBc at worst over 10 samples;
+       the 250 and 125 MHz spurs at -71.3 dBc and below (CI run of 88cd4a5)
    * - DR-23
      - the settling run would cost more than the loop it stands in for
      - margin
@@ -189,13 +193,13 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - margin
      - budgets a bench; the two-run form at every corner; faults on short rows
      - CI run's CPU and wall time a bench (README)
-     - RESULT_DR24
+     - CI took 69 minutes on 8 cores, 394 core-minutes, over the 45 aimed at: the loop's 40-cycle transistor runs and signoff's order of jobs set it (README, CI's time; CI run of 88cd4a5)
    * - DR-25
      - judging lock over 60 cycles fails a loop that settles late in its run
      - row
      - each settling run lasts the model's settle time for its own start, plus 60 cycles and 40 ns
      - loop bench ``settle_*_length_ns`` and ``lock_hold_ppm``
-     - RESULT_DR25
+     - met: settling runs of 277 to 311 ns; lock_hold 11.2 / 7.0 / 19.3 ppm (loop bench, CI run of 88cd4a5)
    * - DR-26
      - model agreement blind to loop gain, dominated by the start
      - row
@@ -203,7 +207,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        hold release
      - measurement test with 0.75 and 1.25 times the gain (22.0 and 20.5 %); loop bench
        ``model_error_pct`` (row ``model_agreement``)
-     - RESULT_DR26
+     - 17.3 % at tt and 7.6 % at slow met; 26.8 % at fast missed, open in signoff/pending (loop bench, CI run of 88cd4a5)
    * - DR-27
      - a write of P during an open window hangs the search
      - lock
@@ -217,7 +221,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - lock
      - the built window's reach covers the drift
      - drift bench (row ``lock_across_temperature``)
-     - RESULT_CASE1
+     - missed: see DR-21 (drift bench, CI run of 88cd4a5)
 
 Case 1 in detail
 ----------------

@@ -24,9 +24,9 @@ at the corner, as the datasheet's results table says row by row.
   two more TSPC stages for the counter clock at 128. The counter's calibration count
   (eq. 5 of the paper, N.F P / M) becomes exactly P: f = 16 GHz x M / P, with no fractional
   error term (eq. 6 and 7), so the search's resolution is one count, 15.6 MHz at P = 1024.
-  Measured: counter_ratio_low/high (divider bench), the oscillator divided by 128 at every
-  corner; the logic bench's tables (logic bench) with a tie, an error at the threshold and one
-  count over.
+  Measured: cnt_clk is the oscillator divided by 128.00 to 128.02 at every corner (divider
+  bench, CI run of 88cd4a5), and the logic bench passes its tables with a tie, an error at the threshold and
+  one count over (CI run of 88cd4a5).
 
 ## 2. Tuning range from 50 % to 5 %
 
@@ -35,12 +35,12 @@ at the corner, as the datasheet's results table says row by row.
 - **Why:** one line rate needs 16.0 GHz at every corner and temperature, plus margin: 15.6 to
   16.4 GHz (the specification's window). A narrow range gives a small step and a low Kvco for
   the same bits.
-- **Effect:** six bits of kit MIM capacitors with sg13_lv switches, a least step of at least
-  40 MHz (osc_band_step), and a four-section MOS varactor for the fine tuning (Kvco a few
-  hundred MHz/V, kvco_positive and kvco_flatness). The band search needs six trials, one a bit;
-  with the threshold test and a possible restart the search and lock take search_lock_time
-  (model bench). The drawn bank (signoff/capbank.toml) keeps its least step at the row's
-  40 MHz after extraction.
+- **Effect:** six bits of kit MIM capacitors with sg13_lv switches and a four-section MOS
+  varactor for the fine tuning. Measured (CI run of 88cd4a5, schematic): the bands span 14.03 to 19.72 GHz
+  over the corners and temperature ends, the least step is 45.1 MHz at tt, and the gain at the
+  lock point is 393 to 535 MHz/V (peak over mean 1.25 at tt). The search takes six trials, one
+  a bit, and search and lock take 62.3 to 63.2 us (model bench). The drawn bank keeps a least
+  step of 41.0 MHz after extraction (bank bench, commit ecf0741).
 
 ## 3. Complementary CMOS core to HBTs
 
@@ -50,15 +50,19 @@ at the corner, as the datasheet's results table says row by row.
   capacitance on the tank than a complementary MOS pair, and a current-source tail sets the
   swing over corners; the 1.5 V vcc holds one Vbe and the tail under the swing.
 - **Effect:** one npn13G2 pair with AC-coupled bases biased below vcc, a tail from the bias
-  cell. Measured: start-up gain at code 63 at slow (startup_gain, vco_core bench), which stays
-  under its row's 3 (signoff/pending gives the attempts); the oscillator's power at each corner
-  (vco_core bench).
+  cell. Measured: the start-up gain at code 63 at slow is 2.37 (vco_core bench, CI run of 88cd4a5), under its
+  row's 3 (signoff/pending gives the attempts); the core draws 4.5 mW at slow (vco_core bench,
+  `signoff sim` at ad49388). The free-running oscillator is estimated at -90.6 dBc/Hz at 1 MHz
+  at slow, and the loop's integrated jitter at 0.455 ps there, most of it the pump's (model
+  bench, CI run of 88cd4a5, an estimate from sensitivities and device noise).
 
 ## 4. Phase-switching prescaler to CML dividers
 
 - **Was:** a phase-switching dual-modulus prescaler and an asynchronous P/S counter.
 - **Why:** no dual modulus is needed (change 1), and a 16 GHz input needs current-mode logic:
   four HBT CML divide-by-2 stages bring it to 1 GHz, where TSPC takes over.
-- **Effect:** each CML stage AC-coupled at its clock input (DR-2). Measured: divider_follows
-  (vco bench), the chain dividing by 16 at the highest and lowest input frequency of the
-  tuning plane at every corner and temperature end.
+- **Effect:** each CML stage AC-coupled at its clock input (DR-2). Measured: the chain divides
+  by 16 at the highest and lowest input frequency of the tuning plane at every corner and
+  temperature end but one, up to 19.77 GHz at fast, 105 C; at slow, -40 C it fails at
+  18.79 GHz (vco bench, CI run of 88cd4a5; signoff/pending). The first stage draws 4.0 mW at slow (cml_div2
+  bench, `signoff sim` at ad49388).
