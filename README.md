@@ -107,7 +107,8 @@ signoff/capbank.toml by LVS. Other figures of that run, each from the bench name
   vdd (loop); outbuf alone draws 7.9 mW (buf).
 - The drawn bank (signoff/capbank.toml, SIGNOFF PASS): least step 41.0 MHz after extraction,
   14,857 um², 561 fF of wiring; in the bank bench's fixture code 0 sits at 18.31 GHz and
-  code 63 at 14.36 GHz against 19.07 and 14.70 GHz for its schematic.
+  code 63 at 14.36 GHz (19.07 and 14.70 GHz for its schematic in the same fixture, a bank
+  bench run at ecf0741).
 
 ![tuning curves](doc/tuning.png)
 
