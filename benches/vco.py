@@ -197,7 +197,7 @@ def main() -> int:
     full = full_table(env)
     codes = list(bands.CODES) if full else list(CARRY_CODES)
     ends = [(c, n, v) for c in codes for n, v in (("lo", V_LO), ("hi", V_HI))]
-    bulk = spice.BULK     # the table's runs fill the cores that other benches leave
+    bulk = spice.FIRST    # ahead of other benches' runs (spice.core_slot)
     chain_jobs = [lambda c=c, v=v: measure_run(env, work / f"chain_c{c:02d}_{v:.2f}", c, v, True,
                                                prio=bulk)
                   for c, v in CHAIN_POINTS]

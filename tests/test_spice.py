@@ -39,8 +39,8 @@ def test_core_slots_hold_runs_to_the_core_count(monkeypatch, tmp_path):
 
 
 def test_core_slots_take_priority_then_arrival(monkeypatch, tmp_path):
-    """One core held; bulk runs queue first, then a run of priority 1: it gets the core first,
-    and the bulk runs follow in their order of arrival."""
+    """One core held; runs of priority 2 queue first, then a run of priority FIRST: it gets the
+    core first, and the others follow in their order of arrival."""
     _setup(monkeypatch, tmp_path, 1)
     order = []
     release = threading.Event()
@@ -58,7 +58,7 @@ def test_core_slots_take_priority_then_arrival(monkeypatch, tmp_path):
     first.start()
     time.sleep(0.3)
     threads = []
-    for name, prio in (("bulk1", spice.BULK), ("bulk2", spice.BULK), ("urgent", 1)):
+    for name, prio in (("bulk1", 2), ("bulk2", 2), ("urgent", spice.FIRST)):
         threads.append(threading.Thread(target=job, args=(name, prio)))
         threads[-1].start()
         time.sleep(0.15)

@@ -58,7 +58,8 @@ ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown s
                       re.IGNORECASE)
 
 
-BULK = 2      # priority of the oscillator bench's band-table runs: after every other bench's
+FIRST = 0     # priority of the oscillator bench's runs: its seven long jobs hold signoff's job
+              # slots, and the loop bench's jobs start only when they end
 NICE_REST = 5  # niceness of every run off the loop bench's critical chain
 
 
@@ -93,8 +94,8 @@ def core_slot(skip: bool = False, prio: int = 1):
     side by side, each with its own pool of runs; here every run waits in one queue for one of
     os.cpu_count() slots (a lock file each under build/slots), instead of the benches sharing
     the cores four and five to one. The queue is a folder of tickets named by priority and
-    arrival; the first cpu_count() waiters in it try the slots. prio: 1 for most runs, BULK for
-    the oscillator bench's table, which then fills the cores that other benches leave. skip: a
+    arrival; the first cpu_count() waiters in it try the slots. prio: 1 for most runs, FIRST
+    for the oscillator bench's, which then end early and free signoff's job slots. skip: a
     run on the loop bench's critical chain, which takes a core of its own without waiting."""
     if skip:
         yield

@@ -188,9 +188,11 @@ machine but one single-threaded check of about a minute.
   18 minutes in, behind the oscillator, model and buffer jobs. Their 40-cycle transistor runs
   (84 ns of the whole level at 20 to 28 s of CPU a ns) then set the end.
 - Every ngspice run of the command benches waits for one of eight core slots in one queue
-  (benches/herz/spice.py). The oscillator's table runs go last, and the loop's critical chain
-  (band search, pre-run, 40-cycle run) takes its core without waiting. Since this run the runs
-  off that chain are niced by 5.
+  (benches/herz/spice.py), and the loop's critical chain (band search, pre-run, 40-cycle run)
+  takes its core without waiting. In this run the oscillator's table runs went last, so its
+  seven long jobs held signoff's job slots while the loop's jobs waited for them. Since this
+  run they go first, to free those slots sooner, and the runs off the loop's chain are niced
+  by 5. Neither change has been through a whole CI run yet.
 - Each bench's `minutes` limit is at least CI's whole time, since a bench's runs can wait that
   long for cores.
 

@@ -123,3 +123,5 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - the oscillator tail's share swings from 0.56 ps at tt to 0.07 ps at slow | it rests on a few degrees of offset between the sensitivity and the pair's switching (+5 deg at tt, -3 deg at slow), and .noise gives magnitudes only, so the tail, base-bias and bias-cell devices take the sign of v(b1) - v(b2) | open: xrr (36 kohm in the tail reference's base) turns its thermal noise straight into tail current, about 1.4 nA/sqrt(Hz) referred to the tank, most of the typical figure; a capacitor on vbr or a smaller xrr would cut it.
 
 - the model bench at tt stopped at its 30-minute limit in a CI run made beside other work (CI run of 2740f29) | its fit's runs waited for cores among the oscillator bench's many table runs, each job's runs taking a core in turn | runs queue for a core by priority, then arrival, the oscillator's table last (benches/herz/spice.py), and every bench's limit is at least the whole CI's time.
+- after the fix above, the loop bench's jobs still began about 18 minutes into the herzlock run (CI run of 88cd4a5, 69 minutes in all) | signoff holds eight jobs at a time in the rows' order, so the loop's three wait behind the oscillator's seven, the model's three and the spur and buffer benches' 36; with the oscillator's runs queued last, its jobs held seven of the eight job slots longest | the oscillator's runs take the cores first, and every run off the loop's critical chain is niced by 5 (not yet through a whole CI run).
+
