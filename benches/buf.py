@@ -153,10 +153,7 @@ def main() -> int:
     for name in ("duty_pct", "duty_mean_pct", "f_out_ghz", "swing_mv", "tank_swing_mv",
                  "outbuf_mw"):
         print(spice.figure(name, fig[name]))
-    cpu1 = os.times()
-    print(spice.figure("cpu_core_min", (cpu1.children_user + cpu1.children_system
-                                        - cpu0.children_user - cpu0.children_system) / 60))
-    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    spice.print_cost(t0, cpu0)
     return 0
 
 

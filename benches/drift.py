@@ -66,10 +66,7 @@ def main() -> int:
             print(spice.figure(f"{key}_margin_mhz", margins[key]))
     _, worst = measure.worst(margins, largest=False)
     print(spice.figure("margin_mhz", worst))
-    cpu1 = os.times()
-    print(spice.figure("cpu_core_min", (cpu1.children_user + cpu1.children_system
-                                        - cpu0.children_user - cpu0.children_system) / 60))
-    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    spice.print_cost(t0, cpu0)
     return 0
 
 

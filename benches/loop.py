@@ -463,10 +463,7 @@ def main() -> int:
     cpu0 = os.times()
     build_model()
     code = benches[mode](env, work)
-    cpu1 = os.times()
-    children = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
-    print(spice.figure("cpu_core_min", children / 60))
-    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    spice.print_cost(t0, cpu0)
     return code
 
 

@@ -305,10 +305,7 @@ def main() -> int:
         bench_table(env, work)
     else:
         bench_spur(env, work, args.settle_cycles, args.max_step_ps * 1e-12)
-    cpu1 = os.times()
-    print(spice.figure("cpu_core_min", (cpu1.children_user + cpu1.children_system
-                                        - cpu0.children_user - cpu0.children_system) / 60))
-    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    spice.print_cost(t0, cpu0)
     return 0
 
 

@@ -87,17 +87,7 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
         lets = f"let div16 = {DIV16_P}-{DIV16_N}\n"
         cols = "tank div16 vmid_v"
     else:
-        txt += ("* the divider's first two stages with the level's wires between them\n"
-                "xd1 tp tn d1p d1n idiv0 vcc 0 cml_div2\n"
-                "xd2 d1p d1n d2p d2n idiv1 vcc 0 cml_div2\n"
-                "cwd1p d1p 0 4f   ; wire: as in the divider level\n"
-                "cwd1n d1n 0 4f   ; wire: as in the divider level\n"
-                "cwd2p d2p 0 4f   ; wire: as in the divider level, its third stage left out\n"
-                "cwd2n d2n 0 4f   ; wire: as cwd2p\n"
-                "* the bias cell's outputs to the stages left out, into their input diodes\n"
-                "xqidiv2 idiv2 idiv2 0 0 npn13G2 Nx=1\n"
-                "xqidiv3 idiv3 idiv3 0 0 npn13G2 Nx=1\n"
-                "xqicml icml icml 0 0 npn13G2 Nx=1\n")
+        txt += decks.divider_front()
         saves = "v(tp) v(tn) v(vmid)"
         lets = ""
         cols = "tank vmid_v"
@@ -255,10 +245,7 @@ def main() -> int:
                      "vtune_lock_v"):
             print(spice.figure(name, gain[name]))
     print(spice.figure("vmid_v", vmid))
-    cpu1 = os.times()
-    print(spice.figure("cpu_core_min", (cpu1.children_user + cpu1.children_system
-                                        - cpu0.children_user - cpu0.children_system) / 60))
-    print(spice.figure("wall_min", (time.time() - t0) / 60))
+    spice.print_cost(t0, cpu0)
     return 0
 
 

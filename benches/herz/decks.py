@@ -65,6 +65,21 @@ def icp_bits(code: int) -> str:
     return "".join(logic_bit(f"icp{k}", (code >> k) & 1) for k in range(3))
 
 
+def divider_front() -> str:
+    """The divider's first two cml_div2 stages on the tank, with the divider level's wires: what
+    the tank and the first stage see of the divider. The bias cell's outputs to the stages left
+    out go into their input diodes (one Vbe each)."""
+    return ("xd1 tp tn d1p d1n idiv0 vcc 0 cml_div2\n"
+            "xd2 d1p d1n d2p d2n idiv1 vcc 0 cml_div2\n"
+            "cwd1p d1p 0 4f   ; wire: as in the divider level\n"
+            "cwd1n d1n 0 4f   ; wire: as in the divider level\n"
+            "cwd2p d2p 0 4f   ; wire: as in the divider level, its third stage left out\n"
+            "cwd2n d2n 0 4f   ; wire: as cwd2p\n"
+            "xqidiv2 idiv2 idiv2 0 0 npn13G2 Nx=1\n"
+            "xqidiv3 idiv3 idiv3 0 0 npn13G2 Nx=1\n"
+            "xqicml icml icml 0 0 npn13G2 Nx=1\n")
+
+
 def output_load() -> str:
     """The output buffer's load: 50 fF per side, kit MIM capacitors (5.77 um square)."""
     return ("xcload_p op 0 cap_cmim w=5.77u l=5.77u\n"

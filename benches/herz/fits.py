@@ -526,15 +526,7 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
         saves += (" v(fb) v(fbl) v(cnt_clk) v(xdiv.q2) v(xdiv.ck1) " +
                   " ".join(f"v(xdiv.d{k}p) v(xdiv.d{k}n)" for k in range(1, 5)))
     else:
-        txt += ("xd1 tp tn d1p d1n idiv0 vcc 0 cml_div2\n"
-                "xd2 d1p d1n d2p d2n idiv1 vcc 0 cml_div2\n"
-                "cwd1p d1p 0 4f   ; wire: as in the divider level\n"
-                "cwd1n d1n 0 4f   ; wire: as in the divider level\n"
-                "cwd2p d2p 0 4f   ; wire: as in the divider level, its third stage left out\n"
-                "cwd2n d2n 0 4f   ; wire: as cwd2p\n"
-                "xqidiv2 idiv2 idiv2 0 0 npn13G2 Nx=1\n"
-                "xqidiv3 idiv3 idiv3 0 0 npn13G2 Nx=1\n"
-                "xqicml icml icml 0 0 npn13G2 Nx=1\n")
+        txt += decks.divider_front()
     txt += f".ic v(tp)={vcc + KICK:.4f} v(tn)={vcc - KICK:.4f}\n"
     # gmin as in the vco bench's decks, whose operating point failed at fast, 105 C, without it
     txt += (".option method=trap klu gmin=1e-9\n"

@@ -189,6 +189,15 @@ def figure(name: str, value: float, unit_digits: int = 6) -> str:
     return f"{name} = {value:.{unit_digits}g}"
 
 
+def print_cost(t0: float, cpu0) -> None:
+    """The bench's CPU in core-minutes (its ngspice runs and other children) and wall minutes,
+    from time.time() and os.times() taken at its start."""
+    cpu1 = os.times()
+    print(figure("cpu_core_min", (cpu1.children_user + cpu1.children_system
+                                  - cpu0.children_user - cpu0.children_system) / 60))
+    print(figure("wall_min", (time.time() - t0) / 60))
+
+
 def bench_main(main, name: str) -> None:
     """Run a command bench's main and exit with its code; a run or a measurement that fails
     ends the bench with exit 1 and its message, and no figure."""

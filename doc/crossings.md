@@ -140,8 +140,8 @@ Further figures from the same runs:
   4.25 mV under 2 uA, which suggests about 4.6 mV at 2.15 uA, still inside the 5 mV that the
   contract allows.
 
-No cell was changed for these runs. Whether to mend a block and keep its crossing as a row is
-the lead's decision.
+No cell was changed for these runs. Each miss stays open in signoff/pending (`crossings`) until
+its block is mended or its crossing is kept as a row of its own.
 
 ## Near a limit
 

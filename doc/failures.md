@@ -74,6 +74,8 @@ the corner is typical unless the note names another.
 - vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
 - every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
 - the buffer bench's code table at fast came out two codes off: a 2 ns oscillator run at fast read code 49 at 16.014 GHz, which settles at 16.174 GHz in a 6 ns run | at -40 C (every corner) the frequency rises after the start with a time constant of about 0.6 ns, as the varactor's gate bias (20 kohm a gate) and the core's base bias recover from the start; over 1.0 to 2.0 ns it reads 50 to 90 MHz low at -40 C, within 8 MHz at 27 and 105 C (6 ns runs at tt, slow and fast, vtune at vmid and 0.90 V) | table runs below 0 C last 4 ns and measure over 3.0 to 4.0 ns (1 to 6 MHz from the 6 ns runs' last ns), the fits' runs 4.5 ns.
+- divider_follows missed at slow, -40 C (1 of 14 chain runs, CI run of 88cd4a5): at code 0 and 0.90 V (18.79 GHz) the CML chain's divide-by-16 output is erratic, while it divides at 19.77 GHz at fast, 105 C | the bank's schematic lost its estimated wire loads to LVS (2a0373e), which raised the band about 100 MHz, and the cold runs now settle (4 ns), which raised the frequencies read at -40 C by 50 to 90 MHz; the first stage's reach at slow and cold is not measured on its own | open (signoff/pending): the extracted bank in the loop lowers code 0 by about 0.76 GHz at tt (bank bench); the first stage's reach at slow, -40 C to be measured with the cml_div2 bench.
+- lock_across_temperature now misses at tt too: -13.3 MHz, against +63.3 in the CI run of dd194fa (slow -90.8 against -60.3; drift bench, CI run of 88cd4a5) | the drift bench's -40 C runs read 50 to 90 MHz low before they lasted 4 ns, which hid part of the tank's drift over the junction range (about 150 MHz at slow) | open (signoff/pending): less drift, or more reach.
 ## closed loop
 - the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
 - with C2 = 0.05 pF each pump pulse moved the pump output by about 0.2 V | C2 had been cut to keep the phase margin with the varactor's capacitance counted in it | C2 = 0.45 pF: 67 to 69 deg of margin in the linear model, about 50 mV a pulse.
@@ -92,6 +94,7 @@ the corner is typical unless the note names another.
 - the settling run from vmid costs about 35 core-minutes (1.2 s of CPU a ns of loop over 1.6 to 1.8 us, the code's offset at vmid being absorbed) | in hold and in lock the transistor refbuf, detector, pump and bias cost as much a ns as the loop itself | CI's settling runs start from the lock voltage (the model's cold start and the search cover vmid); the runs from vmid stay in the main job, `make loop`.
 - the settling run's reference edges moved 27 ps over 35 ns after a release at 6 ns | refbuf's input coupling settles in about 20 ns | first comparison after 30 ns (from the lock voltage) or 80 ns (from vmid).
 - osc_div failed at the operating point ("out of range for sqrt") | Newton's trial vtune left the table | L C held above a quarter of its value.
+- model_agreement missed at fast: 26.8 % (17.3 at tt, 7.6 at slow; CI run of 88cd4a5); at fast the transistor run's phase error goes from 126.3 to 20.0 ps in 40 cycles while the replay from the same start settles otherwise | the model's start (hold's tie, the pump's first pulses) and its gain at fast, not yet separated | open (signoff/pending); the replay starts from the transistor run's own start (its preset and first edges).
 ## CI
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
@@ -124,4 +127,3 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 
 - the model bench at tt stopped at its 30-minute limit in a CI run made beside other work (CI run of 2740f29) | its fit's runs waited for cores among the oscillator bench's many table runs, each job's runs taking a core in turn | runs queue for a core by priority, then arrival, the oscillator's table last (benches/herz/spice.py), and every bench's limit is at least the whole CI's time.
 - after the fix above, the loop bench's jobs still began about 18 minutes into the herzlock run (CI run of 88cd4a5, 69 minutes in all) | signoff holds eight jobs at a time in the rows' order, so the loop's three wait behind the oscillator's seven, the model's three and the spur and buffer benches' 36; with the oscillator's runs queued last, its jobs held seven of the eight job slots longest | the oscillator's runs take the cores first, and every run off the loop's critical chain is niced by 5 (not yet through a whole CI run).
-
