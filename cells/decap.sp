@@ -1,26 +1,20 @@
 .subckt decap vdd vcc vss
-* Against the package's 2 nH and 0.2 ohm a supply (bond wire and ground wire, spur bench), a bare
-* 100 pF rings at 356 MHz with a Q of 27, beside the 375 MHz harmonic of the 125 MHz logic clock.
-* Each supply therefore has a direct bank and a bank three times larger behind a damping
-* resistor of 0.63 sqrt(L / C) of the direct bank. With the package the supply's impedance then
-* peaks at 6.3 ohm near 300 MHz: 2.0 ohm at 125 MHz, 5.7 at 250, 4.4 at 500 (AC, typical), and
-* a step of its current rings out within about two cycles. The two supplies take 54 units of
-* 70 um (0.26 mm^2 of MIM, which can lie over the other blocks).
-* VDD DIRECT BANK
+* ---- VDD DIRECT BANK
 xcd1 vdd vss cap_cmim w=70u l=70u   ; 7.35 pF a unit at 1.5 fF/um^2
 xcd2 vdd vss cap_cmim w=70u l=70u   ; as xcd1
 xcd3 vdd vss cap_cmim w=70u l=70u   ; as xcd1
 xcd4 vdd vss cap_cmim w=70u l=70u   ; as xcd1
 xcd5 vdd vss cap_cmim w=70u l=70u   ; as xcd1
 xcd6 vdd vss cap_cmim w=70u l=70u   ; as xcd1
-xcd7 vdd vss cap_cmim w=70u l=70u   ; 7 units, 51 pF: the edges' charge, and sets the resonance with the package
-* VDD DAMPED BANK: five legs of 20 ohm and 29 pF
-xrd1 vdd dd1 vss rsil w=2u l=4.4u b=0   ; 19.7 ohm at typical (rsil, 7 ohm/sq): five in parallel, 3.9 ohm, damp the resonance
+xcd7 vdd vss cap_cmim w=70u l=70u   ; 7 units, 51 pF for the edges' charge, which also sets the resonance with the package
+
+* ---- VDD DAMPED BANK
+xrd1 vdd dd1 vss rsil w=2u l=4.4u b=0   ; 19.7 ohm of rsil, five in parallel for the 3.9 ohm that damps the resonance
 xrd2 vdd dd2 vss rsil w=2u l=4.4u b=0   ; as xrd1
 xrd3 vdd dd3 vss rsil w=2u l=4.4u b=0   ; as xrd1
 xrd4 vdd dd4 vss rsil w=2u l=4.4u b=0   ; as xrd1
 xrd5 vdd dd5 vss rsil w=2u l=4.4u b=0   ; as xrd1
-xcd11 dd1 vss cap_cmim w=70u l=70u  ; 4 units a leg, 147 pF in all: three times the direct bank, so that the damping leg holds its charge across the resonance
+xcd11 dd1 vss cap_cmim w=70u l=70u  ; 4 units a leg, 147 pF in all, three times the direct bank so that the damped legs hold their charge across the resonance
 xcd12 dd1 vss cap_cmim w=70u l=70u  ; as xcd11
 xcd13 dd1 vss cap_cmim w=70u l=70u  ; as xcd11
 xcd14 dd1 vss cap_cmim w=70u l=70u  ; as xcd11
@@ -40,7 +34,8 @@ xcd51 dd5 vss cap_cmim w=70u l=70u  ; as xcd11
 xcd52 dd5 vss cap_cmim w=70u l=70u  ; as xcd11
 xcd53 dd5 vss cap_cmim w=70u l=70u  ; as xcd11
 xcd54 dd5 vss cap_cmim w=70u l=70u  ; as xcd11
-* VCC: THE SAME BANKS BEHIND THE SAME PACKAGE
+
+* ---- VCC BANKS
 xcc1 vcc vss cap_cmim w=70u l=70u   ; as xcd1
 xcc2 vcc vss cap_cmim w=70u l=70u   ; as xcd1
 xcc3 vcc vss cap_cmim w=70u l=70u   ; as xcd1
