@@ -58,11 +58,12 @@ sizing: deps
 	$(SIGNOFF) sim $(CONFIG) ftic_npn --corner tt
 	$(PYTHON) benches/sizing/tables.py
 
-# Every cell's own bench at one corner (CORNER=slow make cells).
+# Every cell's own bench on its schematic at one corner (CORNER=slow make cells). The bank's
+# bench also measures one unit cell, which only the schematic has.
 CELL_BENCHES := coil vco_core capbank varactor outbuf cml_div2 cml2cmos tspc_div2 refbuf pfd \
                 cp lpf bias divider hold
 cells: deps
-	@for b in $(CELL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+	@for b in $(CELL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) --schematic || exit 1; done
 
 # ---- crossings -------------------------------------------------------------------------
 # The crossing corners of benches/crossings/crossings.toml, once and outside CI
@@ -173,8 +174,12 @@ flow: deps
 
 # ---- layout ------------------------------------------------------------------------------
 # The drawn bank: build/layout/capbank.gds (never committed); `make plots` redraws its picture.
+# Its extraction (Magic, through signoff) with each bit's parallel units as one device is the
+# bank that signoff/herzlock.toml simulates.
 layout: deps
 	$(PYTHON) layout/capbank.py
+	$(SIGNOFF) extract signoff/capbank.toml capbank
+	$(PYTHON) layout/merge_parallel.py build/extracted/capbank.spice build/extracted/capbank_merged.spice
 
 # ---- sign-off ----------------------------------------------------------------------------
 pending:

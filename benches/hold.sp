@@ -3,7 +3,7 @@ herzlock hold: vtune held at vmid while the detector sees a reference 6 % off (D
 * 1 GHz off), both as square waves with 40 ps edges behind 50 ohm into a refbuf each (the
 * reference's own buffer; fb's real source, a tspc_div2, gives edges of the same kind). The bias
 * cell feeds the pump's iref, vmid and the varactor's vvar; the varactor (tank nodes on vcc, the
-* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 220 ns
+* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 120 ns
 * (hold_dev_mv); dev_mv is the worse of the two chains (DR-8 asks under 5 mV).
 * A second chain (xpfd2, xcp2, xf2, xvar2) holds only the pump (its hold high, the detector's
 * low): the detector then runs at the 31 MHz beat, so the pump's steering into its replica
@@ -58,8 +58,10 @@ xr4 c4 c4 vss vss npn13G2 Nx=1
 xr5 c5 c5 vss vss npn13G2 Nx=1
 xr6 c6 c6 vss vss npn13G2 Nx=1
 xr7 c7 c7 vss vss npn13G2 Nx=1
+* The deviation reaches its 220 ns value within 2 % by 60 ns, and a 10 ps largest step reads
+* it 1 % under a 5 ps one for 40 % less CPU.
 .control
-tran 5p 220n 0 5p
+tran 5p 120n 0 10p
 let win = time ge 20e-9
 let hold_dev_mv = vecmax(abs(v(vtune) - v(vmid)) * win) * 1e3
 let hold_dev_pump_mv = vecmax(abs(v(vtune2) - v(vmid2)) * win) * 1e3

@@ -46,7 +46,8 @@ T_MAX = 10e-12             # largest time step: at 25 ps the 250 MHz spur read 1
 L_WIRE = 1.0e-9            # H a wire
 R_WIRE = 0.1               # ohm a wire
 
-# AT EACH CORNER (schematic, cells of commit 2740f29)
+# AT EACH CORNER (the drawn bank's extraction, other cells schematic; code, vtune and kvco on
+# the cells of be2406e, t_align and c3 on those of 2740f29)
 # code, vtune, kvco: the code the loop bench's band search picks on the oscillator in hold, the
 #   vtune where it meets 16 GHz and the gain there (this script's table mode, spur_table bench).
 # t_align: osc_div's feedback edge after the reference source's edge in lock: fb's edge at the
@@ -55,9 +56,9 @@ R_WIRE = 0.1               # ohm a wire
 # c3: the varactor's capacitance on vtune (the model fit's filter run, fits.fit_filter, less
 #   loop_core's 20 fF of wire on vtune, which the deck holds).
 TABLE = {
-    "tt": {"code": 42, "vtune": 0.584, "kvco": 466e6, "t_align": 120e-12, "c3": 74e-15},
-    "slow": {"code": 31, "vtune": 0.570, "kvco": 573e6, "t_align": 185e-12, "c3": 55e-15},
-    "fast": {"code": 52, "vtune": 0.576, "kvco": 421e6, "t_align": 80e-12, "c3": 74e-15},
+    "tt": {"code": 34, "vtune": 0.562, "kvco": 466e6, "t_align": 120e-12, "c3": 74e-15},
+    "slow": {"code": 24, "vtune": 0.615, "kvco": 547e6, "t_align": 185e-12, "c3": 55e-15},
+    "fast": {"code": 44, "vtune": 0.668, "kvco": 359e6, "t_align": 80e-12, "c3": 74e-15},
 }
 
 

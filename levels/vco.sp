@@ -11,7 +11,7 @@ xcoil tp tn vcc coil
 xcore tp tn itail vcc vss vco_core
 xbank tp tn b0 b1 b2 b3 b4 b5 vdd vss capbank
 xvar tp tn vtune vvar vss varactor
-xcfix tp tn cap_cmim w=3.1u l=3.1u   ; 14 fF across the tank: places code 63 at vtune = 0.30 V at 14.72 GHz (tt), under the 14.8 GHz bound
+xcfix tp tn cap_cmim w=3.1u l=3.1u   ; 14 fF keeps code 0 at 0.90 V at 18.06 GHz at slow and -40 C, under the first divider's 18.5 GHz there
 cwtp tp vss 6f   ; wire: tank bus tp, coil to core, bank and varactor, 150 um of TopMetal2 at 0.04 fF/um
 cwtn tn vss 6f   ; wire: tank bus tn, as cwtp
 .ends vco

@@ -74,7 +74,7 @@ the corner is typical unless the note names another.
 - vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
 - every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
 - the buffer bench's code table at fast came out two codes off: a 2 ns oscillator run at fast read code 49 at 16.014 GHz, which settles at 16.174 GHz in a 6 ns run | at -40 C (every corner) the frequency rises after the start with a time constant of about 0.6 ns, as the varactor's gate bias (20 kohm a gate) and the core's base bias recover from the start; over 1.0 to 2.0 ns it reads 50 to 90 MHz low at -40 C, within 8 MHz at 27 and 105 C (6 ns runs at tt, slow and fast, vtune at vmid and 0.90 V) | table runs below 0 C last 4 ns and measure over 3.0 to 4.0 ns (1 to 6 MHz from the 6 ns runs' last ns), the fits' runs 4.5 ns.
-- divider_follows missed at slow, -40 C (1 of 14 chain runs, CI run of 88cd4a5): at code 0 and 0.90 V (18.79 GHz) the CML chain's divide-by-16 output is erratic, while it divides at 19.77 GHz at fast, 105 C | the bank's schematic lost its estimated wire loads to LVS (2a0373e), which raised the band about 100 MHz, and the cold runs now settle (4 ns), which raised the frequencies read at -40 C by 50 to 90 MHz; the first stage's reach at slow and cold is not measured on its own | open (signoff/pending): the extracted bank in the loop lowers code 0 by about 0.76 GHz at tt (bank bench); the first stage's reach at slow, -40 C to be measured with the cml_div2 bench.
+- divider_follows missed at slow, -40 C (1 of 14 chain runs, CI run of 88cd4a5): at code 0 and 0.90 V (18.79 GHz) the CML chain's divide-by-16 output is erratic, while it divides at 19.77 GHz at fast, 105 C | the bank's schematic lost its estimated wire loads to LVS (2a0373e), which raised the band about 100 MHz, and the cold runs now settle (4 ns), which raised the frequencies read at -40 C by 50 to 90 MHz; the first stage's reach at slow and cold is not measured on its own | the herzlock benches now simulate the drawn bank's extraction (each bit's parallel units merged into one device with m, which runs 1.6 times faster than Magic's flat netlist and reads the same frequency within 0.5 MHz at fast, -40 C, code 15). Its wiring adds about as much as xcfix's 14 fF. Runs of the whole chain at slow, -40 C put the first stage's reach between 18.45 GHz (divides) and 18.52 GHz (fails). xcfix stays, so code 0 at 0.90 V runs at 18.06 GHz there. The least step at tt fell from 45.1 to 41.2 MHz (code 62 to 63 at 14.44 GHz), which is the price of that margin.
 - lock_across_temperature now misses at tt too: -13.3 MHz, against +63.3 in the CI run of dd194fa (slow -90.8 against -60.3; drift bench, CI run of 88cd4a5) | the drift bench's -40 C runs read 50 to 90 MHz low before they lasted 4 ns, which hid part of the tank's drift over the junction range (about 150 MHz at slow) | open (signoff/pending): less drift, or more reach.
 ## closed loop
 - the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
