@@ -166,6 +166,25 @@ ground in operation (vcc is bypassed to vss), so the cell has no vss port.
 
 *Coil bench, schematic, `signoff sim signoff/herzlock.toml coil --corner C`.*
 
+The vco level holds the coil, the core, the bank, the varactor and xcfix, with the tank bus's
+wire. Loads go on tp and tn.
+
+| port | connection |
+|---|---|
+| tp, tn | the tank, differential, at a common mode of vcc through the coil's centre tap |
+| vtune | tuning voltage, window 0.30 to 0.90 V, frequency rises with vtune (DR-1) |
+| vvar | the varactor's gate bias from the bias cell (vmid plus a replica VGS), at most 2 uA |
+| b0 to b5 | band code, 1.2 V CMOS, a 1 adds capacitance and lowers the frequency |
+| itail | 100 uA sourced by the bias cell; the core's tail is 36 times it |
+| vcc, vdd, vss | 1.5 V for the coil's tap and the core, 1.2 V for the bank's drivers |
+
+The core's collectors sit on the tank. Each base is AC-coupled from the opposite collector and
+biased at vb below vcc, so that the collector-base junction forward-biases only near the
+swing's peak (vco_vbc_max_v). At rest, vb is 1.31 V at typical and 1.27 V at slow, -40 °C, the
+pair's Vbe 0.84 and 0.91 V, and the emitters 0.47 and 0.36 V (floor 0.3 V; vco_core bench's
+vco_vb_v and vco_emitter_v). In oscillation the emitters ride up with the higher base, and
+vco_emitter_min_v is the lowest point.
+
 The core's bench runs the vco level at code 63 and vtune = 0.30 V, with itail, vvar and the
 loads' currents from the bias cell. With the core as drawn (×36 tail, 200 fF coupling), it
 prints the following.
