@@ -51,7 +51,7 @@ the corner is typical unless the note names another.
 - filter as first planned: 29 deg of margin, 6 dB of peaking | the varactor and C3 sit in parallel with C2 below the third pole | R1 11 kohm, C1 27 pF, C2 0.05 pF kit (0.13 pF with the pump), R3 0.5 kohm, no kit C3 (doc/loop_numbers.md).
 - the hold bench's operating point failed with the PFD running | its dynamic flip-flops have two stable states at DC | the PFD's hold released at 5 ns by a driven level.
 - R1 1 um wide against the bias cell's 2 um Rref | R1 made 2 um wide (DR-5 matching).
-- the lpf bench reads C1 = 64.0 pF and R1 = 9.3 kohm for the drawn 53.9 pF and 11.0 kohm (27 pF drawn: 37.0 pF and 8.0 kohm); its zero, 0.268 MHz, is right | about 10 pF more seen at 1 kHz (Im(Y) gives the same as |Z|, so it is a capacitance, not the fixture's 1 Gohm): the fit takes the total from 1 kHz and counts it into C1 | open: find where the 10 pF sits (the pump at rest is the first suspect) before the model bench fits the filter.
+- the lpf bench reads C1 = 64.0 pF and R1 = 9.3 kohm for the drawn 53.9 pF and 11.0 kohm (27 pF drawn: 37.0 pF and 8.0 kohm); its zero, 0.268 MHz, is right | about 10 pF more seen at 1 kHz (Im(Y) gives the same as |Z|, so it is a capacitance, not the fixture's 1 Gohm): the fit takes the total from 1 kHz and counts it into C1 | the pump's matching amplifier read the filter through a 100 kohm / 10 pF low-pass, whose 10 pF the fixture saw at 1 kHz; the amplifier now reads C1 directly (DR-14), and the lpf bench reads C1 = 53.97 pF and R1 = 11.00 kohm at tt (lpf bench, schematic, commit be2406e).
 ## detector, reference buffer, TSPC
 - PFD reset pulse of 370 ps | the kit's gates take 35-55 ps each; a four-inverter delay chain sat on top of a five-stage loop | chain removed, loop shortened.
 - PFD too steep near lock (slope 1.25-1.6, pump charge 1.75) with a 100-130 ps reset | the AND gate's load on the flip-flop nodes changed with the other input's state, and such short pulses neither settle nor let the pump switch | one inverter a side isolates the reset path, series stacks mirrored: reset about 180 ps at typical, slopes 1.10 (outputs) and 1.13 (pump).
