@@ -36,6 +36,26 @@ def load_rows(config: Path) -> list[dict]:
     return rows + list(data.get("spec", []))
 
 
+def drawn_in_bench(config: Path) -> dict[str, list[str]]:
+    """{bench: the drawn cells it holds}, from a configuration's [[cell]] entries with a layout.
+    signoff calls a bench's netlist schematic while any of its cells is one."""
+    data = tomllib.loads(config.read_text())
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    out = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        out[bench["name"]] = sorted(drawn & set([cells] if isinstance(cells, str) else cells))
+    return out
+
+
+def netlist_text(word: str, drawn: list[str]) -> str:
+    """signoff's word for a row's netlist, with the drawn cells that the bench holds extracted."""
+    text = NETLIST.get(word, word)
+    if text == "schematic" and drawn:
+        text += ", " + " and ".join(drawn) + " extracted"
+    return text
+
+
 def read_values(path: Path) -> dict[str, list[tuple[str, float, str]]]:
     """values.csv as {row: [(where, value, netlist), ...]}."""
     if not path.is_file():
@@ -100,6 +120,7 @@ def table(build: Path, commit: str) -> str:
             continue
         name = config.stem
         values = read_values(build / "signoff" / name / "spec" / "values.csv")
+        drawn = drawn_in_bench(config)
         for row in load_rows(config):
             if row.get("stretch"):
                 continue
@@ -111,7 +132,7 @@ def table(build: Path, commit: str) -> str:
             if got:
                 m = number(min(margin(row, v) for _, v, _ in got))
                 bench = row["figure"].split(".")[0]
-                kinds = sorted({NETLIST.get(k, k) for _, _, k in got} - {""})
+                kinds = sorted({netlist_text(k, drawn.get(bench, [])) for _, _, k in got} - {""})
                 how = MADE_BY.get(row["figure"], MADE_BY.get(bench, ""))
                 made = "; ".join(x for x in (", ".join(kinds), how) if x) + f" ({bench})"
             else:

@@ -68,3 +68,16 @@ def test_pending_text(tmp_path):
     p.write_text("herzlock:spec:jitter\n")
     with pytest.raises(results.ResultsError, match="no reason"):
         results.pending_text(p)
+
+
+def test_drawn_cells_named_beside_the_schematic(tmp_path):
+    config = tmp_path / "x.toml"
+    config.write_text('[[cell]]\nname = "capbank"\nlayout = "b.gds"\n'
+                      '[[cell]]\nname = "coil"\n'
+                      '[[bench]]\nname = "vco"\ncell = ["coil", "capbank"]\n'
+                      '[[bench]]\nname = "pfd"\ndeck = "p.sp"\n')
+    drawn = results.drawn_in_bench(config)
+    assert drawn == {"vco": ["capbank"], "pfd": []}
+    assert results.netlist_text("schematic", drawn["vco"]) == "schematic, capbank extracted"
+    assert results.netlist_text("schematic", drawn["pfd"]) == "schematic"
+    assert results.netlist_text("layout", ["capbank"]) == "extracted"
