@@ -1,14 +1,8 @@
 herzlock cp: pump currents over the tuning window, up/down mismatch, leakage, Icp x R1
-* Three pumps at icp = 3, each with its output on the same stiff level vo (swept 0.30 to 0.90 V)
-* through its own 0 V ammeter: xpu with up on, xpd with dn on, xpo with both off (leakage).
-* up/upb/dn/dnb come from kit inverters at vdd (real CMOS drive). Each pump's iref comes from its
-* own bias cell (iref_cp), whose other outputs go into diode-connected npn13G2 as in their
-* destinations. R1 is the loop filter's own rppd at this corner: the filter xf sits between two
-* levels (in at 0.6 V, C1's plate at 0.5 V) and R1 = 0.1 V / I. Icp x R1 then shows what the
-* bias cell's Rref, matched to R1, leaves of the corner (DR-5).
 vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
 vss vss 0 dc 0
+* BIAS LOADS
 .subckt bload ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vss
 xq1 ivco ivco vss vss npn13G2 Nx=1     ; the destinations' diodes (one Vbe each)
 xq2 idiv0 idiv0 vss vss npn13G2 Nx=1
@@ -18,9 +12,12 @@ xq5 idiv3 idiv3 vss vss npn13G2 Nx=1
 xq6 ibuf ibuf vss vss npn13G2 Nx=1
 xq7 icml icml vss vss npn13G2 Nx=1
 .ends bload
+* OUTPUT LEVEL
+* Every pump's output sits on vo through its own 0 V ammeter.
 vo vo 0 dc 0.6
 vmid vmid 0 dc 0.6
-* ---- static drive levels and the PFD-side inverters (the pump's real load on them)
+
+* STEERING INPUTS THROUGH PFD-SIZED INVERTERS
 vhi hi 0 dc {vdd}
 vlo lo 0 dc 0
 .subckt drv in out vdd vss
@@ -30,28 +27,31 @@ xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * on = inverter of lo (high), off = inverter of hi (low)
 xd_on lo on vdd vss drv
 xd_off hi off vdd vss drv
-* icp = 3 (icp0 = icp1 = 1, icp2 = 0), hold low
-* pump with up on
+
+* PUMPS AT ICP = 3, HOLD LOW, EACH WITH ITS OWN BIAS CELL
+* up on
 xbu on iru bu1 bu2 bu3 bu4 bu5 bu6 bu7 bmidu bvaru vdd vcc vss bias
 xlu bu1 bu2 bu3 bu4 bu5 bu6 bu7 vss bload
 xpu on off off on oup vo off vmid on on off iru vdd vss cp
 vmu oup vo dc 0
-* pump with dn on
+* dn on
 xbd on ird bd1 bd2 bd3 bd4 bd5 bd6 bd7 bmidd bvard vdd vcc vss bias
 xld bd1 bd2 bd3 bd4 bd5 bd6 bd7 vss bload
 xpd off on on off odn vo off vmid on on off ird vdd vss cp
 vmd odn vo dc 0
-* pump with both off
-* (its own supply, for the pump's power at rest; iref's 30 uA comes from the bias cell's share)
+* both off, on its own supply for the power at rest (iref's 30 uA is the bias cell's)
 vddo vddo 0 dc {vdd}
 xbo on iro bo1 bo2 bo3 bo4 bo5 bo6 bo7 bmido bvaro vdd vcc vss bias
 xlo bo1 bo2 bo3 bo4 bo5 bo6 bo7 vss bload
 xpo off on off on oof vo off vmid on on off iro vddo vss cp
 vmo oof vo dc 0
-* ---- the loop filter's R1 at this corner
+
+* R1 AT THIS CORNER
+* The filter sits between two levels, so that R1 = 0.1 V / I (DR-5).
 xf fin fout fc1 vss lpf
 vfin fin 0 dc 0.6
 vfc1 fc1 0 dc 0.5
+
 .control
 dc vo 0.3 0.9 0.01
 let iup = i(vmu)
