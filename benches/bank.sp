@@ -1,15 +1,9 @@
 herzlock bank: the extracted capbank in the oscillator's tank, frequency at every code
-* The tank fixture: the coil's pi model (as cells/coil.sp, 0.40 nH differential, Q = 10 at
-* 16 GHz) with its centre tap at vcc, and crest for the rest of the tank at the low end of the
-* tuning window (core, varactor at vtune = 0.30 V, outbuf, the first divider, xcfix and the tank
-* bus). crest puts code 63 of the schematic bank at 14.72 GHz at tt, as the vco bench does.
-* A differential AC current drives tp against tn; each code's frequency is where the tank's
-* impedance turns from inductive to capacitive.
 .param code=0
 vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
 
-* coil: pi model
+* ---- COIL AS CELLS/COIL.SP
 ls1 tp a1 129.3p
 ls2 a2 tn 129.3p
 k12 ls1 ls2 0.5
@@ -21,10 +15,10 @@ rsub1 s1 vcc 150
 cox2 tn s2 12f
 rsub2 s2 vcc 150
 
-* rest of the tank
-crest tp tn 77f
+* ---- REST OF THE TANK
+crest tp tn 77f   ; core, varactor at 0.30 V, loads, xcfix and bus, set so that code 63 of the schematic bank sits at 14.72 GHz at tt
 
-* band code, static levels from the band register
+* ---- BAND CODE
 vb0 b0 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
@@ -36,6 +30,8 @@ iin tn tp dc 0 ac 1
 
 .control
 set num_threads=1
+
+* ---- RESONANCE AT EVERY CODE
 let f = vector(64)
 let k = 0
 while k < 64
@@ -51,6 +47,8 @@ while k < 64
   destroy all
   let k = k + 1
 end
+
+* ---- STEPS AND ENDS
 let steps = vector(63)
 let k = 0
 while k < 63

@@ -19,10 +19,10 @@ F_TARGET = 16e9
 # the band search counts it). Made by `buf.py codes` at each corner on the cells and levels of
 # commit be2406e with the drawn bank's extraction.
 CODE_16G = {"tt": 34, "slow": 24, "fast": 44}
-T_SETTLED = 6.0e-9      # codes(): the vco bench's run at vmid, lengthened; f over its last ns
+T_SETTLED = 6.0e-9      # codes() lengthens the vco bench's run at vmid and reads f over its last ns
 STEP_HZ = 55e6          # band step near 16 GHz, for codes() to aim with
-# The table's code must run within F_NOMINAL of 16 GHz in the window: half a step, and the
-# 70 MHz that the window's frequency lies under the settled one at fast. A sample keeps the
+# The table's code must run within F_NOMINAL of 16 GHz in the window, which is half a step and
+# the 70 MHz that the window's frequency lies under the settled one at fast. A sample keeps the
 # nominal code, which mismatch moved by up to 125 MHz at tt in 20 samples.
 F_NOMINAL = 110e6
 F_SAMPLE = 250e6
@@ -68,10 +68,11 @@ def worst_duty(duties) -> float:
 
 
 def output_figures(path, t_from: float, vcc: float, cycles: int = CYCLES) -> dict:
-    """Duty (worst cycle and mean), frequency, swing and outbuf's power over the first `cycles`
-    whole output cycles after t_from, from the bench's wave file. Fails on a missing or
-    garbled file, a missing column, too few cycles, a tank still growing in the window, or a
-    duty that moves between the window's halves."""
+    """Duty (worst cycle and mean), frequency, swing and outbuf's power over `cycles` whole
+    output cycles after t_from.
+
+    Raises MeasureError on a missing or garbled file or column, too few cycles, a tank still
+    growing in the window, or a duty that moves between the window's halves."""
     data = measure.read_wrdata(path)
     for name in ("outp", "outn", "tank", "ibuf"):
         if name not in data:

@@ -1,14 +1,11 @@
 herzlock capbank: differential C and Q at 16 GHz, per bit and for the unit cell, by AC
-* The bank with its tank nodes held at vcc (the coil's centre tap) through 1 Mohm bench
-* resistors; a differential AC test current (the bench's stimulus) drives tp against tn, and
-* Y = 1/Z gives C = Im(Y)/w and Q = Im(Y)/Re(Y) at 16 GHz. The bits are DC levels at vdd or
-* vss (the logic's static band register). Codes 0, each bit alone, and 63; then one unit cell
-* (capbank_bit, units = 1) on and off. Figures in fF and plain numbers.
 .param code=0 ubit=0
 vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
-rtp vcc tp 1meg
-rtn vcc tn 1meg
+
+* ---- BANK
+rtp vcc tp 1meg   ; holds the tank node at vcc (the coil's centre tap), nothing at 16 GHz
+rtn vcc tn 1meg   ; as rtp
 ip vcc tp dc 0 ac 1
 in vcc tn dc 0 ac -1
 vb0 b0 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
@@ -18,7 +15,8 @@ vb3 b3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
 vb4 b4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
 vb5 b5 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
 xbank tp tn b0 b1 b2 b3 b4 b5 vdd 0 capbank
-* one unit cell alone
+
+* ---- ONE UNIT CELL
 rup vcc up 1meg
 run vcc un 1meg
 iup vcc up dc 0 ac 1
@@ -26,6 +24,8 @@ iun vcc un dc 0 ac -1
 vub ub 0 dc {vdd*ubit}
 xunit up un ub vdd 0 capbank_bit units=1
 .control
+
+* ---- CODES 0, EACH BIT ALONE, 63
 let cdiff = vector(8)
 let qdiff = vector(8)
 let codes = vector(8)
@@ -56,6 +56,8 @@ while k < 8
   let qdiff[k] = $tq
   let k = k + 1
 end
+
+* ---- BANK FIGURES
 let cb_c_off_ff = cdiff[0]
 let cb_c_on_ff = cdiff[7]
 let cb_q_off = qdiff[0]
@@ -106,8 +108,9 @@ echo "cb_err_b5_pct = $&cb_err_b5_pct"
 if abs(cb_err_b5_pct) > worst
   let worst = abs(cb_err_b5_pct)
 end
-* least step of the whole code range (bits add linearly): the step into a code whose lowest
-* set bit is t is dC_t minus the sum of the bits below it
+
+* The bits add linearly, so the step into a code whose lowest set bit is t is dC_t less the
+* sum of the bits below it.
 let dcb = vector(6)
 let dcb[0] = lsb
 let dcb[1] = cb_dc_b1_ff
@@ -132,7 +135,8 @@ echo "cb_step_min_ff = $&cb_step_min_ff"
 echo "cb_step_min_lsb = $&cb_step_min_lsb"
 let cb_bit_err_max_pct = worst
 echo "cb_bit_err_max_pct = $&cb_bit_err_max_pct"
-* the unit cell alone, off then on
+
+* ---- UNIT CELL OFF AND ON
 alterparam ubit = 0
 reset
 ac lin 1 16g 16g

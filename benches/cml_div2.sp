@@ -1,44 +1,31 @@
 * cml_div2 bench: stage 1 of the divider chain, its dividing range, sensitivity and power
-* Source: the tank's swing, a sine of amp per side around vcc (the tank's common mode, cells.md),
-* behind 50 ohm per side, the two sides in antiphase. Load: the next cml_div2 (stage 2, 100 uA
-* reference). References from the bias cell.
-* Figures:
-*   f_low_ghz, f_high_ghz   lowest and highest input frequency, 12 to 20 GHz in 0.5 GHz steps,
-*                           of the contiguous range around 16 GHz in which stage 1 divides by
-*                           exactly 2 at amp = 0.3 V (the low end of the tank's swing)
-*   range_low_ghz, range_high_ghz   the same range on a coarse grid, 4 to 44 GHz
-*   fso_ghz                 self-oscillation with no input, referred to the input (2 x f_out)
-*   sens_mv_f8 .. sens_mv_f24   least amp per side (of 10 to 300 mV) that divides at 8 to 24 GHz
-*   div1_mw                 stage 1's power at 16 GHz (its supply; its 0.23 mW reference is the
-*                           bias cell's), amp = 0.4 V
-*   swing_mv                stage 1's differential output swing, peak to peak, at 16 GHz
-*   clk_vbc_max             highest base-collector voltage of the clock devices (stealers,
-*                           collector at vcc) at amp = 0.5 V, the top of the tank's swing
-*   vce_data_min, vbc_data_max, vce_hold_min, vbc_hold_max, vds_tail_min: stage 1's master
-*                           latch over the 16 GHz run at amp = 0.5 V (vce_*_min is reached by the
-*                           off device, whose emitter the stealer lifts)
 .param fin = 16e9
 .param amp = 0.4
 .param theta = 0
 vsup vcc 0 {vcc}
 vdut vccd 0 {vcc}
+
+* ---- TANK SWING, 50 OHM A SIDE
 vsp sp 0 sin({vcc} {amp} {fin} 0 {theta} 0)
 vsn sn 0 sin({vcc} {amp} {fin} 0 {theta} 180)
 rsp sp ip 50
 rsn sn in 50
-* references: the bias cell (en high), on its own supplies: idiv0 for stage 1, idiv1 for the
-* load
+
+* ---- BIAS CELL ON ITS OWN SUPPLIES
 vbvc vccb 0 {vcc}
 vbvd vddb 0 {vdd}
 xbias vddb iref_cp ivco ib0 ib1 idiv2 idiv3 ibuf icml vmid vvar vddb vccb 0 bias
+
+* ---- STAGE 1 AND STAGE 2 AS ITS LOAD
 xdut ip in o1p o1n ib0 vccd 0 cml_div2
 xload o1p o1n o2p o2n ib1 vcc 0 cml_div2
 .options method=trap
 .control
 set num_threads=1
-* ---------------------------------------------------------------- range, fine grid
-* ok: the output's rising crossings are half the input's (+-2, the window's two ends) and the
-* output's differential swing is at least 0.3 V peak to peak. Vector operations only.
+
+* ---- RANGE, FINE GRID
+* A frequency divides when the output has half the input's rising crossings (within 2, for the
+* window's ends) and at least 0.3 V of differential swing.
 alterparam amp = 0.3
 set flo = 0
 set fhi = 0
@@ -94,7 +81,8 @@ let f_low_ghz = $flo / 1e9
 let f_high_ghz = $fhi / 1e9
 print f_low_ghz
 print f_high_ghz
-* ---------------------------------------------------------------- range, coarse grid
+
+* ---- RANGE, COARSE GRID
 set flo = 0
 set fhi = 0
 set below = 1
@@ -149,9 +137,9 @@ let range_low_ghz = $flo / 1e9
 let range_high_ghz = $fhi / 1e9
 print range_low_ghz
 print range_high_ghz
-* ---------------------------------------------------------------- self-oscillation
-* No input: one 50 mV cycle at 16 GHz, damped within 20 ps, starts the ring; its output
-* frequency over 3 to 6 ns.
+
+* ---- SELF-OSCILLATION
+* theta damps the input to one 50 mV cycle, which starts the ring.
 alterparam amp = 0.05
 alterparam theta = 5e10
 alterparam fin = 16e9
@@ -167,7 +155,8 @@ let fso_ghz = 2 * no / 3e-9 / 1e9
 print fso_ghz
 destroy all
 alterparam theta = 0
-* ---------------------------------------------------------------- sensitivity
+
+* ---- SENSITIVITY
 foreach fr 8e9 12e9 16e9 20e9 24e9
   alterparam fin = $fr
   set smin = 0
@@ -199,7 +188,8 @@ foreach fr 8e9 12e9 16e9 20e9 24e9
   let smv = $smin * 1000
   echo sens_mv_f$&fg = $&smv
 end
-* ---------------------------------------------------------------- power at 16 GHz, amp 0.4 V
+
+* ---- POWER AT 16 GHZ
 alterparam fin = 16e9
 alterparam amp = 0.4
 reset
@@ -213,7 +203,8 @@ let swing_mv = (maximum(vd) - minimum(vd)) * 1000
 print div1_mw
 print swing_mv
 destroy all
-* ---------------------------------------------------------------- operating points, amp 0.5 V
+
+* ---- OPERATING POINTS AT THE TOP OF THE SWING
 alterparam amp = 0.5
 reset
 tran 1.25p 3.5n 0 1.25p

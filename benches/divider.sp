@@ -1,50 +1,37 @@
-* divider bench: the whole divider level at 16 GHz: fb = f/32, cnt_clk = f/128 (DR-9), and the
-* operating points of each cml_div2 stage (DR-2)
-* Source: the tank's swing, a 16 GHz sine of amp = 0.4 V per side around vcc (the tank's common
-* mode), behind 50 ohm per side, the two sides in antiphase. References idiv0..3 and icml from
-* the bias cell on its own vcc supply; the run starts from its operating point. rstb: low until
-* 1 ns, then rising in 50 ps behind 1 kohm (the logic's drive). Loads: fb drives the PFD's fb
-* input (an inverter of 2 um / 1 um), cnt_clk the logic's counter input (the same inverter).
-* Figures:
-*   fb_mhz, cnt_clk_mhz    from rising edges at vdd/2: fb over seven periods after 11 ns,
-*                          cnt_clk over two periods after 5 ns (a period is 8 ns)
-*   cnt_ratio              f_in / f_cnt_clk (must be 128)
-*   fb_ratio               f_in / f_fb (must be 32)
-*   divider_mw             the level's power: its vcc and vdd supplies, 20 to 30 ns (the
-*                          references, 0.68 mW from vcc, are the bias cell's)
-*   sK_vce, sK_vbc, sK_clk_vce, sK_clk_vbc, sK_tail_vds   (K = 1..4) stage K at its DC
-*                          operating point (op, no input): Vce and Vbc of the master's data
-*                          pair, Vce and Vbc of its clock device (the stealer on the data pair's
-*                          emitters, collector at vcc), Vds of that pair's tail
-*   sK_vce_min, sK_vbc_max, sK_clk_vbc_max, sK_tail_vds_min   worst values over 4 to 8 ns of
-*                          the run: data pairs (master), stealers (clock), tails (master)
+* divider bench: the whole divider level at 16 GHz, fb = f/32 and cnt_clk = f/128 (DR-9)
 .param fin = 16e9
 .param amp = 0.4
 vsup vcc 0 {vcc}
 vlog vdd 0 {vdd}
 vdvc vccd 0 {vcc}
 vdvd vddd 0 {vdd}
+
+* ---- TANK SWING, 50 OHM A SIDE
 vsp sp 0 sin({vcc} {amp} {fin} 0 0 0)
 vsn sn 0 sin({vcc} {amp} {fin} 0 0 180)
 rsp sp ip 50
 rsn sn in 50
-* references: the bias cell (en high), on its own supplies; ivco, ibuf and iref_cp unused here
+
+* ---- BIAS CELL ON ITS OWN VCC
 vbvc vccb 0 {vcc}
 xbias vdd iref_cp ivco i0 i1 i2 i3 ibuf ic vmid vvar vdd vccb 0 bias
-* reset from the logic
+
+* ---- RESET FROM THE LOGIC
 vrst rsrc 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rsrc rstb 1k
+
+* ---- DIVIDER LEVEL AND ITS LOADS
 xdiv ip in fb cnt_clk rstb i0 i1 i2 i3 ic vccd vddd 0 divider
-* loads: the PFD's fb input and the counter's clock input
-xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the detector's fb input
 xlfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlcp ccl cnt_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlcp ccl cnt_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the counter's clock input
 xlcn ccl cnt_clk 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .include levels/divider.sp
 .options method=trap
 .control
 set num_threads=1
-* ---------------------------------------------------------------- DC operating points
+
+* ---- DC OPERATING POINTS (DR-2)
 op
 let s1_vce = v(xdiv.xd1.mn) - v(xdiv.xd1.em)
 let s1_vbc = v(xdiv.d1n) - v(xdiv.xd1.mn)
@@ -70,7 +57,8 @@ let s4_clk_vce = v(vccd) - v(xdiv.xd4.em)
 let s4_clk_vbc = v(xdiv.xd4.ckn) - v(vccd)
 let s4_tail_vds = v(xdiv.xd4.em)
 print s4_vce s4_vbc s4_clk_vce s4_clk_vbc s4_tail_vds
-* ---------------------------------------------------------------- the run
+
+* ---- TRANSIENT, FREQUENCIES AND POWER
 tran 1.25p 30n 0 1.25p
 let vh = v(vdd)[0] / 2
 meas tran tf1 when v(fb)=vh rise=1 from=11n > /dev/null
@@ -89,6 +77,8 @@ print cnt_clk_mhz
 print fb_ratio
 print cnt_ratio
 print divider_mw
+
+* ---- WORST STAGE VOLTAGES OVER 4 TO 8 NS
 let w = (time ge 4e-9) * (time le 8e-9)
 let big = 10 * (1 - w)
 let a1 = minimum(v(xdiv.xd1.mn) - v(xdiv.xd1.em) + big)

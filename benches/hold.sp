@@ -1,25 +1,17 @@
 herzlock hold: vtune held at vmid while the detector sees a reference 6 % off (DR-8)
-* refbuf + pfd + cp + lpf + varactor with hold high: ref is 500 MHz, fb 531 MHz (a trial band
-* 1 GHz off), both as square waves with 40 ps edges behind 50 ohm into a refbuf each (the
-* reference's own buffer; fb's real source, a tspc_div2, gives edges of the same kind). The bias
-* cell feeds the pump's iref, vmid and the varactor's vvar; the varactor (tank nodes on vcc, the
-* coil's centre tap) is the filter's load. Figure: the largest |vtune - vmid| from 20 to 120 ns
-* (hold_dev_mv); dev_mv is the worse of the two chains (DR-8 asks under 5 mV).
-* A second chain (xpfd2, xcp2, xf2, xvar2) holds only the pump (its hold high, the detector's
-* low): the detector then runs at the 31 MHz beat, so the pump's steering into its replica
-* branch, and the hold switch, are shown to hold vtune on their own (hold_dev_pump_mv). It has
-* its own bias cell (iref, vmid2, vvar2), so that the two chains do not share a node.
 vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
 vss vss 0 dc 0
-* ---- clocks: 50 ohm sources, real edges
+
+* ---- CLOCKS, 50 OHM AND 40 PS EDGES
 vref refs 0 pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
 rref refs refp 50
 xrb refp ref vdd vss refbuf
-vfb fbs 0 pulse(0 {vdd} 0.5n 40p 40p 0.9016n 1.8832n)
+vfb fbs 0 pulse(0 {vdd} 0.5n 40p 40p 0.9016n 1.8832n)   ; 531 MHz, a trial band 1 GHz off
 rfb fbs fbp 50
-xfb fbp fb vdd vss refbuf
-* ---- control levels through kit inverters: hold = 1, icp = 3, bias on
+xfb fbp fb vdd vss refbuf   ; stands for fb's tspc_div2, whose edges are of the same kind
+
+* ---- CONTROL LEVELS THROUGH KIT INVERTERS
 vhi hi 0 dc {vdd}
 vlo lo 0 dc 0
 .subckt drv in out vdd vss
@@ -28,7 +20,9 @@ xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 .ends drv
 xd_on lo on vdd vss drv
 xd_off hi off vdd vss drv
-* ---- bias: the other outputs go into diode-connected npn13G2 as in their destinations
+
+* ---- BIAS CELL
+* The outputs this bench does not use go into diode-connected npn13G2, as in their destinations.
 xb on iref b1 b2 b3 b4 b5 b6 b7 vmid vvar vdd vcc vss bias
 xq1 b1 b1 vss vss npn13G2 Nx=1
 xq2 b2 b2 vss vss npn13G2 Nx=1
@@ -37,13 +31,16 @@ xq4 b4 b4 vss vss npn13G2 Nx=1
 xq5 b5 b5 vss vss npn13G2 Nx=1
 xq6 b6 b6 vss vss npn13G2 Nx=1
 xq7 b7 b7 vss vss npn13G2 Nx=1
-* ---- detector, pump, filter, varactor
+
+* ---- DETECTOR, PUMP, FILTER, VARACTOR
 xpfd ref fb on up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cpo cf1 on vmid on on off iref vdd vss cp
 xf cpo vtune cf1 vss lpf
 xvar vcc vcc vtune vvar vss varactor
-* second chain: detector running (its hold falls at 5 ns, so that the operating point starts
-* from the reset state), pump held
+
+* ---- SECOND CHAIN, PUMP HELD AND DETECTOR RUNNING
+* The detector's hold falls at 5 ns, so that the run starts from its reset state. The chain has
+* its own bias cell, so that the two chains share no node.
 vh2 h2i 0 pwl(0 0 5n 0 5.04n {vdd})
 xd_h2 h2i h2 vdd vss drv
 xpfd2 ref fb h2 up2 upb2 dn2 dnb2 vdd vss pfd
@@ -58,6 +55,7 @@ xr4 c4 c4 vss vss npn13G2 Nx=1
 xr5 c5 c5 vss vss npn13G2 Nx=1
 xr6 c6 c6 vss vss npn13G2 Nx=1
 xr7 c7 c7 vss vss npn13G2 Nx=1
+
 * The deviation reaches its 220 ns value within 2 % by 60 ns, and a 10 ps largest step reads
 * it 1 % under a 5 ps one for 40 % less CPU.
 .control

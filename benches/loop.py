@@ -134,10 +134,8 @@ def fitted(env: dict, work: Path, code: int | None = None, bank: bool = True,
 # ---- TRANSISTOR SEARCH
 
 def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
-    """The band search of rtl/ (Icarus, tb/tb_band_search.sv) on the oscillator as it runs in
-    hold at this corner: the bench's +partial mode stops with `need = N` when the search first
-    sets a code not simulated yet, which is then simulated (vco bench: vtune held at the bias
-    cell's vmid through the filter, as hold holds it) before the search runs again."""
+    """The code that the band search of rtl/ (tb/tb_band_search.sv in Icarus) picks on the
+    oscillator as it runs in hold at this corner, each code simulated when the search asks."""
     exe = compile_search(work)
     freqs: dict[int, float] = {}
     vmids: dict[int, float] = {}
@@ -273,7 +271,7 @@ def power_w(env: dict, data: dict, cycles: int, supplies=("vcc", "vdd")) -> floa
                                 {s: env[s] for s in supplies}, t[-1] - cycles * T_REF, t[-1])
 
 
-# ---- SETTLING RUNS (two-run form, oscillator and dividers behavioural)
+# ---- SETTLING RUNS, OSCILLATOR AND DIVIDERS BEHAVIOURAL
 
 def settle_runs(env: dict, work: Path, params: dict, params_path: Path, code: int,
                 preset: float | None, t_first: float, tag: str = "settle") -> dict:
@@ -330,11 +328,12 @@ def bench_model(env: dict, work: Path) -> int:
 
 
 def bench_loop(env: dict, work: Path) -> int:
-    """The two-run form at this corner, with the model's agreement. The transistor runs start
-    from a lock voltage estimated from the searched code's frequency at vmid, so that they run
-    beside the fit, and the model's replay starts where they did; the settling runs start from
-    the fitted model's lock voltage (from the estimate, 11 to 17 mV off, the reference-ahead
-    run at fast needed 585 ns, in a run of this bench at fast before this change)."""
+    """The two-run form at this corner, with the model's agreement.
+
+    The transistor runs start from a lock voltage estimated from the searched code's frequency
+    at vmid, so that they run beside the fit, and the settling runs from the fitted model's
+    (from the estimate, 11 to 17 mV off, the reference-ahead run at fast needed 585 ns, in a
+    run of this bench at fast before this change)."""
     code, freqs, vmid = searched_code(env, work)
     print(spice.figure("code", code))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
@@ -404,10 +403,8 @@ def bench_loop(env: dict, work: Path) -> int:
 
 
 def bench_full(env: dict, work: Path) -> int:
-    """The main job: the whole transistor settling run at this corner from the searched code,
-    each sign, lasting the model's settle time for its own start plus 60 cycles and 40 ns; and
-    beside it the settling runs with the behavioural oscillator from vmid, as the search leaves
-    the loop (about 35 core-minutes each, too long for CI)."""
+    """The whole transistor settling run from the searched code, each sign, and beside it the
+    behavioural settling runs from vmid (about 35 core-minutes each, too long for CI)."""
     code, freqs, _ = searched_code(env, work)
     params, path = fitted(env, work, code, bank=False)
     v_lock = need(run_model(path, "linear", "--code", str(code)), "vtune_lock_v")[0]
@@ -424,7 +421,7 @@ def bench_full(env: dict, work: Path) -> int:
             env, work / n, code, v_lock, pre, s, int(lengths[n] / T_REF)) for n, s in
             (("lead", STEP), ("lag", -STEP))], workers=2)
         sett = vmid_runs.result()
-    # the architecture's settling run, from vmid as the search leaves the loop
+    # the settling run from vmid, as the search leaves the loop
     for name in ("lead", "lag"):
         fig = settle_figures(sett[name])
         print(spice.figure(f"vmid_{name}_lock_ppm", fig["lock_ppm"]))

@@ -1,50 +1,43 @@
 herzlock lpf: transimpedance of the loop filter by AC; zero, poles, element values, loop margin
-* Two chains, each a 1 A AC current (test stimulus) into the filter's in, where the pump also sits
-* (its output stage at rest: both currents steered into its dump node, hold low), with its own
-* bias cell (the pump's iref; vvar):
-*   xf:  out loaded by a 1 pF cap_cmim that stands for the varactor as the loop model takes it
-*        (doc/loop_numbers.md); the element values, zero, poles and pm_deg come from it.
-*   xf2: out loaded by the varactor itself (tank nodes on vcc, the coil's centre tap); its vtune
-*        capacitance is not a plain capacitor (gates on high-ohm rppd), so only the loop's
-*        crossover and margin are read from it (fc_var_mhz, pm_var_deg).
-* From Z = v(out): with tz = R1 C1 (from v(in), v(c1)), t3 = R3 C3' (from v(in), v(out)) and
-* Ctot = C1 + C2' + C3' (from Z at 1 kHz), the denominator
-*   Ctot + s (C2' t3 + C2' tz + C3' tz + C1 t3) + s^2 C2' t3 tz
-* read at 200 MHz (near the third pole, where C2' and C3' differ) gives C2', then C1 and C3'
-* (C2' = every shunt capacitance at in, C3' = at out).
-* The loop gain G = Icp Z Kvco / (j f N) at Icp = 240 uA, Kvco = 375 MHz/V, N = 32.
-* xf0, a bare filter with C1's plate driven and in and out held, gives the drawn R1 and C1 at this
-* corner; c1_err_pct and r1_err_pct (signed, fit minus drawn, % of drawn) show what the pump and
-* the loop's other nodes add to them (DR-14: the pump's matching amplifier reads c1, two gates).
+
+* ---- FILTER WITH THE LOOP MODEL'S LOAD
 iin 0 in dc 0 ac 1
 xf in out c1 vss lpf
 vss vss 0 dc 0
 vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
-xcvar out vss cap_cmim w=25.8u l=25.8u
+xcvar out vss cap_cmim w=25.8u l=25.8u   ; 1 pF, the varactor as the loop model takes it (doc/loop_numbers.md)
+
+* ---- BARE FILTER, C1'S PLATE DRIVEN
 xf0 fi0 fo0 fc0 vss lpf
 vfi0 fi0 0 dc 0.6
 vfo0 fo0 0 dc 0.6
 vfc0 fc0 0 dc 0.6 ac 1
+
+* ---- FILTER WITH THE VARACTOR
+* The varactor's vtune capacitance is not a plain capacitor (its gates sit on high-ohm rppd),
+* so only the crossover and margin are read from this chain.
 iin2 0 in2 dc 0 ac 1
 xf2 in2 out2 c12 vss lpf
 xvar vcc vcc out2 vvar2 vss varactor
-* in sits at 0.6 V through 1 Gohm (test fixture: sets the operating point, nothing at AC)
+
+* ---- DC LEVEL OF IN
 vin_dc vbias 0 dc 0.6
-rin_dc vbias in 1g
+rin_dc vbias in 1g   ; sets the operating point, nothing at AC
 rin_dc2 vbias in2 1g
-* the pump at icp = 3, up and dn low, hold low
+
+* ---- PUMPS AT REST AND THEIR BIAS CELLS
 vhi hi 0 dc {vdd}
 vlo lo 0 dc 0
 xb hi iref b1 b2 b3 b4 b5 b6 b7 vmid vvar vdd vcc vss bias
-xq1 b1 b1 vss vss npn13G2 Nx=1     ; the bias outputs' destinations: one Vbe each
+xq1 b1 b1 vss vss npn13G2 Nx=1     ; the bias outputs' destinations, one Vbe each
 xq2 b2 b2 vss vss npn13G2 Nx=1
 xq3 b3 b3 vss vss npn13G2 Nx=1
 xq4 b4 b4 vss vss npn13G2 Nx=1
 xq5 b5 b5 vss vss npn13G2 Nx=1
 xq6 b6 b6 vss vss npn13G2 Nx=1
 xq7 b7 b7 vss vss npn13G2 Nx=1
-xcp lo hi lo hi in c1 lo vmid hi hi lo iref vdd vss cp
+xcp lo hi lo hi in c1 lo vmid hi hi lo iref vdd vss cp   ; icp = 3, up, dn and hold low
 xb2 hi iref2 d1 d2 d3 d4 d5 d6 d7 vmid2 vvar2 vdd vcc vss bias
 xr1 d1 d1 vss vss npn13G2 Nx=1
 xr2 d2 d2 vss vss npn13G2 Nx=1
@@ -55,7 +48,8 @@ xr6 d6 d6 vss vss npn13G2 Nx=1
 xr7 d7 d7 vss vss npn13G2 Nx=1
 xcp2 lo hi lo hi in2 c12 lo vmid2 hi hi lo iref2 vdd vss cp
 .control
-* ---- low frequency: total capacitance
+
+* ---- TOTAL CAPACITANCE AND DRAWN R1, C1 AT 1 KHZ
 ac lin 1 1e3 1e3
 let ctot = 1 / (2 * pi * 1e3 * mag(v(out)))
 set s_ctot = "$&ctot"
@@ -63,7 +57,10 @@ let c1_drawn = -imag(i(vfc0)) / (2 * pi * 1e3)
 let r1_drawn = -1 / real(i(vfc0))
 set s_c1_drawn = "$&c1_drawn"
 set s_r1_drawn = "$&r1_drawn"
-* ---- 200 MHz: time constants and the denominator
+
+* ---- ELEMENT VALUES AT 200 MHZ
+* The denominator Ctot + s (C2' t3 + C2' tz + C3' tz + C1 t3) + s^2 C2' t3 tz, read near the
+* third pole where C2' and C3' differ, gives C2' and then C1 and C3'.
 ac lin 1 200e6 200e6
 let w = 2 * pi * 200e6
 let ctot = $s_ctot
@@ -110,7 +107,8 @@ echo "c1_drawn_pf = $&c1_drawn_pf"
 echo "r1_drawn_kohm = $&r1_drawn_kohm"
 echo "c1_err_pct = $&c1_err_pct"
 echo "r1_err_pct = $&r1_err_pct"
-* ---- loop gain over frequency: crossover and phase margin
+
+* ---- CROSSOVER AND MARGIN, 1 PF LOAD
 ac dec 200 1e5 1e9
 let g = 240e-6 * v(out) * 375e6 / (j(2 * pi * frequency) * 32)
 let gm = mag(g)
@@ -127,6 +125,8 @@ let pm_deg = ph0 + (ph1 - ph0) * ln(fc / f0) / ln(f1 / f0)
 let fc_mhz = fc / 1e6
 echo "fc_mhz = $&fc_mhz"
 echo "pm_deg = $&pm_deg"
+
+* ---- CROSSOVER AND MARGIN, VARACTOR LOAD
 let g = 240e-6 * v(out2) * 375e6 / (j(2 * pi * frequency) * 32)
 let gm = mag(g)
 let nabove = mean(gm gt 1) * length(gm)

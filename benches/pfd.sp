@@ -6,7 +6,7 @@ vdd vdd 0 dc {vdd}
 vcc vcc 0 dc {vcc}
 vdut vddd 0 dc {vdd}
 
-* LOGIC LEVELS: icp = 3, bias on, rstb released at 1.8 ns, hold released at 3.75 ns
+* ---- LOGIC LEVELS THROUGH KIT INVERTERS
 vhi hi 0 dc {vdd}
 vlo lo 0 dc 0
 .subckt drv in out vdd vss
@@ -21,9 +21,9 @@ xd_rst rs rstb vdd 0 drv
 vhs hs 0 pwl(0 0 3.75n 0 3.79n {vdd})
 xd_hold hs hold vdd 0 drv
 
-* BIAS: the pump's reference through an ammeter; the other outputs into their destinations' diodes
+* ---- BIAS CELL
 xb on irefb ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmidb vvar vdd vcc 0 bias
-vir irefb iref dc 0
+vir irefb iref dc 0   ; ammeter on the pump's reference
 xq1 ivco ivco 0 0 npn13G2 Nx=1
 xq2 idiv0 idiv0 0 0 npn13G2 Nx=1
 xq3 idiv1 idiv1 0 0 npn13G2 Nx=1
@@ -32,37 +32,36 @@ xq5 idiv3 idiv3 0 0 npn13G2 Nx=1
 xq6 ibuf ibuf 0 0 npn13G2 Nx=1
 xq7 icml icml 0 0 npn13G2 Nx=1
 
-* REFERENCE: 500 MHz, 0.8 V with 100 ps edges behind 50 ohm, as in the loop. The wave starts at
-* its mean, so the operating point charges refbuf's coupling capacitor as a running reference would.
+* ---- REFERENCE, 50 OHM AND 100 PS EDGES
+* The wave starts at its mean, so that the operating point charges refbuf's coupling capacitor as
+* a running reference would.
 vref rsrc 0 pwl(0 0.4 0.2n 0.4 0.3n 0.8 1.2n 0.8 1.3n 0 2.2n 0 2.3n 0.8 r=0.3n)
 rref rsrc refp 50
 xref refp refo vdd 0 refbuf
 cwref refo 0 10f
-xlck1 refo c250 c250b rstb vdd 0 tspc_div2
+xlck1 refo c250 c250b rstb vdd 0 tspc_div2   ; the logic clock divider
 xlck2 c250 clk clkb rstb vdd 0 tspc_div2
 
-* FEEDBACK: 1 GHz behind 50 ohm through cml2cmos's two output inverters, then the divider's
-* three tspc_div2 as levels/divider.sp has them, and loop_core's wire to the detector
+* ---- FEEDBACK
 vck csrc 0 pulse(0 {vdd} {tck+dly} 40p 40p 460p 1n)
 rck csrc c0 50
-xc1p c1 c0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1p c1 c0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cml2cmos's two output inverters
 xc1n c1 c0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2p ck1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xc2n ck1 c1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwck1 ck1 0 2f
-xt1 ck1 fb fbb rstb vdd 0 tspc_div2
+xt1 ck1 fb fbb rstb vdd 0 tspc_div2   ; the divider's three tspc_div2 as levels/divider.sp has them
 xt2 fb q2 q2b rstb vdd 0 tspc_div2
 xt3 q2 cnt q3b rstb vdd 0 tspc_div2
 cwq2 q2 0 2f
-rwfb fb fbl 60
+rwfb fb fbl 60   ; loop_core's wire to the detector
 cwfb fbl 0 15f
 
-* DETECTOR, PUMP AND FILTER as in loop_core; vtune starts at lev through the pump's hold switch
-* and the pump's charge into the filter is read by the ammeter vq
+* ---- DETECTOR, PUMP AND FILTER AS IN LOOP_CORE
 vlev vlev 0 dc {lev}
 xdut refo fbl hold up upb dn dnb vddd 0 pfd
-xcp up upb dn dnb cpo cf1 hold vlev on on off iref vdd 0 cp
-vq cpo cpf dc 0
+xcp up upb dn dnb cpo cf1 hold vlev on on off iref vdd 0 cp   ; vtune starts at lev through the hold switch
+vq cpo cpf dc 0   ; ammeter on the pump's charge into the filter
 cwcp cpf 0 5f
 xlpf cpf vtune cf1 0 lpf
 cwvt vtune 0 20f
@@ -70,9 +69,11 @@ xvar vcc vcc vtune vvar 0 varactor
 
 .control
 set num_threads=1
+
+* ---- FOUR RUNS
 * Runs 1 and 2 at 0.535 V, at least 10 ps apart about the zero of the pump's charge, give the
-* offset and the gain; runs 3 and 4 at 0.30 and 0.90 V sit at that offset and correct for their
-* own charge with that gain. Window: four reference cycles between quiet points, 7.75 to 15.75 ns.
+* offset and the gain. Runs 3 and 4 sit at that offset and correct for their own charge with
+* that gain. The window of four reference cycles lies between quiet points.
 set altfb = 0
 set altnode = 0
 set altref = 0
@@ -100,7 +101,8 @@ foreach run 1 2 3 4
   meas tran iddm avg i(vdut) from=7.75n to=15.75n > /dev/null
   meas tran vtm avg v(vtune) from=7.75n to=15.75n > /dev/null
 
-  * EDGES: phase error, reset pulse, skew; third differences of the edge times for alternation
+  * ---- EDGES
+  * The alternation of a period is the third difference of its edge times.
   let pe = 0
   let rst = 0
   let skw = 0
@@ -152,7 +154,7 @@ foreach run 1 2 3 4
   end
   echo "run $run: vtune $&vtm V, fb - refo $&pe s, pump charge $&qc C a cycle, ideal Icp $&icpi A"
 
-  * SOLVE
+  * ---- SOLVE
   if $run = 1
     let dp = -qc / icpi
     let sg = 2 * (dp ge 0) - 1
@@ -195,7 +197,7 @@ foreach run 1 2 3 4
   end
 end
 
-* FIGURES
+* ---- FIGURES
 let static_offset_030_ps = $off030 * 1e12
 let static_offset_0535_ps = $off0535 * 1e12
 let static_offset_090_ps = $off090 * 1e12

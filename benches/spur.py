@@ -18,43 +18,44 @@ from benches.herz import decks, fits, measure, settle, spice, spurs  # noqa: E40
 F_REF = 500e6
 N_DIV = 32
 F_TARGET = N_DIV * F_REF
-F0 = F_REF / 4             # the logic clock and the counter's second stage: every ripple
+F0 = F_REF / 4             # the logic clock and the counter's second stage, so every ripple
                            # in lock repeats each 8 ns
-HARMONICS = 24             # of F0, up to 3 GHz: R3 and C3 leave under 2 % above that
+HARMONICS = 24             # of F0, up to 3 GHz, above which R3 and C3 leave under 2 %
 ORDERS = {"spur_125m_dbc": 1, "spur_250m_dbc": 2, "ref_spur_dbc": 4, "ref_spur_2_dbc": 8,
           "ref_spur_3_dbc": 12}
 ICP_CODE = decks.ICP_CODE
-KVCO_SPAN = 0.050          # V: the gain from runs 25 mV either side of the lock point (DR-4)
-STEP = 50e6                # Hz: a step of the bank at 16 GHz (48 MHz at fast in spur_table's
+KVCO_SPAN = 0.050          # V, the gain from runs 25 mV either side of the lock point (DR-4)
+STEP = 50e6                # Hz, a step of the bank at 16 GHz (48 MHz at fast in spur_table's
                            # band table, 50 MHz in the band plan)
-WINDOW = (0.30, 0.90)      # V: tuning window
-T_FIRST = 0.45e-9          # first rising reference edge (centre of its 100 ps edge): early
+WINDOW = (0.30, 0.90)      # V, tuning window
+T_FIRST = 0.45e-9          # first rising reference edge (centre of its 100 ps edge), early
                            # enough that the feedback's last falling edge comes before t = 0,
                            # so that the detector starts with both clocks low
 # The ripple is read over MEASURE_CYCLES reference cycles (two periods of F0) after
 # SETTLE_CYCLES, from the lock voltage with the feedback placed at the lock's phase. Against the
 # same window after 60 cycles, the reference spur then reads within 0.3 dB at tt and 1.2 dB at
-# fast, the 250 MHz spur within 1.9 dB (low at tt) and the 125 MHz spur up to 18 dB high; each
+# fast, the 250 MHz spur within 1.9 dB (low at tt) and the 125 MHz spur up to 18 dB high. Each
 # cycle more costs about 0.25 core-minutes over the bench's 13 runs.
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 8
-T_MAX = 10e-12             # largest time step: at 25 ps the 250 MHz spur read 10 dB low
+T_MAX = 10e-12             # largest time step, since at 25 ps the 250 MHz spur read 10 dB low
 
-# PACKAGE: per supply, one bond wire of about 1 mm with its package lead, and one for its
-# ground; the ground's wire is folded into the supply's side, since every return on the die is
-# node 0.
+# ---- PACKAGE
+# One bond wire of about 1 mm with its package lead a supply, and one for its ground. The
+# ground's wire is folded into the supply's side, since every return on the die is node 0.
 L_WIRE = 1.0e-9            # H a wire
 R_WIRE = 0.1               # ohm a wire
 
-# AT EACH CORNER (the drawn bank's extraction, other cells schematic; code, vtune and kvco on
-# the cells of be2406e, t_align and c3 on those of 2740f29)
-# code, vtune, kvco: the code the loop bench's band search picks on the oscillator in hold, the
-#   vtune where it meets 16 GHz and the gain there (this script's table mode, spur_table bench).
-# t_align: osc_div's feedback edge after the reference source's edge in lock: fb's edge at the
-#   end of a run of this bench with 60 settling cycles, less fb's 23 to 24 ps behind osc_div's
-#   edge (read at the run's first edge).
-# c3: the varactor's capacitance on vtune (the model fit's filter run, fits.fit_filter, less
-#   loop_core's 20 fF of wire on vtune, which the deck holds).
+# ---- AT EACH CORNER
+# The drawn bank's extraction and the other cells' schematics, with code, vtune and kvco on the
+# cells of be2406e and t_align and c3 on those of 2740f29.
+# - code, vtune and kvco are the code the loop bench's band search picks on the oscillator in
+#   hold, the vtune where it meets 16 GHz and the gain there (spur_table bench).
+# - t_align is osc_div's feedback edge after the reference source's edge in lock, read as fb's
+#   edge at the end of a run of this bench with 60 settling cycles, less fb's 23 to 24 ps
+#   behind osc_div's edge (read at the run's first edge).
+# - c3 is the varactor's capacitance on vtune from the model fit's filter run (fits.fit_filter),
+#   less loop_core's 20 fF of wire on vtune, which the deck holds.
 TABLE = {
     "tt": {"code": 34, "vtune": 0.562, "kvco": 466e6, "t_align": 120e-12, "c3": 74e-15},
     "slow": {"code": 24, "vtune": 0.615, "kvco": 547e6, "t_align": 185e-12, "c3": 55e-15},
@@ -198,8 +199,8 @@ def oscillator(env: dict, entry: dict, work: Path) -> dict:
     (v_lo, f_lo), (v_hi, f_hi) = pair
     v_near, _ = spurs.lock_point(v_lo, f_lo, v_hi, f_hi, F_TARGET, WINDOW[1] - WINDOW[0])
     if not v_lo - KVCO_SPAN / 4 <= v_near <= v_hi + KVCO_SPAN / 4:
-        # the estimate missed (a step of the bank under mismatch is not STEP): one more run
-        # past the pair's own lock point, paired with the nearer run
+        # The estimate missed, because a step of the bank under mismatch is not STEP. One more
+        # run past the pair's own lock point is paired with the nearer run.
         near = pair[0] if v_near < v_lo else pair[1]
         v_c = round(v_near + math.copysign(KVCO_SPAN / 2, v_near - near[0]), 4)
         pair = sorted([near, osc_run(env, work, code, v_c)[:2]])
@@ -237,7 +238,7 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     code = osc["code"]
     ph0 = place(entry["t_align"])
 
-    # refbuf's input coupling in the reference's low half: its bias less the half swing that
+    # refbuf's input coupling in the reference's low half, its bias less the half swing that
     # reaches it (0.97 of 0.4 V, xcc against the node's own 30 fF)
     a_low = refbuf_bias(env, work / "refbuf") - 0.4 * 0.97
     t_from = T_FIRST + (settle_cycles - 0.5) / F_REF
@@ -246,7 +247,8 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     data = measure.read_wrdata(work / "lock" / "wave.txt")
     t = data["time"]
 
-    # SPURS: the ripple's harmonics of 125 MHz, worst side of each sideband
+    # ---- SPURS
+    # the ripple's harmonics of 125 MHz, worst side of each sideband
     amps = spurs.ripple(t, data["v(vtune)"], F0, t_from, MEASURE_CYCLES // 4, HARMONICS)
     sides = spurs.fm_sidebands(amps, F0, osc["kvco"], ORDERS.values())
     for name, k in ORDERS.items():
@@ -254,7 +256,8 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     for k, name in ((4, "ripple_500m_mv"), (2, "ripple_250m_mv"), (1, "ripple_125m_mv")):
         print(spice.figure(name, abs(amps[k - 1]) * 1e3))
 
-    # LOCK: phase at the detector's inputs, and how much it still moves over the window
+    # ---- LOCK
+    # phase at the detector's inputs, and how much it still moves over the window
     ref = measure.crossings(t, data["v(refo)"], env["vdd"] / 2, "rise")
     fb = measure.crossings(t, data["v(fb)"], env["vdd"] / 2, "rise")
     errors = measure.phase_errors(ref, fb[(fb >= t_from) & (fb <= t_stop)])

@@ -1,43 +1,39 @@
 * tspc_div2 bench: division at 1 GHz, duty, reset, and the highest input frequency that divides
-* The clock comes from a pulse source of 40 ps edges behind 50 ohm through two inverters, the
-* stand-in for cml2cmos's output stage (rail to rail, real edges). q drives the next
-* tspc_div2 (as in the divider chain) and the PFD's fb gate load (an inverter of 1 um / 2 um);
-* qb drives an inverter of the same size.
-* Figures: fdiv_mhz (q at 1 GHz in), duty_pct, reset_q_mv (q's highest level while rstb is low),
-* first_edge_ps (clk edge to q after reset), power_uw (the cell's own supply at 1 GHz in),
-* fmax_ghz (highest of 1.0 to 4.0 GHz in 0.25 GHz steps at which q divides by exactly 2 at
-* full swing, each frequency its own run, and every lower one divides too).
 .param fin = 1e9
 .param tper = {1/fin}
 .param tedge = 40p
 vsup vdd 0 {vdd}
 vdut vddd 0 {vdd}
+
+* ---- CLOCK, 50 OHM AND CML2CMOS'S TWO INVERTERS
 vsrc src 0 pulse(0 {vdd} 0.1n {tedge} {tedge} {tper/2-tedge} {tper})
 rsrc src g0 50
-* driver: two inverters (clk = buffered source)
 xd1p g1 g0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xd1n g1 g0 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 xd2p clk g1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xd2n clk g1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4
-* reset: low for the first 3 ns, rising in 50 ps behind 1 kohm (the logic's drive)
+
+* ---- RESET FROM THE LOGIC
 vrst rsrc 0 pwl(0 0 3n 0 3.05n {vdd})
 rrst rsrc rstb 1k
+
+* ---- CELL, NEXT STAGE AND DETECTOR INPUT
 xdut clk q qb rstb vddd 0 tspc_div2
-* loads: next stage and the PFD's fb input
 xnext q q2 q2b rstb vdd 0 tspc_div2
-xlp ql q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlp ql q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; the detector's fb input
 xln ql q 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xlbp qbl qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlbp qbl qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; the same inverter on qb
 xlbn qbl qb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 set num_threads=1
-* --- 1 GHz in: division, duty, reset, power
+
+* ---- 1 GHZ IN
 tran 1.25p 20n 0 1.25p
 let vs = v(vdd)[0]
 let vh = vs/2
 meas tran reset_q_max max v(q) from=0.5n to=2.9n > /dev/null
 let reset_q_mv = reset_q_max * 1000
-* first rising clk edge after rstb rises (clk rises at 0.1 ns + k ns + 20 ps)
+* rise=4 is the first clk edge after rstb rises (clk rises at 0.1 ns + k ns + 20 ps)
 meas tran t_clk1 when v(clk)=vh rise=4 > /dev/null
 meas tran t_q1 when v(q)=vh rise=1 > /dev/null
 let first_edge_ps = (t_q1 - t_clk1) * 1e12
@@ -55,8 +51,10 @@ print first_edge_ps
 print fdiv_mhz
 print duty_pct
 print power_uw
-* --- sweep: count edges of clk and q over the last 16 input cycles of 24, with vector ops
-* only (no measure that may fail); q must swing above 90 % and below 10 % of vdd.
+
+* ---- HIGHEST DIVIDING FREQUENCY
+* Edges are counted over the last 16 of 24 input cycles with vector operations, so that a
+* missing edge cannot fail a measure.
 set fmax = 0
 set alive = 1
 foreach fr 1.0e9 1.25e9 1.5e9 1.75e9 2.0e9 2.25e9 2.5e9 2.75e9 3.0e9 3.25e9 3.5e9 3.75e9 4.0e9

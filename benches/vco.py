@@ -46,15 +46,15 @@ DIV16_N = "v(xdiv.d4n)"
 
 def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
          shift: float = 0.0, direct: bool = False, chain: bool = False) -> str:
-    """One oscillator run at band `code`. vtune: a voltage set through the loop filter (the lpf
-    cell, vtune's source impedance in the loop), or VMID, the filter's input on the bias
-    cell's vmid as hold ties it during the band search (the hold switch carries no DC current,
-    so its drop is left out). temp overrides the corner's; shift moves the divider's reset
-    release later by that many seconds; direct sets vtune on its source with no filter.
-    The tank is loaded by outbuf (50 fF a side) and the divider: with chain, the whole divider
-    level; without, its first two cml_div2 stages, which are what the tank and the first
-    stage see of it, and the bias cell's other divider outputs go into their stages' input
-    diodes."""
+    """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
+    (chain) or its first two cml_div2 stages.
+
+    vtune is a voltage set through the lpf cell, or VMID for the bias cell's vmid as hold ties
+    it. temp overrides the corner's, shift delays the divider's reset release (s) and direct
+    sets vtune with no filter."""
+    # The hold switch carries no DC current, so its drop is left out. Without chain, the first
+    # two stages are what the tank and the first stage see of the divider, and the bias cell's
+    # other divider outputs go into their stages' input diodes.
     kick = 0.05
     levels = ["vco", "divider"] if chain else ["vco"]
     txt = decks.preamble(env, f"vco bench, code {code}", levels)
@@ -113,11 +113,11 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
 def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
                 direct: bool = False, critical: bool = False, prio: int = 1) -> dict:
-    """Frequency of one run (Hz) over its last T_MEAS; with chain, also whether the CML chain's
-    output has the period of 16 tank cycles (its last whole period over 2 ns). vtune: a voltage
-    or VMID (deck()). nice: the run's priority (0 by default: signoff holds the oscillator's
-    jobs in its slots, and a niced bench there would keep the rest waiting). critical: a run
-    on the loop bench's critical chain; prio: its place in the queue for a core (spice.run)."""
+    """Frequency of one run (Hz) over its last T_MEAS and, with chain, whether the CML chain
+    divides by 16 over its last whole period. vtune as in deck(), nice, critical and prio as in
+    spice.run."""
+    # nice is 0 by default, because signoff holds the oscillator's jobs in its slots and a
+    # niced bench there would keep the rest waiting.
     t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain), folder,
@@ -150,11 +150,10 @@ def run_length(env: dict, temp: float | None = None) -> float:
 
 
 def divides_by(t, tank, div, n: int, t_from: float) -> bool:
-    """True when the divided signal's last whole period after t_from, from rising edges and
-    from falling edges (each where two lie in the window; at least one), holds n tank periods:
-    the ratio of that period to the tank's mean period in it rounds to n. A slip gives n - 1 or
-    n + 1; the dividers' delay, which still drifts by some ps while their AC couplings settle
-    in the first ns, moves the ratio by a few hundredths only."""
+    """True when the divided signal's last whole period after t_from, from rising and from
+    falling edges, holds n tank periods (the ratio rounds to n)."""
+    # A slip gives n - 1 or n + 1. The dividers' delay, which still drifts by some ps while their
+    # AC couplings settle in the first ns, moves the ratio by a few hundredths only.
     ct = measure.crossings(t, tank, 0.0, "rise")
     periods = []
     for edge in ("rise", "fall"):

@@ -1,29 +1,20 @@
 herzlock vco_core: start-up loop gain with the bank all on, frequency, amplitude, current
-* levels/vco.sp at band code 63 (every bit on: the lowest band, the least start-up margin) and
-* vtune 0.30 V (the window's low end, the tank's highest loss), fed as in the IP: the bias cell
-* gives itail (ivco), vvar and the currents of the tank's loads, the first cml_div2 (idiv0, an
-* estimated next stage of 10 fF a side) and the outbuf (ibuf, 50 fF a side). The bias cell's
-* other outputs go into their destinations' input devices. A 20 ps, 50 uA kick starts the tank.
-* Start-up loop gain (DR-7, DR-17): the kick source carries a 1 A AC test current, so
-* Y = 1/(v(tn) - v(tp)) is the tank with the core. Y_on at the operating point; Y_off with the
-* core's reference shorted by roff (ion = 0; the bias cell and the loads keep their state), the
-* tank with the idle core. startup_gain = 1 - Re(Y_on)/Re(Y_off) where Im(Y_on) = 0.
-* Transient: frequency from 20 rising crossings after 2.5 ns (bias networks settled to 10 MHz),
-* amplitude, current and the pair's extremes over 3 to 4.2 ns. vco_icc_ma and vco_mw are the
-* vco level's current and power from vcc with its 100 uA reference.
 .include levels/vco.sp
 .param code=63 vt=0.3 ion=1
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
 ven en 0 dc {vdd}
+
+* ---- BAND CODE
 vb0 b0 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vb3 b3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
 vb4 b4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
 vb5 b5 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
-* bias cell, its unused outputs into their destinations' input devices
+
+* ---- BIAS CELL
 xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vccl 0 bias
 xqd1 idiv1 idiv1 0 0 npn13G2 Nx=1
 xqd2 idiv2 idiv2 0 0 npn13G2 Nx=1
@@ -31,21 +22,26 @@ xqd3 idiv3 idiv3 0 0 npn13G2 Nx=1
 xqcm icml icml 0 0 npn13G2 Nx=1
 xmcp iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vmi ivco itail dc 0
-roff itail 0 {1 / (ion * 1e-12 + (1 - ion))}
+roff itail 0 {1 / (ion * 1e-12 + (1 - ion))}   ; ion = 0 shorts the core's reference and leaves the bias cell and the loads as they are
+
+* ---- OSCILLATOR
 vtune vtune 0 dc {vt}
-* the oscillator
 xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail vcc vdd 0 vco
-* loads: first divider stage and the output buffer
+
+* ---- LOADS
 xdiv tp tn dop don idiv0 vccl 0 cml_div2
-xld1 dop 0 cap_cmim w=2.6u l=2.6u   ; estimate: the second divider stage's input, 10 fF
-xld2 don 0 cap_cmim w=2.6u l=2.6u   ; estimate: as xld1
+xld1 dop 0 cap_cmim w=2.6u l=2.6u   ; estimated input of the second divider stage, 10 fF
+xld2 don 0 cap_cmim w=2.6u l=2.6u   ; as xld1
 xbuf tp tn bop bon ibuf vccl 0 outbuf
 xlb1 bop 0 cap_cmim w=5.77u l=5.77u  ; the serializer's input, 50 fF a side
 xlb2 bon 0 cap_cmim w=5.77u l=5.77u  ; as xlb1
-* start-up kick
+
+* ---- START-UP KICK AND TEST CURRENT
 ikick tp tn dc 0 ac 1 pwl(0 0 10p 50u 30p 50u 40p 0)
 .control
 set num_threads=1
+
+* ---- OPERATING POINT
 op
 let vco_emitter_v = v(xvco.xcore.e)
 let vco_vb_v = v(xvco.xcore.vb)
@@ -57,7 +53,8 @@ echo "vco_vb_v = $&vco_vb_v"
 echo "vco_vvar_v = $&vco_vvar_v"
 echo "vco_vtune_v = $&vco_vtune_v"
 echo "vco_itail_ua = $&vco_itail_ua"
-* small-signal loop gain
+
+* ---- START-UP LOOP GAIN
 ac lin 201 12g 22g
 set plon = $curplot
 let yon = 1 / (v(tn) - v(tp))
@@ -79,7 +76,8 @@ end
 let startup_gain = gl[kbest]
 let vco_startup_f_ghz = frequency[kbest] / 1e9
 let vco_tank_ohm = 1 / real(yoff[kbest])
-* a start-up frequency on the sweep's edge is no root of Im(Y_on): no figure, so the row fails
+* A start-up frequency on the sweep's edge is no root of Im(Y_on), so no figure is printed and
+* the row fails.
 let inside = (kbest gt 0) * (kbest lt 200)
 if inside
   echo "startup_gain = $&startup_gain"
@@ -88,6 +86,8 @@ else
   echo "no start-up frequency inside 12 to 22 GHz, startup_gain not printed"
 end
 echo "vco_tank_ohm = $&vco_tank_ohm"
+
+* ---- OSCILLATION
 alterparam ion = 1
 reset
 tran 1.25p 4.2n 0 1.25p

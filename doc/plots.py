@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Makes the README's plots from the runs that `make vco` and `make loop` leave in build/.
-
-doc/tuning.png: frequency against vtune for every code (vco bench, typical, 27 C, schematic).
-doc/lock.png:   vtune and the phase error of the feedback in the loop bench's run with the
-                reference leading (typical, schematic, whole transistor loop).
-Fails with a message, and writes nothing, when a run's output is missing.
-"""
 from __future__ import annotations
 
 import sys
@@ -39,6 +32,7 @@ def run_temp(folder: Path) -> str:
 
 
 def tuning(out: Path, run: Path = VCO_RUN) -> None:
+    """Frequency against vtune for every code, from the vco bench's run at typical."""
     table = run / "vco_table.csv"
     if not table.is_file():
         raise measure.MeasureError(f"{table}: run `make vco` first")
@@ -60,6 +54,7 @@ def tuning(out: Path, run: Path = VCO_RUN) -> None:
 
 
 def lock(out: Path, run: Path = LOOP_RUN) -> None:
+    """vtune and the feedback's phase error in the loop bench's run with the reference leading."""
     wave = run / "lead" / "wave.txt"
     data = measure.read_wrdata(wave)
     t = data["time"]
@@ -82,8 +77,8 @@ def lock(out: Path, run: Path = LOOP_RUN) -> None:
 
 
 def main() -> int:
-    """doc/plots.py [VCO_RUN_FOLDER [LOOP_RUN_FOLDER]]: defaults are the folders that
-    `make vco` and `make loop` leave."""
+    """doc/plots.py [VCO_RUN_FOLDER [LOOP_RUN_FOLDER]], by default the folders that `make vco`
+    and `make loop` leave. Returns 1 with a message when a run's output is missing."""
     args = [Path(a) for a in sys.argv[1:]]
     try:
         tuning(ROOT / "doc/tuning.png", args[0] if args else VCO_RUN)

@@ -95,7 +95,7 @@ LoopFilter::LoopFilter(const FilterValues& v) : values_(v) {
     if (!(v.c1 > 0 && v.c2 >= 0 && v.c3 >= 0 && v.r1 >= 0 && v.r3 >= 0 && v.r_hold > 0))
         throw std::invalid_argument("filter: c1 > 0, c2, c3, r1, r3 >= 0 and r_hold > 0 are needed");
 
-    // NODE MERGING
+    // ---- NODE MERGING
     group_ = {kC1, kPump, kTune};
     if (v.r1 == 0) group_[kC1] = kPump;
     if (v.r3 == 0) group_[kTune] = kPump;
@@ -120,7 +120,7 @@ LoopFilter::Mode LoopFilter::build(bool hold) const {
     const FilterValues& v = values_;
     const int n = groups_;
 
-    // NODAL MATRICES, eq. (1)
+    // ---- NODAL MATRICES, eq. (1)
     Matrix g = zeros(n, n), b = zeros(n, 2);
     auto conductance = [&](int na, int nb, double gval) {
         const int a = group_[na], c = group_[nb];
@@ -139,7 +139,7 @@ LoopFilter::Mode LoopFilter::build(bool hold) const {
         b[gp][1] = 1 / v.r_hold;
     }
 
-    // KRON REDUCTION OF THE ALGEBRAIC NODES
+    // ---- KRON REDUCTION OF THE ALGEBRAIC NODES
     std::vector<int> dyn, alg;
     for (int k = 0; k < n; ++k) (state_of_group_[k] >= 0 ? dyn : alg).push_back(k);
     const std::size_t nd = dyn.size(), na = alg.size();
@@ -167,7 +167,7 @@ LoopFilter::Mode LoopFilter::build(bool hold) const {
         }
     }
 
-    // SYMMETRIC FORM AND MODES, eq. (2)
+    // ---- SYMMETRIC FORM AND MODES, eq. (2)
     std::vector<double> root(nd);
     for (std::size_t i = 0; i < nd; ++i) root[i] = std::sqrt(group_c_[dyn[i]]);
     Matrix s = zeros(nd, nd);
@@ -191,7 +191,7 @@ LoopFilter::Mode LoopFilter::build(bool hold) const {
         }
     }
 
-    // NODE VOLTAGES FROM STATES AND INPUTS
+    // ---- NODE VOLTAGES FROM STATES AND INPUTS
     for (int node = 0; node < 3; ++node) {
         const int grp = group_[node];
         const int st = state_of_group_[grp];

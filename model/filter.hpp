@@ -20,7 +20,7 @@ struct FilterVoltages {
 //
 // Nodal equations, node voltages x, capacitances C (diagonal), conductances G, inputs u = (i, vmid):
 //   C x' = -G x + B u                                  (1)
-// A node without capacitance is algebraic and is eliminated (Kron reduction); a zero resistor
+// A node without capacitance is algebraic and is eliminated (Kron reduction), and a zero resistor
 // merges its two nodes. With y = C^(1/2) x the reduced system is symmetric:
 //   y' = -S y + C^(-1/2) B u,  S = C^(-1/2) G C^(-1/2) = Q diag(lambda) Q^T,  lambda >= 0   (2)
 // and each mode z = Q^T y moves on its own:
@@ -30,7 +30,7 @@ class LoopFilter {
 public:
     explicit LoopFilter(const FilterValues& values);
 
-    // Every capacitor at its own voltage; merged nodes share their charge.
+    // Every capacitor at its own voltage, merged nodes sharing their charge.
     void set_capacitors(double v_c1, double v_c2, double v_c3);
 
     // Node voltages now and dt ahead, for a pump current i (A, into the pump node) held over dt.
@@ -39,7 +39,7 @@ public:
     void advance(double dt, double i, bool hold);
 
     // Longest step over which each mode that still moves vtune by more than tol (V) from its
-    // final value covers at most `fraction` of its time constant; infinity when none does.
+    // final value covers at most `fraction` of its time constant, or infinity when none does.
     double step_limit(double i, bool hold, double tol, double fraction) const;
 
     const FilterValues& values() const { return values_; }

@@ -26,7 +26,7 @@ const char* kUsage =
     "                                    [--gain-scale X] [--out FILE]\n"
     "       herzlock_model PARAMS linear [--code C] [--gain-scale X]\n";
 
-// OPTIONS
+// ---- OPTIONS
 class Options {
 public:
     Options(int argc, char** argv, int first, const std::set<std::string>& allowed) {
@@ -74,7 +74,7 @@ void print(const char* name, double value) { std::printf("%s = %.6g\n", name, va
 
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
-// LINEAR FIGURES AT THE LOCK POINT
+// ---- LINEAR FIGURES AT THE LOCK POINT
 void print_linear(const ModelParams& p, const LockPoint& lock) {
     const FreqFigures f = frequency_figures(linear_params(p, lock));
     print("bandwidth_mhz", f.bandwidth_hz / 1e6);

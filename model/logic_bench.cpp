@@ -19,7 +19,7 @@ constexpr unsigned kWindow = 1024;     // P at reset
 constexpr int kSettleCycles = 250;     // herzlock_ctrl's SETTLE_CYC
 constexpr int kIdleCycles = 32;        // herzlock_ctrl's IDLE
 constexpr int kOutcomeCycles = 6;      // last count to cal_done or cal_fail, with margin
-constexpr int kBiasCycles = 3;         // reset release to bias_en: two synchroniser flops and seq
+constexpr int kBiasCycles = 3;         // reset release to bias_en, two synchroniser flops and seq
 constexpr double kLockPpm = 20.0;
 constexpr int kLockTailCycles = 60;
 constexpr double kFailWatch = 20e-6;   // s watched after cal_fail
@@ -58,7 +58,7 @@ std::string list(const std::vector<int>& codes) {
 
 }  // namespace
 
-// SEARCH REFERENCE
+// ---- SEARCH REFERENCE
 void SearchReference::begin(unsigned p, unsigned threshold) {
     active_ = true;
     p_ = p;
@@ -126,7 +126,7 @@ SearchReference::Outcome SearchReference::outcome() const {
     return active_ ? Outcome::running : last_pass_;
 }
 
-// LOCK REFERENCE
+// ---- LOCK REFERENCE
 void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned m) {
     const unsigned error = m > p ? m - p : p - m;
     const unsigned k_least = k == 0 ? 1 : k;
@@ -140,7 +140,7 @@ void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned 
     }
 }
 
-// TABLE
+// ---- TABLE
 double hold_frequency(const ModelParams& p, int code) { return Oscillator(p).frequency(code, p.vmid); }
 
 double target_frequency(const ModelParams& p) { return p.f_ref * p.n_div; }
@@ -164,7 +164,7 @@ std::vector<int> near_codes(const ModelParams& p, unsigned window, double counts
     return found;
 }
 
-// REGISTERS
+// ---- REGISTERS
 void Registers::write(int addr, unsigned data) {
     switch (addr) {
         case kBand: band = data & 0x13f; break;
@@ -264,7 +264,7 @@ void BenchRun::watch() {
     const LogicFlags f = logic_.flags();
     const Controls c = logic_.controls();
 
-    // FLAGS
+    // ---- FLAGS
     if (f.cal_done && f.cal_fail) fail("cal_done and cal_fail both high");
     if (f.cal_done && t_cal_done_ < 0) {
         t_cal_done_ = time();
@@ -290,7 +290,8 @@ void BenchRun::watch() {
     if (t_lol_ >= 0 && !f.lol) fail("lol fell before reset");
     if (!c.bias_en && cycle_ > release_cycle_ + kBiasCycles) fail("bias_en low out of reset");
 
-    // LOCK WATCH: the flags one edge after each window's count
+    // ---- LOCK WATCH
+    // the flags one edge after each window's count
     if (lock_check_due_) {
         lock_check_due_ = false;
         if (f.locked != lock_.locked() || f.lol != lock_.lol())
@@ -298,7 +299,7 @@ void BenchRun::watch() {
                         f.lol, lock_.locked(), lock_.lol()));
     }
 
-    // SEARCH OUTCOME
+    // ---- SEARCH OUTCOME
     if (outcome_check_at_ >= 0 && cycle_ >= outcome_check_at_) {
         outcome_check_at_ = -1;
         const SearchReference::Outcome o = search_.outcome();
@@ -314,7 +315,7 @@ void BenchRun::watch() {
         }
     }
 
-    // SEARCH START
+    // ---- SEARCH START
     if (probe.search_start) {
         if (!case_.expect.search) fail("the band search started with the override set");
         if (search_.active()) fail("the band search started again while running");
@@ -323,7 +324,7 @@ void BenchRun::watch() {
         t_search_start_ = time();
     }
 
-    // WINDOW START
+    // ---- WINDOW START
     if (probe.count_start) {
         if (window_.open) fail("a count window asked for while one is open");
         window_ = Window{};
@@ -523,7 +524,7 @@ CaseResult run_case(const BenchCase& c) {
     return run.execute();
 }
 
-// CASES
+// ---- CASES
 namespace {
 
 BenchCase fit_case(const Corner& corner) {
@@ -534,7 +535,7 @@ BenchCase fit_case(const Corner& corner) {
     return c;
 }
 
-// Target set so that `code` counts P + offset in hold; every other code must be further off.
+// Target set so that `code` counts P + offset in hold. Every other code must be further off.
 BenchCase offset_case(const std::string& name, const ModelParams& tt, int code, int offset) {
     BenchCase c;
     c.name = name;
@@ -589,7 +590,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     const int nearest = least_error_code(tt);
     const std::vector<int> near = near_codes(tt, kWindow, 2.0);
 
-    // TARGETS ON THE BANK'S ENDS AND ON A CODE (DR-10, DR-20)
+    // ---- TARGETS ON THE BANK'S ENDS AND ON A CODE (DR-10, DR-20)
     cases.push_back(offset_case("on_code_0", tt, 0, 0));
     cases.push_back(offset_case("on_code_63", tt, 63, 0));
     cases.push_back(offset_case("on_code_" + std::to_string(nearest), tt, nearest, 0));
@@ -627,7 +628,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(drift);
 
-    // DEAD CNT_CLK (DR-11)
+    // ---- DEAD CNT_CLK (DR-11)
     BenchCase dead;
     dead.name = "dead_cnt_clk";
     dead.params = tt;
@@ -642,7 +643,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     dead_upper.expect = {Ending::fail, true, 31, {}, -1, false, false, true, false};
     cases.push_back(dead_upper);
 
-    // RESTARTS THAT SUCCEED
+    // ---- RESTARTS THAT SUCCEED
     BenchCase shift;
     shift.name = "restart_after_shift";
     shift.params = tt;
@@ -673,7 +674,8 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(disturbed);
 
-    // FREQUENCY JUMP AFTER LOCK: lol rises and stays, no recalibration
+    // ---- FREQUENCY JUMP AFTER LOCK
+    // lol rises and stays, and no recalibration follows
     BenchCase jump;
     jump.name = "jump_after_lock";
     jump.params = tt;
@@ -692,7 +694,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(jump);
 
-    // REGISTER OVERRIDES
+    // ---- REGISTER OVERRIDES
     BenchCase override_case;
     override_case.name = "band_override";
     override_case.params = tt;
@@ -739,7 +741,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(icp);
 
-    // RESET IN THE MIDDLE OF A SEARCH, with P written before it
+    // ---- RESET IN THE MIDDLE OF A SEARCH, with P written before it
     BenchCase reset;
     reset.name = "reset_mid_search";
     reset.params = tt;
@@ -756,8 +758,8 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(reset);
 
-    // WRITES OF P AND THE THRESHOLD (DR-27), on the tie bank: a best error of 2 that a
-    // threshold of 1 would turn into a restart
+    // ---- WRITES OF P AND THE THRESHOLD (DR-27)
+    // on the tie bank, a best error of 2 that a threshold of 1 would turn into a restart
     BenchCase mid_window = tie_case("writes_mid_window", tt);
     mid_window.on_clock = [once = std::make_shared<Once>()](BenchRun& run) {
         if (!once->done && run.search_windows() == 2 && run.window_open() && run.window_cycles() == 500) {

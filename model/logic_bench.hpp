@@ -11,7 +11,7 @@
 
 namespace herzlock {
 
-// REFERENCE OF THE BAND SEARCH
+// ---- REFERENCE OF THE BAND SEARCH
 // The decisions the search must take from the counts M it saw, with P and the threshold of
 // its start:
 //   a trial bit stays when M > P (bank bits lower f)                                    (1)
@@ -29,7 +29,7 @@ public:
     int expected_code() const { return trial_; }
 
     // One finished window at `code` with count m. Returns a message when the code is not the
-    // one the rules ask for; the reference then follows the logic's code.
+    // one the rules ask for, and the reference then follows the logic's code.
     std::string window(int code, unsigned m);
 
     Outcome last_pass() const { return last_pass_; }   // outcome of the pass that ended last
@@ -53,7 +53,7 @@ private:
     Outcome last_pass_ = Outcome::running;
 };
 
-// REFERENCE OF THE LOCK WATCH
+// ---- REFERENCE OF THE LOCK WATCH
 // Each window is judged against the P, tolerance and K taken at its own start: locked after
 // K windows in a row within tolerance (K = 0 counts as 1), locked falls on a window outside,
 // and lol rises then when locked was high and stays until reset.
@@ -68,7 +68,7 @@ private:
     bool locked_ = false, lol_ = false;
 };
 
-// CASES
+// ---- CASES
 enum class Ending { done, fail };
 
 struct Expectation {
@@ -116,14 +116,15 @@ struct Corner {
 // Every case: one fit case a corner, the rest built on the corner named tt.
 std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners);
 
-// TABLE (the oscillator in hold: vtune at vmid, as the search sees it)
+// ---- TABLE
+// the oscillator in hold with vtune at vmid, as the search sees it
 double hold_frequency(const ModelParams& p, int code);
 double target_frequency(const ModelParams& p);
 double ideal_error(const ModelParams& p, int code, unsigned window);  // counts, signed
 int least_error_code(const ModelParams& p);
 std::vector<int> near_codes(const ModelParams& p, unsigned window, double counts);
 
-// THE RUN
+// ---- THE RUN
 struct Registers {
     unsigned band = 0, icp = 3, p = 1024, threshold = 4, lock_tol = 2, lock_k = 4;
     void write(int addr, unsigned data);
@@ -134,7 +135,7 @@ public:
     explicit BenchRun(const BenchCase& c);
     CaseResult execute();
 
-    // FOR THE CASES' HOOKS
+    // ---- FOR THE CASES' HOOKS
     double time() const { return sim_.time(); }
     long cycle() const { return cycle_; }
     long release_cycle() const { return release_cycle_; }    // last release of reset

@@ -1,4 +1,3 @@
-// herzlock linear loop: equations (1) to (8) of loop_linear.hpp.
 #include "loop_linear.hpp"
 
 #include <algorithm>

@@ -1,34 +1,3 @@
-// herzlock linear loop: third-order type-II charge-pump PLL, continuous-time model.
-//
-// Equations coded here (numbered; the source cites them):
-//
-//   (1) Phase detector and pump:   i_cp = (Icp / 2 pi) * theta_e            [A per rad at the reference]
-//   (2) Oscillator:                theta_out(s) = (2 pi Kvco / s) * v_tune(s)      [Kvco in Hz/V]
-//   (3) Filter (pump node p, tune node t):
-//         R1 + C1 in series from p to ground, C2 from p to ground, R3 from p to t, C3 from t to ground.
-//         Z(s) = v_t / i_cp = (1 + s T2) / ( s (A0 + A1 s + A2 s^2) ),   T2 = R1 C1,
-//         A0 = C1 + C2 + C3,
-//         A1 = R1 C1 (C2 + C3) + R3 C3 (C1 + C2),
-//         A2 = R1 R3 C1 C2 C3.
-//       (nodal analysis of the ladder; with C2 = C3 = 0 it reduces to R1 + 1/(s C1)).
-//   (4) Open loop:    G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N = K Z(s) / s,   K = Icp Kvco / N.
-//   (5) Closed loop:  H(s) = theta_out / theta_ref = N G / (1 + G)
-//                          = N K (1 + s T2) / D(s),
-//                     D(s) = A2 s^4 + A1 s^3 + A0 s^2 + K T2 s + K.
-//   (6) Output frequency error (Hz) after a reference phase step dtheta (rad) at t = 0 and an
-//       oscillator offset df0 (Hz) present from t = 0 (tune node at the hold level):
-//         F(s) = s theta_out / 2 pi = [ N K dtheta / (2 pi) (1 + s T2) + df0 s (A0 + A1 s + A2 s^2) ] / D(s)
-//       i.e. f_err(t) is the impulse response of the strictly proper ratio (6); the first term is
-//       H(s) dtheta / (2 pi), the second df0 / s * 1 / (1 + G(s)).
-//   (7) Controllable canonical state form of b(s)/a(s), a monic of degree n:
-//         x' = A x, x(0) = e_n (the impulse loads the last state), f_err = c . x,
-//       integrated by classical fourth-order Runge-Kutta.
-//   (8) Settling: the frequency error averaged over `avg_cycles` reference periods (as the
-//       behavioural bench measures the feedback period over 20 reference cycles),
-//         f_avg(t) = (1 / Tw) * integral_{t - Tw}^{t} f_err dt,   Tw = avg_cycles / fref,
-//       and the settle time is the last time |f| exceeds ppm * N * fref.
-//
-// All quantities in SI units (A, Hz/V, ohm, F, s, Hz).
 #pragma once
 
 #include <complex>
@@ -37,6 +6,7 @@
 
 namespace herzlock {
 
+// SI units throughout (A, Hz/V, ohm, F, s, Hz).
 struct LoopParams {
     double icp = 240e-6;    // pump current, A
     double kvco = 375e6;    // oscillator gain, Hz/V
@@ -51,6 +21,22 @@ struct LoopParams {
 
 // Throws std::invalid_argument with a message naming the bad value.
 void validate(const LoopParams& p);
+
+// ---- DETECTOR, OSCILLATOR AND FILTER
+//   (1) i_cp = (Icp / 2 pi) theta_e                   A per rad at the reference
+//   (2) theta_out(s) = (2 pi Kvco / s) v_tune(s)      Kvco in Hz/V
+//   (3) Z(s) = v_t / i_cp = (1 + s T2) / (s (A0 + A1 s + A2 s^2)),   T2 = R1 C1,
+//         A0 = C1 + C2 + C3,
+//         A1 = R1 C1 (C2 + C3) + R3 C3 (C1 + C2),
+//         A2 = R1 R3 C1 C2 C3,
+//       by nodal analysis of the ladder (R1 + C1 and C2 from the pump node p to ground, R3
+//       from p to the tune node t, C3 from t to ground). With C2 = C3 = 0 it reduces to
+//       R1 + 1/(s C1).
+//
+// ---- OPEN AND CLOSED LOOP
+//   (4) G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N = K Z(s) / s,   K = Icp Kvco / N
+//   (5) H(s) = theta_out / theta_ref = N G / (1 + G) = N K (1 + s T2) / D(s),
+//         D(s) = A2 s^4 + A1 s^3 + A0 s^2 + K T2 s + K
 
 // Filter coefficients of equation (3).
 struct FilterCoeffs {
@@ -76,6 +62,20 @@ struct FreqFigures {
 FreqFigures frequency_figures(const LoopParams& p, double f_min = 1e3, double f_max = 1e10,
                               int points_per_decade = 4000);
 
+// ---- STEP RESPONSE
+//   (6) Output frequency error (Hz) after a reference phase step dtheta (rad) at t = 0 and an
+//       oscillator offset df0 (Hz) present from t = 0, with the tune node at the hold level,
+//         F(s) = s theta_out / 2 pi
+//              = [N K dtheta / (2 pi) (1 + s T2) + df0 s (A0 + A1 s + A2 s^2)] / D(s).
+//       f_err(t) is the impulse response of this strictly proper ratio. Its first term is
+//       H(s) dtheta / (2 pi) and its second df0 / s * 1 / (1 + G(s)).
+//   (7) Controllable canonical state form of b(s)/a(s), a monic of degree n,
+//         x' = A x, x(0) = e_n (the impulse loads the last state), f_err = c . x,
+//       integrated by classical fourth-order Runge-Kutta.
+//   (8) Settling. The frequency error is averaged over `avg_cycles` reference periods, as the
+//       behavioural bench measures the feedback period over 20 reference cycles,
+//         f_avg(t) = (1 / Tw) * integral_{t - Tw}^{t} f_err dt,   Tw = avg_cycles / fref,
+//       and the settle time is the last time |f| exceeds ppm * N * fref.
 struct StepInput {
     double ref_step_s = 100e-12;  // reference edge moved ahead by this time (rad = 2 pi fref t)
     double vco_offset_hz = 0.0;   // oscillator offset at the hold level, Hz at the output

@@ -1,12 +1,3 @@
-// loop_linear: command-line front end of the linear loop model (loop_linear.hpp).
-//
-//   loop_linear [--icp A] [--kvco HZ_PER_V] [--n N] [--r1 OHM] [--c1 F] [--c2 F] [--r3 OHM] [--c3 F]
-//               [--fref HZ] [--gain X] [--step S] [--offset HZ] [--tstop S] [--wave FILE]
-//   loop_linear --table          the markdown table of doc/loop_numbers.md
-//   loop_linear --third-pole     candidate R3, C3 pairs for a third pole at --pole HZ
-//
-// Values take SPICE-like suffixes: f p n u m k meg g (10.5k, 27p, 375meg).
-// Defaults are the project's loop numbers (architecture, Loop budget) with the chosen R3, C3.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,18 +14,18 @@ using herzlock::LoopParams;
 
 constexpr double kPi = 3.14159265358979323846;
 
-// The design point: architecture Loop budget, plus the third pole chosen with --third-pole.
+// The design point, the loop budget's numbers with the third pole chosen by --third-pole.
 LoopParams design() {
     LoopParams p;
     p.icp = 240e-6;
     p.kvco = 375e6;
     p.n = 32;
-    p.r1 = 11.0e3;   // 10.5 k of the budget raised 5 %: bandwidth at x0.7 back above 4.8 MHz
-    p.c1 = 54e-12;   // the budget's 27 p doubled: the integral tail after a phase step falls as
-                     // fz^2 / crossover, a quarter; settles in 0.15 us, not 0.3 (doc/failures.md)
-    p.c2 = 0.6e-12;  // 0.45 pF drawn (cells/lpf.sp) + pump output and wire: each pump pulse then
+    p.r1 = 11.0e3;   // the budget's 10.5 k raised 5 %, which brings the bandwidth at x0.7 back above 4.8 MHz
+    p.c1 = 54e-12;   // the budget's 27 p doubled, so the integral tail after a phase step (as fz^2 /
+                     // crossover) falls to a quarter and settles in 0.15 us, not 0.3 (doc/failures.md)
+    p.c2 = 0.6e-12;  // 0.45 pF drawn (cells/lpf.sp) with the pump output and wire, so each pump pulse
                      // moves the pump output about 50 mV, not 0.2 V (doc/failures.md)
-    p.r3 = 500.0;    // isolates the pump node from the tank; noise 2.9 nV/rtHz, pole far above crossover
+    p.r3 = 500.0;    // isolates the pump node from the tank, 2.9 nV/rtHz with a pole far above crossover
     p.c3 = 0.2e-12;  // the varactor's vtune node (about 0.2 pF, lpf bench) is all of C3
     p.fref = 500e6;
     return p;
@@ -197,12 +188,12 @@ int main(int argc, char** argv) {
             else if (!std::strcmp(a, "--step")) step_s = val();
             else if (!std::strcmp(a, "--offset")) offset_hz = val();
             else if (!std::strcmp(a, "--tstop")) tstop = val();
-            else if (!std::strcmp(a, "--pole")) pole_hz = val();
+            else if (!std::strcmp(a, "--pole")) pole_hz = val();            // with --third-pole
             else if (!std::strcmp(a, "--wave")) {
                 if (i + 1 >= argc) throw std::invalid_argument("loop_linear: --wave needs a file name");
                 wave = argv[++i];
-            } else if (!std::strcmp(a, "--table")) table = true;
-            else if (!std::strcmp(a, "--third-pole")) third = true;
+            } else if (!std::strcmp(a, "--table")) table = true;  // doc/loop_numbers.md
+            else if (!std::strcmp(a, "--third-pole")) third = true;  // candidate R3, C3 pairs
             else throw std::invalid_argument(std::string("loop_linear: unknown option ") + a);
         }
         if (!(gain > 0)) throw std::invalid_argument("loop_linear: --gain must be > 0");

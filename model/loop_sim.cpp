@@ -97,7 +97,7 @@ Event LoopSim::next() {
     }
     for (;;) {
         const double t_next = queue_.top().t;
-        if (advance_to(t_next)) continue;  // a tank crossing queued new events: look again
+        if (advance_to(t_next)) continue;  // a tank crossing queued new events, so look again
         const Event e = queue_.top();
         queue_.pop();
         t_ = e.t;
@@ -122,7 +122,7 @@ bool LoopSim::advance_to(double t_end) {
         const bool last = span <= longest;
         const double h = last ? span : longest;
 
-        // SIMPSON SUB-STEP OF (2)
+        // ---- SIMPSON SUB-STEP OF (2)
         const int band = controls_.band;
         const double f0 = oscillator_frequency(band, filter_.voltages(i_, hold).tune);
         const double fm = oscillator_frequency(band, filter_.voltages_after(0.5 * h, i_, hold).tune);
@@ -131,7 +131,8 @@ bool LoopSim::advance_to(double t_end) {
         const double to_go = n - phase_;
 
         if (dphi >= to_go) {
-            // CROSSING: f(s) = f0 + a s + b s^2, phi(s) = f0 s + a s^2 / 2 + b s^3 / 3
+            // ---- CROSSING
+            // f(s) = f0 + a s + b s^2, phi(s) = f0 s + a s^2 / 2 + b s^3 / 3
             const double a = (4 * fm - 3 * f0 - fe) / h;
             const double b = 2 * (f0 + fe - 2 * fm) / (h * h);
             double s = std::min(h, to_go / (dphi / h));

@@ -64,7 +64,7 @@ class LoopSim {
 public:
     LoopSim(const ModelParams& p, const LoopOptions& options);
 
-    // SET-UP (before the first event)
+    // ---- SET-UP (before the first event)
     void set_reference(double first_edge);                 // edges at first_edge + k / f_ref
     void set_reference_step(double from, double shift);    // edges at or after `from` move by shift
     void set_capacitors(double v_c1, double v_c2, double v_c3) { filter_.set_capacitors(v_c1, v_c2, v_c3); }
@@ -75,11 +75,11 @@ public:
     void schedule_controls(double t, const Controls& c);
     Event next();                                          // advance to the next event, handle it
 
-    // DISTURBANCES (any time)
+    // ---- DISTURBANCES (any time)
     void set_frequency_scale(double scale);                // f(code, vtune) times scale from now on
     void set_cnt_dead_codes(std::uint64_t codes) { options_.cnt_dead_codes = codes; }
 
-    // STATE
+    // ---- STATE
     double time() const { return t_; }
     const Controls& controls() const { return controls_; }
     const std::vector<double>& ref_edges() const { return ref_edges_; }

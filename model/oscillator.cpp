@@ -12,7 +12,7 @@ constexpr double kPi = 3.14159265358979323846;
 }
 
 Oscillator::Oscillator(const ModelParams& p) : lc0_(p.osc_lc0), ldc_(p.osc_ldc), v_(p.osc_v), lcv_(p.osc_lcv) {
-    // The fit is relative to vmid: a table without a point there is zero at vmid.
+    // The fit is relative to vmid, so a table without a point there is zero at vmid.
     bool has_vmid = false;
     for (double v : v_) has_vmid = has_vmid || std::abs(v - p.vmid) < 1e-6;
     if (!has_vmid) {

@@ -19,7 +19,7 @@ public:
     // df/dvtune (Hz/V) by a central difference over a 25 mV step, as the fit measures it.
     double gain(int code, double vtune, double step = 25e-3) const;
 
-    // vtune at which f(code, vtune) = f; false when f lies outside the table's window.
+    // vtune at which f(code, vtune) = f, false when f lies outside the table's window.
     bool tune_for(int code, double f, double& vtune) const;
 
     double v_low() const { return v_.front(); }

@@ -28,7 +28,7 @@ bool parse_number(const std::string& token, double& value) {
     return end != begin && *end == '\0' && errno == 0 && std::isfinite(value);
 }
 
-// KEY TABLE
+// ---- KEY TABLE
 struct Key {
     const char* name;
     bool list;
@@ -71,7 +71,7 @@ ModelParams parse_params(const std::string& text, const std::string& source) {
     std::string raw;
     int line_no = 0;
 
-    // TOKENS A LINE
+    // ---- TOKENS A LINE
     while (std::getline(in, raw)) {
         ++line_no;
         const std::string where = "line " + std::to_string(line_no);

@@ -41,7 +41,7 @@ struct ModelParams {
 ModelParams read_params(const std::string& path);
 ModelParams parse_params(const std::string& text, const std::string& source);
 
-// Range and shape checks; parse_params calls it, and so does any code that edits a parameter set.
+// Range and shape checks. parse_params calls it, and so does any code that edits a parameter set.
 void validate(const ModelParams& p);
 
 }  // namespace herzlock

@@ -2,8 +2,8 @@
 
 namespace herzlock {
 
-// Tri-state detector: a reference edge sets up, a feedback edge sets dn; once both are set a
-// reset clears both pfd_reset later. An edge inside the reset is lost, and hold keeps both clear.
+// Tri-state detector. A reference edge sets up and a feedback edge sets dn, and once both are
+// set a reset clears both pfd_reset later. An edge inside the reset is lost, and hold keeps both clear.
 // Each reset carries a token, so that one made stale by hold clears nothing.
 class PhaseDetector {
 public:

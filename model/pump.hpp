@@ -6,9 +6,9 @@
 
 namespace herzlock {
 
-// Iup(v) and Idn(v) from the tables at cp_code, linear between points; another pump code scales
+// Iup(v) and Idn(v) from the tables at cp_code, linear between points. Another pump code scales
 // both by (1 + icp) / (1 + cp_code), and gain_scale scales the loop gain. Outside the table each
-// source runs out of headroom: up falls linearly to zero at 2 vmid (vmid sits mid-supply), down
+// source runs out of headroom. up falls linearly to zero at 2 vmid (vmid sits mid-supply), down
 // to zero at ground, and each is held at its end value on its other side.
 class ChargePump {
 public:

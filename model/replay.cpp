@@ -46,7 +46,8 @@ ReplayResult run_replay(const ModelParams& p, const ReplayInput& in) {
         throw InputError("replay: --fb0 must be the first fb edge after the release, within one fb period of it");
     if (in.fb0 - p.div_delay < 0) throw InputError("replay: --fb0 comes before the divider's delay from t = 0");
 
-    // PLACE THE FIRST FB EDGE: secant on the start phase
+    // ---- PLACE THE FIRST FB EDGE
+    // secant on the start phase
     const double crossing = in.fb0 - p.div_delay;
     double phase0 = -crossing * f0;
     double err = 0;
@@ -58,7 +59,7 @@ ReplayResult run_replay(const ModelParams& p, const ReplayInput& in) {
     }
     if (std::abs(err) >= 1e-15) throw std::runtime_error("replay: the first fb edge could not be placed at --fb0");
 
-    // RUN AND JUDGE
+    // ---- RUN AND JUDGE
     LoopSim sim = start(p, in, phase0);
     const double period = 1.0 / p.f_ref;
     double t_stop = in.t_release + (std::max(in.cycles, kTailCycles + kWindowCycles) + 2) * period;

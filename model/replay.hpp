@@ -7,9 +7,10 @@
 
 namespace herzlock {
 
-// A transistor run's start: hold high from t = 0 (pump node tied to vmid through r_hold, C1 at
-// its preset, C2 and C3 at vmid), released at t_release; the oscillator at `code`, placed so
-// that its first fb edge after the release falls at fb0; reference edges at ref0 + k / f_ref.
+// A transistor run's start. hold is high from t = 0 (pump node tied to vmid through r_hold, C1
+// at its preset, C2 and C3 at vmid) and released at t_release. The oscillator runs at `code`,
+// placed so that its first fb edge after the release falls at fb0, and the reference edges are
+// at ref0 + k / f_ref.
 struct ReplayInput {
     int code = 0;
     double c1_v = 0;

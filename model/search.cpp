@@ -56,7 +56,7 @@ SearchResult run_search(const ModelParams& p, const SearchOptions& options) {
         }
         if (e.kind != EventKind::clk_rise) continue;
 
-        // JUDGEMENT
+        // ---- JUDGEMENT
         r.status = logic.status();
         r.controls = sim.controls();
         r.t_end = sim.time();

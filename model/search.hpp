@@ -23,7 +23,7 @@ struct SearchResult {
     double vtune_end = 0;
 };
 
-// From reset through the Verilated sequencer's search to lock. Lock time: the end of the last
+// From reset through the Verilated sequencer's search to lock. The lock time is the end of the last
 // 20-cycle window of the feedback outside 20 ppm, judged once the logic reports lock and the
 // run has gone on 60 reference cycles past it.
 SearchResult run_search(const ModelParams& p, const SearchOptions& options);

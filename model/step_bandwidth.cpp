@@ -29,7 +29,7 @@ StepResponse step_response(const ModelParams& p, const LockPoint& lock, double g
     if (!(std::abs(shift) > 0) || cycles < 100) throw std::invalid_argument("step response: shift != 0 and 100 or more cycles");
     const double period = 1.0 / p.f_ref;
 
-    // LOOP IN LOCK
+    // ---- LOOP IN LOCK
     LoopOptions options;
     options.gain_scale = gain_scale;
     LoopSim sim(p, options);
@@ -40,7 +40,7 @@ StepResponse step_response(const ModelParams& p, const LockPoint& lock, double g
     sim.set_phase(-crossing * p.n_div * p.f_ref);
     run_until(sim, first_ref + 2000 * period);
 
-    // TWO COPIES, ONE STEPPED
+    // ---- TWO COPIES, ONE STEPPED
     const double t_step = sim.time() + 0.5 * period;
     LoopSim stepped = sim;
     stepped.set_reference_step(t_step, shift);
@@ -56,7 +56,7 @@ StepResponse step_response(const ModelParams& p, const LockPoint& lock, double g
     StepResponse r;
     for (std::size_t k = 0; k < base.size(); ++k) r.y.push_back((moved[k] - base[k]) / shift);  // eq. (1)
 
-    // SAMPLED-DATA CLOSED LOOP, eqs. (2) and (3)
+    // ---- SAMPLED-DATA CLOSED LOOP, eqs. (2) and (3)
     std::vector<double> h(r.y.size());
     for (std::size_t k = 0; k < r.y.size(); ++k) h[k] = r.y[k] - (k ? r.y[k - 1] : 0.0);
     auto gain_db = [&](double f) {

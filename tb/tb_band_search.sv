@@ -1,46 +1,36 @@
-// Self-checking Icarus bench of herzlock_ctrl: start-up, band search, counter, lock watch, registers.
-//
-// Usage (vvp -n tb_band_search.vvp ...):
-//   (no +table)              the suite of tests/cases/band_*.txt (folder by +cases=DIR): one line a
-//                            case, then failures = N, unreachable_flagged = N, reset_unknowns = N
-//   +table=FILE [+quiet]     one table; ends with failures = N, code = N, cal_fail = 0|1
-//   +table=FILE +partial     codes may be missing: the run ends with need = N when the oscillator
-//                            is first set to one of them
-// A band table has one `code f_ghz` line for each code 0..63 (# starts a comment, f = 0: no
-// oscillation). A missing or garbled table, or a search that never ends, stops with $fatal.
 `timescale 1ns / 1fs
 
 module tb_band_search;
 
-  // DESIGN NUMBERS
+  // ---- DESIGN NUMBERS
   localparam int  P0         = 1024;       // reset value of P
   localparam int  IDLE       = 32;
   localparam int  SETTLE_CYC = 250;
   localparam real T_CLK      = 8.0;        // ns
   localparam real CLK_PHASE  = 1.734567;   // ns, against the oscillator's start
   localparam real F_TARGET   = 16.0;       // GHz
-  localparam real COUNT_GHZ  = F_TARGET / P0;  // one count at P = 1024: 15.625 MHz
+  localparam real COUNT_GHZ  = F_TARGET / P0;  // one count at P = 1024, 15.625 MHz
   localparam real OSC_START  = 1000.0;     // ns, bias_en to the first oscillation
   localparam real OSC_SETTLE = 100.0;      // ns, code change to the new frequency
   localparam real T_LOCK     = 3000.0;     // ns, hold release to phase lock
   localparam real REACH      = 0.225;      // GHz, vtune's reach on each side of vmid
-  // search without restart: 7 windows of (IDLE + P) plus handshakes (< 16 cycles each)
+  // search without restart, 7 windows of (IDLE + P) plus handshakes of under 16 cycles
   localparam real T_SEARCH_MIN = 7.0 * (IDLE + P0) * T_CLK / 1000.0;          // us
   localparam real T_SEARCH_MAX = 7.0 * (IDLE + P0 + 16) * T_CLK / 1000.0;
   localparam real T_START      = SETTLE_CYC * T_CLK / 1000.0;
-  // dead oscillator: two searches of seven windows, each ended by the 2P time-out
+  // dead oscillator, two searches of seven windows each ended by the 2P time-out
   localparam real T_DEAD_MAX   = T_START + 2.0 * 7.0 * (IDLE + 2 * P0 + 16) * T_CLK / 1000.0;
 
   localparam logic [3:0] A_BAND = 4'd0, A_ICP = 4'd1, A_P = 4'd2, A_THR = 4'd3, A_LOCK = 4'd4;
   localparam logic [3:0] A_STATUS = 4'd8, A_COUNT = 4'd9;
 
   // expected outcome of a case
-  localparam int X_ANY      = -1;          // loop mode: checks that need no expectation
+  localparam int X_ANY      = -1;          // loop mode, only the checks that need no expectation
   localparam int X_DONE     = 0;
-  localparam int X_OUTSIDE  = 1;           // target outside the bank: restart, cal_fail
-  localparam int X_DEAD     = 2;           // no oscillation: cal_fail within the time-outs
-  localparam int X_OVERTHR  = 3;           // best error over the threshold: restart, cal_fail
-  localparam int X_OVERRIDE = 4;           // band override: no search, cal_done
+  localparam int X_OUTSIDE  = 1;           // target outside the bank, restart then cal_fail
+  localparam int X_DEAD     = 2;           // no oscillation, cal_fail within the time-outs
+  localparam int X_OVERTHR  = 3;           // best error over the threshold, restart then cal_fail
+  localparam int X_OVERRIDE = 4;           // band override, cal_done without a search
 
   // scenarios run beside the search
   localparam int SC_NONE     = 0;
@@ -48,7 +38,7 @@ module tb_band_search;
   localparam int SC_WRITES   = 2;          // DR-27
   localparam int SC_LOCKLOSS = 3;
 
-  // DUT
+  // ---- DUT
   logic        clk = 1'b0, rst_n = 1'b0, cnt_clk = 1'b0;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
@@ -62,16 +52,16 @@ module tb_band_search;
     .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
-  // CLOCK
+  // ---- CLOCK
   initial begin
     #(CLK_PHASE);
     forever #(T_CLK / 2.0) clk = ~clk;
   end
 
-  // OSCILLATOR
-  // f(code) from the table while hold is high; T_LOCK after the release the loop pulls it to
-  // 16 GHz plus `slip`, within REACH of f(code). `osc_dead` stops it.
-  real        ftab [0:63];                 // GHz; -1: not in a partial table
+  // ---- OSCILLATOR
+  // f(code) from the table while hold is high. T_LOCK after the release the loop pulls it to
+  // 16 GHz plus `slip`, within REACH of f(code), and `osc_dead` stops it.
+  real        ftab [0:63];                 // GHz, -1 for a code a partial table lacks
   int         tbl_gen = 0;
   bit         partial = 1'b0;
   logic [5:0] band_osc;
@@ -126,9 +116,9 @@ module tb_band_search;
     else #(64.0 / f_now) cnt_clk = ~cnt_clk;   // half period of f/128, ns
   end
 
-  // TABLE READER
-  // (loop variables are declared apart: a declaration with an initialiser inside this loop
-  //  crashes vvp 13)
+  // ---- TABLE READER
+  // Loop variables are declared apart, because a declaration with an initialiser inside this
+  // loop crashes vvp 13.
   function automatic bit is_blank_or_comment(input string s);
     int  i;
     byte ch;
@@ -173,7 +163,7 @@ module tb_band_search;
     tbl_gen++;
   endtask
 
-  // REGISTER PORT
+  // ---- REGISTER PORT
   task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
     @(negedge clk);
     reg_we    = 1'b1;
@@ -214,11 +204,11 @@ module tb_band_search;
     return s;
   endfunction
 
-  // REFERENCE MODEL AND WINDOW MONITOR (DR-20)
+  // ---- REFERENCE MODEL AND WINDOW MONITOR (DR-20)
   // The search model latches P and THR when hold rises and follows the search's rules: keep the
   // trial bit when M > P, best = least |M - P| with the lower code on a tie, after the 7th window
   // done when best <= THR, else one restart, else fail. The lock model latches P, tolerance and
-  // K at each window's start. Both take M from the DUT; the count itself is checked against f.
+  // K at each window's start. Both take M from the DUT, and the count itself is checked against f.
   bit          monitoring = 1'b0;
   bit          quiet = 1'b0;
   int          n_win, n_lock, n_lock_starts, n_search_starts, n_timeouts;
@@ -331,8 +321,8 @@ module tb_band_search;
       if ($isunknown({bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata}))
         n_unknown++;
 
-      // search start: band_search takes P and THR at this edge, seq took the override at the
-      // last (hold is already high from the bias's rise)
+      // Search start. band_search takes P and THR at this edge and seq took the override at the
+      // last one (hold is already high from the bias's rise).
       if ((dut.search_start || dut.u_seq.fixed) && !hold_seen) begin
         hold_seen   = 1'b1;
         ms_p        = sh.p;
@@ -358,7 +348,7 @@ module tb_band_search;
         model_disagrees($sformatf("locked %b lol %b, model %b %b", locked, lol, ml_locked, ml_lol));
       end
 
-      // window start: freq_count takes its start at this edge; lock_detect latched at the last
+      // Window start. freq_count takes its start at this edge and lock_detect latched at the last.
       if (dut.fc_start) begin
         win_f      = f_now;
         win_gen    = f_gen;
@@ -400,7 +390,7 @@ module tb_band_search;
               $display("  window %0d: code %0d f = %.6f GHz P = %0d: M = %0d, expected %.3f (timeout %0b)",
                        n_win + n_lock, band, win_f, win_p, mm, x, dut.fc_timeout);
           end
-          if (win_f == F_TARGET && win_search) begin   // DR-9: M = P at exactly 16.000 GHz
+          if (win_f == F_TARGET && win_search) begin   // M = P at exactly 16.000 GHz (DR-9)
             n_exact++;
             if (mm != win_p) m_exact = mm;
           end
@@ -426,7 +416,8 @@ module tb_band_search;
       endcase
   end
 
-  // WAITS (each bounded; ok = 0 when the limit passed first)
+  // ---- WAITS
+  // Each wait is bounded and returns ok = 0 when the limit passed first.
   task automatic wait_lock_windows(input int n, input real limit_us, output bit ok);
     int  target;
     real t_end;
@@ -455,7 +446,7 @@ module tb_band_search;
     end
   endtask
 
-  // SCENARIOS AFTER CAL_DONE
+  // ---- SCENARIOS AFTER CAL_DONE
   int failures = 0, unreachable_flagged = 0, reset_unknowns = 0;
 
   // a window of P = 2048 with its time-out lasts < 4200 cycles
@@ -464,7 +455,7 @@ module tb_band_search;
   task automatic lock_writes(inout int nfail, inout string why);
     bit ok, all_ok;
     all_ok = 1'b1;
-    // P = 512 since mid-search; lock at that P
+    // P = 512 since mid-search, lock at that P
     wait_locked(8, ok);
     if (!ok) begin nfail++; why = {why, " no-lock"}; end
     // P to 2048 in a window of 512, then back to 1024 late in a window of 2048 (DR-27)
@@ -479,13 +470,13 @@ module tb_band_search;
     wait_lock_windows(3, 3 * LIMIT_WIN_US, ok);
     all_ok &= ok;
     if (!locked || lol) begin nfail++; why = {why, " lock-lost-on-P-write"}; end
-    // the loop slips by 1.5 counts: inside a tolerance of 2
+    // the loop slips by 1.5 counts, inside a tolerance of 2
     slip = 1.5 * COUNT_GHZ;
     slip_gen++;
     wait_lock_windows(3, 3 * LIMIT_WIN_US, ok);
     all_ok &= ok;
     if (!locked || lol) begin nfail++; why = {why, " slip-judged-outside"}; end
-    // tolerance to 0 in a window: that window is judged at 2, the next one at 0
+    // tolerance to 0 in a window, judged at 2 in that window and at 0 in the next
     wait_lock_start(LIMIT_WIN_US, ok);
     all_ok &= ok;
     repeat (300) @(posedge clk);
@@ -498,7 +489,7 @@ module tb_band_search;
     all_ok &= ok;
     @(posedge clk);
     if (locked || !lol) begin nfail++; why = {why, " no-lol"}; end
-    // back within tolerance: locked again, lol stays
+    // back within tolerance, locked again while lol stays
     reg_write(A_LOCK, 16'h0402);
     slip = 0.0;
     slip_gen++;
@@ -538,8 +529,8 @@ module tb_band_search;
     if (!locked || lol) begin nfail++; why = {why, " no-lock"}; end
   endtask
 
-  // ONE CASE
-  // the code of least |f - 16 GHz| in the table (ties: the lower code, as the search's rule)
+  // ---- ONE CASE
+  // the code of least |f - 16 GHz| in the table, the lower one on a tie as the search takes it
   function automatic int ideal_code();
     int best = -1;
     for (int c = 0; c < 64; c++)
@@ -548,7 +539,7 @@ module tb_band_search;
     return best;
   endfunction
 
-  // every register reads back as written; STATUS and COUNT match the outputs
+  // every register reads back as written, STATUS and COUNT match the outputs
   task automatic check_registers(inout int nfail, inout string why);
     logic [15:0] d, want;
     logic [15:0] st;
@@ -568,7 +559,7 @@ module tb_band_search;
     if (d !== 16'd0) bad++;
     reg_read(4'd15, d);
     if (d !== 16'd0) bad++;
-    // STATUS and COUNT: the outputs as they stood when the read was taken
+    // STATUS and COUNT as the outputs stood when the read was taken
     @(negedge clk);
     reg_addr = A_STATUS;
     want = {2'd0, band, 1'b0, dut.fc_timeout, dut.s_busy, lol, locked, dut.s_restarted,
@@ -598,7 +589,7 @@ module tb_band_search;
     nfail = 0;
     why   = "";
 
-    // reset between clk edges; outputs must be known at once
+    // reset between clk edges, outputs known at once
     rst_n    = 1'b0;
     osc_dead = 1'b0;
     slip     = 0.0;
@@ -635,9 +626,9 @@ module tb_band_search;
     while (!(cal_done || cal_fail) && $realtime < tmax) begin
       @(posedge clk);
       if (hold && !bias_en) begin nfail++; why = {why, " hold-before-bias"}; end
-      // the search's time runs from its first start; hold rises earlier, with the bias
+      // the search's time runs from its first start, while hold rises earlier with the bias
       if (dut.search_start && t_hold < 0.0) t_hold = $realtime;
-      // DR-27: P and THR written 300 cycles into the third window of the search
+      // P and THR written 300 cycles into the third window of the search (DR-27)
       if (scenario == SC_WRITES && !wrote && n_search_starts == 3 && n_win == 2) begin
         wrote = 1'b1;
         repeat (300) @(posedge clk);
@@ -676,7 +667,7 @@ module tb_band_search;
     if (ms_outcome != 0 && code != ms_best_code)
       model_disagrees($sformatf("band %0d, model %0d", code, ms_best_code));
     if (restarts != int'(ms_restarted)) model_disagrees("restart");
-    // the chosen code: least |f - 16 GHz| or within one count of it (not for a dead oscillator)
+    // the chosen code, least |f - 16 GHz| or within one count of it (not for a dead oscillator)
     if (expect_out != X_DEAD && ideal >= 0 && ftab[code] > 0.0 &&
         $abs(ftab[code] - F_TARGET) > $abs(ftab[ideal] - F_TARGET) + COUNT_GHZ) begin
       nfail++;
@@ -742,7 +733,7 @@ module tb_band_search;
                t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
   endtask
 
-  // MAIN
+  // ---- MAIN
   initial begin
     string table_fn, dir;
     int    code;
@@ -775,7 +766,7 @@ module tb_band_search;
       $display("unreachable_flagged = %0d", unreachable_flagged);
       $display("reset_unknowns = %0d", reset_unknowns);
     end
-    $finish(0);               // (0: no closing note, so code and cal_fail stay the last lines)
+    $finish(0);               // no closing note, so code and cal_fail stay the last lines
   end
 
 endmodule

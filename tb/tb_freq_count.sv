@@ -1,13 +1,3 @@
-// Randomised Icarus bench of freq_count: cnt_clk dying and restarting at any phase, p written mid-window.
-//
-// Each window draws p and one oscillator event: alive throughout at a random 110 to 140 MHz,
-// dead throughout, dying somewhere between the start and the end of the handshake, or starting
-// late. The p input changes at a random cycle inside every window. Checks: the window lasts
-// the p taken at its start (or stays shut), done comes within 2p + 8 cycles, a count is right to
-// one edge when the oscillator ran unchanged through the window and the gap before it after a
-// window that closed normally, a count never exceeds the window's edges (no two windows merged
-// across a stop), and a window that never saw cnt_clk reports m = 0 with timeout. Prints
-// failures = N, windows = N, timeouts = N. Seed by +seed=N.
 `timescale 1ns / 1fs
 
 module tb_freq_count;
@@ -24,9 +14,10 @@ module tb_freq_count;
 
   freq_count #(.PW(PW)) dut (.clk, .rst_n, .cnt_clk, .p, .start, .ready, .done, .m, .timeout);
 
+  // ---- CLOCK
   always #(T_CLK / 2.0) clk = ~clk;
 
-  // OSCILLATOR
+  // ---- OSCILLATOR
   bit  alive = 1'b1;
   real f_mhz = 125.0;
   int  osc_gen = 0;                        // bumps on every change of alive or f_mhz
@@ -42,11 +33,11 @@ module tb_freq_count;
     f_mhz = f;
   endtask
 
-  // WINDOW LENGTH
+  // ---- WINDOW LENGTH
   int win_cycles;
   always @(posedge clk) if (dut.win) win_cycles++;
 
-  // MAIN
+  // ---- WINDOWS
   int failures = 0, n_timeouts = 0, seed = 1;
 
   function automatic int urand(input int lo, input int hi);
@@ -97,7 +88,7 @@ module tb_freq_count;
       start      = 1'b0;
       win_cycles = 0;
 
-      // p changes inside the window; the oscillator event at `at`
+      // p changes halfway, the oscillator's event at `at`
       cyc = 0;
       limit = 2 * pw + 8;
       while (!done && cyc <= limit) begin
@@ -111,7 +102,7 @@ module tb_freq_count;
         cyc++;
       end
 
-      if (!done) begin                     // hung: nothing further to check
+      if (!done) begin                     // hung, nothing further to check
         fail($sformatf("window %0d: no done within 2p + 8 = %0d cycles (p = %0d)", w, limit, pw));
         break;
       end

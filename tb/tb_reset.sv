@@ -1,11 +1,3 @@
-// Reset test of herzlock_ctrl in Icarus: X on every input during reset, no X or Z on any output after.
-//
-// Two resets: at power-up, and asynchronously in the middle of the band search. During each,
-// cnt_clk, reg_we, reg_addr and reg_wdata are X, and clk is first X, then toggles. After each
-// release the inputs are clean: an oscillator model on cnt_clk, every register address read in
-// turn, until cal_done and a few lock windows. Prints reset_unknowns = N, the output bits seen
-// X or Z at any clock edge after reset was asserted, and reset_cal_done = N, the releases that
-// reached cal_done.
 `timescale 1ns / 1fs
 
 module tb_reset;
@@ -25,15 +17,15 @@ module tb_reset;
     .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
-  // CLOCK
+  // ---- CLOCK
   bit clk_run = 1'b0;
   always begin
     wait (clk_run);
     #(T_CLK / 2.0) if (clk_run) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
   end
 
-  // OSCILLATOR
-  // 18.2 GHz at code 0 down to 14.8 GHz at 63 in hold; 16 GHz once hold is released
+  // ---- OSCILLATOR
+  // 18.2 GHz at code 0 down to 14.8 GHz at 63 in hold, and 16 GHz once hold is released
   bit  osc_run = 1'b0;
   real f_ghz;
   always begin
@@ -43,7 +35,7 @@ module tb_reset;
     #(64.0 / f_ghz) if (osc_run) cnt_clk = (cnt_clk === 1'b1) ? 1'b0 : 1'b1;
   end
 
-  // MONITOR
+  // ---- MONITOR
   logic [30:0] outs, seen;
   bit          checking = 1'b0;
   assign outs = {bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata};
@@ -54,15 +46,15 @@ module tb_reset;
     return u;
   endfunction
 
-  // clk can be X while reset is asserted: sample on a time grid as well as on clk
+  // clk can be X while reset is asserted, so the outputs are also sampled every 1 ns.
   always @(posedge clk or negedge clk) if (checking) seen |= unknown_bits(outs);
   always #(1.0) if (checking && rst_n !== 1'b1) seen |= unknown_bits(outs);
 
-  // READS
+  // ---- READS
   bit reading = 1'b0;
   always @(negedge clk) if (reading) reg_addr <= reg_addr + 1'b1;
 
-  // RESET WITH X ON THE INPUTS
+  // ---- RESET WITH X ON THE INPUTS
   task automatic reset_with_x();
     reading   = 1'b0;
     clk_run   = 1'b0;
@@ -77,7 +69,7 @@ module tb_reset;
     reg_addr  = 4'bx;
     reg_wdata = 16'bx;
     #(50.0);
-    // X edges on cnt_clk, then clk running, inputs still X
+    // X edges on cnt_clk, then clk running with the inputs still X
     repeat (4) begin
       #(4.0) cnt_clk = 1'b1;
       #(4.0) cnt_clk = 1'bx;
@@ -97,6 +89,7 @@ module tb_reset;
     reading = 1'b1;
   endtask
 
+  // ---- RUN TO CAL_DONE AND A FEW LOCK WINDOWS
   task automatic run_until_lock(output bit reached);
     real t_end;
     t_end = $realtime + 200000.0;
@@ -105,6 +98,7 @@ module tb_reset;
     repeat (5 * 1100) @(posedge clk);
   endtask
 
+  // ---- TEST
   int n_done = 0, n_unknown;
   bit reached;
 

@@ -1,15 +1,12 @@
-"""Band table of the oscillator and the figures the specification asks of it.
-
-A band table maps (code, vtune) to the oscillator frequency in Hz. Bank bits add capacitance,
-so a higher code gives a lower frequency; the functions below do not assume that, and report
-what they find (a step that is not positive fails row osc_band_step by its own number).
-"""
 from __future__ import annotations
 
 import numpy as np
 
 from .measure import MeasureError
 
+# A band table maps (code, vtune) to the oscillator's frequency in Hz. A higher code normally
+# gives a lower frequency, which nothing here assumes, so a step that is not positive fails row
+# osc_band_step by its own number.
 CODES = range(64)
 
 
@@ -30,16 +27,12 @@ def normalise(table: dict) -> dict:
 
 def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float = 16e9,
             all_mid: bool = True, codes=None) -> dict:
-    """Figures of rows osc_low_end, osc_high_end, osc_band_overlap and osc_band_step, with
-    the oscillator gain at every code (DR-1) and the reach on each side of vmid (DR-6).
+    """Rows osc_low_end, osc_high_end, osc_band_overlap and osc_band_step, the gain at every
+    code (DR-1) and the reach each side of vmid (DR-6), in GHz, MHz, MHz/V and %.
 
-    Every code must have a frequency at v_lo and v_hi. With all_mid, every code must have one
-    at v_mid too; without it, only the codes around f_target (mid_candidates) need one, and the
-    code nearest f_target must have its neighbours among them (else the nearest code may lie
-    outside and the call fails). The step (osc_band_step) is the least over both window ends.
-    codes: the codes run (all 64 by default); a part must hold codes 0 and 63, the bank's ends,
-    and overlap and step are then taken over the adjacent pairs inside it.
-    Units: GHz for frequencies, MHz for steps and reach, MHz/V for gain, % for overlap."""
+    Every code run needs a frequency at v_lo and v_hi, and at v_mid too with all_mid (else only
+    mid_candidates' codes do). codes (all 64 by default) must hold 0 and 63. Raises
+    MeasureError on a missing or invalid frequency."""
     if not v_lo < v_mid < v_hi:
         raise MeasureError(f"tuning points must rise: {v_lo}, {v_mid}, {v_hi}")
     t = normalise(table)
@@ -70,8 +63,8 @@ def figures(table: dict, v_lo: float, v_mid: float, v_hi: float, f_target: float
             overlaps.append(100.0 * (top - bottom) / span)
     out["overlap_min_pct"] = min(overlaps)
     out["overlap_min_code"] = pairs[int(np.argmin(overlaps))]
-    # step between adjacent codes at each window end, the lesser of the two: step goes as f^3,
-    # so the step at vmid lies between them
+    # The step between adjacent codes is the lesser of the two window ends. It goes as f^3, so
+    # the step at vmid lies between them.
     steps = [min(lo[c] - lo[c + 1], hi[c] - hi[c + 1]) / 1e6 for c in pairs]
     out["step_min_mhz"] = min(steps)
     out["step_min_code"] = pairs[int(np.argmin(steps))]
@@ -105,11 +98,8 @@ def part_codes(codes=None) -> list[int]:
 
 
 def mid_candidates(lo: dict, hi: dict, f_target: float = 16e9, spread: int = 2) -> list[int]:
-    """Codes to run at vmid when not every code is: the code whose window middle, (f(v_lo) +
-    f(v_hi)) / 2, lies nearest f_target, and `spread` codes either side of it. With all 64
-    codes in lo and hi that code is picked among them; with a part (part_codes), the window
-    middle is interpolated in the code between the codes run, and the code nearest f_target on
-    that line is taken."""
+    """The code whose window middle (f(v_lo) + f(v_hi)) / 2 lies nearest f_target, and
+    `spread` codes either side of it, to run at vmid."""
     if set(lo) != set(hi):
         raise MeasureError("the window's two ends hold different codes")
     run = part_codes(lo)
@@ -130,10 +120,8 @@ def mid_candidates(lo: dict, hi: dict, f_target: float = 16e9, spread: int = 2) 
 
 
 def gain_at_lock(vtunes, freqs, f_target: float = 16e9) -> dict:
-    """Oscillator gain from a fine vtune sweep at one code (DR-4).
-
-    Returns the gain at the vtune where f crosses f_target (MHz/V, by linear interpolation of
-    the local slopes), the mean gain over the sweep, and peak/mean of the local slopes."""
+    """Gain (MHz/V) where a fine vtune sweep at one code crosses f_target, the sweep's mean
+    gain, and peak/mean of its local slopes (DR-4)."""
     v = np.asarray(vtunes, dtype=float)
     f = np.asarray(freqs, dtype=float)
     if len(v) < 3 or len(v) != len(f):

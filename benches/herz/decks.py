@@ -1,11 +1,3 @@
-"""Pieces of the decks that the command benches write (vco, loop).
-
-Each deck takes its models, temperature, vdd and vcc from signoff's header and its cells from
-signoff's netlist; the levels above the cells (vco, divider, herzlock) come from levels/.
-What the logic drives (band code, pump current code, hold, bias enable, divider reset) is fed
-through the kit's own standard-cell buffers (sg13g2_buf_2), standing for the logic's output
-drivers; their inputs are the bench's stimulus, with 50 ps edges.
-"""
 from __future__ import annotations
 
 import os
@@ -19,7 +11,7 @@ T_LOGIC_ON = 0.2e-9    # logic outputs settle after this time
 
 
 def preamble(env: dict, title: str, levels: list[str]) -> str:
-    """Title, corner header, cells, standard cells and the levels named."""
+    """Title, signoff's corner header and cells, the standard cells and the levels named."""
     lines = [f"* {title} ({env['corner']}, vdd {env['vdd']} V, vcc {env['vcc']} V, "
              f"{env['temp']} C)",
              f".include {env['header']}",
@@ -31,14 +23,14 @@ def preamble(env: dict, title: str, levels: list[str]) -> str:
 
 
 def logic_bit(node: str, level: int | None = None, pwl: list[tuple[float, int]] | None = None) -> str:
-    """A logic output `node` driven by an sg13g2_buf_2 whose input is the stimulus.
+    """A logic output `node` driven by an sg13g2_buf_2, the logic's own output driver.
 
     level: a static 0/1; pwl: [(time, value), ...] changes with 50 ps edges."""
     src = f"vlg_{node} lg_{node} 0 "
     if pwl is None:
         src += "{vdd}" if level else "0"
     else:
-        # pwl[0] is the level at t = 0; each later (t, value) starts a 50 ps edge at t.
+        # pwl[0] is the level at t = 0, and each later (t, value) starts a 50 ps edge at t.
         volts = lambda val: "{vdd}" if val else "0"
         t0, first = pwl[0]
         if t0 != 0:
@@ -86,17 +78,17 @@ def output_load() -> str:
             "xcload_n on 0 cap_cmim w=5.77u l=5.77u\n")
 
 
-ICP_CODE = 3   # the pump's current code out of reset: 240 uA
+ICP_CODE = 3   # the pump's current code out of reset, 240 uA
 
 
 def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
                    ref_delay: float = 0.0, temp: float | None = None,
                    rstb_at: float = 0.3e-9) -> str:
-    """The whole herzlock level (levels/herzlock.sp) at band `code` and pump code `icp_code`,
-    with every logic input behind its logic driver, the reference running, the output buffer
-    loaded, and the tank kicked; `hold` is the hold driver's stimulus (from logic_bit). The
-    caller adds its .ic, options and analysis. temp overrides the corner's temperature;
-    rstb_at is when the dividers' reset is released."""
+    """levels/herzlock.sp at band `code` and pump code `icp_code`, logic inputs behind their
+    drivers, the reference running and the tank kicked, without .ic, options or analysis.
+
+    hold is the hold driver's stimulus (logic_bit), temp overrides the corner's and rstb_at
+    is the dividers' reset release (s)."""
     vcc = env["vcc"]
     txt = preamble(env, title, ["vco", "divider", "loop_core", "herzlock"])
     if temp is not None:

@@ -22,14 +22,15 @@ F_TARGET = N_DIV * F_REF
 V_LO, V_HI = 0.30, 0.90
 CP_CODE = decks.ICP_CODE
 
-# BANK FIT
+# ---- BANK FIT
 FIT_CODES = (0, 1, 2, 4, 8, 16, 32)
-HELD_BACK = (63, 42, 21)   # held back when no code is given; a given code takes the first place
+HELD_BACK = (63, 42, 21)   # held back when no code is given, a given code taking the first place
 FIT_TOL_MHZ = 5.0          # a third of one count of the search (15.625 MHz)
 
-# VARACTOR AND GAIN: one vtune a run, set through the filter. A vtune step inside a run is
-# not used: the tank follows 89 % of a step within 0.2 ns and the rest over 5 to 10 ns, as the
-# varactor's gate levels settle, so 0.5 ns a point read the gain 11 to 15 % low.
+# ---- VARACTOR AND GAIN
+# One vtune a run, set through the filter. A vtune step inside a run is not used, because the
+# tank follows 89 % of a step within 0.2 ns and the rest over 5 to 10 ns as the varactor's gate
+# levels settle, so 0.5 ns a point read the gain 11 to 15 % low.
 VAR_POINTS = (0.30, 0.45, 0.75, 0.90)   # and vmid
 KVCO_STEP = 0.025
 KVCO_SPAN = 1              # steps each side of the lock vtune (DR-4)
@@ -38,10 +39,10 @@ T_OSC = 3.0e-9             # at 2.5 ns the tank still drifted 17 MHz in 0.25 ns 
 T_MEAS = 0.5e-9            # table's spread by 1 % with it
 T_OSC_COLD = 4.5e-9        # below 0 C the tank settles with about 0.6 ns (vco bench's T_RUN_COLD)
 T_RSTB = 0.3e-9            # divider reset released, as in the vco bench
-TSPC_GAP = 0.4e-9          # a TSPC stage's clock to output; a longer gap is its reset's release
+TSPC_GAP = 0.4e-9          # a TSPC stage's clock to output, a longer gap being its reset's release
 KICK = 0.05
 
-# DETECTOR AND PUMP
+# ---- DETECTOR AND PUMP
 PHASES = (0.0, -60e-12, -30e-12, 0.0, 30e-12, 60e-12)   # fb minus ref, aimed
 FB_LEAD = 110e-12          # ck1's source edge ahead of the reference's for phase 0 at tt
 T_HOLD = 1.0e-9
@@ -49,12 +50,13 @@ T_REF0 = 1.5e-9
 PHASE_FIT = 45e-12         # half-width of the line through the pump's zero crossing
 CP_POINTS = 13             # 0.30 to 0.90 V in 50 mV
 
-# FILTER
+# ---- FILTER
 AC_POINTS = 4              # a decade
-R1_BAND = (1e5, 1e7)       # Hz: R1 read about the loop's zero and crossover
-R3_BAND = (1e8, 1e9)       # Hz: R3 read about the third pole
+R1_BAND = (1e5, 1e7)       # Hz, R1 read about the loop's zero and crossover
+R3_BAND = (1e8, 1e9)       # Hz, R3 read about the third pole
 
-# PARAMETER FILE (contracts section 2)
+# ---- PARAMETER KEYS
+# the keys model/params.cpp reads
 KEYS = ("f_ref", "n_div", "osc_lc0", "osc_ldc", "osc_v", "osc_lcv", "div_delay", "cnt_delay",
         "pfd_reset", "pfd_skew", "cp_v", "cp_iup", "cp_idn", "cp_code", "r1", "c1", "c2", "r3",
         "c3", "vmid", "r_hold")
@@ -68,10 +70,10 @@ UNITS = {"f_ref": "Hz", "osc_lc0": "s^2", "osc_ldc": "s^2", "osc_v": "V", "osc_l
 
 
 class ParamError(MeasureError):
-    """A parameter file or set that does not hold every key as contracts section 2 asks."""
+    """A parameter file or set that lacks a key the model reads, or holds a bad value."""
 
 
-# ---- PARAMETER FILE ----------------------------------------------------------------------
+# ---- PARAMETER FILE
 
 def check_params(params: dict) -> None:
     missing = [k for k in KEYS if k not in params]
@@ -167,7 +169,7 @@ def read_params(path) -> dict:
     return parse_params(path.read_text(), str(path))
 
 
-# ---- TANK EQUATION -----------------------------------------------------------------------
+# ---- TANK EQUATION
 
 def lc_of(f):
     """L C of a tank at frequency f: 1 / (2 pi f)^2."""
@@ -220,7 +222,7 @@ def held_back_codes(code: int | None) -> list[int]:
     return out[:3]
 
 
-# ---- VARACTOR TABLE AND GAIN -------------------------------------------------------------
+# ---- VARACTOR TABLE AND GAIN
 
 def lcv_at(v_points, lcv_points, vmid: float, v: float) -> float:
     """The model's varactor table at v: linear between points, held at its ends, zero at vmid
@@ -297,7 +299,7 @@ def merge_table(table: dict, fine: dict, vmid: float) -> tuple[list[float], list
     return v, [merged[p] for p in v]
 
 
-# ---- WAVEFORMS ---------------------------------------------------------------------------
+# ---- WAVEFORMS
 
 def read_columns(path) -> dict[str, np.ndarray]:
     """An ngspice wrdata file of real vectors (single scale, names in the first line) of any
@@ -341,12 +343,11 @@ def hop_delay(out_edges, in_edges, max_gap: float) -> float:
 
 
 def divider_delays(data: dict, vdd: float) -> tuple[float, float, float]:
-    """Tank crossing to the fb edge at the detector, and to the rising cnt_clk edge (s), as the
-    sum of each stage's delay at its latest edge in the run: the CML stages' (differential, an
-    output crossing from the input crossing before it) are settled by the run's end, while the
-    TSPC stages' rising edges may come early, when the reset releases them. Also returns the
-    first stage's delay, which must stay under half a tank period for the crossing before an
-    output edge to be the one that clocked it."""
+    """Tank crossing to the fb edge at the detector and to the rising cnt_clk edge, and the
+    first stage's delay (s), each stage taken at its latest edge in the run."""
+    # The CML stages are settled by the run's end, while a TSPC stage's rising edge may come
+    # early when the reset releases it. The first stage's delay must stay under half a tank
+    # period for the crossing before an output edge to be the one that clocked it.
     t = data["time"]
     half = vdd / 2
     tank = all_crossings(t, data["tank"])
@@ -368,7 +369,7 @@ def divider_delays(data: dict, vdd: float) -> tuple[float, float, float]:
     return div, cnt, hops[0]
 
 
-# ---- DECKS -------------------------------------------------------------------------------
+# ---- DECKS
 
 def subckt_ports(env: dict, cell: str) -> list[str]:
     text = Path(env["netlist"]).read_text()
@@ -495,11 +496,8 @@ def osc_length(env: dict) -> float:
 
 def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
              chain: bool = False) -> str:
-    """The oscillator level with its loads, vtune set through the filter. With chain: outbuf,
-    the divider level, fb's wire and the detector's input, the counter's input (the run that
-    gives the divider's delays); without: outbuf and the divider's first two stages (the vco
-    bench's table runs), the bias cell's other divider outputs into their stages' input
-    diodes."""
+    """The oscillator level, vtune set through the filter, loaded by outbuf and the divider
+    level with fb's and cnt_clk's loads (chain) or the divider's first two stages, as in vco."""
     vcc = env["vcc"]
     t_stop = t_stop or osc_length(env)
     txt = decks.preamble(env, f"fits: oscillator at code {code}, vtune {vtune:.4f} V",
@@ -538,10 +536,8 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
 
 
 def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
-    """Reference buffer, detector and pump with the filter as in the loop core; the reference
-    from a 50 ohm source, fb from a TSPC stage clocked by a 1 GHz clock whose edges set each
-    cycle's phase. Hold is released before the first reference edge. Returns the deck and its
-    stop time."""
+    """Deck and stop time of refbuf, detector, pump and filter as in loop_core, with fb from a
+    TSPC stage whose 1 GHz clock sets each cycle's phase."""
     n = len(phases)
     t_stop = T_REF0 + (n - 1) / F_REF + 1.2e-9
     txt = decks.preamble(env, "fits: reference buffer, detector and pump", [])
@@ -593,7 +589,7 @@ def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
     return txt, t_stop
 
 
-# ---- MEASUREMENTS ------------------------------------------------------------------------
+# ---- MEASUREMENTS
 
 def fit_hold(env: dict, folder: Path) -> dict:
     """vmid: where the held pump node draws no current; r_hold: its slope there."""
@@ -745,11 +741,11 @@ def child_cpu() -> float:
     return use.ru_utime + use.ru_stime
 
 
-# ---- ALL BLOCKS --------------------------------------------------------------------------
+# ---- ALL BLOCKS
 
 def fit_all(env: dict, work, code: int | None = None, report: dict | None = None,
             bank: bool = True) -> dict:
-    """Every block's fit at the corner of env; returns the parameter set of contracts section 2.
+    """Every block's fit at the corner of env; returns the model's parameter set (KEYS).
     code: the band code whose varactor table and gain are fitted (None: the code that the bank
     fit puts nearest 16 GHz at vmid). report, when given, receives the fit's own figures.
     bank=False (with a code) skips the bank: osc_lc0 is the code's own tank at vmid and every
@@ -769,7 +765,8 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
         chain = kind == "table" and v == vmid
         return lambda: (kind, v, osc_run(env, work / f"{kind}_c{c:02d}_{v:.4f}", c, v, chain))
 
-    # FIRST ROUND: bank at vmid, varactor table when the code is given, pump, filter, detector
+    # ---- FIRST ROUND
+    # bank at vmid, varactor table when the code is given, pump, filter, detector
     jobs = [lambda c=c: ("code", c, code_frequency(env, work / f"code{c:02d}", c))
             for c in (list(FIT_CODES) + held if bank else [])]
     if code is not None:
@@ -799,18 +796,20 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, (),
                                                         vmid)
 
-    # SECOND ROUND: 25 mV either side of the lock point (DR-4)
+    # ---- SECOND ROUND, 25 MV EITHER SIDE OF THE LOCK POINT (DR-4)
     fine = [v for v in kvco_points(lock_vtune(params, code), vmid) if v not in runs]
     runs.update({v: r for _, v, r in spice.run_many([osc_job("gain", code, v) for v in fine])})
     params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, fine,
                                                         vmid)
     v_lock = lock_vtune(params, code)
 
-    # DIVIDER: from the run at vmid, the one run with the whole divider level
+    # ---- DIVIDER
+    # from the run at vmid, the one run with the whole divider level
     div, cnt, first_stage = divider_delays(runs[vmid][1], vdd)
     params["div_delay"], params["cnt_delay"] = div, cnt
 
-    # DETECTOR: the pump's zero crossing with its own mismatch over the reset taken out
+    # ---- DETECTOR
+    # the pump's zero crossing, with its own mismatch over the reset taken out
     det = found["pfd"][0]
     i_up = float(np.interp(vmid, params["cp_v"], params["cp_iup"]))
     i_dn = float(np.interp(vmid, params["cp_v"], params["cp_idn"]))

@@ -23,9 +23,10 @@ BAND = (1e5, 1e8)          # Hz: the row's integration band
 GRID_POINTS = 301          # integration grid over BAND, logarithmic
 REF_DBC = -150.0           # dBc/Hz: the reference's floor at 500 MHz
 
-# IMPULSE SENSITIVITY RUN: kicks of charge between tn and tp, one every KICK_GAP cycles, each at
-# another phase of the cycle. 2 fC is about 1 % of the tank's charge swing (0.25 pF differential,
-# 0.8 V): the phase moves by 10 mrad at most, far above the run's numerical phase error.
+# ---- IMPULSE SENSITIVITY RUN
+# Kicks of charge between tn and tp, one every KICK_GAP cycles, each at another phase of the
+# cycle. 2 fC is about 1 % of the tank's charge swing (0.25 pF differential, 0.8 V), so the
+# phase moves by 10 mrad at most, far above the run's numerical phase error.
 STEPS = 200                # time steps a cycle
 T_SETTLE = 1.5e-9          # the tank's amplitude settles in about 1 ns after its kick
 KICKS = 24
@@ -37,19 +38,20 @@ FIT_BEFORE = 4             # cycles of crossings fitted before each kick
 FIT_SKIP = 3               # cycles after a kick left out while the amplitude settles
 ISF_ORDER = 5              # harmonics of the fitted sensitivity
 
-# BIAS POINTS OF THE CYCLE: every node of the deck held at its transient value through a choke
-# (a DC source behind 100 H: a short at DC, over 60 Mohm from 100 kHz up), so that .noise
-# linearises every device where the transient had it at that instant.
+# ---- BIAS POINTS OF THE CYCLE
+# Every node of the deck is held at its transient value through a choke (a DC source behind
+# 100 H, a short at DC and over 60 Mohm from 100 kHz up), so that .noise linearises every
+# device where the transient had it at that instant.
 BIAS_POINTS = 12
 HARMONICS = 3              # upconversion from n f0, n = 1..3
 CHOKE_H = 100.0
 BASE_PER_DEC = 4           # .noise points a decade over BAND
 EDGE_SWEEP = (1e5, 1e11, 5)  # .noise of the edge stages: start, stop, points a decade
 
-# Devices that reach the tank through the pair's imbalance (tail, base bias, bias cell): their
-# transfer changes sign as the pair switches. .noise gives magnitudes only, so these take the
-# sign of the pair's base voltage difference at the bias point; every other device keeps one
-# sign over the cycle.
+# Devices that reach the tank through the pair's imbalance (tail, base bias, bias cell) change
+# the sign of their transfer as the pair switches. .noise gives magnitudes only, so these take
+# the sign of the pair's base voltage difference at the bias point. Every other device keeps
+# one sign over the cycle.
 COMMON_MODE = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrr|xrf|xcf|xrv1|xrv2|xqd|xcvb)\.|^xbias\.")
 
 OSC_SOURCES = (
@@ -59,8 +61,8 @@ OSC_SOURCES = (
     ("osc_loads", re.compile(r"^(xbuf|xd1|xd2|xcload_p|xcload_n|xqidiv2|xqidiv3|xqicml)\.")),
     ("osc_bias", re.compile(r"^xbias\.")),
 )
-# The filter and the pump's reference diode of the oscillator's deck are not in the locked loop's
-# oscillator: the loop's own filter noise is counted through the oscillator's gain.
+# The filter and the pump's reference diode of the oscillator's deck are not part of the locked
+# loop's oscillator, because the loop's own filter noise is counted through the oscillator's gain.
 OSC_LEFT_OUT = re.compile(r"^(xlpf|xmcpref)\.")
 
 LOOP_SOURCES = (
@@ -90,7 +92,7 @@ SOURCE_ORDER = ("osc_pair", "osc_tail", "osc_tank", "osc_loads", "osc_bias", "os
                 "reference")
 
 
-# ---- RAW FILES -----------------------------------------------------------------------------
+# ---- RAW FILES
 
 def read_raw(path) -> tuple[dict[str, np.ndarray], list[str], np.ndarray]:
     """An ngspice binary raw file of real vectors: a dict name -> column (a repeated name keeps
@@ -184,7 +186,7 @@ def group(devices: dict, sources, left_out=None) -> dict[str, list[str]]:
     return out
 
 
-# ---- FROZEN BIAS POINTS --------------------------------------------------------------------
+# ---- FROZEN BIAS POINTS
 
 def held_nodes(deck: str) -> set[str]:
     """Nodes that a voltage source of the deck's top level drives: never frozen (a choke there
@@ -247,7 +249,7 @@ def without_ic(circuit: str) -> str:
     return re.sub(r"^\.ic .*\n", "", circuit, flags=re.M)
 
 
-# ---- OSCILLATOR: IMPULSE SENSITIVITY ------------------------------------------------------
+# ---- OSCILLATOR IMPULSE SENSITIVITY
 
 def kick_plan(t0: float, period: float) -> list[tuple[float, float]]:
     """(time, charge) of each kick: one every KICK_GAP cycles after t0, at phases spread over
@@ -347,7 +349,7 @@ def fourier_eval(c: np.ndarray, x) -> np.ndarray:
     return np.real(sum(c[order + n] * np.exp(1j * n * x) for n in range(-order, order + 1)))
 
 
-# ---- OSCILLATOR: PHASE NOISE ----------------------------------------------------------------
+# ---- OSCILLATOR PHASE NOISE
 
 def oscillator_phase_noise(isf, phases, signs, base_f, base_s, harm_s, f0: float, f):
     """One-sided phase noise S_phi(f) (rad^2/Hz) of one source.
@@ -379,7 +381,7 @@ def loglog_interp(x, y, xi):
     return np.exp(np.interp(np.log(xi), np.log(x), np.log(y)))
 
 
-# ---- EDGE NOISE -----------------------------------------------------------------------------
+# ---- EDGE NOISE
 
 def powerlaw_integral(f, s) -> float:
     """Integral of s over f with s a power law between the points (exact for white noise and
@@ -430,7 +432,7 @@ def edge_timing_psd(freq, s_out, slew: float, swing: float, rate: float, f):
     return (folded + held) / slew ** 2 * np.ones_like(f)
 
 
-# ---- LOOP -----------------------------------------------------------------------------------
+# ---- LOOP
 
 def loop_point(params: dict, code: int) -> dict:
     """Pump current, oscillator gain and lock vtune at the code, as the C++ model takes them
@@ -478,7 +480,7 @@ def integrate_jitter(f, s_phi) -> float:
     return math.sqrt(powerlaw_integral(f, s_phi)) / (2 * math.pi * F_OUT)
 
 
-# ---- RUNS -----------------------------------------------------------------------------------
+# ---- RUNS
 
 class Counter:
     """Runs and time or frequency points, the bench's cost by count."""
@@ -749,7 +751,7 @@ def child_cpu() -> float:
     return use.ru_utime + use.ru_stime
 
 
-# ---- ESTIMATE -------------------------------------------------------------------------------
+# ---- ESTIMATE
 
 def estimate(env: dict, params: dict, code: int, work) -> dict:
     """Every source's phase noise at the output (rad^2/Hz on the grid) and the figures."""
@@ -813,7 +815,7 @@ def jitter(env: dict, params: dict, code: int, work) -> dict:
     return estimate(env, params, code, work)["figures"]
 
 
-# ---- PLOT -----------------------------------------------------------------------------------
+# ---- PLOT
 
 def plot(result: dict, path: Path, title: str) -> None:
     import matplotlib
@@ -842,7 +844,7 @@ def plot(result: dict, path: Path, title: str) -> None:
     plt.close(fig)
 
 
-# ---- COMMAND BENCH --------------------------------------------------------------------------
+# ---- COMMAND BENCH
 
 def main() -> int:
     parser = argparse.ArgumentParser()

@@ -1,9 +1,3 @@
-"""Measurements on ngspice waveforms: crossings, periods, duty, lock error, phase step, power.
-
-Every function raises MeasureError, with a message that says what was missing, rather than
-return a figure it could not measure. Waveforms come from ngspice's `wrdata` with
-`set wr_singlescale` and `set wr_vecnames`: one header line of names, then rows of numbers.
-"""
 from __future__ import annotations
 
 import math
@@ -13,15 +7,17 @@ import numpy as np
 
 
 class MeasureError(RuntimeError):
-    """A figure could not be measured: missing or garbled input, or too few edges."""
+    """A figure could not be measured (missing or garbled input, too few edges).
+
+    Every function here raises it, with what was missing, rather than return a figure."""
 
 
 def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
-    """Read an ngspice wrdata file (single scale, vector names in the first line).
+    """{vector name as ngspice wrote it ('time', 'v(fb)'): column} of a wrdata file written
+    with wr_singlescale and wr_vecnames.
 
-    Returns a dict from vector name (as ngspice wrote it, e.g. 'time', 'v(fb)') to column.
-    Fails on a missing file, a missing header, a short row, a non-number or a time column
-    that does not rise.
+    Raises MeasureError on a missing file or header, a short row, a non-number or a time
+    column that does not rise.
     """
     path = Path(path)
     if not path.is_file():
@@ -159,11 +155,10 @@ def settle_time(times: np.ndarray, errors: np.ndarray, bound: float) -> float:
 
 def mean_power_w(t, currents: dict[str, np.ndarray], volts: dict[str, float],
                  t_from: float, t_to: float) -> float:
-    """Mean power drawn from supplies over [t_from, t_to].
+    """Mean power (W) drawn from the supplies over [t_from, t_to], by the trapezoid rule.
 
-    currents: the current through each supply's source as ngspice reports it (positive into
-    the source's + node, so a source delivering power shows a negative current); volts: its
-    voltage. The time average uses the trapezoid rule on the simulator's own time points."""
+    currents are each supply source's current as ngspice reports it (negative when the source
+    delivers power), volts their voltages."""
     t = np.asarray(t, dtype=float)
     if t_to <= t_from:
         raise MeasureError("power window is empty")
@@ -191,7 +186,7 @@ def worst(values: dict[str, float], largest: bool = True) -> tuple[str, float]:
     return key, values[key]
 
 
-# ---- Lock, slips and the model's agreement (two-run form) ---------------------------------
+# ---- LOCK, SLIPS AND THE MODEL'S AGREEMENT
 
 def _edges(values, name: str) -> np.ndarray:
     arr = np.asarray(values, dtype=float)

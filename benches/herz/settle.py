@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""The settling run of the two-run form: loop_core as transistors, behav/osc_div.sp for the
-oscillator and dividers, started where the band search leaves the loop (hold high, vtune at
-vmid) and released with a phase error of each sign.
-
-As a command bench (signoff sim ... --corner C) it prints each run's figures and its cost."""
 from __future__ import annotations
 
 import argparse
@@ -215,11 +210,11 @@ def place(pre: dict, step_s: float) -> tuple[float, float]:
 def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: float,
                  folder: Path, pre: dict, timeout_s: float = 7200, max_step: float = T_MAX,
                  preset: float | None = None) -> dict:
-    """One settling run: hold released T_LEAD before the first comparison, at which the
-    feedback is step_s late (positive: the reference leads), then length_s more.
+    """One settling run, the feedback step_s late at the first comparison (positive when the
+    reference leads), then length_s more.
 
-    Returns the reference (refbuf output) and feedback edges, the start as the model's replay
-    takes it (t_release, fb0, ref0, vtune at the release) and the run's CPU (ngspice's count)."""
+    Returns the refbuf output's and the feedback's edges, the start as the model's replay takes
+    it (t_release, fb0, ref0, vtune at the release) and ngspice's CPU count."""
     ph0, t_release = place(pre, step_s)
     t_stop = t_release + length_s
     log = spice.run(deck(env, params, code, ph0, t_release, t_stop, max_step, preset), folder,

@@ -1,10 +1,3 @@
-"""Running ngspice from the project's command benches.
-
-A command bench of signoff gets $SIGNOFF_HEADER (models, temperature, vdd and vcc) and
-$SIGNOFF_NETLIST (the listed cells). Each ngspice run here gets a folder of its own, a
-.spiceinit that loads the kit's compiled device models and one thread, and fails loudly: a
-non-zero exit, an error line or a missing output file raises SpiceError.
-"""
 from __future__ import annotations
 
 import fcntl
@@ -25,10 +18,12 @@ SLOTS = ROOT / "build/slots"   # one lock file a core: the machine's ngspice run
 
 
 class SpiceError(MeasureError):
-    """An ngspice run failed."""
+    """An ngspice run failed (non-zero exit, an error line, a time-out or a missing output)."""
 
 
 def spiceinit() -> str:
+    """.spiceinit of every run, which loads the kit's compiled device models and sets one thread.
+    Raises SpiceError when the models are missing."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = sorted(Path(pdk, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     if not osdi:
@@ -40,7 +35,8 @@ def spiceinit() -> str:
 
 
 def environment() -> dict:
-    """The corner as signoff gives it; fails when a command bench runs outside signoff."""
+    """The corner from signoff's SIGNOFF_* variables (HEADER holds models, temperature and
+    supplies, NETLIST the cells). Raises SpiceError outside signoff."""
     env = {}
     for key in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VCC", "TEMP"):
         val = os.environ.get(f"SIGNOFF_{key}")
@@ -90,13 +86,13 @@ def _waiting(queue: Path) -> list[str]:
 
 @contextmanager
 def core_slot(skip: bool = False, prio: int = 1):
-    """Holds one of the machine's cores for an ngspice run. signoff runs up to eight benches
-    side by side, each with its own pool of runs; here every run waits in one queue for one of
-    os.cpu_count() slots (a lock file each under build/slots), instead of the benches sharing
-    the cores four and five to one. The queue is a folder of tickets named by priority and
-    arrival; the first cpu_count() waiters in it try the slots. prio: 1 for most runs, FIRST
-    for the oscillator bench's, which then end early and free signoff's job slots. skip: a
-    run on the loop bench's critical chain, which takes a core of its own without waiting."""
+    """Holds one of os.cpu_count() core slots (lock files under build/slots) for a run.
+
+    prio is 1 for most runs and FIRST for the oscillator bench's. skip is for the loop bench's
+    critical chain, which takes a core of its own without waiting."""
+    # signoff runs up to eight benches side by side, each with its own pool of runs. One queue
+    # of tickets named by priority and arrival keeps them from sharing the cores four and five
+    # to one, and the first cpu_count() waiters in it try the slots.
     if skip:
         yield
         return
@@ -131,11 +127,10 @@ def core_slot(skip: bool = False, prio: int = 1):
 
 def run(deck_text: str, folder: Path, outputs: list[str], timeout_s: float = 3600,
         nice: int = 0, critical: bool = False, prio: int = 1) -> str:
-    """Write deck_text to folder/run.sp and run ngspice in batch mode there, in a core slot
-    (core_slot; critical: the loop bench's critical chain, without waiting).
+    """Run deck_text as folder/run.sp in a core slot and return the log.
 
-    outputs: files the deck must leave in folder. nice > 0 lowers the run's priority. Returns
-    the log. Raises SpiceError on a non-zero exit, an error line in the log, a time-out or a
+    outputs are the files the deck must leave, nice > 0 lowers the priority and critical runs
+    without waiting. Raises SpiceError on a non-zero exit, an error line, a time-out or a
     missing output."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())

@@ -1,13 +1,5 @@
 * ftic_npn: sizing sweep of npn13G2 (fT, beta, VBE against IC) at VCE = 0.8 V
-* Two devices, Nx = 1 and Nx = 4 (emitters of 0.96 um x 0.12 um = 0.1152 um^2 each), emitter
-* and substrate at ground, collector held at 0.8 V, bases driven together through 0 V meters.
-* For each collector current (0.75 uA to 13 mA per transistor, 8 points a decade, as far as
-* VBE = 1.45 V reaches) the DC sweep's nearest grid point at or above it (1 mV steps, so
-* within 4 %) gives the base voltage; then a one-point AC run at 50 MHz gives the short-circuit
-* current gain h21 = ic/ib and fT = f / Im(1/h21), exact for a one-pole h21 and free of the
-* low-frequency beta (the usual extraction; 50 MHz lies well below fT at every current here).
-* Self-heating is on (the model's own thermal node). Writes ftic_npn_nx1.dat and
-* ftic_npn_nx4.dat into the run folder; benches/sizing/tables.py reads them.
+* ---- NX = 1 AND 4, BASES THROUGH 0 V METERS
 vb b 0 0.7 ac 1
 vbm1 b b1 0
 vbm4 b b4 0
@@ -16,6 +8,8 @@ vc4 c4 0 0.8
 xq1 c1 b1 0 0 npn13G2 Nx=1
 xq4 c4 b4 0 0 npn13G2 Nx=4
 .control
+
+* ---- BASE SWEEP
 dc vb 0.4 1.45 0.001
 let ic_nx1 = -i(vc1)
 let ic_nx4 = -i(vc4)
@@ -30,6 +24,10 @@ let ftpk1 = 0
 let icpk1 = 0
 let ftpk4 = 0
 let icpk4 = 0
+
+* ---- FT AT EACH COLLECTOR CURRENT
+* Each current takes the sweep's nearest point at or above it (1 mV steps, within 4 %).
+* fT = f / Im(1/h21) at 50 MHz is exact for a one-pole h21 and free of the low-frequency beta.
 echo "ic_a jc_ma_um2 vbe_v beta ft_ghz" > ftic_npn_nx1.dat
 echo "ic_a jc_ma_um2 vbe_v beta ft_ghz" > ftic_npn_nx4.dat
 foreach nx 1 4
@@ -69,7 +67,8 @@ foreach nx 1 4
     let k = k + 1
   end
 end
-* Figures: peak fT, the collector current there and its current density.
+
+* ---- PEAK FT
 let npn_ft_peak_nx1_ghz = ftpk1
 let npn_ic_peak_ft_nx1_ma = icpk1 * 1e3
 let npn_ft_peak_nx4_ghz = ftpk4

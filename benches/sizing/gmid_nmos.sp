@@ -1,16 +1,16 @@
 * gmid_nmos: sizing sweep of sg13_lv_nmos (gm/ID, ID/W, fT, gm*ro) at |VDS| = 0.6 V
-* Four devices of W = 10 um, ng = 4 (2.5 um fingers, as used in the cells), one per length.
-* Gate swept 0 to 1.2 V; source and bulk at ground. gm, gds and Cgg are the PSP model's own
-* operating-point values (Cgg = dQg/dVg, overlaps included); fT = gm / (2 pi Cgg).
-* Writes gmid_nmos.dat into the run folder; benches/sizing/tables.py reads it.
 .param vds_sweep = 0.6
 vds d 0 {vds_sweep}
 vgs g 0 0
+
+* ---- FOUR LENGTHS, 2.5 UM FINGERS AS IN THE CELLS
 xm1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 xm2 d g 0 0 sg13_lv_nmos w=10u l=0.25u ng=4
 xm3 d g 0 0 sg13_lv_nmos w=10u l=0.5u ng=4
 xm4 d g 0 0 sg13_lv_nmos w=10u l=1.0u ng=4
 .control
+
+* ---- GATE SWEEP
 save v(g) @n.xm1.nsg13_lv_nmos[ids] @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[gds] @n.xm1.nsg13_lv_nmos[cgg]
 + @n.xm2.nsg13_lv_nmos[ids] @n.xm2.nsg13_lv_nmos[gm] @n.xm2.nsg13_lv_nmos[gds] @n.xm2.nsg13_lv_nmos[cgg]
 + @n.xm3.nsg13_lv_nmos[ids] @n.xm3.nsg13_lv_nmos[gm] @n.xm3.nsg13_lv_nmos[gds] @n.xm3.nsg13_lv_nmos[cgg]
@@ -34,11 +34,14 @@ let gmro_l013 = @n.xm1.nsg13_lv_nmos[gm] / @n.xm1.nsg13_lv_nmos[gds]
 let gmro_l025 = @n.xm2.nsg13_lv_nmos[gm] / @n.xm2.nsg13_lv_nmos[gds]
 let gmro_l050 = @n.xm3.nsg13_lv_nmos[gm] / @n.xm3.nsg13_lv_nmos[gds]
 let gmro_l100 = @n.xm4.nsg13_lv_nmos[gm] / @n.xm4.nsg13_lv_nmos[gds]
+
+* ---- TABLE FOR BENCHES/SIZING/TABLES.PY
 set wr_singlescale
 set wr_vecnames
 option numdgt = 6
 wrdata gmid_nmos.dat vgs_v idw_l013 gmid_l013 ft_l013 gmro_l013 idw_l025 gmid_l025 ft_l025 gmro_l025 idw_l050 gmid_l050 ft_l050 gmro_l050 idw_l100 gmid_l100 ft_l100 gmro_l100
-* A few figures: gm/ID and fT at ID/W = 10 uA/um, and the VGS there.
+
+* ---- FIGURES AT 10 UA/UM
 meas dc nmos_gmid_l013_at_10uaum find gmid_l013 when idw_l013 = 10
 meas dc nmos_gmid_l025_at_10uaum find gmid_l025 when idw_l025 = 10
 meas dc nmos_gmid_l050_at_10uaum find gmid_l050 when idw_l050 = 10

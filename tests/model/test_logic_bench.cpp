@@ -24,7 +24,7 @@ void check(bool ok, const std::string& what) {
 // A bank of 3 counts a code, `at` counting P + offset.
 unsigned count(int code, int at, int offset) { return static_cast<unsigned>(1024 + 3 * (at - code) + offset); }
 
-// Runs a search of counts(code) through the reference; returns the codes it measured and
+// Runs a search of counts(code) through the reference and returns the codes it measured and
 // every message it gave.
 struct Trace {
     std::vector<int> codes;
@@ -43,7 +43,7 @@ Trace search(SearchReference& r, Counts counts, int windows = 7) {
     return t;
 }
 
-// SEARCH REFERENCE: DECISIONS, BEST CODE, OUTCOME
+// ---- SEARCH REFERENCE, DECISIONS, BEST CODE, OUTCOME
 void test_search_rules() {
     SearchReference r;
     r.begin(1024, 4);
@@ -111,7 +111,7 @@ void test_search_threshold() {
     check(!r.window(32, 1024).empty(), "a window after the search ended is reported");
 }
 
-// LOCK REFERENCE
+// ---- LOCK REFERENCE
 void test_lock_rules() {
     LockReference l;
     for (int i = 0; i < 3; ++i) l.window(1024, 2, 4, 1026);
@@ -130,7 +130,7 @@ void test_lock_rules() {
     check(!z.locked() && z.lol(), "the same count against P 1024: outside");
 }
 
-// TABLE
+// ---- TABLE
 void test_table() {
     ModelParams p = read_params(params_path);
     const int c = least_error_code(p);
@@ -141,7 +141,7 @@ void test_table() {
     check(!near.empty() && near.front() <= c && near.back() >= c, "the codes near the target hold the code of least error");
 }
 
-// THE CHECKER FAILS ON A WRONG EXPECTATION
+// ---- THE CHECKER FAILS ON A WRONG EXPECTATION
 const BenchCase& find(const std::vector<BenchCase>& cases, const std::string& name) {
     for (const BenchCase& c : cases)
         if (c.name == name) return c;

@@ -1,11 +1,3 @@
-// Known-answer tests of the linear loop model (model/loop_linear.hpp).
-//
-// Second-order loop (C2 = C3 = 0): G(s) = wn^2 (1 + 2 zeta s / wn) / s^2 with
-//   wn = sqrt(K / C1), K = Icp Kvco / N, zeta = wn R1 C1 / 2, and in closed form
-//   crossover:  (wc / wn)^2 = 2 zeta^2 + sqrt(4 zeta^4 + 1),  PM = atan(2 zeta wc / wn),
-//   -3 dB:      (w3 / wn)^2 = 2 zeta^2 + 1 + sqrt((2 zeta^2 + 1)^2 + 1),
-//   peaking at  (w / wn)^2 = (sqrt(1 + 8 zeta^2) - 1) / (4 zeta^2),
-//   frequency error after a phase step: impulse response of (N dtheta / 2 pi) (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2).
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -31,6 +23,9 @@ void check_rel(double got, double want, double tol, const std::string& what) {
     check(rel <= tol, buf);
 }
 
+// ---- SECOND-ORDER LOOP IN CLOSED FORM
+// With C2 = C3 = 0, G(s) = wn^2 (1 + 2 zeta s / wn) / s^2, where wn = sqrt(K / C1),
+// K = Icp Kvco / N and zeta = wn R1 C1 / 2.
 struct SecondOrder {
     double wn, zeta;
 };
@@ -39,10 +34,12 @@ SecondOrder second_order(const herzlock::LoopParams& p) {
     const double wn = std::sqrt(k / p.c1);
     return {wn, wn * p.r1 * p.c1 / 2};
 }
+// (w3 / wn)^2 = 2 zeta^2 + 1 + sqrt((2 zeta^2 + 1)^2 + 1)
 double bw3_closed(const SecondOrder& s) {
     const double a = 2 * s.zeta * s.zeta + 1;
     return s.wn * std::sqrt(a + std::sqrt(a * a + 1)) / (2 * kPi);
 }
+// (wc / wn)^2 = 2 zeta^2 + sqrt(4 zeta^4 + 1), and PM = atan(2 zeta wc / wn)
 double crossover_closed(const SecondOrder& s) {
     const double z2 = s.zeta * s.zeta;
     return s.wn * std::sqrt(2 * z2 + std::sqrt(4 * z2 * z2 + 1)) / (2 * kPi);
@@ -54,7 +51,8 @@ double peaking_closed(const SecondOrder& s) {
     const double den = (1 - x) * (1 - x) + 4 * z2 * x;
     return 10 * std::log10(num / den);
 }
-// Impulse response of (a s + b) / (s^2 + 2 zeta wn s + wn^2).
+// Impulse response of (a s + b) / (s^2 + 2 zeta wn s + wn^2). After a phase step dtheta the
+// frequency error is that of (N dtheta / 2 pi) (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2).
 double impulse_closed(const SecondOrder& s, double a, double b, double t) {
     const double sig = s.zeta * s.wn;
     if (s.zeta < 1) {
@@ -92,7 +90,7 @@ void test_second_order(double r1) {
     check(std::abs(f.peaking_db - peaking_closed(s)) < 0.01,
           std::string(tag) + " peaking within 0.01 dB of " + std::to_string(peaking_closed(s)));
 
-    // Icp x2: wn x sqrt2, zeta x sqrt2; the bandwidth moves as the closed form says.
+    // Icp x2 raises wn and zeta by sqrt2, and the bandwidth moves as the closed form says.
     herzlock::LoopParams p2 = p;
     p2.icp *= 2;
     const SecondOrder s2 = second_order(p2);

@@ -47,7 +47,7 @@ void run_until(LoopSim& sim, double t) {
     while (sim.time() < t) sim.next();
 }
 
-// FILTER: CONSTANT CURRENT AGAINST CLOSED FORMS
+// ---- FILTER, CONSTANT CURRENT AGAINST CLOSED FORMS
 void test_filter_closed_form() {
     // R1 + C1 || C2 (C3 = 0): vp = v0 + i t / Ct + i R1 C1^2 / Ct^2 (1 - exp(-t / tau)),
     // v1 = v0 + i t / Ct - i R1 C1 C2 / Ct^2 (1 - exp(-t / tau)), Ct = C1 + C2, tau = R1 C1 C2 / Ct.
@@ -67,7 +67,7 @@ void test_filter_closed_form() {
     }
     check(worst < 1e-12, fmt("filter R1 C1 || C2 under a constant current matches its closed form (worst %.2e V)", worst));
 
-    // Whole ladder: charge i t exactly without hold; with hold every node ends at vmid + i r_hold.
+    // Whole ladder, charge i t exactly without hold, and with hold every node ends at vmid + i r_hold.
     LoopFilter g({11e3, 54e-12, 0.6e-12, 500, 0.2e-12, 400, 0.6});
     g.set_capacitors(0.7, 0.5, 0.55);
     const double q0 = 54e-12 * 0.7 + 0.6e-12 * 0.5 + 0.2e-12 * 0.55;
@@ -82,7 +82,7 @@ void test_filter_closed_form() {
           fmt("hold ties every node to vmid + i r_hold (%.6f V against %.6f V)", v.tune, want));
 }
 
-// FILTER: WHOLE LADDER AGAINST A FINE RUNGE-KUTTA RUN OF ITS NODAL EQUATIONS
+// ---- FILTER, WHOLE LADDER AGAINST A FINE RUNGE-KUTTA RUN
 void test_filter_ladder() {
     const double r1 = 11e3, c1 = 54e-12, c2 = 0.6e-12, r3 = 500, c3 = 0.2e-12, rh = 400, vmid = 0.6;
     for (bool hold : {false, true}) {
@@ -119,9 +119,10 @@ void test_filter_ladder() {
     }
 }
 
-// TYPE-I LOOP: C1 so large that it stays put, C2 = C3 = 0, so vtune = v1 + i R1 and each pulse
-// moves the fb edge by a closed form. Ref ahead: e_k = e0 (f0 / f_hi)^(k + 1); behind:
-// e_k = e0 (f_lo / f0)^k, with f_hi, f_lo the oscillator at v1 +- I R1.
+// ---- TYPE-I LOOP
+// C1 is so large that it stays put and C2 = C3 = 0, so vtune = v1 + i R1 and each pulse moves
+// the fb edge by a closed form, e_k = e0 (f0 / f_hi)^(k + 1) with the reference ahead and
+// e_k = e0 (f_lo / f0)^k behind, where f_hi and f_lo are the oscillator at v1 +- I R1.
 void test_type_one() {
     ModelParams p = typical();
     p.c1 = 1.0;
@@ -157,7 +158,7 @@ void test_type_one() {
     }
 }
 
-// ICP x2 MUST SHOW IN BANDWIDTH, IN THE LINEAR H(s) AND IN THE EVENT MODEL'S STEP
+// ---- ICP x2 MUST SHOW IN BANDWIDTH, IN THE LINEAR H(s) AND IN THE EVENT MODEL'S STEP
 void test_gain_in_bandwidth() {
     const ModelParams p = typical();
     const LockPoint one = lock_point(p, 41, 3, 1.0), two = lock_point(p, 41, 3, 2.0);
@@ -174,8 +175,9 @@ void test_gain_in_bandwidth() {
     check(std::abs(pump3.icp_a / one.icp_a - 0.5) < 1e-12, "pump code 1 gives half of code 3's current");
 }
 
-// LOOP SIGN: with the varactor's table inverted (f falls as vtune rises, as with up and down
-// swapped) the loop runs away from a small phase error; with the right sign it settles.
+// ---- LOOP SIGN
+// With the varactor's table inverted (f falls as vtune rises, as with up and down swapped) the
+// loop runs away from a small phase error, and with the right sign it settles.
 double runaway_ppm(const ModelParams& p, int code) {
     double v = 0;
     Oscillator(p).tune_for(code, p.n_div * p.f_ref, v);
@@ -209,7 +211,8 @@ void test_loop_sign() {
               r.status.cal_done, r.worst_hold_ppm, r.status.locked));
 }
 
-// DETECTOR: in lock the fb edge sits pfd_skew ahead of the reference (dn's path slower).
+// ---- DETECTOR
+// In lock the fb edge sits pfd_skew ahead of the reference (dn's path slower).
 void test_static_offset() {
     for (double skew : {20e-12, -15e-12}) {
         ModelParams p = typical();
@@ -228,7 +231,8 @@ void test_static_offset() {
     }
 }
 
-// PHASE INTEGRATION: sub-steps of 250 ps and 10 ps give the same edges.
+// ---- PHASE INTEGRATION
+// Sub-steps of 250 ps and 10 ps give the same edges.
 void test_substep() {
     const ModelParams p = typical();
     std::vector<double> edges[2];
@@ -250,7 +254,7 @@ void test_substep() {
     check(edges[0].size() == edges[1].size() && worst < 50e-15, fmt("250 ps and 10 ps sub-steps agree on every fb edge over 1 us (worst %.2e s)", worst));
 }
 
-// MEASURES
+// ---- MEASURES
 void test_measures() {
     // Unequal errors in both orders: 30 periods at +30 ppm and 30 at -26 ppm, in either order.
     // A window holds m of a stretch's periods: over 20 ppm from m = 14 at 30 ppm (21 ppm) and
@@ -280,7 +284,7 @@ void test_measures() {
     check(std::abs(e[3].error - 0.1e-9) < 1e-18 && std::abs(e[4].error - 2.1e-9) < 1e-18, "a slipped cycle shows as a whole period");
 }
 
-// PARAMETER READER
+// ---- PARAMETER READER
 void expect_reject(const std::string& text, const std::string& word, const std::string& what) {
     try {
         parse_params(text, "case");
@@ -331,9 +335,10 @@ void test_reader() {
     std::remove(bad.c_str());
 }
 
-// REPLAY: 0.75 and 1.25 times the gain differ from the 1.0 replay on the change of phase error
-// over 4 cycles, as the bench's model_agreement judges it (DR-26). From the lock voltage they
-// read 18 to 21 %, close to model_agreement's 20 %; the test holds them over 10 %.
+// ---- REPLAY
+// 0.75 and 1.25 times the gain differ from the 1.0 replay on the change of phase error over
+// 4 cycles, as the bench's model_agreement judges it (DR-26). From the lock voltage they read
+// 18 to 21 %, close to model_agreement's 20 %, and the test holds them over 10 %.
 double agreement_pct(const std::vector<PairedError>& ref, const std::vector<PairedError>& model) {
     const std::size_t span = 4;
     double scale = 0, worst = 0;
@@ -371,7 +376,7 @@ void test_replay_gain() {
     }
 }
 
-// SEARCH TO LOCK
+// ---- SEARCH TO LOCK
 void test_search() {
     const ModelParams p = typical();
     const SearchResult r = run_search(p, SearchOptions{});
