@@ -689,12 +689,12 @@ cells/lpf.sp as of commit 6370e04 (the pump's matching amplifier on C1).
 
 The bench takes about 3.5 minutes of CPU at each corner.
 
-The static offset misses its 10 ps row at every corner, and the pump sets it. The detector's
-own skew stays within 2 ps, while the pump needs up to lead dn by 9 to 20 ps for zero net
-charge. That offset does not follow the reset pulse. In bench variants at tt, with an earlier
-6.8 um / 3.4 um dummy and 8 or 20 fF added on rst (pulses of 203 and 234 ps), it read 18.0 and
-17.9 ps against 17.7 ps at 180 ps. The error is therefore a fixed charge at the pump's switching
-edges, not a current mismatch while both sides conduct, which is DR-16's finding.
+The table above is the pump as it was before its steering drivers. With the pump of the
+Charge pump section (commit 4d1d889) the static offset is 3.0, 4.1 and 6.0 ps at tt, slow and
+fast (pfd bench, schematic), and the detector's gain is about a fifth lower. That section gives
+the figures. With the old pump the offset did not follow the reset pulse: in bench variants at
+tt with pulses of 203 and 234 ps it read 18.0 and 17.9 ps against 17.7 ps at 180 ps, so it was a
+fixed charge at the pump's switching edges, not a current mismatch while both sides conduct.
 
 The buffers do not remove the alternation of fb's period. Its source is the counter's first
 TSPC, whose clock load changes with its state on the fb node itself, ahead of any buffer in

@@ -63,7 +63,7 @@ the corner is typical unless the note names another.
 - bench traps: `eq` and `asin` are reserved in ngspice; `let` vectors vanish after `reset` and a new `tran`; `meas` prints a figure-shaped line (intermediate measures to /dev/null); a noise input source needs `ac 1`.
 - the fb buffer alone left the static offset at -22 to -24 ps | fb's slow edge (about 105 ps) costs the first inverter about 33 ps more than refo's | a dummy gate on ref's first inverter (6 um / 3 um): detector skew within 2 ps at every corner (DR-15).
 - fb's period alternation after the buffer doubled (8.4 ps against 4.0 at fb) | the counter's first TSPC loads fb with a load that changes with its state, and the buffer turns the alternating slope into delay | open: clock the counter's TSPC from fbb (0.02 ps in a bench variant), with the dummy resized.
-- the static offset stays at 13 to 18 ps | the pump's own charge at its switching edges; it does not move with the reset pulse | open, DR-16.
+- the static offset stays at 13 to 18 ps | the pump's own charge at its switching edges; it does not move with the reset pulse | the pump's steering drivers (pump and filter, above).
 ## CML buffer and dividers
 - stage 2 did not divide with the first cut (HBT data pairs over an nmos clock pair over an nmos tail): its output followed its 8 GHz input | a MOS clock pair needs about +-0.15 V to steer the tail and the coupled CML swing gave +-0.09 V; two HBT levels do not fit at slow-cold (1.425 - 0.95 = 0.47 V at the emitters) | single-level HBT latch with clock "stealer" transistors, which steers with about +-0.1 V.
 - fb = 1 GHz (f/16) at typical and fast, 105 C, with 450 ohm loads | stage 3's +-0.08 V at 0.375 mA was too small; stage 4 passed its clock through | 600 ohm loads: 0.22 V swing at stages 3 and 4, 0.45 V at stage 1.
