@@ -35,10 +35,11 @@ C1 (sense).
 ## Results
 
 Every figure is a simulation and says which: schematic (ngspice on the kit's models), extracted
-(the drawn bank after Magic's extraction, signoff/capbank.toml) or the C++ event model fitted at
-the corner; "two-run form" is the loop bench's settling runs (oscillator and dividers
-behavioural, the rest transistors) and its transistor runs of the whole level. The herzlock
-benches still simulate the bank's schematic (signoff/pending, `capbank_in_loop`). Jitter is an
+(the drawn bank after Magic's extraction) or the C++ event model fitted at the corner. Every
+herzlock bench that holds the bank simulates its extraction ("capbank extracted"), with each
+bit's parallel units merged into one device (layout/merge_parallel.py), and the other cells'
+schematics. "Two-run form" is the loop bench's settling runs (oscillator and dividers
+behavioural, the rest transistors) and its transistor runs of the whole level. Jitter is an
 estimate from simulated sensitivities and device noise (benches/herz/jitter.py), not a noisy
 run. The table is written by doc/results.py from the CI run it names.
 
@@ -124,8 +125,9 @@ level, the loop bench in the CI run of 88cd4a5. Made by doc/plots.py from that r
 ![phase noise by source at slow](doc/phase_noise.png)
 
 *Phase noise by source at slow (105 C), estimated from simulated sensitivities and device noise
-on the schematic bank: the jitter bench (`make jitter-plot`) at commit 8ee5e12. Made by
-benches/herz/jitter.py --plot from that run.*
+with the drawn bank extracted: the jitter bench (`make jitter-plot`) at commit 2667d1f, 0.452 ps
+from 100 kHz to 100 MHz, the pump 82 % of it. Made by benches/herz/jitter.py --plot from that
+run.*
 
 ![drawn bank](doc/capbank_layout.png)
 

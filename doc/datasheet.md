@@ -156,8 +156,8 @@ supply.
 
 ![phase noise by source at slow](phase_noise.png)
 
-*Phase noise by source at slow, estimated from simulated sensitivities and device noise on the
-schematic bank (jitter bench at 8ee5e12).*
+*Phase noise by source at slow, estimated from simulated sensitivities and device noise with
+the drawn bank extracted (jitter bench at 2667d1f, 0.452 ps, the pump 82 % of it).*
 
 ![drawn bank](capbank_layout.png)
 
