@@ -249,6 +249,31 @@ switch hold vtune on their own. It has its own bias cell, so that the two chains
 
 The bench also prints up2's peak, which shows that the second chain's detector runs.
 
+## Command benches (Python)
+These benches are scripts that signoff runs once a corner (`command = ...` in
+signoff/herzlock.toml). Each writes its own ngspice decks from `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, runs them through benches/herz/spice.py (one thread a run, every run in a
+folder of its own, the machine's cores shared through one queue), and prints its figures and
+its own cost (`cpu_core_min`, `wall_min`). A failed run, a run that stops short of its end time
+or an output it cannot read fails the bench.
+
+| bench | script | what it runs | figures |
+|---|---|---|---|
+| vco | benches/vco.py | the oscillator level with outbuf and the divider's first two stages as its load, every code at vtune 0.30 V, vmid and 0.90 V at tt and 27 °C, and the bank's ends and carries at the other corners and temperatures; the whole CML chain at code 0, 0.90 V and code 63, 0.30 V; 25 mV steps about the lock point at tt | f_low_ghz, f_high_ghz, overlap_min_pct, step_min_mhz, divider_errors, kvco_*, reach_up_mhz, reach_down_mhz |
+| model | benches/loop.py model | the fits of every block at the corner (benches/herz/fits.py), then the C++ event model from reset through the search to lock; at slow, also the jitter estimate | lock_time_us, restarts, bandwidth_mhz, peaking_db, jitter_ps |
+| loop | benches/loop.py | the band search of rtl/ (Icarus) against oscillator runs in hold, the settling runs of each sign with the oscillator and dividers behavioural, 40 and 10 reference cycles of the whole transistor level from the lock voltage, and the model replaying the 40-cycle run's start | lock_ppm, lock_hold_ppm, step_ps, slips, correction_ok, power_mw, model_error_pct |
+| full | benches/loop.py full | the main job (`make loop`), the whole transistor level settling from the searched code, each sign | lock_ppm, lock_hold_ppm, step_ps, power_mw |
+| drift | benches/drift.py | the codes that bracket 16 GHz at vmid at one temperature end, frozen and run at the window's ends at the other end | margin_mhz |
+| buf | benches/buf.py | the oscillator level with outbuf and its 50 fF a side at the code nearest 16 GHz, 20 output cycles | duty_pct, outbuf_mw |
+| spur | benches/spur.py | refbuf, pfd, cp, lpf and bias in lock as transistors, the oscillator and dividers behavioural at the corner's gain, supplies through the package model with the decap cell | ref_spur_dbc, spur_250m_dbc, spur_125m_dbc |
+| jitter, jitter_plot | benches/herz/jitter.py | impulse sensitivity from charge kicks and .noise at frozen bias points of the cycle, each source through the fitted loop | jitter_ps and each source's share |
+| logic | benches/logic.py | the logic bench around the event model (Verilator) and the Icarus reset test | failures, unreachable_flagged, reset_unknowns |
+| flow | benches/flow.py | the kit's OpenROAD flow on herzlock_ctrl (flow/) | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
+
+buf_codes and spur_table renew the two tables that buf.py and spur.py keep by corner (the code
+nearest 16 GHz, its lock point and gain). No row uses them, so CI does not run them; they are
+run by hand after each change of the oscillator.
+
 ## Sizing sweeps (benches/sizing/)
 `make sizing` runs the three sweeps at tt, and benches/sizing/tables.py writes doc/sizing.md
 from the data files they leave in their run folders.
