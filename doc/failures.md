@@ -129,3 +129,24 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 
 - the model bench at tt stopped at its 30-minute limit in a CI run made beside other work (CI run of 2740f29) | its fit's runs waited for cores among the oscillator bench's many table runs, each job's runs taking a core in turn | runs queue for a core by priority, then arrival, the oscillator's table last (benches/herz/spice.py), and every bench's limit is at least the whole CI's time.
 - after the fix above, the loop bench's jobs still began about 18 minutes into the herzlock run (CI run of 88cd4a5, 69 minutes in all) | signoff holds eight jobs at a time in the rows' order, so the loop's three wait behind the oscillator's seven, the model's three and the spur and buffer benches' 36; with the oscillator's runs queued last, its jobs held seven of the eight job slots longest | the oscillator's runs take the cores first, and every run off the loop's critical chain is niced by 5 (not yet through a whole CI run).
+## oscillator drift over temperature (bias cell's vvar, varactor)
+- lock_across_temperature misses at slow: -79.1 MHz with the drawn bank's extraction and the first cut's replica (`signoff sim` of the drift bench at slow on the cells of 2667d1f; -90.8 with the bank's schematic, CI run of 88cd4a5) | the tank drifts 159 MHz between -40 and 105 C at slow (code 23 at vmid: 16.206 GHz at -40 C, 16.047 GHz at 105 C), more than the window's reach of 110 to 140 MHz a side less a bank step. The split below puts most of it in the coil's winding loss and the core, neither of which the varactor or the bias cell holds; the varactor and the first cut's vvar together drift only 10 MHz, since the replica follows the varactor's threshold | attempt 1 below; open.
+
+The split comes from oscillator runs at slow, code 23, vtune held at vmid through the filter (4 ns, frequency over 3 to 4 ns, schematic with the extracted bank, a scratch bench). Each run held one block at the other end of the junction range, through the trise or dtemp of every device in that block's subcircuits, or set vmid and vvar from sources at their values at the other end. A share is how far the 105 C run moves toward the -40 C frequency when the block is held at -40 C; the figure in brackets is the same seen from the -40 C run with the block at 105 C.
+
+| source | share at slow (MHz), first cut | with attempt 1 |
+|---|---|---|
+| coil, winding loss (TopMetal2's temperature coefficient) | 68.0 (33.3) | not rerun |
+| vco_core (pair, tail, base bias) | 64.6 (40.8) | not rerun |
+| varactor devices alone | 27.7 (18.2) | not rerun |
+| vvar from the bias cell | -15.5 (it falls 35 mV) | -76.9 (it falls 184 mV) |
+| varactor with its vvar | 9.9 | -62.3 |
+| bias cell's currents (the whole cell held, less its vvar) | -10.4 | not rerun |
+| capbank (switches, drivers, bias) | 16.4 (6.1) | not rerun |
+| loads (outbuf, the divider's first two stages) | 6.0 (7.5) | not rerun |
+| vmid | under 1 (it moves 0.8 mV) | under 1 |
+| sum of the shares, whole drift | 156.9 of 159.3 (127.6 from -40 C) | whole drift 97.8 |
+
+At fast the tank drifts the other way: code 42 at vmid runs at 16.081 GHz at -40 C and 16.113 GHz at 105 C (same runs), since the core's pair saturates at -40 C where the coil's Q is 13 (see vco_core in doc/cells.md). A slope in vvar that cancels part of the drift at slow therefore adds to it at fast.
+
+- attempt 1: vvar with a temperature slope from the bias cell's own replica. Nrep became a VGS multiplier in weak inversion (140 copies of the varactor's 1 um finger at 0.32 uA/um, gate on a tap of five rppd units, vvar = vmid + 5/3 VGS, 4 pF across the top units). vvar stays where it was at 27 C (1.182 V at tt, bias bench) and falls 1.25 mV/K instead of 0.2 mV/K (slow: 1.307 V at -40 C, 1.123 V at 105 C). The drift at slow, code 23 at vmid, fell from 159.3 to 97.8 MHz, and the reach stays 111 to 136 MHz a side at both ends (same runs). Drift bench at slow, run in the same way: -53.3 MHz against -79.1 with the first cut (each run 10 to 11 core-minutes), limited by hot_to_cold at code 23 (0.30 V at -40 C reads 16.053 GHz where it read 16.079). cold_to_hot at code 26 moved only from -21.9 to -16.9 MHz, because the codes frozen at -40 C stay the same and its frequency at 0.90 V and 105 C rises by 5 MHz. Drift bench at fast: -31.3 MHz (hot_to_cold at code 46, 0.90 V at -40 C reads 15.969 GHz), where the bank's schematic gave +57.7 in the CI run of 88cd4a5; the fast corner was not run with the first cut and the extracted bank. At fast, code 42, the drift at vmid went from -31.7 to -90.4 MHz. The vco bench at slow meets its rows with the attempt (reach_up 125.0 and 128.6 MHz, reach_down 134.8 and 108.6 MHz at 105 and -40 C; kvco_min 291 MHz/V, divider_errors 0) | the slope acts at every corner, and the drift's sign differs between slow and fast, so a vvar slope alone can move the row's worst corner but not close it; the core's and the coil's 130 MHz at slow stay. The attempt also moves the oscillator at the corners' own temperatures: at slow, 105 C, code 23 at vmid runs 19.5 MHz higher, about 36 mV of vtune at the spur bench's 547 MHz/V, past the 25 mV that the spur bench allows its table (code 24 at 0.615 V). vvar at 1.31 V at slow, -40 C also makes the varactor's 600 kohm divider draw 2.2 uA there, over the 2 uA of the cell contract (the varactor bench, with its own replica, still reads 1.96 uA at tt) | taken back, so the bias cell keeps its diode replica: the row's worst corner rose by 26 MHz, but fast fell to -31.3 MHz and the spur table would need renewing at slow and fast. Open: a tank drift that does not change sign between the corners (the core's saturation at fast, -40 C), or a vvar slope that follows the corner.
