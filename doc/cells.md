@@ -689,12 +689,14 @@ cells/lpf.sp as of commit 6370e04 (the pump's matching amplifier on C1).
 
 The bench takes about 3.5 minutes of CPU at each corner.
 
-The table above is the pump as it was before its steering drivers. With the pump of the
-Charge pump section (commit 4d1d889) the static offset is 3.0, 4.1 and 6.0 ps at tt, slow and
-fast (pfd bench, schematic), and the detector's gain is about a fifth lower. That section gives
-the figures. With the old pump the offset did not follow the reset pulse: in bench variants at
-tt with pulses of 203 and 234 ps it read 18.0 and 17.9 ps against 17.7 ps at 180 ps, so it was a
-fixed charge at the pump's switching edges, not a current mismatch while both sides conduct.
+The static offset misses its 10 ps row at every corner, and the pump sets it. The detector's
+own skew stays within 2 ps, while the pump needs up to lead dn by 9 to 20 ps for zero net
+charge. That offset does not follow the reset pulse: in bench variants at tt with pulses of 203
+and 234 ps it read 18.0 and 17.9 ps against 17.7 ps at 180 ps, so it is a fixed charge at the
+pump's switching edges, not a current mismatch while both sides conduct (DR-16). A pump with
+two-stage steering drivers (commit 4d1d889) met the row, at 3.0, 4.1 and 6.0 ps, but it lowered
+the detector and pump's gain by a fifth and the loop's settling no longer fitted its run at
+slow, so it was taken back (doc/failures.md, pump and filter).
 
 The buffers do not remove the alternation of fb's period. Its source is the counter's first
 TSPC, whose clock load changes with its state on the fb node itself, ahead of any buffer in
@@ -703,128 +705,6 @@ doubles it. Clocking that TSPC from fbb (the first TSPC's qb) in place of fb tak
 fb. In a bench variant at tt the alternation then read 0.22 ps after the buffer and 0.02 ps at
 fb. fb's edge also becomes faster, so the dummy must shrink to about 4 um / 2 um (with
 5.2 um / 2.6 um the skew read −4.7 ps).
-
-## Charge pump (cp)
-The pump is current-steering. Its up and down sources always conduct, and a switch pair on each
-steers the current either to out or to a dump node, which a unity-gain amplifier holds at
-v(out). A source then sees the same drain voltage whichever way it is steered. A matching loop
-sets the up sources' gates so that up equals down at the filter's level, and hold ties out to
-vmid.
-
-| port | direction | connection |
-|---|---|---|
-| up, upb, dn, dnb | in | the detector's steering pairs |
-| out | out | the filter's in (cpo) |
-| sense | in | the filter's C1 top plate (c1), read by the matching amplifier only (DR-14) |
-| hold | in | 1.2 V CMOS from the logic, high during calibration (DR-8) |
-| vmid | in | the bias cell's vmid, to which hold ties out |
-| icp0, icp1, icp2 | in | 1.2 V CMOS, static: Icp = (1 + icp[2:0]) × 60 uA, 240 uA at icp = 3 |
-| iref | in | 30 uA sourced by the bias cell (a vdd fraction over an rppd matched to R1, DR-5) |
-| vdd, vss | supply | 1.2 V domain |
-
-### Sources
-iref is sunk in xn0, a diode-connected NMOS under a cascode (xnc0), so that the reference and
-every leg see the same drain voltage. The down legs (60, 60, 120 and 240 uA, L = 1 um) share
-one cascode, and the up legs (the same currents, L = 0.5 um) feed xp directly. The code switches
-each leg at its gate, to the bias or to the rail. Each down leg also has a key in its drain, so
-that the off legs' subthreshold current (4 uA from 240 um at fast, 105 °C) does not reach the
-output. Every mirror device has 5 um fingers, since the kit's model moves a wider finger's
-current by up to 30 % at the same bias (doc/failures.md). The bias branches that make vcn and
-vbpb are not cascoded, so that the cell cannot rest at zero current.
-
-The headroom is smallest at vdd = 1.14 V. With out at 0.90 V the up source (Vdsat about
-0.14 V) and its switch share 0.24 V. With out at 0.30 V the down switch, cascode and leg
-(Vdsat about 0.11 V each) share 0.30 V.
-
-At icp = 3 the cell draws 240 uA through the sources (into and out of dump at rest), 30 uA in
-the PMOS bias diode, 15 uA for the cascode bias, 20 uA in the unity-gain amplifier, 60 uA in
-the replica and 30 uA in the matching amplifier, with iref's 30 uA from the bias cell on top:
-0.51 mW at tt (cp bench, cp_power_mw).
-
-### Steering and its drivers (DR-16)
-Each switch pair is driven by two stages. The first gates hold and is balanced, so that each
-pulse's two edges pass a NAND and a NOR of dual sizes and their delays cancel in the pulse's
-width. The second is a pair of skewed inverters, fast toward on and slow toward off, so that
-both switches of a pair conduct for a moment at each edge (make-before-break). The PMOS pair
-crosses near 0.2 to 0.3 V of gate, which keeps xp within the up legs' headroom, and the NMOS
-pair near 1.0 V, which keeps xn above the cascode's knee.
-
-The first pump drove its pairs from single NAND and NOR stages. Its switches' sources sit near
-out (0.3 to 0.9 V) with back bias, so they conducted only near the far end of the gate swing,
-and each edge left a short gap in which xp and xn jumped. The charge of those jumps moved with
-vtune, and the pump needed up to lead dn by 9 to 20 ps for zero net charge (Detector, Results).
-With both switches conducting through each edge no gap remains, and xp and xn move far less
-(pump-alone probe at tt and 0.535 V, doc/failures.md: xp within 26 mV and xn within 67 mV
-over a cycle, against 77 and 159 mV before).
-
-The unity-gain amplifier has an NMOS-input and a PMOS-input half in parallel, so that its input
-range covers the whole window. Each millivolt between dump and out moves the pump's offset by
-about 0.45 ps, since xp and xn follow whichever node they are switched to. The amplifier's input
-and load devices are therefore composites (a narrow device under a wide one, gates tied) for
-their higher drain resistance. The amplifier supplies only the sources' mismatch, and during a
-one-sided pulse the other source runs on the 2 pF at dump (a 100 ps pulse of 240 uA moves it
-12 mV).
-
-### Matching loop
-A quarter-scale replica of both sources and switches, always on, meets at r. The matching
-amplifier, built like the unity-gain one, drives vbp until v(r) = v(sense). Up then equals down
-at the filter's level, and the down source's finite output resistance and the up source's
-approach to triode at the top of the window cancel. It reads C1 rather than out, because a
-loop that followed out's pulses drew more up current as out rose, a negative capacitance on the
-filter that made the whole loop ring (doc/failures.md). The PMOS half reaches vbp through
-mirrors, since vbp sits too close to that half's tail node at −40 °C. A 2 pF Miller capacitor
-with 1.5 kΩ in series across the replica's up source gives the loop unity gain near 18 MHz,
-under its second pole near 45 MHz.
-
-hold high steers both pairs into dump, so that no charge reaches out, and a transmission gate
-ties out to vmid (about 0.4 kΩ over the window).
-
-### Bench (benches/cp.sp)
-Three pumps at icp = 3, each with its own bias cell, hold their outputs on one level swept from
-0.30 to 0.90 V through their own 0 V ammeters, one with up on, one with dn on and one with both
-off. The steering inputs come from PFD-sized inverters. A second filter between two levels
-gives R1 at the corner, so that Icp R1 shows what the bias cell's Rref, matched to R1, leaves
-of the corner. Each corner runs at −40 and 105 °C (row icp_r1).
-
-| figure | meaning |
-|---|---|
-| icp_up_ua, icp_dn_ua | up and down current at 0.60 V |
-| mismatch_pct, mismatch_mid_pct | 2 abs(up − dn) / (up + dn), worst over the window and at 0.60 V |
-| leak_na | worst output current with both off |
-| r1_kohm, icp_r1_v | R1 at the corner and Icp R1 (row icp_r1, 2 to 4 V) |
-| cp_power_mw | the pump's own supply at rest, iref excluded |
-
-The pump's charge offset at 0.30, 0.535 and 0.90 V is read in the loop's own conditions by the
-pfd bench (pump_offset_*), which the pump shares with the detector (Detector, Bench).
-
-### Results
-Schematic, `signoff sim signoff/herzlock.toml BENCH --corner C` of the cp and pfd benches on
-the circuit of commit 7097d07 with this cell, whose devices are those of commit 048b0d1.
-
-| figure | tt | slow | fast |
-|---|---:|---:|---:|
-| icp_up_ua, icp_dn_ua at −40 / 105 °C | 243.5, 243.5 / 247.5, 247.4 | 207.1, 207.1 / 206.8, 206.7 | 287.5, 287.5 / 299.5, 299.4 |
-| mismatch_pct at −40 / 105 °C | 0.03 / 0.04 | 0.03 / 0.05 | 0.01 / 0.07 |
-| leak_na at 105 °C | 0.48 | 0.40 | 0.62 |
-| icp_r1_v at −40 / 105 °C | 2.65 / 2.76 | 2.48 / 2.54 | 2.82 / 3.01 |
-| cp_power_mw at −40 / 105 °C | 0.514 / 0.516 | 0.400 / 0.403 | 0.649 / 0.661 |
-| static offset at 0.30 / 0.535 / 0.90 V (ps, pfd bench) | 3.0 / 0.0 / −2.5 | 1.3 / −2.5 / −4.1 | 6.0 / 3.5 / 0.0 |
-| pump offset at 0.30 / 0.535 / 0.90 V (ps, pfd bench) | 4.9 / 1.8 / −0.6 | 2.3 / −1.4 / −3.1 | 5.8 / 3.3 / −0.1 |
-| pfd_gain_ratio (pfd bench) | 0.74 | 0.72 | 0.72 |
-
-At the crossings (`signoff sim benches/crossings/crossings.toml pfd`, the same pump on the
-circuit of commit 3bd9630) the static offset reads 9.5 ps at slow_cold (pump −5.3 ps, detector
-skew +4.2 ps), 7.3 ps at fast_hot_low, 7.7 ps at rc_wcs_ff and 5.9 ps at rc_bcs_ss. The pump with single-stage drivers read 13.4, 18.5 and 13.9 ps at tt, slow
-and fast, and 14.9 to 24.1 ps at the crossings.
-
-The steering drivers cost the detector and pump's gain about a fifth: pfd_gain_ratio reads 0.72
-to 0.74 against 0.87 to 0.91 before. A pulse that is longer on one side takes that side's
-charge out of dump, and the unity-gain amplifier restores dump only as far as its
-transconductance allows, so dump lags out by a few millivolts in proportion to the net charge.
-At 0.45 ps a millivolt this returns part of each extra charge. With an ideal follower in its
-place the pump's gain is whole again (doc/failures.md). The model takes its gain from the pfd
-bench and follows it, so the loop's bandwidth is expected to fall by about as much (the model
-and loop benches were not run with this cell).
 
 ## Loop filter (lpf)
 The loop filter is third order and passive, kit rppd and cap_cmim only.

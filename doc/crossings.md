@@ -78,7 +78,7 @@ that was not made (see "What was not run").
 | | tspc_fmax (GHz) | 3.0 | 3.0 | – | – |
 | refbuf | refbuf_duty / _big (%) | 48.8 / 49.3 | 48.5 / 49.0 | 48.6 / 49.2 | 49.0 / 49.3 |
 | pfd | static_offset (≤ 10 ps), pump of 8844604 | **20.5, miss** | **24.1, miss** | **14.9, miss** | **15.2, miss** |
-| | static_offset, pump of 4d1d889 | 9.5 | 7.3 | 7.7 | 5.9 |
+| | static_offset, pump of 4d1d889 (taken back) | 9.5 | 7.3 | 7.7 | 5.9 |
 | | pfd_skew (±2 ps) | **4.17, miss** | **−3.29, miss** | −0.20 | 1.01 |
 | | pfd_gain_sign | 0.93 | 0.89 | 0.88 | 0.86 |
 | cp | icp_r1 (2 to 4 V) | 2.49 | 2.73 | 2.84 | 2.54 |
@@ -94,8 +94,8 @@ that was not made (see "What was not run").
 
 Every block works at every crossing where it was run. The oscillator starts and oscillates,
 the dividers divide by exactly 2, 32 and 128, the buffers square their inputs, and the
-detector and pump correct with the right sign. Three rows missed. One of them (static_offset)
-missed at every sign-off corner too, and the pump's steering drivers mend it at all four crossings.
+detector and pump correct with the right sign. Three rows miss. One of them (static_offset)
+already misses at every sign-off corner.
 
 Further figures from the same runs:
 
@@ -119,10 +119,10 @@ Further figures from the same runs:
 ## Misses
 
 - **pfd, static_offset**: 20.5 ps at slow_cold, 24.1 at fast_hot_low, 14.9 at rc_wcs_ff and
-  15.2 at rc_bcs_ss with the pump of these runs, against at most 10 ps. The pump's fixed charge
-  at its switching edges set it (DR-16). With the pump's steering drivers (commit 4d1d889) the
-  pfd bench reads 9.5, 7.3, 7.7 and 5.9 ps at the four crossings (schematic), so the row is met
-  there now, with little margin at slow_cold, where the detector's own skew is +4.2 ps.
+  15.2 at rc_bcs_ss, against at most 10 ps. The pump's fixed charge at its switching edges sets
+  it (DR-16). A pump with steering drivers (commit 4d1d889) read 9.5, 7.3, 7.7 and 5.9 ps at
+  the four crossings (pfd bench, schematic), but it was taken back for the gain it cost the loop
+  (doc/failures.md), so the row still misses here and at the sign-off corners.
 - **pfd, pfd_skew**: +4.17 ps at slow_cold and −3.29 ps at fast_hot_low, against ±2 ps. The
   cell contract gives 1.8, 1.0 and −0.2 ps at tt, slow and fast (pfd bench, cells as of commit
   6370e04), and the rc crossings, which keep the sign-off corners' pairing of process and

@@ -52,8 +52,8 @@ the corner is typical unless the note names another.
 - the hold bench's operating point failed with the PFD running | its dynamic flip-flops have two stable states at DC | the PFD's hold released at 5 ns by a driven level.
 - R1 1 um wide against the bias cell's 2 um Rref | R1 made 2 um wide (DR-5 matching).
 - the lpf bench reads C1 = 64.0 pF and R1 = 9.3 kohm for the drawn 53.9 pF and 11.0 kohm (27 pF drawn: 37.0 pF and 8.0 kohm); its zero, 0.268 MHz, is right | about 10 pF more seen at 1 kHz (Im(Y) gives the same as |Z|, so it is a capacitance, not the fixture's 1 Gohm): the fit takes the total from 1 kHz and counts it into C1 | the pump's matching amplifier read the filter through a 100 kohm / 10 pF low-pass, whose 10 pF the fixture saw at 1 kHz; the amplifier now reads C1 directly (DR-14), and the lpf bench reads C1 = 53.97 pF and R1 = 11.00 kohm at tt (lpf bench, schematic, commit be2406e).
-- static_offset missed at every corner: 13.4 ps at tt, 18.5 at slow, 13.9 at fast (CI run of 88cd4a5), 14.9 to 24.1 ps at the crossings; the detector's skew was within 2 ps | the single NAND and NOR stages drove switches whose sources sit near out with back bias, so each edge left a break-before-make gap in which xp and xn jumped, by a charge that moved with vtune (DR-16) | the pump of 048b0d1 again, devices unchanged: two-stage drivers (a balanced hold stage, then skewed inverters) that switch make-before-break at every vtune, 12 um switches, keys on the down legs, composite devices in the dump amplifier. pfd bench, the rest of the circuit as at 3bd9630: 3.0 ps at tt, 4.1 at slow, 6.0 at fast (7097d07 gives the same); at the crossings 9.5 (slow_cold, the detector's skew +4.2), 7.3, 7.7 and 5.9 ps. Icp, mismatch (0.07 % at most, 1.28 % before at fast, 105 °C), icp_r1, the filter's fit and the supply (0.514 against 0.522 mW at tt) hold (doc/cells.md, Charge pump).
-- with those drivers the detector and pump's gain fell: pfd_gain_ratio 0.74 at tt, 0.72 at slow and fast, against 0.91, 0.87 and 0.91 (pfd bench) | a pulse longer on one side draws that side's charge from dump, and the unity-gain amplifier's finite transconductance leaves dump behind out in proportion to the net charge; with make-before-break xp and xn follow whichever node they are switched to, so each millivolt of dump against out moves the pump's charge by 0.45 ps | open. Probe at tt (a scratch deck, not committed: the pump at icp = 3 with its bias cell, 180 ps pulses from copies of the detector's output stage, out on the filter and varactor, gain from an up pulse 10 ps longer): 0.81 of Icp for this pump, 0.93 for the old one, 1.05 with an ideal follower; dump held 5 mV above out moved the charge by 2.3 ps. Tried and taken back in that probe: amplifier tails x3 (+40 uA), 0.84; single input devices, 0.84, but the offset with out held at 0.90 V went from +0.9 to −5.7 ps; single inputs with tails and loads x4 (+70 uA), 0.92, but −7.4 ps at 0.90 V; dump's capacitor 0.5 pF, 0.80; the drivers' slow devices doubled, 0.84, but the offset over the window spread from −2.0 to +0.9 ps to −3.8 to +2.9 ps. The gain needs more input transconductance, whose gates sit on out and count in C2.
+- static_offset missed at every corner: 13.4 ps at tt, 18.5 at slow, 13.9 at fast (CI run of 88cd4a5), 14.9 to 24.1 ps at the crossings; the detector's skew was within 2 ps | the single NAND and NOR stages drove switches whose sources sit near out with back bias, so each edge left a break-before-make gap in which xp and xn jumped, by a charge that moved with vtune (DR-16) | the pump of 048b0d1 again, devices unchanged: two-stage drivers (a balanced hold stage, then skewed inverters) that switch make-before-break at every vtune, 12 um switches, keys on the down legs, composite devices in the dump amplifier. pfd bench, the rest of the circuit as at 3bd9630: 3.0 ps at tt, 4.1 at slow, 6.0 at fast (7097d07 gives the same); at the crossings 9.5 (slow_cold, the detector's skew +4.2), 7.3, 7.7 and 5.9 ps. Icp, mismatch (0.07 % at most, 1.28 % before at fast, 105 °C), icp_r1, the filter's fit and the supply (0.514 against 0.522 mW at tt) hold (cell of 4d1d889). Taken back after a CI run on a clean clone of 9ecd516 (drawn bank extracted): loop_bandwidth 8.86, 9.93 and 5.72 MHz at tt, slow and fast, but at slow the settling run with the reference behind settled at 245 ns, twice what the model foretold, so that lock_hold read 37.8 ppm against at most 20, and model_error rose from 7.6 to 14.3 %; the pump's charge for long pulses falls short of what the fit's small-signal gain gives (next note).
+- with those drivers the detector and pump's gain fell: pfd_gain_ratio 0.74 at tt, 0.72 at slow and fast, against 0.91, 0.87 and 0.91 (pfd bench) | a pulse longer on one side draws that side's charge from dump, and the unity-gain amplifier's finite transconductance leaves dump behind out in proportion to the net charge; with make-before-break xp and xn follow whichever node they are switched to, so each millivolt of dump against out moves the pump's charge by 0.45 ps | open; the pump was taken back (note above). Probe at tt (a scratch deck, not committed: the pump at icp = 3 with its bias cell, 180 ps pulses from copies of the detector's output stage, out on the filter and varactor, gain from an up pulse 10 ps longer): 0.81 of Icp for this pump, 0.93 for the old one, 1.05 with an ideal follower; dump held 5 mV above out moved the charge by 2.3 ps. Tried and taken back in that probe: amplifier tails x3 (+40 uA), 0.84; single input devices, 0.84, but the offset with out held at 0.90 V went from +0.9 to −5.7 ps; single inputs with tails and loads x4 (+70 uA), 0.92, but −7.4 ps at 0.90 V; dump's capacitor 0.5 pF, 0.80; the drivers' slow devices doubled, 0.84, but the offset over the window spread from −2.0 to +0.9 ps to −3.8 to +2.9 ps. The gain needs more input transconductance, whose gates sit on out and count in C2.
 ## detector, reference buffer, TSPC
 - PFD reset pulse of 370 ps | the kit's gates take 35-55 ps each; a four-inverter delay chain sat on top of a five-stage loop | chain removed, loop shortened.
 - PFD too steep near lock (slope 1.25-1.6, pump charge 1.75) with a 100-130 ps reset | the AND gate's load on the flip-flop nodes changed with the other input's state, and such short pulses neither settle nor let the pump switch | one inverter a side isolates the reset path, series stacks mirrored: reset about 180 ps at typical, slopes 1.10 (outputs) and 1.13 (pump).
@@ -63,7 +63,7 @@ the corner is typical unless the note names another.
 - bench traps: `eq` and `asin` are reserved in ngspice; `let` vectors vanish after `reset` and a new `tran`; `meas` prints a figure-shaped line (intermediate measures to /dev/null); a noise input source needs `ac 1`.
 - the fb buffer alone left the static offset at -22 to -24 ps | fb's slow edge (about 105 ps) costs the first inverter about 33 ps more than refo's | a dummy gate on ref's first inverter (6 um / 3 um): detector skew within 2 ps at every corner (DR-15).
 - fb's period alternation after the buffer doubled (8.4 ps against 4.0 at fb) | the counter's first TSPC loads fb with a load that changes with its state, and the buffer turns the alternating slope into delay | open: clock the counter's TSPC from fbb (0.02 ps in a bench variant), with the dummy resized.
-- the static offset stays at 13 to 18 ps | the pump's own charge at its switching edges; it does not move with the reset pulse | the pump's steering drivers (pump and filter, above).
+- the static offset stays at 13 to 18 ps | the pump's own charge at its switching edges; it does not move with the reset pulse | open, DR-16: the pump with steering drivers met it and was taken back (pump and filter, above).
 ## CML buffer and dividers
 - stage 2 did not divide with the first cut (HBT data pairs over an nmos clock pair over an nmos tail): its output followed its 8 GHz input | a MOS clock pair needs about +-0.15 V to steer the tail and the coupled CML swing gave +-0.09 V; two HBT levels do not fit at slow-cold (1.425 - 0.95 = 0.47 V at the emitters) | single-level HBT latch with clock "stealer" transistors, which steers with about +-0.1 V.
 - fb = 1 GHz (f/16) at typical and fast, 105 C, with 450 ohm loads | stage 3's +-0.08 V at 0.375 mA was too small; stage 4 passed its clock through | 600 ohm loads: 0.22 V swing at stages 3 and 4, 0.45 V at stage 1.
