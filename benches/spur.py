@@ -25,8 +25,6 @@ ORDERS = {"spur_125m_dbc": 1, "spur_250m_dbc": 2, "ref_spur_dbc": 4, "ref_spur_2
           "ref_spur_3_dbc": 12}
 ICP_CODE = decks.ICP_CODE
 KVCO_SPAN = 0.050          # V, the gain from runs 25 mV either side of the lock point (DR-4)
-STEP = 50e6                # Hz, a step of the bank at 16 GHz (48 MHz at fast in spur_table's
-                           # band table, 50 MHz in the band plan)
 WINDOW = (0.30, 0.90)      # V, tuning window
 T_FIRST = 0.45e-9          # first rising reference edge (centre of its 100 ps edge), early
                            # enough that the feedback's last falling edge comes before t = 0,
@@ -54,12 +52,18 @@ R_WIRE = 0.1               # ohm a wire
 # - t_align is osc_div's feedback edge after the reference source's edge in lock, read as fb's
 #   edge at the end of a run of this bench with 60 settling cycles, less fb's 23 to 24 ps
 #   behind osc_div's edge (read at the run's first edge).
+# - step is the bank's step about the table's code at vmid (buf_codes bench). At slow the code
+#   sits beside a carry, where the step is 81 MHz, so a plan value of 50 MHz sent the bench to
+#   the next code although the search keeps this one.
 # - c3 is the varactor's capacitance on vtune from the model fit's filter run (fits.fit_filter),
 #   less loop_core's 20 fF of wire on vtune, which the deck holds.
 TABLE = {
-    "tt": {"code": 34, "vtune": 0.562, "kvco": 466e6, "t_align": 120e-12, "c3": 74e-15},
-    "slow": {"code": 24, "vtune": 0.615, "kvco": 547e6, "t_align": 185e-12, "c3": 55e-15},
-    "fast": {"code": 44, "vtune": 0.668, "kvco": 359e6, "t_align": 80e-12, "c3": 74e-15},
+    "tt": {"code": 34, "vtune": 0.562, "kvco": 466e6, "step": 57e6, "t_align": 120e-12,
+           "c3": 74e-15},
+    "slow": {"code": 24, "vtune": 0.615, "kvco": 547e6, "step": 81e6, "t_align": 185e-12,
+             "c3": 55e-15},
+    "fast": {"code": 44, "vtune": 0.668, "kvco": 359e6, "step": 48e6, "t_align": 80e-12,
+             "c3": 74e-15},
 }
 
 
@@ -181,9 +185,9 @@ def oscillator(env: dict, entry: dict, work: Path) -> dict:
     code = entry["code"]
     v_a, f_a, vmid = osc_run(env, work, code, entry["vtune"])
     f_vmid = f_a + entry["kvco"] * (vmid - v_a)
-    shift = round((f_vmid - F_TARGET) / STEP)
+    shift = round((f_vmid - F_TARGET) / entry["step"])
     code += shift
-    v_est = vmid + (F_TARGET - (f_vmid - shift * STEP)) / entry["kvco"]
+    v_est = vmid + (F_TARGET - (f_vmid - shift * entry["step"])) / entry["kvco"]
     if not 0 <= code <= 63:
         raise measure.MeasureError(f"no band code meets 16 GHz (code {code} asked)")
     reach = abs(v_est - v_a)
@@ -199,8 +203,8 @@ def oscillator(env: dict, entry: dict, work: Path) -> dict:
     (v_lo, f_lo), (v_hi, f_hi) = pair
     v_near, _ = spurs.lock_point(v_lo, f_lo, v_hi, f_hi, F_TARGET, WINDOW[1] - WINDOW[0])
     if not v_lo - KVCO_SPAN / 4 <= v_near <= v_hi + KVCO_SPAN / 4:
-        # The estimate missed, because a step of the bank under mismatch is not STEP. One more
-        # run past the pair's own lock point is paired with the nearer run.
+        # The estimate missed, because a step of the bank under mismatch is not the table's
+        # step. One more run past the pair's own lock point is paired with the nearer run.
         near = pair[0] if v_near < v_lo else pair[1]
         v_c = round(v_near + math.copysign(KVCO_SPAN / 2, v_near - near[0]), 4)
         pair = sorted([near, osc_run(env, work, code, v_c)[:2]])

@@ -4,8 +4,9 @@ herzlock design review table
 Every finding of the reviews (DR-1 to DR-12 on the plan, DR-13 to DR-22 at the first loop,
 DR-23 to DR-27 on the extended plan) and the second review's case, with the failing case, its
 severity, the fix or the reason for none, the test or run that shows it, and the result. All
-figures are schematic simulations or the event model; the drawn bank is checked on its own
-(signoff/capbank.toml) and not yet in the loop. "CI run" is the
+figures are schematic simulations or the event model; since commit b5410fb every herzlock
+bench that holds the bank simulates the drawn bank's extraction, and figures of earlier runs
+are of its schematic. "CI run" is the
 whole ``.ci/run`` on a clean clone of the commit named in the README; a cell bench's figures
 come from ``signoff sim signoff/herzlock.toml BENCH --corner C``.
 
@@ -67,7 +68,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - row
      - range 14.8 to 18.2 GHz at tt; start-up gain of at least 3 at slow
      - row ``osc_band_step``; vco_core bench (row ``startup_gain``)
-     - step 45.1 MHz at tt met; start-up gain 2.37 at slow missed, open in signoff/pending (CI run of 88cd4a5)
+     - step 41.2 MHz at tt met (code 62 to 63 at 14.44 GHz, drawn bank extracted); start-up gain 2.29 at slow missed, open in signoff/pending (CI run of 5ee6a0c)
    * - DR-8
      - pump injecting during the search: 25 to 50 MHz of band error
      - lock
@@ -102,7 +103,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - row
      - first cml_div2 divides over the oscillator's whole range
      - row ``divider_follows`` at every corner and both temperature ends
-     - missed at slow, -40 C: the chain fails to divide at code 0, 0.90 V (18.79 GHz), open in signoff/pending; it divides at every other point, up to 19.77 GHz at fast, 105 C (vco bench, CI run of 88cd4a5)
+     - met: with the drawn bank extracted and xcfix kept, code 0 at 0.90 V runs at 18.06 GHz at slow, -40 C, where the first stage divides up to about 18.45 GHz, and the chain divides at every corner and temperature end, up to 18.98 GHz at fast, 105 C (vco bench, CI run of 5ee6a0c). With the bank's schematic it failed at 18.79 GHz there (CI run of 88cd4a5)
    * - DR-13
      - the review's own checks never ran in CI
      - row
@@ -132,7 +133,10 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
    * - DR-16
      - the pump's switches not driven to VGS = vdd: its offset moves with vtune
      - row
-     - open: the pump's offset is 13 to 20 ps at the three vtune points
+     - open: the pump's offset is 13 to 20 ps at the three vtune points. Two-stage steering
+       drivers that switch make-before-break (commit 4d1d889) brought the static offset to
+       3.0 / 4.1 / 6.0 ps but cost a fifth of the pump's gain, and at slow the loop's settling
+       ran past its run (lock_hold 37.8 ppm, CI run of 9ecd516); taken back
      - pfd bench ``pump_offset`` at 0.30, 0.535 and 0.90 V
      - tt 13.1 / 15.2 / 13.6 ps, slow 16.3 / 17.3 / 19.5, fast 12.7 / 13.7 / 9.1 (pfd bench):
        open, in signoff/pending under ``static_offset``
@@ -170,7 +174,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - row
      - both codes that bracket 16 GHz at vmid are frozen; the worse margin is printed
      - drift bench ``margin_mhz`` (row ``lock_across_temperature``)
-     - missed: -90.8 MHz at slow, -13.3 at tt, +57.7 at fast (drift bench, CI run of 88cd4a5), open in signoff/pending
+     - missed: -79.1 MHz at slow, -0.5 at tt, +23.7 at fast (drift bench, drawn bank extracted, CI run of 5ee6a0c), open in signoff/pending with the drift's split by source
    * - DR-22
      - every deck feeds vdd and vcc from ideal sources
      - row
@@ -193,7 +197,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - margin
      - budgets a bench; the two-run form at every corner; faults on short rows
      - CI run's CPU and wall time a bench (README)
-     - CI took 69 minutes on 8 cores, 394 core-minutes, over the 45 aimed at: the loop's 40-cycle transistor runs and signoff's order of jobs set it (README, CI's time; CI run of 88cd4a5)
+     - CI took about 86 minutes on 8 cores, over the 45 aimed at: the loop's 40-cycle transistor runs, the oscillator bench on the extracted bank and the pump fault's reruns of the model bench set it (README, CI's time; CI run of 5ee6a0c)
    * - DR-25
      - judging lock over 60 cycles fails a loop that settles late in its run
      - row
@@ -207,7 +211,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        hold release
      - measurement test with 0.75 and 1.25 times the gain (22.0 and 20.5 %); loop bench
        ``model_error_pct`` (row ``model_agreement``)
-     - 17.3 % at tt and 7.6 % at slow met; 26.8 % at fast missed, open in signoff/pending (loop bench, CI run of 88cd4a5)
+     - 19.3 % at tt and 14.7 % at slow met; 41.4 % at fast missed, open in signoff/pending (loop bench, drawn bank extracted, CI run of 5ee6a0c; 17.3, 7.6 and 26.8 % with the bank's schematic at 88cd4a5)
    * - DR-27
      - a write of P during an open window hangs the search
      - lock
