@@ -101,6 +101,8 @@ the corner is typical unless the note names another.
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
 - CI did not finish within its 120 minutes (CI run of ad49388) | the oscillator bench ran 931 simulations of the whole oscillator level with the whole divider chain (about 30 s of CPU each), and each loop bench's 40-cycle transistor run started only after the band search on the herzlock level in hold and the fit | the band table's runs last 2 ns (frequency over 1.0 to 2.0 ns, within 3 MHz of a 6 ns run's last ns at tt, code 41) and load the tank with outbuf and the divider's first two stages (0.3 to 0.8 MHz from the whole chain at tt and slow); every code runs at tt and 27 C, the bank's ends and carries elsewhere; the whole chain divides at the highest and lowest input frequency; the band search and the drift bench's runs hold vtune at vmid through the filter from the bias cell's vmid (4.8 MHz under the herzlock level in hold at tt, code 41: a third of a search count); the loop bench's transistor runs start from a lock voltage estimated from the searched code's frequency, beside the fit.
+- CI took about 86 minutes on 8 cores (CI run of 5ee6a0c) | the drawn bank's extraction raised the oscillator bench from 96 to 121 core-minutes, and the pump fault reruns the model bench at every corner after the rows | the hold bench runs 120 ns at a 10 ps largest step instead of 220 ns at 5 ps (0.47 against 0.48 mV at tt, about 40 core-minutes less over the three corners); still open (signoff/pending, ci_time).
+
 ## capbank layout
 Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's extraction of the drawn bank (capacitance only), whose schematic gives a least step of 45.3 MHz, code 0 at 19.07 GHz and code 63 at 14.70 GHz.
 - attempt 1 (commit 2a0373e): least step 26.2 MHz against 40 (25.2 MHz before its via spines were trimmed), code 0 at 15.98 GHz, code 63 at 13.38 GHz, 813 fF of wiring | each unit had its switch on a column's axis, with source and drain Metal1 widened out to a via spine on each side and the bit's Metal2 gate line running over the finger between them, and the TopMetal1 strips of tp and tn ran side by side up every column: per unit on bit 5, 1.4 fF a to b, 1.2 fF from each of a and b to vss and 0.7 fF to the gate line on top of the switch's own 5.5 fF, which cut the switched capacitance a unit by about 18 %, while 23 fF from tp to tn and 42 fF from tp and tn to vss lowered the whole band | attempt 2: each bit is one band across the tank's axis, bit 0 lowest. Its switches are turned so that their fingers cross the axis, neighbours sharing source or drain; sources leave left and drains right through a short Metal1 neck to one via stack at the inner edge of a Metal5 plate that carries all the bit's capacitors. tp's TopMetal1 lies only over the a plates and tn's only over the b plates, 9 um apart. The gate line runs beside the fingers' right ends and leaves under the b plate; the bias resistors lie beside the plates with their near ends under the plates' outer margins; dividers and drivers stay below the array.
@@ -117,6 +119,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - a start placed 62 ps from the lock's phase (slow, first run) read the reference spur 14 dB high over the first 10 cycles | while the loop corrects the phase, the net charge of each cycle rides on the ripple | the feedback is placed at the lock's phase from a 60-cycle run at each corner (t_align in the bench's table); read from the first or second cycle, the reference spur then lies within 0.3 dB (tt) and 1.2 dB (fast) of a read after 60 cycles, the 250 MHz spur within 1.9 dB (0.9 dB from the fourth cycle, which CI's time does not allow).
 - the table's lock point at tt moved from 0.532 to 0.584 V, and its code from 40 to 42, between two runs an hour apart | the bank's schematic lost its wire loads (2a0373e) in between | without mismatch the bench fails when its code meets 16 GHz more than 25 mV from the table's point, and the table is made again by its own bench (spur_table) after each change of the oscillator.
 - under mismatch at tt the table's code met 16 GHz anywhere from 0.52 to 0.87 V (5 of 10 samples more than 50 mV from the table's point, which the first bench refused) | mismatch of the varactor and of vvar's replica moves the tank by up to 130 MHz, more than a bank step, where the search would pick a neighbouring code | the bench keeps the corner's code and measures the gain on two runs 50 mV apart about the lock point wherever it lies in the window (a third run when the first misses it by more than 25 mV).
+- the spur bench stopped at slow in the CI runs of 9ecd516 and 5ee6a0c: code 24 met 16 GHz at the table's 0.615 V, but the bench moved to code 23 | it judged the neighbour by a step of 50 MHz from the plan, and 24 sits 27 MHz under 16 GHz at vmid beside a carry where the step is 81 MHz (buf_codes bench at slow, drawn bank extracted) | the table keeps each corner's step about its code; `signoff sim` at slow then keeps code 24 and reads -67.7 dBc.
 ## logic flow
 - detailed routing ran 16 to 18 core-minutes (the whole flow 21 to 22) | with the kit notes' 0.3 layer adjustment the first routing pass left about 900 Metal2 spacing and short violations, and each pass costs 2 to 4 core-minutes | layer adjustment 0.7 (about 500 violations after the first pass, four passes) and `-no_pin_access` in detailed routing: 11.1 core-minutes (flow bench at 05c14f2); CUGR global routing was tried and taken back (one pass of its detailed routing ran 10 core-minutes).
 - the per-corner slack hook stopped the final report (STA-0562) | this OpenROAD's `report_worst_slack` has no `-corner` option | `report_checks -path_delay min_max -scenes CORNER`.
