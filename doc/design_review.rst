@@ -197,7 +197,7 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - margin
      - budgets a bench; the two-run form at every corner; faults on short rows
      - CI run's CPU and wall time a bench (README)
-     - CI took about 86 minutes on 8 cores, over the 45 aimed at: the loop's 40-cycle transistor runs, the oscillator bench on the extracted bank and the pump fault's reruns of the model bench set it (README, CI's time; CI run of 5ee6a0c)
+     - CI took 85 minutes on 8 cores, over the 45 aimed at: the loop's 40-cycle transistor runs, the oscillator bench on the extracted bank and the pump fault's reruns of the model bench set it (README, CI's time; CI run of 5ee6a0c)
    * - DR-25
      - judging lock over 60 cycles fails a loop that settles late in its run
      - row

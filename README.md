@@ -101,10 +101,10 @@ sent it from code 24 to code 23, while the search keeps 24 (the step there is 81
 carry). The table now keeps each corner's step (commit after 5ee6a0c), and `signoff sim
 signoff/herzlock.toml spur --corner slow` on it gives -67.7 dBc for ref_spur, -74.0 dBc at
 250 MHz and -80.1 dBc at 125 MHz (schematic, capbank extracted); the run's tt and fast jobs gave
--68.4 and -71.0 dBc for ref_spur. The faults of signoff/herzlock.toml (the search's tie rule,
-outbuf's mismatched load resistor and the pump's halved reference) and the layout fault of
-signoff/capbank.toml are listed in signoff/herzlock.toml and signoff/capbank.toml; the run's
-fault results are in its log. Other figures of that run, each from the bench named:
+-68.4 and -71.0 dBc for ref_spur. In the same run every [[fault]] entry was caught: the search's tie
+rule by the logic bench (2 failures), outbuf's mismatched load resistor by duty_cycle (55.8,
+58.7 and 53.9 % at tt, slow and fast), the pump's halved reference by loop_bandwidth (18.3,
+19.1 and 12.3 MHz), and the bank drawn a unit short (signoff/capbank.toml) by LVS. Other figures of that run, each from the bench named:
 - Oscillator gain at the lock point, 25 mV steps: 498 / 568 / 327 MHz/V, and Icp there
   244 / 208 / 289 uA, at tt / slow / fast (model).
 - Jitter at slow by source (model bench, estimate): 0.452 ps in all, the pump 82 % of it;
@@ -132,7 +132,8 @@ level with the drawn bank extracted, the loop bench in the CI run of 5ee6a0c. Ma
 
 *Phase noise by source at slow (105 C), estimated from simulated sensitivities and device noise
 with the drawn bank extracted: the jitter bench (`make jitter-plot`) at commit 2667d1f, 0.452 ps
-from 100 kHz to 100 MHz, the pump 82 % of it. Made by benches/herz/jitter.py --plot from that
+from 100 kHz to 100 MHz, the pump 82 % of it (that commit's pump was taken back; the model
+bench on the pump as it stands, CI run of 5ee6a0c, gives the same 0.452 ps and 82 %). Made by benches/herz/jitter.py --plot from that
 run.*
 
 ![drawn bank](doc/capbank_layout.png)
@@ -187,12 +188,12 @@ pending list. `make two-run CORNER=slow` runs CI's loop bench at one corner; `ma
 
 ## CI's time
 
-CI takes about 86 minutes here, over the 45 it aims at (signoff/pending, `ci_time`). The run
+CI took 85 minutes here, over the 45 it aims at (signoff/pending, `ci_time`). The run
 behind these figures was `.ci/run` on a clean clone of 5ee6a0c with an empty HOME, on 8 cores,
 with nothing else running on the machine.
 - `make test` took about 2.5 minutes and signoff/capbank.toml 1.5 minutes.
   signoff/herzlock.toml took 70 minutes for its rows (4,176 s) and about 12 for its faults,
-  which rerun the model bench at every corner for the pump fault.
+  which rerun the model bench at every corner for the pump fault (710 s).
 - signoff starts its jobs in the order of the rows, so the loop bench's three jobs began about
   21 minutes in, behind the oscillator's seven. Their 40-cycle transistor runs (84 ns of the
   whole level at 18 to 26 s of CPU a ns) then set the end.
@@ -245,6 +246,6 @@ Pending (signoff/pending, as it stands):
 - `herzlock:spec:static_offset`: 13.4 ps at tt, 18.5 at slow, 13.9 at fast (pfd bench, CI runs of 88cd4a5 and 5ee6a0c): the pump's own offset, a fixed charge at its switching edges (DR-16), sets it; the detector's skew is within 2 ps. Attempts: a longer reset pulse (203 and 234 ps: 18.0 and 17.9 ps at tt, no change); the pump with two-stage make-before-break steering drivers (4d1d889): 3.0 / 4.1 / 6.0 ps, but a fifth less detector and pump gain, and at slow the settling run behind the reference settled at 245 ns, twice the model's time, so lock_hold read 37.8 ppm (CI run of a clean clone of 9ecd516); taken back. Open: those drivers with a dump amplifier of more transconductance, and the model's pump charge for long pulses
 - `herzlock:spec:startup_gain`: 2.29 at slow, code 63 (vco_core bench, drawn bank extracted, CI run of 5ee6a0c; 2.37 with the bank's schematic at 88cd4a5); attempts: the old core with the coil's loss at 105 C and the bias cell's tail; 200 fF coupling with a x45 tail, 2.73 at slow; 0.73 pF coupling with a x45 tail, 3.13, but its 7.3 ns base bias moved the frequency for 20 to 30 ns after every start and code change, so it was taken back; a Widlar tail (3.2 to 3.5) swung in amplitude at slow, -40 C; x45 with 2.7 kohm base resistors (3.18) settled fast but drifted +286 MHz frozen at fast. Open: a tail that rises with temperature (bias cell) or an amplitude loop
 - `crossings`: run once (doc/crossings.md, commit 8844604): static_offset misses at all four crossings (14.9 to 24.1 ps; 5.9 to 9.5 with the pump of 4d1d889, taken back), pfd_skew at slow_cold (+4.17 ps) and fast_hot_low (-3.29 ps), varactor_vvar_load at rc_bcs_ss (2.15 uA); the hold bench ran at slow_cold only (15 core-minutes a run)
-- `ci_time`: CI took about 86 minutes here, over the 45 aimed at (CI run of 5ee6a0c, 8 cores): signoff/herzlock.toml's rows took 70 minutes and about 404 core-minutes of the command benches, its faults about 12 more. The loop bench's 40-cycle run of the whole transistor level (84 ns at 18 to 26 s of CPU a ns, 29 to 37 minutes alone) is the critical chain, and it starts about 21 minutes in, behind the oscillator's jobs; the drawn bank's extraction raised the oscillator bench to 121 core-minutes, and the pump fault reruns the model bench at every corner. 404 core-minutes on 8 cores is over 50 minutes however the jobs are ordered. Open: a cheaper transistor level or fewer core-minutes
+- `ci_time`: CI took 85 minutes here, over the 45 aimed at (CI run of 5ee6a0c, 8 cores): signoff/herzlock.toml's rows took 70 minutes and about 404 core-minutes of the command benches, its faults 12 more (710 s). The loop bench's 40-cycle run of the whole transistor level (84 ns at 18 to 26 s of CPU a ns, 29 to 37 minutes alone) is the critical chain, and it starts about 21 minutes in, behind the oscillator's jobs; the drawn bank's extraction raised the oscillator bench to 121 core-minutes, and the pump fault reruns the model bench at every corner. 404 core-minutes on 8 cores is over 50 minutes however the jobs are ordered. Open: a cheaper transistor level or fewer core-minutes
 - `make_loop`: the main job (`make loop`: the whole transistor settling run at typical from the searched code, each sign, about 280 ns a sign at about 21 s of CPU a ns, some 2 hours on 3 cores) has not been rerun on the drawn bank's extraction; both starts of it were stopped when the pump under them changed. lock_typical and lock_corners stand on CI's two-run form
 <!-- end of pending -->

@@ -101,7 +101,7 @@ the corner is typical unless the note names another.
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
 - CI did not finish within its 120 minutes (CI run of ad49388) | the oscillator bench ran 931 simulations of the whole oscillator level with the whole divider chain (about 30 s of CPU each), and each loop bench's 40-cycle transistor run started only after the band search on the herzlock level in hold and the fit | the band table's runs last 2 ns (frequency over 1.0 to 2.0 ns, within 3 MHz of a 6 ns run's last ns at tt, code 41) and load the tank with outbuf and the divider's first two stages (0.3 to 0.8 MHz from the whole chain at tt and slow); every code runs at tt and 27 C, the bank's ends and carries elsewhere; the whole chain divides at the highest and lowest input frequency; the band search and the drift bench's runs hold vtune at vmid through the filter from the bias cell's vmid (4.8 MHz under the herzlock level in hold at tt, code 41: a third of a search count); the loop bench's transistor runs start from a lock voltage estimated from the searched code's frequency, beside the fit.
-- CI took about 86 minutes on 8 cores (CI run of 5ee6a0c) | the drawn bank's extraction raised the oscillator bench from 96 to 121 core-minutes, and the pump fault reruns the model bench at every corner after the rows | the hold bench runs 120 ns at a 10 ps largest step instead of 220 ns at 5 ps (0.47 against 0.48 mV at tt, about 40 core-minutes less over the three corners); still open (signoff/pending, ci_time).
+- CI took 85 minutes on 8 cores (CI run of 5ee6a0c) | the drawn bank's extraction raised the oscillator bench from 96 to 121 core-minutes, and the pump fault reruns the model bench at every corner after the rows | the hold bench runs 120 ns at a 10 ps largest step instead of 220 ns at 5 ps (0.47 against 0.48 mV at tt, about 40 core-minutes less over the three corners); still open (signoff/pending, ci_time).
 
 ## capbank layout
 Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's extraction of the drawn bank (capacitance only), whose schematic gives a least step of 45.3 MHz, code 0 at 19.07 GHz and code 63 at 14.70 GHz.
