@@ -7,7 +7,7 @@
 * C1) precharged to 0.30 V is switched onto vmid through a transmission gate (the pump's hold
 * switch), at 4.6 us again from 0.90 V. At 6.5 us the varactor's bias resistors take 2 uA
 * from vvar; at 8.5 us vmid takes +5 uA, at 9.2 us -5 uA (pump leakage during hold).
-* R1 is a 10.5 kohm rppd of the filter's width (w = 2 um), simulated at the corner.
+* R1 is the filter's own rppd, 11.0 kohm (w = 2 um, l = 84.85 um), simulated at the corner.
 
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
@@ -55,7 +55,7 @@ ilk 0 vmid pwl(0 0 8.5u 0 8.51u 5u 9.2u 5u 9.21u -5u)
 * R1 of the filter, measured at the corner
 vr1a r1a 0 0.6
 vr1b r1b 0 0.1
-xr1 r1a r1b 0 rppd w=2u l=80.7u b=0
+xr1 r1a r1b 0 rppd w=2u l=84.85u b=0
 
 .control
 tran 1n 10u
