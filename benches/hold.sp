@@ -57,7 +57,7 @@ xr6 c6 c6 vss vss npn13G2 Nx=1
 xr7 c7 c7 vss vss npn13G2 Nx=1
 
 * The deviation reaches its 220 ns value within 2 % by 60 ns, and a 10 ps largest step reads
-* it 1 % under a 5 ps one for 40 % less CPU.
+* it 1 % under a 5 ps one for 40 % less CPU (this deck at tt on the cells of 3bd9630, run by hand).
 .control
 tran 5p 120n 0 10p
 let win = time ge 20e-9

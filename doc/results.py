@@ -36,15 +36,40 @@ def load_rows(config: Path) -> list[dict]:
     return rows + list(data.get("spec", []))
 
 
+def deck_subckts(deck: Path, seen: set | None = None) -> set[str]:
+    """Subcircuit names that a deck's X lines use, its .included files' too."""
+    seen = seen if seen is not None else set()
+    if deck in seen:
+        return set()
+    if not deck.is_file():
+        raise ResultsError(f"no deck {deck}")
+    seen.add(deck)
+    names = set()
+    for line in deck.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            names |= deck_subckts(ROOT / words[1].strip("'\""), seen)
+        elif words[0][0] in "Xx":
+            names.update(w for w in words[1:] if "=" not in w)
+    return names
+
+
 def drawn_in_bench(config: Path) -> dict[str, list[str]]:
-    """{bench: the drawn cells it holds}, from a configuration's [[cell]] entries with a layout.
-    signoff calls a bench's netlist schematic while any of its cells is one."""
+    """{bench: the drawn cells it holds}, from a configuration's [[cell]] entries with a layout:
+    a command bench's listed cells, or the subcircuits a deck bench uses. signoff calls a bench's
+    netlist schematic while any of its cells is one."""
     data = tomllib.loads(config.read_text())
     drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
     out = {}
     for bench in data.get("bench", []):
-        cells = bench.get("cell", [])
-        out[bench["name"]] = sorted(drawn & set([cells] if isinstance(cells, str) else cells))
+        if "deck" in bench:
+            held = deck_subckts(ROOT / bench["deck"])
+        else:
+            cells = bench.get("cell", [])
+            held = set([cells] if isinstance(cells, str) else cells)
+        out[bench["name"]] = sorted(drawn & held)
     return out
 
 

@@ -71,13 +71,27 @@ def test_pending_text(tmp_path):
 
 
 def test_drawn_cells_named_beside_the_schematic(tmp_path):
+    level = tmp_path / "level.sp"
+    level.write_text(".subckt lvl a b\nxb a b capbank\n.ends lvl\n")
+    deck = tmp_path / "d.sp"
+    deck.write_text(f"title\n.include {level}\nx1 n1 n2 lvl ; capbank in a comment\n.end\n")
+    plain = tmp_path / "p.sp"
+    plain.write_text("title\nx1 a b coil\n* capbank named only in a comment\n.end\n")
     config = tmp_path / "x.toml"
     config.write_text('[[cell]]\nname = "capbank"\nlayout = "b.gds"\n'
                       '[[cell]]\nname = "coil"\n'
                       '[[bench]]\nname = "vco"\ncell = ["coil", "capbank"]\n'
-                      '[[bench]]\nname = "pfd"\ndeck = "p.sp"\n')
+                      f'[[bench]]\nname = "core"\ndeck = "{deck}"\n'
+                      f'[[bench]]\nname = "pfd"\ndeck = "{plain}"\n')
     drawn = results.drawn_in_bench(config)
-    assert drawn == {"vco": ["capbank"], "pfd": []}
+    assert drawn == {"vco": ["capbank"], "core": ["capbank"], "pfd": []}
     assert results.netlist_text("schematic", drawn["vco"]) == "schematic, capbank extracted"
     assert results.netlist_text("schematic", drawn["pfd"]) == "schematic"
     assert results.netlist_text("layout", ["capbank"]) == "extracted"
+
+
+def test_missing_deck_fails(tmp_path):
+    config = tmp_path / "x.toml"
+    config.write_text(f'[[bench]]\nname = "a"\ndeck = "{tmp_path / "none.sp"}"\n')
+    with pytest.raises(results.ResultsError, match="no deck"):
+        results.drawn_in_bench(config)

@@ -80,7 +80,7 @@ Sign-off run of commit 5ee6a0c (`signoff run` on each configuration, as CI runs 
 | reach_up | ≥ 73 MHz | 93.53 | 108.4 | 85.36 | 12.36 | schematic, capbank extracted (vco) |
 | reach_down | ≥ 73 MHz | 120.1 | 124.2 | 120.7 | 47.12 | schematic, capbank extracted (vco) |
 | kvco_flatness | ≤ 1.3 | 1.249 |  |  | 0.05136 | schematic, capbank extracted (vco) |
-| startup_gain | ≥ 3 |  | 2.294 |  | -0.7064 | schematic (vco_core) |
+| startup_gain | ≥ 3 |  | 2.294 |  | -0.7064 | schematic, capbank extracted (vco_core) |
 | hold_deviation | ≤ 5 mV | 0.4685 | 0.3613 | 0.6097 | 4.39 | schematic (hold) |
 | counter_ratio_low | ≥ 127.9 | 128 | 128 | 128 | 0.1003 | schematic (divider) |
 | counter_ratio_high | ≤ 128.1 | 128 | 128 | 128 | 0.07623 | schematic (divider) |

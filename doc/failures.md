@@ -76,7 +76,7 @@ the corner is typical unless the note names another.
 - vco bench counted divider errors at 1 code at typical and 12 at 105 C | the check took the last two rising edges of the divide-by-16 output in a 2 ns window, which at the low bands held only one | rising and falling edges both used, each where two lie in the window; 0 errors on the same runs.
 - every vco bench run failed its operating point at -40 C (singular matrix near the buffer and divider) | the divider's TSPC stages are bistable at DC with their reset released | reset held low at the operating point and released at 0.3 ns, as the logic does.
 - the buffer bench's code table at fast came out two codes off: a 2 ns oscillator run at fast read code 49 at 16.014 GHz, which settles at 16.174 GHz in a 6 ns run | at -40 C (every corner) the frequency rises after the start with a time constant of about 0.6 ns, as the varactor's gate bias (20 kohm a gate) and the core's base bias recover from the start; over 1.0 to 2.0 ns it reads 50 to 90 MHz low at -40 C, within 8 MHz at 27 and 105 C (6 ns runs at tt, slow and fast, vtune at vmid and 0.90 V) | table runs below 0 C last 4 ns and measure over 3.0 to 4.0 ns (1 to 6 MHz from the 6 ns runs' last ns), the fits' runs 4.5 ns.
-- divider_follows missed at slow, -40 C (1 of 14 chain runs, CI run of 88cd4a5): at code 0 and 0.90 V (18.79 GHz) the CML chain's divide-by-16 output is erratic, while it divides at 19.77 GHz at fast, 105 C | the bank's schematic lost its estimated wire loads to LVS (2a0373e), which raised the band about 100 MHz, and the cold runs now settle (4 ns), which raised the frequencies read at -40 C by 50 to 90 MHz; the first stage's reach at slow and cold is not measured on its own | the herzlock benches now simulate the drawn bank's extraction (each bit's parallel units merged into one device with m, which runs 1.6 times faster than Magic's flat netlist and reads the same frequency within 0.5 MHz at fast, -40 C, code 15). Its wiring adds about as much as xcfix's 14 fF. Runs of the whole chain at slow, -40 C put the first stage's reach between 18.45 GHz (divides) and 18.52 GHz (fails). xcfix stays, so code 0 at 0.90 V runs at 18.06 GHz there. The least step at tt fell from 45.1 to 41.2 MHz (code 62 to 63 at 14.44 GHz), which is the price of that margin.
+- divider_follows missed at slow, -40 C (1 of 14 chain runs, CI run of 88cd4a5): at code 0 and 0.90 V (18.79 GHz) the CML chain's divide-by-16 output is erratic, while it divides at 19.77 GHz at fast, 105 C | the bank's schematic lost its estimated wire loads to LVS (2a0373e), which raised the band about 100 MHz, and the cold runs now settle (4 ns), which raised the frequencies read at -40 C by 50 to 90 MHz; the first stage's reach at slow and cold is not measured on its own | the herzlock benches now simulate the drawn bank's extraction (each bit's parallel units merged into one device with m, which runs 1.6 times faster than Magic's flat netlist and reads the same frequency within 0.5 MHz: the vco bench's deck for code 15 at 0.90 V at fast, -40 C, 4 ns, run by hand on the netlist of the vco bench's last run before this change, with each bank). Its wiring adds about as much as xcfix's 14 fF (the same deck at tt for codes 0, 25 and 63). The vco bench's chain runs at slow, -40 C, called by hand through a scratch command bench on the cells of 3bd9630 with the extracted bank and without xcfix, put the first stage's reach between 18.45 GHz (code 4 at 0.90 V divides) and 18.52 GHz (code 0 at 0.30 V fails). xcfix stays, so code 0 at 0.90 V runs at 18.06 GHz there (vco bench, CI run of 5ee6a0c), and divider_follows is met at every corner and temperature end in that run. The least step at tt fell from 45.1 to 41.2 MHz (code 62 to 63 at 14.44 GHz), which is the price of that margin.
 - lock_across_temperature now misses at tt too: -13.3 MHz, against +63.3 in the CI run of dd194fa (slow -90.8 against -60.3; drift bench, CI run of 88cd4a5) | the drift bench's -40 C runs read 50 to 90 MHz low before they lasted 4 ns, which hid part of the tank's drift over the junction range (about 150 MHz at slow) | open (signoff/pending): less drift, or more reach.
 ## closed loop
 - the first whole transistor loop at typical rang at about 10 MHz with a growing phase error (+122, -60, +98, -157 ps over 150 ns), while the behavioural loop and the same deck with an ideal pump settled smoothly | the pump's matching loop (unity gain near 18 MHz) made its replica node follow every move of the output by changing the up sources' gate voltage, so a rising output drew more up current: a negative capacitance of about 0.8 pF on the filter's input node | the matching amplifier reads the output through a 1 us rppd/cap_cmim low-pass (100 kohm, 10 pF), so it follows the output's level, not its motion.
@@ -97,6 +97,8 @@ the corner is typical unless the note names another.
 - the settling run's reference edges moved 27 ps over 35 ns after a release at 6 ns | refbuf's input coupling settles in about 20 ns | first comparison after 30 ns (from the lock voltage) or 80 ns (from vmid).
 - osc_div failed at the operating point ("out of range for sqrt") | Newton's trial vtune left the table | L C held above a quarter of its value.
 - model_agreement missed at fast: 26.8 % (17.3 at tt, 7.6 at slow; CI run of 88cd4a5); at fast the transistor run's phase error goes from 126.3 to 20.0 ps in 40 cycles while the replay from the same start settles otherwise | the model's start (hold's tie, the pump's first pulses) and its gain at fast, not yet separated | open (signoff/pending); the replay starts from the transistor run's own start (its preset and first edges).
+- with the drawn bank's extraction (CI run of 5ee6a0c, against 88cd4a5 on the bank's schematic) model_agreement at fast rose from 26.8 to 41.4 % and lock_hold at slow from 7.0 to 18.7 ppm (limit 20) | the searched code at fast moved from 52 to 44, where the gain is 359 against 421 MHz/V, so the loop at fast is slower (5.7 against 7.0 MHz); in every run the transistor loop settles toward a static phase offset 20 to 30 ps larger than the model's (the settling runs at slow level out near +28 to +46 ps, the model near +7 to +22), and the slow creep of that larger offset fills the last 60 cycles | open (signoff/pending, model_agreement, static_offset); the margins of lock_hold at slow and fast (1.3 and 0.6 ppm) are the thinnest of the loop's rows.
+
 ## CI
 - CI failed after 82 minutes: the vco bench at tt, -40 C had not finished within its 60-minute limit | `signoff run` starts the command benches side by side: 13 runs of 4 ngspice workers each (52 processes on 8 cores); the seven oscillator runs (205 simulations, about 2900 s of CPU each) shared the niced share of the machine with the loop's and drift's band tables, and the loop's band tables were niced as low as they were | at the junction range's ends the vco bench runs every code at the window's ends and only five codes at vmid (133 simulations; no row is judged from the rest there), the loop bench's own runs are not niced (they are the critical path), and the time limits are 90 minutes for vco and 60 for drift.
 - `.ci/run` on a clean clone (run here before landing): divider_errors 3 at tt, 105 C and 2 at slow, 105 C (codes 61 to 63 at 0.30 V) | the window-end runs had been cut from 3 to 2.5 ns, which moved the divide-by-16 check to 0.5 to 2.5 ns, where it caught the CML chain's first period after the start (12 tank periods, then 16) | runs of 3 ns again, checked over 1.0 to 3.0 ns.
