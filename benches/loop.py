@@ -24,7 +24,9 @@ T_REF = 1 / F_REF
 STEP = 120e-12          # phase error at the first comparison after hold; the row asks >= 100 ps
 T_FIRST = 4e-9          # first comparison after this: the oscillator is within 3 MHz of its
                         # final frequency after 1.5 ns and the divider's couplings settle in 1 ns
-T_PRE = T_FIRST + 2.5e-9   # pre-run in hold, to place the reference against the feedback's edges
+T_PRE = T_FIRST + 3.0e-9   # pre-run in hold, to place the reference against the feedback's edges
+T_TANK = 2.5e-9            # and to read the tank's frequency in hold over its last 2.5 ns (fb's
+                           # edges there still carry the dividers' settling, 25 MHz at tt)
 CYCLES_LONG = 40        # transistor runs of the two-run form: 40 cycles for the reference
 CYCLES_SHORT = 10       # ahead, 10 for it behind (DR-19, DR-26)
 CYCLES_POWER = 20       # power over the last 20 reference cycles of the long run
@@ -32,8 +34,7 @@ KVCO_EST = 450e6        # Hz/V: the transistor runs' start, vmid + (16 GHz - f(v
                         # lies within about 0.02 V of the fitted lock voltage for a code within
                         # half a step (25 MHz) of 16 GHz and a gain between 350 and 550 MHz/V
 ICP_CODE = decks.ICP_CODE
-T_FIRST_SETTLE = 30e-9  # settling runs from the lock voltage: first comparison after refbuf's
-                        # input coupling has mostly settled (27 ps of drift over 35 ns after 6 ns)
+T_FIRST_SETTLE = settle.T_FIRST  # settling runs from the lock voltage: first comparison
 
 
 # ---- MODEL
@@ -85,10 +86,24 @@ def need(figs: dict, *names: str) -> list[float]:
     return [figs[n] for n in names]
 
 
-def replay(params: Path, code: int, c1: float, start: dict, cycles: int, out: Path) -> dict:
+def replay(params: Path, code: int, c1: float, start: dict, cycles: int, out: Path,
+           f_scale: float = 1.0) -> dict:
     return run_model(params, "replay", "--code", str(code), "--c1", f"{c1:.6f}",
                      "--t-release", f"{start['t_release']:.9e}", "--fb0", f"{start['fb0']:.9e}",
-                     "--ref0", f"{start['ref0']:.9e}", "--cycles", str(cycles), out=out)
+                     "--ref0", f"{start['ref0']:.9e}", "--cycles", str(cycles),
+                     "--f-scale", f"{f_scale:.9f}", out=out)
+
+
+def level_scale(params: dict, code: int, pre: dict) -> float:
+    """The fitted f(code, vtune) against the whole level's own tank in hold (the pre-run's last
+    T_TANK, at its mean vtune there): the replay's oscillator is scaled to it, so that it starts
+    from the transistor run's own frequency (the code's offset at vmid, DR-26). The fit's short
+    oscillator runs read a few MHz off the level in a long run."""
+    scale = pre["f_hold"] / fits.model_frequency(params, code, pre["v_hold"])
+    if not abs(scale - 1) < 0.005:
+        raise measure.MeasureError(f"the level in hold runs {(scale - 1) * 1e6:+.0f} ppm off the "
+                                   "fitted oscillator, more than 0.5 %")
+    return scale
 
 
 def read_replay(path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -200,19 +215,27 @@ def run_search(exe: Path, table: Path, work: Path) -> tuple[str, int]:
 
 # ---- TRANSISTOR RUNS
 
-def loop_deck(env: dict, code: int, v_preset: float, ref_delay: float, t_release: float,
-              t_stop: float) -> str:
+def loop_deck(env: dict, code: int, v_preset: float, a_low: float, ref_delay: float,
+              t_release: float, t_stop: float, tank: bool = False) -> str:
+    """The herzlock level in hold until t_release, C1 at v_preset, refbuf's coupling settled
+    (a_low: decks.refbuf_low); tank saves the tank's nodes too."""
     hold = decks.logic_bit("hold", pwl=[(0, 1), (t_release, 0)])
     txt = decks.herzlock_level(env, f"loop bench, code {code}", code, ICP_CODE, hold, ref_delay)
-    txt += ("* the filter's capacitors start at the lock voltage\n"
-            f".ic v(xh.xcore.c1)={v_preset:.4f} v(xh.xcore.cpo)={v_preset:.4f} "
-            f"v(vtune)={v_preset:.4f}\n")
+    # C1 alone: hold's tie sets C2 and vtune at vmid from the operating point. With C2 held at
+    # the preset as well, the tie drew 54 uA from vmid there, and the bias cell's vmid and vvar
+    # came out of it 17 to 21 mV high and settled for over 100 ns, which moved the oscillator
+    txt += ("* C1 starts at the lock voltage, C2 and vtune at vmid through hold's tie\n"
+            f".ic v(xh.xcore.c1)={v_preset:.4f}\n")
+    txt += decks.refbuf_start("xh.xcore.xref", a_low)
+    saves = "v(xh.refo) v(fb) v(vtune) v(xh.xcore.c1) i(vvcc) i(vvdd)"
+    if tank:
+        saves += " v(xh.tp) v(xh.tn)"
     txt += (".option method=trap interp klu gmin=1e-10\n"
-            ".save v(xh.refo) v(fb) v(vtune) v(xh.xcore.c1) i(vvcc) i(vvdd)\n"
+            f".save {saves}\n"
             ".control\n"
             f"tran 5p {t_stop:.6g} 0 1.25p\n"
             "set wr_singlescale\nset wr_vecnames\n"
-            "wrdata wave.txt v(xh.refo) v(fb) v(vtune) v(xh.xcore.c1) i(vvcc) i(vvdd)\n"
+            f"wrdata wave.txt {saves}\n"
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
@@ -224,9 +247,10 @@ def edges(data: dict, name: str, vdd: float) -> np.ndarray:
 
 def transistor_start(env: dict, work: Path, code: int, v_preset: float) -> dict:
     """Pre-run in hold: the first feedback edge after T_FIRST and the reference edge nearest it,
-    from which each run places its reference edges."""
-    log = spice.run(loop_deck(env, code, v_preset, 0.0, 1.0, T_PRE), work / "pre", ["wave.txt"],
-                    critical=True)
+    from which each run places its reference edges; refbuf's settled input (a_low) for all."""
+    a_low = decks.refbuf_low(env, work / "refbuf")
+    log = spice.run(loop_deck(env, code, v_preset, a_low, 0.0, 1.0, T_PRE, tank=True),
+                    work / "pre", ["wave.txt"], critical=True)
     data = measure.read_wrdata(work / "pre" / "wave.txt")
     fb = edges(data, "v(fb)", env["vdd"])
     ref = edges(data, "v(xh.refo)", env["vdd"])
@@ -234,7 +258,12 @@ def transistor_start(env: dict, work: Path, code: int, v_preset: float) -> dict:
     if len(after) == 0 or len(ref) == 0:
         raise measure.MeasureError("pre-run: no feedback or reference edge to place the step on")
     t_fb = float(after[0])
+    t = data["time"]
+    inside = t >= T_PRE - T_TANK
+    f_hold = measure.frequency(t, data["v(xh.tp)"] - data["v(xh.tn)"], 0.0, t_from=T_PRE - T_TANK,
+                               min_cycles=30)
     return {"t_fb": t_fb, "t_ref0": float(ref[np.argmin(np.abs(ref - t_fb))]),
+            "a_low": a_low, "f_hold": f_hold, "v_hold": float(np.mean(data["v(vtune)"][inside])),
             "cpu_s": spice.cpu_seconds(log)}
 
 
@@ -246,8 +275,8 @@ def transistor_run(env: dict, folder: Path, code: int, v_preset: float, pre: dic
     delay = (pre["t_fb"] - step - pre["t_ref0"]) % T_REF
     t_release = pre["t_fb"] - 1e-9
     t_stop = t_release + (cycles + 0.6) * T_REF
-    log = spice.run(loop_deck(env, code, v_preset, delay, t_release, t_stop), folder, ["wave.txt"],
-                    timeout_s=7200, critical=critical)
+    log = spice.run(loop_deck(env, code, v_preset, pre["a_low"], delay, t_release, t_stop),
+                    folder, ["wave.txt"], timeout_s=7200, critical=critical)
     data = measure.read_wrdata(folder / "wave.txt")
     fb = edges(data, "v(fb)", env["vdd"])
     ref = edges(data, "v(xh.refo)", env["vdd"])
@@ -316,7 +345,7 @@ def bench_model(env: dict, work: Path) -> int:
             print(spice.figure(name, figs[name]))
     need(figs, "lock_time_us", "restarts", "bandwidth_mhz", "peaking_db")
     for name in ("fit_error_mhz", "fit_error_code", "fit_flagged", "pfd_offset_ps",
-                 "fit_cpu_s"):
+                 "pump_gain_up", "pump_gain_dn", "fit_cpu_s"):
         print(spice.figure(name, need(report, name)[0]))
     if env["corner"] == "slow":
         # jitter at slow alone: an estimate from simulated sensitivities and device noise
@@ -367,7 +396,8 @@ def bench_loop(env: dict, work: Path) -> int:
     correction = min(int(v["corrected"]) for v in trans.values())
 
     out = work / "replay_lead.txt"
-    replay(path, code, v_lock, long, CYCLES_LONG, out)
+    f_scale = level_scale(params, code, pre)
+    replay(path, code, v_lock, long, CYCLES_LONG, out, f_scale)
     error_pct = agreement(long["t_ref"], long["errors"], out, CYCLES_LONG)
 
     print(spice.figure("lock_ppm", lock_ppm))
@@ -380,6 +410,7 @@ def bench_loop(env: dict, work: Path) -> int:
         print(spice.figure(f"power_{supply}_mw",
                            power_w(env, long["data"], CYCLES_POWER, (supply,)) * 1e3))
     print(spice.figure("model_error_pct", error_pct))
+    print(spice.figure("replay_f_offset_mhz", (pre["f_hold"] - pre["f_hold"] / f_scale) / 1e6))
     for k, v in figs_s.items():
         print(spice.figure(f"settle_{k}_lock_ppm", v["lock_ppm"]))
         print(spice.figure(f"settle_{k}_hold_ppm", v["lock_hold_ppm"]))

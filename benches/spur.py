@@ -120,9 +120,7 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
     txt += ("* START: in lock, the filter at the lock voltage, both detector halves idle\n"
             f".ic v(xcore.c1)={v_lock:.5f} v(xcore.cpo)={v_lock:.5f} v(vtune)={v_lock:.5f}\n"
             f".ic v(xcore.xpfd.yu)={vdd:.4f} v(xcore.xpfd.yd)={vdd:.4f}\n")
-    txt += ("* refbuf's input coupling charged as it sits in the reference's low half, so\n"
-            "* that the edge it makes does not drift while its 20 ns coupling settles\n"
-            f".ic v(xcore.xref.a)={a_start:.5f}\n")
+    txt += decks.refbuf_start("xcore.xref", a_start)
     saves = "v(vtune) v(refo) v(fb) v(vdd) v(vcc) v(xcore.c1)"
     txt += (".option method=trap\n"
             f".save {saves}\n"
@@ -133,34 +131,6 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
     return txt
-
-
-def run(text: str, folder: Path, outputs: list[str]) -> str:
-    """spice.run, failing also when an .ic names a node that is not there (ngspice ignores it
-    with a warning, and the run would start from another state)."""
-    log = spice.run(text, folder, outputs)
-    if "non-existent node" in log:
-        raise measure.MeasureError(f"{folder}: an .ic names a node that does not exist")
-    return log
-
-
-def refbuf_bias(env: dict, folder: Path) -> float:
-    """refbuf's input node at its own bias (the reference held low). A deck of refbuf alone:
-    under mismatch its devices draw other values than in the run in lock, which leaves the
-    start a few mV off and the reference edge drifting by under 1 ps over the run."""
-    txt = (f"* spur bench: refbuf's input bias ({env['corner']}, vdd {env['vdd']} V)\n"
-           f".include {env['header']}\n.include {env['netlist']}\n"
-           "vvdd vdd 0 {vdd}\nvref ref 0 0\nxref ref refo vdd 0 refbuf\n"
-           ".control\nop\nprint v(xref.a)\nquit\n.endc\n.end\n")
-    log = run(txt, folder, [])
-    for line in log.splitlines():
-        key, sep, val = line.partition("=")
-        if sep and key.strip() == "v(xref.a)":
-            try:
-                return float(val)
-            except ValueError:
-                break
-    raise measure.MeasureError(f"{folder}: the operating point printed no refbuf input level")
 
 
 # ---- OSCILLATOR AT THE CORNER
@@ -242,12 +212,11 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     code = osc["code"]
     ph0 = place(entry["t_align"])
 
-    # refbuf's input coupling in the reference's low half, its bias less the half swing that
-    # reaches it (0.97 of 0.4 V, xcc against the node's own 30 fF)
-    a_low = refbuf_bias(env, work / "refbuf") - 0.4 * 0.97
+    a_low = decks.refbuf_low(env, work / "refbuf")
     t_from = T_FIRST + (settle_cycles - 0.5) / F_REF
     t_stop = t_from + MEASURE_CYCLES / F_REF + 0.05e-9
-    log = run(deck(env, code, osc, ph0, t_stop, a_low, max_step), work / "lock", ["wave.txt"])
+    log = spice.run(deck(env, code, osc, ph0, t_stop, a_low, max_step), work / "lock",
+                    ["wave.txt"])
     data = measure.read_wrdata(work / "lock" / "wave.txt")
     t = data["time"]
 

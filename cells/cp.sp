@@ -1,38 +1,5 @@
-* cp: current-steering charge pump with a unity-gain replica amplifier and a hold switch (1.2 V)
-* Ports: up upb dn dnb out sense hold vmid icp0 icp1 icp2 iref vdd vss
-*
-* Icp = (1 + icp[2:0]) x 60 uA, 240 uA at icp = 3 (icp0..2: 1.2 V CMOS, static).
-* iref: 30 uA sourced into the cell by the bias cell (a vdd fraction over an rppd matched to the
-*   loop filter's R1, DR-5); sunk in xn0, a diode-connected NMOS under a cascode (xnc0), so that
-*   the reference and every leg see the same drain voltage. The bias branches (xn1, xpd, xpb,
-*   xnb) are not cascoded: vcn then always starts (doc/failures.md).
-* Down: NMOS legs 60/60/120/240 uA (L = 1 um) on one cascode xncas, switched at their gates
-*   (gate to vbn or to vss); up: PMOS legs 60/60/120/240 uA (L = 0.5 um) switched the same way
-*   (gate to vbp or to vdd). vbp is set by the matching loop below.
-* Steering: each source always flows; its pair steers it to out or to the dump node. The unity-
-*   gain amplifier (xa*: an NMOS-input and a PMOS-input transconductor in parallel, so that its
-*   input range covers the 0.30 to 0.90 V window) holds dump at v(out): a source sees the same
-*   drain voltage whichever way it is steered, so no charge is shared when the pair switches.
-*   The amplifier supplies only the mismatch: during a one-sided pulse the other source runs on
-*   the 2 pF at dump (a 100 ps pulse of 240 uA moves it 12 mV).
-* Matching: a quarter-scale replica of both sources and switches, always on, meets at r; the
-*   matching amplifier (xm*, built as the unity-gain one) drives vbp, the gates of every up leg,
-*   until v(r) = v(sense), the filter's C1 (the output's mean level). Up then equals down at the
-*   output's voltage: the down source's finite ro and the up source's approach to triode at the
-*   top of the window cancel.
-* hold (high): both pairs steer into dump (no charge into out) and a transmission gate ties out
-*   to vmid (DR-8). The steering gates are single NAND/NOR stages of (up, upb, dn, dnb, hold), so
-*   that both sides of each pair see one gate delay.
-* Every device of a mirror has 5 um fingers: PSP moves the current of a wider finger by up to
-*   30 % at the same bias (doc/failures.md).
-* Headroom at vdd = 1.14 V: out = 0.90 V leaves 0.24 V for the up source (Vdsat about 0.14 V)
-*   and its switch; out = 0.30 V leaves 0.30 V for switch, cascode and down source (Vdsat about
-*   0.11 V each).
-* Supply current at icp = 3: 240 uA through the pump (up into dump, dn out of it, at rest),
-*   30 uA PMOS reference, 15 uA cascode bias, 20 uA unity-gain amplifier,
-*   60 uA replica and 30 uA matching amplifier: about 0.5 mW at 1.2 V.
 .subckt cp up upb dn dnb out sense hold vmid icp0 icp1 icp2 iref vdd vss
-* ---- reference and bias: vbn = v(iref), vcn for the NMOS cascodes, vbp for the PMOS legs
+* ---- REFERENCE AND BIAS
 xnc0 iref vcn a0 vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; reference cascode, 30 uA at 3 uA/um: gm/ID = 17.6 at L = 0.25 um, doc/sizing.md
 xn0 a0 iref vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; reference, 30 uA at 1 uA/um: gm/ID = 18, VGS = 0.29 V at L = 1 um, doc/sizing.md
 xn1 vbpb iref vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u  ; copy of iref into the PMOS bias diode, as xn0; no cascode, so vcn cannot hold the cell at zero current
@@ -42,7 +9,7 @@ xnb vcn vcn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xcbn iref vss cap_cmim w=15u l=15u    ; 0.34 pF on vbn: keeps the legs' gate quiet when the pairs switch
 xcbpb vdd vbpb cap_cmim w=15u l=15u   ; 0.34 pF on vbpb, to vdd, as xcbn
 xccn vcn vss cap_cmim w=15u l=15u     ; 0.34 pF on vcn, as xcbn
-* ---- code: leg gates to the bias or to the rail
+* ---- CODE
 xic0b icb0 icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; inverter of icp0, static: minimum size
 xic0p icb0 icp0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as above, P/N = 2
 xtn0n gn0 icp0 iref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; gate switch to vbn, static: minimum size
@@ -67,7 +34,7 @@ xon2 gn2 icb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xtp2n gp2 icp2 vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; gate switch to vbp, static: minimum size
 xtp2p gp2 icb2 vbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; its PMOS half
 xop2 gp2 icp2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds the leg off (gate at vdd)
-* ---- down legs (sink into ns), one cascode, steering pair
+* ---- DOWN LEGS
 xnl0 ns iref vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 60 uA base leg, always on: x2 of xn0 at 1 uA/um (Vdsat about 0.11 V)
 xnl1 ns gn0 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 60 uA leg, icp0, as xnl0
 xnl2 ns gn1 vss vss sg13_lv_nmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; 120 uA leg, icp1, as xnl0
@@ -75,14 +42,14 @@ xnl3 ns gn2 vss vss sg13_lv_nmos w=240u l=1u ng=48 as=47.1p ad=45.6p ps=268.8u p
 xncas xn vcn ns vss sg13_lv_nmos w=80u l=0.25u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  ; cascode, 240 uA at 3 uA/um: gm/ID = 17.6, gm ro = 21 at L = 0.25 um, doc/sizing.md; x8 of xnc0
 xnso out ngo xn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; down switch to out: at VGS = vdd (gm/ID about 3, doc/sizing.md) drops about 30 mV at 240 uA
 xnsd dump ngd xn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; down switch to dump, as xnso
-* ---- up legs (source from xp... via the switches)
+* ---- UP LEGS
 xpl0 xp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 60 uA base leg, always on: x2 of xpd at 1 uA/um (Vdsat about 0.14 V)
 xpl1 xp gp0 vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; 60 uA leg, icp0, as xpl0
 xpl2 xp gp1 vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; 120 uA leg, icp1, as xpl0
 xpl3 xp gp2 vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u  ; 240 uA leg, icp2, as xpl0
 xpso out pgo xp vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; up switch to out: x2 of xnso for the mobility ratio in doc/sizing.md
 xpsd dump pgd xp vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  ; up switch to dump, as xpso
-* ---- steering gates: pgo = nand(up, holdb), pgd = nor(upb, hold), ngo = nor(dnb, hold), ngd = nand(dn, holdb)
+* ---- STEERING GATES
 xhi_n holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; hold inverter, static: minimum size
 xhi_p holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as above, P/N = 2
 xgpon1 pgo up gpo_m vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-down, two in series: 2 um each drive about 20 fF of switch gate in 20 ps
@@ -101,7 +68,7 @@ xgndn1 ngd dn gnd_m vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xgndn2 gnd_m holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as above
 xgndp1 ngd dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NAND pull-up, one device: 2 um, as the pull-down pair
 xgndp2 ngd holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as above
-* ---- unity-gain replica amplifier: dump follows out over 0.30 to 0.90 V
+* ---- UNITY-GAIN AMPLIFIER
 * NMOS-input half (works above about 0.4 V): out on xan1 (diode side), dump on xan2 (output side)
 xant tn iref vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; tail 10 uA: x1/3 of xn0
 xan1 dn1 out tn vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; input pair, 5 uA at 0.6 uA/um: gm/ID = 25, VGS = 0.30 V at L = 0.25 um (doc/sizing.md); small, its gate loads out
@@ -115,9 +82,7 @@ xap2 dump dump tp vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.36u
 xapl1 dp1 dp1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; mirror load, 5 uA at 1 uA/um: gm/ID = 18 at L = 1 um, doc/sizing.md
 xapl2 dump dp1 vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; as xapl1
 xcd dump vss cap_cmim w=36.5u l=36.5u ; 2 pF: the amplifier's dominant pole, and it takes a 100 ps pulse of 240 uA with 12 mV
-* ---- matching loop: a quarter-scale replica of both sources, always on, meets at r; xm* set
-* vbp so that v(r) = v(out): up and down then match at the output's voltage (finite ro, and
-* the up source's approach to triode at the top of the window, cancel)
+* ---- MATCHING LOOP
 xpr rp vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  ; replica up source, 60 uA: as xpl0 (the icp = 3 sources / 4)
 xprs r vss rp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; replica up switch, always on: xpso / 4
 xnrs r vdd rn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; replica down switch, always on: xnso / 4
@@ -150,7 +115,7 @@ xmpq2 vbp mq vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=
 xcc r rz cap_cmim w=36.5u l=36.5u   ; Cc = 2 pF
 xrz rz vbp vss rppd w=1u l=5.56u b=0 ; Rz = 1.5 kohm at 257 ohm/um + 70 ohm of heads (simulated at typical)
 xcbp vdd vbp cap_cmim w=36.5u l=36.5u ; 2 pF on vbp, to vdd: holds the legs' gates when their drains jump
-* ---- hold switch: out to vmid
+* ---- HOLD SWITCH
 xhn out hold vmid vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; hold switch: with xhp about 0.4 kohm from 0.3 to 0.9 V
 xhp out holdb vmid vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; its PMOS half, P/N = 2
 * wire: out, 40 um of metal 3 to the filter; dump, xp and xn, 15 um of metal 2 each

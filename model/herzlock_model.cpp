@@ -23,7 +23,7 @@ using namespace herzlock;
 const char* kUsage =
     "usage: herzlock_model PARAMS search [--target-hz F] [--cnt-dead-from-code C] [--gain-scale X] [--until-s T]\n"
     "       herzlock_model PARAMS replay --code C --c1 V --t-release S --fb0 S --ref0 S --cycles N\n"
-    "                                    [--gain-scale X] [--out FILE]\n"
+    "                                    [--gain-scale X] [--f-scale X] [--out FILE]\n"
     "       herzlock_model PARAMS linear [--code C] [--gain-scale X]\n";
 
 // ---- OPTIONS
@@ -141,6 +141,7 @@ int run_replay_mode(const ModelParams& p, const Options& o) {
     in.ref0 = o.required("--ref0");
     in.cycles = o.whole("--cycles", o.required("--cycles"), 1, 10000000);
     in.gain_scale = gain_scale(o);
+    in.f_scale = o.number("--f-scale", 1.0);
 
     const ReplayResult r = run_replay(p, in);
     const std::string out = o.text("--out");
@@ -183,7 +184,7 @@ int main(int argc, char** argv) {
             return run_search_mode(p, Options(argc, argv, 3, {"--target-hz", "--cnt-dead-from-code", "--gain-scale", "--until-s"}));
         if (mode == "replay")
             return run_replay_mode(p, Options(argc, argv, 3, {"--code", "--c1", "--t-release", "--fb0", "--ref0", "--cycles",
-                                                              "--gain-scale", "--out"}));
+                                                              "--gain-scale", "--f-scale", "--out"}));
         if (mode == "linear") return run_linear_mode(p, Options(argc, argv, 3, {"--code", "--gain-scale"}));
         std::fprintf(stderr, "herzlock_model: unknown mode '%s'\n%s", mode.c_str(), kUsage);
         return 2;

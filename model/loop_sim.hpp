@@ -51,7 +51,8 @@ struct LoopOptions {
 // The loop between events: the filter solved exactly, the oscillator's phase integrated
 // through the exact vtune(t), the detector and pump as a state machine.
 //
-//   i(t)       = Iup(v_pump) up - Idn(v_pump) dn, held over each sub-step             (1)
+//   i(t)       = gup Iup(v_pump) (up alone), -gdn Idn(v_pump) (dn alone),
+//                Iup - Idn (both), held over each sub-step                           (1)
 //   phi(t)     = integral f(band, vtune(t)) dt, in tank cycles                         (2)
 //   fb edge    at each crossing of phi through a multiple of n_div, plus div_delay     (3)
 //   cnt_clk    rises at every 4th fb crossing and falls halfway, plus cnt_delay        (4)

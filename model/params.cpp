@@ -39,7 +39,7 @@ const Key kKeys[] = {
     {"pfd_reset", false}, {"pfd_skew", false},  {"cp_v", true},       {"cp_iup", true},
     {"cp_idn", true},     {"cp_code", false},   {"r1", false},        {"c1", false},
     {"c2", false},        {"r3", false},        {"c3", false},        {"vmid", false},
-    {"r_hold", false},
+    {"r_hold", false},    {"pump_gain_up", false}, {"pump_gain_dn", false},
 };
 
 const Key* find_key(const std::string& name) {
@@ -139,6 +139,8 @@ ModelParams parse_params(const std::string& text, const std::string& source) {
     p.c3 = one("c3");
     p.vmid = one("vmid");
     p.r_hold = one("r_hold");
+    p.pump_gain_up = one("pump_gain_up");
+    p.pump_gain_dn = one("pump_gain_dn");
 
     try {
         validate(p);
@@ -176,6 +178,8 @@ void validate(const ModelParams& p) {
     check(p.c2 >= 0 && p.c3 >= 0, "c2 and c3 must be >= 0 F");
     check(p.r_hold > 0, "r_hold must be > 0 ohm");
     check(p.vmid > 0, "vmid must be > 0 V");
+    check(p.pump_gain_up > 0.3 && p.pump_gain_up <= 1.2 && p.pump_gain_dn > 0.3 && p.pump_gain_dn <= 1.2,
+          "pump_gain_up and pump_gain_dn must lie in (0.3, 1.2]");
 }
 
 ModelParams read_params(const std::string& path) {

@@ -29,6 +29,8 @@ struct ModelParams {
     std::vector<double> cp_iup;       // A at cp_code
     std::vector<double> cp_idn;       // A at cp_code
     int cp_code = 0;
+    double pump_gain_up = 1;          // charge of a cycle with up alone on, over Iup times its time
+    double pump_gain_dn = 1;          // the same with dn alone on
 
     double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
     double vmid = 0;

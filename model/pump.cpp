@@ -8,7 +8,8 @@
 namespace herzlock {
 
 ChargePump::ChargePump(const ModelParams& p, double gain_scale)
-    : v_(p.cp_v), iup_(p.cp_iup), idn_(p.cp_idn), v_top_(2 * p.vmid), table_code_(p.cp_code), gain_scale_(gain_scale) {
+    : v_(p.cp_v), iup_(p.cp_iup), idn_(p.cp_idn), v_top_(2 * p.vmid), gain_up_(p.pump_gain_up),
+      gain_dn_(p.pump_gain_dn), table_code_(p.cp_code), gain_scale_(gain_scale) {
     if (!(gain_scale > 0)) throw InputError("gain scale must be > 0");
 }
 
@@ -30,10 +31,10 @@ double ChargePump::down(double v_out, int icp) const {
 }
 
 double ChargePump::current(bool up_on, bool down_on, double v_out, int icp) const {
-    double i = 0;
-    if (up_on) i += up(v_out, icp);
-    if (down_on) i -= down(v_out, icp);
-    return i;
+    if (up_on && down_on) return up(v_out, icp) - down(v_out, icp);
+    if (up_on) return gain_up_ * up(v_out, icp);
+    if (down_on) return -gain_dn_ * down(v_out, icp);
+    return 0;
 }
 
 }  // namespace herzlock

@@ -20,6 +20,7 @@ LoopSim start(const ModelParams& p, const ReplayInput& in, double phase0) {
     LoopSim sim(p, options);
     sim.set_controls(Controls{true, true, in.code, p.cp_code});
     sim.set_capacitors(in.c1_v, p.vmid, p.vmid);
+    sim.set_frequency_scale(in.f_scale);
     sim.set_reference(in.ref0);
     sim.set_phase(phase0);
     sim.schedule_controls(in.t_release, Controls{true, false, in.code, p.cp_code});
@@ -40,7 +41,8 @@ ReplayResult run_replay(const ModelParams& p, const ReplayInput& in) {
     if (in.code < 0 || in.code > 63) throw InputError("replay: --code must be 0 to 63");
     if (!(in.t_release >= 0)) throw InputError("replay: --t-release must be >= 0");
     if (in.cycles < 1) throw InputError("replay: --cycles must be >= 1");
-    const double f0 = Oscillator(p).frequency(in.code, p.vmid);
+    if (!(in.f_scale > 0.99 && in.f_scale < 1.01)) throw InputError("replay: --f-scale must lie within 1 % of 1");
+    const double f0 = in.f_scale * Oscillator(p).frequency(in.code, p.vmid);
     const double fb_period = p.n_div / f0;
     if (!(in.fb0 >= in.t_release && in.fb0 < in.t_release + 1.05 * fb_period))
         throw InputError("replay: --fb0 must be the first fb edge after the release, within one fb period of it");

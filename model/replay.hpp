@@ -19,6 +19,7 @@ struct ReplayInput {
     double ref0 = 0;
     int cycles = 0;
     double gain_scale = 1.0;
+    double f_scale = 1.0;    // the oscillator at f(code, vtune) times this, as the run's level runs
 };
 
 struct ReplayResult {

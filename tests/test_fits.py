@@ -28,7 +28,8 @@ def typical_params(**changes):
               "div_delay": 410e-12, "cnt_delay": 644e-12, "pfd_reset": 180e-12, "pfd_skew": 11e-12,
               "cp_v": [0.3, 0.6, 0.9], "cp_iup": [240e-6, 244e-6, 244.3e-6],
               "cp_idn": [240.2e-6, 244.1e-6, 244.5e-6], "cp_code": 3, "r1": 11e3, "c1": 54e-12,
-              "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12, "vmid": 0.6, "r_hold": 1.1e3}
+              "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12, "vmid": 0.6, "r_hold": 1.1e3,
+              "pump_gain_up": 0.72, "pump_gain_dn": 0.84}
     params.update(changes)
     return params
 
@@ -190,18 +191,53 @@ def test_filter_fit_bad_input():
 
 # ---- DETECTOR AND DIVIDER
 
-def test_pump_zero_known_line():
-    phases = np.array([41, -45, -33, -17, -2, 16]) * 1e-12
-    charges = 244e-6 * 0.9 * (phases + 10.8e-12)
-    assert fits.pump_zero(phases, charges, 244e-6) == pytest.approx(-10.8e-12, abs=1e-15)
-    back = fits.pump_zero(phases[::-1], charges[::-1], 244e-6)
-    assert back == pytest.approx(-10.8e-12, abs=1e-15)
+def steady_run(up=0.72, dn=0.84, zero=12e-12, icp=244e-6, kick=-30e-15):
+    """A detector run as fit_detector returns it: each group's first cycle carries a charge
+    left by the last phase (kick), the steady ones the pump's line of each side."""
+    phases = [0.0] + [g + 2.5e-12 * (k % fits.STEADY) for g in fits.GROUPS
+                      for k in range(fits.STEADY)]
+    charges = [icp * (up if p > zero else dn) * (p - zero) for p in phases]
+    for k in range(1, len(phases), fits.STEADY):
+        charges[k] += kick
+    return phases, charges
 
 
-def test_pump_zero_needs_a_sign_change():
-    phases = np.array([10, 20, 30, 40]) * 1e-12
-    with pytest.raises(MeasureError):
-        fits.pump_zero(phases, 244e-6 * phases, 244e-6)
+def steady(phases, charges):
+    return fits.steady_cycles(phases), fits.steady_cycles(charges)
+
+
+def test_pump_line_known_answer():
+    p, q = steady(*steady_run())
+    zero, up, dn = fits.pump_line(p, q, 244e-6, 244e-6)
+    assert zero == pytest.approx(12e-12, abs=0.05e-12)
+    assert up == pytest.approx(0.72, abs=0.005) and dn == pytest.approx(0.84, abs=0.005)
+    # each side is read against its own source, and the sides are not swapped
+    assert fits.pump_line(p, q, 2 * 244e-6, 244e-6)[1:] == pytest.approx((0.36, 0.84), abs=0.005)
+    assert fits.pump_line(p[::-1], q[::-1], 244e-6, 244e-6) == pytest.approx((zero, up, dn),
+                                                                             abs=1e-15)
+    p2, q2 = steady(*steady_run(up=0.84, dn=0.72, zero=-8e-12))
+    assert fits.pump_line(p2, q2, 244e-6, 244e-6) == pytest.approx((-8e-12, 0.84, 0.72),
+                                                                   abs=0.005)
+
+
+def test_pump_line_leaves_out_each_groups_first_cycle():
+    phases, charges = steady_run(kick=-40e-15)
+    assert len(fits.steady_cycles(phases)) == len(fits.GROUPS) * (fits.STEADY - 1)
+    zero, up, dn = fits.pump_line(*steady(phases, charges), 244e-6, 244e-6)
+    assert zero == pytest.approx(12e-12, abs=0.05e-12)
+    assert up == pytest.approx(0.72, abs=0.005) and dn == pytest.approx(0.84, abs=0.005)
+
+
+def test_pump_line_fails_on_a_bad_run():
+    p, q = steady(*steady_run())
+    with pytest.raises(MeasureError, match="does not change sign"):
+        fits.pump_line(p, [abs(x) + 1e-15 for x in q], 244e-6, 244e-6)
+    with pytest.raises(MeasureError, match="up side"):
+        fits.pump_line(p[4:], q[4:], 244e-6, 244e-6)   # the up side's groups cut
+    with pytest.raises(MeasureError, match="outside 0.3 to 1.2"):
+        fits.pump_line(p, [x * 2 for x in q], 244e-6, 244e-6)
+    with pytest.raises(MeasureError, match="cycles where the run sent"):
+        fits.steady_cycles(steady_run()[0][:-1])
 
 
 def test_hop_delay_takes_latest_and_skips_a_release():

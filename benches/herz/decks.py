@@ -3,10 +3,15 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+from . import measure, spice
+
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 EDGE = 50e-12          # logic-driver input edge
+REF_HALF = 0.4         # V, half the reference's 0.8 V swing
+REF_COUPLING = 0.97    # share of the reference's swing at refbuf's input node: xcc's 1.0 pF
+                       # against the node's own 30 fF (cells/refbuf.sp)
 T_LOGIC_ON = 0.2e-9    # logic outputs settle after this time
 
 
@@ -102,3 +107,32 @@ def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
             "vcc vdd 0 herzlock\n" + output_load())
     txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
     return txt
+
+
+def refbuf_low(env: dict, folder: Path) -> float:
+    """refbuf's input node as it sits in the reference's low half once its 20 ns input coupling
+    has settled: its own bias (an operating point of refbuf alone, the reference held low) less
+    the share of the half swing that reaches it. Under mismatch its devices draw other values
+    than in a run, which leaves the start a few mV off and the reference edge drifting by under
+    1 ps over the run."""
+    txt = (f"* refbuf's input bias ({env['corner']}, vdd {env['vdd']} V)\n"
+           f".include {env['header']}\n.include {env['netlist']}\n"
+           "vvdd vdd 0 {vdd}\nvref ref 0 0\nxref ref refo vdd 0 refbuf\n"
+           ".control\nop\nprint v(xref.a)\nquit\n.endc\n.end\n")
+    log = spice.run(txt, folder, [])
+    for line in log.splitlines():
+        key, sep, val = line.partition("=")
+        if sep and key.strip() == "v(xref.a)":
+            try:
+                return float(val) - REF_COUPLING * REF_HALF
+            except ValueError:
+                break
+    raise measure.MeasureError(f"{folder}: the operating point printed no refbuf input level")
+
+
+def refbuf_start(path: str, a_low: float) -> str:
+    """.ic of refbuf's input node (instance path `path`) at a_low (refbuf_low), so that its
+    edges do not drift while the coupling settles; every reference source here starts low."""
+    return ("* refbuf's input coupling charged as it sits in the reference's low half, so\n"
+            "* that the edge it makes does not drift while its 20 ns coupling settles\n"
+            f".ic v({path}.a)={a_low:.5f}\n")

@@ -43,11 +43,16 @@ TSPC_GAP = 0.4e-9          # a TSPC stage's clock to output, a longer gap being 
 KICK = 0.05
 
 # ---- DETECTOR AND PUMP
-PHASES = (0.0, -60e-12, -30e-12, 0.0, 30e-12, 60e-12)   # fb minus ref, aimed
-FB_LEAD = 110e-12          # ck1's source edge ahead of the reference's for phase 0 at tt
+STEADY = 3                 # cycles a phase is held; the first of each is left out (the pump's
+                           # dump node and vbp still carry the last phase's charge)
+GROUPS = tuple(x * 1e-12 for x in (120, 75, 40, 10, -20, -60, -110))   # fb minus ref, aimed
+PHASES = (0.0,) + tuple(g for g in GROUPS for _ in range(STEADY))
+FB_LEAD = 60e-12           # ck1's source edge ahead of the reference's for phase 0 at tt (-13 ps
+                           # at fast), refbuf's coupling settled from the start
 T_HOLD = 1.0e-9
 T_REF0 = 1.5e-9
 PHASE_FIT = 45e-12         # half-width of the line through the pump's zero crossing
+GAIN_SPAN = (10e-12, 130e-12)   # phases from the zero crossing over which each side's gain is read
 CP_POINTS = 13             # 0.30 to 0.90 V in 50 mV
 
 # ---- FILTER
@@ -59,14 +64,14 @@ R3_BAND = (1e8, 1e9)       # Hz, R3 read about the third pole
 # the keys model/params.cpp reads
 KEYS = ("f_ref", "n_div", "osc_lc0", "osc_ldc", "osc_v", "osc_lcv", "div_delay", "cnt_delay",
         "pfd_reset", "pfd_skew", "cp_v", "cp_iup", "cp_idn", "cp_code", "r1", "c1", "c2", "r3",
-        "c3", "vmid", "r_hold")
+        "c3", "vmid", "r_hold", "pump_gain_up", "pump_gain_dn")
 LISTS = ("osc_ldc", "osc_v", "osc_lcv", "cp_v", "cp_iup", "cp_idn")
 WHOLE = ("n_div", "cp_code")
 SAME_LENGTH = (("osc_v", "osc_lcv"), ("cp_v", "cp_iup", "cp_idn"))
 UNITS = {"f_ref": "Hz", "osc_lc0": "s^2", "osc_ldc": "s^2", "osc_v": "V", "osc_lcv": "s^2",
          "div_delay": "s", "cnt_delay": "s", "pfd_reset": "s", "pfd_skew": "s", "cp_v": "V",
          "cp_iup": "A", "cp_idn": "A", "r1": "ohm", "c1": "F", "c2": "F", "r3": "ohm", "c3": "F",
-         "vmid": "V", "r_hold": "ohm"}
+         "vmid": "V", "r_hold": "ohm", "pump_gain_up": "of Iup", "pump_gain_dn": "of Idn"}
 
 
 class ParamError(MeasureError):
@@ -102,6 +107,9 @@ def check_params(params: dict) -> None:
     for key in ("osc_v", "cp_v"):
         if np.any(np.diff(params[key]) <= 0):
             raise ParamError(f"{key} must rise")
+    for key in ("pump_gain_up", "pump_gain_dn"):
+        if not 0.3 < params[key] <= 1.2:
+            raise ParamError(f"{key} must lie in (0.3, 1.2], not {params[key]}")
 
 
 def number_text(key: str, val: float) -> str:
@@ -535,9 +543,10 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
     return txt
 
 
-def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
+def pfd_deck(env: dict, phases, fb_lead: float, a_low: float) -> tuple[str, float]:
     """Deck and stop time of refbuf, detector, pump and filter as in loop_core, with fb from a
-    TSPC stage whose 1 GHz clock sets each cycle's phase."""
+    TSPC stage whose 1 GHz clock sets each cycle's phase; a_low: refbuf's settled input
+    (decks.refbuf_low)."""
     n = len(phases)
     t_stop = T_REF0 + (n - 1) / F_REF + 1.2e-9
     txt = decks.preamble(env, "fits: reference buffer, detector and pump", [])
@@ -579,6 +588,7 @@ def pfd_deck(env: dict, phases, fb_lead: float) -> tuple[str, float]:
             "cwcp cpo 0 5f   ; wire: as in the loop core\n"
             "cwvt vtune 0 20f  ; wire: as in the loop core\n"
             "xvar vcc vcc vtune vvar 0 varactor\n")
+    txt += decks.refbuf_start("xref", a_low)
     names = {"refo": "v(refo)", "fbl": "v(fbl)", "up": "v(up)", "dn": "v(dn)",
              "icp": "i(vcpm)"}
     txt += (".option method=trap klu\n"
@@ -660,16 +670,20 @@ def fit_filter(env: dict, folder: Path) -> dict:
                                  d["vn1_re"] + 1j * d["vn1_im"], d["vout_re"] + 1j * d["vout_im"])
 
 
-def pump_zero(phases, charges, icp: float) -> float:
-    """Phase offset at the detector's pins (fb minus ref, s) at which the pump's charge per
-    cycle is zero: a line through the cycles within PHASE_FIT of the first sign change.
+def pump_line(phases, charges, i_up: float, i_dn: float) -> tuple[float, float, float]:
+    """The pump's charge per cycle against the phase at the detector's pins (fb minus ref, s)
+    as two lines that meet at zero charge: (zero, gain_up, gain_dn).
 
-    The slope of that line is not a fit: the ammeter misses the charge that a cycle leaves on
-    the pump's own output capacitance at the end of its window, which vanishes only at zero."""
+    A side's gain is the delivered share of its source's DC current, the slope of a line
+    through the cycles GAIN_SPAN beyond the zero on that side (up: fb later, so that up is on
+    alone for the difference). The zero is then the one that puts the cycles within PHASE_FIT
+    of it on those slopes, and both steps run twice from the sign change's crossing. The
+    cycles are steady ones (steady_cycles), so the charge a cycle leaves on the pump's own
+    output capacitance at the end of its window is the one it found there."""
     p = np.asarray(phases, dtype=float)
-    q = np.asarray(charges, dtype=float) / icp
+    q = np.asarray(charges, dtype=float)
     if len(p) != len(q) or len(p) < 3:
-        raise MeasureError("the pump's zero needs three or more cycles, each with its charge")
+        raise MeasureError("the pump's line needs three or more cycles, each with its charge")
     order = np.argsort(p)
     p, q = p[order], q[order]
     k = np.nonzero((q[:-1] <= 0) & (q[1:] > 0))[0]
@@ -677,21 +691,41 @@ def pump_zero(phases, charges, icp: float) -> float:
         raise MeasureError(f"the pump's charge does not change sign over the phases run "
                            f"({p[0] * 1e12:.0f} to {p[-1] * 1e12:.0f} ps)")
     k = int(k[0])
-    p0 = p[k] - q[k] * (p[k + 1] - p[k]) / (q[k + 1] - q[k])
-    near = np.abs(p - p0) <= PHASE_FIT
-    if np.count_nonzero(near) < 3:
-        raise MeasureError("fewer than three cycles near the pump's zero crossing")
-    slope, icept = np.polyfit(p[near], q[near], 1)
-    if not slope > 0:
-        raise MeasureError(f"the pump's charge falls as the reference leads more "
-                           f"(slope {slope:.3g})")
-    return float(-icept / slope)
+    zero = p[k] - q[k] * (p[k + 1] - p[k]) / (q[k + 1] - q[k])
+    for _ in range(2):
+        gains = []
+        for sign, current, name in ((1, i_up, "up"), (-1, i_dn, "dn")):
+            side = (sign * (p - zero) >= GAIN_SPAN[0]) & (sign * (p - zero) <= GAIN_SPAN[1])
+            if np.count_nonzero(side) < 3 or np.ptp(p[side]) < 20e-12:
+                raise MeasureError(f"fewer than three cycles 20 ps apart on the pump's {name} "
+                                   f"side of its zero ({zero * 1e12:.1f} ps)")
+            slope = np.polyfit(p[side], q[side], 1)[0] / current
+            if not 0.3 < slope <= 1.2:
+                raise MeasureError(f"the pump's {name} side delivers {slope:.3f} of its current "
+                                   "per unit of phase, outside 0.3 to 1.2")
+            gains.append(float(slope))
+        near = np.abs(p - zero) <= PHASE_FIT
+        if np.count_nonzero(near) < 2:
+            raise MeasureError("fewer than two cycles near the pump's zero crossing")
+        # q = g (p - zero) with g the side's slope: each cycle's own estimate of the zero
+        slope_of = np.where(q[near] > 0, gains[0] * i_up, gains[1] * i_dn)
+        zero = float(np.mean(p[near] - q[near] / slope_of))
+    return zero, gains[0], gains[1]
+
+
+def steady_cycles(values: list) -> list:
+    """The cycles of fit_detector's run that repeat their group's phase (STEADY a group after
+    the first cycle; the first of each group is left out)."""
+    if len(values) != len(PHASES):
+        raise MeasureError(f"{len(values)} cycles where the run sent {len(PHASES)}")
+    return [v for k, v in enumerate(values[1:]) if k % STEADY]
 
 
 def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
     """Per reference cycle: phase at the detector's pins, the pump's charge into the filter and
-    the time up and dn are both high. Returns the zero crossing, slope and reset pulse."""
-    txt, t_stop = pfd_deck(env, PHASES, fb_lead)
+    the time up and dn are both high."""
+    a_low = decks.refbuf_low(env, folder / "refbuf")
+    txt, t_stop = pfd_deck(env, PHASES, fb_lead, a_low)
     spice.run(txt, folder, ["data.txt"])
     d = read_columns(folder / "data.txt")
     t = d["time"]
@@ -813,10 +847,14 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     det = found["pfd"][0]
     i_up = float(np.interp(vmid, params["cp_v"], params["cp_iup"]))
     i_dn = float(np.interp(vmid, params["cp_v"], params["cp_idn"]))
-    phase0 = pump_zero(det["phases"], det["charges"], 0.5 * (i_up + i_dn))
-    resets = [r for ph, r in zip(det["phases"], det["resets"]) if abs(ph - phase0) <= PHASE_FIT]
+    phases, charges = steady_cycles(det["phases"]), steady_cycles(det["charges"])
+    phase0, params["pump_gain_up"], params["pump_gain_dn"] = pump_line(phases, charges, i_up,
+                                                                       i_dn)
+    resets = [r for ph, r in zip(phases, steady_cycles(det["resets"]))
+              if abs(ph - phase0) <= PHASE_FIT]
     params["pfd_reset"] = float(np.median(resets))
-    params["pfd_skew"] = -phase0 - (i_up - i_dn) / i_up * params["pfd_reset"]
+    gain = 0.5 * (params["pump_gain_up"] + params["pump_gain_dn"])
+    params["pfd_skew"] = -phase0 - (i_up - i_dn) / (gain * i_up) * params["pfd_reset"]
     check_params(params)
 
     if report is not None and bank:
@@ -830,6 +868,7 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
             "f_code_vmid_ghz": tank_frequency(lc0, ldc, code) / 1e9, "vtune_lock_v": v_lock,
             "kvco_lock_mhz_per_v": model_gain(params, code, v_lock) / 1e6,
             "pfd_offset_ps": phase0 * 1e12, "div_first_stage_ps": first_stage * 1e12,
+            "pump_gain_up": params["pump_gain_up"], "pump_gain_dn": params["pump_gain_dn"],
             "fit_cpu_s": child_cpu() - cpu0, "fit_wall_s": time.time() - t0})
     return params
 

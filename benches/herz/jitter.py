@@ -436,11 +436,12 @@ def edge_timing_psd(freq, s_out, slew: float, swing: float, rate: float, f):
 
 def loop_point(params: dict, code: int) -> dict:
     """Pump current, oscillator gain and lock vtune at the code, as the C++ model takes them
-    (lock_point.cpp): the mean of Iup and Idn at the lock vtune, the slope of f over 25 mV."""
+    (lock_point.cpp): the mean of the currents each source delivers at the lock vtune, the
+    slope of f over 25 mV."""
     v_lock = fits.lock_vtune(params, code)
     scale = (1 + decks.ICP_CODE) / (1 + params["cp_code"])
-    i_up = float(np.interp(v_lock, params["cp_v"], params["cp_iup"]))
-    i_dn = float(np.interp(v_lock, params["cp_v"], params["cp_idn"]))
+    i_up = params["pump_gain_up"] * float(np.interp(v_lock, params["cp_v"], params["cp_iup"]))
+    i_dn = params["pump_gain_dn"] * float(np.interp(v_lock, params["cp_v"], params["cp_idn"]))
     return {"vtune": v_lock, "icp": 0.5 * (i_up + i_dn) * scale,
             "kvco": fits.model_gain(params, code, v_lock)}
 
@@ -737,7 +738,8 @@ def reference_edges(env, work, count):
     """refbuf and the detector's up edge, from the fits' detector deck (reference through
     50 ohm, refbuf, detector, pump and filter as in the loop), frozen at the first reference
     edge after hold."""
-    base, _ = fits.pfd_deck(env, fits.PHASES, fits.FB_LEAD)
+    a_low = decks.refbuf_low(env, work / "refbuf")
+    base, _ = fits.pfd_deck(env, fits.PHASES, fits.FB_LEAD, a_low)
     t_stop = fits.T_REF0 + 0.5e-9
     data = run_snapshot(env, work / "ref_snap", base, t_stop, fits.T_REF0 - 0.3e-9, 1e-12, count)
     stages = (("refbuf", ("refo", None), None, r"^xref\."),

@@ -16,9 +16,9 @@ from benches.herz import decks, measure, spice  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 TABLE_SLOTS = 33         # (v, x) pairs of osc_div's varactor table
 VT_WIRE = 20e-15         # levels/loop_core.sp, cwvt: the filter's output wire on vtune
-T_FIRST = 80e-9          # first comparison after this: refbuf's input coupling (about 20 ns) has
-                         # settled, as it has when the search ends; at 6 ns its output still
-                         # moved 27 ps in the next 35 ns
+T_FIRST = 10e-9          # first comparison after this: refbuf's input coupling starts settled
+                         # (decks.refbuf_start), as it is when the search ends; 80 ns before it
+                         # did, when at 6 ns refbuf's edge still moved 27 ps in the next 35 ns
 T_LEAD = 1e-9            # hold released this long before the first comparison
 T_MAX = 10e-12           # largest time step: at 50 ps the pump's pulses came out 8 to 16 ps long
                          # and vtune dipped by 5 mV wherever the edges crossed the step pattern;
@@ -129,9 +129,10 @@ def table_slots(params: dict) -> list[tuple[float, float]]:
 # ---- DECK
 
 def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_stop: float,
-         max_step: float = T_MAX, preset: float | None = None) -> str:
-    """loop_core with osc_div at `code`; hold falls at t_release (stimulus time). preset: the
-    filter's capacitors start at this voltage (None: at vmid, through hold's tie)."""
+         a_low: float, max_step: float = T_MAX, preset: float | None = None) -> str:
+    """loop_core with osc_div at `code`; hold falls at t_release (stimulus time). preset: C1
+    starts at this voltage (None: at vmid), C2 and vtune at vmid through hold's tie; a_low:
+    refbuf's settled input (decks.refbuf_low)."""
     txt = decks.preamble(env, f"settling run, code {code}, behavioural oscillator and dividers",
                          ["loop_core"])
     txt += ".include behav/osc_div.sp\n"
@@ -158,10 +159,12 @@ def deck(env: dict, params: dict, code: int, ph0: float, t_release: float, t_sto
             "xlck refo lck1 lck1b rstb vdd 0 tspc_div2\n")
     for k, node in enumerate(("ivco", "idiv0", "idiv1", "idiv2", "idiv3", "ibuf", "icml")):
         txt += f"xqb{k} {node} {node} 0 0 npn13G2 Nx=1\n"
-    # with no preset, hold's tie from the operating point sets C1, C2 and vtune at vmid
+    # hold's tie from the operating point sets C2 and vtune at vmid, and C1 too with no preset;
+    # an .ic on C2 as well would draw tens of uA from vmid there and upset the bias cell's vmid
+    # and vvar for over 100 ns
     if preset is not None:
-        txt += (f".ic v(xcore.c1)={preset:.5f} v(xcore.cpo)={preset:.5f} "
-                f"v(vtune)={preset:.5f}\n")
+        txt += f".ic v(xcore.c1)={preset:.5f}\n"
+    txt += decks.refbuf_start("xcore.xref", a_low)
     txt += (".option method=trap klu\n"
             ".save v(refo) v(fb) v(vtune) v(xosc.fdev)\n"
             ".control\n"
@@ -185,8 +188,9 @@ def prerun(env: dict, params: dict, code: int, folder: Path, t_first: float = T_
     comparison at the first reference edge after t_first. preset: as the runs it places start
     (their filter's start moves vtune, and so the feedback's phase, while hold is high)."""
     t_pre = t_first + 6e-9
-    log = spice.run(deck(env, params, code, 0.0, 2 * t_pre, t_pre, T_MAX_PRE, preset), folder,
-                    ["wave.txt"])
+    a_low = decks.refbuf_low(env, folder / "refbuf")
+    log = spice.run(deck(env, params, code, 0.0, 2 * t_pre, t_pre, a_low, T_MAX_PRE, preset),
+                    folder, ["wave.txt"])
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
     fb = edges(data, "v(fb)", env["vdd"])
@@ -196,7 +200,7 @@ def prerun(env: dict, params: dict, code: int, folder: Path, t_first: float = T_
         raise measure.MeasureError("pre-run: too few reference or feedback edges")
     vtune = float(data["v(vtune)"][-1])
     return {"ref": float(ref_first[0]), "fb": fb_hold, "vtune": vtune,
-            "f_fb": frequency(params, code, vtune) / params["n_div"],
+            "f_fb": frequency(params, code, vtune) / params["n_div"], "a_low": a_low,
             "cpu_s": spice.cpu_seconds(log)}
 
 
@@ -217,8 +221,8 @@ def settling_run(env: dict, params: dict, code: int, step_s: float, length_s: fl
     it (t_release, fb0, ref0, vtune at the release) and ngspice's CPU count."""
     ph0, t_release = place(pre, step_s)
     t_stop = t_release + length_s
-    log = spice.run(deck(env, params, code, ph0, t_release, t_stop, max_step, preset), folder,
-                    ["wave.txt"], timeout_s=timeout_s)
+    log = spice.run(deck(env, params, code, ph0, t_release, t_stop, pre["a_low"], max_step,
+                         preset), folder, ["wave.txt"], timeout_s=timeout_s)
     data = measure.read_wrdata(folder / "wave.txt")
     ref = edges(data, "v(refo)", env["vdd"])
     fb = edges(data, "v(fb)", env["vdd"])

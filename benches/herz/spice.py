@@ -50,7 +50,10 @@ def environment() -> dict:
 
 
 ERROR_RE = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|could not find|Unknown subckt|"
-                      r"singular matrix.*(abort)|timestep too small|simulation\(s\) aborted",
+                      r"singular matrix.*(abort)|timestep too small|simulation\(s\) aborted|"
+                      # an .ic on a node that is not there is ignored, and the run starts
+                      # from another state
+                      r"IC on non-existent node",
                       re.IGNORECASE)
 
 

@@ -80,6 +80,8 @@ def main():
         "c3 = 0.2e-12",
         f"vmid = {VMID:.3f}",
         "r_hold = 400             # hold switch, cp cell",
+        "pump_gain_up = 1         # an ideal pump: each source delivers its DC current",
+        "pump_gain_dn = 1",
     ]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")

@@ -175,6 +175,22 @@ void test_gain_in_bandwidth() {
     check(std::abs(pump3.icp_a / one.icp_a - 0.5) < 1e-12, "pump code 1 gives half of code 3's current");
 }
 
+// ---- PUMP GAINS: A SOURCE ALONE DELIVERS ITS GAIN, BOTH ON GIVE IUP - IDN
+void test_pump_gains() {
+    ModelParams p = typical();
+    const ChargePump plain(p, 1.0);
+    p.pump_gain_up = 0.7;
+    p.pump_gain_dn = 0.9;
+    const ChargePump pump(p, 1.0);
+    const double v = p.vmid, iu = plain.up(v, 3), id = plain.down(v, 3);
+    check(std::abs(pump.current(true, false, v, 3) - 0.7 * iu) < 1e-15, "up alone delivers 0.7 of Iup");
+    check(std::abs(pump.current(false, true, v, 3) + 0.9 * id) < 1e-15, "dn alone draws 0.9 of Idn");
+    check(std::abs(pump.current(true, true, v, 3) - (iu - id)) < 1e-15, "both on carry Iup - Idn");
+    check(std::abs(pump.mean(v, 3) - 0.5 * (0.7 * iu + 0.9 * id)) < 1e-15, "the linear Icp is the mean delivered current");
+    const LockPoint weak = lock_point(p, 41, 3, 1.0), full = lock_point(typical(), 41, 3, 1.0);
+    check(std::abs(weak.icp_a / full.icp_a - 0.8) < 1e-3, fmt("pump gains 0.7 and 0.9 give 0.8 of the loop's Icp (%.4f)", weak.icp_a / full.icp_a));
+}
+
 // ---- LOOP SIGN
 // With the varactor's table inverted (f falls as vtune rises, as with up and down swapped) the
 // loop runs away from a small phase error, and with the right sign it settles.
@@ -318,6 +334,9 @@ void test_reader() {
     expect_reject(replace_line(good, "osc_ldc", "osc_ldc = 1e-25 2e-25"), "6 values", "short bank list");
     expect_reject(good + "r_hold = 300\n", "given twice", "repeated key");
     expect_reject(good + "r_hld = 300\n", "unknown key", "unknown key");
+    expect_reject(replace_line(good, "pump_gain_up", "pump_gain_up = 0.2"), "pump_gain_up and pump_gain_dn", "pump gain too low");
+    expect_reject(replace_line(good, "pump_gain_dn", "pump_gain_dn = 1.5"), "pump_gain_up and pump_gain_dn", "pump gain too high");
+    expect_reject(replace_line(good, "pump_gain_dn", ""), "missing key 'pump_gain_dn'", "missing pump gain");
     expect_reject(replace_line(good, "f_ref", "f_ref ="), "has no value", "empty value");
     expect_reject(replace_line(good, "n_div", "n_div = 32.5"), "whole number", "fractional divider");
 
@@ -376,6 +395,34 @@ void test_replay_gain() {
     }
 }
 
+// A faster oscillator (f_scale above 1) moves fb earlier: the phase error falls against the
+// replay at 1, from the same first fb edge.
+void test_replay_frequency_scale() {
+    const ModelParams p = typical();
+    const LockPoint lock = lock_point(p, 41, 3, 1.0);
+    ReplayInput in;
+    in.code = 41;
+    in.c1_v = lock.vtune;
+    in.t_release = 6e-9;
+    in.ref0 = 6.5e-9;
+    in.fb0 = 6.5e-9 + 120e-12;
+    in.cycles = 40;
+    const auto base = run_replay(p, in).errors;
+    in.f_scale = 1 + 400e-6;
+    const auto fast = run_replay(p, in).errors;
+    check(std::abs(fast[0].error - base[0].error) < 1e-15, "f_scale keeps the first fb edge at fb0");
+    const double d10 = fast[10].error - base[10].error;
+    check(d10 < -5e-12 && d10 > -20e-12, fmt("400 ppm faster reads %+.2f ps after 10 cycles (want -5 to -20)", d10 * 1e12));
+    in.f_scale = 1.02;
+    bool refused = false;
+    try {
+        run_replay(p, in);
+    } catch (const InputError&) {
+        refused = true;
+    }
+    check(refused, "an f_scale 2 % off is refused");
+}
+
 // ---- SEARCH TO LOCK
 void test_search() {
     const ModelParams p = typical();
@@ -409,9 +456,11 @@ int main(int argc, char** argv) {
         test_measures();
         test_substep();
         test_static_offset();
+        test_pump_gains();
         test_gain_in_bandwidth();
         test_loop_sign();
         test_replay_gain();
+        test_replay_frequency_scale();
         test_search();
     } catch (const std::exception& e) {
         std::printf("FAIL  exception: %s\n", e.what());

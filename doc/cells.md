@@ -706,6 +706,53 @@ fb. In a bench variant at tt the alternation then read 0.22 ps after the buffer 
 fb. fb's edge also becomes faster, so the dummy must shrink to about 4 um / 2 um (with
 5.2 um / 2.6 um the skew read −4.7 ps).
 
+## Charge pump (cp)
+The pump steers two current sources, and each of them always flows. A source's pair sends it to
+the output or to a dump node, and a unity-gain amplifier holds the dump node at the output's
+voltage. A source therefore sees the same drain voltage whichever way it is steered, so no
+charge is shared when its pair switches. The amplifier only supplies the mismatch. During a
+one-sided pulse the other source runs on the 2 pF at dump (a 100 ps pulse of 240 uA moves it
+12 mV).
+
+| port | direction | connection |
+|---|---|---|
+| up, upb, dn, dnb | in | the detector's steering pairs |
+| out | out | the filter's input (cpo) |
+| sense | in | the filter's C1 top plate, for the matching loop |
+| hold | in | 1.2 V CMOS, high during calibration |
+| vmid | in | the bias cell's hold level |
+| icp0..icp2 | in | 1.2 V CMOS, static, pump current code |
+| iref | in | 30 uA from the bias cell (iref_cp) |
+| vdd, vss | supply | 1.2 V domain |
+
+Icp is (1 + icp) x 60 uA, which gives 240 uA at icp = 3. iref is sunk in a diode-connected
+NMOS under a cascode, so that the reference and every leg see the same drain voltage. The bias
+branches are not cascoded, because vcn then always starts (see doc/failures.md). The down legs
+are NMOS of 60, 60, 120 and 240 uA (L = 1 um) on one cascode, and the up legs are PMOS of the
+same currents (L = 0.5 um). Each leg is switched at its gate, to its bias or to the rail. Every
+device of a mirror has 5 um fingers, because PSP moves the current of a wider finger by up to
+30 % at the same bias.
+
+The unity-gain amplifier is an NMOS-input and a PMOS-input transconductor in parallel, so that
+its input range covers the 0.30 to 0.90 V window. A quarter-scale replica of both sources and
+their switches is always on, and its two halves meet at node r. The matching amplifier drives
+vbp, the gates of every up leg, until v(r) equals v(sense), the voltage on the filter's C1. Up
+then equals down at the output's mean level, where the down source's finite ro and the up
+source's approach to triode at the top of the window cancel. sense reads C1 and not out, so
+the matching follows the output's level and not its pulses (DR-14). Read from out directly, the
+loop made a rising out draw more up current, a negative capacitance that made the PLL ring.
+
+With hold high both pairs steer into dump, so no charge reaches out, and a transmission gate
+ties out to vmid (DR-8). The steering gates are single NAND and NOR stages of up, upb, dn, dnb
+and hold, so that both sides of each pair see one gate delay.
+
+The headroom is least at vdd = 1.14 V. out = 0.90 V leaves 0.24 V for the up source (Vdsat
+about 0.14 V) and its switch, and out = 0.30 V leaves 0.30 V for the switch, cascode and down
+source (Vdsat about 0.11 V each). At icp = 3 the cell draws 240 uA through the pump (up into
+dump and dn out of it, at rest), 30 uA in the PMOS reference, 15 uA of cascode bias, 20 uA in
+the unity-gain amplifier, 60 uA in the replica and 30 uA in the matching amplifier. That is
+about 0.5 mW at 1.2 V.
+
 ## Loop filter (lpf)
 The loop filter is third order and passive, kit rppd and cap_cmim only.
 
