@@ -740,7 +740,7 @@ def reference_edges(env, work, count):
     edge after hold."""
     a_low = decks.refbuf_low(env, work / "refbuf")
     base, _ = fits.pfd_deck(env, fits.PHASES, fits.FB_LEAD, a_low)
-    t_stop = fits.T_REF0 + 0.5e-9
+    t_stop = fits.T_REF0 + 0.8e-9     # up rises about 0.55 ns after the source edge at slow
     data = run_snapshot(env, work / "ref_snap", base, t_stop, fits.T_REF0 - 0.3e-9, 1e-12, count)
     stages = (("refbuf", ("refo", None), None, r"^xref\."),
               ("pfd", ("up", None), None, r"^xpfd\."))
