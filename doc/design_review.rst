@@ -139,7 +139,9 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        ran past its run (lock_hold 37.8 ppm, CI run of 9ecd516); taken back
      - pfd bench ``pump_offset`` at 0.30, 0.535 and 0.90 V
      - tt 13.1 / 15.2 / 13.6 ps, slow 16.3 / 17.3 / 19.5, fast 12.7 / 13.7 / 9.1 (pfd bench):
-       open, in signoff/pending under ``static_offset``
+       open, in signoff/pending under ``static_offset``. The same switching edges cost gain: in
+       steady cycles the pump delivers 0.60 to 0.69 of Iup and 0.77 to 0.81 of Idn per unit of
+       phase (model bench's fit, CI run of 571e07f), which the model now carries
    * - DR-17
      - start-up margin at slow-hot resting on a lossless coil and an ideal tail
      - margin
@@ -197,13 +199,15 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - margin
      - budgets a bench; the two-run form at every corner; faults on short rows
      - CI run's CPU and wall time a bench (README)
-     - CI took 85 minutes on 8 cores, over the 45 aimed at: the loop's 40-cycle transistor runs, the oscillator bench on the extracted bank and the pump fault's reruns of the model bench set it (README, CI's time; CI run of 5ee6a0c)
+     - CI took 97.5 minutes on 8 cores, over the 45 aimed at: the loop's 40-cycle transistor runs, the oscillator bench on the extracted bank and the pump fault's reruns of the model bench set it (README, CI's time; CI run of 571e07f, on a machine 10 to 15 % slower than for the 85 minutes of 5ee6a0c)
    * - DR-25
      - judging lock over 60 cycles fails a loop that settles late in its run
      - row
      - each settling run lasts the model's settle time for its own start, plus 60 cycles and 40 ns
      - loop bench ``settle_*_length_ns`` and ``lock_hold_ppm``
-     - met: settling runs of 277 to 311 ns; lock_hold 11.2 / 7.0 / 19.3 ppm (loop bench, CI run of 88cd4a5)
+     - met: lock_hold 7.0 / 6.2 / 15.2 ppm at tt / slow / fast (loop bench, CI run of 571e07f), with the
+       runs' hold start mended and the model's pump gain, which lengthens the runs to the loop's
+       own settling
    * - DR-26
      - model agreement blind to loop gain, dominated by the start
      - row
@@ -211,7 +215,11 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        hold release
      - measurement test with 0.75 and 1.25 times the gain (22.0 and 20.5 %); loop bench
        ``model_error_pct`` (row ``model_agreement``)
-     - 19.3 % at tt and 14.7 % at slow met; 41.4 % at fast missed, open in signoff/pending (loop bench, drawn bank extracted, CI run of 5ee6a0c; 17.3, 7.6 and 26.8 % with the bank's schematic at 88cd4a5)
+     - 10.6 % at tt and 12.1 % at fast met; 36.0 % at slow missed, open in signoff/pending (loop
+       bench, drawn bank extracted, CI run of 571e07f). The model's pump delivers the fit's
+       share of each source's current, and the replay's oscillator runs at the level's tank
+       frequency in hold. At slow the varactor's gates take up part of each vtune step for a
+       few ns, which the model's oscillator does not carry
    * - DR-27
      - a write of P during an open window hangs the search
      - lock

@@ -270,6 +270,15 @@ or an output it cannot read fails the bench.
 | logic | benches/logic.py | the logic bench around the event model (Verilator) and the Icarus reset test | failures, unreachable_flagged, reset_unknowns |
 | flow | benches/flow.py | the kit's OpenROAD flow on herzlock_ctrl (flow/) | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
 
+Every run of the herzlock level or of loop_core starts in hold with C1 at its preset (.ic) and
+C2 and vtune at vmid through hold's tie, as the model's replay starts. refbuf's input node starts
+where a running reference leaves it (decks.refbuf_low), so the reference's edges lie on a 2 ns
+grid from the first cycle. The fits' detector run holds each of seven phases for three cycles,
+and the pump's zero and the share of each source's DC current that it delivers (pump_gain_up,
+pump_gain_dn) come from the last two cycles of each. The loop bench's replay runs its oscillator
+at the level's own tank frequency in hold, read over the pre-run's last 2.5 ns
+(replay_f_offset_mhz).
+
 buf_codes and spur_table renew the two tables that buf.py and spur.py keep by corner (the code
 nearest 16 GHz, its lock point and gain). No row uses them, so CI does not run them; they are
 run by hand after each change of the oscillator.

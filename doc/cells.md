@@ -742,6 +742,12 @@ source's approach to triode at the top of the window cancel. sense reads C1 and 
 the matching follows the output's level and not its pulses (DR-14). Read from out directly, the
 loop made a rising out draw more up current, a negative capacitance that made the PLL ring.
 
+Each switching edge puts a spike of about 100 uA of the opposite sign on out, so in steady
+cycles the pump delivers less than its DC current times the phase. The fits read 0.69, 0.60
+and 0.63 of Iup and 0.77, 0.77 and 0.81 of Idn at tt, slow and fast (model bench, CI run of
+571e07f), and the loop's model carries those gains. The same edges set the pump's static
+offset (DR-16).
+
 With hold high both pairs steer into dump, so no charge reaches out, and a transmission gate
 ties out to vmid (DR-8). The steering gates are single NAND and NOR stages of up, upb, dn, dnb
 and hold, so that both sides of each pair see one gate delay.
