@@ -26,7 +26,8 @@ T_FIRST = 4e-9          # first comparison after this: the oscillator is within 
                         # final frequency after 1.5 ns and the divider's couplings settle in 1 ns
 T_PRE = T_FIRST + 3.0e-9   # pre-run in hold, to place the reference against the feedback's edges
 T_TANK = 2.5e-9            # and to read the tank's frequency in hold over its last 2.5 ns (fb's
-                           # edges there still carry the dividers' settling, 25 MHz at tt)
+                           # edges there still carry the dividers' settling: they read 25 MHz
+                           # low at tt in a `signoff sim` of this bench on 46e1670)
 CYCLES_LONG = 40        # transistor runs of the two-run form: 40 cycles for the reference
 CYCLES_SHORT = 10       # ahead, 10 for it behind (DR-19, DR-26)
 CYCLES_POWER = 20       # power over the last 20 reference cycles of the long run

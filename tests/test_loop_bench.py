@@ -97,3 +97,22 @@ def test_replay_file_garbled_or_empty_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("# nothing\n")
     with pytest.raises(measure.MeasureError):
         loop.read_replay(tmp_path / "empty.txt")
+
+
+def test_level_scale_known_answer_and_sign():
+    from benches.herz import fits
+    params = fits.read_params(ROOT / "tests/cases/model_params_tt.txt")
+    f_model = fits.model_frequency(params, 41, 0.6)
+    slow = loop.level_scale(params, 41, {"f_hold": f_model - 6.4e6, "v_hold": 0.6})
+    assert slow == pytest.approx(1 - 6.4e6 / f_model, rel=1e-12)
+    assert slow < 1 < loop.level_scale(params, 41, {"f_hold": f_model + 6.4e6, "v_hold": 0.6})
+    # read at the level's own vtune: 30 mV higher on the same frequency reads a slower scale
+    assert loop.level_scale(params, 41, {"f_hold": f_model, "v_hold": 0.63}) < 1
+
+
+def test_level_scale_refuses_a_level_far_off_the_fit():
+    from benches.herz import fits
+    params = fits.read_params(ROOT / "tests/cases/model_params_tt.txt")
+    f_model = fits.model_frequency(params, 41, 0.6)
+    with pytest.raises(measure.MeasureError, match="more than 0.5 %"):
+        loop.level_scale(params, 41, {"f_hold": f_model * 1.01, "v_hold": 0.6})

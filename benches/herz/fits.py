@@ -47,8 +47,9 @@ STEADY = 3                 # cycles a phase is held; the first of each is left o
                            # dump node and vbp still carry the last phase's charge)
 GROUPS = tuple(x * 1e-12 for x in (120, 75, 40, 10, -20, -60, -110))   # fb minus ref, aimed
 PHASES = (0.0,) + tuple(g for g in GROUPS for _ in range(STEADY))
-FB_LEAD = 60e-12           # ck1's source edge ahead of the reference's for phase 0 at tt (-13 ps
-                           # at fast), refbuf's coupling settled from the start
+FB_LEAD = 60e-12           # ck1's source edge ahead of the reference's for phase 0 at tt, with
+                           # refbuf's coupling settled (phase 0 lands at +2 ps at tt, -13 at fast
+                           # and +30 at slow: detector runs on 46e1670's cells)
 T_HOLD = 1.0e-9
 T_REF0 = 1.5e-9
 PHASE_FIT = 45e-12         # half-width of the line through the pump's zero crossing

@@ -98,7 +98,7 @@ the corner is typical unless the note names another.
 - osc_div failed at the operating point ("out of range for sqrt") | Newton's trial vtune left the table | L C held above a quarter of its value.
 - model_agreement missed at fast: 26.8 % (17.3 at tt, 7.6 at slow; CI run of 88cd4a5); at fast the transistor run's phase error goes from 126.3 to 20.0 ps in 40 cycles while the replay from the same start settles otherwise | the model's start (hold's tie, the pump's first pulses) and its gain at fast, not yet separated | open (signoff/pending); the replay starts from the transistor run's own start (its preset and first edges).
 - with the drawn bank's extraction (CI run of 5ee6a0c, against 88cd4a5 on the bank's schematic) model_agreement at fast rose from 26.8 to 41.4 % and lock_hold at slow from 7.0 to 18.7 ppm (limit 20) | the searched code at fast moved from 52 to 44, where the gain is 359 against 421 MHz/V, so the loop at fast is slower (5.7 against 7.0 MHz); in every run the transistor loop settles toward a static phase offset 20 to 30 ps larger than the model's (the settling runs at slow level out near +28 to +46 ps, the model near +7 to +22), and the slow creep of that larger offset fills the last 60 cycles | open (signoff/pending, model_agreement, static_offset); the margins of lock_hold at slow and fast (1.3 and 0.6 ppm) are the thinnest of the loop's rows.
-- the transistor runs of the two-run form held vtune 16 mV above the bias cell's vmid in hold, and the whole level ran 12.5 MHz under the fit's f(vtune) through the 40 cycles (loop bench at tt, CI run of 5ee6a0c, read back) | the decks set C1, C2 and vtune at the preset by .ic. At the operating point hold's tie then drew 54 uA from vmid, which the bias cell's regulator sourced by lowering Nout's gate. After t = 0 that current stopped, and the regulator (5 uA tail, 4 pF Miller) slewed back over tens of ns. vmid and vvar sat 17 to 21 mV high and moved for over 100 ns, and vvar moves the varactor | C1 alone starts at the preset, and hold's tie sets C2 and vtune at vmid from the operating point, as the model's replay starts. In hold vtune then reads 0.595 V at tt against vmid 0.598 V (R1's 3.6 uA through the tie), and the lead and lag runs correct alike (46.9 and 43.9 ps in 10 cycles, `signoff sim` of the loop bench at tt with these two fixes and the model as it was, against 61.6 and 28.6 ps in the CI run of 5ee6a0c).
+- the transistor runs of the two-run form held vtune 16 mV above the bias cell's vmid in hold, and the whole level ran 12.5 MHz under the fit's f(vtune) through the 40 cycles (loop bench at tt, CI run of 5ee6a0c, read back) | the decks set C1, C2 and vtune at the preset by .ic. At the operating point hold's tie then drew 54 uA from vmid, which the bias cell's regulator sourced by lowering Nout's gate. After t = 0 that current stopped, and the regulator (5 uA tail, 4 pF Miller) slewed back over tens of ns. vmid and vvar sat 17 to 21 mV high and moved for over 100 ns, and vvar moves the varactor | C1 alone starts at the preset, and hold's tie sets C2 and vtune at vmid from the operating point, as the model's replay starts. In hold vtune then reads 0.595 V at tt against vmid 0.598 V (R1's 3.6 uA through the tie), and the runs with the reference ahead and behind correct alike (46.9 and 43.9 ps in 10 cycles, `signoff sim` of the loop bench at tt with these two fixes and the model as it was, against 61.6 and 28.6 ps in the CI run of 5ee6a0c).
 - in the same runs the reference's edges at refo came 92 ps early at the start and crept back over about 60 ns, so the phase error counted against a moving reference | refbuf's input coupling (1 pF, 20 ns) started uncharged, as it did in the spur bench before | every deck with refbuf starts its input node where a running reference leaves it (decks.refbuf_low); the edges then lie within 0.5 ps of a 2 ns grid from the first cycle. The settling runs' first comparison moved from 30 ns (80 ns from vmid) to 10 ns.
 - with both fixed, model_agreement at tt rose to 41.0 % (`signoff sim` of the loop bench at tt) | the model's pump delivered Icp times the phase, while the transistor pump delivers 0.60 to 0.69 of Iup and 0.77 to 0.81 of Idn per unit of phase in steady cycles (detector fit at slow, tt and fast). Its output carries about 100 uA spikes of the opposite sign at each switching edge. The detector's up and dn widths follow the phase with a slope of 1.0, so the loss is the pump's | the detector fit holds each phase for three cycles and reads the zero and each side's gain from the steady ones, and the model's pump delivers that gain of a source on alone (pump_gain_up, pump_gain_dn). The replay's oscillator also runs at the level's own tank frequency in hold (the pre-run's last 2.5 ns), 6.9 MHz under the fit's short runs at tt. Replayed by hand against the same transistor run, the error reads 20.3 % with the gains alone and 10.6 % with both. The loop's bandwidth in the model falls to 6.4, 6.2 and 4.4 MHz at tt, slow and fast (linear mode on each corner's fit), because the pump's gain was overstated by a quarter.
 - the pump fault (the pump's reference at half width, Icp doubled) was not caught in the CI run of 571e07f: the model bench on it read 11.7, 11.3 and 8.3 MHz at tt, slow and fast, inside loop_bandwidth's 4 to 12 MHz | the fit reads the doubled pump's delivered gain, which falls as its current rises, so the bandwidth rises about 1.8 times, and the corrected bandwidth starts a quarter lower | open: the case stays as a listed miss (signoff/pending); a pump slip that a row sees directly, such as icp_r1, would catch it.
