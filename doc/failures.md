@@ -138,6 +138,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 
 - the model bench at tt stopped at its 30-minute limit in a CI run made beside other work (CI run of 2740f29) | its fit's runs waited for cores among the oscillator bench's many table runs, each job's runs taking a core in turn | runs queue for a core by priority, then arrival, the oscillator's table last (benches/herz/spice.py), and every bench's limit is at least the whole CI's time.
 - after the fix above, the loop bench's jobs still began about 18 minutes into the herzlock run (CI run of 88cd4a5, 69 minutes in all) | signoff holds eight jobs at a time in the rows' order, so the loop's three wait behind the oscillator's seven, the model's three and the spur and buffer benches' 36; with the oscillator's runs queued last, its jobs held seven of the eight job slots longest | the oscillator's runs take the cores first, and every run off the loop's critical chain is niced by 5 (not yet through a whole CI run).
+- the jitter bench stopped at slow with "up: no rising edge in the ref run to freeze" once refbuf's coupling started settled (`make jitter-plot` on 46e1670's benches) | the reference's first edge now reaches the detector later, and up rises 0.55 ns after the source edge at slow, past the snapshot's end at 0.5 ns | the reference snapshot runs to 0.8 ns after the source edge; the same bench then gave 0.556 ps at slow (571e07f's benches).
 ## oscillator drift over temperature (bias cell's vvar, varactor)
 - lock_across_temperature misses at slow: -79.1 MHz with the drawn bank's extraction and the first cut's replica (`signoff sim` of the drift bench at slow on the cells of 2667d1f; -90.8 with the bank's schematic, CI run of 88cd4a5) | the tank drifts 159 MHz between -40 and 105 C at slow (code 23 at vmid: 16.206 GHz at -40 C, 16.047 GHz at 105 C), more than the window's reach of 110 to 140 MHz a side less a bank step. The split below puts most of it in the coil's winding loss and the core, neither of which the varactor or the bias cell holds; the varactor and the first cut's vvar together drift only 10 MHz, since the replica follows the varactor's threshold | attempt 1 below; open.
 
