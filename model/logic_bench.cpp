@@ -18,7 +18,7 @@ namespace {
 constexpr unsigned kWindow = 1024;     // P at reset
 constexpr int kSettleCycles = 250;     // herzlock_ctrl's SETTLE_CYC
 constexpr int kIdleCycles = 32;        // herzlock_ctrl's IDLE
-constexpr int kOutcomeCycles = 6;      // last count to cal_done or cal_fail, with margin
+constexpr int kOutcomeCycles = kIdleCycles + 6;  // last count to cal_done (after the bank's settle) or cal_fail
 constexpr int kBiasCycles = 3;         // reset release to bias_en, two synchroniser flops and seq
 constexpr double kLockPpm = 20.0;
 constexpr int kLockTailCycles = 60;
@@ -213,6 +213,9 @@ void BenchRun::clear_after_reset() {
     outcome_check_at_ = -1;
     lock_check_due_ = false;
     lock_count_low_ = lock_count_high_ = -1;
+    band_seen_ = -1;
+    band_change_cycle_ = cycle_;
+    hold_seen_ = false;
     t_search_start_ = t_cal_done_ = t_cal_fail_ = t_locked_ = t_lol_ = -1;
     band_at_end_ = -1;
 }
@@ -285,6 +288,16 @@ void BenchRun::watch() {
     }
     if (band_at_end_ >= 0 && c.band != band_at_end_)
         fail(format("band moved from %d to %d after the calibration ended", band_at_end_, c.band));
+    // ---- BANK SETTLE BEFORE RELEASE
+    if (c.band != band_seen_) {
+        band_seen_ = c.band;
+        band_change_cycle_ = cycle_;
+    }
+    if (hold_seen_ && !c.hold && cycle_ - band_change_cycle_ < kIdleCycles)
+        fail(format("hold fell %ld cycles after the band's last change, under the bank's %d of settle",
+                    cycle_ - band_change_cycle_, kIdleCycles));
+    hold_seen_ = c.hold;
+
     if (f.locked && t_locked_ < 0) t_locked_ = time();
     if (f.lol && t_lol_ < 0) t_lol_ = time();
     if (t_lol_ >= 0 && !f.lol) fail("lol fell before reset");

@@ -204,6 +204,9 @@ private:
 
     double t_cal_done_ = -1, t_cal_fail_ = -1, t_locked_ = -1, t_lol_ = -1;
     int band_at_end_ = -1;
+    int band_seen_ = -1;               // band at the last edge
+    long band_change_cycle_ = 0;       // edge of its last change
+    bool hold_seen_ = false;           // hold at the last edge
     double peak_current_ = 0;
 
     std::vector<std::string> failures_, notes_;

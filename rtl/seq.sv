@@ -3,7 +3,7 @@
 
 module seq #(
     parameter int SETTLE_CYC = 250,    // oscillator start-up after bias_en, cycles
-    parameter int IDLE       = 32      // oscillator settle after the override code, cycles
+    parameter int IDLE       = 32      // bank settle after the final code, before hold falls
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,7 +26,7 @@ module seq #(
 
   localparam int CW = 16;
 
-  typedef enum logic [2:0] {Q_OFF, Q_SETTLE, Q_FIXED, Q_SEARCH, Q_WATCH, Q_FAIL} state_t;
+  typedef enum logic [2:0] {Q_OFF, Q_SETTLE, Q_RELEASE, Q_SEARCH, Q_WATCH, Q_FAIL} state_t;
   state_t        state;
   logic [CW-1:0] cnt;
   logic          fixed;                // override code in use
@@ -67,7 +67,7 @@ module seq #(
             if (band_override) begin
               fixed      <= 1'b1;
               fixed_code <= band_code;
-              state      <= Q_FIXED;
+              state      <= Q_RELEASE;
             end else begin
               search_start <= 1'b1;
               state        <= Q_SEARCH;
@@ -77,7 +77,9 @@ module seq #(
           end
         end
 
-        Q_FIXED: begin
+        // The loop starts only once the bank has settled on the final code: IDLE cycles after
+        // the last band change, on the search's path and the override's alike.
+        Q_RELEASE: begin
           if (cnt == CW'(IDLE)) begin
             hold       <= 1'b0;
             cal_done   <= 1'b1;
@@ -91,10 +93,8 @@ module seq #(
         // On cal_fail hold stays high: vtune stays at vmid rather than run to a rail.
         Q_SEARCH: begin
           if (search_done) begin
-            hold       <= 1'b0;
-            cal_done   <= 1'b1;
-            lock_start <= 1'b1;
-            state      <= Q_WATCH;
+            cnt   <= '0;
+            state <= Q_RELEASE;
           end else if (search_fail) begin
             cal_fail <= 1'b1;
             state    <= Q_FAIL;

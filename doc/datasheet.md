@@ -57,8 +57,10 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
   counter counts M edges of f/128 in P = 1024 clock cycles (f = 16 GHz x M / P, 15.6 MHz a
   count); a binary search over the six bits keeps the code of least error (the lower code on a
   tie). If the best error exceeds THR the search restarts once; if the target lies outside the
-  bank it ends in cal_fail, with hold left high. Then hold falls and cal_done rises.
-- **Band override.** With BAND[8] set, the sequencer skips the search and applies BAND[5:0].
+  bank it ends in cal_fail, with hold left high. Otherwise the bank gets 32 clock cycles
+  (256 ns) to settle on the chosen code, then hold falls and cal_done rises.
+- **Band override.** With BAND[8] set, the sequencer skips the search, applies BAND[5:0] and
+  releases hold after the same 32 cycles.
 - **Lock watch.** After cal_done the counter keeps counting: locked rises after K windows
   within LOCK[7:0] counts of P; a window outside it raises lol, which stays high until reset.
 
