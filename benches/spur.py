@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import loop, vco  # noqa: E402
-from benches.herz import decks, fits, measure, settle, spice, spurs  # noqa: E402
+from benches.herz import decks, fits, measure, pushing, settle, spice, spurs  # noqa: E402
 
 F_REF = 500e6
 N_DIV = 32
@@ -71,8 +71,9 @@ TABLE = {
 
 def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: float,
          max_step: float = T_MAX) -> str:
-    """loop_core in lock with osc_div, the supplies through the package, the clock dividers as
-    loads. a_start: refbuf's input node at the start, as it sits in the reference's low half."""
+    """loop_core in lock with osc_div_supplied, which follows the die's vdd and vcc with the
+    pushing in osc (Hz/V), the supplies through the package, the clock dividers as loads.
+    a_start: refbuf's input node at the start, as it sits in the reference's low half."""
     vdd, vcc = env["vdd"], env["vcc"]
     txt = (f"* spur bench, code {code} ({env['corner']}, vdd {vdd} V, vcc {vcc} V, "
            f"{env['temp']} C)\n"
@@ -80,15 +81,15 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
            ".include levels/loop_core.sp\n.include behav/osc_div.sp\n")
     txt += ("* PACKAGE: board supplies, each behind its bond wire and its ground's "
             f"({L_WIRE * 1e9:g} nH, {R_WIRE:g} ohm a wire),\n"
-            "* the IP's decoupling on the die; osc_div draws nothing, so only the bias cell's\n"
-            "* currents pass the vcc wire here\n"
+            "* the IP's decoupling on the die; osc_div_supplied draws nothing, so only the bias\n"
+            "* cell's currents pass the vcc wire here\n"
             "vvdd vddp 0 {vdd}\n"
             f"lpkd vddp vddw {2 * L_WIRE:.4g}\nrpkd vddw vdd {2 * R_WIRE:.4g}\n"
             "vvcc vccp 0 {vcc}\n"
             f"lpkc vccp vccw {2 * L_WIRE:.4g}\nrpkc vccw vcc {2 * R_WIRE:.4g}\n"
             "xdecap vdd vcc 0 decap\n"
-            "* the logic's own supply: its clock inputs load clk and cnt_clk; its current is\n"
-            "* not in this bench\n"
+            "* the logic's own supply pins: its clock inputs load clk and cnt_clk, and its\n"
+            "* current stays off vdd (doc/failures.md, spur bench)\n"
             "vvdig vdig 0 {vdd}\n")
     txt += decks.logic_bit("en", 1) + decks.logic_bit("rstb", pwl=[(0, 0), (0.3e-9, 1)])
     txt += decks.icp_bits(ICP_CODE) + decks.logic_bit("hold", 0)
@@ -99,8 +100,9 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
             "icp0 icp1 icp2 hold en vcc vdd 0 loop_core\n")
     table = " ".join(f"v{i}={v:.6g} x{i}={x:.10g}" for i, (v, x) in
                      enumerate(settle.table_slots(osc), start=1))
-    txt += (f"xosc vtune fb vdd 0 osc_div lcc={osc['osc_lc0']:.12g} fref={F_REF:.10g} "
-            f"ndiv={N_DIV} tdel=0 ph0={ph0:.10f} c3={osc['c3']:.6g}\n"
+    txt += (f"xosc vtune fb fdev vdd vcc 0 osc_div_supplied lcc={osc['osc_lc0']:.12g} "
+            f"fref={F_REF:.10g} ndiv={N_DIV} tdel=0 ph0={ph0:.10f} c3={osc['c3']:.6g}\n"
+            f"+ kvdd={osc['kvdd']:.6g} kvcc={osc['kvcc']:.6g} vdd0={vdd:.6g} vcc0={vcc:.6g}\n"
             f"+ {table}\n")
     txt += ("* LOADS: the logic clock's dividers on refo and the counter's on fb, as in the\n"
             "* herzlock and divider levels, each ending in the logic's clock input\n"
@@ -121,7 +123,7 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
             f".ic v(xcore.c1)={v_lock:.5f} v(xcore.cpo)={v_lock:.5f} v(vtune)={v_lock:.5f}\n"
             f".ic v(xcore.xpfd.yu)={vdd:.4f} v(xcore.xpfd.yd)={vdd:.4f}\n")
     txt += decks.refbuf_start("xcore.xref", a_start)
-    saves = "v(vtune) v(refo) v(fb) v(vdd) v(vcc) v(xcore.c1)"
+    saves = "v(vtune) v(refo) v(fb) v(vdd) v(vcc) v(xcore.c1) v(fdev)"
     txt += (".option method=trap\n"
             f".save {saves}\n"
             ".control\n"
@@ -211,6 +213,8 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     osc = oscillator(env, entry, work)
     code = osc["code"]
     ph0 = place(entry["t_align"])
+    push = vco.supply_pushing(env, work, code, osc["v_lock"])
+    osc["kvdd"], osc["kvcc"] = push["vdd"], push["vcc"]
 
     a_low = decks.refbuf_low(env, work / "refbuf")
     t_from = T_FIRST + (settle_cycles - 0.5) / F_REF
@@ -221,13 +225,25 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     t = data["time"]
 
     # ---- SPURS
-    # the ripple's harmonics of 125 MHz, worst side of each sideband
-    amps = spurs.ripple(t, data["v(vtune)"], F0, t_from, MEASURE_CYCLES // 4, HARMONICS)
-    sides = spurs.fm_sidebands(amps, F0, osc["kvco"], ORDERS.values())
+    # the oscillator's frequency less 16 GHz (fdev, MHz: vtune and both supplies), its harmonics
+    # of 125 MHz, worst side of each sideband; fdev is in Hz here, so the gain is 1 Hz/Hz
+    periods = MEASURE_CYCLES // 4
+    amps_f = spurs.ripple(t, data["v(fdev)"] * 1e6, F0, t_from, periods, HARMONICS)
+    sides = spurs.fm_sidebands(amps_f, F0, 1.0, ORDERS.values())
     for name, k in ORDERS.items():
         print(spice.figure(name, spurs.worst_side(*sides[k])[1]))
+    # vtune's part alone, as the bench read it before the oscillator followed the supplies
+    amps = spurs.ripple(t, data["v(vtune)"], F0, t_from, periods, HARMONICS)
+    sides = spurs.fm_sidebands(amps, F0, osc["kvco"], ORDERS.values())
+    for name in ("ref_spur_dbc", "spur_250m_dbc", "spur_125m_dbc"):
+        print(spice.figure(name.replace("_dbc", "_vtune_dbc"),
+                           spurs.worst_side(*sides[ORDERS[name]])[1]))
     for k, name in ((4, "ripple_500m_mv"), (2, "ripple_250m_mv"), (1, "ripple_125m_mv")):
         print(spice.figure(name, abs(amps[k - 1]) * 1e3))
+    for node in ("vdd", "vcc"):
+        amps_s = spurs.ripple(t, data[f"v({node})"], F0, t_from, periods, HARMONICS)
+        for k, name in ((2, "250m"), (1, "125m")):
+            print(spice.figure(f"{node}_{name}_mv", abs(amps_s[k - 1]) * 1e3))
 
     # ---- LOCK
     # phase at the detector's inputs, and how much it still moves over the window
@@ -246,6 +262,8 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     print(spice.figure("code", code))
     print(spice.figure("vtune_lock_v", osc["v_lock"]))
     print(spice.figure("kvco_mhz_per_v", osc["kvco"] / 1e6))
+    for supply in pushing.SUPPLIES:
+        print(spice.figure(f"pushing_{supply}_mhz_per_v", push[supply] / 1e6))
     print(spice.figure("osc_runs", osc["runs"]))
     print(spice.figure("lock_cpu_s", spice.cpu_seconds(log)))
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import bands, decks, measure, spice  # noqa: E402
+from benches.herz import bands, decks, measure, pushing, spice  # noqa: E402
 
 V_LO, V_HI = 0.30, 0.90
 VMID = "vmid"           # vtune held at the bias cell's vmid through the filter, as in hold
@@ -45,13 +45,15 @@ DIV16_N = "v(xdiv.d4n)"
 
 
 def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
-         shift: float = 0.0, direct: bool = False, chain: bool = False) -> str:
+         shift: float = 0.0, direct: bool = False, chain: bool = False, dvdd: float = 0.0,
+         dvcc: float = 0.0) -> str:
     """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
     (chain) or its first two cml_div2 stages.
 
     vtune is a voltage set through the lpf cell, or VMID for the bias cell's vmid as hold ties
     it. temp overrides the corner's, shift delays the divider's reset release (s) and direct
-    sets vtune with no filter."""
+    sets vtune with no filter. dvdd and dvcc move the supplies from the corner's (V); the
+    bench's logic levels follow vdd, as the logic that drives them runs from it."""
     # The hold switch carries no DC current, so its drop is left out. Without chain, the first
     # two stages are what the tank and the first stage see of the divider, and the bias cell's
     # other divider outputs go into their stages' input diodes.
@@ -75,7 +77,9 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
         txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in\n"
                 "* the loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node\n"
                 f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune c1 0 lpf\n")
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
+    # hold low, as in lock: the tail filter's fast-start switch open
+    txt += decks.logic_bit("tailhold", 0)
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold vcc vdd 0 vco\n"
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     if chain:
         t_r = 0.3e-9 + shift
@@ -91,7 +95,9 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
         saves = "v(tp) v(tn) v(vmid)"
         lets = ""
         cols = "tank vmid_v"
-    vcc = env["vcc"]
+    if dvdd or dvcc:
+        txt = supplies_moved(txt, dvdd, dvcc)
+    vcc = env["vcc"] + dvcc
     txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
     # gmin 1e-9 S (1e-12 by default): the operating point of the oscillator level failed at fast,
     # 105 C, with vtune at 0.90 V at 1e-12, and with the filter in vtune's path at 1e-10
@@ -112,16 +118,17 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
 
 def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
-                direct: bool = False, critical: bool = False, prio: int = 1) -> dict:
+                direct: bool = False, critical: bool = False, prio: int = 1,
+                dvdd: float = 0.0, dvcc: float = 0.0) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS and, with chain, whether the CML chain
-    divides by 16 over its last whole period. vtune as in deck(), nice, critical and prio as in
-    spice.run."""
+    divides by 16 over its last whole period. vtune, dvdd and dvcc as in deck(), nice, critical
+    and prio as in spice.run."""
     # nice is 0 by default, because signoff holds the oscillator's jobs in its slots and a
     # niced bench there would keep the rest waiting.
     t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
-        spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain), folder,
-                  ["wave.txt"], nice=nice, critical=critical, prio=prio)
+        spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain, dvdd=dvdd,
+                       dvcc=dvcc), folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -132,7 +139,8 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
         t_stop += 5e-12
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later\n")
-        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain),
+        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain,
+                       dvdd=dvdd, dvcc=dvcc),
                   folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
@@ -142,6 +150,33 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
     if chain:
         out["div_ok"] = divides_by(t, tank, data["div16"], 16, t_stop - 2.0e-9)
     return out
+
+
+def supplies_moved(txt: str, dvdd: float, dvcc: float) -> str:
+    """The deck with every {vdd} and {vcc} of its own lines (the supplies and the logic levels)
+    moved by dvdd and dvcc (V); the corner's header and cells are included files and keep
+    theirs."""
+    for name, delta in (("vdd", dvdd), ("vcc", dvcc)):
+        if f"v{name} {name} 0 {{{name}}}\n" not in txt:
+            raise measure.MeasureError(f"the deck has no {name} source to move")
+        if delta:
+            txt = txt.replace(f"{{{name}}}", f"{{{name}{delta:+.4f}}}")
+    return txt
+
+
+def supply_pushing(env: dict, work: Path, code: int, vtune: float,
+                   prio: int = 1) -> dict[str, float]:
+    """df/dvdd and df/dvcc (Hz/V) at band `code` with vtune held at `vtune` (V) through the
+    filter from a fixed source, as the loop's filter holds it at a spur's offset: four runs,
+    each supply moved by pushing.STEP either side of the corner's (pushing.measure)."""
+    t_stop = pushing.run_length(env["temp"])
+
+    def one(supply: str, offset: float) -> float:
+        folder = work / f"push_c{code:02d}_{supply}_{offset * 1e3:+.0f}mv"
+        return measure_run(env, folder, code, round(vtune, 4), t_stop=t_stop, prio=prio,
+                           **{f"d{supply}": offset})["f"]
+
+    return pushing.measure(one)
 
 
 def run_length(env: dict, temp: float | None = None) -> float:
@@ -244,6 +279,13 @@ def main() -> int:
                      "vtune_lock_v"):
             print(spice.figure(name, gain[name]))
     print(spice.figure("vmid_v", vmid))
+
+    # ---- PUSHING
+    # at the code nearest 16 GHz, vtune at vmid's value from a fixed source: the bias cell's
+    # vmid follows the supplies itself, while in lock the filter holds vtune
+    push = supply_pushing(env, work, fig["code_16g"], vmid, prio=bulk)
+    for supply in pushing.SUPPLIES:
+        print(spice.figure(f"pushing_{supply}_mhz_per_v", push[supply] / 1e6))
     spice.print_cost(t0, cpu0)
     return 0
 

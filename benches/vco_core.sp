@@ -5,6 +5,9 @@ vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
 ven en 0 dc {vdd}
+* hold high as at start-up: the tail filter's fast-start switch closed
+vhold holdr 0 dc {vdd}
+xrhold holdr hold 0 rppd w=0.5u l=3.85u b=0
 
 * ---- BAND CODE
 vb0 b0 0 dc {vdd*(floor(code/1)-2*floor(code/2))}
@@ -26,7 +29,7 @@ roff itail 0 {1 / (ion * 1e-12 + (1 - ion))}   ; ion = 0 shorts the core's refer
 
 * ---- OSCILLATOR
 vtune vtune 0 dc {vt}
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail vcc vdd 0 vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail hold vcc vdd 0 vco
 
 * ---- LOADS
 xdiv tp tn dop don idiv0 vccl 0 cml_div2

@@ -9,6 +9,14 @@ xrd1 vvar lv2 vss rppd w=0.4u l=22u b=4     ; 72 kohm, lv2 = 0.88 vvar
 xrd2 lv2 lv3 vss rppd w=0.4u l=22u b=4      ; 72 kohm, lv3 = 0.76 vvar
 xrd3 lv3 lv4 vss rppd w=0.4u l=22u b=4      ; 72 kohm, lv4 = 0.64 vvar
 xrd4 lv4 vss vss rppd w=0.4u l=60u b=9      ; 384 kohm foot, 600 kohm in all for the 2 uA allowed from vvar
+
+* ---- DECOUPLING
+* A vtune step couples onto the gates, and their charge went back through the 20 kohm into the
+* bare taps, which held part of the step back for 10 ns and more.
+xdv vvar vss cap_cmim w=51.6u l=51.6u       ; 4 pF: xs1's 50 fF of gate moves vvar by about 1 % of a vtune step, and with the replica's diode it filters vvar's noise
+xd2 lv2 vss cap_cmim w=12.9u l=12.9u        ; 0.25 pF: xs2's 10 fF of gate moves lv2 by 3 % of the step, back over its 63 kohm in about 20 ns
+xd3 lv3 vss cap_cmim w=18.3u l=18.3u        ; 0.5 pF: 3 % for xs3's 20 fF, about 60 ns over 109 kohm
+xd4 lv4 vss cap_cmim w=18.3u l=18.3u        ; 0.5 pF: 3 % for xs4's 20 fF, about 80 ns over 138 kohm; four times as much would leave the divider 10 to 20 mV short 2 us after vvar rises
 .ends varactor
 
 * ---- ONE SECTION

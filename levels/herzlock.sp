@@ -2,7 +2,7 @@
 + vcc vdd vss
 xcore ref refo fb vtune vmid vvar ivco idiv0 idiv1 idiv2 idiv3 ibuf icml icp0 icp1 icp2 hold en
 + vcc vdd vss loop_core
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd vss vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold vcc vdd vss vco
 xbuf tp tn op on ibuf vcc vss outbuf
 xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd vss divider
 

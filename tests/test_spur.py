@@ -83,6 +83,20 @@ def test_two_harmonics_match_the_bessel_expansion_on_each_side():
     assert abs(sides[1][0] - sides[1][1]) > 1.0
 
 
+def test_frequency_ripple_at_unit_gain_reads_as_vtune_ripple_at_its_gain():
+    # the spur bench reads the oscillator's frequency (Hz) with a gain of 1 Hz/Hz
+    parts = [(2e-3, F0, 0.3), (1e-3, 2 * F0, 1.1), (0.5e-3, 500e6, 2.0)]
+    t, v = waveform(parts)
+    amps = spurs.ripple(t, v, F0, 8e-9, 2, 24)
+    amps_hz = spurs.ripple(t, KVCO * v, F0, 8e-9, 2, 24)
+    in_volts = spurs.fm_sidebands(amps, F0, KVCO, [1, 2, 4])
+    in_hertz = spurs.fm_sidebands(amps_hz, F0, 1.0, [1, 2, 4])
+    for k in (1, 2, 4):
+        assert in_hertz[k] == pytest.approx(in_volts[k], abs=1e-6)
+    # 2 mV at 125 MHz on 460 MHz/V
+    assert in_hertz[1][0] == pytest.approx(spurs.narrowband_dbc(KVCO, 2e-3, F0), abs=0.3)
+
+
 # ---- WORST OF THE TWO SIDES, BOTH ORDERS
 
 def test_worst_side_either_order():

@@ -517,7 +517,9 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
             "xmcpref iref iref 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
     txt += f"vvt vtin 0 {vtune:.4f}\n"
     txt += instance(env, "xlpf", "lpf", {"in": "vtin", "out": "vtune", "c1": "n1", "vss": "0"})
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco vcc vdd 0 vco\n"
+    # hold low, as in lock: the tail filter's fast-start switch open
+    txt += decks.logic_bit("tailhold", 0)
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold vcc vdd 0 vco\n"
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     names = {"tank": "v(tp)-v(tn)", "vmid_v": "v(vmid)"}
     saves = "v(tp) v(tn) v(vmid)"
