@@ -50,6 +50,7 @@ xc1b ch 0 cap_cmim w=134.2u l=134.2u
 
 * varactor bias load and pump leakage
 ivar vvar 0 pwl(0 0 6.5u 0 6.51u 2u)
+xcvar vvar 0 cap_cmim w=51.6u l=51.6u   ; the varactor cell's 4 pF on vvar
 ilk 0 vmid pwl(0 0 8.5u 0 8.51u 5u 9.2u 5u 9.21u -5u)
 
 * R1 of the filter, measured at the corner
