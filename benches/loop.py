@@ -350,8 +350,13 @@ def bench_model(env: dict, work: Path) -> int:
         print(spice.figure(name, need(report, name)[0]))
     if env["corner"] == "slow":
         # jitter at slow alone: an estimate from simulated sensitivities and device noise
-        noise = jitter.jitter(env, params, int(need(report, "code")[0]), work / "jitter")
+        code = int(need(report, "code")[0])
+        result = jitter.estimate(env, params, code, work / "jitter")
+        noise = dict(result["figures"])
         noise["jitter_core_min"] = noise.pop("cpu_core_min")
+        # the tail's conversion checked against a tone in transients (DR-28)
+        noise.update(jitter.tail_check(env, params, code, work / "jitter" / "tail",
+                                       result["cycle"]))
         for name, val in noise.items():
             print(spice.figure(name, val))
     return 0

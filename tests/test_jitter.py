@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.herz import fits, jitter
+from benches.herz import fits, jitter, spurs
 from benches.herz.measure import MeasureError
 
 PERIOD = 62.5e-12
@@ -212,3 +212,83 @@ def test_nodes_driven_by_sources_are_not_frozen():
     deck = "vvcc vcc 0 1.5\nvm x y 0\nr1 a b 1k\n"
     held = jitter.held_nodes(deck)
     assert {"vcc", "y"} <= held and "x" not in held and "a" not in held
+
+
+# ---- TAIL CONVERSION CHECK
+
+F0 = 16.0e9
+T_ON = 1.5e-9
+
+
+def fm_crossings(dev, f_tone, t_end, duty_shift=0.2e-12):
+    """Rising and falling zero crossings of a carrier at F0 whose frequency moves by
+    dev sin(2 pi f_tone (t - T_ON)) from T_ON on."""
+    def psi(t):
+        x = np.maximum(t - T_ON, 0.0)
+        return dev / f_tone * (1 - np.cos(2 * math.pi * f_tone * x))
+
+    n = np.arange(2, int(2 * F0 * t_end))
+    t = n / (2 * F0)
+    for _ in range(6):
+        t = (n * math.pi - psi(t)) / (2 * math.pi * F0)
+    t = t + np.where(n % 2 == 1, duty_shift, 0.0)
+    return t[n % 2 == 0], t[n % 2 == 1]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tone_deviation_of_a_known_fm_signal(sign):
+    f_tone, dev = 20e6, sign * 2e5                 # modulation index 0.01 rad
+    t_from = T_ON + 5e-9
+    t_to = t_from + 1 / f_tone
+    rise, fall = fm_crossings(dev, f_tone, t_to + 0.2e-9)
+    d, sigma = jitter.tone_deviation(rise, fall, f_tone, T_ON, t_from, t_to)
+    # df = dev sin(theta) = Re(-j dev exp(j theta))
+    assert d == pytest.approx(-1j * dev, abs=0.01 * abs(dev))
+    assert sigma < 0.001 * abs(dev)
+    lower, upper = spurs.fm_sidebands([d], f_tone, 1.0, [1])[1]
+    want = 20 * math.log10(0.01 / 2)
+    assert lower == pytest.approx(want, abs=0.1)
+    assert upper == pytest.approx(want, abs=0.1)
+    assert (1j * d).real * sign > 0
+
+
+def test_tone_deviation_without_a_tone_is_small():
+    f_tone = 20e6
+    t_from = T_ON + 5e-9
+    rise, fall = fm_crossings(0.0, f_tone, t_from + 1 / f_tone + 0.2e-9)
+    d, _ = jitter.tone_deviation(rise, fall, f_tone, T_ON, t_from, t_from + 1 / f_tone)
+    assert abs(d) < 1.0
+
+
+def test_tone_deviation_refuses_garbled_crossings():
+    f_tone = 20e6
+    t_from = T_ON + 5e-9
+    t_to = t_from + 1 / f_tone
+    rise, fall = fm_crossings(1e5, f_tone, t_to + 0.2e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        bad = rise.copy()
+        bad[100] = np.nan
+        jitter.tone_deviation(bad, fall, f_tone, T_ON, t_from, t_to)
+    with pytest.raises(MeasureError, match="where 40 are needed"):
+        jitter.tone_deviation(rise[:3], fall[:3], f_tone, T_ON, rise[0], rise[0] + 1 / f_tone)
+    with pytest.raises(MeasureError, match="do not alternate"):
+        jitter.tone_deviation(np.delete(rise, 300), fall, f_tone, T_ON, t_from, t_to)
+    with pytest.raises(MeasureError, match="window's ends"):
+        jitter.tone_deviation(rise, fall, f_tone, T_ON, t_from, t_to + 10e-9)
+    with pytest.raises(MeasureError, match="shorter"):
+        jitter.tone_deviation(rise, fall, f_tone, T_ON, t_from, t_from + 0.5 / f_tone)
+
+
+def test_tone_prediction_takes_the_common_mode_sign():
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    cycle = {"isf": {"coef": np.array([0, 0, 0, 0, 2e12, 0, 0, 0, 0], dtype=complex)}}
+    half = np.where(np.arange(k) < k // 2, 1.0, -1.0)
+    where = {"phases": phases, "signs": np.ones(k), "transfer": -0.5 * np.ones(k)}
+    pred = jitter.tone_prediction(cycle, where, 4e-6)
+    # constant sensitivity 2e12 rad/C, 0.5 of the tone in the tank: 2e12 * 2e-6 / (2 pi) Hz
+    want = 2e12 * 2e-6 / (2 * math.pi)
+    assert pred["estimate"] == pytest.approx(-1j * want, rel=1e-9)
+    assert pred["linear"] == pytest.approx(1j * want, rel=1e-9)
+    pred = jitter.tone_prediction(cycle, dict(where, signs=half), 4e-6)
+    assert abs(pred["estimate"]) < 1e-9 * want

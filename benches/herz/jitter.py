@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches import vco  # noqa: E402
-from benches.herz import decks, fits, measure, spice  # noqa: E402
+from benches.herz import decks, fits, measure, spice, spurs  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
 F_REF = fits.F_REF
@@ -52,10 +52,10 @@ EDGE_SWEEP = (1e5, 1e11, 5)  # .noise of the edge stages: start, stop, points a 
 # the sign of their transfer as the pair switches. .noise gives magnitudes only, so these take
 # the sign of the pair's base voltage difference at the bias point. Every other device keeps
 # one sign over the cycle.
-COMMON_MODE = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrr|xrf|xcf|xrv1|xrv2|xqd|xcvb)\.|^xbias\.")
+COMMON_MODE = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret|xrv1|xrv2|xqd|xcvb)\.|^xbias\.")
 
 OSC_SOURCES = (
-    ("osc_tail", re.compile(r"^xvco\.xcore\.(xqt|xqr|xrr|xrf|xcf)\.")),
+    ("osc_tail", re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret)\.")),
     ("osc_pair", re.compile(r"^xvco\.xcore\.")),
     ("osc_tank", re.compile(r"^xvco\.")),
     ("osc_loads", re.compile(r"^(xbuf|xd1|xd2|xcload_p|xcload_n|xqidiv2|xqidiv3|xqicml)\.")),
@@ -570,11 +570,10 @@ def tank_referred(folder: Path, kind: str):
     return freq, {name: (w + fl) / mag2 for name, (w, fl) in devices.items()}
 
 
-def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_guess: float,
-               count) -> dict:
-    """The oscillator's free-running phase noise by source (rad^2/Hz on the grid): each
-    device through the tank's impulse sensitivity function, and the varactor's gate level
-    through the oscillator's gain (varactor_bias)."""
+def oscillator_cycle(env, work: Path, code: int, vtune: float, period_guess: float,
+                     count) -> dict:
+    """The impulse sensitivity run and one saved cycle of the settled oscillator, with the
+    bias points' times and phases in it and the common-mode sign at each."""
     step = period_guess / STEPS
     t_snap = T_SETTLE + period_guess * 1.3
     base = vco.deck(env, code, vtune, t_snap)
@@ -582,18 +581,37 @@ def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_gue
             lambda: run_snapshot(env, work / "osc_snap", base, t_snap, T_SETTLE - period_guess,
                                  step, count)]
     isf, snap = spice.run_many(jobs, workers=2)
+    cycle = bias_points(snap, BIAS_POINTS)
+    cycle.update({"isf": isf, "snap": snap, "circuit": circuit_of(base, ".ic "), "code": code,
+                  "vtune": vtune})
+    return cycle
+
+
+def bias_points(snap: dict, points: int) -> dict:
+    """Times and phases of `points` bias points over the saved run's last whole tank cycle,
+    from its rising crossing, and the sign of the pair's base voltage difference at each."""
     tank = snap["v(tp)"] - snap["v(tn)"]
     rises = measure.crossings(snap["time"], tank, 0.0, "rise")
     if len(rises) < 2:
         raise MeasureError("the snapshot run holds no whole tank cycle")
     t0, period = rises[-2], rises[-1] - rises[-2]
-    times = t0 + np.arange(BIAS_POINTS) * period / BIAS_POINTS
-    phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = t0 + np.arange(points) * period / points
+    phases = 2 * math.pi * np.arange(points) / points
     imbalance = snap["v(xvco.xcore.b1)"] - snap["v(xvco.xcore.b2)"]
     signs = np.where(np.interp(times, snap["time"], imbalance) >= 0, 1.0, -1.0)
-    circuit = circuit_of(base, ".ic ")
+    return {"times": times, "phases": phases, "signs": signs, "period": period}
+
+
+def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_guess: float,
+               count) -> dict:
+    """The oscillator's free-running phase noise by source (rad^2/Hz on the grid): each
+    device through the tank's impulse sensitivity function, and the varactor's gate level
+    through the oscillator's gain (varactor_bias)."""
+    cycle = oscillator_cycle(env, work, code, vtune, period_guess, count)
+    isf, snap, times, phases, signs, circuit = (cycle[k] for k in (
+        "isf", "snap", "times", "phases", "signs", "circuit"))
     held = held_nodes(circuit)
-    f0 = 1 / period
+    f0 = 1 / cycle["period"]
 
     def point(k):
         folder = work / f"osc_point{k:02d}"
@@ -626,7 +644,7 @@ def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_gue
     kept = [w + fl for name, (w, fl) in gate.items() if not OSC_LEFT_OUT.search(name)]
     sources["varactor_bias"] = (kvco / grid) ** 2 * loglog_interp(gate_f, sum(kept), grid)
     return {"grid": grid, "sources": sources, "isf": isf, "f0": f0,
-            "isf_rms": float(np.sqrt(np.mean(sens ** 2)))}
+            "isf_rms": float(np.sqrt(np.mean(sens ** 2))), "cycle": cycle}
 
 
 def pump_deck(env: dict, v_lock: float, on: bool) -> str:
@@ -756,7 +774,10 @@ def child_cpu() -> float:
 # ---- ESTIMATE
 
 def estimate(env: dict, params: dict, code: int, work) -> dict:
-    """Every source's phase noise at the output (rad^2/Hz on the grid) and the figures."""
+    """Every source's phase noise at the output (rad^2/Hz on the grid) and the figures:
+    integrated jitter (ps, 100 kHz to 100 MHz) with each source's share (%) and own jitter
+    (ps), and the children's CPU in core-minutes (cpu_core_min). The oscillator's saved cycle
+    and impulse sensitivity come back as cycle, for the tail check."""
     work = Path(work)
     cpu0 = child_cpu()
     count = Counter()
@@ -807,14 +828,199 @@ def estimate(env: dict, params: dict, code: int, work) -> dict:
     free_sources.update({src: (lock["kvco"] / grid) ** 2 * loglog_interp(f_base, s, grid)
                          for src, s in vtune_noise.items()})
     return {"figures": figs, "grid": grid, "output": out, "free": free_sources,
-            "isf": osc["isf"]}
+            "isf": osc["isf"], "cycle": osc["cycle"]}
 
 
-def jitter(env: dict, params: dict, code: int, work) -> dict:
-    """Integrated jitter (ps, 100 kHz to 100 MHz) at the output, estimated from simulated
-    sensitivities and device noise, with each source's share (%) and own jitter (ps), and the
-    children's CPU in core-minutes (cpu_core_min)."""
-    return estimate(env, params, code, work)["figures"]
+# ---- TAIL CONVERSION CHECK
+# A tone of current from the pair's common emitters (the tail's collector) to ground, in
+# oscillator transients, read as FM and set against what the estimate's own machinery predicts
+# for the same current. 4 uA is 0.1 % of the tail, so the pair stays small-signal, and its
+# sidebands at 20 MHz (near -44 dBc at slow) stay far above the runs' numerical phase error.
+# Two runs of opposite tone sign are taken, and their odd part, because the settling after the
+# start leaks into one run's fit at about -15 dB of the tone.
+TAIL_NODE = "xvco.xcore.e"
+TONE_A = 4e-6
+TONE_HZ = 20e6
+TONE_STEPS = 50            # time steps a cycle, as for frequency
+TONE_SKIP = 5e-9           # after the tone starts, before the fit (the bias nodes settle)
+TONE_PERIODS = 1           # tone periods fitted
+TONE_FLOOR = 10.0          # the odd part of the deviation over its standard error, at least
+
+
+def tone_deviation(t_rise, t_fall, f_tone: float, t_on: float, t_from: float,
+                   t_to: float) -> tuple[complex, float]:
+    """Frequency deviation of an oscillator at the tone, from its zero crossings in
+    [t_from, t_to]: the complex amplitude d (Hz) of df(t) = Re(d exp(j 2 pi f_tone (t - t_on)))
+    and its standard error (Hz). The crossings are fitted by one line through the half cycles,
+    an offset between rising and falling ones, and a sinusoid at f_tone for the timing
+    deviation, which is -phase / (2 pi f0)."""
+    t_rise = np.asarray(t_rise, dtype=float)
+    t_fall = np.asarray(t_fall, dtype=float)
+    if t_rise.ndim != 1 or t_fall.ndim != 1:
+        raise MeasureError("crossing times must be one-dimensional")
+    if not (np.all(np.isfinite(t_rise)) and np.all(np.isfinite(t_fall))):
+        raise MeasureError("a crossing time is not finite")
+    if not (f_tone > 0 and math.isfinite(f_tone)):
+        raise MeasureError(f"tone frequency {f_tone!r} is not positive")
+    if not t_to - t_from >= 0.9 * TONE_PERIODS / f_tone:
+        raise MeasureError("the fitted window is shorter than the tone's periods")
+    times = np.concatenate([t_rise, t_fall])
+    fall = np.concatenate([np.zeros(len(t_rise)), np.ones(len(t_fall))])
+    pick = (times >= t_from) & (times <= t_to)
+    times, fall = times[pick], fall[pick]
+    order = np.argsort(times)
+    times, fall = times[order], fall[order]
+    if len(times) < 40:
+        raise MeasureError(f"{len(times)} tank crossings in the window, where 40 are needed")
+    if np.any(np.diff(fall) == 0):
+        raise MeasureError("the tank's rising and falling crossings do not alternate")
+    if times[0] - t_from > 0.05 * (t_to - t_from) or t_to - times[-1] > 0.05 * (t_to - t_from):
+        raise MeasureError("the crossings do not reach the window's ends")
+    theta = 2 * math.pi * f_tone * (times - t_on)
+    index = np.arange(len(times), dtype=float)
+    a = np.stack([np.ones_like(index), index, fall, np.cos(theta), np.sin(theta)], axis=1)
+    coef, *_ = np.linalg.lstsq(a, times, rcond=None)
+    resid = times - a @ coef
+    f0 = 1 / (2 * coef[1])
+    # timing deviation Re(e exp(j theta)), e = p - j q; phase -2 pi f0 e; df = j f_tone phase
+    e = coef[3] - 1j * coef[4]
+    d = -1j * 2 * math.pi * f0 * f_tone * e
+    cov = np.linalg.pinv(a.T @ a) * float(np.sum(resid ** 2)) / max(len(times) - 5, 1)
+    sigma = 2 * math.pi * f0 * f_tone * math.sqrt(max(cov[3, 3] + cov[4, 4], 0.0))
+    return complex(d), sigma
+
+
+def tone_deck(env: dict, code: int, vtune: float, period: float, amplitude: float) -> str:
+    step = period / TONE_STEPS
+    t_stop = T_SETTLE + TONE_SKIP + TONE_PERIODS / TONE_HZ + 2 * period
+    base = vco.deck(env, code, vtune, t_stop)
+    deck = circuit_of(base, ".ic ") + (
+        "* test source: a tone of current from the tail's collector to ground, from T_SETTLE\n"
+        f"itone {TAIL_NODE} 0 SIN(0 {amplitude:.6g} {TONE_HZ:.6g} {T_SETTLE:.6g})\n")
+    deck += base[base.index(".ic "):base.index(".option")]
+    deck += (".option method=trap klu gmin=1e-9\n"
+             ".save v(tp) v(tn)\n"
+             ".control\n"
+             f"tran {step:.6g} {t_stop:.6g} {T_SETTLE:.6g} {step:.6g}\n"
+             "let tank = v(tp)-v(tn)\n"
+             "set wr_singlescale\nset wr_vecnames\n"
+             "wrdata tone.txt tank\n"
+             "rusage time totiter\nquit\n.endc\n.end\n")
+    return deck
+
+
+def tone_point_deck(circuit: str, voltages: dict) -> str:
+    """AC runs at the tone at one bias point: the tank's impedance (izt), then the tone's
+    source at the tail's collector alone."""
+    freqs = f"lin 3 {TONE_HZ:.6g} {2 * TONE_HZ:.6g}"    # lin 2 gives one point in ngspice 45
+    zcols = {"fr": "real(frequency)", "zre": "real(v(tp)-v(tn))", "zim": "imag(v(tp)-v(tn))"}
+    return frozen_deck(circuit, voltages) + (
+        "izt tn tp dc 0 ac 1\n"
+        f"itone {TAIL_NODE} 0 dc 0 ac 0\n"
+        ".option gmin=1e-9\n"
+        ".control\n"
+        "op\n"
+        f"ac {freqs}\n" + fits.write_block(zcols, "ztone.txt") +
+        "alter izt acmag = 0\nalter itone acmag = 1\n"
+        f"ac {freqs}\n" + fits.write_block(zcols, "htone.txt") +
+        "quit\n.endc\n.end\n")
+
+
+def tone_transfers(cycle: dict, work: Path, points: int = BIAS_POINTS) -> dict:
+    """The tone's differential current into tp (A per A, complex) at each of `points` bias
+    points of the saved cycle, as tank_referred refers a device: v(tp,tn) over the tank's
+    impedance at the tone."""
+    circuit = cycle["circuit"]
+    held = held_nodes(circuit)
+    where = bias_points(cycle["snap"], points)
+
+    def point(k):
+        folder = work / f"tone_point{k:02d}"
+        spice.run(tone_point_deck(circuit, snapshot(cycle["snap"], where["times"][k], held)),
+                  folder, ["ztone.txt", "htone.txt"])
+        z = fits.read_columns(folder / "ztone.txt")
+        h = fits.read_columns(folder / "htone.txt")
+        if abs(z["fr"][0] / TONE_HZ - 1) > 1e-6 or abs(h["fr"][0] / TONE_HZ - 1) > 1e-6:
+            raise MeasureError(f"{folder}: the AC runs are not at the tone")
+        zt = complex(z["zre"][0], z["zim"][0])
+        if zt == 0:
+            raise MeasureError(f"{folder}: the tank's impedance is zero")
+        return complex(h["zre"][0], h["zim"][0]) / zt
+
+    where["transfer"] = np.array(spice.run_many([lambda k=k: point(k) for k in range(points)]))
+    return where
+
+
+def tone_prediction(cycle: dict, where: dict, amplitude: float) -> dict:
+    """Frequency deviation (Hz, complex as in tone_deviation, the tone Re(-j A exp(j theta)))
+    that the estimate gives the tone: the baseband term of oscillator_phase_noise, the mean of
+    the impulse sensitivity times the tank-referred current over the bias points, with the
+    common-mode sign (estimate) or with the AC run's own sign (linear). A tone at f_tone alone
+    has nothing at n f0 +- f_tone, so the harmonic terms add nothing."""
+    sens = fourier_eval(cycle["isf"]["coef"], where["phases"])
+    g_est = float(np.mean(sens * where["signs"] * np.abs(where["transfer"])))
+    g_lin = complex(np.mean(sens * where["transfer"]))
+    tone = -1j * amplitude
+    return {"estimate": g_est * tone / (2 * math.pi), "linear": g_lin * tone / (2 * math.pi)}
+
+
+def tail_conversion(env: dict, work: Path, cycle: dict, period: float) -> dict:
+    """Figures of the tail check: the tone's FM sidebands (dBc) measured in two transients of
+    opposite tone sign (their odd part), the estimate's prediction, their difference (dB), and
+    the pushing (MHz/mA) each implies."""
+    work = Path(work)
+    code, vtune = cycle["code"], cycle["vtune"]
+    t_from = T_SETTLE + TONE_SKIP
+    t_to = t_from + TONE_PERIODS / TONE_HZ
+
+    def transient(sign):
+        folder = work / f"tone_{'plus' if sign > 0 else 'minus'}"
+        spice.run(tone_deck(env, code, vtune, period, sign * TONE_A), folder, ["tone.txt"])
+        data = measure.read_wrdata(folder / "tone.txt")
+        rise = measure.crossings(data["time"], data["tank"], 0.0, "rise")
+        fall = measure.crossings(data["time"], data["tank"], 0.0, "fall")
+        return tone_deviation(rise, fall, TONE_HZ, T_SETTLE, t_from, t_to)
+
+    cpu0 = child_cpu()
+    plus, minus = spice.run_many([lambda: transient(1), lambda: transient(-1)], workers=2)
+    odd = (plus[0] - minus[0]) / 2
+    even = (plus[0] + minus[0]) / 2
+    sigma = math.hypot(plus[1], minus[1]) / 2
+    if not abs(odd) >= TONE_FLOOR * sigma:
+        raise MeasureError(f"the tone's deviation ({abs(odd):.4g} Hz) is not {TONE_FLOOR:g} "
+                           f"times its standard error ({sigma:.3g} Hz)")
+    tran_cpu = child_cpu() - cpu0
+
+    where = tone_transfers(cycle, work)
+    pred = tone_prediction(cycle, where, TONE_A)
+    measured = spurs.worst_side(*spurs.fm_sidebands([odd], TONE_HZ, 1.0, [1])[1])[1]
+    predicted = spurs.worst_side(*spurs.fm_sidebands([abs(pred["estimate"])], TONE_HZ, 1.0,
+                                                     [1])[1])[1]
+    linear = spurs.worst_side(*spurs.fm_sidebands([abs(pred["linear"])], TONE_HZ, 1.0,
+                                                  [1])[1])[1]
+    per_ma = 1e-6 / (1e3 * TONE_A)         # Hz per amplitude -> MHz/mA
+    return {"tail_measured_dbc": measured,
+            "tail_predicted_dbc": predicted,
+            "tail_check_db": measured - predicted,
+            "tail_linear_dbc": linear,
+            "tail_pushing_mhz_per_ma": (1j * odd).real * per_ma,
+            "tail_pushing_quad_mhz_per_ma": (1j * odd).imag * per_ma,
+            "tail_pushing_lin_mhz_per_ma": (1j * pred["linear"]).real * per_ma,
+            "tail_even_db": 20 * math.log10(max(abs(even), 1e-300) / abs(odd)),
+            "tail_tone_core_min": tran_cpu / 60}
+
+
+def tail_check(env: dict, params: dict, code: int, work, cycle: dict | None = None) -> dict:
+    """The tail check at the estimate's code and lock vtune, on the estimate's own impulse
+    sensitivity and saved cycle when given (else run here)."""
+    work = Path(work)
+    lock = loop_point(params, code)
+    period = 1 / fits.model_frequency(params, code, lock["vtune"])
+    if cycle is None:
+        cycle = oscillator_cycle(env, work, code, lock["vtune"], period, Counter())
+    elif cycle["code"] != code or cycle["vtune"] != lock["vtune"]:
+        raise MeasureError("the estimate's cycle was run at another code or vtune")
+    return tail_conversion(env, work, cycle, period)
 
 
 # ---- PLOT
@@ -851,6 +1057,8 @@ def plot(result: dict, path: Path, title: str) -> None:
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", type=Path, help="write the phase noise by source to this PNG")
+    parser.add_argument("--tail-check", action="store_true",
+                        help="the fits and the tail check alone, without the estimate")
     args = parser.parse_args()
     env = spice.environment()
     work = Path(env["dir"])
@@ -859,14 +1067,25 @@ def main() -> int:
     params = fits.fit_all(env, work / "fit", report=report)
     fit_cpu = child_cpu() - cpu0
     code = int(report["code"])
+    if args.tail_check:
+        figs = tail_check(env, params, code, work / "jitter" / "tail")
+        for name, val in figs.items():
+            print(spice.figure(name, val))
+        print(spice.figure("fit_core_min", fit_cpu / 60))
+        print(spice.figure("cpu_core_min", (child_cpu() - cpu0) / 60))
+        return 0
     result = estimate(env, params, code, work / "jitter")
     figs = dict(result["figures"])
     jitter_cpu = figs.pop("cpu_core_min")
+    cpu1 = child_cpu()
+    figs.update(tail_check(env, params, code, work / "jitter" / "tail", result["cycle"]))
+    tail_cpu = (child_cpu() - cpu1) / 60
     for name, val in figs.items():
         print(spice.figure(name, val))
     print(spice.figure("jitter_core_min", jitter_cpu))
+    print(spice.figure("tail_check_core_min", tail_cpu))
     print(spice.figure("fit_core_min", fit_cpu / 60))
-    print(spice.figure("cpu_core_min", jitter_cpu + fit_cpu / 60))
+    print(spice.figure("cpu_core_min", jitter_cpu + tail_cpu + fit_cpu / 60))
     if args.plot:
         plot(result, args.plot, f"herzlock phase noise by source, {env['corner']} corner, "
              f"{env['temp']:g} C, code {code} (schematic)\njitter 100 kHz to 100 MHz: "
