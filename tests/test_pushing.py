@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import vco  # noqa: E402
+from benches.herz import osc  # noqa: E402
 from benches.herz import pushing  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
@@ -102,8 +102,8 @@ def test_runs_of_another_step_fail():
 # ---- THE OSCILLATOR BENCH'S DECK
 
 def test_deck_moves_vdd_and_the_logic_levels_only():
-    base = vco.deck(ENV, 24, 0.6, 3.5e-9)
-    up = vco.deck(ENV, 24, 0.6, 3.5e-9, dvdd=0.025)
+    base = osc.deck(ENV, 24, 0.6, 3.5e-9)
+    up = osc.deck(ENV, 24, 0.6, 3.5e-9, dvdd=0.025)
     assert "vvdd vdd 0 {vdd+0.0250}\n" in up and "vvcc vcc 0 {vcc}\n" in up
     assert "{vdd}" not in up
     assert up.count("{vdd+0.0250}") == base.count("{vdd}") == 4   # supply, en, bits 3 and 4
@@ -111,11 +111,11 @@ def test_deck_moves_vdd_and_the_logic_levels_only():
 
 
 def test_deck_moves_vcc_down_and_its_start():
-    down = vco.deck(ENV, 24, 0.6, 3.5e-9, dvcc=-0.025)
+    down = osc.deck(ENV, 24, 0.6, 3.5e-9, dvcc=-0.025)
     assert "vvcc vcc 0 {vcc-0.0250}\n" in down and "vvdd vdd 0 {vdd}\n" in down
     assert re.search(r"\.ic v\(tp\)=1\.4500 v\(tn\)=1\.3500", down)
 
 
 def test_a_deck_without_its_supply_cannot_be_moved():
     with pytest.raises(MeasureError):
-        vco.supplies_moved("vvcc vcc 0 {vcc}\n", 0.025, 0.0)
+        osc.supplies_moved("vvcc vcc 0 {vcc}\n", 0.025, 0.0)

@@ -1,0 +1,190 @@
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from benches.herz import decks, measure, pushing, spice
+
+V_LO, V_HI = 0.30, 0.90
+VMID = "vmid"           # vtune held at the bias cell's vmid through the filter, as in hold
+# Run lengths. The oscillator starts from a 0.05 V kick, and its frequency then settles as the
+# varactor's gate bias recovers from the start (20 kohm a gate): at 27 and 105 C its frequency
+# over 1.0..2.0 ns lies within 8 MHz of that over 5.0..6.0 ns; at -40 C it rises with a time
+# constant of about 0.6 ns and reads 50 to 90 MHz low over 1.0..2.0 ns, and 1 to 6 MHz off over
+# 3.0..4.0 ns (tt, slow and fast; doc/failures.md). Runs of one length differ from run to run by
+# about 2 MHz (the time steps ngspice takes).
+T_RUN = 2.0e-9          # band table: frequency over 1.0..2.0 ns
+T_RUN_COLD = 4.0e-9     # the same below 0 C: frequency over 3.0..4.0 ns
+T_CHAIN = 3.0e-9        # chain runs: divide-by-16 over 1.0..3.0 ns (at 2.5 ns the window caught
+                        # the chain's short first period at the lowest bands at 105 C: 12 tank
+                        # periods, not 16)
+T_MEAS = 1.0e-9
+
+# The CML chain's divide-by-16 output inside the divider level (4th cml_div2, differential).
+DIV16_P = "v(xdiv.d4p)"
+DIV16_N = "v(xdiv.d4n)"
+
+
+def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
+         shift: float = 0.0, direct: bool = False, chain: bool = False, dvdd: float = 0.0,
+         dvcc: float = 0.0) -> str:
+    """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
+    (chain) or its first two cml_div2 stages.
+
+    vtune is a voltage set through the lpf cell, or VMID for the bias cell's vmid as hold ties
+    it. temp overrides the corner's, shift delays the divider's reset release (s) and direct
+    sets vtune with no filter. dvdd and dvcc move the supplies from the corner's (V); the
+    bench's logic levels follow vdd, as the logic that drives them runs from it."""
+    # The hold switch carries no DC current, so its drop is left out. Without chain, the first
+    # two stages are what the tank and the first stage see of the divider, and the bias cell's
+    # other divider outputs go into their stages' input diodes.
+    kick = 0.05
+    levels = ["vco", "divider"] if chain else ["vco"]
+    txt = decks.preamble(env, f"vco bench, code {code}", levels)
+    if temp is not None:
+        txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
+    txt += "* the bench's stimulus: band code and bias enable as static levels\n"
+    txt += "ven en 0 {vdd}\n"
+    txt += "".join(f"vb{k} b{k} 0 {{{'vdd' if (code >> k) & 1 else '0'}}}\n" for k in range(6))
+    txt += ("xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias\n"
+            "* the pump's reference input, as a diode-connected nmos (the pump is not in this bench)\n"
+            "xmcpref iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1\n")
+    if vtune == VMID:
+        txt += ("* vtune held at vmid through the filter, as hold holds it\n"
+                "xlpf vmid vtune c1 0 lpf\n")
+    elif direct:
+        txt += f"vvt vtune 0 {vtune:.4f}\n"
+    else:
+        txt += ("* vtune set through the loop filter (the lpf cell), which is its source impedance in\n"
+                "* the loop: the filter's R3 keeps the tank's 32 GHz ripple on the varactor's node\n"
+                f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune c1 0 lpf\n")
+    # hold low, as in lock: the tail filter's fast-start switch open
+    txt += decks.logic_bit("tailhold", 0)
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold vcc vdd 0 vco\n"
+            "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
+    if chain:
+        t_r = 0.3e-9 + shift
+        txt += ("* the divider's reset low at the operating point (its TSPC stages are bistable\n"
+                "* there), released at 0.3 ns\n"
+                f"vrstb rstb 0 PWL(0 0 {t_r:.6g} 0 {t_r + 50e-12:.6g} {{vdd}})\n"
+                "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
+        saves = f"v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid)"
+        lets = f"let div16 = {DIV16_P}-{DIV16_N}\n"
+        cols = "tank div16 vmid_v"
+    else:
+        txt += decks.divider_front()
+        saves = "v(tp) v(tn) v(vmid)"
+        lets = ""
+        cols = "tank vmid_v"
+    if dvdd or dvcc:
+        txt = supplies_moved(txt, dvdd, dvcc)
+    vcc = env["vcc"] + dvcc
+    txt += f".ic v(tp)={vcc + kick:.4f} v(tn)={vcc - kick:.4f}\n"
+    # gmin 1e-9 S (1e-12 by default): the operating point of the oscillator level failed at fast,
+    # 105 C, with vtune at 0.90 V at 1e-12, and with the filter in vtune's path at 1e-10
+    # (doc/failures.md); 1 nA a volt is far below every bias current here, and 0.04 % of the
+    # varactor's 384 kohm bias foot.
+    txt += (".option method=trap klu gmin=1e-9\n"
+            f".save {saves}\n"
+            ".control\n"
+            f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            "let tank = v(tp)-v(tn)\n" + lets +
+            "let vmid_v = v(vmid)\n"
+            f"wrdata wave.txt {cols}\n"
+            "rusage time totiter\n"
+            "quit\n.endc\n.end\n")
+    return txt
+
+
+def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
+                t_stop: float | None = None, temp: float | None = None, nice: int = 0,
+                direct: bool = False, critical: bool = False, prio: int = 1,
+                dvdd: float = 0.0, dvcc: float = 0.0) -> dict:
+    """Frequency of one run (Hz) over its last T_MEAS and, with chain, whether the CML chain
+    divides by 16 over its last whole period. vtune, dvdd and dvcc as in deck(), nice, critical
+    and prio as in spice.run."""
+    # nice is 0 by default, because signoff holds the oscillator's jobs in its slots and a
+    # niced bench there would keep the rest waiting.
+    t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
+    try:
+        spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain, dvdd=dvdd,
+                       dvcc=dvcc), folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
+    except spice.SpiceError as err:
+        # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
+        # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
+        # reset release in 3 of 192 at -40 C); the same run with both breakpoints moved by a
+        # few ps goes through. Any other failure, or a second one, stands.
+        if "imestep too small" not in str(err):
+            raise
+        t_stop += 5e-12
+        (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
+                                          "with the reset released 7 ps later\n")
+        spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain,
+                       dvdd=dvdd, dvcc=dvcc),
+                  folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
+    data = measure.read_wrdata(folder / "wave.txt")
+    t = data["time"]
+    tank = data["tank"]
+    f = measure.frequency(t, tank, 0.0, t_from=t_stop - T_MEAS, min_cycles=10)
+    out = {"f": f, "div_ok": None, "vmid": float(np.mean(data["vmid_v"]))}
+    if chain:
+        out["div_ok"] = divides_by(t, tank, data["div16"], 16, t_stop - 2.0e-9)
+    return out
+
+
+def supplies_moved(txt: str, dvdd: float, dvcc: float) -> str:
+    """The deck with every {vdd} and {vcc} of its own lines (the supplies and the logic levels)
+    moved by dvdd and dvcc (V); the corner's header and cells are included files and keep
+    theirs."""
+    for name, delta in (("vdd", dvdd), ("vcc", dvcc)):
+        if f"v{name} {name} 0 {{{name}}}\n" not in txt:
+            raise measure.MeasureError(f"the deck has no {name} source to move")
+        if delta:
+            txt = txt.replace(f"{{{name}}}", f"{{{name}{delta:+.4f}}}")
+    return txt
+
+
+def supply_pushing(env: dict, work: Path, code: int, vtune: float,
+                   prio: int = 1) -> dict[str, float]:
+    """df/dvdd and df/dvcc (Hz/V) at band `code` with vtune held at `vtune` (V) through the
+    filter from a fixed source, as the loop's filter holds it at a spur's offset: four runs,
+    each supply moved by pushing.STEP either side of the corner's (pushing.measure)."""
+    t_stop = pushing.run_length(env["temp"])
+
+    def one(supply: str, offset: float) -> float:
+        folder = work / f"push_c{code:02d}_{supply}_{offset * 1e3:+.0f}mv"
+        return measure_run(env, folder, code, round(vtune, 4), t_stop=t_stop, prio=prio,
+                           **{f"d{supply}": offset})["f"]
+
+    return pushing.measure(one)
+
+
+def run_length(env: dict, temp: float | None = None) -> float:
+    """A table run's length at the junction temperature of the run (temp, else the corner's)."""
+    return T_RUN_COLD if (env["temp"] if temp is None else temp) < 0 else T_RUN
+
+
+def divides_by(t, tank, div, n: int, t_from: float) -> bool:
+    """True when the divided signal's last whole period after t_from, from rising and from
+    falling edges, holds n tank periods (the ratio rounds to n)."""
+    # A slip gives n - 1 or n + 1. The dividers' delay, which still drifts by some ps while their
+    # AC couplings settle in the first ns, moves the ratio by a few hundredths only.
+    ct = measure.crossings(t, tank, 0.0, "rise")
+    periods = []
+    for edge in ("rise", "fall"):
+        e = measure.crossings(t, div, 0.0, edge)
+        e = e[e >= t_from]
+        if len(e) >= 2:
+            periods.append((e[-2], e[-1]))
+    if not periods:
+        return False
+    for a, b in periods:
+        c = ct[(ct >= a) & (ct <= b)]
+        if len(c) < 2:
+            return False
+        t_tank = (c[-1] - c[0]) / (len(c) - 1)
+        if abs((b - a) / t_tank - n) >= 0.5:
+            return False
+    return True
