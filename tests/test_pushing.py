@@ -119,3 +119,24 @@ def test_deck_moves_vcc_down_and_its_start():
 def test_a_deck_without_its_supply_cannot_be_moved():
     with pytest.raises(MeasureError):
         osc.supplies_moved("vvcc vcc 0 {vcc}\n", 0.025, 0.0)
+
+
+def test_rerun_deck_leaves_klu_out():
+    assert ".option method=trap klu gmin=1e-9\n" in osc.deck(ENV, 24, 0.6, 3.5e-9)
+    assert ".option method=trap gmin=1e-9\n" in osc.deck(ENV, 24, 0.6, 3.5e-9, klu=False)
+
+
+def test_a_failed_run_is_rerun_once_without_klu(monkeypatch, tmp_path):
+    decks_run = []
+
+    def fake_run(deck, folder, outputs, **kw):
+        decks_run.append(deck)
+        if len(decks_run) == 1:
+            raise osc.spice.SpiceError("Error: Transient op failed, timestep too small")
+        raise osc.spice.SpiceError("stop here")
+
+    monkeypatch.setattr(osc.spice, "run", fake_run)
+    with pytest.raises(osc.spice.SpiceError, match="stop here"):
+        osc.measure_run(ENV, tmp_path, 24, 0.6)
+    assert " klu " in decks_run[0] and " klu " not in decks_run[1]
+    assert (tmp_path / "retry.txt").exists()

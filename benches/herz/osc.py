@@ -28,14 +28,15 @@ DIV16_N = "v(xdiv.d4n)"
 
 def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
          shift: float = 0.0, direct: bool = False, chain: bool = False, dvdd: float = 0.0,
-         dvcc: float = 0.0) -> str:
+         dvcc: float = 0.0, klu: bool = True) -> str:
     """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
     (chain) or its first two cml_div2 stages.
 
     vtune is a voltage set through the lpf cell, or VMID for the bias cell's vmid as hold ties
     it. temp overrides the corner's, shift delays the divider's reset release (s) and direct
     sets vtune with no filter. dvdd and dvcc move the supplies from the corner's (V); the
-    bench's logic levels follow vdd, as the logic that drives them runs from it."""
+    bench's logic levels follow vdd, as the logic that drives them runs from it. klu picks
+    ngspice's KLU solver, else its default sparse solver."""
     # The hold switch carries no DC current, so its drop is left out. Without chain, the first
     # two stages are what the tank and the first stage see of the divider, and the bias cell's
     # other divider outputs go into their stages' input diodes.
@@ -85,7 +86,7 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
     # 105 C, with vtune at 0.90 V at 1e-12, and with the filter in vtune's path at 1e-10
     # (doc/failures.md); 1 nA a volt is far below every bias current here, and 0.04 % of the
     # varactor's 384 kohm bias foot.
-    txt += (".option method=trap klu gmin=1e-9\n"
+    txt += (f".option method=trap{' klu' if klu else ''} gmin=1e-9\n"
             f".save {saves}\n"
             ".control\n"
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
@@ -115,14 +116,16 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
         # reset release in 3 of 192 at -40 C); the same run with both breakpoints moved by a
-        # few ps goes through. Any other failure, or a second one, stands.
+        # few ps goes through. Its operating point can also fail with KLU (fast, 105 C, vdd
+        # 25 mV high, code 48), where the default sparse solver finds it. The rerun does both;
+        # any other failure, or a second one, stands.
         if "imestep too small" not in str(err):
             raise
         t_stop += 5e-12
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
-                                          "with the reset released 7 ps later\n")
+                                          "with the reset released 7 ps later, without KLU\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain,
-                       dvdd=dvdd, dvcc=dvcc),
+                       dvdd=dvdd, dvcc=dvcc, klu=False),
                   folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
