@@ -45,24 +45,24 @@ L_WIRE = 1.0e-9            # H a wire
 R_WIRE = 0.1               # ohm a wire
 
 # ---- AT EACH CORNER
-# The drawn bank's extraction and the other cells' schematics, with code, vtune and kvco on the
-# cells of be2406e and t_align and c3 on those of 2740f29.
+# The drawn bank's extraction and the other cells' schematics, with code, vtune, kvco and step on
+# the cells of 7f43e06 and t_align and c3 on those of 2740f29.
 # - code, vtune and kvco are the code the loop bench's band search picks on the oscillator in
 #   hold, the vtune where it meets 16 GHz and the gain there (spur_table bench).
 # - t_align is osc_div's feedback edge after the reference source's edge in lock, read as fb's
 #   edge at the end of a run of this bench with 60 settling cycles, less fb's 23 to 24 ps
 #   behind osc_div's edge (read at the run's first edge).
-# - step is the bank's step about the table's code at vmid (buf_codes bench). At slow the code
-#   sits beside a carry, where the step is 81 MHz, so a plan value of 50 MHz sent the bench to
-#   the next code although the search keeps this one.
+# - step is the bank's step about the table's code at vmid (the spur_table bench's search runs).
+#   Near a carry it is far from the plan's 50 MHz, and a plan value sent the bench to the next
+#   code although the search keeps this one.
 # - c3 is the varactor's capacitance on vtune from the model fit's filter run (fits.fit_filter),
 #   less loop_core's 20 fF of wire on vtune, which the deck holds.
 TABLE = {
-    "tt": {"code": 34, "vtune": 0.562, "kvco": 466e6, "step": 57e6, "t_align": 120e-12,
+    "tt": {"code": 37, "vtune": 0.545, "kvco": 472e6, "step": 54e6, "t_align": 120e-12,
            "c3": 74e-15},
-    "slow": {"code": 24, "vtune": 0.615, "kvco": 547e6, "step": 81e6, "t_align": 185e-12,
+    "slow": {"code": 25, "vtune": 0.512, "kvco": 523e6, "step": 64e6, "t_align": 185e-12,
              "c3": 55e-15},
-    "fast": {"code": 44, "vtune": 0.668, "kvco": 359e6, "step": 48e6, "t_align": 80e-12,
+    "fast": {"code": 49, "vtune": 0.602, "kvco": 363e6, "step": 45e6, "t_align": 80e-12,
              "c3": 74e-15},
 }
 

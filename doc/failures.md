@@ -126,6 +126,14 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - the table's lock point at tt moved from 0.532 to 0.584 V, and its code from 40 to 42, between two runs an hour apart | the bank's schematic lost its wire loads (2a0373e) in between | without mismatch the bench fails when its code meets 16 GHz more than 25 mV from the table's point, and the table is made again by its own bench (spur_table) after each change of the oscillator.
 - under mismatch at tt the table's code met 16 GHz anywhere from 0.52 to 0.87 V (5 of 10 samples more than 50 mV from the table's point, which the first bench refused) | mismatch of the varactor and of vvar's replica moves the tank by up to 130 MHz, more than a bank step, where the search would pick a neighbouring code | the bench keeps the corner's code and measures the gain on two runs 50 mV apart about the lock point wherever it lies in the window (a third run when the first misses it by more than 25 mV).
 - the spur bench stopped at slow in the CI runs of 9ecd516 and 5ee6a0c: code 24 met 16 GHz at the table's 0.615 V, but the bench moved to code 23 | it judged the neighbour by a step of 50 MHz from the plan, and 24 sits 27 MHz under 16 GHz at vmid beside a carry where the step is 81 MHz (buf_codes bench at slow, drawn bank extracted) | the table keeps each corner's step about its code; `signoff sim` at slow then keeps code 24 and reads -67.7 dBc.
+## oscillator, second cut (DR-28, DR-30, DR-33)
+- free-running L(1 MHz) read -89.8 dBc/Hz at slow against the -100 budget, and the tail's collector current carried 1.84 nA/rtHz at 1 MHz at slow and 3.16 at fast (a .noise of the bias cell and the tail with the collectors on vcc) | the 36 kohm base-current resistor between the reference's collector and base put its thermal noise straight on the tail's base, the tail's own base shot noise worked into a source of about 1.3 kohm, the bias cell's noise came through the x36 mirror, and the 1 kohm / 0.5 pF filter acted only above 320 MHz | an 8 kHz filter (1 Mohm rhigh, 20 pF) between the reference and a PMOS source follower that drives the tail's base, a matched follower on the reference's own base, 50 mV of degeneration on both, and an nmos switch on hold that shorts the filter from bias_en until calibration ends: 0.14 nA/rtHz at 1 MHz at slow, 98 % of the tail current 0.52 us after bias_en (tail_start bench at slow and fast, bank schematic, 579cb0a's cells). The switch's opening steps the tail by -0.27 % at slow and -0.53 % at fast, back within 28 to 44 us, about 0.3 to 0.6 MHz that the loop follows.
+- the band plan moved up by 140 to 240 MHz with the quiet tail (the spur_table bench's searched code at vmid: tt 34 to 37, slow 24 to 25, fast 44 to 49; runs on 7f43e06 and on the same tree with the first cut's tail) | not isolated: neither the degeneration nor the tail base's 4 pF (each taken out in turn at fast, code 48 then), and the tail's DC current rose only 5 % at fast (16 % at slow, where the first cut's mirror gave x31) | the spur and buffer benches' tables renewed from the spur_table bench's search runs; the vco bench judges the band plan's ends.
+- a 25 mV vtune step (0.600 to 0.625 V at 6 ns, through the filter's R3) at slow, code 24, moved the tank 13.7 MHz within 1 ns, with 7.7 % of the step still to come and tau about 3.7 ns (vtune_step bench with its no-step run taken off, bank schematic, 7e78214's cells) | the step couples onto the varactor's gates, whose charge went back through each gate's 20 kohm into the divider's bare taps (63 to 138 kohm); the taps moved 1 to 2 mV after the step and recovered over tens of ns, and sat 2.5 mV low after the oscillator's start | kit MIM capacitors on the taps and vvar (lv2 0.25 pF, lv3 and lv4 0.5 pF, vvar 4 pF): the tank moves 13.9 MHz within 1 ns, with 6.4 % still to come and tau about 2.2 ns, and the varactor bench reads the same at tt and slow. What remains is the gates' own 20 kohm, mostly xs1's (20 kohm x 106 fF); with 2 kohm gate resistors the lag fell to 2.6 %. Larger taps (1 and 2 pF) settled the step no better and left the taps 6 to 21 mV short 2 us after vvar rises (hand estimate).
+- the jitter estimate put a tail tone's FM 16 dB (7e78214's oscillator, code 24, 0.60 V) to 28 dB (579cb0a's, model bench at slow) below an oscillator transient with the same 4 uA, 20 MHz tone at the pair's emitters | the estimate's baseband term for a common-mode source is the small remainder of the impulse sensitivity and the bias points' current split, which are nearly in quadrature; the kicks' window (3 to 8 cycles) misses the slow amplitude-to-phase response (AM drive 17.7 against 55.1 MHz/mA in a direct run, while the PM drive agrees within 1 %), and the frozen current split carries 57 % of the tail's effect; 96 bias points, 400 steps a cycle and the sign rule change nothing | open (rows tail_conversion and osc_phase_noise pending). A DC step of +/-20 uA at the emitters gives 69 MHz/mA, twice the 35 MHz/mA that DR-28 read from ivco +/-2 uA.
+## spur bench, supplies
+- spur_125m and spur_250m read -37.2 and -39.3 dBc at slow, -36.9 and -35.6 at tt, -37.7 and -32.4 at fast once the bench drew the logic's current from vdd behind the package (4.8 to 7.4 mW from the flow bench at 05c14f2, as a 1 ns burst after each clk edge) and the oscillator followed both supplies | the burst rings vdd's 2 nH package against the decap near 250 MHz (240 to 290 mV peak to peak); through the loop core alone that gives 4.4 mV of vtune ripple at 125 MHz (-39.9 dBc at slow without pushing), and -132 to -174 MHz/V of vdd pushing adds the rest. With pushing alone the rows read -78.3 and -71.9 dBc at slow, and a 4 ns pulse of the same mean -46.8 and -67.6 | the logic keeps its own supply pins (datasheet, integration notes), and the bench draws no logic current on vdd; the oscillator follows the supplies with the pushing the bench fits itself.
+- DR-30's vcc pushing (-119 MHz/V at slow, code 24) did not reproduce: +37.9 and +36.5 MHz/V with vtune set directly and through the filter (8 runs of 2 ns), while vdd's -127 to -130 MHz/V did | not found; the bench's own fit is what the spur rows use.
 ## logic flow
 - detailed routing ran 16 to 18 core-minutes (the whole flow 21 to 22) | with the kit notes' 0.3 layer adjustment the first routing pass left about 900 Metal2 spacing and short violations, and each pass costs 2 to 4 core-minutes | layer adjustment 0.7 (about 500 violations after the first pass, four passes) and `-no_pin_access` in detailed routing: 11.1 core-minutes (flow bench at 05c14f2); CUGR global routing was tried and taken back (one pass of its detailed routing ran 10 core-minutes).
 - the per-corner slack hook stopped the final report (STA-0562) | this OpenROAD's `report_worst_slack` has no `-corner` option | `report_checks -path_delay min_max -scenes CORNER`.
