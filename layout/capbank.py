@@ -19,11 +19,15 @@ DEVICES = ROOT / "build/layout/capbank_devices.gds"
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}   # 6, 7: TopMetal1, TopMetal2
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-MIM, VMIM, TOPVIA2 = (36, 0), (129, 0), (133, 0)
+MIM, VMIM, TOPVIA1, TOPVIA2 = (36, 0), (129, 0), (125, 0), (133, 0)
 PIN, LABEL = 2, 25
 
 # unit capacitor side per bit, as cw of xb0 to xb5 in cells/capbank.sp
 CW = [2.130, 2.095, 2.080, 2.075, 2.070, 2.070]
+# 30 um pieces of the off level's filter resistor xrf per bit, as nrf of xb0 to xb5
+NRF = [3, 3, 3, 3, 2, 1]
+# the filter capacitor xcf (w, l of cells/capbank.sp), over each bit's resistors
+CF_W, CF_L = 8.1, 29.8
 
 # the kit's device cells; the bias resistors are 0.5 um wide, the least that rule Rppd.a allows
 DEVICE_PARAMS = {
@@ -269,9 +273,9 @@ def periphery(sheet, devices, bit):
     xl = SLICES[bit]
     div = pads(devices["rdiv"])
 
-    # RESISTORS: xrt, then xrd in three pieces in series, bodies up from YB
+    # RESISTORS: xrt, then xrd in three pieces in series, then xrf in NRF pieces, bodies up from YB
     ends = []
-    for k in range(4):
+    for k in range(4 + NRF[bit]):
         x = xl + 2.2 + 1.4 * k
         sheet.place(devices["rdiv"], x, YB)
         (bx, by), (tx, ty) = div
@@ -281,7 +285,16 @@ def periphery(sheet, devices, bit):
     sheet.rect(METAL[1], ends[0][0][0] - 0.18, low - 0.15, ends[1][0][0] + 0.18, low + 0.15)    # nbias
     sheet.rect(METAL[1], ends[2][0][0] - 0.18, low - 0.15, ends[3][0][0] + 0.18, low + 0.15)    # xrd, second to third
     sheet.rect(METAL[1], ends[1][1][0] - 0.18, ends[1][1][1] - 0.15, ends[2][1][0] + 0.18, ends[1][1][1] + 0.15)
-    sheet.stack(1, 3, ends[1][0][0], low)
+    high = ends[0][1][1]
+    # tap (xrt, xrd) on Metal2 to xrf's first piece; its pieces in series, up, down, up
+    sheet.via(1, ends[1][0][0], low)
+    sheet.via(1, ends[4][0][0], low)
+    sheet.rect(METAL[2], ends[1][0][0] - 0.2, low - 0.15, ends[4][0][0] + 0.2, low + 0.15)
+    for k in range(4, 3 + NRF[bit]):
+        y = high if k % 2 == 0 else low
+        sheet.rect(METAL[1], ends[k][0][0] - 0.18, y - 0.15, ends[k + 1][0][0] + 0.18, y + 0.15)
+    last = 3 + NRF[bit]
+    far_end = ends[last][1] if NRF[bit] % 2 else ends[last][0]
 
     # DRIVERS: bit -> nb (inv1), nb -> g (inv2); pmos row on vdd below, nmos row on vss above
     inv1, inv2 = xl + 1.8, xl + 4.0
@@ -326,7 +339,62 @@ def periphery(sheet, devices, bit):
     sheet.stack(1, 3, *d3_high)
     sheet.stack(1, 3, d3_high[0], D0 + 7.0)
     sheet.line("vss", d3_high[0], D0 + 6.8, d3_high[1] + 0.2)
-    return {"nbias": (ends[1][0][0], low), "g": (inv2 + 0.66, D0 + 4.2)}
+
+    # PULL-DOWN xnf: nbias to vss while g is high, right of the well; gate from g on Metal1
+    xn = xl + 8.3
+    bias_x = xn + 0.66
+    sheet.place(devices["n2"], xn, D0 + 4.8)
+    for x in (xn + 0.34, xn + 0.85):
+        sheet.rect(GATPOLY, x, D0 + 4.05, x + 0.13, D0 + 4.7)
+    sheet.rect(GATPOLY, xn - 0.5, D0 + 4.05, xn + 0.98, D0 + 4.35)
+    sheet.rect(CONT, xn - 0.43, D0 + 4.12, xn - 0.27, D0 + 4.28)
+    sheet.rect(METAL[1], xn - 0.55, D0 + 4.0, xn - 0.15, D0 + 4.4)
+    sheet.rect(METAL[1], inv2 + 0.82, D0 + 4.0, xn - 0.15, D0 + 4.4)
+    for x in (xn + 0.07, xn + 1.09):
+        sheet.rect(METAL[1], x, D0 + 5.2, x + 0.16, D0 + 6.6)
+    sheet.rect(METAL[1], xn + 0.5, D0 + 5.1, xn + 0.82, D0 + 5.5)
+    sheet.stack(1, 3, bias_x, D0 + 5.3)
+    # FOLLOWER xsf: vdd (middle) to nbias (both sides), gate on nb, right of the pull-down; nb over on Metal2
+    xf = xl + 10.1
+    sheet.place(devices["n2"], xf, D0 + 4.8)
+    for x in (xf + 0.34, xf + 0.85):
+        sheet.rect(GATPOLY, x, D0 + 4.05, x + 0.13, D0 + 4.7)
+    sheet.rect(GATPOLY, xf - 0.5, D0 + 4.05, xf + 0.98, D0 + 4.35)
+    sheet.rect(CONT, xf - 0.43, D0 + 4.12, xf - 0.27, D0 + 4.28)
+    sheet.rect(METAL[1], xf - 0.55, D0 + 4.0, xf - 0.15, D0 + 4.4)
+    sheet.via(1, xf - 0.35, D0 + 4.2)
+    sheet.rect(METAL[2], xf - 0.5, D0 + 3.05, xf - 0.2, D0 + 4.35)
+    sheet.rect(METAL[2], nb_end[0] - 0.15, D0 + 3.05, xf - 0.2, D0 + 3.35)
+    sheet.rect(METAL[1], xf + 0.58, D0 + 0.8, xf + 0.74, D0 + 4.8)
+    for x in (xf + 0.15, xf + 1.17):   # sources, nbias
+        sheet.rect(METAL[1], x - 0.16, D0 + 4.85, x + 0.16, D0 + 5.25)
+        sheet.via(1, x, D0 + 5.05)
+    sheet.rect(METAL[2], bias_x - 0.2, D0 + 4.9, xf + 1.37, D0 + 5.2)
+
+    # xrf's far end over to the nbias line on Metal2
+    sheet.via(1, *far_end)
+    sheet.rect(METAL[2], min(far_end[0], bias_x) - 0.2, far_end[1] - 0.15, max(far_end[0], bias_x) + 0.2, far_end[1] + 0.15)
+    sheet.via(2, bias_x, far_end[1])
+
+    # FILTER CAPACITOR xcf over the resistors: Metal5 plate on nbias, TopMetal1 on vss
+    x0, x1 = xl + 0.85, xl + 10.15
+    mim_x0 = x0 + MIM_SPACE
+    mim_y0 = YB - 0.4
+    plate_y0 = mim_y0 - MIM_SPACE
+    sheet.rect(METAL[5], x0, plate_y0, x1, mim_y0 + CF_L + MIM_SPACE)
+    sheet.rect(MIM, mim_x0, mim_y0, mim_x0 + CF_W, mim_y0 + CF_L)
+    for i in range(2):
+        for j in range(5):
+            cx, cy = mim_x0 + CF_W * (i + 1) / 3, mim_y0 + CF_L * (j + 0.5) / 5
+            sheet.rect(VMIM, cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    sheet.stack(3, 5, bias_x, plate_y0 + 0.3)
+    # vss: the xrd line's foot up to a Metal5 island and TopVia1
+    tv_y = plate_y0 - 0.75
+    sheet.stack(3, 5, d3_high[0], tv_y)
+    sheet.rect(METAL[5], d3_high[0] - 0.31, tv_y - 0.31, d3_high[0] + 0.31, tv_y + 0.31)
+    sheet.rect(TOPVIA1, d3_high[0] - 0.21, tv_y - 0.21, d3_high[0] + 0.21, tv_y + 0.21)
+    sheet.rect(METAL[6], x0, tv_y - 0.85, x1, mim_y0 + CF_L + MIM_SPACE)
+    return {"nbias": (bias_x, D0 + 5.3), "g": (inv2 + 0.66, D0 + 4.2)}
 
 
 def routes(sheet, layout, ends):
