@@ -2,7 +2,8 @@ herzlock design review table
 ============================
 
 Every finding of the reviews (DR-1 to DR-12 on the plan, DR-13 to DR-22 at the first loop,
-DR-23 to DR-27 on the extended plan) and the second review's case, with the failing case, its
+DR-23 to DR-27 on the extended plan, DR-28 to DR-35 on the built loop, DR-36 to DR-40 on its
+second cut) and the second review's case, with the failing case, its
 severity, the fix or the reason for none, the test or run that shows it, and the result. All
 figures are schematic simulations or the event model; since commit b5410fb every herzlock
 bench that holds the bank simulates the drawn bank's extraction, and figures of earlier runs
@@ -228,6 +229,101 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - logic bench cases ``writes_mid_window``, ``writes_mid_search``, ``writes_in_lock_watch``;
        Icarus case ``writes``
      - every case passes (logic bench, CI run)
+   * - DR-28
+     - the oscillator's tail bias puts its resistor and mirror noise into the tail: L(1 MHz)
+       -89.8 dBc/Hz at slow against -100
+     - row
+     - the tail's base driven through an 8 kHz filter behind PMOS followers, with 50 mV of
+       degeneration; the estimate's tail conversion checked against a direct run
+     - tail_start bench (``tail_noise_1mhz_na``); model bench at slow: ``osc_l1mhz_dbc`` (row
+       ``osc_phase_noise``) and ``tail_check_db`` (row ``tail_conversion``)
+     - tail noise at 1 MHz 0.14 nA/rtHz at slow (1.84 before). Both rows missed and open in
+       signoff/pending: the estimate reads -93.5 dBc/Hz, and its conversion of a tail current
+       is 27.5 dB under a 20 MHz tone in two oscillator transients (model bench at slow, bank
+       schematic, tree of 579cb0a)
+   * - DR-29
+     - loop bandwidth at fast on its floor, judged at one lock point
+     - row
+     - (issue "The loop centred over its whole window")
+     - model bench at the window's gain extremes
+     - open
+   * - DR-30
+     - supply pushing modelled nowhere
+     - row
+     - the bank's off level through an RC; pushing measured at the 16 GHz code and followed by
+       the spur bench's oscillator, which fits it itself; the logic on its own supply pins
+     - vco bench ``pushing_vdd_mhz_per_v``, ``pushing_vcc_mhz_per_v`` at every corner; spur
+       bench (rows ``spur_125m``, ``spur_250m``)
+     - vdd at 125 MHz reaches the off switches 27 to 38 dB down at slow (2 to 24 dB before).
+       With the logic's current drawn from vdd the spur rows missed by 3 to 8 dB at every corner
+       (doc/failures.md), so the logic keeps its own supply pins
+   * - DR-31
+     - the spur bench's reading window starts from a stale placement
+     - margin
+     - (issue "The loop centred over its whole window")
+     - spur bench at every corner with 60 settling cycles
+     - open
+   * - DR-32
+     - register values inside their fields break the search and the lock watch
+     - lock
+     - (issue "The loop centred over its whole window")
+     - logic bench cases at P = 1, 8,192 and 65,535
+     - open
+   * - DR-33
+     - the varactor's gate bias lags the tuning voltage
+     - row
+     - kit MIM decoupling on the divider's taps and vvar, so that each gate recovers through its
+       own 20 kohm
+     - vtune_step deck at slow, before and after; loop bench ``model_error_pct`` at slow
+     - a 25 mV step leaves 6.4 % of its change to come after 1 ns with tau 2.2 ns (7.7 % and
+       3.7 ns before; vtune_step deck, bank schematic); model agreement in the CI run
+   * - DR-34
+     - no amplitude control, so start-up and drift pull against each other
+     - row
+     - (issue "The swing held")
+     - drift bench with the swing held
+     - open
+   * - DR-35
+     - the lock watch cannot tell phase lock from a limit cycle
+     - lock
+     - (issue "The loop centred over its whole window")
+     - logic bench with a sign-inverted loop
+     - open
+   * - DR-36
+     - an amplitude step before the search trims the tail at the wrong band
+     - row
+     - (issue "The swing held")
+     - vco bench at fast, -40 C and slow, 105 C
+     - open
+   * - DR-37
+     - a tail filter below 100 kHz does not settle in the sequencer's 2 us
+     - lock
+     - a fast-start switch across the filter's resistor while hold is high
+     - tail_start bench at every corner (row ``tail_start``, at most 2 us)
+     - 0.52 / 0.34 / 0.21 us at slow / tt / fast (tail_start bench, schematic)
+   * - DR-38
+     - the bank's bias settles over longer than the logic waits, and hold falls on the final
+       code change
+     - lock
+     - the off level filtered and the on level driven directly; hold falls IDLE cycles (256 ns)
+       after the last band change, on the override path too
+     - bank_settle deck at slow; logic bench: every case checks that hold falls at least IDLE
+       cycles after the band's last change
+     - band 23 to 24 within 1 MHz in 66 ns and bit 5 off in 185 ns at slow (extracted bank);
+       the logic bench passes all 24 cases, and a sequencer that releases hold with the code
+       fails it, hold falling 0 cycles after the code's change (run by hand on 3d91587)
+   * - DR-39
+     - THR and the lock tolerance scaled with P round to zero
+     - lock
+     - (issue "The loop centred over its whole window")
+     - logic bench at P = 128 and 256
+     - open
+   * - DR-40
+     - a pump code keyed on the band breaks the loop at a crossing
+     - row
+     - (issue "The loop centred over its whole window")
+     - model bench at every corner and the crossings
+     - open
    * - case 1
      - a code picked at one temperature end and frozen loses 16 GHz at the other
      - lock
