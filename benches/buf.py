@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import measure, osc, spice  # noqa: E402
+from benches.herz import measure, osc_level, spice  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
 F_TARGET = 16e9
@@ -107,7 +107,7 @@ def deck(env: dict, code: int) -> str:
     """The oscillator level as the vco bench runs it (vtune at vmid through the filter, the
     divider's first two stages, outbuf with its 50 fF a side), with outbuf on a supply source
     of its own for its power."""
-    text = osc.deck(env, code, osc.VMID, T_STOP)
+    text = osc_level.deck(env, code, osc_level.VMID, T_STOP)
     line = "xbuf tp tn op on ibuf vcc 0 outbuf\n"
     if text.count(line) != 1 or text.count("\n.save ") != 1:
         raise MeasureError("the vco bench's deck no longer holds outbuf's line or one .save: "
@@ -167,7 +167,7 @@ def codes() -> int:
 
     def run(batch):
         batch = [c for c in batch if 0 <= c <= 63 and c not in found]
-        jobs = [lambda c=c: osc.measure_run(env, work / f"c{c:02d}_mid", c, osc.VMID,
+        jobs = [lambda c=c: osc_level.measure_run(env, work / f"c{c:02d}_mid", c, osc_level.VMID,
                                             t_stop=T_SETTLED) for c in batch]
         found.update({c: r["f"] for c, r in zip(batch, spice.run_many(jobs))})
 

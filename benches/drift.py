@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import measure, osc, spice  # noqa: E402
+from benches.herz import measure, osc_level, spice  # noqa: E402
 
 F_TARGET = 16e9
 ENDS = (-40.0, 105.0)
@@ -23,7 +23,7 @@ def bracket(env: dict, work: Path, temp: float) -> dict[int, float]:
     def f(code: int) -> float:
         if code not in seen:
             tag = f"t{temp:+.0f}_c{code:02d}_mid"
-            seen[code] = osc.measure_run(env, work / tag, code, osc.VMID, temp=temp)["f"]
+            seen[code] = osc_level.measure_run(env, work / tag, code, osc_level.VMID, temp=temp)["f"]
         return seen[code]
 
     lo, hi = 0, 63
@@ -46,9 +46,9 @@ def main() -> int:
     for t_cal, t_run in (ENDS, ENDS[::-1]):
         name = "cold_to_hot" if t_cal < t_run else "hot_to_cold"
         for code in codes[t_cal]:
-            for v, end in ((osc.V_LO, "lo"), (osc.V_HI, "hi"), (osc.VMID, "mid")):
+            for v, end in ((osc_level.V_LO, "lo"), (osc_level.V_HI, "hi"), (osc_level.VMID, "mid")):
                 keys.append((name, code, end))
-                jobs.append(lambda n=name, c=code, v=v, e=end, tr=t_run: osc.measure_run(
+                jobs.append(lambda n=name, c=code, v=v, e=end, tr=t_run: osc_level.measure_run(
                     env, work / f"{n}_c{c:02d}_{e}", c, v, temp=tr)["f"])
     found = dict(zip(keys, spice.run_many(jobs)))
     margins = {}

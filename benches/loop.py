@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import bands, decks, fits, jitter, measure, osc, settle, spice  # noqa: E402
+from benches.herz import bands, decks, fits, jitter, measure, osc_level, settle, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build/model/herzlock_model"
@@ -166,7 +166,7 @@ def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
             return val, freqs, vmids[val]
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
-        run = osc.measure_run(env, work / f"band_c{val:02d}", val, osc.VMID, critical=True)
+        run = osc_level.measure_run(env, work / f"band_c{val:02d}", val, osc_level.VMID, critical=True)
         freqs[val], vmids[val] = run["f"], run["vmid"]
     raise measure.MeasureError("band search asked for more than 64 codes")
 

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import loop  # noqa: E402
-from benches.herz import decks, fits, measure, osc, pushing, settle, spice, spurs  # noqa: E402
+from benches.herz import decks, fits, measure, osc_level, pushing, settle, spice, spurs  # noqa: E402
 
 F_REF = 500e6
 N_DIV = 32
@@ -139,7 +139,7 @@ def deck(env: dict, code: int, osc: dict, ph0: float, t_stop: float, a_start: fl
 
 def osc_run(env: dict, work: Path, code: int, v: float) -> tuple[float, float, float]:
     """(vtune, frequency, the bias cell's vmid) of one oscillator run."""
-    run = osc.measure_run(env, work / f"osc_c{code:02d}_{v:.4f}", code, v)
+    run = osc_level.measure_run(env, work / f"osc_c{code:02d}_{v:.4f}", code, v)
     return v, run["f"], run["vmid"]
 
 
@@ -213,7 +213,7 @@ def bench_spur(env: dict, work: Path, settle_cycles: int, max_step: float) -> No
     osc = oscillator(env, entry, work)
     code = osc["code"]
     ph0 = place(entry["t_align"])
-    push = osc.supply_pushing(env, work, code, osc["v_lock"])
+    push = osc_level.supply_pushing(env, work, code, osc["v_lock"])
     osc["kvdd"], osc["kvcc"] = push["vdd"], push["vcc"]
 
     a_low = decks.refbuf_low(env, work / "refbuf")

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.herz import bands, pushing, spice  # noqa: E402
-from benches.herz.osc import V_HI, V_LO, VMID, measure_run, supply_pushing  # noqa: E402
+from benches.herz.osc_level import V_HI, V_LO, VMID, measure_run, supply_pushing  # noqa: E402
 
 T_GAIN = 3.5e-9         # gain sweep at the 16 GHz code: frequency over 2.5..3.5 ns
 GAIN_STEP = 0.05        # V between the gain sweep's points

@@ -148,6 +148,6 @@ def test_deck_puts_outbuf_on_its_own_supply(monkeypatch):
     assert "vvccbuf vccbuf 0 {vcc}" in text
     assert text.count(".control") == 1 and "wrdata wave.txt outp outn tank ibuf" in text
     assert "code 41" in text.splitlines()[0]
-    monkeypatch.setattr(buf.osc, "deck", lambda *a, **k: "* no buffer here\n.save v(tp)\n")
+    monkeypatch.setattr(buf.osc_level, "deck", lambda *a, **k: "* no buffer here\n.save v(tp)\n")
     with pytest.raises(MeasureError, match="hook"):
         buf.deck(ENV, 41)

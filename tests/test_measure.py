@@ -276,7 +276,7 @@ def test_gain_at_lock():
 
 
 def test_divides_by_sixteen():
-    from benches.herz.osc import divides_by
+    from benches.herz.osc_level import divides_by
     t = np.arange(0.0, 3e-9, 0.5e-12)
     tank = np.sin(2 * math.pi * 16e9 * t)
     by16 = np.sin(2 * math.pi * 1e9 * t + 0.3)
@@ -293,14 +293,14 @@ def test_divides_by_sixteen():
 @pytest.mark.parametrize("offset", [0.0, 20e6, -20e6, 30e6])
 def test_drift_brackets_16ghz_known_answer(monkeypatch, tmp_path, offset):
     from benches import drift
-    from benches.herz import osc
+    from benches.herz import osc_level
     calls = []
 
     def fake(env, folder, code, vtune, chain=False, t_stop=None, temp=None):
         calls.append(code)
         return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
 
-    monkeypatch.setattr(osc, "measure_run", fake)
+    monkeypatch.setattr(osc_level, "measure_run", fake)
     found = drift.bracket({}, tmp_path, -40.0)
     above = max(c for c in range(64) if 18.2e9 + offset - 50e6 * c > 16e9)
     assert sorted(found) == [above, above + 1]            # just above and just below 16 GHz
@@ -325,10 +325,10 @@ def test_bench_main_fails_without_figure(capsys):
 
 
 def test_table_runs_are_longer_when_cold():
-    from benches.herz import osc
-    assert osc.run_length({"temp": 27.0}) == osc.T_RUN
-    assert osc.run_length({"temp": 105.0}) == osc.T_RUN
-    assert osc.run_length({"temp": -40.0}) == osc.T_RUN_COLD
-    assert osc.run_length({"temp": 27.0}, temp=-40.0) == osc.T_RUN_COLD    # the run's own
-    assert osc.run_length({"temp": -40.0}, temp=105.0) == osc.T_RUN
-    assert osc.T_RUN_COLD >= 2 * osc.T_RUN
+    from benches.herz import osc_level
+    assert osc_level.run_length({"temp": 27.0}) == osc_level.T_RUN
+    assert osc_level.run_length({"temp": 105.0}) == osc_level.T_RUN
+    assert osc_level.run_length({"temp": -40.0}) == osc_level.T_RUN_COLD
+    assert osc_level.run_length({"temp": 27.0}, temp=-40.0) == osc_level.T_RUN_COLD    # the run's own
+    assert osc_level.run_length({"temp": -40.0}, temp=105.0) == osc_level.T_RUN
+    assert osc_level.T_RUN_COLD >= 2 * osc_level.T_RUN

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.herz import osc  # noqa: E402
+from benches.herz import osc_level  # noqa: E402
 from benches.herz import pushing  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
@@ -102,8 +102,8 @@ def test_runs_of_another_step_fail():
 # ---- THE OSCILLATOR BENCH'S DECK
 
 def test_deck_moves_vdd_and_the_logic_levels_only():
-    base = osc.deck(ENV, 24, 0.6, 3.5e-9)
-    up = osc.deck(ENV, 24, 0.6, 3.5e-9, dvdd=0.025)
+    base = osc_level.deck(ENV, 24, 0.6, 3.5e-9)
+    up = osc_level.deck(ENV, 24, 0.6, 3.5e-9, dvdd=0.025)
     assert "vvdd vdd 0 {vdd+0.0250}\n" in up and "vvcc vcc 0 {vcc}\n" in up
     assert "{vdd}" not in up
     assert up.count("{vdd+0.0250}") == base.count("{vdd}") == 4   # supply, en, bits 3 and 4
@@ -111,19 +111,19 @@ def test_deck_moves_vdd_and_the_logic_levels_only():
 
 
 def test_deck_moves_vcc_down_and_its_start():
-    down = osc.deck(ENV, 24, 0.6, 3.5e-9, dvcc=-0.025)
+    down = osc_level.deck(ENV, 24, 0.6, 3.5e-9, dvcc=-0.025)
     assert "vvcc vcc 0 {vcc-0.0250}\n" in down and "vvdd vdd 0 {vdd}\n" in down
     assert re.search(r"\.ic v\(tp\)=1\.4500 v\(tn\)=1\.3500", down)
 
 
 def test_a_deck_without_its_supply_cannot_be_moved():
     with pytest.raises(MeasureError):
-        osc.supplies_moved("vvcc vcc 0 {vcc}\n", 0.025, 0.0)
+        osc_level.supplies_moved("vvcc vcc 0 {vcc}\n", 0.025, 0.0)
 
 
 def test_rerun_deck_leaves_klu_out():
-    assert ".option method=trap klu gmin=1e-9\n" in osc.deck(ENV, 24, 0.6, 3.5e-9)
-    assert ".option method=trap gmin=1e-9\n" in osc.deck(ENV, 24, 0.6, 3.5e-9, klu=False)
+    assert ".option method=trap klu gmin=1e-9\n" in osc_level.deck(ENV, 24, 0.6, 3.5e-9)
+    assert ".option method=trap gmin=1e-9\n" in osc_level.deck(ENV, 24, 0.6, 3.5e-9, klu=False)
 
 
 def test_a_failed_run_is_rerun_once_without_klu(monkeypatch, tmp_path):
@@ -132,11 +132,11 @@ def test_a_failed_run_is_rerun_once_without_klu(monkeypatch, tmp_path):
     def fake_run(deck, folder, outputs, **kw):
         decks_run.append(deck)
         if len(decks_run) == 1:
-            raise osc.spice.SpiceError("Error: Transient op failed, timestep too small")
-        raise osc.spice.SpiceError("stop here")
+            raise osc_level.spice.SpiceError("Error: Transient op failed, timestep too small")
+        raise osc_level.spice.SpiceError("stop here")
 
-    monkeypatch.setattr(osc.spice, "run", fake_run)
-    with pytest.raises(osc.spice.SpiceError, match="stop here"):
-        osc.measure_run(ENV, tmp_path, 24, 0.6)
+    monkeypatch.setattr(osc_level.spice, "run", fake_run)
+    with pytest.raises(osc_level.spice.SpiceError, match="stop here"):
+        osc_level.measure_run(ENV, tmp_path, 24, 0.6)
     assert " klu " in decks_run[0] and " klu " not in decks_run[1]
     assert (tmp_path / "retry.txt").exists()

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.herz import decks, measure, osc, spice  # noqa: E402
+from benches.herz import decks, measure, osc_level, spice  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
 F_REF = 500e6
@@ -769,7 +769,7 @@ def osc_run(env: dict, folder: Path, code: int, vtune: float,
 def code_frequency(env: dict, folder: Path, code: int) -> float:
     """f at vmid (Hz): vtune held at the bias cell's vmid through the filter, as the band
     search sees it (vco bench)."""
-    return osc.measure_run(env, folder, code, osc.VMID)["f"]
+    return osc_level.measure_run(env, folder, code, osc_level.VMID)["f"]
 
 
 def child_cpu() -> float:

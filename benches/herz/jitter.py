@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.herz import decks, fits, measure, osc, spice, spurs  # noqa: E402
+from benches.herz import decks, fits, measure, osc_level, spice, spurs  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
 F_REF = fits.F_REF
@@ -273,7 +273,7 @@ def isf_deck(env: dict, code: int, vtune: float, period: float) -> tuple[str, li
     step = period / STEPS
     plan = kick_plan(T_SETTLE, period)
     t_stop = plan[-1][0] + (KICK_GAP + 1) * period
-    base = osc.deck(env, code, vtune, t_stop)
+    base = osc_level.deck(env, code, vtune, t_stop)
     deck = circuit_of(base, ".ic ") + kick_source(plan, KICK_STEPS * step)
     deck += base[base.index(".ic "):base.index(".option")]
     deck += (".option method=trap klu gmin=1e-9\n"
@@ -575,7 +575,7 @@ def oscillator_cycle(env, work: Path, code: int, vtune: float, period_guess: flo
     bias points' times and phases in it and the common-mode sign at each."""
     step = period_guess / STEPS
     t_snap = T_SETTLE + period_guess * 1.3
-    base = osc.deck(env, code, vtune, t_snap)
+    base = osc_level.deck(env, code, vtune, t_snap)
     jobs = [lambda: run_isf(env, work / "isf", code, vtune, period_guess, count),
             lambda: run_snapshot(env, work / "osc_snap", base, t_snap, T_SETTLE - period_guess,
                                  step, count)]
@@ -745,7 +745,7 @@ def edge_noise(data: dict, circuit: str, stages, work: Path, vdd: float, count, 
 
 def chain_edges(env, work, code, vtune, count):
     step = 1 / (F_OUT * STAGE_CYCLES)
-    base = osc.deck(env, code, vtune, T_CHAIN, chain=True)
+    base = osc_level.deck(env, code, vtune, T_CHAIN, chain=True)
     data = run_snapshot(env, work / "chain_snap", base, T_CHAIN, T_CHAIN_SAVE, step, count)
     circuit = without_ic(circuit_of(base, ".option"))
     return edge_noise(data, circuit, EDGE_STAGES, work, env["vdd"], count, "chain")
@@ -892,7 +892,7 @@ def tone_deviation(t_rise, t_fall, f_tone: float, t_on: float, t_from: float,
 def tone_deck(env: dict, code: int, vtune: float, period: float, amplitude: float) -> str:
     step = period / TONE_STEPS
     t_stop = T_SETTLE + TONE_SKIP + TONE_PERIODS / TONE_HZ + 2 * period
-    base = osc.deck(env, code, vtune, t_stop)
+    base = osc_level.deck(env, code, vtune, t_stop)
     deck = circuit_of(base, ".ic ") + (
         "* test source: a tone of current from the tail's collector to ground, from T_SETTLE\n"
         f"itone {TAIL_NODE} 0 SIN(0 {amplitude:.6g} {TONE_HZ:.6g} {T_SETTLE:.6g})\n")
