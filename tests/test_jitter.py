@@ -56,6 +56,111 @@ def test_sign_of_sensitivity_follows_the_phase_advance():
     assert np.all(sens == pytest.approx(3e12, rel=0.01))
 
 
+def relaxing_crossings(isf, slow, tau, plan, t_end, duty_shift=0.3e-12):
+    """Rising and falling zero crossings of an oscillator whose phase advances by isf(x) q at
+    each kick of the plan and then by slow q more, relaxing with a time constant of tau
+    cycles (x the kick's phase after the last rising crossing)."""
+    kicks = []
+
+    def phase(t):
+        out = np.zeros_like(t)
+        for t_kick, step, tail in kicks:
+            after = np.maximum(t - t_kick, 0.0)
+            out += np.where(t > t_kick, step + tail * (1 - np.exp(-after / (tau * PERIOD))), 0.0)
+        return out
+
+    for t_kick, q in plan:
+        x = (2 * math.pi * t_kick / PERIOD + float(phase(np.array([t_kick]))[0])) % (2 * math.pi)
+        kicks.append((t_kick, isf(x) * q, slow * q))
+
+    n = np.arange(0, int(2 * t_end / PERIOD))
+    t = n * PERIOD / 2
+    for _ in range(8):
+        t = (n * math.pi - phase(t)) * PERIOD / (2 * math.pi)
+    t = t + np.where(n % 2 == 1, duty_shift, 0.0)
+    return t[n % 2 == 0], t[n % 2 == 1]
+
+
+def tail_plan():
+    return jitter.kick_plan(T0, PERIOD, jitter.TAIL_KICK_GAP, jitter.TAIL_KICK_Q,
+                            jitter.TAIL_KICKS)
+
+
+def tail_run(isf, slow, tau):
+    plan = tail_plan()
+    t_end = plan[-1][0] + (jitter.TAIL_KICK_GAP + 1) * PERIOD
+    return (*relaxing_crossings(isf, slow, tau, plan, t_end), plan)
+
+
+def tail_reading(isf, slow, tau):
+    rises, falls, plan = tail_run(isf, slow, tau)
+    return jitter.kick_response(rises, falls, plan, jitter.TAIL_FIT_BEFORE,
+                                jitter.TAIL_FIT_SKIP, jitter.TAIL_KICK_GAP)
+
+
+@pytest.mark.parametrize("slow", [-0.2e12, 0.2e12])
+def test_tail_kicks_are_read_once_the_phase_has_settled(slow):
+    # a step of 2e12 cos(2x) - 0.35e12 rad/C and a relaxing part of +-0.2e12 (tau 2 cycles),
+    # as the common emitters' kicks give: the reading holds the settled phase, its mean within
+    # 2 %, where the tank's window (3 to 8 cycles) misses part of the relaxing part
+    isf = lambda x: 2e12 * math.cos(2 * x) - 0.35e12  # noqa: E731
+    phases, sens = tail_reading(isf, slow, 2.0)
+    want = -0.35e12 + slow
+    c = jitter.fourier_fit(phases, sens)
+    assert c[jitter.ISF_ORDER].real == pytest.approx(want, rel=0.02)
+    assert abs(c[jitter.ISF_ORDER + 2]) == pytest.approx(1e12, rel=0.01)
+    for x, h in zip(phases, sens):
+        assert h == pytest.approx(isf(x) + slow, abs=0.02e12)
+    rises, falls, plan = tail_run(isf, slow, 2.0)
+    _, short = jitter.kick_response(rises, falls, plan, skip=3, gap=8)
+    assert abs(np.mean(short) - want) > 0.1 * abs(slow)
+
+
+def test_tail_reading_shows_a_factor_of_two():
+    isf = lambda x: 2e12 * math.cos(2 * x) - 0.35e12  # noqa: E731
+    _, one = tail_reading(isf, 0.2e12, 2.0)
+    _, two = tail_reading(lambda x: 2 * isf(x), 0.4e12, 2.0)
+    assert np.mean(two) == pytest.approx(2 * np.mean(one), rel=0.02)
+    assert np.mean(one) == pytest.approx(-0.15e12, rel=0.03)
+
+
+def test_tail_reading_refuses_short_or_garbled_runs():
+    isf = lambda x: -0.35e12  # noqa: E731
+    rises, falls, plan = tail_run(isf, 0.1e12, 2.0)
+    args = (jitter.TAIL_FIT_BEFORE, jitter.TAIL_FIT_SKIP, jitter.TAIL_KICK_GAP)
+    with pytest.raises(MeasureError, match="too few crossings"):
+        short = rises < plan[-1][0] + 5 * PERIOD
+        jitter.kick_response(rises[short], falls[falls < plan[-1][0] + 5 * PERIOD], plan, *args)
+    with pytest.raises(MeasureError, match="do not alternate"):
+        jitter.kick_response(np.delete(rises, 100), falls, plan, *args)
+    with pytest.raises(MeasureError, match="cannot read"):
+        jitter.kick_response(rises, falls, plan, jitter.TAIL_FIT_BEFORE, 20, 20)
+    with pytest.raises(MeasureError, match="too few tank crossings"):
+        jitter.kick_response(rises[:10], falls[:10], plan, *args)
+
+
+def test_tail_devices_take_the_tail_node_path():
+    for name in ("xvco.xcore.xqt.qnpn13g2", "xvco.xcore.xpt.nsg13_lv_pmos", "xvco.xcore.xrf.r",
+                 "xbias.xm3.nsg13_lv_nmos"):
+        assert jitter.TAIL_PATH.search(name) and not jitter.COMMON_MODE.search(name)
+    for name in ("xvco.xcore.xrv1.r", "xvco.xcore.xqd.qnpn13g2"):
+        assert jitter.COMMON_MODE.search(name) and not jitter.TAIL_PATH.search(name)
+    for name in ("xvco.xcore.xq1.qnpn13g2", "xvco.xcoil.r1", "xbuf.xq1.qnpn13g2"):
+        assert not jitter.COMMON_MODE.search(name) and not jitter.TAIL_PATH.search(name)
+
+
+def test_bias_point_deck_refers_noise_to_the_tail_node():
+    deck = jitter.osc_point_deck("* circuit\n", {"a": 0.5}, 16e9, True)
+    control = deck[deck.index(".control"):]
+    assert f"ize 0 {jitter.TAIL_NODE} dc 0 ac 0" in deck
+    gate = control.index("noise v(gmean) izt")
+    swap = control.index("alter izt acmag = 0\nalter ize acmag = 1")
+    assert gate < swap < control.index(f"noise v({jitter.TAIL_NODE}) ize dec")
+    assert swap < control.index(f"noise v({jitter.TAIL_NODE}) ize lin")
+    for name in ("ebase.raw", "eharm.raw", "zebase.txt", "zeharm.txt"):
+        assert control.index(name) > swap
+
+
 def test_white_noise_through_sinusoidal_isf_gives_closed_form():
     # h(x) = H cos x, white current noise W: L(f) = H^2 W / (4 (2 pi f)^2)
     amp, white = 5e12, 1e-22
@@ -67,6 +172,25 @@ def test_white_noise_through_sinusoidal_isf_gives_closed_form():
     s_phi = jitter.oscillator_phase_noise(amp * np.cos(phases), phases, np.ones(k),
                                           [1e5, 1e6, 1e8], base, harm, 16e9, f)
     assert s_phi / 2 == pytest.approx(amp ** 2 * white / (4 * (2 * math.pi * f) ** 2), rel=1e-6)
+
+
+def test_tail_node_noise_near_twice_f0_goes_through_the_second_harmonic():
+    # h(x) = H0 + 2 H2 cos 2x, white current W into the tail node at baseband and at n f0:
+    # S_phi = (H0^2 + 2 H2^2) W / (2 pi f)^2
+    h0, h2, white = -0.4e12, 1.0e12, 1e-21
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    f = np.array([1e6, 1e7])
+    base = np.full((k, 2), white)
+    harm = np.full((k, jitter.HARMONICS), white)
+    s_phi = jitter.oscillator_phase_noise(h0 + 2 * h2 * np.cos(2 * phases), phases, np.ones(k),
+                                          f, base, harm, 16e9, f)
+    assert s_phi == pytest.approx((h0 ** 2 + 2 * h2 ** 2) * white / (2 * math.pi * f) ** 2,
+                                  rel=1e-9)
+    harm[:, 1] = 0.0
+    s_phi = jitter.oscillator_phase_noise(h0 + 2 * h2 * np.cos(2 * phases), phases, np.ones(k),
+                                          f, base, harm, 16e9, f)
+    assert s_phi == pytest.approx(h0 ** 2 * white / (2 * math.pi * f) ** 2, rel=1e-9)
 
 
 def test_dc_isf_term_takes_the_baseband_noise():
@@ -279,16 +403,48 @@ def test_tone_deviation_refuses_garbled_crossings():
         jitter.tone_deviation(rise, fall, f_tone, T_ON, t_from, t_from + 0.5 / f_tone)
 
 
-def test_tone_prediction_takes_the_common_mode_sign():
+def test_tone_prediction_goes_through_the_tail_node():
     k = jitter.BIAS_POINTS
     phases = 2 * math.pi * np.arange(k) / k
-    cycle = {"isf": {"coef": np.array([0, 0, 0, 0, 2e12, 0, 0, 0, 0], dtype=complex)}}
+    flat = np.array([0, 0, 0, 0, 2e12, 0, 0, 0, 0], dtype=complex)
+    cycle = {"isf": {"coef": np.zeros(9, dtype=complex)}, "isf_tail": {"coef": flat}}
+    where = {"phases": phases, "signs": np.ones(k), "transfer": np.zeros(k),
+             "transfer_tail": -np.ones(k, dtype=complex)}
+    pred = jitter.tone_prediction(cycle, where, 4e-6)
+    # 2e12 rad/C at the tail node; the tone draws 4 uA out of it: a phase retard, so
+    # df = -2e12 * 4e-6 sin(theta) / (2 pi) = Re(j 2e12 4e-6 / (2 pi) exp(j theta))
+    want = 1j * 2e12 * 4e-6 / (2 * math.pi)
+    assert pred["estimate"] == pytest.approx(want, rel=1e-9)
+    assert pred["linear"] == pytest.approx(want, rel=1e-9)
+    assert abs(pred["split"]) < 1e-9 * abs(want)
+    # half the tone reaching the node halves the deviation
+    pred = jitter.tone_prediction(cycle, dict(where, transfer_tail=-0.5 * np.ones(k)), 4e-6)
+    assert pred["estimate"] == pytest.approx(want / 2, rel=1e-9)
+
+
+def test_tone_prediction_follows_the_tail_sensitivity_over_the_cycle():
+    # a sensitivity of 2e12 cos(2x) alone moves no frequency at baseband, whatever its size
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    coef = np.zeros(9, dtype=complex)
+    coef[4 + 2] = coef[4 - 2] = 1e12
+    cycle = {"isf": {"coef": np.zeros(9, dtype=complex)}, "isf_tail": {"coef": coef}}
+    where = {"phases": phases, "signs": np.ones(k), "transfer": np.zeros(k),
+             "transfer_tail": -np.ones(k, dtype=complex)}
+    assert abs(jitter.tone_prediction(cycle, where, 4e-6)["estimate"]) < 1e-3
+
+
+def test_tone_prediction_keeps_the_split_with_the_common_mode_sign():
+    k = jitter.BIAS_POINTS
+    phases = 2 * math.pi * np.arange(k) / k
+    cycle = {"isf": {"coef": np.array([0, 0, 0, 0, 2e12, 0, 0, 0, 0], dtype=complex)},
+             "isf_tail": {"coef": np.zeros(9, dtype=complex)}}
     half = np.where(np.arange(k) < k // 2, 1.0, -1.0)
-    where = {"phases": phases, "signs": np.ones(k), "transfer": -0.5 * np.ones(k)}
+    where = {"phases": phases, "signs": np.ones(k), "transfer": -0.5 * np.ones(k),
+             "transfer_tail": -np.ones(k, dtype=complex)}
     pred = jitter.tone_prediction(cycle, where, 4e-6)
     # constant sensitivity 2e12 rad/C, 0.5 of the tone in the tank: 2e12 * 2e-6 / (2 pi) Hz
     want = 2e12 * 2e-6 / (2 * math.pi)
-    assert pred["estimate"] == pytest.approx(-1j * want, rel=1e-9)
-    assert pred["linear"] == pytest.approx(1j * want, rel=1e-9)
+    assert pred["split"] == pytest.approx(-1j * want, rel=1e-9)
     pred = jitter.tone_prediction(cycle, dict(where, signs=half), 4e-6)
-    assert abs(pred["estimate"]) < 1e-9 * want
+    assert abs(pred["split"]) < 1e-9 * want

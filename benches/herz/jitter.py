@@ -37,6 +37,19 @@ FIT_BEFORE = 4             # cycles of crossings fitted before each kick
 FIT_SKIP = 3               # cycles after a kick left out while the amplitude settles
 ISF_ORDER = 5              # harmonics of the fitted sensitivity
 
+# Kicks of charge into the pair's common emitters, in a transient of their own, for the
+# sensitivity of the phase to a current at that node (the tail's path into the tank). Such a
+# kick moves the amplitude and the tail's base, and the phase follows them for about 8 cycles
+# before it settles, so each kick is read from 8 to 16 cycles after it. The first kick waits
+# one gap more than the tank's, because over so long a window the oscillator's own start
+# still bends the crossings' line at T_SETTLE.
+TAIL_NODE = "xvco.xcore.e"
+TAIL_KICKS = 20
+TAIL_KICK_Q = 2e-15        # C: 1 % of the tail's charge in a cycle
+TAIL_KICK_GAP = 16         # cycles
+TAIL_FIT_BEFORE = 8        # cycles, 8 to 16 after the kick before
+TAIL_FIT_SKIP = 8          # cycles
+
 # ---- BIAS POINTS OF THE CYCLE
 # Every node of the deck is held at its transient value through a choke (a DC source behind
 # 100 H, a short at DC and over 60 Mohm from 100 kHz up), so that .noise linearises every
@@ -47,11 +60,18 @@ CHOKE_H = 100.0
 BASE_PER_DEC = 4           # .noise points a decade over BAND
 EDGE_SWEEP = (1e5, 1e11, 5)  # .noise of the edge stages: start, stop, points a decade
 
-# Devices that reach the tank through the pair's imbalance (tail, base bias, bias cell) change
-# the sign of their transfer as the pair switches. .noise gives magnitudes only, so these take
-# the sign of the pair's base voltage difference at the bias point. Every other device keeps
-# one sign over the cycle.
-COMMON_MODE = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret|xrv1|xrv2|xqd|xcvb)\.|^xbias\.")
+# The tail, its reference and filter, and the bias cell feeding them reach the tank only as a
+# current into the pair's common emitters. Their noise is referred to that node (a current into
+# TAIL_NODE) and goes through the phase's sensitivity to charge there, because the pair's
+# quasi-static current split at a frozen bias point misses part of the path (the pair's charge
+# and the amplitude's response to the tail) and is the small remainder of two large terms.
+TAIL_PATH = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret)\."
+                       r"|^xbias\.")
+# The base bias reaches the tank through the pair's imbalance and changes the sign of its
+# transfer as the pair switches. .noise gives magnitudes only, so these take the sign of the
+# pair's base voltage difference at the bias point. Every other device keeps one sign over the
+# cycle.
+COMMON_MODE = re.compile(r"^xvco\.xcore\.(xrv1|xrv2|xqd|xcvb)\.")
 
 OSC_SOURCES = (
     ("osc_tail", re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret)\.")),
@@ -250,36 +270,46 @@ def without_ic(circuit: str) -> str:
 
 # ---- OSCILLATOR IMPULSE SENSITIVITY
 
-def kick_plan(t0: float, period: float) -> list[tuple[float, float]]:
-    """(time, charge) of each kick: one every KICK_GAP cycles after t0, at phases spread over
+def kick_plan(t0: float, period: float, gap: int = KICK_GAP, charge: float = KICK_Q,
+              kicks: int = KICKS) -> list[tuple[float, float]]:
+    """(time, charge) of each kick: one every `gap` cycles after t0, at phases spread over
     the cycle in the order of KICK_STRIDE, alternating in sign."""
+    if math.gcd(kicks, KICK_STRIDE) != 1 or kicks % 2:
+        raise MeasureError(f"{kicks} kicks do not take every phase in alternating signs")
     plan = []
-    for j in range(KICKS):
-        phase = ((j * KICK_STRIDE) % KICKS) / KICKS
-        plan.append((t0 + (j * KICK_GAP + phase) * period, KICK_Q * (1 if j % 2 == 0 else -1)))
+    for j in range(kicks):
+        phase = ((j * KICK_STRIDE) % kicks) / kicks
+        plan.append((t0 + (j * gap + phase) * period, charge * (1 if j % 2 == 0 else -1)))
     return plan
 
 
-def kick_source(plan, width: float) -> str:
+def kick_source(plan, width: float, into: str = "tp", source: str = "tn") -> str:
     points = ["0 0"]
     for t, q in plan:
         peak = 2 * q / width
         points += [f"{t - width / 2:.9e} 0", f"{t:.9e} {peak:.6e}", f"{t + width / 2:.9e} 0"]
-    return ("* charge kicks from tn into tp (the impulse sensitivity function's test source)\n"
-            f"ikick tn tp PWL({' '.join(points)})\n")
+    return (f"* charge kicks from {source} into {into} (the impulse sensitivity function's test "
+            "source)\n"
+            f"ikick {source} {into} PWL({' '.join(points)})\n")
 
 
-def isf_deck(env: dict, code: int, vtune: float, period: float) -> tuple[str, list]:
+def isf_deck(env: dict, code: int, vtune: float, period: float,
+             tail: bool = False) -> tuple[str, list]:
+    """The kick run: between tn and tp, or with tail from ground into TAIL_NODE."""
     step = period / STEPS
-    plan = kick_plan(T_SETTLE, period)
-    t_stop = plan[-1][0] + (KICK_GAP + 1) * period
+    gap = TAIL_KICK_GAP if tail else KICK_GAP
+    plan = (kick_plan(T_SETTLE + gap * period, period, gap, TAIL_KICK_Q, TAIL_KICKS) if tail
+            else kick_plan(T_SETTLE, period))
+    t_stop = plan[-1][0] + (gap + 1) * period
     base = osc_level.deck(env, code, vtune, t_stop)
-    deck = circuit_of(base, ".ic ") + kick_source(plan, KICK_STEPS * step)
+    ends = (TAIL_NODE, "0") if tail else ("tp", "tn")
+    ahead = TAIL_FIT_BEFORE + 2 if tail else 6         # cycles saved before the first kick
+    deck = circuit_of(base, ".ic ") + kick_source(plan, KICK_STEPS * step, *ends)
     deck += base[base.index(".ic "):base.index(".option")]
     deck += (".option method=trap klu gmin=1e-9\n"
              ".save v(tp) v(tn)\n"
              ".control\n"
-             f"tran {step:.6g} {t_stop:.6g} {T_SETTLE - 6 * period:.6g} {step:.6g}\n"
+             f"tran {step:.6g} {t_stop:.6g} {plan[0][0] - ahead * period:.6g} {step:.6g}\n"
              "let tank = v(tp)-v(tn)\n"
              "set wr_singlescale\nset wr_vecnames\n"
              "wrdata isf.txt tank\n"
@@ -287,14 +317,17 @@ def isf_deck(env: dict, code: int, vtune: float, period: float) -> tuple[str, li
     return deck, plan
 
 
-def kick_response(t_rise, t_fall, plan) -> tuple[np.ndarray, np.ndarray]:
+def kick_response(t_rise, t_fall, plan, before: int = FIT_BEFORE, skip: int = FIT_SKIP,
+                  gap: int = KICK_GAP) -> tuple[np.ndarray, np.ndarray]:
     """Phase of each kick in the cycle (rad, from the tank's rising crossing) and its
     sensitivity (rad of phase advance per coulomb), from the crossings about it: one line
-    through the crossings FIT_BEFORE cycles before and from FIT_SKIP cycles after, with a step
-    at the kick, an offset between rising and falling crossings and one period."""
+    through the crossings `before` cycles before and from `skip` to `gap` cycles after, with a
+    step at the kick, an offset between rising and falling crossings and one period."""
     t_rise = np.asarray(t_rise, dtype=float)
     t_fall = np.asarray(t_fall, dtype=float)
-    if len(t_rise) < 2 * FIT_BEFORE:
+    if not 0 < skip < gap or before < 2:
+        raise MeasureError(f"a kick's fit cannot read from {skip} to {gap} cycles after it")
+    if len(t_rise) < 2 * before:
         raise MeasureError("too few tank crossings to measure the kicks")
     period = float(np.median(np.diff(t_rise)))
     times = np.concatenate([t_rise, t_fall])
@@ -306,11 +339,11 @@ def kick_response(t_rise, t_fall, plan) -> tuple[np.ndarray, np.ndarray]:
     phases, sens = [], []
     for j, (tk, q) in enumerate(plan):
         stop = plan[j + 1][0] if j + 1 < len(plan) else times[-1] + 1
-        before = (times > tk - FIT_BEFORE * period) & (times < tk)
-        after = (times > tk + FIT_SKIP * period) & (times < min(stop, tk + KICK_GAP * period))
-        if before.sum() < 4 or after.sum() < 4:
+        ahead = (times > tk - before * period) & (times < tk)
+        after = (times > tk + skip * period) & (times < min(stop, tk + gap * period))
+        if ahead.sum() < 4 or after.sum() < 4:
             raise MeasureError(f"kick {j} at {tk * 1e9:.4f} ns has too few crossings about it")
-        pick = before | after
+        pick = ahead | after
         index = np.arange(len(times))[pick].astype(float)
         a = np.stack([np.ones(pick.sum()), index, fall[pick], after[pick].astype(float)], axis=1)
         coef = np.linalg.lstsq(a, times[pick], rcond=None)[0]
@@ -501,14 +534,20 @@ class Counter:
             self.points += points
 
 
-def run_isf(env, folder, code, vtune, period, count):
-    deck, plan = isf_deck(env, code, vtune, period)
-    count.tran(plan[-1][0] + (KICK_GAP + 1) * period, period / STEPS)
+def run_isf(env, folder, code, vtune, period, count, tail: bool = False):
+    """The impulse sensitivity function of the tank (kicks between tn and tp) or, with tail, of
+    the pair's common emitters (kicks into TAIL_NODE)."""
+    deck, plan = isf_deck(env, code, vtune, period, tail)
+    gap = TAIL_KICK_GAP if tail else KICK_GAP
+    count.tran(plan[-1][0] + (gap + 1) * period, period / STEPS)
     spice.run(deck, folder, ["isf.txt"])
     data = measure.read_wrdata(folder / "isf.txt")
     rise = measure.crossings(data["time"], data["tank"], 0.0, "rise")
     fall = measure.crossings(data["time"], data["tank"], 0.0, "fall")
-    phases, sens = kick_response(rise, fall, plan)
+    if tail:
+        phases, sens = kick_response(rise, fall, plan, TAIL_FIT_BEFORE, TAIL_FIT_SKIP, gap)
+    else:
+        phases, sens = kick_response(rise, fall, plan)
     return {"phases": phases, "sens": sens, "coef": fourier_fit(phases, sens),
             "period": float(np.median(np.diff(rise)))}
 
@@ -529,9 +568,12 @@ def run_snapshot(env, folder, base: str, t_stop: float, t_save: float, step: flo
 
 def osc_point_deck(circuit: str, voltages: dict, f0: float, gates: bool) -> str:
     """.noise of v(tp,tn) over the band and at f0..HARMONICS f0 with the tank's impedance at
-    the same frequencies; with gates, also the noise of the varactor's mean gate level."""
+    the same frequencies, then the same at TAIL_NODE with its own impedance (ebase, eharm);
+    with gates, also the noise of the varactor's mean gate level."""
     f_lo, f_hi = BAND
     zcols = {"fr": "real(frequency)", "zre": "real(v(tp)-v(tn))", "zim": "imag(v(tp)-v(tn))"}
+    ecols = {"fr": "real(frequency)", "zre": f"real(v({TAIL_NODE}))",
+             "zim": f"imag(v({TAIL_NODE}))"}
     probe = ""
     gate_noise = ""
     if gates:
@@ -543,6 +585,7 @@ def osc_point_deck(circuit: str, voltages: dict, f0: float, gates: bool) -> str:
                       "setplot previous\nwrite gate.raw\n")
     return frozen_deck(circuit, voltages) + probe + (
         "izt tn tp dc 0 ac 1\n"
+        f"ize 0 {TAIL_NODE} dc 0 ac 0\n"
         ".option gmin=1e-9\n"
         ".control\n"
         "op\n"
@@ -552,13 +595,21 @@ def osc_point_deck(circuit: str, voltages: dict, f0: float, gates: bool) -> str:
         "setplot previous\nwrite harm.raw\n"
         f"ac dec {BASE_PER_DEC} {f_lo:g} {f_hi:g}\n" + fits.write_block(zcols, "zbase.txt") +
         f"ac lin {HARMONICS} {f0:.6g} {HARMONICS * f0:.6g}\n" +
-        fits.write_block(zcols, "zharm.txt") +
-        gate_noise + "quit\n.endc\n.end\n")
+        fits.write_block(zcols, "zharm.txt") + gate_noise +
+        "alter izt acmag = 0\nalter ize acmag = 1\n"
+        f"noise v({TAIL_NODE}) ize dec {BASE_PER_DEC} {f_lo:g} {f_hi:g} 1\n"
+        "setplot previous\nwrite ebase.raw\n"
+        f"noise v({TAIL_NODE}) ize lin {HARMONICS} {f0:.6g} {HARMONICS * f0:.6g} 1\n"
+        "setplot previous\nwrite eharm.raw\n"
+        f"ac dec {BASE_PER_DEC} {f_lo:g} {f_hi:g}\n" + fits.write_block(ecols, "zebase.txt") +
+        f"ac lin {HARMONICS} {f0:.6g} {HARMONICS * f0:.6g}\n" +
+        fits.write_block(ecols, "zeharm.txt") + "quit\n.endc\n.end\n")
 
 
 def tank_referred(folder: Path, kind: str):
     """Frequencies and each device's noise as a differential current into the tank (A^2/Hz):
-    its .noise contribution to v(tp,tn) over |Z|^2, Z the tank's impedance at that point."""
+    its .noise contribution to v(tp,tn) over |Z|^2, Z the tank's impedance at that point. For
+    ebase and eharm, the same as a current into TAIL_NODE over that node's own impedance."""
     freq, devices = noise_devices(folder / f"{kind}.raw")
     z = fits.read_columns(folder / f"z{kind}.txt")
     if len(z["fr"]) != len(freq) or np.any(np.abs(z["fr"] / freq - 1) > 1e-6):
@@ -571,18 +622,20 @@ def tank_referred(folder: Path, kind: str):
 
 def oscillator_cycle(env, work: Path, code: int, vtune: float, period_guess: float,
                      count) -> dict:
-    """The impulse sensitivity run and one saved cycle of the settled oscillator, with the
-    bias points' times and phases in it and the common-mode sign at each."""
+    """The impulse sensitivity runs of the tank and of the tail's node, and one saved cycle of
+    the settled oscillator, with the bias points' times and phases in it and the common-mode
+    sign at each."""
     step = period_guess / STEPS
     t_snap = T_SETTLE + period_guess * 1.3
     base = osc_level.deck(env, code, vtune, t_snap)
-    jobs = [lambda: run_isf(env, work / "isf", code, vtune, period_guess, count),
+    jobs = [lambda: run_isf(env, work / "isf_tail", code, vtune, period_guess, count, True),
+            lambda: run_isf(env, work / "isf", code, vtune, period_guess, count),
             lambda: run_snapshot(env, work / "osc_snap", base, t_snap, T_SETTLE - period_guess,
                                  step, count)]
-    isf, snap = spice.run_many(jobs, workers=2)
+    isf_tail, isf, snap = spice.run_many(jobs)
     cycle = bias_points(snap, BIAS_POINTS)
-    cycle.update({"isf": isf, "snap": snap, "circuit": circuit_of(base, ".ic "), "code": code,
-                  "vtune": vtune})
+    cycle.update({"isf": isf, "isf_tail": isf_tail, "snap": snap,
+                  "circuit": circuit_of(base, ".ic "), "code": code, "vtune": vtune})
     return cycle
 
 
@@ -615,22 +668,32 @@ def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_gue
     def point(k):
         folder = work / f"osc_point{k:02d}"
         deck = osc_point_deck(circuit, snapshot(snap, times[k], held), f0, k == 0)
-        count.noise(2 * (3 * BASE_PER_DEC + 1 + HARMONICS) + (3 * BASE_PER_DEC + 1) * (k == 0))
-        outputs = ["base.raw", "harm.raw", "zbase.txt", "zharm.txt"]
+        count.noise(4 * (3 * BASE_PER_DEC + 1 + HARMONICS) + (3 * BASE_PER_DEC + 1) * (k == 0))
+        outputs = ["base.raw", "harm.raw", "zbase.txt", "zharm.txt", "ebase.raw", "eharm.raw",
+                   "zebase.txt", "zeharm.txt"]
         spice.run(deck, folder, outputs + (["gate.raw"] if k == 0 else []))
         gate = noise_devices(folder / "gate.raw") if k == 0 else None
-        return tank_referred(folder, "base"), tank_referred(folder, "harm"), gate
+        return (tank_referred(folder, "base"), tank_referred(folder, "harm"), gate,
+                tank_referred(folder, "ebase"), tank_referred(folder, "eharm"))
 
     points = spice.run_many([lambda k=k: point(k) for k in range(BIAS_POINTS)])
     base_f = points[0][0][0]
     names = set(points[0][0][1])
-    for (_, b), (_, h), _ in points:
-        if set(b) != names or set(h) != names:
+    for (_, b), (_, h), _, (ef, eb), (_, eh) in points:
+        if any(set(d) != names for d in (b, h, eb, eh)) or np.any(ef != base_f):
             raise MeasureError("the bias points' .noise runs list different devices")
     sens = fourier_eval(isf["coef"], phases)
+    sens_tail = fourier_eval(cycle["isf_tail"]["coef"], phases)
     grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), GRID_POINTS)
     by_device = {}
     for name in names:
+        if TAIL_PATH.search(name):
+            # a current into the pair's common emitters, through that node's own sensitivity
+            base_s = np.array([p[3][1][name] for p in points])
+            harm_s = np.array([p[4][1][name] for p in points])
+            by_device[name] = oscillator_phase_noise(sens_tail, phases, np.ones(BIAS_POINTS),
+                                                     base_f, base_s, harm_s, f0, grid)
+            continue
         sign = signs if COMMON_MODE.search(name) else np.ones(BIAS_POINTS)
         base_s = np.array([p[0][1][name] for p in points])
         harm_s = np.array([p[1][1][name] for p in points])
@@ -643,7 +706,9 @@ def oscillator(env, work: Path, code: int, vtune: float, kvco: float, period_gue
     kept = [w + fl for name, (w, fl) in gate.items() if not OSC_LEFT_OUT.search(name)]
     sources["varactor_bias"] = (kvco / grid) ** 2 * loglog_interp(gate_f, sum(kept), grid)
     return {"grid": grid, "sources": sources, "isf": isf, "f0": f0,
-            "isf_rms": float(np.sqrt(np.mean(sens ** 2))), "cycle": cycle}
+            "isf_rms": float(np.sqrt(np.mean(sens ** 2))),
+            "isf_tail_mean": float(np.mean(sens_tail)),
+            "isf_tail_rms": float(np.sqrt(np.mean(sens_tail ** 2))), "cycle": cycle}
 
 
 def pump_deck(env: dict, v_lock: float, on: bool) -> str:
@@ -816,6 +881,8 @@ def estimate(env: dict, params: dict, code: int, work) -> dict:
     figs["osc_l1mhz_dbc"] = 10 * math.log10(float(np.interp(6.0, np.log10(grid), free)) / 2)
     figs["osc_l10mhz_dbc"] = 10 * math.log10(float(np.interp(7.0, np.log10(grid), free)) / 2)
     figs["isf_rms_rad_per_fc"] = osc["isf_rms"] * 1e-15
+    figs["isf_tail_mean_rad_per_fc"] = osc["isf_tail_mean"] * 1e-15
+    figs["isf_tail_rms_rad_per_fc"] = osc["isf_tail_rms"] * 1e-15
     figs["jitter_loop_bw_mhz"] = bandwidth_hz(params, lock["icp"], lock["kvco"]) / 1e6
     figs["jitter_kvco_mhz_per_v"] = lock["kvco"] / 1e6
     figs["jitter_icp_ua"] = lock["icp"] * 1e6
@@ -909,26 +976,31 @@ def tone_deck(env: dict, code: int, vtune: float, period: float, amplitude: floa
 
 
 def tone_point_deck(circuit: str, voltages: dict) -> str:
-    """AC runs at the tone at one bias point: the tank's impedance (izt), then the tone's
-    source at the tail's collector alone."""
+    """AC runs at the tone at one bias point: the tank's impedance (izt), TAIL_NODE's own
+    (ize), then the tone's source at the tail's collector alone."""
     freqs = f"lin 3 {TONE_HZ:.6g} {2 * TONE_HZ:.6g}"    # lin 2 gives one point in ngspice 45
-    zcols = {"fr": "real(frequency)", "zre": "real(v(tp)-v(tn))", "zim": "imag(v(tp)-v(tn))"}
+    cols = {"fr": "real(frequency)", "zre": "real(v(tp)-v(tn))", "zim": "imag(v(tp)-v(tn))",
+            "ere": f"real(v({TAIL_NODE}))", "eim": f"imag(v({TAIL_NODE}))"}
     return frozen_deck(circuit, voltages) + (
         "izt tn tp dc 0 ac 1\n"
+        f"ize 0 {TAIL_NODE} dc 0 ac 0\n"
         f"itone {TAIL_NODE} 0 dc 0 ac 0\n"
         ".option gmin=1e-9\n"
         ".control\n"
         "op\n"
-        f"ac {freqs}\n" + fits.write_block(zcols, "ztone.txt") +
-        "alter izt acmag = 0\nalter itone acmag = 1\n"
-        f"ac {freqs}\n" + fits.write_block(zcols, "htone.txt") +
+        f"ac {freqs}\n" + fits.write_block(cols, "ztone.txt") +
+        "alter izt acmag = 0\nalter ize acmag = 1\n"
+        f"ac {freqs}\n" + fits.write_block(cols, "zetone.txt") +
+        "alter ize acmag = 0\nalter itone acmag = 1\n"
+        f"ac {freqs}\n" + fits.write_block(cols, "htone.txt") +
         "quit\n.endc\n.end\n")
 
 
 def tone_transfers(cycle: dict, work: Path, points: int = BIAS_POINTS) -> dict:
-    """The tone's differential current into tp (A per A, complex) at each of `points` bias
-    points of the saved cycle, as tank_referred refers a device: v(tp,tn) over the tank's
-    impedance at the tone."""
+    """At each of `points` bias points of the saved cycle, the tone referred as tank_referred
+    refers a device (A per A, complex): as a differential current into tp, v(tp,tn) over the
+    tank's impedance (transfer), and as a current into TAIL_NODE, v(TAIL_NODE) over that
+    node's impedance (transfer_tail)."""
     circuit = cycle["circuit"]
     held = held_nodes(circuit)
     where = bias_points(cycle["snap"], points)
@@ -936,31 +1008,42 @@ def tone_transfers(cycle: dict, work: Path, points: int = BIAS_POINTS) -> dict:
     def point(k):
         folder = work / f"tone_point{k:02d}"
         spice.run(tone_point_deck(circuit, snapshot(cycle["snap"], where["times"][k], held)),
-                  folder, ["ztone.txt", "htone.txt"])
-        z = fits.read_columns(folder / "ztone.txt")
-        h = fits.read_columns(folder / "htone.txt")
-        if abs(z["fr"][0] / TONE_HZ - 1) > 1e-6 or abs(h["fr"][0] / TONE_HZ - 1) > 1e-6:
+                  folder, ["ztone.txt", "zetone.txt", "htone.txt"])
+        z, ze, h = (fits.read_columns(folder / f"{name}.txt")
+                    for name in ("ztone", "zetone", "htone"))
+        if any(abs(c["fr"][0] / TONE_HZ - 1) > 1e-6 for c in (z, ze, h)):
             raise MeasureError(f"{folder}: the AC runs are not at the tone")
         zt = complex(z["zre"][0], z["zim"][0])
-        if zt == 0:
-            raise MeasureError(f"{folder}: the tank's impedance is zero")
-        return complex(h["zre"][0], h["zim"][0]) / zt
+        zte = complex(ze["ere"][0], ze["eim"][0])
+        if zt == 0 or zte == 0:
+            raise MeasureError(f"{folder}: the tank's or the tail node's impedance is zero")
+        return (complex(h["zre"][0], h["zim"][0]) / zt,
+                complex(h["ere"][0], h["eim"][0]) / zte)
 
-    where["transfer"] = np.array(spice.run_many([lambda k=k: point(k) for k in range(points)]))
+    found = spice.run_many([lambda k=k: point(k) for k in range(points)])
+    where["transfer"] = np.array([f[0] for f in found])
+    where["transfer_tail"] = np.array([f[1] for f in found])
     return where
 
 
 def tone_prediction(cycle: dict, where: dict, amplitude: float) -> dict:
     """Frequency deviation (Hz, complex as in tone_deviation, the tone Re(-j A exp(j theta)))
-    that the estimate gives the tone: the baseband term of oscillator_phase_noise, the mean of
-    the impulse sensitivity times the tank-referred current over the bias points, with the
-    common-mode sign (estimate) or with the AC run's own sign (linear). A tone at f_tone alone
-    has nothing at n f0 +- f_tone, so the harmonic terms add nothing."""
+    that the estimate gives the tone: the baseband term of oscillator_phase_noise for a device
+    of TAIL_PATH, the mean over the bias points of the tail node's sensitivity times the
+    current the tone puts into that node, by magnitude as .noise gives it (estimate; the
+    referral's common sign, which no noise power depends on, from the AC runs) or with the AC
+    runs' own phase (linear). split is the former path, the tank's sensitivity times the
+    tank-referred current with the common-mode sign. A tone at f_tone alone has nothing at
+    n f0 +- f_tone, so the harmonic terms add nothing."""
+    sens_tail = fourier_eval(cycle["isf_tail"]["coef"], where["phases"])
+    into = where["transfer_tail"]
+    sign = 1.0 if np.mean(into.real) >= 0 else -1.0
+    g_est = sign * float(np.mean(sens_tail * np.abs(into)))
+    g_lin = complex(np.mean(sens_tail * into))
     sens = fourier_eval(cycle["isf"]["coef"], where["phases"])
-    g_est = float(np.mean(sens * where["signs"] * np.abs(where["transfer"])))
-    g_lin = complex(np.mean(sens * where["transfer"]))
-    tone = -1j * amplitude
-    return {"estimate": g_est * tone / (2 * math.pi), "linear": g_lin * tone / (2 * math.pi)}
+    g_split = float(np.mean(sens * where["signs"] * np.abs(where["transfer"])))
+    tone = -1j * amplitude / (2 * math.pi)
+    return {"estimate": g_est * tone, "linear": g_lin * tone, "split": g_split * tone}
 
 
 def tail_conversion(env: dict, work: Path, cycle: dict, period: float) -> dict:
@@ -997,14 +1080,18 @@ def tail_conversion(env: dict, work: Path, cycle: dict, period: float) -> dict:
                                                      [1])[1])[1]
     linear = spurs.worst_side(*spurs.fm_sidebands([abs(pred["linear"])], TONE_HZ, 1.0,
                                                   [1])[1])[1]
+    split = spurs.worst_side(*spurs.fm_sidebands([abs(pred["split"])], TONE_HZ, 1.0, [1])[1])[1]
     per_ma = 1e-6 / (1e3 * TONE_A)         # Hz per amplitude -> MHz/mA
     return {"tail_measured_dbc": measured,
             "tail_predicted_dbc": predicted,
             "tail_check_db": measured - predicted,
             "tail_linear_dbc": linear,
+            "tail_split_dbc": split,
             "tail_pushing_mhz_per_ma": (1j * odd).real * per_ma,
             "tail_pushing_quad_mhz_per_ma": (1j * odd).imag * per_ma,
+            "tail_pushing_pred_mhz_per_ma": (1j * pred["estimate"]).real * per_ma,
             "tail_pushing_lin_mhz_per_ma": (1j * pred["linear"]).real * per_ma,
+            "tail_pushing_split_mhz_per_ma": (1j * pred["split"]).real * per_ma,
             "tail_even_db": 20 * math.log10(max(abs(even), 1e-300) / abs(odd)),
             "tail_tone_core_min": tran_cpu / 60}
 

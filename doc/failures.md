@@ -130,7 +130,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - free-running L(1 MHz) read -89.8 dBc/Hz at slow against the -100 budget, and the tail's collector current carried 1.84 nA/rtHz at 1 MHz at slow and 3.16 at fast (a .noise of the bias cell and the tail with the collectors on vcc) | the 36 kohm base-current resistor between the reference's collector and base put its thermal noise straight on the tail's base, the tail's own base shot noise worked into a source of about 1.3 kohm, the bias cell's noise came through the x36 mirror, and the 1 kohm / 0.5 pF filter acted only above 320 MHz | an 8 kHz filter (1 Mohm rhigh, 20 pF) between the reference and a PMOS source follower that drives the tail's base, a matched follower on the reference's own base, 50 mV of degeneration on both, and an nmos switch on hold that shorts the filter from bias_en until calibration ends: 0.14 nA/rtHz at 1 MHz at slow, 98 % of the tail current 0.52 us after bias_en (tail_start bench at slow and fast, bank schematic, 579cb0a's cells). The switch's opening steps the tail by -0.27 % at slow and -0.53 % at fast, back within 28 to 44 us, about 0.3 to 0.6 MHz that the loop follows.
 - the band plan moved up by 140 to 240 MHz with the quiet tail (the spur_table bench's searched code at vmid: tt 34 to 37, slow 24 to 25, fast 44 to 49; runs on 7f43e06 and on the same tree with the first cut's tail) | not isolated: neither the degeneration nor the tail base's 4 pF (each taken out in turn at fast, code 48 then), and the tail's DC current rose only 5 % at fast (16 % at slow, where the first cut's mirror gave x31) | the spur and buffer benches' tables renewed from the spur_table bench's search runs; the vco bench judges the band plan's ends.
 - a 25 mV vtune step (0.600 to 0.625 V at 6 ns, through the filter's R3) at slow, code 24, moved the tank 13.7 MHz within 1 ns, with 7.7 % of the step still to come and tau about 3.7 ns (vtune_step bench with its no-step run taken off, bank schematic, 7e78214's cells) | the step couples onto the varactor's gates, whose charge went back through each gate's 20 kohm into the divider's bare taps (63 to 138 kohm); the taps moved 1 to 2 mV after the step and recovered over tens of ns, and sat 2.5 mV low after the oscillator's start | kit MIM capacitors on the taps and vvar (lv2 0.25 pF, lv3 and lv4 0.5 pF, vvar 4 pF): the tank moves 13.9 MHz within 1 ns, with 6.4 % still to come and tau about 2.2 ns, and the varactor bench reads the same at tt and slow. What remains is the gates' own 20 kohm, mostly xs1's (20 kohm x 106 fF); with 2 kohm gate resistors the lag fell to 2.6 %. Larger taps (1 and 2 pF) settled the step no better and left the taps 6 to 21 mV short 2 us after vvar rises (hand estimate).
-- the jitter estimate put a tail tone's FM 16 dB (7e78214's oscillator, code 24, 0.60 V) to 28 dB (579cb0a's, model bench at slow) below an oscillator transient with the same 4 uA, 20 MHz tone at the pair's emitters | the estimate's baseband term for a common-mode source is the small remainder of the impulse sensitivity and the bias points' current split, which are nearly in quadrature; the kicks' window (3 to 8 cycles) misses the slow amplitude-to-phase response (AM drive 17.7 against 55.1 MHz/mA in a direct run, while the PM drive agrees within 1 %), and the frozen current split carries 57 % of the tail's effect; 96 bias points, 400 steps a cycle and the sign rule change nothing | open (rows tail_conversion and osc_phase_noise pending). A DC step of +/-20 uA at the emitters gives 69 MHz/mA, twice the 35 MHz/mA that DR-28 read from ivco +/-2 uA.
+- the jitter estimate put a tail tone's FM 16 dB (7e78214's oscillator, code 24, 0.60 V) to 28 dB (579cb0a's, model bench at slow) below an oscillator transient with the same 4 uA, 20 MHz tone at the pair's emitters | the estimate's baseband term for a common-mode source is the small remainder of the impulse sensitivity and the bias points' current split, which are nearly in quadrature; the kicks' window (3 to 8 cycles) misses the slow amplitude-to-phase response (AM drive 17.7 against 55.1 MHz/mA in a direct run, while the PM drive agrees within 1 %), and the frozen current split carries 57 % of the tail's effect; 96 bias points, 400 steps a cycle and the sign rule change nothing | the tail, its reference and filter and the bias cell are referred by .noise to a current into the pair's common-emitter node and go through that node's own sensitivity, from 20 charge kicks at the node in one transient, each read 8 to 16 cycles after it (reading 3 to 8 cycles after gave 53 MHz/mA; a step with a fitted exponential per kick was ill-conditioned, 58 to 117); the tone check then reads -0.03 dB, 62.3 against 62.1 MHz/mA, and the tail's L(1 MHz) -102.1 dBc/Hz where the old path gave -106.6 (jitter bench at slow, bank schematic); the estimate costs 2.5 core-minutes more. A DC step of +/-20 uA at the emitters gives 69 MHz/mA, twice the 35 MHz/mA that DR-28 read from ivco +/-2 uA.
 - vdd ripple moved the tank through the off bits' bias (DR-30: -132 MHz/V at slow, code 24), and the first filter for it left each off-going bit's switch nodes low for about 110 ns (band 23 to 24 at slow, extracted bank: within 1 MHz after 110 ns, against 19 ns before) | the off level came from an unfiltered divider on the bit's inverter; an RC alone on the off level starts each bit that turns off from 0 V (-0.35 V after its gate's kick), where the junction capacitance is about 26 % above its value at 0.9 V, so three small bits left the tank 25 MHz low, recovering with the RC | per bit an rppd of 1 to 3 pieces of 16 kohm and a 0.36 pF MIM over the bit's resistors on the off level, an nmos that pulls nbias to vss with the gate line (under 50 mV in 2 ns, 17 ns before), and a follower that lifts nbias to 0.4 V within 5 ns as the bit turns off. vdd at 125 MHz now reaches the switch nodes 27 to 38 dB down at slow (2 to 24 dB before); 23 to 24 settles within 1 MHz in 66 ns and 32 to 31 (bit 5 off, the slowest) in 185 ns, inside the search's 256 ns idle (bank_settle deck at slow, extracted bank, 3fd7fda's cells); code 24 at slow runs 2.9 MHz lower.
 ## spur bench, supplies
 - spur_125m and spur_250m read -37.2 and -39.3 dBc at slow, -36.9 and -35.6 at tt, -37.7 and -32.4 at fast once the bench drew the logic's current from vdd behind the package (4.8 to 7.4 mW from the flow bench at 05c14f2, as a 1 ns burst after each clk edge) and the oscillator followed both supplies | the burst rings vdd's 2 nH package against the decap near 250 MHz (240 to 290 mV peak to peak); through the loop core alone that gives 4.4 mV of vtune ripple at 125 MHz (-39.9 dBc at slow without pushing), and -132 to -174 MHz/V of vdd pushing adds the rest. With pushing alone the rows read -78.3 and -71.9 dBc at slow, and a 4 ns pulse of the same mean -46.8 and -67.6 | the logic keeps its own supply pins (datasheet, integration notes), and the bench draws no logic current on vdd; the oscillator follows the supplies with the pushing the bench fits itself.
