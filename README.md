@@ -25,10 +25,12 @@ ref 500M ─► refbuf ─┬──► pfd ─up/dn─► cp ─► lpf ─vtune
                     │          └► tspc_div2 ×2 ─► cnt_clk 125M ──┐
                     └► tspc_div2 ×2 ─► clk 125M ─► herzlock_ctrl (SV) ◄┘
                           sequencer, band search, counter, lock detect, registers
-                          ─► hold (pfd, cp), icp[2:0], band[5:0], bias_en, locked, lol
+                          ─► hold (pfd, cp, vco_core), icp[2:0], band[5:0], bias_en,
+                             locked, lol
 bias: constant-gm core with start-up for the tails; Icp from vdd/2 over an rppd matched to R1;
 vmid and vvar from one sg13_lv_nmos replica. The pump's matching amplifier reads the filter's
-C1 (sense).
+C1 (sense). vco_core's tail follows its reference through an 8 kHz filter, which hold bypasses
+for start-up; the varactor's gate levels and the bank's off levels are filtered too.
 ```
 
 
