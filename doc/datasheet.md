@@ -21,7 +21,7 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | vtune | out | analog | the tuning voltage, for test only (no load) |
 | b0..b5 | in | 1.2 V | band code from the logic (1 = capacitance added, f lower) |
 | icp0..icp2 | in | 1.2 V | pump current code, Icp = (1 + icp) x 60 uA |
-| hold | in | 1.2 V | ties vtune to vmid through the pump's hold switch (band search) |
+| hold | in | 1.2 V | ties vtune to vmid through the pump's hold switch (band search) and bypasses the oscillator tail's filter for start-up |
 | en | in | 1.2 V | bias enable |
 | rstb | in | 1.2 V | divider reset, active low |
 | vcc, vdd, vss | supply | | 1.5 V (oscillator, CML dividers, output buffer), 1.2 V (pump, detector, CMOS), ground |
@@ -169,7 +169,10 @@ bench on the pump as it stands, CI run of 5ee6a0c, gives the same).*
 
 ## Integration notes
 
-- **Supplies.** vcc 1.5 V ± 5 % and vdd 1.2 V ± 5 %, each through its own bond wires.
+- **Supplies.** vcc 1.5 V ± 5 % and vdd 1.2 V ± 5 %, each through its own bond wires. The
+  logic (herzlock_ctrl) needs supply pins of its own: its current drawn from vdd's bond wires
+  rings vdd near 250 MHz, and the spur bench then read the 125 and 250 MHz spurs 3 to 8 dB over
+  their −40 dBc (doc/failures.md, spur bench).
 - **Reference.** 500 MHz, 0.8 V swing with 100 ps edges from a 50 ohm source in the benches;
   the loop compares rising edges only.
 - **Output load.** outbuf drives 50 fF a side (the serializer's clock input and its wire);
