@@ -51,6 +51,28 @@ have settled to 10 MHz, and the amplitude, the current and the pair's extremes o
 | vco_icc_ma, vco_mw | the vco level's current and power from vcc, with its 100 uA reference |
 | vco_vbc_max_v, vco_emitter_min_v, vco_vce_max_v | the pair's extremes |
 
+### tail_start (benches/tail_start.sp)
+The bias cell and vco_core's tail, without the tank: the tail's collectors sit on vcc through a
+meter, and the bias cell's other outputs go into their destinations' input devices. bias_en and
+hold rise at 0 through 2 kΩ with 100 ps edges (the fast-start switch closed), and hold falls at
+3 us. A .noise at the operating point with hold low reads the tail's collector current noise.
+Row tail_start holds the start-up within the sequencer's 2 us (DR-37).
+
+| figure | meaning |
+|---|---|
+| tail_start_us | bias_en to the last time the tail current is more than 2 % off its value at 120 us |
+| tail_hold_step_pct, tail_hold_settle_us | the tail's step as the switch opens, and its settling to 0.1 % |
+| tail_noise_1mhz_na, tail_noise_10mhz_na | the collector current's noise density (nA/√Hz) |
+
+### vtune_step and bank_settle (benches/vtune_step.sp, benches/bank_settle.sp)
+Two long oscillator runs of the vco level at slow, with the bias cell, the first cml_div2 and
+outbuf as loads, whose results are recorded in doc/failures.md; no row uses them, so CI does not
+run them. vtune_step drives the filter's input from 0.600 to 0.625 V at 6 ns (code 24) and
+prints the tank's frequency change 1, 5, 10 and 13 ns after the step and the share still to come
+at 1 ns (vtune_lag_pct; `--at vt1=0.600` gives the run without the step, whose drift is taken
+off). bank_settle steps the band from 23 to 24 through the logic's output drivers at 10 ns and
+runs 300 ns, for the frequency and swing against time (DR-38).
+
 ### capbank (benches/capbank.sp)
 The bank's tank nodes are held at vcc (the coil's centre tap) through 1 MΩ, and a differential
 AC test current drives tp against tn. At 16 GHz, Y = 1/Z gives C = Im(Y)/ω and
@@ -259,14 +281,14 @@ or an output it cannot read fails the bench.
 
 | bench | script | what it runs | figures |
 |---|---|---|---|
-| vco | benches/vco.py | the oscillator level with outbuf and the divider's first two stages as its load, every code at vtune 0.30 V, vmid and 0.90 V at tt and 27 °C, and the bank's ends and carries at the other corners and temperatures; the whole CML chain at code 0, 0.90 V and code 63, 0.30 V; 25 mV steps about the lock point at tt | f_low_ghz, f_high_ghz, overlap_min_pct, step_min_mhz, divider_errors, kvco_*, reach_up_mhz, reach_down_mhz |
-| model | benches/loop.py model | the fits of every block at the corner (benches/herz/fits.py), then the C++ event model from reset through the search to lock; at slow, also the jitter estimate | lock_time_us, restarts, bandwidth_mhz, peaking_db, jitter_ps |
+| vco | benches/vco.py | the oscillator level with outbuf and the divider's first two stages as its load, every code at vtune 0.30 V, vmid and 0.90 V at tt and 27 °C, and the bank's ends and carries at the other corners and temperatures; the whole CML chain at code 0, 0.90 V and code 63, 0.30 V; 25 mV steps about the lock point at tt; at the code nearest 16 GHz with vtune held at vmid's value through the filter, four 3.5 ns runs (4 ns below 0 °C) with vdd and vcc each ±25 mV (benches/herz/pushing.py) | f_low_ghz, f_high_ghz, overlap_min_pct, step_min_mhz, divider_errors, kvco_*, reach_up_mhz, reach_down_mhz, pushing_vdd_mhz_per_v, pushing_vcc_mhz_per_v |
+| model | benches/loop.py model | the fits of every block at the corner (benches/herz/fits.py), then the C++ event model from reset through the search to lock; at slow, also the jitter estimate and its tail check (a 4 uA, 20 MHz tone at the pair's emitters in two oscillator transients of opposite sign, against the estimate's prediction) | lock_time_us, restarts, bandwidth_mhz, peaking_db, jitter_ps, osc_l1mhz_dbc, tail_check_db |
 | loop | benches/loop.py | the band search of rtl/ (Icarus) against oscillator runs in hold, the settling runs of each sign with the oscillator and dividers behavioural, 40 and 10 reference cycles of the whole transistor level from the lock voltage, and the model replaying the 40-cycle run's start | lock_ppm, lock_hold_ppm, step_ps, slips, correction_ok, power_mw, model_error_pct |
 | full | benches/loop.py full | the main job (`make loop`), the whole transistor level settling from the searched code, each sign | lock_ppm, lock_hold_ppm, step_ps, power_mw |
 | drift | benches/drift.py | the codes that bracket 16 GHz at vmid at one temperature end, frozen and run at the window's ends at the other end | margin_mhz |
 | buf | benches/buf.py | the oscillator level with outbuf and its 50 fF a side at the code nearest 16 GHz, 20 output cycles | duty_pct, outbuf_mw |
-| spur | benches/spur.py | refbuf, pfd, cp, lpf and bias in lock as transistors, the oscillator and dividers behavioural at the corner's gain, supplies through the package model with the decap cell | ref_spur_dbc, spur_250m_dbc, spur_125m_dbc |
-| jitter, jitter_plot | benches/herz/jitter.py | impulse sensitivity from charge kicks and .noise at frozen bias points of the cycle, each source through the fitted loop | jitter_ps and each source's share |
+| spur | benches/spur.py | refbuf, pfd, cp, lpf and bias in lock as transistors, the oscillator and dividers behavioural at the corner's gain and at its own pushing from the die's vdd and vcc (four oscillator runs ±25 mV), supplies through the package model with the decap cell; the logic on its own supply | ref_spur_dbc, spur_250m_dbc, spur_125m_dbc (from the oscillator's whole frequency deviation), *_vtune_dbc (vtune's part alone), vdd_125m_mv, vdd_250m_mv, pushing_* |
+| jitter, jitter_plot | benches/herz/jitter.py | impulse sensitivity from charge kicks across the tank and at the pair's emitters (the tail's node), and .noise at frozen bias points of the cycle, each source through the fitted loop; `--tail-check` runs the fits and the tail check alone | jitter_ps and each source's share, osc_l1mhz_dbc, tail_check_db |
 | logic | benches/logic.py | the logic bench around the event model (Verilator) and the Icarus reset test | failures, unreachable_flagged, reset_unknowns |
 | flow | benches/flow.py | the kit's OpenROAD flow on herzlock_ctrl (flow/) | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
 
