@@ -16,6 +16,8 @@ P_END = "<!-- end of pending -->"
 DOCS = (ROOT / "README.md", ROOT / "doc/datasheet.md")
 # what a bench's figure is, beside signoff's own word (schematic or extracted) for the netlist
 MADE_BY = {"model.jitter_ps": "estimate from sensitivities and device noise, fitted loop",
+           "model.osc_l1mhz_dbc": "estimate from sensitivities and device noise",
+           "model.tail_check_db": "estimate against two oscillator transients",
            "model": "event model fitted at the corner", "logic": "RTL",
            "flow": "OpenROAD flow", "loop": "two-run form", "drift": "oscillator runs"}
 # signoff's word for a row's netlist, as the table gives it ("configured": a command's own)
