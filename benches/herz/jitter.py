@@ -577,10 +577,13 @@ def osc_point_deck(circuit: str, voltages: dict, f0: float, gates: bool) -> str:
     probe = ""
     gate_noise = ""
     if gates:
-        mean = " + ".join(f"v(xvco.xvar.xs{k}.gp)" for k in range(1, 5))
-        probe = ("* probe: the four sections' mean gate level (a noiseless behavioural sum that "
-                 "loads no node)\n"
-                 f"bgate gmean 0 v = ({mean}) / 4\n")
+        # Both gates of a section count: each has its own bias resistor, whose noise moves
+        # only that gate's device.
+        mean = " + ".join(f"v(xvco.xvar.xs{k}.{side})"
+                          for k in range(1, 5) for side in ("gp", "gn"))
+        probe = ("* probe: the four sections' mean gate level, both sides (a noiseless "
+                 "behavioural sum that loads no node)\n"
+                 f"bgate gmean 0 v = ({mean}) / 8\n")
         gate_noise = (f"noise v(gmean) izt dec {BASE_PER_DEC} {f_lo:g} {f_hi:g} 1\n"
                       "setplot previous\nwrite gate.raw\n")
     return frozen_deck(circuit, voltages) + probe + (

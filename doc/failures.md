@@ -132,6 +132,7 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - a 25 mV vtune step (0.600 to 0.625 V at 6 ns, through the filter's R3) at slow, code 24, moved the tank 13.7 MHz within 1 ns, with 7.7 % of the step still to come and tau about 3.7 ns (vtune_step bench with its no-step run taken off, bank schematic, 7e78214's cells) | the step couples onto the varactor's gates, whose charge went back through each gate's 20 kohm into the divider's bare taps (63 to 138 kohm); the taps moved 1 to 2 mV after the step and recovered over tens of ns, and sat 2.5 mV low after the oscillator's start | kit MIM capacitors on the taps and vvar (lv2 0.25 pF, lv3 and lv4 0.5 pF, vvar 4 pF): the tank moves 13.9 MHz within 1 ns, with 6.4 % still to come and tau about 2.2 ns, and the varactor bench reads the same at tt and slow. What remains is the gates' own 20 kohm, mostly xs1's (20 kohm x 106 fF); with 2 kohm gate resistors the lag fell to 2.6 %. Larger taps (1 and 2 pF) settled the step no better and left the taps 6 to 21 mV short 2 us after vvar rises (hand estimate).
 - the jitter estimate put a tail tone's FM 16 dB (7e78214's oscillator, code 24, 0.60 V) to 28 dB (579cb0a's, model bench at slow) below an oscillator transient with the same 4 uA, 20 MHz tone at the pair's emitters | the estimate's baseband term for a common-mode source is the small remainder of the impulse sensitivity and the bias points' current split, which are nearly in quadrature; the kicks' window (3 to 8 cycles) misses the slow amplitude-to-phase response (AM drive 17.7 against 55.1 MHz/mA in a direct run, while the PM drive agrees within 1 %), and the frozen current split carries 57 % of the tail's effect; 96 bias points, 400 steps a cycle and the sign rule change nothing | the tail, its reference and filter and the bias cell are referred by .noise to a current into the pair's common-emitter node and go through that node's own sensitivity, from 20 charge kicks at the node in one transient, each read 8 to 16 cycles after it (reading 3 to 8 cycles after gave 53 MHz/mA; a step with a fitted exponential per kick was ill-conditioned, 58 to 117); the tone check then reads -0.03 dB, 62.3 against 62.1 MHz/mA, and the tail's L(1 MHz) -102.1 dBc/Hz where the old path gave -106.6 (jitter bench at slow, bank schematic); the estimate costs 2.5 core-minutes more. A DC step of +/-20 uA at the emitters gives 69 MHz/mA, twice the 35 MHz/mA that DR-28 read from ivco +/-2 uA.
 - vdd ripple moved the tank through the off bits' bias (DR-30: -132 MHz/V at slow, code 24), and the first filter for it left each off-going bit's switch nodes low for about 110 ns (band 23 to 24 at slow, extracted bank: within 1 MHz after 110 ns, against 19 ns before) | the off level came from an unfiltered divider on the bit's inverter; an RC alone on the off level starts each bit that turns off from 0 V (-0.35 V after its gate's kick), where the junction capacitance is about 26 % above its value at 0.9 V, so three small bits left the tank 25 MHz low, recovering with the RC | per bit an rppd of 1 to 3 pieces of 16 kohm and a 0.36 pF MIM over the bit's resistors on the off level, an nmos that pulls nbias to vss with the gate line (under 50 mV in 2 ns, 17 ns before), and a follower that lifts nbias to 0.4 V within 5 ns as the bit turns off. vdd at 125 MHz now reaches the switch nodes 27 to 38 dB down at slow (2 to 24 dB before); 23 to 24 settles within 1 MHz in 66 ns and 32 to 31 (bit 5 off, the slowest) in 185 ns, inside the search's 256 ns idle (bank_settle deck at slow, extracted bank, 3fd7fda's cells); code 24 at slow runs 2.9 MHz lower.
+- L(1 MHz) stayed at -93.1 dBc/Hz at slow once the tail's noise was counted right, led by the varactor's gate bias (-94.2 dBc/Hz at 1 MHz; jitter bench at slow) | the bias cell's vmid amplifier and replica reach the gates through vvar (48 of 54 nV/rtHz on the gates' mean at 1 MHz), the varactor's divider 22, the gate resistors 10; the taps' decoupling (DR-33) filters only above about 10 MHz | attempt, not taken: each level through an rhigh and MIM filter (vvar 2.1 Mohm and 3 pF, each tap 5 Mohm and 0.5 pF, 25 to 64 kHz) with switches that tie each filtered level to its tap until a timer from vvar trips 1.6 to 4.7 us after bias_en; the gate noise fell to 11.9 nV/rtHz, the varactor's term to -107.5 dBc/Hz and L(1 MHz) to -99.7 (jitter bench at slow, extracted bank, a patch on 8bde5af), with the varactor bench unchanged and every level within 0.7 mV 2 us after en at three corner ends. The timer needs about 15 us with vvar low to start afresh, so a short bias_en low leaves the levels on their slow filters; the switches belong on hold, as the tail's. The gate probe of the estimate counted one gate of each section only, which doubles the gate resistors' share; it now takes both.
 ## spur bench, supplies
 - spur_125m and spur_250m read -37.2 and -39.3 dBc at slow, -36.9 and -35.6 at tt, -37.7 and -32.4 at fast once the bench drew the logic's current from vdd behind the package (4.8 to 7.4 mW from the flow bench at 05c14f2, as a 1 ns burst after each clk edge) and the oscillator followed both supplies | the burst rings vdd's 2 nH package against the decap near 250 MHz (240 to 290 mV peak to peak); through the loop core alone that gives 4.4 mV of vtune ripple at 125 MHz (-39.9 dBc at slow without pushing), and -132 to -174 MHz/V of vdd pushing adds the rest. With pushing alone the rows read -78.3 and -71.9 dBc at slow, and a 4 ns pulse of the same mean -46.8 and -67.6 | the logic keeps its own supply pins (datasheet, integration notes), and the bench draws no logic current on vdd; the oscillator follows the supplies with the pushing the bench fits itself.
 - DR-30's vcc pushing (-119 MHz/V at slow, code 24) did not reproduce: +37.9 and +36.5 MHz/V with vtune set directly and through the filter (8 runs of 2 ns), while vdd's -127 to -130 MHz/V did | not found; the bench's own fit is what the spur rows use.
