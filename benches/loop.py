@@ -21,8 +21,11 @@ MODEL = ROOT / "build/model/herzlock_model"
 F_REF = 500e6
 T_REF = 1 / F_REF
 STEP = 120e-12          # phase error at the first comparison after hold; the row asks >= 100 ps
-T_FIRST = 4e-9          # first comparison after this: the oscillator is within 3 MHz of its
-                        # final frequency after 1.5 ns and the divider's couplings settle in 1 ns
+T_FIRST = 10e-9         # first comparison after this: the divider's level converter settles with
+                        # about 4 ns from the tank's start (cml2cmos's input and squaring
+                        # couplings), and from a first comparison at 5.3 ns fb moved 9.7 ps later
+                        # over the next 25 ns, held at slow (30 ns of the level in hold on
+                        # 579cb0a); from 11 ns it moves 1.7 ps
 T_PRE = T_FIRST + 3.0e-9   # pre-run in hold, to place the reference against the feedback's edges
 T_TANK = 2.5e-9            # and to read the tank's frequency in hold over its last 2.5 ns (fb's
                            # edges there still carry the dividers' settling: they read 25 MHz
@@ -345,7 +348,8 @@ def bench_model(env: dict, work: Path) -> int:
             print(spice.figure(name, figs[name]))
     need(figs, "lock_time_us", "restarts", "bandwidth_mhz", "peaking_db")
     for name in ("fit_error_mhz", "fit_error_code", "fit_flagged", "pfd_offset_ps",
-                 "pump_gain_up", "pump_gain_dn", "fit_cpu_s"):
+                 "pump_gain_up", "pump_gain_dn", "pump_switch_ff", "dump_pf", "dump_us",
+                 "fit_cpu_s"):
         print(spice.figure(name, need(report, name)[0]))
     if env["corner"] == "slow":
         # jitter at slow alone: an estimate from simulated sensitivities and device noise

@@ -266,6 +266,12 @@ double LoopFilter::step_limit(double i, bool hold, double tol, double fraction) 
     return limit;
 }
 
+void LoopFilter::add_charge(double q) {
+    const int st = state_of_group_[group_[kPump]];
+    if (st < 0) throw std::logic_error("filter: a charge on a pump node without capacitance");
+    x_[st] += q / group_c_[group_[kPump]];
+}
+
 void LoopFilter::advance(double dt, double i, bool hold) {
     x_ = states_after(hold ? held_ : free_, dt, i);
 }

@@ -38,6 +38,9 @@ public:
     FilterVoltages voltages_after(double dt, double i, bool hold) const;
     void advance(double dt, double i, bool hold);
 
+    // A charge (C) put on the pump node at once, shared with the nodes merged with it.
+    void add_charge(double q);
+
     // Longest step over which each mode that still moves vtune by more than tol (V) from its
     // final value covers at most `fraction` of its time constant, or infinity when none does.
     double step_limit(double i, bool hold, double tol, double fraction) const;

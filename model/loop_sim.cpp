@@ -32,6 +32,11 @@ LoopSim::LoopSim(const ModelParams& p, const LoopOptions& options)
     controls_.icp = p.cp_code;
 }
 
+void LoopSim::set_capacitors(double v_c1, double v_c2, double v_c3) {
+    filter_.set_capacitors(v_c1, v_c2, v_c3);
+    v_dump_ = filter_.voltages(0.0, controls_.hold).pump;
+}
+
 void LoopSim::set_reference(double first_edge) {
     if (started_) throw std::logic_error("loop: reference set after the run started");
     ref_first_ = first_edge;
@@ -114,6 +119,7 @@ bool LoopSim::advance_to(double t_end) {
         i_ = pump_current();
         const double span = t_end - t_;
         if (!controls_.bias_en) {
+            advance_dump(span, 0.5 * (filter_.voltages(i_, hold).pump + filter_.voltages_after(span, i_, hold).pump));
             filter_.advance(span, i_, hold);
             t_ = t_end;
             return false;
@@ -124,9 +130,13 @@ bool LoopSim::advance_to(double t_end) {
 
         // ---- SIMPSON SUB-STEP OF (2)
         const int band = controls_.band;
-        const double f0 = oscillator_frequency(band, filter_.voltages(i_, hold).tune);
-        const double fm = oscillator_frequency(band, filter_.voltages_after(0.5 * h, i_, hold).tune);
-        const double fe = oscillator_frequency(band, filter_.voltages_after(h, i_, hold).tune);
+        const FilterVoltages v0 = filter_.voltages(i_, hold);
+        const FilterVoltages vm = filter_.voltages_after(0.5 * h, i_, hold);
+        const FilterVoltages ve = filter_.voltages_after(h, i_, hold);
+        const double f0 = oscillator_frequency(band, v0.tune);
+        const double fm = oscillator_frequency(band, vm.tune);
+        const double fe = oscillator_frequency(band, ve.tune);
+        const double v_pump_mean = (v0.pump + 4 * vm.pump + ve.pump) / 6;
         const double dphi = h / 6 * (f0 + 4 * fm + fe);
         const double to_go = n - phase_;
 
@@ -143,17 +153,33 @@ bool LoopSim::advance_to(double t_end) {
                 s = std::clamp(s - ds, 0.0, h);
                 if (std::abs(ds) < 1e-20) break;
             }
+            advance_dump(s, v_pump_mean);
             filter_.advance(s, i_, hold);
             t_ += s;
             phase_ = 0;
             crossing();
             return true;
         }
+        advance_dump(h, v_pump_mean);
         filter_.advance(h, i_, hold);
         t_ = last ? t_end : t_ + h;
         phase_ += dphi;
     }
     return false;
+}
+
+// Eq. (6): pump.hpp's (1) with v_pump held at its mean, exact for that.
+void LoopSim::advance_dump(double h, double v_pump_mean) {
+    const double settled = v_pump_mean - i_ / params_.dump_g;
+    v_dump_ = settled + (v_dump_ - settled) * std::exp(-h * params_.dump_g / params_.dump_c);
+}
+
+// Eq. (7), at an edge that may start a pulse.
+void LoopSim::pulse_edge(bool was_idle) {
+    if (!was_idle || !(pfd_.up() || pfd_.dn()) || params_.pump_switch_c == 0) return;
+    const double q = -params_.pump_switch_c * (filter_.voltages(0.0, controls_.hold).pump - v_dump_);
+    filter_.add_charge(q);
+    v_dump_ -= q / params_.dump_c;
 }
 
 // Eqs. (3) and (4).
@@ -173,16 +199,22 @@ void LoopSim::handle(const Event& e) {
             schedule(e.t + ref_lag_, EventKind::ref_at_pfd);  // eq. (5)
             schedule(reference_time(e.token + 1), EventKind::ref, e.token + 1);
             break;
-        case EventKind::ref_at_pfd:
+        case EventKind::ref_at_pfd: {
+            const bool idle = !pfd_.up() && !pfd_.dn();
             if (pfd_.ref_edge()) schedule(e.t + params_.pfd_reset, EventKind::pfd_reset, pfd_.token());
+            pulse_edge(idle);
             break;
+        }
         case EventKind::fb:
             fb_edges_.push_back(e.t);
             schedule(e.t + fb_lag_, EventKind::fb_at_pfd);     // eq. (5)
             break;
-        case EventKind::fb_at_pfd:
+        case EventKind::fb_at_pfd: {
+            const bool idle = !pfd_.up() && !pfd_.dn();
             if (pfd_.fb_edge()) schedule(e.t + params_.pfd_reset, EventKind::pfd_reset, pfd_.token());
+            pulse_edge(idle);
             break;
+        }
         case EventKind::pfd_reset:
             pfd_.reset_done(e.token);
             break;

@@ -57,6 +57,8 @@ struct LoopOptions {
 //   fb edge    at each crossing of phi through a multiple of n_div, plus div_delay     (3)
 //   cnt_clk    rises at every 4th fb crossing and falls halfway, plus cnt_delay        (4)
 //   pfd inputs ref + max(0, -pfd_skew), fb + max(0, pfd_skew)                          (5)
+//   v_dump     pump.hpp's (1) over each sub-step, v_pump at its Simpson mean              (6)
+//   a pulse's first edge moves pump.hpp's charge (2) from the pump node to the dump      (7)
 //
 // Sub-steps of (2) use Simpson's rule on f at the start, middle and end (exact vtune at each),
 // at most max_substep and at most half the time constant of any filter mode still moving;
@@ -68,7 +70,7 @@ public:
     // ---- SET-UP (before the first event)
     void set_reference(double first_edge);                 // edges at first_edge + k / f_ref
     void set_reference_step(double from, double shift);    // edges at or after `from` move by shift
-    void set_capacitors(double v_c1, double v_c2, double v_c3) { filter_.set_capacitors(v_c1, v_c2, v_c3); }
+    void set_capacitors(double v_c1, double v_c2, double v_c3);  // the dump node at the pump node's level
     void set_phase(double cycles);                         // tank cycles since the last fb crossing
 
     // RUN
@@ -94,6 +96,7 @@ public:
     bool up() const { return pfd_.up(); }
     bool dn() const { return pfd_.dn(); }
     double current() const { return i_; }                 // pump current of the last sub-step
+    double dump_voltage() const { return v_dump_; }
 
 private:
     struct Later {
@@ -105,6 +108,8 @@ private:
     void schedule(double t, EventKind kind, long token = 0);
     bool advance_to(double t_end);
     void crossing();
+    void advance_dump(double h, double v_pump_mean);
+    void pulse_edge(bool was_idle);
     void handle(const Event& e);
     double pump_current() const;
     double reference_time(long k) const;
@@ -133,6 +138,7 @@ private:
     double phase_ = 0;            // tank cycles since the last fb crossing
     long crossings_ = 0;
     double i_ = 0;                // pump current of the present sub-step
+    double v_dump_ = 0;           // the pump's dump node
     double ref_lag_, fb_lag_;
 
     std::vector<double> ref_edges_, fb_edges_;

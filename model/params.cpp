@@ -40,6 +40,7 @@ const Key kKeys[] = {
     {"cp_idn", true},     {"cp_code", false},   {"r1", false},        {"c1", false},
     {"c2", false},        {"r3", false},        {"c3", false},        {"vmid", false},
     {"r_hold", false},    {"pump_gain_up", false}, {"pump_gain_dn", false},
+    {"pump_switch_c", false}, {"dump_c", false}, {"dump_g", false},
 };
 
 const Key* find_key(const std::string& name) {
@@ -141,6 +142,9 @@ ModelParams parse_params(const std::string& text, const std::string& source) {
     p.r_hold = one("r_hold");
     p.pump_gain_up = one("pump_gain_up");
     p.pump_gain_dn = one("pump_gain_dn");
+    p.pump_switch_c = one("pump_switch_c");
+    p.dump_c = one("dump_c");
+    p.dump_g = one("dump_g");
 
     try {
         validate(p);
@@ -180,6 +184,8 @@ void validate(const ModelParams& p) {
     check(p.vmid > 0, "vmid must be > 0 V");
     check(p.pump_gain_up > 0.3 && p.pump_gain_up <= 1.2 && p.pump_gain_dn > 0.3 && p.pump_gain_dn <= 1.2,
           "pump_gain_up and pump_gain_dn must lie in (0.3, 1.2]");
+    check(p.pump_switch_c >= 0 && p.pump_switch_c < 1e-12, "pump_switch_c must lie in [0, 1 pF)");
+    check(p.dump_c > 0 && p.dump_g > 0, "dump_c and dump_g must be > 0");
 }
 
 ModelParams read_params(const std::string& path) {

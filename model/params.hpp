@@ -31,6 +31,9 @@ struct ModelParams {
     int cp_code = 0;
     double pump_gain_up = 1;          // charge of a cycle with up alone on, over Iup times its time
     double pump_gain_dn = 1;          // the same with dn alone on
+    double pump_switch_c = 0;         // F: charge a pulse loses per volt of the output over the dump node
+    double dump_c = 1e-12;            // F, the dump node
+    double dump_g = 1e-4;             // S, the amplifier that pulls the dump node to the output
 
     double r1 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
     double vmid = 0;

@@ -9,7 +9,8 @@ namespace herzlock {
 
 ChargePump::ChargePump(const ModelParams& p, double gain_scale)
     : v_(p.cp_v), iup_(p.cp_iup), idn_(p.cp_idn), v_top_(2 * p.vmid), gain_up_(p.pump_gain_up),
-      gain_dn_(p.pump_gain_dn), table_code_(p.cp_code), gain_scale_(gain_scale) {
+      gain_dn_(p.pump_gain_dn), pulse_scale_(1.0 + p.pump_switch_c * p.f_ref / p.dump_g),
+      table_code_(p.cp_code), gain_scale_(gain_scale) {
     if (!(gain_scale > 0)) throw InputError("gain scale must be > 0");
 }
 
@@ -32,8 +33,9 @@ double ChargePump::down(double v_out, int icp) const {
 
 double ChargePump::current(bool up_on, bool down_on, double v_out, int icp) const {
     if (up_on && down_on) return up(v_out, icp) - down(v_out, icp);
-    if (up_on) return gain_up_ * up(v_out, icp);
-    if (down_on) return -gain_dn_ * down(v_out, icp);
+    // Eq. (3).
+    if (up_on) return pulse_scale_ * gain_up_ * up(v_out, icp);
+    if (down_on) return -pulse_scale_ * gain_dn_ * down(v_out, icp);
     return 0;
 }
 

@@ -29,7 +29,8 @@ def typical_params(**changes):
               "cp_v": [0.3, 0.6, 0.9], "cp_iup": [240e-6, 244e-6, 244.3e-6],
               "cp_idn": [240.2e-6, 244.1e-6, 244.5e-6], "cp_code": 3, "r1": 11e3, "c1": 54e-12,
               "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12, "vmid": 0.6, "r_hold": 1.1e3,
-              "pump_gain_up": 0.72, "pump_gain_dn": 0.84}
+              "pump_gain_up": 0.72, "pump_gain_dn": 0.84, "pump_switch_c": 44e-15,
+              "dump_c": 1.9e-12, "dump_g": 127e-6}
     params.update(changes)
     return params
 
@@ -238,6 +239,67 @@ def test_pump_line_fails_on_a_bad_run():
         fits.pump_line(p, [x * 2 for x in q], 244e-6, 244e-6)
     with pytest.raises(MeasureError, match="cycles where the run sent"):
         fits.steady_cycles(steady_run()[0][:-1])
+
+
+def dump_run(up=0.82, dn=0.99, zero=12e-12, switch_c=54e-15, icp=208e-6, bend=0.0):
+    """A detector run's cycles after the first, with their groups: each charge loses switch_c
+    times the dump node's offset, which each group's first cycle finds where the group before
+    left it; bend curves the line across phases (C/s^2)."""
+    phases = steady_run(up=up, dn=dn, zero=zero, icp=icp)[0][1:]
+    p = np.asarray(phases)
+    groups = np.arange(len(p)) // fits.STEADY
+    settled = 0.55 * np.where(p > zero, up, dn) * (p - zero) / 100e-12 * 0.1
+    v = settled + np.where(np.arange(len(p)) % fits.STEADY == 0,
+                           0.03 * np.cos(groups), 0.004 * np.sin(np.arange(len(p))))
+    q = icp * np.where(p > zero, up, dn) * (p - zero) + bend * (p - zero) ** 2 - switch_c * v
+    return p, q, v, groups
+
+
+def test_switch_line_known_answer():
+    p, q, v, g = dump_run()
+    zero, up, dn, c = fits.switch_line(p, q, v, g, 208e-6, 208e-6)
+    assert zero == pytest.approx(12e-12, abs=0.05e-12)
+    assert (up, dn) == pytest.approx((0.82, 0.99), abs=0.002)
+    assert c == pytest.approx(54e-15, abs=0.3e-15)
+    # the sides keep their own sources, and the offsets their sign
+    assert fits.switch_line(p, q, v, g, 2 * 208e-6, 208e-6)[1:3] == pytest.approx((0.41, 0.99),
+                                                                                  abs=0.002)
+    assert fits.switch_line(*dump_run(switch_c=108e-15), 208e-6, 208e-6)[3] == pytest.approx(
+        108e-15, abs=0.3e-15)
+    assert fits.switch_line(*dump_run(switch_c=0.0), 208e-6, 208e-6)[3] == pytest.approx(
+        0.0, abs=0.3e-15)
+    # a line curved across phases does not move the switch charge, read within the groups
+    assert fits.switch_line(*dump_run(bend=2e5), 208e-6, 208e-6)[3] == pytest.approx(
+        54e-15, abs=1e-15)
+
+
+def test_switch_line_refuses_a_bad_run():
+    p, q, v, g = dump_run()
+    with pytest.raises(MeasureError, match="outside 0 to 500"):
+        fits.switch_line(p, q + 2 * 54e-15 * v, v, g, 208e-6, 208e-6)   # a charge that grows
+    with pytest.raises(MeasureError, match="cannot be read"):
+        fits.switch_line(p, q, np.full(len(v), 0.02), g, 208e-6, 208e-6)
+    with pytest.raises(MeasureError, match="a dump offset"):
+        fits.switch_line(p, q, v[:-1], g, 208e-6, 208e-6)
+    with pytest.raises(MeasureError, match="not finite"):
+        fits.switch_line(p, q, np.where(np.arange(len(v)) == 3, np.nan, v), g, 208e-6, 208e-6)
+    with pytest.raises(MeasureError, match="holds one cycle"):
+        fits.switch_line(p, q, v, np.arange(len(p)), 208e-6, 208e-6)
+
+
+def test_dump_node_known_answer():
+    k = np.arange(20)
+    q = 15e-15 * np.cos(0.7 * k) + 4e-15
+    w = 60e-3 * 2e-9 * (1 + 0.5 * np.sin(1.3 * k))
+    steps = (-q + 127e-6 * w) / 1.9e-12
+    assert fits.dump_node(q, steps, w) == pytest.approx((1.9e-12, 127e-6), rel=1e-6)
+    assert fits.dump_node(2 * q, steps, w) == pytest.approx((3.8e-12, 254e-6), rel=1e-6)
+    with pytest.raises(MeasureError, match="does not follow"):
+        fits.dump_node(q, -steps, w)
+    with pytest.raises(MeasureError, match="four or more"):
+        fits.dump_node(q[:3], steps[:3], w[:3])
+    with pytest.raises(MeasureError, match="four or more"):
+        fits.dump_node(q, steps[:-1], w)
 
 
 def test_hop_delay_takes_latest_and_skips_a_release():

@@ -52,6 +52,8 @@ FB_LEAD = 60e-12           # ck1's source edge ahead of the reference's for phas
 T_HOLD = 1.0e-9
 T_REF0 = 1.5e-9
 PHASE_FIT = 45e-12         # half-width of the line through the pump's zero crossing
+T_QUIET = (0.7e-9, 0.2e-9)    # before each reference edge, with the pump's sources off
+DUMP_SPAN = 5e-3              # V: least spread of the dump node's offsets to read its switch charge
 GAIN_SPAN = (10e-12, 130e-12)   # phases from the zero crossing over which each side's gain is read
 CP_POINTS = 13             # 0.30 to 0.90 V in 50 mV
 
@@ -64,14 +66,16 @@ R3_BAND = (1e8, 1e9)       # Hz, R3 read about the third pole
 # the keys model/params.cpp reads
 KEYS = ("f_ref", "n_div", "osc_lc0", "osc_ldc", "osc_v", "osc_lcv", "div_delay", "cnt_delay",
         "pfd_reset", "pfd_skew", "cp_v", "cp_iup", "cp_idn", "cp_code", "r1", "c1", "c2", "r3",
-        "c3", "vmid", "r_hold", "pump_gain_up", "pump_gain_dn")
+        "c3", "vmid", "r_hold", "pump_gain_up", "pump_gain_dn", "pump_switch_c", "dump_c",
+        "dump_g")
 LISTS = ("osc_ldc", "osc_v", "osc_lcv", "cp_v", "cp_iup", "cp_idn")
 WHOLE = ("n_div", "cp_code")
 SAME_LENGTH = (("osc_v", "osc_lcv"), ("cp_v", "cp_iup", "cp_idn"))
 UNITS = {"f_ref": "Hz", "osc_lc0": "s^2", "osc_ldc": "s^2", "osc_v": "V", "osc_lcv": "s^2",
          "div_delay": "s", "cnt_delay": "s", "pfd_reset": "s", "pfd_skew": "s", "cp_v": "V",
          "cp_iup": "A", "cp_idn": "A", "r1": "ohm", "c1": "F", "c2": "F", "r3": "ohm", "c3": "F",
-         "vmid": "V", "r_hold": "ohm", "pump_gain_up": "of Iup", "pump_gain_dn": "of Idn"}
+         "vmid": "V", "r_hold": "ohm", "pump_gain_up": "of Iup", "pump_gain_dn": "of Idn",
+         "pump_switch_c": "F", "dump_c": "F", "dump_g": "S"}
 
 
 class ParamError(MeasureError):
@@ -110,6 +114,11 @@ def check_params(params: dict) -> None:
     for key in ("pump_gain_up", "pump_gain_dn"):
         if not 0.3 < params[key] <= 1.2:
             raise ParamError(f"{key} must lie in (0.3, 1.2], not {params[key]}")
+    if not 0 <= params["pump_switch_c"] < 1e-12:
+        raise ParamError(f"pump_switch_c must lie in [0, 1 pF), not {params['pump_switch_c']}")
+    for key in ("dump_c", "dump_g"):
+        if not params[key] > 0:
+            raise ParamError(f"{key} must be > 0, not {params[key]}")
 
 
 def number_text(key: str, val: float) -> str:
@@ -592,9 +601,9 @@ def pfd_deck(env: dict, phases, fb_lead: float, a_low: float) -> tuple[str, floa
             "xvar vcc vcc vtune vvar 0 varactor\n")
     txt += decks.refbuf_start("xref", a_low)
     names = {"refo": "v(refo)", "fbl": "v(fbl)", "up": "v(up)", "dn": "v(dn)",
-             "icp": "i(vcpm)"}
+             "icp": "i(vcpm)", "cpo": "v(cpo)", "dump": "v(xcp.dump)"}
     txt += (".option method=trap klu\n"
-            ".save v(refo) v(fbl) v(up) v(dn) i(vcpm)\n"
+            ".save v(refo) v(fbl) v(up) v(dn) i(vcpm) v(cpo) v(xcp.dump)\n"
             ".control\n"
             f"tran 1p {t_stop:.6g} 0 10p\n" + write_block(names) +
             "rusage time totiter\nquit\n.endc\n.end\n")
@@ -715,6 +724,74 @@ def pump_line(phases, charges, i_up: float, i_dn: float) -> tuple[float, float, 
     return zero, gains[0], gains[1]
 
 
+def switch_line(phases, charges, offsets, groups, i_up: float, i_dn: float
+                ) -> tuple[float, float, float, float]:
+    """pump_line with the dump node taken out: (zero, gain_up, gain_dn, switch_c).
+
+    Each cycle's charge is g I (p - zero) - switch_c v (model/pump.hpp, eqs. (2) and (3)), v the
+    pump's output over its dump node before the pulse, and the cycles of one group hold one
+    phase. switch_c comes from the charges' spread within the groups against that of their
+    offsets (a group's first cycle finds the dump where the group before left it), so the
+    line's curvature across phases does not enter it. The lines are pump_line's over the cycles
+    after each group's first, with the switch charge put back, and so hold with the dump at the
+    output's level. Both steps run until switch_c settles."""
+    p, q, v = (np.asarray(x, dtype=float) for x in (phases, charges, offsets))
+    g = np.asarray(groups)
+    if not len(p) == len(q) == len(v) == len(g):
+        raise MeasureError("the switch fit needs a phase, a charge, a dump offset and a group a "
+                           "cycle")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("a dump offset is not finite")
+    labels, first, counts = np.unique(g, return_index=True, return_counts=True)
+    if np.any(counts < 2):
+        raise MeasureError("a group of the detector run holds one cycle")
+    later = np.ones(len(g), dtype=bool)
+    later[first] = False
+    index = np.searchsorted(labels, g)
+
+    def within(x):
+        return x - (np.bincount(index, weights=x) / counts)[index]
+
+    v_in = within(v)
+    if np.ptp(v_in) < DUMP_SPAN:
+        raise MeasureError(f"the dump node's offsets spread {np.ptp(v_in) * 1e3:.1f} mV within "
+                           f"the groups, under {DUMP_SPAN * 1e3:.0f}: its switch charge cannot "
+                           "be read")
+    switch_c = 0.0
+    for _ in range(50):
+        zero, up, dn = pump_line(p[later], q[later] + switch_c * v[later], i_up, i_dn)
+        rest = within(q) - np.where(p > zero, up * i_up, dn * i_dn) * within(p)
+        last, switch_c = switch_c, float(-np.dot(rest, v_in) / np.dot(v_in, v_in))
+        if abs(switch_c - last) < 1e-19:
+            break
+    else:
+        raise MeasureError("the pump's switch charge did not settle")
+    if not 0 <= switch_c < 0.5e-12:
+        raise MeasureError(f"the pump's switch charge reads {switch_c * 1e15:.1f} fF a volt, "
+                           "outside 0 to 500")
+    zero, up, dn = pump_line(p[later], q[later] + switch_c * v[later], i_up, i_dn)
+    return zero, up, dn, switch_c
+
+
+def dump_node(charges, steps, integrals) -> tuple[float, float]:
+    """(dump_c, dump_g) from each cycle's charge Q into the output, the dump node's step over the
+    cycle and the integral of the output over the dump node: model/pump.hpp's (1) over a cycle,
+    dump_c step = -Q + dump_g integral (the switch charge (2) reaches the dump within it)."""
+    q, s, w = (np.asarray(x, dtype=float) for x in (charges, steps, integrals))
+    if not len(q) == len(s) == len(w) or len(q) < 4:
+        raise MeasureError("the dump node's fit needs four or more cycles, each with its charge, "
+                           "step and integral")
+    a = np.stack([-q, w], axis=1)
+    inv_c, g_over_c = np.linalg.lstsq(a, s, rcond=None)[0]
+    if not (inv_c > 0 and g_over_c > 0):
+        raise MeasureError("the dump node does not follow the pump's output "
+                           f"(1/C {inv_c:.3g}, G/C {g_over_c:.3g})")
+    dump_c, dump_g = 1 / inv_c, g_over_c / inv_c
+    if not 0.1e-12 < dump_c < 20e-12:
+        raise MeasureError(f"the dump node reads {dump_c * 1e12:.2f} pF, outside 0.1 to 20")
+    return float(dump_c), float(dump_g)
+
+
 def steady_cycles(values: list) -> list:
     """The cycles of fit_detector's run that repeat their group's phase (STEADY a group after
     the first cycle; the first of each group is left out)."""
@@ -724,8 +801,9 @@ def steady_cycles(values: list) -> list:
 
 
 def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
-    """Per reference cycle: phase at the detector's pins, the pump's charge into the filter and
-    the time up and dn are both high."""
+    """Per reference cycle: phase at the detector's pins, the pump's charge into the filter,
+    the time up and dn are both high and the pump's output over its dump node before the pulse;
+    over each cycle but the last, the dump node's step and the integral of that offset."""
     a_low = decks.refbuf_low(env, folder / "refbuf")
     txt, t_stop = pfd_deck(env, PHASES, fb_lead, a_low)
     spice.run(txt, folder, ["data.txt"])
@@ -739,7 +817,12 @@ def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
     ref = ref[ref > T_HOLD + 0.1e-9]
     if len(ref) != len(PHASES):
         raise MeasureError(f"{len(ref)} reference edges after hold where {len(PHASES)} were sent")
-    phases, charges, resets = [], [], []
+    phases, charges, resets, offsets = [], [], [], []
+    offset = d["cpo"] - d["dump"]
+    quiet = ref - 0.5 * sum(T_QUIET)
+    dumps = np.interp(quiet, t, d["dump"])
+    integrals = [float(np.trapezoid(offset[(t >= a) & (t <= b)], t[(t >= a) & (t <= b)]))
+                 for a, b in zip(quiet[:-1], quiet[1:])]
     for t_ref in ref:
         lo, hi = t_ref - 0.7e-9, t_ref + 1.1e-9
         near = fb[(fb > lo) & (fb < hi)]
@@ -753,7 +836,10 @@ def fit_detector(env: dict, folder: Path, fb_lead: float = FB_LEAD) -> dict:
         if any(len(x) != 1 for x in got):
             raise MeasureError(f"up and dn do not pulse once each about {t_ref * 1e9:.3f} ns")
         resets.append(0.5 * (got[1][0] + got[3][0]) - max(got[0][0], got[2][0]))
-    return {"phases": phases, "charges": charges, "resets": resets}
+        before = (t >= t_ref - T_QUIET[0]) & (t <= t_ref - T_QUIET[1])
+        offsets.append(float(np.mean(offset[before])))
+    return {"phases": phases, "charges": charges, "resets": resets, "offsets": offsets,
+            "dump_steps": [float(x) for x in np.diff(dumps)], "dump_integrals": integrals}
 
 
 def osc_run(env: dict, folder: Path, code: int, vtune: float,
@@ -849,13 +935,19 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
     det = found["pfd"][0]
     i_up = float(np.interp(vmid, params["cp_v"], params["cp_iup"]))
     i_dn = float(np.interp(vmid, params["cp_v"], params["cp_idn"]))
-    phases, charges = steady_cycles(det["phases"]), steady_cycles(det["charges"])
-    phase0, params["pump_gain_up"], params["pump_gain_dn"] = pump_line(phases, charges, i_up,
-                                                                       i_dn)
+    phases = steady_cycles(det["phases"])
+    groups = [k // STEADY for k in range(len(PHASES) - 1)]
+    phase0, pulse_up, pulse_dn, switch_c = switch_line(det["phases"][1:], det["charges"][1:],
+                                                       det["offsets"][1:], groups, i_up, i_dn)
+    dump_c, dump_g = dump_node(det["charges"][:-1], det["dump_steps"], det["dump_integrals"])
+    # the steady shares, model/pump.hpp's (3)
+    pulse_scale = 1 + switch_c * F_REF / dump_g
+    params.update({"pump_gain_up": pulse_up / pulse_scale, "pump_gain_dn": pulse_dn / pulse_scale,
+                   "pump_switch_c": switch_c, "dump_c": dump_c, "dump_g": dump_g})
     resets = [r for ph, r in zip(phases, steady_cycles(det["resets"]))
               if abs(ph - phase0) <= PHASE_FIT]
     params["pfd_reset"] = float(np.median(resets))
-    gain = 0.5 * (params["pump_gain_up"] + params["pump_gain_dn"])
+    gain = 0.5 * (pulse_up + pulse_dn)
     params["pfd_skew"] = -phase0 - (i_up - i_dn) / (gain * i_up) * params["pfd_reset"]
     check_params(params)
 
@@ -871,6 +963,7 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
             "kvco_lock_mhz_per_v": model_gain(params, code, v_lock) / 1e6,
             "pfd_offset_ps": phase0 * 1e12, "div_first_stage_ps": first_stage * 1e12,
             "pump_gain_up": params["pump_gain_up"], "pump_gain_dn": params["pump_gain_dn"],
+            "pump_switch_ff": switch_c * 1e15, "dump_pf": dump_c * 1e12, "dump_us": dump_g * 1e6,
             "fit_cpu_s": child_cpu() - cpu0, "fit_wall_s": time.time() - t0})
     return params
 

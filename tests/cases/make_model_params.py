@@ -82,6 +82,9 @@ def main():
         "r_hold = 400             # hold switch, cp cell",
         "pump_gain_up = 1         # an ideal pump: each source delivers its DC current",
         "pump_gain_dn = 1",
+        "pump_switch_c = 0        # no dump node: every pulse delivers its share",
+        "dump_c = 2.2e-12",
+        "dump_g = 1.3e-4",
     ]
     with open(out, "w") as fh:
         fh.write("\n".join(lines) + "\n")

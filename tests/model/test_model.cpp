@@ -191,6 +191,80 @@ void test_pump_gains() {
     check(std::abs(weak.icp_a / full.icp_a - 0.8) < 1e-3, fmt("pump gains 0.7 and 0.9 give 0.8 of the loop's Icp (%.4f)", weak.icp_a / full.icp_a));
 }
 
+// ---- DUMP NODE
+// The oscillator runs at N f_ref and the filter's capacitors are large, so the phase error holds
+// at the reference's offset, and each cycle's charge is read off the filter 0.5 ns before the fb
+// edge. The first pulse, with the dump at the output's level, delivers the pulse share of
+// pump.hpp's (3), and steady cycles the steady share: pump_gain_up (pump_gain_dn) of the source's
+// current over the phase, the both-on part (Iup - Idn) pfd_reset less by the same factor. (3)
+// leaves out the dump's ripple within a cycle, which puts the steady cycles about 1 % above it.
+std::vector<double> cycle_charges(const ModelParams& p, double lag, int cycles) {
+    const int code = 41;
+    double v = 0;
+    Oscillator(p).tune_for(code, p.n_div * p.f_ref, v);
+    LoopSim sim(p, LoopOptions{});
+    const Controls run{true, false, code, p.cp_code};
+    sim.set_controls(run);
+    sim.set_capacitors(v, v, v);
+    const double f = p.n_div * p.f_ref, t_fb = 1.0e-9, period = 1 / p.f_ref;
+    sim.set_phase(p.n_div - (t_fb - p.div_delay) * f);
+    sim.set_reference(t_fb - lag);
+    for (int k = 0; k <= cycles; ++k) sim.schedule_controls(t_fb - 0.5e-9 + k * period, run);
+    auto charge = [&] {
+        const FilterVoltages x = sim.voltages();
+        return p.c1 * x.c1 + p.c2 * x.pump + p.c3 * x.tune;
+    };
+    std::vector<double> q;
+    double last = 0;
+    bool first = true;
+    while (static_cast<int>(q.size()) < cycles) {
+        const Event e = sim.next();
+        if (e.kind != EventKind::control) continue;
+        const double now = charge();
+        if (!first) q.push_back(now - last);
+        first = false;
+        last = now;
+    }
+    return q;
+}
+
+void test_dump_node() {
+    ModelParams p = typical();
+    p.c1 = 1e-6;
+    p.c2 = 1e-6;
+    p.pfd_skew = 0;
+    p.pump_gain_up = 0.70;
+    p.pump_gain_dn = 0.84;
+    p.pump_switch_c = 44e-15;
+    p.dump_c = 1.9e-12;
+    p.dump_g = 127e-6;
+    const double scale = 1 + p.pump_switch_c * p.f_ref / p.dump_g;
+    const ChargePump pump(p, 1.0);
+    double v = 0;
+    Oscillator(p).tune_for(41, p.n_div * p.f_ref, v);
+    const double iu = pump.up(v, p.cp_code), id = pump.down(v, p.cp_code), lag = 100e-12;
+    const double both = (iu - id) * p.pfd_reset;
+
+    const std::vector<double> up = cycle_charges(p, lag, 150), dn = cycle_charges(p, -lag, 150);
+    const double up_first = scale * 0.70 * iu * lag + both, up_steady = 0.70 * iu * lag + both / scale;
+    const double dn_first = -scale * 0.84 * id * lag + both, dn_steady = -0.84 * id * lag + both / scale;
+    check(std::abs(up.front() / up_first - 1) < 0.005 && std::abs(up.back() / up_steady - 1) < 0.015,
+          fmt("up: first pulse %.3f fC (%.3f wanted), steady %.3f fC", up.front() * 1e15, up_first * 1e15, up.back() * 1e15));
+    check(std::abs(dn.front() / dn_first - 1) < 0.005 && std::abs(dn.back() / dn_steady - 1) < 0.015,
+          fmt("dn: first pulse %.3f fC (%.3f wanted), steady %.3f fC", dn.front() * 1e15, dn_first * 1e15, dn.back() * 1e15));
+    check(std::abs(up.front() / up.back() - scale) < 0.05, fmt("the first pulse over the steady one: %.3f (pulse scale %.3f)", up.front() / up.back(), scale));
+
+    p.pump_switch_c = 0;
+    const std::vector<double> plain = cycle_charges(p, lag, 40);
+    check(std::abs(plain.front() / plain.back() - 1) < 1e-3 && std::abs(plain.back() / (0.70 * iu * lag + both) - 1) < 0.005,
+          fmt("without the switch charge every pulse delivers %.3f fC (%.3f steady)", plain.front() * 1e15, plain.back() * 1e15));
+
+    LoopFilter f({11e3, 54e-12, 0.6e-12, 500, 0.2e-12, 400, 0.6});
+    f.set_capacitors(0.6, 0.6, 0.6);
+    f.add_charge(-3e-15);
+    check(std::abs(f.voltages(0, false).pump - (0.6 - 3e-15 / 0.6e-12)) < 1e-12, "a charge on the pump node moves it by q / C2");
+}
+
 // ---- LOOP SIGN
 // With the varactor's table inverted (f falls as vtune rises, as with up and down swapped) the
 // loop runs away from a small phase error, and with the right sign it settles.
@@ -457,6 +531,7 @@ int main(int argc, char** argv) {
         test_substep();
         test_static_offset();
         test_pump_gains();
+        test_dump_node();
         test_gain_in_bandwidth();
         test_loop_sign();
         test_replay_gain();
