@@ -293,11 +293,15 @@ or an output it cannot read fails the bench.
 | flow | benches/flow.py | the kit's OpenROAD flow on herzlock_ctrl (flow/) | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
 
 Every run of the herzlock level or of loop_core starts in hold with C1 at its preset (.ic) and
-C2 and vtune at vmid through hold's tie, as the model's replay starts. refbuf's input node starts
+C2 and vtune at vmid through hold's tie, as the model's replay starts. The transistor runs' first
+comparison comes after 10 ns, when the divider's level converter has settled (from the tank's
+kick it moves fb by 9.7 ps with about 4 ns at slow). refbuf's input node starts
 where a running reference leaves it (decks.refbuf_low), so the reference's edges lie on a 2 ns
 grid from the first cycle. The fits' detector run holds each of seven phases for three cycles,
 and the pump's zero and the share of each source's DC current that it delivers (pump_gain_up,
-pump_gain_dn) come from the last two cycles of each. The loop bench's replay runs its oscillator
+pump_gain_dn, the steady shares) come from the last two cycles of each. The pump's switch charge
+comes from the spread of charge within each group against the dump node's offset, and the dump's
+capacitance and amplifier from each cycle's step (pump_switch_ff, dump_pf, dump_us). The loop bench's replay runs its oscillator
 at the level's own tank frequency in hold, read over the pre-run's last 2.5 ns
 (replay_f_offset_mhz).
 
