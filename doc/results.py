@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -52,7 +53,13 @@ def deck_subckts(deck: Path, seen: set | None = None) -> set[str]:
         if not words:
             continue
         if words[0].lower() == ".include":
-            names |= deck_subckts(ROOT / words[1].strip("'\""), seen)
+            # the kit's own files ($PDK_ROOT) hold none of the project's cells
+            path = ROOT / os.path.expandvars(words[1].strip("'\""))
+            if Path(os.environ.get("PDK_ROOT", "/opt/pdk")) in path.parents:
+                if not path.is_file():
+                    raise ResultsError(f"no deck {path}")
+                continue
+            names |= deck_subckts(path, seen)
         elif words[0][0] in "Xx":
             names.update(w for w in words[1:] if "=" not in w)
     return names

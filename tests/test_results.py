@@ -95,3 +95,16 @@ def test_missing_deck_fails(tmp_path):
     config.write_text(f'[[bench]]\nname = "a"\ndeck = "{tmp_path / "none.sp"}"\n')
     with pytest.raises(results.ResultsError, match="no deck"):
         results.drawn_in_bench(config)
+
+
+def test_deck_subckts_leaves_the_kit_out(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "cells.spice").write_text(".subckt capbank a b\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    own = tmp_path / "own.sp"
+    own.write_text("xa a b coil\n.include $PDK_ROOT/cells.spice\n")
+    assert results.deck_subckts(own) == {"a", "b", "coil"}      # its X line, not the kit's file
+    own.write_text("xa a b coil\n.include $PDK_ROOT/gone.spice\n")
+    with pytest.raises(results.ResultsError, match="no deck"):
+        results.deck_subckts(own)
