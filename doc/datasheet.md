@@ -124,41 +124,41 @@ Sign-off run of commit fa06070 (`signoff run` on each configuration, as CI runs 
 ## Power
 
 The loop's power in lock comes from the loop bench's 40-cycle transistor run of the whole level
-(schematic with the drawn bank extracted, CI run of 5ee6a0c), averaged over its last 20
+(schematic with the drawn bank extracted, CI run of fa06070), averaged over its last 20
 reference cycles.
 
 | corner | vcc (1.5 V domain) | vdd (1.2 V domain) | total |
 |---|---|---|---|
-| tt | 27.3 mW | 1.9 mW | 29.1 mW |
-| slow | 22.1 mW | 1.5 mW | 23.6 mW |
-| fast | 32.8 mW | 2.2 mW | 35.1 mW |
+| tt | 27.7 mW | 1.8 mW | 29.5 mW |
+| slow | 23.0 mW | 1.5 mW | 24.5 mW |
+| fast | 32.7 mW | 2.2 mW | 35.0 mW |
 
 Blocks measured on their own:
 
 | block | power | run |
 |---|---|---|
-| outbuf, 50 fF a side | 7.9 mW at tt, 5.9 at slow, 10.1 at fast | buf bench, CI run of 5ee6a0c |
-| oscillator core (vcc) | 4.5 mW at slow | vco_core bench at slow, `signoff sim` at ad49388 |
+| outbuf, 50 fF a side | 8.1 mW at tt, 6.1 at slow, 10.1 at fast | buf bench, CI run of fa06070 |
+| oscillator core (vcc) | 5.3 mW at slow | vco_core bench at slow, CI run of fa06070 |
 | first cml_div2 stage | 4.0 mW at slow | cml_div2 bench at slow, `signoff sim` at ad49388 |
 | cml2cmos | 0.44 mW at slow | cml2cmos bench at slow, `signoff sim` at ad49388 |
 | refbuf | 0.11 mW at slow | refbuf bench at slow, `signoff sim` at ad49388 |
 | one tspc_div2 | 0.04 mW at slow | tspc_div2 bench at slow, `signoff sim` at ad49388 |
 | logic (herzlock_ctrl, own supply) | 4.8 mW at slow, 7.4 at fast | flow bench at 05c14f2, OpenSTA's vectorless estimate |
 
-The logic's figure is not in the loop's total, because the logic runs from the die's digital
-supply.
+The logic's figure is not in the loop's total, because the logic runs from supply pins of its
+own (Integration notes).
 
 ## Plots
 
 ![tuning curves](tuning.png)
 
 *Frequency against vtune for all 64 codes at tt, 27 C (vco bench, schematic with the drawn
-bank extracted, CI run of 5ee6a0c).*
+bank extracted, CI run of fa06070).*
 
 ![lock transient](lock.png)
 
 *vtune and the phase error in the 40-cycle transistor run at tt, reference 120 ps ahead
-(loop bench, schematic with the drawn bank extracted, CI run of 5ee6a0c).*
+(loop bench, schematic with the drawn bank extracted, CI run of fa06070).*
 
 ![phase noise by source at slow](phase_noise.png)
 
