@@ -216,11 +216,10 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        hold release
      - measurement test with 0.75 and 1.25 times the gain (22.0 and 20.5 %); loop bench
        ``model_error_pct`` (row ``model_agreement``)
-     - 10.6 % at tt and 12.1 % at fast met; 36.0 % at slow missed, open in signoff/pending (loop
-       bench, drawn bank extracted, CI run of 571e07f). The model's pump delivers the fit's
-       share of each source's current, and the replay's oscillator runs at the level's tank
-       frequency in hold. At slow the varactor's gates take up part of each vtune step for a
-       few ns, which the model's oscillator does not carry
+     - met: 11.5 / 12.8 / 14.7 % at tt / slow / fast (loop bench, drawn bank extracted, CI run
+       of fa06070; 36.0 % at slow in the CI run of 571e07f). The transistor runs' first
+       comparison waits 10 ns for the divider's level converter, and the model's pump carries
+       its dump node (doc/failures.md); the varactor's gate lag proved too small to see
    * - DR-27
      - a write of P during an open window hangs the search
      - lock
@@ -237,10 +236,11 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        degeneration; the estimate's tail conversion checked against a direct run
      - tail_start bench (``tail_noise_1mhz_na``); model bench at slow: ``osc_l1mhz_dbc`` (row
        ``osc_phase_noise``) and ``tail_check_db`` (row ``tail_conversion``)
-     - tail noise at 1 MHz 0.14 nA/rtHz at slow (1.84 before). Both rows missed and open in
-       signoff/pending: the estimate reads -93.5 dBc/Hz, and its conversion of a tail current
-       is 27.5 dB under a 20 MHz tone in two oscillator transients (model bench at slow, bank
-       schematic, tree of 579cb0a)
+     - tail noise at 1 MHz 0.14 nA/rtHz at slow (1.84 before). tail_conversion met at -0.29 dB
+       once the estimate takes the tail through its own node's impulse sensitivity (+27.5 dB
+       before). osc_phase_noise missed at -93.5 dBc/Hz, now led by the varactor's gate levels,
+       open in signoff/pending after three attempts (model bench at slow, drawn bank extracted,
+       CI run of fa06070)
    * - DR-29
      - loop bandwidth at fast on its floor, judged at one lock point
      - row
@@ -255,8 +255,11 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - vco bench ``pushing_vdd_mhz_per_v``, ``pushing_vcc_mhz_per_v`` at every corner; spur
        bench (rows ``spur_125m``, ``spur_250m``)
      - vdd at 125 MHz reaches the off switches 27 to 38 dB down at slow (2 to 24 dB before).
-       With the logic's current drawn from vdd the spur rows missed by 3 to 8 dB at every corner
-       (doc/failures.md), so the logic keeps its own supply pins
+       Pushing from vdd -127 to -252 MHz/V over the corners and temperature ends; the spur rows
+       with it: 250 MHz -71.0 / -72.5 / -68.1 dBc and 125 MHz -81.9 / -77.2 / -76.6 dBc at tt /
+       slow / fast (CI run of fa06070). With the logic's current drawn from vdd the spur rows
+       missed by 3 to 8 dB at every corner (doc/failures.md), so the logic keeps its own supply
+       pins
    * - DR-31
      - the spur bench's reading window starts from a stale placement
      - margin
@@ -276,7 +279,8 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        own 20 kohm
      - vtune_step deck at slow, before and after; loop bench ``model_error_pct`` at slow
      - a 25 mV step leaves 6.4 % of its change to come after 1 ns with tau 2.2 ns (7.7 % and
-       3.7 ns before; vtune_step deck, bank schematic); model agreement in the CI run
+       3.7 ns before; vtune_step deck, bank schematic); model_agreement met at every corner
+       (DR-26)
    * - DR-34
      - no amplitude control, so start-up and drift pull against each other
      - row
@@ -300,7 +304,8 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - lock
      - a fast-start switch across the filter's resistor while hold is high
      - tail_start bench at every corner (row ``tail_start``, at most 2 us)
-     - 0.52 / 0.34 / 0.21 us at slow / tt / fast (tail_start bench, schematic)
+     - met: 0.52 / 0.34 / 0.21 us at slow / tt / fast (tail_start bench, schematic, CI run of
+       fa06070)
    * - DR-38
      - the bank's bias settles over longer than the logic waits, and hold falls on the final
        code change
