@@ -146,8 +146,8 @@ level with the drawn bank extracted, the loop bench in the CI run of fa06070. Ma
 
 *Phase noise by source at slow (105 C), estimated from simulated sensitivities and device noise
 with the drawn bank extracted: the jitter bench (`make jitter-plot`) on the benches and cells
-of 571e07f, 0.556 ps from 100 kHz to 100 MHz, the pump 84 % of it, as the model bench gives in
-the CI run of 571e07f. Made by benches/herz/jitter.py --plot from that run.*
+of fa06070, 0.485 ps from 100 kHz to 100 MHz, the pump 89 % of it, as the model bench gives in
+the CI run of fa06070. Made by benches/herz/jitter.py --plot from that run.*
 
 ![drawn bank](doc/capbank_layout.png)
 

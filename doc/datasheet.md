@@ -163,8 +163,8 @@ bank extracted, CI run of fa06070).*
 ![phase noise by source at slow](phase_noise.png)
 
 *Phase noise by source at slow, estimated from simulated sensitivities and device noise with
-the drawn bank extracted (jitter bench at 2667d1f, 0.452 ps, the pump 82 % of it; the model
-bench on the pump as it stands, CI run of 5ee6a0c, gives the same).*
+the drawn bank extracted (jitter bench on the benches and cells of fa06070, 0.485 ps, the pump
+89 % of it; the model bench in the CI run of fa06070 gives the same).*
 
 ![drawn bank](capbank_layout.png)
 
