@@ -28,7 +28,7 @@ xsw itail hold gf vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u p
 xpt vss gf vbt vbt sg13_lv_pmos w=14u l=0.5u ng=2 m=36 as=4.76p ad=2.66p ps=29.4u pd=14.8u   ; base follower, 36 units of xpr: 150 uA, gm = 3.2 mS, so that the tail's base sees 0.3 kohm and the follower's noise stays near the tail's own; its gate draws no base current through xrf
 xrut vcc vbt vss rhigh w=0.5u l=55u b=0 m=36      ; 4.5 kohm: the follower's 150 uA plus the tail's base current
 xcb vbt vss cap_cmim w=52u l=52u                  ; 4 pF: the tail's base at AC ground for the pair's 2f0 and the follower's noise above 130 MHz
-xqt e vbt et vss npn13G2 Nx=9 m=4                 ; tail: 36 emitters, 3.6 mA at the reference's current density (x36): start-up loop gain 2.63 at slow, code 63 (schematic bank; pending, doc/cells.md)
+xqt e vbt et vss npn13G2 Nx=9 m=4                 ; tail: 36 emitters, 3.6 mA at the reference's current density (x36): start-up loop gain 2.53 at slow, code 63 (drawn bank extracted, CI run of fa06070; pending, doc/cells.md)
 xret et vss vss rppd w=2u l=3.7u b=0 m=36         ; 14 ohm, 36 units of xrer: 50 mV halves the tail's gain from its base noise and keeps 0.32 V of VCE at slow, -40 C
 cwb vbt vss 5f   ; wire: follower to the tail's base, 50 um of Metal2
 cwe e vss 5f    ; wire: emitter node, pair to tail, 40 um of Metal2 pair at 0.1 fF/um plus vias

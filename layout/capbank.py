@@ -268,6 +268,17 @@ def array(sheet, devices):
     return layout
 
 
+def bias_device(sheet, devices: dict, x0: float) -> None:
+    """An n2 device of a bit's bias network right of the well, its two gates joined below it
+    and contacted on Metal1 at its left end."""
+    sheet.place(devices["n2"], x0, D0 + 4.8)
+    for x in (x0 + 0.34, x0 + 0.85):
+        sheet.rect(GATPOLY, x, D0 + 4.05, x + 0.13, D0 + 4.7)
+    sheet.rect(GATPOLY, x0 - 0.5, D0 + 4.05, x0 + 0.98, D0 + 4.35)
+    sheet.rect(CONT, x0 - 0.43, D0 + 4.12, x0 - 0.27, D0 + 4.28)
+    sheet.rect(METAL[1], x0 - 0.55, D0 + 4.0, x0 - 0.15, D0 + 4.4)
+
+
 def periphery(sheet, devices, bit):
     """One bit's divider and drivers below the array: {net: (x, y) where its Metal3 drop starts}."""
     xl = SLICES[bit]
@@ -343,12 +354,7 @@ def periphery(sheet, devices, bit):
     # PULL-DOWN xnf: nbias to vss while g is high, right of the well; gate from g on Metal1
     xn = xl + 8.3
     bias_x = xn + 0.66
-    sheet.place(devices["n2"], xn, D0 + 4.8)
-    for x in (xn + 0.34, xn + 0.85):
-        sheet.rect(GATPOLY, x, D0 + 4.05, x + 0.13, D0 + 4.7)
-    sheet.rect(GATPOLY, xn - 0.5, D0 + 4.05, xn + 0.98, D0 + 4.35)
-    sheet.rect(CONT, xn - 0.43, D0 + 4.12, xn - 0.27, D0 + 4.28)
-    sheet.rect(METAL[1], xn - 0.55, D0 + 4.0, xn - 0.15, D0 + 4.4)
+    bias_device(sheet, devices, xn)
     sheet.rect(METAL[1], inv2 + 0.82, D0 + 4.0, xn - 0.15, D0 + 4.4)
     for x in (xn + 0.07, xn + 1.09):
         sheet.rect(METAL[1], x, D0 + 5.2, x + 0.16, D0 + 6.6)
@@ -356,12 +362,7 @@ def periphery(sheet, devices, bit):
     sheet.stack(1, 3, bias_x, D0 + 5.3)
     # FOLLOWER xsf: vdd (middle) to nbias (both sides), gate on nb, right of the pull-down; nb over on Metal2
     xf = xl + 10.1
-    sheet.place(devices["n2"], xf, D0 + 4.8)
-    for x in (xf + 0.34, xf + 0.85):
-        sheet.rect(GATPOLY, x, D0 + 4.05, x + 0.13, D0 + 4.7)
-    sheet.rect(GATPOLY, xf - 0.5, D0 + 4.05, xf + 0.98, D0 + 4.35)
-    sheet.rect(CONT, xf - 0.43, D0 + 4.12, xf - 0.27, D0 + 4.28)
-    sheet.rect(METAL[1], xf - 0.55, D0 + 4.0, xf - 0.15, D0 + 4.4)
+    bias_device(sheet, devices, xf)
     sheet.via(1, xf - 0.35, D0 + 4.2)
     sheet.rect(METAL[2], xf - 0.5, D0 + 3.05, xf - 0.2, D0 + 4.35)
     sheet.rect(METAL[2], nb_end[0] - 0.15, D0 + 3.05, xf - 0.2, D0 + 3.35)

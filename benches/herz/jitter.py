@@ -293,6 +293,20 @@ def kick_source(plan, width: float, into: str = "tp", source: str = "tn") -> str
             f"ikick {source} {into} PWL({' '.join(points)})\n")
 
 
+def tank_run(base: str, step: float, t_stop: float, t_from: float, out: str) -> str:
+    """The oscillator deck's start (.ic lines) and a transient that writes the tank's voltage
+    from t_from to `out`, at a fixed step."""
+    return (base[base.index(".ic "):base.index(".option")] +
+            ".option method=trap klu gmin=1e-9\n"
+            ".save v(tp) v(tn)\n"
+            ".control\n"
+            f"tran {step:.6g} {t_stop:.6g} {t_from:.6g} {step:.6g}\n"
+            "let tank = v(tp)-v(tn)\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata {out} tank\n"
+            "rusage time totiter\nquit\n.endc\n.end\n")
+
+
 def isf_deck(env: dict, code: int, vtune: float, period: float,
              tail: bool = False) -> tuple[str, list]:
     """The kick run: between tn and tp, or with tail from ground into TAIL_NODE."""
@@ -305,15 +319,7 @@ def isf_deck(env: dict, code: int, vtune: float, period: float,
     ends = (TAIL_NODE, "0") if tail else ("tp", "tn")
     ahead = TAIL_FIT_BEFORE + 2 if tail else 6         # cycles saved before the first kick
     deck = circuit_of(base, ".ic ") + kick_source(plan, KICK_STEPS * step, *ends)
-    deck += base[base.index(".ic "):base.index(".option")]
-    deck += (".option method=trap klu gmin=1e-9\n"
-             ".save v(tp) v(tn)\n"
-             ".control\n"
-             f"tran {step:.6g} {t_stop:.6g} {plan[0][0] - ahead * period:.6g} {step:.6g}\n"
-             "let tank = v(tp)-v(tn)\n"
-             "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata isf.txt tank\n"
-             "rusage time totiter\nquit\n.endc\n.end\n")
+    deck += tank_run(base, step, t_stop, plan[0][0] - ahead * period, "isf.txt")
     return deck, plan
 
 
@@ -966,15 +972,7 @@ def tone_deck(env: dict, code: int, vtune: float, period: float, amplitude: floa
     deck = circuit_of(base, ".ic ") + (
         "* test source: a tone of current from the tail's collector to ground, from T_SETTLE\n"
         f"itone {TAIL_NODE} 0 SIN(0 {amplitude:.6g} {TONE_HZ:.6g} {T_SETTLE:.6g})\n")
-    deck += base[base.index(".ic "):base.index(".option")]
-    deck += (".option method=trap klu gmin=1e-9\n"
-             ".save v(tp) v(tn)\n"
-             ".control\n"
-             f"tran {step:.6g} {t_stop:.6g} {T_SETTLE:.6g} {step:.6g}\n"
-             "let tank = v(tp)-v(tn)\n"
-             "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata tone.txt tank\n"
-             "rusage time totiter\nquit\n.endc\n.end\n")
+    deck += tank_run(base, step, t_stop, T_SETTLE, "tone.txt")
     return deck
 
 

@@ -134,6 +134,10 @@ Figures from `signoff run signoff/capbank.toml` at tt: the bank bench on Magic's
 - vdd ripple moved the tank through the off bits' bias (DR-30: -132 MHz/V at slow, code 24), and the first filter for it left each off-going bit's switch nodes low for about 110 ns (band 23 to 24 at slow, extracted bank: within 1 MHz after 110 ns, against 19 ns before) | the off level came from an unfiltered divider on the bit's inverter; an RC alone on the off level starts each bit that turns off from 0 V (-0.35 V after its gate's kick), where the junction capacitance is about 26 % above its value at 0.9 V, so three small bits left the tank 25 MHz low, recovering with the RC | per bit an rppd of 1 to 3 pieces of 16 kohm and a 0.36 pF MIM over the bit's resistors on the off level, an nmos that pulls nbias to vss with the gate line (under 50 mV in 2 ns, 17 ns before), and a follower that lifts nbias to 0.4 V within 5 ns as the bit turns off. vdd at 125 MHz now reaches the switch nodes 27 to 38 dB down at slow (2 to 24 dB before); 23 to 24 settles within 1 MHz in 66 ns and 32 to 31 (bit 5 off, the slowest) in 185 ns, inside the search's 256 ns idle (bank_settle deck at slow, extracted bank, 3fd7fda's cells); code 24 at slow runs 2.9 MHz lower.
 - L(1 MHz) stayed at -93.1 dBc/Hz at slow once the tail's noise was counted right, led by the varactor's gate bias (-94.2 dBc/Hz at 1 MHz; jitter bench at slow) | the bias cell's vmid amplifier and replica reach the gates through vvar (48 of 54 nV/rtHz on the gates' mean at 1 MHz), the varactor's divider 22, the gate resistors 10; the taps' decoupling (DR-33) filters only above about 10 MHz | attempt, not taken: each level through an rhigh and MIM filter (vvar 2.1 Mohm and 3 pF, each tap 5 Mohm and 0.5 pF, 25 to 64 kHz) with switches that tie each filtered level to its tap until a timer from vvar trips 1.6 to 4.7 us after bias_en; the gate noise fell to 11.9 nV/rtHz, the varactor's term to -107.5 dBc/Hz and L(1 MHz) to -99.7 (jitter bench at slow, extracted bank, a patch on 8bde5af), with the varactor bench unchanged and every level within 0.7 mV 2 us after en at three corner ends. The timer needs about 15 us with vvar low to start afresh, so a short bias_en low leaves the levels on their slow filters; the switches belong on hold, as the tail's. The gate probe of the estimate counted one gate of each section only, which doubles the gate resistors' share; it now takes both.
 - model_agreement read 31.9 % at slow on 579cb0a (loop bench, drawn bank extracted): the transistor runs' phase error moved 4.5 to 7 ps later than the replay in the first three cycles with either sign of step, and with the reference ahead the transistor loop then corrected 1.45 times faster (4-cycle change 18.7 against 12.9 ps) | two causes. The runs released hold 4.25 ns after the tank's kick, before the divider's level converter had settled (its 20 kohm input and 40 kohm squaring couplings): in 30 ns of the level in hold at slow, fb moved 9.7 ps later after the first comparison at 5.3 ns, 6 ps of it in two cycles, while the replay's divider delay is fixed. And the pump's charge depends on its dump node, which takes each pulse's charge with the opposite sign and returns through a slow amplifier (about 1.9 pF and 127 uS at slow); the switch that starts a pulse costs about 54 fF times the output's offset from the dump. The detector fit read 0.60 of Iup from three-cycle groups with the dump 83 to 88 mV off, while the loop's first pulse found it 6 mV off and delivered 22.3 fC at 125 ps against the model's 13.8. The varactor's gate lag was too small to see after the release (fb periods within 0.25 ps a pair of cycles of f(vtune) from the third cycle), and the tail switch's opening left no step at slow | the first comparison comes after 10 ns (fb then moves 1.7 ps more), and the dump node is a state of the model's pump (model/pump.hpp), fitted from the detector run's output and dump nodes: 12.4 % at slow and 16.7 % at fast (loop bench, extracted bank), 11.3 % replaying a tt run; the old model replaying the same runs reads 27.8, 21.1 and 13.2 %. A joint fit of the switch charge read 8.8 % at slow but -5.3 fF at fast, where the bench refused it; extra varactor table points 50 and 100 mV about the lock point took fast to 14.3 % but left the settling run's operating point singular at vtune at slow, so both were left out. Open: at fast the tank steps up about 4.5 MHz as hold releases (very likely the tail switch's opening), which the replay's frequency scale, read in hold, does not hold; and the loop's pump gives 1.2 to 1.6 fC a cycle more on the up side than the detector run's line.
+- the vco bench stopped at fast, 105 C, in a pushing run (code 48, vdd 25 mV high): "Transient op failed, timestep too small", with the HBT's thermal limiter given NaN (`signoff sim` of the vco bench at fast on 7f43e06) | the operating point of the oscillator level is marginal there with KLU; gmin and source stepping both failed | a run whose start fails is rerun once without KLU (ngspice's default sparse solver finds that point, as does gmin 1e-10), with a test; the vco bench then met every row at fast, 105 C.
+- the spur bench stopped on its first CI-like run after the oscillator's deck moved into benches/herz/ ("'dict' object has no attribute 'supply_pushing'", `signoff sim` of the spur bench at slow on the commit that made the move) | the bench's own dictionary named osc hid the new module osc | the module is osc_level, a name no bench uses for a variable.
+- tail_start could not run at fast, 105 C ("timestep too small" in the bias cell's load npn 0.13 ns after the enable's edge at t = 0; gmin 1e-9 did not cure it) | not found; the corners run the bench at fast, -40 C only, where it passes | open: an enable edge later in the run, as the bias bench has it.
+- the drift bench's margin at tt fell from -0.5 to -24.5 MHz with the quiet tail, while slow rose from -79.1 to -44.5 and fast from +23.7 to +2.9 (CI run of fa06070) | the tail's current now holds its x36 ratio over temperature, so the swing, and with it the tank's drift, changed at every corner; not split by source | open in signoff/pending (lock_across_temperature), for the amplitude calibration.
 ## spur bench, supplies
 - spur_125m and spur_250m read -37.2 and -39.3 dBc at slow, -36.9 and -35.6 at tt, -37.7 and -32.4 at fast once the bench drew the logic's current from vdd behind the package (4.8 to 7.4 mW from the flow bench at 05c14f2, as a 1 ns burst after each clk edge) and the oscillator followed both supplies | the burst rings vdd's 2 nH package against the decap near 250 MHz (240 to 290 mV peak to peak); through the loop core alone that gives 4.4 mV of vtune ripple at 125 MHz (-39.9 dBc at slow without pushing), and -132 to -174 MHz/V of vdd pushing adds the rest. With pushing alone the rows read -78.3 and -71.9 dBc at slow, and a 4 ns pulse of the same mean -46.8 and -67.6 | the logic keeps its own supply pins (datasheet, integration notes), and the bench draws no logic current on vdd; the oscillator follows the supplies with the pushing the bench fits itself.
 - DR-30's vcc pushing (-119 MHz/V at slow, code 24) did not reproduce: +37.9 and +36.5 MHz/V with vtune set directly and through the filter (8 runs of 2 ns), while vdd's -127 to -130 MHz/V did | not found; the bench's own fit is what the spur rows use.
