@@ -1,7 +1,7 @@
 herzlock bank_settle: band 23 to 24 at a logic edge, tank frequency and swing over 300 ns (DR-38)
 .include levels/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vlock=0.60 tstep=10n
+.param vlock=0.60 tstep=10n tcode=TCODE
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
@@ -23,6 +23,16 @@ xlg4 b4 lg_b4 vdd 0 sg13g2_buf_2
 vlg5 lg_b5 0 dc 0
 xlg5 b5 lg_b5 vdd 0 sg13g2_buf_2
 
+* ---- TAIL CODE, THE TAIL TABLE'S AT SLOW, 105 C, THROUGH 2 KOHM AS THE LOGIC'S DRIVERS
+vt0 t0r 0 dc {vdd*(floor(tcode/1)-2*floor(tcode/2))}
+xrt0 t0r t0 0 rppd w=0.5u l=3.85u b=0
+vt1 t1r 0 dc {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+xrt1 t1r t1 0 rppd w=0.5u l=3.85u b=0
+vt2 t2r 0 dc {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+xrt2 t2r t2 0 rppd w=0.5u l=3.85u b=0
+vt3 t3r 0 dc {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+xrt3 t3r t3 0 rppd w=0.5u l=3.85u b=0
+
 * ---- BIAS CELL
 xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vccl 0 bias
 xqd1 idiv1 idiv1 0 0 npn13G2 Nx=1
@@ -37,7 +47,8 @@ xlpf vtin vtune c1 0 lpf
 
 * ---- OSCILLATOR: hold low through 5 kohm, its switch open as in lock
 xrhold hold 0 0 rppd w=0.5u l=9.6u b=0
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold vcc vdd 0 vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 en amp_hi vcc vdd 0 vco
+xldamp ldamp amp_hi vdd 0 sg13g2_inv_1   ; the logic's synchroniser input
 
 * ---- LOADS
 xdiv tp tn dop don idiv0 vccl 0 cml_div2

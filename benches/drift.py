@@ -8,22 +8,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import measure, osc_level, spice  # noqa: E402
+from benches.herz import measure, osc_level, spice, tail  # noqa: E402
 
 F_TARGET = 16e9
 ENDS = (-40.0, 105.0)
 
 
 def bracket(env: dict, work: Path, temp: float) -> dict[int, float]:
-    """The two adjacent codes that bracket 16 GHz at vtune = vmid, by bisection (f falls as the
-    code rises): {code: f} of the code just above 16 GHz and the one just below. The search
-    may end on either, so both are frozen (DR-21)."""
+    """The two adjacent codes that bracket 16 GHz at vtune = vmid with the tail at its top code,
+    as the search runs, by bisection (f falls as the code rises): {code: f} of the code just
+    above 16 GHz and the one just below. The search may end on either, so both are frozen
+    (DR-21), each with the tail code the trim keeps at that temperature."""
     seen: dict[int, float] = {}
 
     def f(code: int) -> float:
         if code not in seen:
             tag = f"t{temp:+.0f}_c{code:02d}_mid"
-            seen[code] = osc_level.measure_run(env, work / tag, code, osc_level.VMID, temp=temp)["f"]
+            seen[code] = osc_level.measure_run(env, work / tag, code, osc_level.VMID, temp=temp,
+                                               tail_code=tail.TOP)["f"]
         return seen[code]
 
     lo, hi = 0, 63
@@ -42,15 +44,22 @@ def main() -> int:
     t0, cpu0 = time.time(), os.times()
     codes = dict(zip(ENDS, spice.run_many([lambda t=t: bracket(env, work, t) for t in ENDS],
                                           workers=2)))
+    tails = {t: tail.code_at(env, t) for t in ENDS}
     jobs, keys = [], []
     for t_cal, t_run in (ENDS, ENDS[::-1]):
         name = "cold_to_hot" if t_cal < t_run else "hot_to_cold"
         for code in codes[t_cal]:
             for v, end in ((osc_level.V_LO, "lo"), (osc_level.V_HI, "hi"), (osc_level.VMID, "mid")):
                 keys.append((name, code, end))
-                jobs.append(lambda n=name, c=code, v=v, e=end, tr=t_run: osc_level.measure_run(
-                    env, work / f"{n}_c{c:02d}_{e}", c, v, temp=tr)["f"])
+                jobs.append(lambda n=name, c=code, v=v, e=end, tr=t_run, k=tails[t_cal]:
+                            osc_level.measure_run(env, work / f"{n}_c{c:02d}_{e}", c, v, temp=tr,
+                                                  tail_code=k))
     found = dict(zip(keys, spice.run_many(jobs)))
+    swing = {}
+    for (name, code, end), r in list(found.items()):
+        if end == "mid":
+            swing[(name, code)] = r
+        found[(name, code, end)] = r["f"]
     margins = {}
     for t_cal, t_run in (ENDS, ENDS[::-1]):
         name = "cold_to_hot" if t_cal < t_run else "hot_to_cold"
@@ -63,6 +72,9 @@ def main() -> int:
             print(spice.figure(f"{key}_f_lo_ghz", f_lo / 1e9))
             print(spice.figure(f"{key}_f_hi_ghz", f_hi / 1e9))
             print(spice.figure(f"{key}_margin_mhz", margins[key]))
+            print(spice.figure(f"{key}_tail_code", tails[t_cal]))
+            print(spice.figure(f"{key}_swing_after_v", swing[(name, code)]["swing"]))
+            print(spice.figure(f"{key}_vbc_after_v", swing[(name, code)]["vbc"]))
     _, worst = measure.worst(margins, largest=False)
     print(spice.figure("margin_mhz", worst))
     spice.print_cost(t0, cpu0)

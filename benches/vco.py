@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import bands, pushing, spice  # noqa: E402
+from benches.herz import bands, osc_level, pushing, spice, tail  # noqa: E402
 from benches.herz.osc_level import V_HI, V_LO, VMID, measure_run, supply_pushing  # noqa: E402
 
 T_GAIN = 3.5e-9         # gain sweep at the 16 GHz code: frequency over 2.5..3.5 ns
@@ -31,6 +31,80 @@ def full_table(env: dict) -> bool:
     """Every code and the gain sweep run inside the junction range only (the typical corner at
     27 C); at its ends (-40 and 105 C) the table holds CARRY_CODES."""
     return -40.0 < env["temp"] < 105.0
+
+
+def amplitude(env: dict, work: Path, prio: int) -> None:
+    found = tail.entry(env)
+    band, kept = found["band"], found["tail"]
+    segs = osc_level.trim_run(env, work / f"rule_c{band:02d}_t{kept:02d}", band,
+                              osc_level.rule_steps(kept), prio=prio)
+    at = next(s for s in segs if s["code"] == kept)
+    print(spice.figure("tail_code", kept))
+    print(spice.figure("tail_band_code", band))
+    print(spice.figure("swing_v", at["swing"]))
+    print(spice.figure("vcb_min_v", -at["vbc"]))
+    print(spice.figure("swing_top_v", segs[0]["swing"]))
+    print(spice.figure("f_tail_ghz", at["f"] / 1e9))
+    print(spice.figure("tail_rule_errors", osc_level.rule_errors(kept, segs)))
+
+
+def tail_table() -> int:
+    """The tail table's entries at this corner, each junction temperature of the rows (and 27 C
+    at typical): the band the search picks with the tail at TOP, then the whole trim at that
+    band and at band 0 (DR-36). Prints the entries to paste into benches/herz/tail.py."""
+    env = spice.environment()
+    work = Path(env["dir"])
+    t0, cpu0 = time.time(), os.times()
+    temps = (-40.0, 27.0, 105.0) if env["corner"] == "tt" else (-40.0, 105.0)
+    full = list(range(tail.TOP - 1, -1, -1))
+
+    def one(temp: float) -> dict:
+        seen: dict[int, float] = {}
+
+        def f(code: int) -> float:
+            if code not in seen:
+                seen[code] = osc_level.measure_run(env, work / f"t{temp:+.0f}_c{code:02d}_top", code,
+                                                   osc_level.VMID, temp=temp,
+                                                   tail_code=tail.TOP)["f"]
+            return seen[code]
+
+        lo, hi = 0, 63
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if f(mid) > F_TARGET:
+                lo = mid
+            else:
+                hi = mid
+        band = min((lo, hi), key=lambda c: abs(f(c) - F_TARGET))
+        return {"band": band, "f_top": f(band)}
+
+    picks = dict(zip(temps, spice.run_many([lambda t=t: one(t) for t in temps])))
+    jobs = [lambda t=t, b=b: osc_level.trim_run(env, work / f"trim_t{t:+.0f}_c{b:02d}", b, full,
+                                                 temp=t)
+            for t in temps for b in (picks[t]["band"], 0)]
+    trims = spice.run_many(jobs)
+    k = 0
+    for t in temps:
+        for b in (picks[t]["band"], 0):
+            segs = trims[k]
+            k += 1
+            kept = tail.kept([s["high"] for s in segs])
+            at = next(s for s in segs if s["code"] == kept)
+            tag = f"t{t:+.0f}_c{b:02d}"
+            print(spice.figure(f"{tag}_tail_code", kept))
+            print(spice.figure(f"{tag}_swing_v", at["swing"]))
+            print(spice.figure(f"{tag}_vbc_max_v", at["vbc"]))
+            print(spice.figure(f"{tag}_f_ghz", at["f"] / 1e9))
+            print(spice.figure(f"{tag}_swing_top_v", segs[0]["swing"]))
+            print(spice.figure(f"{tag}_f_top_ghz", segs[0]["f"] / 1e9))
+            for s in segs:
+                print(f"# {tag} code {s['code']:2d}: swing {s['swing']:.3f} V, vbc "
+                      f"{s['vbc']:.3f} V, amp_hi {int(s['high'])}, f {s['f'] / 1e9:.4f} GHz")
+            if b == picks[t]["band"]:
+                print(f"# tail.CODE[{env['corner']!r}][{t}] = "
+                      f"{{'band': {b}, 'tail': {kept}}}")
+    spice.print_cost(t0, cpu0)
+    return 0
 
 
 def main() -> int:
@@ -99,6 +173,12 @@ def main() -> int:
             print(spice.figure(name, gain[name]))
     print(spice.figure("vmid_v", vmid))
 
+    # ---- SWING
+    # The tail table's band and tail code at this corner and temperature, run as the trim runs
+    # them: the detector must be high at the kept code and low one below (tail_rule_errors), and
+    # the swing and the pair's forward bias there are the rows'.
+    amplitude(env, work, bulk)
+
     # ---- PUSHING
     # at the code nearest 16 GHz, vtune at vmid's value from a fixed source: the bias cell's
     # vmid follows the supplies itself, while in lock the filter holds vtune
@@ -110,4 +190,7 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    spice.bench_main(main, "vco")
+    if sys.argv[1:] == ["tail"]:
+        spice.bench_main(tail_table, "tail_table")
+    else:
+        spice.bench_main(main, "vco")

@@ -1,6 +1,7 @@
 herzlock vtune_step: the tank's frequency cycle by cycle across a 25 mV vtune step at code 24
 .include levels/vco.sp
-.param code=24 vt0=0.600 vt1=0.625 tstep=6n
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param code=24 vt0=0.600 vt1=0.625 tstep=6n tcode=TCODE
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
@@ -16,6 +17,16 @@ vb2 b2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vb3 b3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
 vb4 b4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
 vb5 b5 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
+
+* ---- TAIL CODE, THE TAIL TABLE'S AT SLOW, 105 C, THROUGH 2 KOHM AS THE LOGIC'S DRIVERS
+vt0 t0r 0 dc {vdd*(floor(tcode/1)-2*floor(tcode/2))}
+xrt0 t0r t0 0 rppd w=0.5u l=3.85u b=0
+vt1 t1r 0 dc {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+xrt1 t1r t1 0 rppd w=0.5u l=3.85u b=0
+vt2 t2r 0 dc {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+xrt2 t2r t2 0 rppd w=0.5u l=3.85u b=0
+vt3 t3r 0 dc {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+xrt3 t3r t3 0 rppd w=0.5u l=3.85u b=0
 
 * ---- BIAS CELL
 xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vccl 0 bias
@@ -33,7 +44,8 @@ vstep vtin 0 pwl(0 {vt0} {tstep} {vt0} {tstep+20p} {vt1})
 xlpf vtin vtune c1 0 lpf
 
 * ---- OSCILLATOR
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold vcc vdd 0 vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 en amp_hi vcc vdd 0 vco
+xldamp ldamp amp_hi vdd 0 sg13g2_inv_1   ; the logic's synchroniser input
 
 * ---- LOADS
 xdiv tp tn dop don idiv0 vccl 0 cml_div2

@@ -30,7 +30,9 @@ def typical_params(**changes):
               "cp_idn": [240.2e-6, 244.1e-6, 244.5e-6], "cp_code": 3, "r1": 11e3, "c1": 54e-12,
               "c2": 0.52e-12, "r3": 480.0, "c3": 0.09e-12, "vmid": 0.6, "r_hold": 1.1e3,
               "pump_gain_up": 0.72, "pump_gain_dn": 0.84, "pump_switch_c": 44e-15,
-              "dump_c": 1.9e-12, "dump_g": 127e-6}
+              "dump_c": 1.9e-12, "dump_g": 127e-6, "amp_max_v": 1.05, "amp_sat_v": 0.8,
+              "amp_trip_v": 0.5, "tail_units_fixed": 12, "tail_units_lsb": 3, "tail_tau_s": 1.1e-9,
+              "osc_df_tail_hz": -1.1e6, "osc_tail_fit": 6}
     params.update(changes)
     return params
 
@@ -422,3 +424,22 @@ def test_params_other_faults(tmp_path):
         fits.write_params(tmp_path / "p.txt", typical_params(n_div=32.5))
     with pytest.raises(ParamError):
         fits.read_params(tmp_path / "absent.txt")
+
+
+def test_fit_amplitude_known_answer():
+    from benches.herz import fits
+    segs = [{"code": 15, "swing": 0.80, "f": 15.99e9},
+            {"code": 6, "swing": 0.55, "f": 16.00e9},
+            {"code": 5, "swing": 0.47, "f": 16.001e9}]
+    got = fits.fit_amplitude(segs, 6)
+    assert got["amp_sat_v"] == pytest.approx(0.80)
+    assert got["amp_max_v"] == pytest.approx(0.55 * 57 / 30)
+    assert got["amp_trip_v"] == pytest.approx(0.51)
+    assert got["osc_df_tail_hz"] == pytest.approx(-10e6 / 9)   # f falls as the tail rises
+    assert got["osc_tail_fit"] == 6
+
+
+def test_fit_amplitude_needs_the_kept_code():
+    from benches.herz import fits
+    with pytest.raises(MeasureError):
+        fits.fit_amplitude([{"code": 15, "swing": 0.8, "f": 16e9}], 6)

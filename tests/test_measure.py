@@ -296,7 +296,8 @@ def test_drift_brackets_16ghz_known_answer(monkeypatch, tmp_path, offset):
     from benches.herz import osc_level
     calls = []
 
-    def fake(env, folder, code, vtune, chain=False, t_stop=None, temp=None):
+    def fake(env, folder, code, vtune, chain=False, t_stop=None, temp=None, tail_code=None):
+        assert tail_code == 15            # the search runs at the tail's top code
         calls.append(code)
         return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
 
@@ -332,3 +333,27 @@ def test_table_runs_are_longer_when_cold():
     assert osc_level.run_length({"temp": 27.0}, temp=-40.0) == osc_level.T_RUN_COLD    # the run's own
     assert osc_level.run_length({"temp": -40.0}, temp=105.0) == osc_level.T_RUN
     assert osc_level.T_RUN_COLD >= 2 * osc_level.T_RUN
+
+
+def test_peak_swing_known_answer():
+    t = np.linspace(0, 2e-9, 4001)
+    v = 1.5 + 0.6 * np.sin(2 * np.pi * 16e9 * t) + np.where(t > 1e-9, 0.0, 0.4) * np.sin(2 * np.pi * 16e9 * t)
+    assert measure.peak_swing(t, v, 1.0e-9) == pytest.approx(0.6, rel=0.01)
+    assert measure.peak_swing(t, v, 0.1e-9, 0.9e-9) == pytest.approx(1.0, rel=0.01)
+
+
+def test_peak_swing_needs_cycles():
+    t = np.linspace(0, 2e-9, 4001)
+    with pytest.raises(MeasureError):
+        measure.peak_swing(t, np.full_like(t, 1.5), 1e-9)
+    with pytest.raises(MeasureError):
+        measure.peak_swing(t, np.sin(2 * np.pi * 16e9 * t), 3e-9)
+
+
+def test_level_at():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.2, 0.0])
+    assert measure.level_at(t, v, 0.5e-9) == pytest.approx(0.6)
+    assert measure.level_at(t, v, 1.5e-9) == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        measure.level_at(t, v, 3e-9)

@@ -50,6 +50,11 @@ def logic_bit(node: str, level: int | None = None, pwl: list[tuple[float, int]] 
             f"xlg_{node} {node} lg_{node} vdd 0 sg13g2_buf_2\n")
 
 
+def logic_load(node: str) -> str:
+    """What a logic input `node` sees: the logic's synchroniser as one sg13g2_inv_1."""
+    return f"xld_{node} ld_{node} {node} vdd 0 sg13g2_inv_1\n"
+
+
 def band_bits(code: int) -> str:
     if not 0 <= code <= 63:
         raise ValueError(f"band code {code} is not 0..63")
@@ -89,22 +94,24 @@ ICP_CODE = 3   # the pump's current code out of reset, 240 uA
 def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
                    ref_delay: float = 0.0, temp: float | None = None,
                    rstb_at: float = 0.3e-9) -> str:
-    """levels/herzlock.sp at band `code` and pump code `icp_code`, logic inputs behind their
-    drivers, the reference running and the tank kicked, without .ic, options or analysis.
+    """levels/herzlock.sp at band `code`, pump code `icp_code` and the tail table's tail code,
+    logic inputs behind their drivers, the reference running and the tank kicked, without .ic, options or analysis.
 
     hold is the hold driver's stimulus (logic_bit), temp overrides the corner's and rstb_at
     is the dividers' reset release (s)."""
+    from . import tail   # tail's bits are decks' logic drivers
     vcc = env["vcc"]
     txt = preamble(env, title, ["vco", "divider", "loop_core", "herzlock"])
     if temp is not None:
         txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
     txt += logic_bit("en", 1) + logic_bit("rstb", pwl=[(0, 0), (rstb_at, 1)])
-    txt += band_bits(code) + icp_bits(icp_code) + hold
+    txt += band_bits(code) + icp_bits(icp_code) + hold + tail.bits(tail.code_at(env, temp))
+    txt += logic_load("amp_hi")
     txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source\n"
             f"vref rsrc 0 PULSE(0 0.8 {ref_delay:.6g} 100p 100p 900p 2n)\n"
             "rref rsrc ref 50\n")
-    txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold en rstb "
-            "vcc vdd 0 herzlock\n" + output_load())
+    txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold t0 t1 t2 t3 "
+            "amp_hi en rstb vcc vdd 0 herzlock\n" + output_load())
     txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
     return txt
 

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.herz import decks, measure, osc_level, spice  # noqa: E402
+from benches.herz import decks, measure, osc_level, spice, tail  # noqa: E402
 from benches.herz.measure import MeasureError  # noqa: E402
 
 F_REF = 500e6
@@ -62,20 +62,30 @@ AC_POINTS = 4              # a decade
 R1_BAND = (1e5, 1e7)       # Hz, R1 read about the loop's zero and crossover
 R3_BAND = (1e8, 1e9)       # Hz, R3 read about the third pole
 
+# ---- TAIL
+# cells/vco_core.sp: 12 fixed emitter units and binary segments of 3, 6, 12 and 24
+TAIL_UNITS_FIXED = 12
+TAIL_UNITS_LSB = 3
+TAIL_TAU = 1.1e-9          # s: the tail settles within 2 % of a code step in 4.4 ns, about four
+                           # time constants (tail_start bench's tail_step_settle_ns)
+
 # ---- PARAMETER KEYS
 # the keys model/params.cpp reads
 KEYS = ("f_ref", "n_div", "osc_lc0", "osc_ldc", "osc_v", "osc_lcv", "div_delay", "cnt_delay",
         "pfd_reset", "pfd_skew", "cp_v", "cp_iup", "cp_idn", "cp_code", "r1", "c1", "c2", "r3",
         "c3", "vmid", "r_hold", "pump_gain_up", "pump_gain_dn", "pump_switch_c", "dump_c",
-        "dump_g")
+        "dump_g", "amp_max_v", "amp_sat_v", "amp_trip_v", "tail_units_fixed", "tail_units_lsb",
+        "tail_tau_s", "osc_df_tail_hz", "osc_tail_fit")
 LISTS = ("osc_ldc", "osc_v", "osc_lcv", "cp_v", "cp_iup", "cp_idn")
-WHOLE = ("n_div", "cp_code")
+WHOLE = ("n_div", "cp_code", "tail_units_fixed", "tail_units_lsb", "osc_tail_fit")
 SAME_LENGTH = (("osc_v", "osc_lcv"), ("cp_v", "cp_iup", "cp_idn"))
 UNITS = {"f_ref": "Hz", "osc_lc0": "s^2", "osc_ldc": "s^2", "osc_v": "V", "osc_lcv": "s^2",
          "div_delay": "s", "cnt_delay": "s", "pfd_reset": "s", "pfd_skew": "s", "cp_v": "V",
          "cp_iup": "A", "cp_idn": "A", "r1": "ohm", "c1": "F", "c2": "F", "r3": "ohm", "c3": "F",
          "vmid": "V", "r_hold": "ohm", "pump_gain_up": "of Iup", "pump_gain_dn": "of Idn",
-         "pump_switch_c": "F", "dump_c": "F", "dump_g": "S"}
+         "pump_switch_c": "F", "dump_c": "F", "dump_g": "S", "amp_max_v": "V", "amp_sat_v": "V",
+         "amp_trip_v": "V", "tail_units_fixed": "units", "tail_units_lsb": "units",
+         "tail_tau_s": "s", "osc_df_tail_hz": "Hz a tail code", "osc_tail_fit": "tail code"}
 
 
 class ParamError(MeasureError):
@@ -116,9 +126,12 @@ def check_params(params: dict) -> None:
             raise ParamError(f"{key} must lie in (0.3, 1.2], not {params[key]}")
     if not 0 <= params["pump_switch_c"] < 1e-12:
         raise ParamError(f"pump_switch_c must lie in [0, 1 pF), not {params['pump_switch_c']}")
-    for key in ("dump_c", "dump_g"):
+    for key in ("dump_c", "dump_g", "amp_max_v", "amp_sat_v", "amp_trip_v", "tail_tau_s",
+                "tail_units_fixed", "tail_units_lsb"):
         if not params[key] > 0:
             raise ParamError(f"{key} must be > 0, not {params[key]}")
+    if not 0 <= params["osc_tail_fit"] <= tail.TOP:
+        raise ParamError(f"osc_tail_fit must lie in 0..{tail.TOP}, not {params['osc_tail_fit']}")
 
 
 def number_text(key: str, val: float) -> str:
@@ -526,8 +539,9 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
     txt += f"vvt vtin 0 {vtune:.4f}\n"
     txt += instance(env, "xlpf", "lpf", {"in": "vtin", "out": "vtune", "c1": "n1", "vss": "0"})
     # hold low, as in lock: the tail filter's fast-start switch open
-    txt += decks.logic_bit("tailhold", 0)
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold vcc vdd 0 vco\n"
+    txt += decks.logic_bit("tailhold", 0) + tail.bits(tail.code_at(env))
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 en amp_hi vcc vdd 0 "
+            "vco\n" + decks.logic_load("amp_hi") +
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     names = {"tank": "v(tp)-v(tn)", "vmid_v": "v(vmid)"}
     saves = "v(tp) v(tn) v(vmid)"
@@ -852,6 +866,36 @@ def osc_run(env: dict, folder: Path, code: int, vtune: float,
     return f, data
 
 
+def tail_units(code: int) -> int:
+    return TAIL_UNITS_FIXED + TAIL_UNITS_LSB * code
+
+
+def fit_amplitude(segments: list[dict], kept: int) -> dict:
+    """The model's amplitude and tail keys from a trim run that shows the rule (osc_level's
+    rule_steps and trim_run at the tail table's band): the swing at the top code is the
+    pair's saturated swing, the swing at the kept code scales as the tail's units and as f^2
+    (the coil's series loss) to amp_max_v at 16 GHz, and the trip lies between the kept code's
+    swing and the one below's."""
+    by_code = {s["code"]: s for s in segments}
+    if tail.TOP not in by_code or kept not in by_code:
+        raise MeasureError(f"the trim run has no segment at code {tail.TOP} or {kept}")
+    top, at = by_code[tail.TOP], by_code[kept]
+    below = by_code.get(kept - 1)
+    if below is not None:
+        trip = 0.5 * (at["swing"] + below["swing"])
+    elif kept == tail.TOP:
+        trip = 1.05 * top["swing"]     # above the top code's swing, which never set amp_hi
+    else:
+        trip = 0.95 * at["swing"]      # below code 0's swing, which kept amp_hi high
+    df = (top["f"] - at["f"]) / (tail.TOP - kept) if kept < tail.TOP else 0.0
+    return {"amp_sat_v": top["swing"],
+            "amp_max_v": at["swing"] * tail_units(tail.TOP) / tail_units(kept)
+                         * (F_TARGET / at["f"]) ** 2,
+            "amp_trip_v": trip, "tail_units_fixed": TAIL_UNITS_FIXED,
+            "tail_units_lsb": TAIL_UNITS_LSB, "tail_tau_s": TAIL_TAU, "osc_df_tail_hz": df,
+            "osc_tail_fit": kept}
+
+
 def code_frequency(env: dict, folder: Path, code: int) -> float:
     """f at vmid (Hz): vtune held at the bias cell's vmid through the filter, as the band
     search sees it (vco bench)."""
@@ -893,6 +937,9 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
             for c in (list(FIT_CODES) + held if bank else [])]
     if code is not None:
         jobs += [osc_job("table", code, v) for v in table_points]
+    trim = tail.entry(env)
+    jobs += [lambda: ("trim", 0, osc_level.trim_run(env, work / "trim", trim["band"],
+                                                     osc_level.rule_steps(trim["tail"])))]
     jobs += [lambda: ("pfd", 0, fit_detector(env, work / "pfd")),
              lambda: ("pump", 0, fit_pump(env, work / "pump")),
              lambda: ("filter", 0, fit_filter(env, work / "filter"))]
@@ -915,6 +962,7 @@ def fit_all(env: dict, work, code: int | None = None, report: dict | None = None
               "vmid": vmid, "r_hold": hold["r_hold"], "cp_code": CP_CODE}
     params.update(found["pump"][0])
     params.update(found["filter"][0])
+    params.update(fit_amplitude(found["trim"][0], trim["tail"]))
     params["osc_v"], params["osc_lcv"] = varactor_table({v: r[0] for v, r in runs.items()}, (),
                                                         vmid)
 

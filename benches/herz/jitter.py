@@ -65,7 +65,8 @@ EDGE_SWEEP = (1e5, 1e11, 5)  # .noise of the edge stages: start, stop, points a 
 # TAIL_NODE) and goes through the phase's sensitivity to charge there, because the pair's
 # quasi-static current split at a frozen bias point misses part of the path (the pair's charge
 # and the amplitude's response to the tail) and is the small remainder of two large terms.
-TAIL_PATH = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret)\."
+TAIL_PATH = re.compile(r"^xvco\.xcore\.(xqt\d?|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret\d?"
+                       r"|xst\d)\."
                        r"|^xbias\.")
 # The base bias reaches the tank through the pair's imbalance and changes the sign of its
 # transfer as the pair switches. .noise gives magnitudes only, so these take the sign of the
@@ -74,8 +75,10 @@ TAIL_PATH = re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xr
 COMMON_MODE = re.compile(r"^xvco\.xcore\.(xrv1|xrv2|xqd|xcvb)\.")
 
 OSC_SOURCES = (
-    ("osc_tail", re.compile(r"^xvco\.xcore\.(xqt|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb|xret)\.")),
+    ("osc_tail", re.compile(r"^xvco\.xcore\.(xqt\d?|xqr|xrer|xpr|xrur|xrf|xcf|xsw|xpt|xrut|xcb"
+                            r"|xret\d?|xst\d)\.")),
     ("osc_pair", re.compile(r"^xvco\.xcore\.")),
+    ("osc_peakdet", re.compile(r"^xvco\.xpd\.")),
     ("osc_tank", re.compile(r"^xvco\.")),
     ("osc_loads", re.compile(r"^(xbuf|xd1|xd2|xcload_p|xcload_n|xqidiv2|xqidiv3|xqicml)\.")),
     ("osc_bias", re.compile(r"^xbias\.")),
@@ -105,7 +108,7 @@ T_CHAIN = 3.0e-9           # divider run: fb's first edges come 0.5 to 1.5 ns af
 T_CHAIN_SAVE = 1.0e-9
 STAGE_CYCLES = 50          # chain run: time steps a tank cycle
 
-SOURCE_ORDER = ("osc_pair", "osc_tail", "osc_tank", "osc_loads", "osc_bias", "osc_other",
+SOURCE_ORDER = ("osc_pair", "osc_tail", "osc_peakdet", "osc_tank", "osc_loads", "osc_bias", "osc_other",
                 "varactor_bias", "pump", "bias",
                 "r1", "r3", "varactor", "divider", "cml2cmos", "tspc", "refbuf", "pfd",
                 "reference")

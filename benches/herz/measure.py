@@ -80,6 +80,29 @@ def frequency(t, v, level=0.0, t_from=None, t_to=None, min_cycles=10) -> float:
     return (len(c) - 1) / (c[-1] - c[0])
 
 
+def peak_swing(t, v, t_from: float, t_to: float | None = None, min_cycles: int = 5) -> float:
+    """Half the peak-to-peak of v inside [t_from, t_to] (V), over at least min_cycles whole
+    periods of its rising crossings of its own mean."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= t_from) & (t <= (t[-1] if t_to is None else t_to))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples inside {t_from:.4g} .. {t_to} s")
+    ti, vi = t[inside], v[inside]
+    c = crossings(ti, vi, float(np.mean(vi)), "rise")
+    if len(c) < min_cycles + 1:
+        raise MeasureError(f"only {len(c)} rising crossings where {min_cycles + 1} are needed")
+    return float(np.max(vi) - np.min(vi)) / 2.0
+
+
+def level_at(t, v, at: float) -> float:
+    """v at time `at` (linear interpolation); raises MeasureError outside the run."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= at <= t[-1]:
+        raise MeasureError(f"{at:.4g} s is outside the run ({t[0]:.4g} .. {t[-1]:.4g} s)")
+    return float(np.interp(at, t, np.asarray(v, dtype=float)))
+
+
 def duty_pct(t, v, level=0.0, t_from=None, min_cycles=5) -> float:
     """Share of each period that v spends above level, in percent, averaged over whole cycles."""
     rise = crossings(t, v, level, "rise")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.herz import decks, measure, pushing, spice
+from benches.herz import decks, measure, pushing, spice, tail
 
 V_LO, V_HI = 0.30, 0.90
 VMID = "vmid"           # vtune held at the bias cell's vmid through the filter, as in hold
@@ -21,6 +21,12 @@ T_CHAIN = 3.0e-9        # chain runs: divide-by-16 over 1.0..3.0 ns (at 2.5 ns t
                         # periods, not 16)
 T_MEAS = 1.0e-9
 
+# The pair's collector-base voltages (forward bias toward saturation) and the detector's output.
+SAT_SAVES = "v(amp_hi) v(xvco.xcore.b1) v(xvco.xcore.b2)"
+SAT_LETS = ("let amp_hi = v(amp_hi)\n"
+            "let vbc1 = v(xvco.xcore.b1)-v(tp)\n"
+            "let vbc2 = v(xvco.xcore.b2)-v(tn)\n")
+
 # The CML chain's divide-by-16 output inside the divider level (4th cml_div2, differential).
 DIV16_P = "v(xdiv.d4p)"
 DIV16_N = "v(xdiv.d4n)"
@@ -28,15 +34,17 @@ DIV16_N = "v(xdiv.d4n)"
 
 def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
          shift: float = 0.0, direct: bool = False, chain: bool = False, dvdd: float = 0.0,
-         dvcc: float = 0.0, klu: bool = True) -> str:
+         dvcc: float = 0.0, klu: bool = True, tail_code: int | None = None,
+         tail_steps: list[tuple[float, int]] | None = None) -> str:
     """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
-    (chain) or its first two cml_div2 stages.
+    (chain) or its first two cml_div2 stages, and its peak detector by a logic input.
 
     vtune is a voltage set through the lpf cell, or VMID for the bias cell's vmid as hold ties
     it. temp overrides the corner's, shift delays the divider's reset release (s) and direct
     sets vtune with no filter. dvdd and dvcc move the supplies from the corner's (V); the
     bench's logic levels follow vdd, as the logic that drives them runs from it. klu picks
-    ngspice's KLU solver, else its default sparse solver."""
+    ngspice's KLU solver, else its default sparse solver. The tail code is tail_code, or a
+    waveform tail_steps [(time, code), ...], else the tail table's at the run's temperature."""
     # The hold switch carries no DC current, so its drop is left out. Without chain, the first
     # two stages are what the tank and the first stage see of the divider, and the bias cell's
     # other divider outputs go into their stages' input diodes.
@@ -62,7 +70,12 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
                 f"vvt vtin 0 {vtune:.4f}\nxlpf vtin vtune c1 0 lpf\n")
     # hold low, as in lock: the tail filter's fast-start switch open
     txt += decks.logic_bit("tailhold", 0)
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold vcc vdd 0 vco\n"
+    if tail_steps is not None:
+        txt += tail.bits(pwl=tail_steps)
+    else:
+        txt += tail.bits(tail.code_at(env, temp) if tail_code is None else tail_code)
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 en amp_hi vcc vdd 0 "
+            "vco\n" + decks.logic_load("amp_hi") +
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     if chain:
         t_r = 0.3e-9 + shift
@@ -70,14 +83,14 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
                 "* there), released at 0.3 ns\n"
                 f"vrstb rstb 0 PWL(0 0 {t_r:.6g} 0 {t_r + 50e-12:.6g} {{vdd}})\n"
                 "xdiv tp tn fb cnt_clk rstb idiv0 idiv1 idiv2 idiv3 icml vcc vdd 0 divider\n")
-        saves = f"v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid)"
+        saves = f"v(tp) v(tn) {DIV16_P} {DIV16_N} v(vmid) {SAT_SAVES}"
         lets = f"let div16 = {DIV16_P}-{DIV16_N}\n"
-        cols = "tank div16 vmid_v"
+        cols = "tank div16 vmid_v amp_hi vbc1 vbc2"
     else:
         txt += decks.divider_front()
-        saves = "v(tp) v(tn) v(vmid)"
+        saves = f"v(tp) v(tn) v(vmid) {SAT_SAVES}"
         lets = ""
-        cols = "tank vmid_v"
+        cols = "tank vmid_v amp_hi vbc1 vbc2"
     if dvdd or dvcc:
         txt = supplies_moved(txt, dvdd, dvcc)
     vcc = env["vcc"] + dvcc
@@ -92,7 +105,7 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
             f"tran 1.25p {t_stop:.4g} 0 1.25p\n"
             "set wr_singlescale\nset wr_vecnames\n"
             "let tank = v(tp)-v(tn)\n" + lets +
-            "let vmid_v = v(vmid)\n"
+            "let vmid_v = v(vmid)\n" + SAT_LETS +
             f"wrdata wave.txt {cols}\n"
             "rusage time totiter\n"
             "quit\n.endc\n.end\n")
@@ -102,16 +115,20 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
 def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
                 direct: bool = False, critical: bool = False, prio: int = 1,
-                dvdd: float = 0.0, dvcc: float = 0.0) -> dict:
+                dvdd: float = 0.0, dvcc: float = 0.0, tail_code: int | None = None,
+                tail_steps: list[tuple[float, int]] | None = None) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS and, with chain, whether the CML chain
-    divides by 16 over its last whole period. vtune, dvdd and dvcc as in deck(), nice, critical
-    and prio as in spice.run."""
+    divides by 16 over its last whole period; also the differential swing (V, half its
+    peak-to-peak), the pair's greatest collector-base forward bias (V) over that time and the
+    detector's output at the end. vtune, dvdd, dvcc and the tail as in deck(), nice, critical
+    and prio as in spice.run; with tail_steps the waveforms are returned too (data)."""
     # nice is 0 by default, because signoff holds the oscillator's jobs in its slots and a
     # niced bench there would keep the rest waiting.
     t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain, dvdd=dvdd,
-                       dvcc=dvcc), folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
+                       dvcc=dvcc, tail_code=tail_code, tail_steps=tail_steps),
+                  folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
         # starts (seen at fast: at t = tstop once in 192 runs at 105 C, at the divider's
@@ -125,16 +142,31 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
         (folder / "retry.txt").write_text(f"first run failed: {err}\nrerun to {t_stop:.4g} s "
                                           "with the reset released 7 ps later, without KLU\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain,
-                       dvdd=dvdd, dvcc=dvcc, klu=False),
+                       dvdd=dvdd, dvcc=dvcc, klu=False, tail_code=tail_code,
+                       tail_steps=tail_steps),
                   folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
     tank = data["tank"]
     f = measure.frequency(t, tank, 0.0, t_from=t_stop - T_MEAS, min_cycles=10)
     out = {"f": f, "div_ok": None, "vmid": float(np.mean(data["vmid_v"]))}
+    out.update(saturation(data, t_stop - T_MEAS, t_stop))
+    out["data"] = data if tail_steps is not None else None
     if chain:
         out["div_ok"] = divides_by(t, tank, data["div16"], 16, t_stop - 2.0e-9)
     return out
+
+
+def saturation(data: dict, t_from: float, t_to: float) -> dict:
+    """Swing (V, half the differential peak-to-peak), the pair's greatest collector-base
+    forward bias (V) and the detector's output at the end, over [t_from, t_to] of a run."""
+    t = data["time"]
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples inside {t_from:.4g} .. {t_to:.4g} s")
+    return {"swing": measure.peak_swing(t, data["tank"], t_from, t_to),
+            "vbc": float(max(np.max(data["vbc1"][inside]), np.max(data["vbc2"][inside]))),
+            "amp_hi": measure.level_at(t, data["amp_hi"], t_to)}
 
 
 def supplies_moved(txt: str, dvdd: float, dvcc: float) -> str:
@@ -191,3 +223,55 @@ def divides_by(t, tank, div, n: int, t_from: float) -> bool:
         if abs((b - a) / t_tank - n) >= 0.5:
             return False
     return True
+
+
+# ---- AMPLITUDE TRIM
+# The trim as the sequencer runs it, with hold high and vtune at vmid: the tail at TOP while
+# the oscillator starts, then one code a segment. The detector follows a fall in swing within
+# about 7 ns (its hold capacitor's bleed), so a segment is 10 ns; the logic waits 256 ns.
+T_START = 6.0e-9
+T_SEG = 10.0e-9
+T_READ = 2.0e-9         # swing, forward bias and frequency over a segment's last 2 ns
+
+
+def trim_run(env: dict, folder: Path, code: int, codes: list[int], temp: float | None = None,
+             prio: int = 1) -> list[dict]:
+    """The oscillator at band `code`, vtune at vmid, the tail at tail.TOP for T_START and then
+    at each of `codes` for T_SEG: for each code (TOP first) its swing, forward bias, frequency
+    and whether amp_hi is high at the segment's end."""
+    steps = [(0.0, tail.TOP)] + [(T_START + k * T_SEG, c) for k, c in enumerate(codes)]
+    ends = [T_START] + [T_START + (k + 1) * T_SEG for k in range(len(codes))]
+    run = measure_run(env, folder, code, VMID, t_stop=ends[-1], temp=temp, prio=prio,
+                      tail_steps=steps)
+    data, out = run["data"], []
+    vdd = env["vdd"]
+    for (_, c), t_end in zip(steps, ends):
+        seg = saturation(data, t_end - T_READ, t_end)
+        seg["f"] = measure.frequency(data["time"], data["tank"], 0.0, t_from=t_end - T_READ,
+                                     t_to=t_end, min_cycles=10)
+        seg["code"] = c
+        seg["high"] = seg["amp_hi"] > vdd / 2
+        out.append(seg)
+    return out
+
+
+def rule_steps(kept: int) -> list[int]:
+    """The codes after TOP that show the rule keeps `kept`: kept itself (amp_hi still high) and
+    the one below (amp_hi low); at TOP, none (amp_hi already low there)."""
+    if kept == tail.TOP:
+        return []
+    return [kept] if kept == 0 else [kept, kept - 1]
+
+
+def rule_errors(kept: int, segments: list[dict]) -> int:
+    """Readings of a rule_steps run that disagree with the rule keeping `kept`."""
+    want = {tail.TOP: kept != tail.TOP}
+    if kept < tail.TOP:
+        want[kept] = True
+    if 0 < kept < tail.TOP:
+        want[kept - 1] = False
+    seen = {s["code"]: s["high"] for s in segments}
+    if set(seen) != set(want):
+        raise measure.MeasureError(f"the run read codes {sorted(seen)}, the rule needs "
+                                   f"{sorted(want)}")
+    return sum(1 for c, high in want.items() if seen[c] != high)

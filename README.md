@@ -15,8 +15,9 @@ doc/datasheet.md.
            1.2 V domain                                     1.5 V domain (vcc)
 ref 500M ─► refbuf ─┬──► pfd ─up/dn─► cp ─► lpf ─vtune─► varactor ◄─ vvar
                     │     ▲ (buffered   ▲hold ▲vmid ▲c1   capbank  ◄─ band[5:0]
-                    │     │  inputs)    └─sense─────┘     vco_core    coil (pi model, Q = 10)
+                    │     │  inputs)    └─sense─────┘     vco_core ◄─ tail[3:0]   coil (pi model, Q = 10)
                     │     │ fb 500M                       tank ══► outbuf ══► 50 fF per side
+                    │     │                                ╠══► peakdet ─► amp_hi ─► herzlock_ctrl
                     │     │                                ║
                     │     │                                ╚══► cml_div2 ×4, 16 → 1 GHz
                     │     │                                     (AC-coupled inputs)
@@ -25,12 +26,14 @@ ref 500M ─► refbuf ─┬──► pfd ─up/dn─► cp ─► lpf ─vtune
                     │          └► tspc_div2 ×2 ─► cnt_clk 125M ──┐
                     └► tspc_div2 ×2 ─► clk 125M ─► herzlock_ctrl (SV) ◄┘
                           sequencer, band search, counter, lock detect, registers
-                          ─► hold (pfd, cp, vco_core), icp[2:0], band[5:0], bias_en,
-                             locked, lol
+                          ─► hold (pfd, cp, vco_core), icp[2:0], band[5:0], tail[3:0],
+                             bias_en, locked, lol
 bias: constant-gm core with start-up for the tails; Icp from vdd/2 over an rppd matched to R1;
 vmid and vvar from one sg13_lv_nmos replica. The pump's matching amplifier reads the filter's
 C1 (sense). vco_core's tail follows its reference through an 8 kHz filter, which hold bypasses
-for start-up; the varactor's gate levels and the bank's off levels are filtered too.
+for start-up, and is switched in segments by tail[3:0]; the varactor's gate levels and the
+bank's off levels are filtered too. The logic trims the tail at the searched band until
+peakdet's amp_hi falls (amplitude calibration).
 ```
 
 
