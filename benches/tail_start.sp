@@ -1,17 +1,30 @@
-herzlock tail_start: the oscillator's tail from bias_en with the fast-start switch closed, its step when hold falls, its current noise
-* bias_en and hold rise at 0 through 2 kohm with 100 ps edges, hold falls at 3 us. The tail's
-* collectors sit on vcc through a meter (no tank), and the bias cell's other outputs go into
-* their destinations' input devices. The noise runs at the operating point with bias_en high
-* and hold low (the sources' dc values), from the meter's current through a 1 V/A transresistance.
+herzlock tail_start: the oscillator's tail from bias_en with the fast-start switch closed, its step when hold falls, its current noise, its current at each tail code and its settling after a code step
+* bias_en and hold rise at 0 through 2 kohm with 100 ps edges, hold falls at 3 us, and the tail
+* code is 15 throughout. The tail's collectors sit on vcc through a meter (no tank), and the bias
+* cell's other outputs go into their destinations' input devices. The noise runs at the operating
+* point with bias_en high and hold low (the sources' dc values), from the meter's current through
+* a 1 V/A transresistance. The code step's run starts from the operating point with bias_en and
+* hold high and steps the code from tcode to tcode2 at tstep.
+.param en0=0 tcode=15 tcode2=15 tstep=1
 
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 
 * ---- LOGIC
-ven enr 0 dc {vdd} pwl(0 0 100p {vdd})
+ven enr 0 dc {vdd} pwl(0 {vdd*en0} 100p {vdd})
 xren enr en 0 rppd w=0.5u l=3.85u b=0
-vhold holdr 0 dc 0 pwl(0 0 100p {vdd} 3u {vdd} 3.0001u 0)
+vhold holdr 0 dc 0 pwl(0 {vdd*en0} 100p {vdd} 3u {vdd} 3.0001u 0)
 xrhold holdr hold 0 rppd w=0.5u l=3.85u b=0
+
+* ---- TAIL CODE
+vt0 t0r 0 dc {vdd*(floor(tcode/1)-2*floor(tcode/2))} pwl(0 {vdd*(floor(tcode/1)-2*floor(tcode/2))} {tstep} {vdd*(floor(tcode/1)-2*floor(tcode/2))} {tstep+100p} {vdd*(floor(tcode2/1)-2*floor(tcode2/2))})
+vt1 t1r 0 dc {vdd*(floor(tcode/2)-2*floor(tcode/4))} pwl(0 {vdd*(floor(tcode/2)-2*floor(tcode/4))} {tstep} {vdd*(floor(tcode/2)-2*floor(tcode/4))} {tstep+100p} {vdd*(floor(tcode2/2)-2*floor(tcode2/4))})
+vt2 t2r 0 dc {vdd*(floor(tcode/4)-2*floor(tcode/8))} pwl(0 {vdd*(floor(tcode/4)-2*floor(tcode/8))} {tstep} {vdd*(floor(tcode/4)-2*floor(tcode/8))} {tstep+100p} {vdd*(floor(tcode2/4)-2*floor(tcode2/8))})
+vt3 t3r 0 dc {vdd*(floor(tcode/8)-2*floor(tcode/16))} pwl(0 {vdd*(floor(tcode/8)-2*floor(tcode/16))} {tstep} {vdd*(floor(tcode/8)-2*floor(tcode/16))} {tstep+100p} {vdd*(floor(tcode2/8)-2*floor(tcode2/16))})
+xrt0 t0r t0 0 rppd w=0.5u l=3.85u b=0
+xrt1 t1r t1 0 rppd w=0.5u l=3.85u b=0
+xrt2 t2r t2 0 rppd w=0.5u l=3.85u b=0
+xrt3 t3r t3 0 rppd w=0.5u l=3.85u b=0
 
 * ---- BIAS CELL AND ITS LOADS
 xb en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vcc 0 bias
@@ -24,7 +37,7 @@ xq7 icml icml 0 0 npn13G2 Nx=1
 xn8 iref_cp iref_cp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- TAIL
-xcore col col ivco hold vcc 0 vco_core
+xcore col col ivco hold t0 t1 t2 t3 vcc 0 vco_core
 vcol vcc col dc 0 ac 1
 hn nout 0 vcol 1
 
@@ -49,5 +62,36 @@ setplot noise1
 let tail_noise_1mhz_na = onoise_spectrum[10] * 1e9
 let tail_noise_10mhz_na = onoise_spectrum[20] * 1e9
 print tail_noise_1mhz_na tail_noise_10mhz_na
+
+* ---- TAIL CODES
+alterparam tcode = 0
+reset
+op
+let tail_code0_ma = i(vcol) * 1e3
+print tail_code0_ma
+alterparam tcode = 7
+reset
+op
+let tail_code7_ma = i(vcol) * 1e3
+print tail_code7_ma
+alterparam tcode = 8
+reset
+op
+let tail_code8_ma = i(vcol) * 1e3
+print tail_code8_ma
+
+* ---- CODE STEP
+* 15 to 7 at 2 ns, the largest current step of the trim, with hold high as while it runs
+alterparam en0 = 1
+alterparam tcode = 15
+alterparam tcode2 = 7
+alterparam tstep = 2n
+reset
+tran 10p 30n 0 10p
+let it = i(vcol)
+meas tran istep find it at=30n > /dev/null
+let off = abs(it - istep) gt (0.02 * abs(istep))
+let tail_step_settle_ns = (vecmax(time * off) - 2n) * 1e9
+print tail_step_settle_ns
 .endc
 .end

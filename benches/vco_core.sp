@@ -1,6 +1,6 @@
 herzlock vco_core: start-up loop gain with the bank all on, frequency, amplitude, current
 .include levels/vco.sp
-.param code=63 vt=0.3 ion=1
+.param code=63 tcode=15 vt=0.3 ion=1
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}
@@ -17,6 +17,16 @@ vb3 b3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
 vb4 b4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
 vb5 b5 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
 
+* ---- TAIL CODE
+vt0 t0r 0 dc {vdd*(floor(tcode/1)-2*floor(tcode/2))}
+vt1 t1r 0 dc {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+vt2 t2r 0 dc {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+vt3 t3r 0 dc {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+xrt0 t0r t0 0 rppd w=0.5u l=3.85u b=0
+xrt1 t1r t1 0 rppd w=0.5u l=3.85u b=0
+xrt2 t2r t2 0 rppd w=0.5u l=3.85u b=0
+xrt3 t3r t3 0 rppd w=0.5u l=3.85u b=0
+
 * ---- BIAS CELL
 xbias en iref_cp ivco idiv0 idiv1 idiv2 idiv3 ibuf icml vmid vvar vdd vccl 0 bias
 xqd1 idiv1 idiv1 0 0 npn13G2 Nx=1
@@ -29,7 +39,7 @@ roff itail 0 {1 / (ion * 1e-12 + (1 - ion))}   ; ion = 0 shorts the core's refer
 
 * ---- OSCILLATOR
 vtune vtune 0 dc {vt}
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail hold vcc vdd 0 vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail hold t0 t1 t2 t3 en amp_hi vcc vdd 0 vco
 
 * ---- LOADS
 xdiv tp tn dop don idiv0 vccl 0 cml_div2

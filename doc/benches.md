@@ -28,7 +28,8 @@ The winding's loss follows the corner's temperature, so Q = 10 at 16 GHz holds a
 
 ### vco_core (benches/vco_core.sp)
 The bench runs levels/vco.sp at band code 63 and vtune = 0.30 V, the lowest band and the
-window's low end, where the tank's loss is highest and the start-up margin least. The bias cell
+window's low end, where the tank's loss is highest and the start-up margin least. The tail code
+is 15, the start-up code (parameter tcode), its bits at vdd levels through 2 kΩ. The bias cell
 gives itail (ivco), vvar and the currents of the tank's loads. The loads are the first cml_div2
 (idiv0) with an estimated 10 fF a side for the next stage, and outbuf (ibuf) with 50 fF a side
 for the serializer's input. A 20 ps, 50 uA current kick starts the tank.
@@ -55,14 +56,20 @@ have settled to 10 MHz, and the amplitude, the current and the pair's extremes o
 The bias cell and vco_core's tail, without the tank: the tail's collectors sit on vcc through a
 meter, and the bias cell's other outputs go into their destinations' input devices. bias_en and
 hold rise at 0 through 2 kΩ with 100 ps edges (the fast-start switch closed), and hold falls at
-3 us. A .noise at the operating point with hold low reads the tail's collector current noise.
-Row tail_start holds the start-up within the sequencer's 2 us (DR-37).
+3 us. The tail code is 15 (the start-up code), its bits at vdd levels through 2 kΩ. A .noise
+at the operating point with hold low reads the tail's collector current noise. Operating points
+at codes 0, 7 and 8 give the DAC's least current and its largest carry. A second, short
+transient starts from the operating point with bias_en and hold high and steps the code from 15
+to 7 at 2 ns (100 ps edges). Row tail_start holds the start-up within the sequencer's 2 us
+(DR-37).
 
 | figure | meaning |
 |---|---|
 | tail_start_us | bias_en to the last time the tail current is more than 2 % off its value at 120 us |
 | tail_hold_step_pct, tail_hold_settle_us | the tail's step as the switch opens, and its settling to 0.1 % |
 | tail_noise_1mhz_na, tail_noise_10mhz_na | the collector current's noise density (nA/√Hz) |
+| tail_code0_ma, tail_code7_ma, tail_code8_ma | the tail current at codes 0, 7 and 8 (7 to 8 must rise) |
+| tail_step_settle_ns | from the code step to the last time the tail current is more than 2 % off its value 28 ns after the step |
 
 ### vtune_step and bank_settle (benches/vtune_step.sp, benches/bank_settle.sp)
 Two long oscillator runs of the vco level at slow, with the bias cell, the first cml_div2 and

@@ -22,6 +22,8 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | b0..b5 | in | 1.2 V | band code from the logic (1 = capacitance added, f lower) |
 | icp0..icp2 | in | 1.2 V | pump current code, Icp = (1 + icp) x 60 uA |
 | hold | in | 1.2 V | ties vtune to vmid through the pump's hold switch (band search) and bypasses the oscillator tail's filter for start-up |
+| t0..t3 | in | 1.2 V | oscillator tail code (t0 the LSB): 12 + 3 x code emitter units of the tail, 15 the largest |
+| amp_hi | out | 1.2 V | peak detector's comparator: high while the tank's differential swing is above its trip (about 0.5 V peak) |
 | en | in | 1.2 V | bias enable |
 | rstb | in | 1.2 V | divider reset, active low |
 | vcc, vdd, vss | supply | | 1.5 V (oscillator, CML dividers, output buffer), 1.2 V (pump, detector, CMOS), ground |
@@ -34,7 +36,8 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | cnt_clk | in | f/128 from the divider, asynchronous, may be dead |
 | reg_we, reg_addr[3:0], reg_wdata[15:0] | in | register write, clk domain |
 | reg_rdata[15:0] | out | read data, registered: valid one clock after the address |
-| bias_en, hold, band[5:0], icp[2:0] | out | to the analog level (en, hold, b0..b5, icp0..icp2) |
+| amp_hi | in | from the analog level's peak detector, asynchronous (synchronised inside) |
+| bias_en, hold, band[5:0], icp[2:0], tail[3:0] | out | to the analog level (en, hold, b0..b5, icp0..icp2, t0..t3) |
 | cal_done, cal_fail, locked, lol | out | status |
 
 ## Registers
