@@ -175,3 +175,6 @@ The split comes from oscillator runs at slow, code 23, vtune held at vmid throug
 At fast the tank drifts the other way: code 42 at vmid runs at 16.081 GHz at -40 C and 16.113 GHz at 105 C (same runs), since the core's pair saturates at -40 C where the coil's Q is 13 (see vco_core in doc/cells.md). A slope in vvar that cancels part of the drift at slow therefore adds to it at fast.
 
 - attempt 1: vvar with a temperature slope from the bias cell's own replica. Nrep became a VGS multiplier in weak inversion (140 copies of the varactor's 1 um finger at 0.32 uA/um, gate on a tap of five rppd units, vvar = vmid + 5/3 VGS, 4 pF across the top units). vvar stays where it was at 27 C (1.182 V at tt, bias bench) and falls 1.25 mV/K instead of 0.2 mV/K (slow: 1.307 V at -40 C, 1.123 V at 105 C). The drift at slow, code 23 at vmid, fell from 159.3 to 97.8 MHz, and the reach stays 111 to 136 MHz a side at both ends (same runs). Drift bench at slow, run in the same way: -53.3 MHz against -79.1 with the first cut (each run 10 to 11 core-minutes), limited by hot_to_cold at code 23 (0.30 V at -40 C reads 16.053 GHz where it read 16.079). cold_to_hot at code 26 moved only from -21.9 to -16.9 MHz, because the codes frozen at -40 C stay the same and its frequency at 0.90 V and 105 C rises by 5 MHz. Drift bench at fast: -31.3 MHz (hot_to_cold at code 46, 0.90 V at -40 C reads 15.969 GHz), where the bank's schematic gave +57.7 in the CI run of 88cd4a5; the fast corner was not run with the first cut and the extracted bank. At fast, code 42, the drift at vmid went from -31.7 to -90.4 MHz. The vco bench at slow meets its rows with the attempt (reach_up 125.0 and 128.6 MHz, reach_down 134.8 and 108.6 MHz at 105 and -40 C; kvco_min 291 MHz/V, divider_errors 0) | the slope acts at every corner, and the drift's sign differs between slow and fast, so a vvar slope alone can move the row's worst corner but not close it; the core's and the coil's 130 MHz at slow stay. The attempt also moves the oscillator at the corners' own temperatures: at slow, 105 C, code 23 at vmid runs 19.5 MHz higher, about 36 mV of vtune at the spur bench's 547 MHz/V, past the 25 mV that the spur bench allows its table (code 24 at 0.615 V). vvar at 1.31 V at slow, -40 C also makes the varactor's 600 kohm divider draw 2.2 uA there, over the 2 uA of the cell contract (the varactor bench, with its own replica, still reads 1.96 uA at tt) | taken back, so the bias cell keeps its diode replica: the row's worst corner rose by 26 MHz, but fast fell to -31.3 MHz and the spur table would need renewing at slow and fast. Open: a tank drift that does not change sign between the corners (the core's saturation at fast, -40 C), or a vvar slope that follows the corner.
+
+## amplitude calibration (DR-34, DR-36, DR-37)
+- the tail DAC's first plan, 18 fixed emitter units with segments of 2, 4, 8 and 16 (48 units at code 15), gave a start-up loop gain of 2.99 at slow, 105 C, code 63 (vco_core bench, capbank extracted; 3.03 in a scratch rerun with the follower scaled to 48 units) | the top code carried only 4.8 mA, and the fixed part kept the least swing high | 12 fixed units with segments of 3, 6, 12 and 24 (57 units at code 15): 3.35 at slow (`signoff sim` of the vco_core bench at slow), and 0.45 V of differential swing at tail code 0 at the 16 GHz code at fast, -40 C, under the trim's trip.
