@@ -52,6 +52,10 @@ set_false_path -hold -from [get_clocks clk] -to $to_cnt
 set_max_delay $cnt_period -ignore_clock_latency -from [get_clocks cnt_clk] -to $to_clk
 set_false_path -hold -from [get_clocks cnt_clk] -to $to_clk
 
+# The peak detector's amp_hi: a level of the analog with no clock, into amp_s1 and amp_s2.
+set_max_delay $period -ignore_clock_latency -from [get_ports amp_hi] -to [get_pins {amp_s1*/D}]
+set_false_path -hold -from [get_ports amp_hi]
+
 # Reset: asserted asynchronously, released through rs1 and rs2.
 set_max_delay $cnt_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

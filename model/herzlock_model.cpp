@@ -109,6 +109,7 @@ int run_search_mode(ModelParams p, const Options& o) {
     print("lock_time_us", r.lock_time_s * 1e6);
     print("restarts", r.status.restarted ? 1 : 0);
     print("code", r.status.code);
+    print("tail", r.controls.tail);
     print("cal_done", r.status.cal_done);
     print("cal_fail", r.status.cal_fail);
     print("locked", r.lock ? 1 : 0);

@@ -21,6 +21,7 @@ Logic::Logic() : design_(std::make_unique<Design>()) {
     auto& t = design_->top;
     t.clk = 0;
     t.cnt_clk = 0;
+    t.amp_hi = 0;
     t.rst_n = 1;
     t.reg_we = 0;
     t.reg_addr = kStatusAddr;
@@ -66,6 +67,8 @@ void Logic::set_cnt_clk(bool level) {
     design_->top.eval();
 }
 
+void Logic::set_amp_hi(bool level) { design_->top.amp_hi = level; }
+
 Controls Logic::controls() const {
     const auto& t = design_->top;
     Controls c;
@@ -73,6 +76,7 @@ Controls Logic::controls() const {
     c.hold = t.hold;
     c.band = t.band;
     c.icp = t.icp;
+    c.tail = t.tail;
     return c;
 }
 
@@ -104,6 +108,10 @@ LogicProbe Logic::probe() const {
     p.timeout = r->herzlock_ctrl__DOT__fc_timeout;
     p.lock_watch = r->herzlock_ctrl__DOT__l_active;
     p.count = r->herzlock_ctrl__DOT__fc_m;
+    p.check_start = r->herzlock_ctrl__DOT__check_start;
+    p.checking = r->herzlock_ctrl__DOT__u_search__DOT__checking;
+    p.checked = r->herzlock_ctrl__DOT__s_checked;
+    p.check_ok = r->herzlock_ctrl__DOT__s_check_ok;
     return p;
 }
 

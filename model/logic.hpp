@@ -25,6 +25,10 @@ struct LogicProbe {
     bool count_done;    // count and timeout valid
     bool timeout;
     bool lock_watch;    // lock_detect owns the counter
+    bool check_start;   // the sequencer asks for the check window
+    bool checking;      // band_search's check window under way
+    bool checked;       // the check's verdict valid
+    bool check_ok;
     unsigned count;     // M
 };
 
@@ -38,6 +42,7 @@ public:
     void set_reset(bool asserted);
     void set_clk(bool level);       // evaluates the design
     void set_cnt_clk(bool level);   // evaluates the design
+    void set_amp_hi(bool level);    // the peak detector, taken at the next clk edge
 
     // A register write on the next rising clk edge. The read port shows that register for the
     // cycle after it, so status() is stale for that one cycle.

@@ -20,11 +20,14 @@ constexpr int kSettleCycles = 250;     // herzlock_ctrl's SETTLE_CYC
 constexpr int kIdleCycles = 32;        // herzlock_ctrl's IDLE
 constexpr int kOutcomeCycles = kIdleCycles + 6;  // last count to cal_done (after the bank's settle) or cal_fail
 constexpr int kBiasCycles = 3;         // reset release to bias_en, two synchroniser flops and seq
+constexpr int kLatchCycles = kBiasCycles + kSettleCycles;  // reset release to the overrides' latch
+constexpr int kTailSettle = 32;        // herzlock_ctrl's TAIL_SETTLE
+constexpr int kTailTop = 15;
 constexpr double kLockPpm = 20.0;
 constexpr int kLockTailCycles = 60;
 constexpr double kFailWatch = 20e-6;   // s watched after cal_fail
 
-enum Address { kBand = 0, kIcp = 1, kP = 2, kThreshold = 3, kLock = 4 };
+enum Address { kBand = 0, kIcp = 1, kP = 2, kThreshold = 3, kLock = 4, kTail = 5 };
 
 std::string format(const char* f, ...) {
     char buffer[512];
@@ -39,6 +42,13 @@ double clock_period(const ModelParams& p) { return 4.0 / p.f_ref; }
 
 ModelParams with_target(ModelParams p, double f_target) {
     p.f_ref = f_target / p.n_div;
+    return p;
+}
+
+// The cases built on exact counts judge the search's rules: the tail's pull on f is left out,
+// so that the check at the kept tail sees the search's own count.
+ModelParams without_tail_pull(ModelParams p) {
+    p.osc_df_tail_hz = 0;
     return p;
 }
 
@@ -126,6 +136,30 @@ SearchReference::Outcome SearchReference::outcome() const {
     return active_ ? Outcome::running : last_pass_;
 }
 
+// ---- TRIM REFERENCE
+int kept_tail(const std::function<bool(int)>& amp_hi) {
+    int code = kTailTop;
+    while (amp_hi(code) && code > 0) --code;
+    if (amp_hi(code)) return code;
+    return code == kTailTop ? kTailTop : code + 1;
+}
+
+bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck) {
+    if (stuck >= 0) return stuck != 0;
+    const Oscillator osc(p);
+    return osc.amp_hi(tail, osc.frequency(band, p.vmid, tail));
+}
+
+double trip_margin(const ModelParams& p, int band) {
+    const Oscillator osc(p);
+    double least = 1e300;
+    for (int x = 0; x <= kTailTop; ++x) {
+        const double a = osc.amplitude(x, osc.frequency(band, p.vmid, x));
+        least = std::min(least, std::abs(a / p.amp_trip_v - 1));
+    }
+    return least;
+}
+
 // ---- LOCK REFERENCE
 void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned m) {
     const unsigned error = m > p ? m - p : p - m;
@@ -141,7 +175,7 @@ void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned 
 }
 
 // ---- TABLE
-double hold_frequency(const ModelParams& p, int code) { return Oscillator(p).frequency(code, p.vmid); }
+double hold_frequency(const ModelParams& p, int code, int tail) { return Oscillator(p).frequency(code, p.vmid, tail); }
 
 double target_frequency(const ModelParams& p) { return p.f_ref * p.n_div; }
 
@@ -175,6 +209,7 @@ void Registers::write(int addr, unsigned data) {
             lock_tol = data & 0xff;
             lock_k = data >> 8 & 0xf;
             break;
+        case kTail: tail = data & 0x10f; break;
         default: break;
     }
 }
@@ -218,15 +253,25 @@ void BenchRun::clear_after_reset() {
     hold_seen_ = false;
     t_search_start_ = t_cal_done_ = t_cal_fail_ = t_locked_ = t_lol_ = -1;
     band_at_end_ = -1;
+    tail_fixed_ = false;
+    tail_seen_ = kTailTop;
+    tail_step_cycle_ = -1;
+    trim_due_ = check_due_ = false;
+    check_band_ = kept_ = tail_frozen_ = -1;
+    band_fixed_ = rerun_ = false;
+    check_windows_ = 0;
+    check_outcome_at_ = -1;
+    check_verdict_ = 0;
 }
 
 void BenchRun::check_reset_values(const char* when) {
     const Controls c = logic_.controls();
     const LogicFlags f = logic_.flags();
-    if (c.bias_en || c.hold || c.band != 0 || c.icp != 3 || f.cal_done || f.cal_fail || f.locked || f.lol)
-        fail(format("outputs %s: bias_en %d hold %d band %d icp %d cal_done %d cal_fail %d locked %d lol %d, "
-                    "not their reset values", when, c.bias_en, c.hold, c.band, c.icp, f.cal_done, f.cal_fail,
-                    f.locked, f.lol));
+    if (c.bias_en || c.hold || c.band != 0 || c.icp != 3 || c.tail != kTailTop || f.cal_done || f.cal_fail ||
+        f.locked || f.lol)
+        fail(format("outputs %s: bias_en %d hold %d band %d icp %d tail %d cal_done %d cal_fail %d locked %d lol %d, "
+                    "not their reset values", when, c.bias_en, c.hold, c.band, c.icp, c.tail, f.cal_done,
+                    f.cal_fail, f.locked, f.lol));
 }
 
 void BenchRun::clock_rise() {
@@ -239,6 +284,7 @@ void BenchRun::clock_rise() {
         shadow_.write(addr, data);
         wrote = true;
     }
+    logic_.set_amp_hi(case_.amp_stuck >= 0 ? case_.amp_stuck != 0 : sim_.amp_hi());
     logic_.set_clk(true);
     sim_.set_controls(logic_.controls());
     ++cycle_;
@@ -298,6 +344,8 @@ void BenchRun::watch() {
                     cycle_ - band_change_cycle_, kIdleCycles));
     hold_seen_ = c.hold;
 
+    watch_tail(c, probe);
+
     if (f.locked && t_locked_ < 0) t_locked_ = time();
     if (f.lol && t_lol_ < 0) t_lol_ = time();
     if (t_lol_ >= 0 && !f.lol) fail("lol fell before reset");
@@ -317,15 +365,34 @@ void BenchRun::watch() {
         outcome_check_at_ = -1;
         const SearchReference::Outcome o = search_.outcome();
         if (o == SearchReference::Outcome::done || o == SearchReference::Outcome::fail) {
+            // done releases at once with the tail overridden, else the trim or the check follows
             const bool done = o == SearchReference::Outcome::done;
-            if (f.cal_done != done || f.cal_fail != !done)
+            const bool release = done && tail_fixed_;
+            if (f.cal_done != release || f.cal_fail != !done)
                 fail(format("after the search's last window cal_done %d cal_fail %d where the reference has %s",
-                            f.cal_done, f.cal_fail, done ? "done" : "fail"));
+                            f.cal_done, f.cal_fail, !done ? "fail" : release ? "done" : "the tail's trim or check next"));
             if (c.band != search_.best_code())
                 fail(format("search ended on band %d, the code of least error is %d", c.band, search_.best_code()));
         } else if (f.cal_done || f.cal_fail) {
             fail("the search ended where the reference restarts it");
         }
+    }
+
+    // ---- CHECK OUTCOME
+    if (check_outcome_at_ >= 0 && cycle_ >= check_outcome_at_) {
+        check_outcome_at_ = -1;
+        const bool release = check_verdict_ == 1, again = check_verdict_ == 2;
+        if (f.cal_done != release || f.cal_fail != (check_verdict_ == 3))
+            fail(format("after check window %d (M %u of P %u, threshold %u) cal_done %d cal_fail %d where the rule %s",
+                        check_windows_, last_check_m_, check_p_, check_threshold_, f.cal_done, f.cal_fail,
+                        release ? "releases" : again ? "searches again" : "ends in cal_fail"));
+        if (again && searches_ != searches_before_check_ + 1) fail("no search again after the missed check");
+    }
+
+    // ---- CHECK START
+    if (probe.check_start) {
+        check_p_ = shadow_.p;
+        check_threshold_ = shadow_.threshold;
     }
 
     // ---- SEARCH START
@@ -345,7 +412,16 @@ void BenchRun::watch() {
         window_.lock = probe.lock_watch;
         window_.start_cycle = cycle_;
         window_.code = c.band;
-        if (window_.lock) {
+        window_.check = probe.checking;
+        if (window_.check) {
+            window_.p = check_p_;
+            if (!check_due_) fail("a check window where the rule asks for none");
+            if (c.tail != kept_) fail(format("check window at tail %d, the trim's rule keeps %d", c.tail, kept_));
+            if (c.band != check_band_) fail(format("check window on band %d, expected %d", c.band, check_band_));
+            if (!c.hold) fail("hold low in the check window");
+            check_due_ = trim_due_ = false;
+            tail_frozen_ = c.tail;
+        } else if (window_.lock) {
             window_.p = shadow_before_.p;
             window_.tol = shadow_before_.lock_tol;
             window_.k = shadow_before_.lock_k;
@@ -394,6 +470,10 @@ void BenchRun::window_done(const LogicProbe& probe) {
             fail(format("%s window %d lasted %d cycles where P of its start is %u", kind, index, window_.cycles, window_.p));
     }
 
+    if (window_.check) {
+        check_done(m);
+        return;
+    }
     if (window_.lock) {
         ++lock_windows_;
         if (lock_.locked() && window_.p == kWindow) {
@@ -411,6 +491,77 @@ void BenchRun::window_done(const LogicProbe& probe) {
         outcome_check_at_ = cycle_ + kOutcomeCycles;
         if (search_.last_pass() == SearchReference::Outcome::restart && search_.pass() == 2) ++restarts_seen_;
     }
+    if (search_.outcome() == SearchReference::Outcome::done && !tail_fixed_) {
+        if (rerun_) {
+            check_due_ = true;
+            check_band_ = search_.best_code();
+        } else {
+            expect_trim(search_.best_code());
+        }
+    }
+}
+
+// One window at the kept tail: within the threshold of its start it releases, and so does a
+// miss with the band overridden; a first miss runs the search again, a second ends in cal_fail.
+void BenchRun::check_done(unsigned m) {
+    ++check_windows_;
+    last_check_m_ = m;
+    const bool within = std::labs(static_cast<long>(m) - static_cast<long>(check_p_)) <= static_cast<long>(check_threshold_);
+    check_verdict_ = within || band_fixed_ ? 1 : !rerun_ ? 2 : 3;
+    if (check_verdict_ == 2) {
+        rerun_ = true;
+        searches_before_check_ = searches_;
+    }
+    check_outcome_at_ = cycle_ + kOutcomeCycles;
+}
+
+void BenchRun::expect_trim(int band) {
+    const ModelParams& p = case_.params;
+    const int stuck = case_.amp_stuck;
+    trim_due_ = check_due_ = true;
+    check_band_ = band;
+    kept_ = kept_tail([&](int x) { return amp_hi_at(p, band, x, stuck); });
+    tail_step_cycle_ = -1;
+}
+
+// The tail as the rule drives it: the override's code or 15 until the overrides' latch, then
+// frozen with the override, else 15 until the trim, one code down every TAIL_SETTLE cycles while
+// amp_hi is high and at most one back up, and frozen from the check's start.
+void BenchRun::watch_tail(const Controls& c, const LogicProbe& probe) {
+    const ModelParams& p = case_.params;
+    const long since = cycle_ - release_cycle_;
+    if (since >= kBiasCycles && since <= kLatchCycles) {
+        const bool override_on = shadow_before_.tail & 0x100;
+        const int want = override_on ? static_cast<int>(shadow_before_.tail & 0xf) : kTailTop;
+        if (c.tail != want) fail(format("tail %d %ld cycles after reset, %d before the overrides' latch", c.tail, since, want));
+    }
+    if (since == kLatchCycles) {
+        tail_fixed_ = shadow_before_.tail & 0x100;
+        band_fixed_ = shadow_before_.band & 0x100;
+        if (tail_fixed_) tail_frozen_ = c.tail;
+        if (band_fixed_ == probe.search_start)
+            fail(format("search start %d at the overrides' latch with the band override %d", probe.search_start, band_fixed_));
+        if (band_fixed_ && !tail_fixed_) expect_trim(static_cast<int>(shadow_before_.band & 0x3f));
+    }
+
+    if (tail_frozen_ >= 0) {
+        if (c.tail != tail_frozen_) fail(format("tail moved from %d to %d after it was frozen", tail_frozen_, c.tail));
+    } else if (trim_due_) {
+        if (c.tail != tail_seen_) {
+            const bool down = c.tail == tail_seen_ - 1, up = c.tail == tail_seen_ + 1;
+            const bool high = amp_hi_at(p, check_band_, tail_seen_, case_.amp_stuck);
+            if (!down && !up) fail(format("tail stepped from %d to %d in the trim", tail_seen_, c.tail));
+            if (down && !high) fail(format("tail stepped down from %d where amp_hi is low", tail_seen_));
+            if (up && high) fail(format("tail stepped back up from %d where amp_hi is high", tail_seen_));
+            if (tail_step_cycle_ >= 0 && cycle_ - tail_step_cycle_ != kTailSettle)
+                fail(format("tail stepped %ld cycles after its last step, not TAIL_SETTLE (%d)", cycle_ - tail_step_cycle_,
+                            kTailSettle));
+            tail_step_cycle_ = cycle_;
+        }
+    } else if (since > kLatchCycles && c.tail != kTailTop) {
+        fail(format("tail %d outside the trim", c.tail));
+    }
+    tail_seen_ = c.tail;
 }
 
 bool BenchRun::finished() {
@@ -424,8 +575,9 @@ CaseResult BenchRun::execute() {
     const double period = clock_period(p);
     const double limit = case_.limit_s > 0 ? case_.limit_s
                        : first_release_s_ + 20e-6 +
-                             (kSettleCycles + 2 * 7 * (2.0 * kWindow + kIdleCycles + 16) +
-                              case_.watch_windows * (kWindow + 16.0)) * period;
+                             (kSettleCycles + 4 * 7 * (2.0 * kWindow + kIdleCycles + 16) + 17 * kTailSettle +
+                              2 * (2.0 * kWindow + kIdleCycles + 16) + case_.watch_windows * (kWindow + 16.0)) *
+                                 period;
     sim_.set_reference(0.5 / p.f_ref);
     logic_.set_reset(true);
     sim_.set_controls(logic_.controls());
@@ -473,6 +625,11 @@ void BenchRun::judge_end(CaseResult& r) {
     const double period = clock_period(p);
 
     if (x.ending == Ending::done && !f.cal_done) fail("expected cal_done");
+    const int checks = x.checks >= 0 ? x.checks : x.ending == Ending::done ? 1 + x.rerun : 0;
+    if (check_windows_ != checks) fail(format("%d check windows, expected %d", check_windows_, checks));
+    if (rerun_ != x.rerun) fail(format("search run again %d, expected %d", rerun_, x.rerun));
+    if (x.tail >= 0 && c.tail != x.tail) fail(format("ended on tail %d, expected %d", c.tail, x.tail));
+    if (kept_ >= 0 && c.tail != kept_) fail(format("ended on tail %d, the trim's rule keeps %d", c.tail, kept_));
     if (x.ending == Ending::fail) {
         if (!f.cal_fail) fail("expected cal_fail");
         if (!c.hold) fail("hold low at the end after cal_fail");
@@ -515,6 +672,9 @@ void BenchRun::judge_end(CaseResult& r) {
     if (searches_ > 0) s += format(", best error %ld of P %u, %d search windows", search_.best_error(), search_.p(), search_windows_);
     if (timeouts_ > 0) s += format(" (%d timed out, longest %ld cycles)", timeouts_, max_timeout_cycles_);
     if (restarts_seen_ > 0) s += ", restarted";
+    s += format(", tail %d", c.tail);
+    if (check_windows_ > 0) s += format(", check M %u", last_check_m_);
+    if (rerun_) s += ", searched again";
     if (t_cal_done_ >= 0) s += format(", cal_done at %.1f us", t_cal_done_ * 1e6);
     if (t_cal_fail_ >= 0) s += format(", cal_fail at %.1f us", t_cal_fail_ * 1e6);
     if (t_locked_ >= 0) s += format(", locked at %.1f us", t_locked_ * 1e6);
@@ -549,9 +709,10 @@ BenchCase fit_case(const Corner& corner) {
 }
 
 // Target set so that `code` counts P + offset in hold. Every other code must be further off.
-BenchCase offset_case(const std::string& name, const ModelParams& tt, int code, int offset) {
+BenchCase offset_case(const std::string& name, const ModelParams& typical, int code, int offset) {
     BenchCase c;
     c.name = name;
+    const ModelParams tt = without_tail_pull(typical);
     c.params = with_target(tt, hold_frequency(tt, code) * kWindow / (kWindow + offset));
     c.expect.code = code;
     c.expect.best_error = std::abs(offset);
@@ -568,9 +729,10 @@ BenchCase offset_case(const std::string& name, const ModelParams& tt, int code, 
 
 // A bank whose code c (even) and c + 1 count P + 2 and P - 2: bit 0's step set to exactly
 // four counts at c, the rest of the typical bank unchanged.
-BenchCase tie_case(const std::string& name, const ModelParams& tt) {
+BenchCase tie_case(const std::string& name, const ModelParams& typical) {
     BenchCase c;
     c.name = name;
+    const ModelParams tt = without_tail_pull(typical);
     const int code = least_error_code(tt) & ~1;
     ModelParams p = tt;
     const double ratio = (kWindow + 2.0) / (kWindow - 2.0);
@@ -811,6 +973,118 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
         }
     };
     cases.push_back(watch);
+
+    // ---- TAIL TRIM AND CHECK (DR-34, DR-36, DR-37)
+    // the kept code from the swing at the searched band, inside the DAC's range
+    BenchCase trim;
+    trim.name = "trim";
+    trim.params = tt;
+    trim.expect.codes = near;
+    const int trimmed = kept_tail([&](int x) { return amp_hi_at(tt, nearest, x); });
+    trim.expect.tail = trimmed;
+    if (trimmed <= 0 || trimmed >= 15) trim.setup_error = format("the swing keeps tail code %d, at an end", trimmed);
+    if (trip_margin(tt, nearest) < 0.01) trim.setup_error = "a tail code's swing lies within 1 % of the trip";
+    cases.push_back(trim);
+
+    // a trip over the swing at code 15: amp_hi low at once, which keeps 15 and is no dead oscillator
+    BenchCase top;
+    top.name = "trim_keeps_15";
+    top.params = tt;
+    top.params.amp_trip_v = 0.5 * (tt.amp_max_v + tt.amp_sat_v);
+    top.expect.codes = near;
+    top.expect.tail = 15;
+    if (amp_hi_at(top.params, nearest, 15)) top.setup_error = "amp_hi high at tail code 15";
+    cases.push_back(top);
+
+    // a trip under the swing at code 0: stepped down to 0 and kept there
+    BenchCase bottom;
+    bottom.name = "trim_keeps_0";
+    bottom.params = tt;
+    bottom.params.amp_trip_v = 0.8 * tt.amp_max_v * tt.tail_units_fixed / (tt.tail_units_fixed + 15 * tt.tail_units_lsb);
+    bottom.expect.codes = near;
+    bottom.expect.tail = 0;
+    if (!amp_hi_at(bottom.params, nearest, 0)) bottom.setup_error = "amp_hi low at tail code 0";
+    cases.push_back(bottom);
+
+    // the oscillator 1 % fast from the check's start: the check misses, and the search runs
+    // again at the kept tail and finds the code that now meets the target
+    BenchCase miss;
+    miss.name = "check_miss_searches_again";
+    miss.params = tt;
+    miss.expect.rerun = true;
+    miss.on_clock = [once = std::make_shared<Once>()](BenchRun& run) {
+        if (!once->done && run.check_open()) {
+            once->done = true;
+            run.sim().set_frequency_scale(1.01);
+            run.note("oscillator 1 % fast from the check");
+        }
+    };
+    cases.push_back(miss);
+
+    // the same after the search again: a second miss ends in cal_fail
+    BenchCase miss_twice;
+    miss_twice.name = "check_miss_twice";
+    miss_twice.params = tt;
+    miss_twice.expect = {Ending::fail, false, -1, {}, -1, false, false, true, false};
+    miss_twice.expect.rerun = true;
+    miss_twice.expect.checks = 2;
+    miss_twice.on_clock = [state = std::make_shared<int>(0)](BenchRun& run) {
+        if (run.check_open() && *state < run.check_windows() + 1) {
+            *state = run.check_windows() + 1;
+            run.sim().set_frequency_scale(run.check_windows() == 0 ? 1.01 : 1.0);
+            run.note(format("oscillator %s from check %d", run.check_windows() == 0 ? "1 % fast" : "back", *state));
+        }
+    };
+    cases.push_back(miss_twice);
+
+    // tail code 9 written before the latch: the tail follows it, no trim and no check
+    BenchCase tail_override;
+    tail_override.name = "tail_override";
+    tail_override.params = tt;
+    tail_override.expect.codes = near;
+    tail_override.expect.checks = 0;
+    tail_override.expect.tail = 9;
+    tail_override.on_clock = [](BenchRun& run) {
+        if (run.cycle() == run.release_cycle() + 8) run.write(kTail, 0x100 | 9u);
+    };
+    cases.push_back(tail_override);
+
+    // the band fixed, the tail trimmed and checked at it
+    BenchCase band_trim;
+    band_trim.name = "band_override_trim";
+    band_trim.params = tt;
+    band_trim.expect.code = nearest;
+    band_trim.expect.search = false;
+    band_trim.on_clock = [nearest](BenchRun& run) {
+        if (run.cycle() == run.release_cycle() + 8) run.write(kBand, 0x100 | static_cast<unsigned>(nearest));
+    };
+    cases.push_back(band_trim);
+
+    // a fixed band far off the target: the check misses, and with no search to run it releases
+    BenchCase band_miss;
+    band_miss.name = "band_override_check_miss";
+    const int far = nearest >= 32 ? nearest - 4 : nearest + 4;
+    band_miss.params = tt;
+    band_miss.expect = {Ending::done, false, far, {}, -1, false, false, false, false};
+    band_miss.watch_windows = 2;
+    band_miss.on_clock = [far](BenchRun& run) {
+        if (run.cycle() == run.release_cycle() + 8) run.write(kBand, 0x100 | static_cast<unsigned>(far));
+    };
+    if (std::abs(ideal_error(tt, far, kWindow)) < 8) band_miss.setup_error = format("code %d lies within 8 counts", far);
+    cases.push_back(band_miss);
+
+    // A dead oscillator is judged by the count alone: with amp_hi stuck either way every window
+    // times out (M = 0) and the search ends in cal_fail, with no trim.
+    for (int stuck : {0, 1}) {
+        BenchCase d;
+        d.name = stuck ? "dead_amp_hi_high" : "dead_amp_hi_low";
+        d.params = tt;
+        d.amp_stuck = stuck;
+        d.loop.cnt_dead_from_code = 0;
+        d.expect = {Ending::fail, true, 0, {}, static_cast<long>(kWindow), false, false, true, false};
+        d.expect.tail = 15;
+        cases.push_back(d);
+    }
     return cases;
 }
 

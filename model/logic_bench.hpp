@@ -68,6 +68,19 @@ private:
     bool locked_ = false, lol_ = false;
 };
 
+// ---- REFERENCE OF THE TAIL TRIM
+// From code 15, one code down each settle while amp_hi is high at the code standing; the code
+// kept is the last one at which amp_hi was high, 15 when it was low there already and 0 when it
+// stays high down to 0.
+int kept_tail(const std::function<bool(int)>& amp_hi);
+
+// amp_hi at a tail code with the band held at vmid, from the swing of oscillator.hpp's (4), or
+// stuck at `stuck` (0 or 1) when that is not -1.
+bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck = -1);
+
+// The swing nearest the trip over the 16 tail codes at a band, as a share of the trip.
+double trip_margin(const ModelParams& p, int band);
+
 // ---- CASES
 enum class Ending { done, fail };
 
@@ -81,6 +94,9 @@ struct Expectation {
     bool lol = false;            // lol high at the end
     bool search = true;          // false: the band override skips the search
     bool unreachable = false;    // target outside the bank
+    int checks = -1;             // check windows (-1: one with cal_done, none with cal_fail)
+    bool rerun = false;          // the search runs again after a missed check
+    int tail = -1;               // tail code at the end, beside the monitor's own (-1: any)
 };
 
 class BenchRun;
@@ -91,6 +107,7 @@ struct BenchCase {
     LoopOptions loop;
     Expectation expect;
     std::function<void(BenchRun&)> on_clock;  // after each rising clk edge out of reset
+    int amp_stuck = -1;          // amp_hi held at 0 or 1 (-1: from the swing)
     int watch_windows = 6;       // lock windows watched after cal_done
     double limit_s = 0;          // 0: two searches of timed-out windows and the watch
     std::string setup_error;     // the case's table does not hold what the case rests on
@@ -117,8 +134,8 @@ struct Corner {
 std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners);
 
 // ---- TABLE
-// the oscillator in hold with vtune at vmid, as the search sees it
-double hold_frequency(const ModelParams& p, int code);
+// the oscillator in hold with vtune at vmid, as the search sees it (tail code 15)
+double hold_frequency(const ModelParams& p, int code, int tail = 15);
 double target_frequency(const ModelParams& p);
 double ideal_error(const ModelParams& p, int code, unsigned window);  // counts, signed
 int least_error_code(const ModelParams& p);
@@ -126,7 +143,7 @@ std::vector<int> near_codes(const ModelParams& p, unsigned window, double counts
 
 // ---- THE RUN
 struct Registers {
-    unsigned band = 0, icp = 3, p = 1024, threshold = 4, lock_tol = 2, lock_k = 4;
+    unsigned band = 0, icp = 3, p = 1024, threshold = 4, lock_tol = 2, lock_k = 4, tail = 15;
     void write(int addr, unsigned data);
 };
 
@@ -148,6 +165,8 @@ public:
     void reset(int cycles);                      // asserted now, released after `cycles` edges
     int search_windows() const { return search_windows_; }   // finished since the last reset
     int lock_windows() const { return lock_windows_; }
+    int check_windows() const { return check_windows_; }
+    bool check_open() const { return window_.open && window_.check; }
     bool window_open() const { return window_.open && window_high_; }
     int window_cycles() const { return window_.cycles; }
     bool window_is_lock() const { return window_.lock; }
@@ -158,7 +177,7 @@ public:
 
 private:
     struct Window {
-        bool open = false, lock = false;
+        bool open = false, lock = false, check = false;
         long start_cycle = 0;
         int code = 0;
         bool code_moved = false;
@@ -171,6 +190,9 @@ private:
     void clock_fall();
     void watch();
     void window_done(const LogicProbe& probe);
+    void check_done(unsigned m);
+    void watch_tail(const Controls& c, const LogicProbe& probe);
+    void expect_trim(int band);
     void check_reset_values(const char* when);
     void clear_after_reset();
     bool finished();
@@ -201,6 +223,23 @@ private:
     long lock_count_low_ = -1, lock_count_high_ = -1;  // counts of lock windows while locked
     int timeouts_ = 0;
     double t_search_start_ = -1;
+
+    // tail trim and check
+    bool tail_fixed_ = false;          // the tail override as the sequencer took it
+    int tail_seen_ = 15;
+    long tail_step_cycle_ = -1;        // edge of the tail's last step in the trim
+    bool trim_due_ = false;            // the trim runs now, the check next
+    bool check_due_ = false;           // a check window is the next thing the logic runs
+    int check_band_ = -1, kept_ = -1;  // what it must measure and at which tail code
+    int tail_frozen_ = -1;             // the tail from the check's start, or the override's
+    bool band_fixed_ = false;
+    bool rerun_ = false;
+    int check_windows_ = 0;
+    unsigned check_p_ = 0, check_threshold_ = 0;
+    long check_outcome_at_ = -1;
+    int check_verdict_ = 0;            // 1 release, 2 search again, 3 cal_fail
+    int searches_before_check_ = 0;
+    unsigned last_check_m_ = 0;
 
     double t_cal_done_ = -1, t_cal_fail_ = -1, t_locked_ = -1, t_lol_ = -1;
     int band_at_end_ = -1;

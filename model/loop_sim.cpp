@@ -12,6 +12,7 @@ namespace {
 // a moving one is stepped at half its time constant, where Simpson's rule is exact to 1e-5.
 constexpr double kSettledVolts = 10e-6;
 constexpr double kModeFraction = 0.5;
+constexpr double kSettledUnits = 1e-4;
 
 FilterValues filter_values(const ModelParams& p) {
     return {p.r1, p.c1, p.c2, p.r3, p.c3, p.r_hold, p.vmid};
@@ -30,6 +31,24 @@ LoopSim::LoopSim(const ModelParams& p, const LoopOptions& options)
       fb_lag_(std::max(0.0, p.pfd_skew)) {
     if (!(options.max_substep > 0)) throw std::invalid_argument("loop: max_substep must be > 0");
     controls_.icp = p.cp_code;
+    tail_from_ = tail_to_ = tail_target(controls_);
+}
+
+double LoopSim::tail_target(const Controls& c) const {
+    if (!c.bias_en) return 0.0;
+    return oscillator_.tail_units(c.tail < 0 ? params_.osc_tail_fit : c.tail);
+}
+
+// Eq. (8).
+double LoopSim::tail_units_at(double t) const {
+    if (params_.tail_tau_s <= 0) return tail_to_;
+    if (t <= tail_t0_) return tail_from_;
+    return tail_to_ + (tail_from_ - tail_to_) * std::exp(-(t - tail_t0_) / params_.tail_tau_s);
+}
+
+// Eq. (9).
+double LoopSim::oscillator_frequency(int band, double vtune, double t) const {
+    return f_scale_ * oscillator_.frequency(band, vtune, oscillator_.tail_code(tail_units_at(t)));
 }
 
 void LoopSim::set_capacitors(double v_c1, double v_c2, double v_c3) {
@@ -63,6 +82,12 @@ void LoopSim::schedule(double t, EventKind kind, long token) {
 
 void LoopSim::set_controls(const Controls& c) {
     const bool hold_changed = c.hold != controls_.hold;
+    const double target = tail_target(c);
+    if (target != tail_to_) {
+        tail_from_ = tail_units_at(t_);
+        tail_to_ = target;
+        tail_t0_ = t_;
+    }
     controls_ = c;
     if (hold_changed || c.hold) pfd_.set_hold(c.hold);
 }
@@ -79,8 +104,15 @@ void LoopSim::set_frequency_scale(double scale) {
 
 double LoopSim::frequency() const {
     if (!controls_.bias_en) return 0.0;
-    return oscillator_frequency(controls_.band, voltages().tune);
+    return oscillator_frequency(controls_.band, voltages().tune, t_);
 }
+
+double LoopSim::amplitude() const {
+    if (!controls_.bias_en) return 0.0;
+    return oscillator_.amplitude(oscillator_.tail_code(tail_units_at(t_)), frequency());
+}
+
+bool LoopSim::amp_hi() const { return amplitude() >= params_.amp_trip_v; }
 
 // Eq. (1).
 double LoopSim::pump_current() const {
@@ -124,7 +156,9 @@ bool LoopSim::advance_to(double t_end) {
             t_ = t_end;
             return false;
         }
-        const double longest = std::min(options_.max_substep, filter_.step_limit(i_, hold, kSettledVolts, kModeFraction));
+        double longest = std::min(options_.max_substep, filter_.step_limit(i_, hold, kSettledVolts, kModeFraction));
+        if (std::abs(tail_units_at(t_) - tail_to_) > kSettledUnits)
+            longest = std::min(longest, kModeFraction * params_.tail_tau_s);
         const bool last = span <= longest;
         const double h = last ? span : longest;
 
@@ -133,9 +167,9 @@ bool LoopSim::advance_to(double t_end) {
         const FilterVoltages v0 = filter_.voltages(i_, hold);
         const FilterVoltages vm = filter_.voltages_after(0.5 * h, i_, hold);
         const FilterVoltages ve = filter_.voltages_after(h, i_, hold);
-        const double f0 = oscillator_frequency(band, v0.tune);
-        const double fm = oscillator_frequency(band, vm.tune);
-        const double fe = oscillator_frequency(band, ve.tune);
+        const double f0 = oscillator_frequency(band, v0.tune, t_);
+        const double fm = oscillator_frequency(band, vm.tune, t_ + 0.5 * h);
+        const double fe = oscillator_frequency(band, ve.tune, t_ + h);
         const double v_pump_mean = (v0.pump + 4 * vm.pump + ve.pump) / 6;
         const double dphi = h / 6 * (f0 + 4 * fm + fe);
         const double to_go = n - phase_;

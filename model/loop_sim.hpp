@@ -18,6 +18,7 @@ struct Controls {
     bool hold = false;
     int band = 0;
     int icp = 3;
+    int tail = -1;                   // tail code, -1: the fit's own (osc_tail_fit)
 };
 
 enum class EventKind {
@@ -59,9 +60,12 @@ struct LoopOptions {
 //   pfd inputs ref + max(0, -pfd_skew), fb + max(0, pfd_skew)                          (5)
 //   v_dump     pump.hpp's (1) over each sub-step, v_pump at its Simpson mean              (6)
 //   a pulse's first edge moves pump.hpp's charge (2) from the pump node to the dump      (7)
+//   u(t)       = u_new + (u(t0) - u_new) exp(-(t - t0) / tail_tau_s) after a tail step     (8)
+//                at t0 to u_new = u(tail) (oscillator.hpp's (3)), or 0 with bias_en low
+//   f          = oscillator.hpp's (2) at the tail code that u(t) stands at               (9)
 //
 // Sub-steps of (2) use Simpson's rule on f at the start, middle and end (exact vtune at each),
-// at most max_substep and at most half the time constant of any filter mode still moving;
+// at most max_substep and at most half the time constant of any filter mode or the tail still moving;
 // a crossing inside a sub-step is found on that quadratic f.
 class LoopSim {
 public:
@@ -89,6 +93,9 @@ public:
     const std::vector<double>& fb_edges() const { return fb_edges_; }
     FilterVoltages voltages() const { return filter_.voltages(i_, controls_.hold); }
     double frequency() const;
+    double amplitude() const;                             // V, oscillator.hpp's (4)
+    bool amp_hi() const;                                  // the peak detector's comparator
+    double tail_units() const { return tail_units_at(t_); }
     double phase() const { return phase_; }
     const ModelParams& params() const { return params_; }
     const Oscillator& oscillator() const { return oscillator_; }
@@ -113,7 +120,9 @@ private:
     void handle(const Event& e);
     double pump_current() const;
     double reference_time(long k) const;
-    double oscillator_frequency(int band, double vtune) const { return f_scale_ * oscillator_.frequency(band, vtune); }
+    double tail_units_at(double t) const;                 // eq. (8)
+    double tail_target(const Controls& c) const;
+    double oscillator_frequency(int band, double vtune, double t) const;  // eq. (9)
 
     ModelParams params_;
     LoopOptions options_;
@@ -129,6 +138,7 @@ private:
     std::vector<Controls> pending_;
 
     double f_scale_ = 1.0;
+    double tail_from_ = 0, tail_to_ = 0, tail_t0_ = 0;   // eq. (8)
 
     double t_ref_period_;
     double ref_first_ = 0;

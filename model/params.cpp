@@ -41,6 +41,9 @@ const Key kKeys[] = {
     {"c2", false},        {"r3", false},        {"c3", false},        {"vmid", false},
     {"r_hold", false},    {"pump_gain_up", false}, {"pump_gain_dn", false},
     {"pump_switch_c", false}, {"dump_c", false}, {"dump_g", false},
+    {"amp_max_v", false}, {"amp_sat_v", false}, {"amp_trip_v", false},
+    {"tail_units_fixed", false}, {"tail_units_lsb", false}, {"tail_tau_s", false},
+    {"osc_df_tail_hz", false}, {"osc_tail_fit", false},
 };
 
 const Key* find_key(const std::string& name) {
@@ -145,6 +148,14 @@ ModelParams parse_params(const std::string& text, const std::string& source) {
     p.pump_switch_c = one("pump_switch_c");
     p.dump_c = one("dump_c");
     p.dump_g = one("dump_g");
+    p.amp_max_v = one("amp_max_v");
+    p.amp_sat_v = one("amp_sat_v");
+    p.amp_trip_v = one("amp_trip_v");
+    p.tail_units_fixed = one("tail_units_fixed");
+    p.tail_units_lsb = one("tail_units_lsb");
+    p.tail_tau_s = one("tail_tau_s");
+    p.osc_df_tail_hz = one("osc_df_tail_hz");
+    p.osc_tail_fit = whole(one("osc_tail_fit"), source, "osc_tail_fit");
 
     try {
         validate(p);
@@ -186,6 +197,13 @@ void validate(const ModelParams& p) {
           "pump_gain_up and pump_gain_dn must lie in (0.3, 1.2]");
     check(p.pump_switch_c >= 0 && p.pump_switch_c < 1e-12, "pump_switch_c must lie in [0, 1 pF)");
     check(p.dump_c > 0 && p.dump_g > 0, "dump_c and dump_g must be > 0");
+    check(p.amp_max_v > 0 && p.amp_sat_v > 0, "amp_max_v and amp_sat_v must be > 0 V");
+    check(p.amp_trip_v > 0 && p.amp_trip_v < p.amp_sat_v, "amp_trip_v must lie in (0, amp_sat_v)");
+    check(p.tail_units_fixed >= 0 && p.tail_units_lsb > 0, "tail_units_fixed must be >= 0 and tail_units_lsb > 0");
+    // five time constants within the sequencer's 32 cycles of tail settle
+    check(p.tail_tau_s >= 0 && p.tail_tau_s <= 50e-9, "tail_tau_s must lie in [0, 50 ns]");
+    check(std::abs(p.osc_df_tail_hz) <= 50e6, "osc_df_tail_hz must lie within 50 MHz a code step");
+    check(p.osc_tail_fit >= 0 && p.osc_tail_fit <= 15, "osc_tail_fit must be a tail code 0 to 15");
 }
 
 ModelParams read_params(const std::string& path) {

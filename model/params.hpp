@@ -19,6 +19,16 @@ struct ModelParams {
     std::vector<double> osc_ldc;      // s^2 of each bank bit, b0 first
     std::vector<double> osc_v;        // V, ascending
     std::vector<double> osc_lcv;      // s^2, relative to vmid
+    double osc_df_tail_hz = 0;        // Hz a tail code step, added to the fitted f
+    int osc_tail_fit = 0;             // tail code at which the fitted f was measured
+
+    // ---- TAIL AND SWING
+    double amp_max_v = 0;             // V, peak swing at tail code 15 and 16 GHz, unclipped
+    double amp_sat_v = 0;             // V, the pair's saturation
+    double amp_trip_v = 0;            // V, peak detector's trip
+    double tail_units_fixed = 0;      // tail units always on
+    double tail_units_lsb = 0;        // tail units a code step
+    double tail_tau_s = 0;            // s, tail current after a code step
 
     double div_delay = 0;             // s, tank crossing to the detector's fb edge
     double cnt_delay = 0;             // s, tank crossing to cnt_clk

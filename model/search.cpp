@@ -34,6 +34,7 @@ SearchResult run_search(const ModelParams& p, const SearchOptions& options) {
         const Event e = sim.next();
         switch (e.kind) {
             case EventKind::clk_rise:
+                logic.set_amp_hi(sim.amp_hi());
                 logic.set_clk(true);
                 sim.set_controls(logic.controls());
                 ++clk_cycles;

@@ -1,4 +1,4 @@
-// Binary search of the 6-bit bank code by counting, with a 7th window on the final code.
+// Binary search of the 6-bit bank code by counting, a 7th window on the final code, and a check window.
 `timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
 
 module band_search #(
@@ -9,7 +9,9 @@ module band_search #(
     input  logic          rst_n,
     input  logic          start,       // one-cycle pulse
     input  logic [PW-1:0] p,           // taken with start
-    input  logic [7:0]    thr,         // taken with start
+    input  logic [7:0]    thr,         // taken with start or check
+    input  logic          check,       // one-cycle pulse: one window on check_code
+    input  logic [5:0]    check_code,
     // freq_count
     output logic          fc_start,
     output logic [PW-1:0] fc_p,        // p of this search
@@ -21,15 +23,18 @@ module band_search #(
     output logic          busy,
     output logic          done,        // level: best error within thr
     output logic          fail,        // level: best error above thr after the restart
-    output logic          restarted    // level
+    output logic          restarted,   // level
+    output logic          checked,     // one-cycle pulse: check_ok valid
+    output logic          check_ok     // the check's error within thr
 );
 
-  typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_MEAS, S_EVAL} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_MEAS, S_EVAL, S_CHECK} state_t;
   state_t        state;
   logic [7:0]    thr_s;                // thr of this search
   logic [5:0]    code;                 // bits decided so far
   logic [2:0]    k;                    // bit on trial
   logic          last;                 // 7th window running
+  logic          checking;             // the check's window running
   logic [5:0]    best_code;
   logic [PW-1:0] best_err;
   logic [7:0]    idle_cnt;
@@ -59,8 +64,12 @@ module band_search #(
       fail      <= 1'b0;
       restarted <= 1'b0;
       fc_start  <= 1'b0;
+      checking  <= 1'b0;
+      checked   <= 1'b0;
+      check_ok  <= 1'b0;
     end else begin
       fc_start <= 1'b0;
+      checked  <= 1'b0;
       case (state)
         S_IDLE: if (start) begin
           fc_p      <= p;
@@ -76,14 +85,24 @@ module band_search #(
           best_err  <= '1;
           band      <= 6'b100000;
           idle_cnt  <= '0;
+          checking  <= 1'b0;
           state     <= S_SETTLE;
+        end else if (check) begin
+          fc_p     <= p;
+          thr_s    <= thr;
+          busy     <= 1'b1;
+          band     <= check_code;
+          idle_cnt <= '0;
+          checking <= 1'b1;
+          state    <= S_SETTLE;
         end
 
         S_SETTLE: begin
           if (idle_cnt != 8'(IDLE)) idle_cnt <= idle_cnt + 1'b1;
           else if (fc_ready) begin
             fc_start <= 1'b1;
-            state    <= S_MEAS;
+            if (checking) state <= S_CHECK;
+            else          state <= S_MEAS;
           end
         end
 
@@ -130,6 +149,15 @@ module band_search #(
             busy  <= 1'b0;
             state <= S_IDLE;
           end
+        end
+
+        // The check's window leaves the search's best code and error as they stand.
+        S_CHECK: if (fc_done) begin
+          checking <= 1'b0;
+          checked  <= 1'b1;
+          check_ok <= err <= {{(PW-8){1'b0}}, thr_s};
+          busy     <= 1'b0;
+          state    <= S_IDLE;
         end
 
         default: state <= S_IDLE;

@@ -1,13 +1,15 @@
-// Control logic of the PLL at 125 MHz: sequencer, band search, counter, lock watch, registers.
+// Control logic of the PLL at 125 MHz: sequencer, band search, tail trim, counter, lock watch, registers.
 `timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
 
 module herzlock_ctrl #(
-    parameter int SETTLE_CYC = 250,    // 2 us oscillator start-up at 8 ns
-    parameter int IDLE       = 32      // oscillator settle after a code change, cycles
+    parameter int SETTLE_CYC  = 250,   // 2 us oscillator start-up at 8 ns
+    parameter int IDLE        = 32,    // oscillator settle after a code change, cycles
+    parameter int TAIL_SETTLE = 32     // tail settle after a tail step (about 5 ns), cycles
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cnt_clk,
+    input  logic        amp_hi,        // peak detector, asynchronous level
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -15,6 +17,7 @@ module herzlock_ctrl #(
     output logic        bias_en,
     output logic        hold,
     output logic [5:0]  band,
+    output logic [3:0]  tail,
     output logic [2:0]  icp,
     output logic        cal_done,
     output logic        cal_fail,
@@ -39,9 +42,24 @@ module herzlock_ctrl #(
   end
   assign rst_s_n = rs2;
 
+  // PEAK DETECTOR
+  logic amp_s1, amp_s2;
+
+  always_ff @(posedge clk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      amp_s1 <= 1'b0;
+      amp_s2 <= 1'b0;
+    end else begin
+      amp_s1 <= amp_hi;
+      amp_s2 <= amp_s1;
+    end
+  end
+
   // REGISTERS
   logic [5:0]    r_band_code;
   logic          r_band_override;
+  logic [3:0]    r_tail_code;
+  logic          r_tail_override;
   logic [PW-1:0] r_p;
   logic [7:0]    r_thr, r_lock_tol;
   logic [3:0]    r_lock_k;
@@ -65,8 +83,11 @@ module herzlock_ctrl #(
     .timeout       (fc_timeout),
     .code          (band),
     .count         (fc_m),
+    .tail          (tail),
     .band_code     (r_band_code),
     .band_override (r_band_override),
+    .tail_code     (r_tail_code),
+    .tail_override (r_tail_override),
     .icp           (icp),
     .p             (r_p),
     .thr           (r_thr),
@@ -98,41 +119,55 @@ module herzlock_ctrl #(
   // BAND SEARCH
   logic       search_start, s_done, s_fail;
   logic [5:0] s_band;
+  logic       check_start, s_checked, s_check_ok;
+  logic [5:0] check_code;
 
   band_search #(.PW(PW), .IDLE(IDLE)) u_search (
-    .clk       (clk),
-    .rst_n     (rst_s_n),
-    .start     (search_start),
-    .p         (r_p),
-    .thr       (r_thr),
-    .fc_start  (s_fc_start),
-    .fc_p      (s_fc_p),
-    .fc_ready  (fc_ready),
-    .fc_done   (fc_done & ~l_active),
-    .fc_m      (fc_m),
-    .band      (s_band),
-    .busy      (s_busy),
-    .done      (s_done),
-    .fail      (s_fail),
-    .restarted (s_restarted)
+    .clk        (clk),
+    .rst_n      (rst_s_n),
+    .start      (search_start),
+    .p          (r_p),
+    .thr        (r_thr),
+    .check      (check_start),
+    .check_code (check_code),
+    .fc_start   (s_fc_start),
+    .fc_p       (s_fc_p),
+    .fc_ready   (fc_ready),
+    .fc_done    (fc_done & ~l_active),
+    .fc_m       (fc_m),
+    .band       (s_band),
+    .busy       (s_busy),
+    .done       (s_done),
+    .fail       (s_fail),
+    .restarted  (s_restarted),
+    .checked    (s_checked),
+    .check_ok   (s_check_ok)
   );
 
   // SEQUENCER
   logic lock_start;
 
-  seq #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE)) u_seq (
+  seq #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE)) u_seq (
     .clk           (clk),
     .rst_n         (rst_s_n),
     .band_override (r_band_override),
     .band_code     (r_band_code),
+    .tail_override (r_tail_override),
+    .tail_code     (r_tail_code),
+    .amp_hi        (amp_s2),
     .search_start  (search_start),
     .search_done   (s_done),
     .search_fail   (s_fail),
     .search_band   (s_band),
+    .check_start   (check_start),
+    .check_code    (check_code),
+    .checked       (s_checked),
+    .check_ok      (s_check_ok),
     .lock_start    (lock_start),
     .bias_en       (bias_en),
     .hold          (hold),
     .band          (band),
+    .tail          (tail),
     .cal_done      (cal_done),
     .cal_fail      (cal_fail)
   );

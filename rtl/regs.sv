@@ -18,9 +18,12 @@ module regs (
     input  logic        timeout,
     input  logic [5:0]  code,
     input  logic [15:0] count,
+    input  logic [3:0]  tail,          // live tail code
     // fields
     output logic [5:0]  band_code,
     output logic        band_override,
+    output logic [3:0]  tail_code,
+    output logic        tail_override,
     output logic [2:0]  icp,
     output logic [15:0] p,
     output logic [7:0]  thr,
@@ -33,6 +36,7 @@ module regs (
   localparam logic [3:0] A_P      = 4'd2;
   localparam logic [3:0] A_THR    = 4'd3;
   localparam logic [3:0] A_LOCK   = 4'd4;
+  localparam logic [3:0] A_TAIL   = 4'd5;
   localparam logic [3:0] A_STATUS = 4'd8;
   localparam logic [3:0] A_COUNT  = 4'd9;
 
@@ -41,6 +45,8 @@ module regs (
     if (!rst_n) begin
       band_code     <= 6'd0;
       band_override <= 1'b0;
+      tail_code     <= 4'd15;
+      tail_override <= 1'b0;
       icp           <= 3'd3;
       p             <= 16'd1024;
       thr           <= 8'd4;
@@ -51,6 +57,10 @@ module regs (
         A_BAND: begin
           band_code     <= wdata[5:0];
           band_override <= wdata[8];
+        end
+        A_TAIL: begin
+          tail_code     <= wdata[3:0];
+          tail_override <= wdata[8];
         end
         A_ICP:  icp <= wdata[2:0];
         A_P:    p   <= wdata;
@@ -74,6 +84,7 @@ module regs (
       A_P:      rmux = p;
       A_THR:    rmux = {8'd0, thr};
       A_LOCK:   rmux = {4'd0, lock_k, lock_tol};
+      A_TAIL:   rmux = {tail, 3'd0, tail_override, 4'd0, tail_code};
       A_STATUS: rmux = {2'd0, code, 1'd0, timeout, busy, lol, locked, restarted, cal_fail, cal_done};
       A_COUNT:  rmux = count;
       default:  rmux = 16'd0;

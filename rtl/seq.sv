@@ -1,36 +1,49 @@
-// Start-up sequencer: bias, oscillator settle, hold, band search or override, lock watch.
+// Start-up sequencer: bias, oscillator settle, hold, band search, tail trim and check, lock watch.
 `timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
 
 module seq #(
-    parameter int SETTLE_CYC = 250,    // oscillator start-up after bias_en, cycles
-    parameter int IDLE       = 32      // bank settle after the final code, before hold falls
+    parameter int SETTLE_CYC  = 250,   // oscillator start-up after bias_en, cycles
+    parameter int IDLE        = 32,    // bank settle after the final code, before hold falls
+    parameter int TAIL_SETTLE = 32     // tail settle after a code step, cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       band_override,
     input  logic [5:0] band_code,
+    input  logic       tail_override,
+    input  logic [3:0] tail_code,
+    input  logic       amp_hi,         // synchronised
     // band_search
     output logic       search_start,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [5:0] search_band,
+    output logic       check_start,
+    output logic [5:0] check_code,
+    input  logic       checked,
+    input  logic       check_ok,
     // lock_detect
     output logic       lock_start,
     // outputs
     output logic       bias_en,
     output logic       hold,
     output logic [5:0] band,
+    output logic [3:0] tail,
     output logic       cal_done,
     output logic       cal_fail
 );
 
   localparam int CW = 16;
 
-  typedef enum logic [2:0] {Q_OFF, Q_SETTLE, Q_RELEASE, Q_SEARCH, Q_WATCH, Q_FAIL} state_t;
+  typedef enum logic [2:0] {
+    Q_OFF, Q_SETTLE, Q_RELEASE, Q_SEARCH, Q_WATCH, Q_FAIL, Q_TRIM, Q_CHECK
+  } state_t;
   state_t        state;
   logic [CW-1:0] cnt;
   logic          fixed;                // override code in use
   logic [5:0]    fixed_code;
+  logic          tail_fixed;           // tail override in use
+  logic          rerun;                // the search ran again after a missed check
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -38,15 +51,21 @@ module seq #(
       cnt          <= '0;
       fixed        <= 1'b0;
       fixed_code   <= '0;
+      tail_fixed   <= 1'b0;
+      rerun        <= 1'b0;
       search_start <= 1'b0;
+      check_start  <= 1'b0;
+      check_code   <= '0;
       lock_start   <= 1'b0;
       bias_en      <= 1'b0;
       hold         <= 1'b0;
       band         <= '0;
+      tail         <= 4'd15;
       cal_done     <= 1'b0;
       cal_fail     <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      check_start  <= 1'b0;
       lock_start   <= 1'b0;
       band         <= fixed ? fixed_code : search_band;
 
@@ -56,24 +75,84 @@ module seq #(
         Q_OFF: begin
           bias_en <= 1'b1;
           hold    <= 1'b1;
+          tail    <= tail_override ? tail_code : 4'd15;
           cnt     <= '0;
           state   <= Q_SETTLE;
         end
 
-        // The override is taken once, here; later writes wait for the next reset.
+        // Both overrides are taken once, here; later writes wait for the next reset. Until then
+        // an overriding tail code follows the register.
         Q_SETTLE: begin
+          tail <= tail_override ? tail_code : 4'd15;
           if (cnt == CW'(SETTLE_CYC - 1)) begin
-            cnt <= '0;
+            cnt        <= '0;
+            tail_fixed <= tail_override;
             if (band_override) begin
               fixed      <= 1'b1;
               fixed_code <= band_code;
-              state      <= Q_RELEASE;
+              check_code <= band_code;
+              if (tail_override) state <= Q_RELEASE;
+              else               state <= Q_TRIM;
             end else begin
               search_start <= 1'b1;
               state        <= Q_SEARCH;
             end
           end else begin
             cnt <= cnt + 1'b1;
+          end
+        end
+
+        // On cal_fail hold stays high: vtune stays at vmid rather than run to a rail. The
+        // search's done is a level from its last run, so it counts only after this run's start.
+        Q_SEARCH: begin
+          if (search_done && !search_start) begin
+            cnt        <= '0;
+            check_code <= search_band;
+            if (tail_fixed)  state <= Q_RELEASE;
+            else if (rerun)  begin
+              check_start <= 1'b1;
+              state       <= Q_CHECK;
+            end else         state <= Q_TRIM;
+          end else if (search_fail && !search_start) begin
+            cal_fail <= 1'b1;
+            state    <= Q_FAIL;
+          end
+        end
+
+        // Down one code a settle while the swing stays over the trip, then the last code that
+        // tripped: 15 when none did, 0 when every one did.
+        Q_TRIM: begin
+          if (cnt == CW'(TAIL_SETTLE - 1)) begin
+            cnt <= '0;
+            if (amp_hi && tail != 4'd0) begin
+              tail <= tail - 1'b1;
+            end else begin
+              if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;
+              check_start <= 1'b1;
+              state       <= Q_CHECK;
+            end
+          end else begin
+            cnt <= cnt + 1'b1;
+          end
+        end
+
+        // One window on the chosen code at the kept tail. A miss runs the search once more with
+        // the tail kept, and a miss after that rerun ends in cal_fail, so the calibration ends
+        // within two searches. With the band overridden there is no search to run again, so a
+        // miss still releases.
+        Q_CHECK: begin
+          if (checked) begin
+            cnt <= '0;
+            if (check_ok || fixed) begin
+              state <= Q_RELEASE;
+            end else if (!rerun) begin
+              rerun        <= 1'b1;
+              search_start <= 1'b1;
+              state        <= Q_SEARCH;
+            end else begin
+              cal_fail <= 1'b1;
+              state    <= Q_FAIL;
+            end
           end
         end
 
@@ -87,17 +166,6 @@ module seq #(
             state      <= Q_WATCH;
           end else begin
             cnt <= cnt + 1'b1;
-          end
-        end
-
-        // On cal_fail hold stays high: vtune stays at vmid rather than run to a rail.
-        Q_SEARCH: begin
-          if (search_done) begin
-            cnt   <= '0;
-            state <= Q_RELEASE;
-          end else if (search_fail) begin
-            cal_fail <= 1'b1;
-            state    <= Q_FAIL;
           end
         end
 

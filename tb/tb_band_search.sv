@@ -6,6 +6,8 @@ module tb_band_search;
   localparam int  P0         = 1024;       // reset value of P
   localparam int  IDLE       = 32;
   localparam int  SETTLE_CYC = 250;
+  localparam int  TAIL_SETTLE = 32;
+  localparam int  AMP_TRIP   = 7;          // least tail code with the swing over the trip
   localparam real T_CLK      = 8.0;        // ns
   localparam real CLK_PHASE  = 1.734567;   // ns, against the oscillator's start
   localparam real F_TARGET   = 16.0;       // GHz
@@ -18,10 +20,14 @@ module tb_band_search;
   localparam real T_SEARCH_MIN = 7.0 * (IDLE + P0) * T_CLK / 1000.0;          // us
   localparam real T_SEARCH_MAX = 7.0 * (IDLE + P0 + 16) * T_CLK / 1000.0;
   localparam real T_START      = SETTLE_CYC * T_CLK / 1000.0;
+  // the trim settles at 15 down to AMP_TRIP - 1 and keeps AMP_TRIP, then one check window
+  localparam real T_TRIM       = (15 - AMP_TRIP + 2) * TAIL_SETTLE * T_CLK / 1000.0;
+  localparam real T_CHECK_MAX  = (IDLE + P0 + 24) * T_CLK / 1000.0;
   // dead oscillator, two searches of seven windows each ended by the 2P time-out
   localparam real T_DEAD_MAX   = T_START + 2.0 * 7.0 * (IDLE + 2 * P0 + 16) * T_CLK / 1000.0;
 
   localparam logic [3:0] A_BAND = 4'd0, A_ICP = 4'd1, A_P = 4'd2, A_THR = 4'd3, A_LOCK = 4'd4;
+  localparam logic [3:0] A_TAIL = 4'd5;
   localparam logic [3:0] A_STATUS = 4'd8, A_COUNT = 4'd9;
 
   // expected outcome of a case
@@ -39,17 +45,18 @@ module tb_band_search;
   localparam int SC_LOCKLOSS = 3;
 
   // ---- DUT
-  logic        clk = 1'b0, rst_n = 1'b0, cnt_clk = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'b0, cnt_clk = 1'b0, amp_hi = 1'b0;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0, reg_rdata;
   logic        bias_en, hold, cal_done, cal_fail, locked, lol;
   logic [5:0]  band;
+  logic [3:0]  tail;
   logic [2:0]  icp;
 
-  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE)) dut (
-    .clk, .rst_n, .cnt_clk, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
+  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE)) dut (
+    .clk, .rst_n, .cnt_clk, .amp_hi, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
   // ---- CLOCK
@@ -115,6 +122,10 @@ module tb_band_search;
     if (f_now <= 0.0) @(band_osc or osc_on or tbl_gen or loop_on or osc_dead or slip_gen);
     else #(64.0 / f_now) cnt_clk = ~cnt_clk;   // half period of f/128, ns
   end
+
+  // ---- PEAK DETECTOR
+  // over the trip from tail code AMP_TRIP up while the oscillator runs, 5 ns after a change
+  always @(tail or f_gen) amp_hi <= #(5.0) (f_now > 0.0 && tail >= 4'(AMP_TRIP));
 
   // ---- TABLE READER
   // Loop variables are declared apart, because a declaration with an initialiser inside this
@@ -184,6 +195,8 @@ module tb_band_search;
   typedef struct packed {
     logic [5:0]  band_code;
     logic        band_ovr;
+    logic [3:0]  tail_code;
+    logic        tail_ovr;
     logic [2:0]  icp;
     logic [15:0] p;
     logic [7:0]  thr;
@@ -196,6 +209,8 @@ module tb_band_search;
     shadow_t s;
     s.band_code = 6'd0;
     s.band_ovr  = 1'b0;
+    s.tail_code = 4'd15;
+    s.tail_ovr  = 1'b0;
     s.icp       = 3'd3;
     s.p         = 16'(P0);
     s.thr       = 8'd4;
@@ -225,10 +240,12 @@ module tb_band_search;
   // lock model
   int          lw_p, lw_tol, lw_k, ml_run;
   bit          ml_locked, ml_lol, lock_bad_seen;
+  // check window: P and THR taken at its start, the searched code at the trim's kept tail
+  int          n_check, n_check_miss, chk_p, chk_thr;
   // window in flight
   real         win_f;
   int          win_gen, win_p;
-  bit          win_search;
+  bit          win_search, win_check;
 
   function automatic void model_disagrees(input string what);
     n_model_bad++;
@@ -262,6 +279,9 @@ module tb_band_search;
     lw_k          = 4;
     win_p         = P0;
     win_search    = 1'b0;
+    win_check     = 1'b0;
+    chk_p         = P0;
+    chk_thr       = 4;
     win_f         = 0.0;
     win_gen       = 0;
   endfunction
@@ -348,12 +368,24 @@ module tb_band_search;
         model_disagrees($sformatf("locked %b lol %b, model %b %b", locked, lol, ml_locked, ml_lol));
       end
 
+      // Check start, taken by band_search at the next edge as the search's start is.
+      if (dut.check_start) begin
+        chk_p   = sh.p;
+        chk_thr = sh.thr;
+      end
+
       // Window start. freq_count takes its start at this edge and lock_detect latched at the last.
       if (dut.fc_start) begin
         win_f      = f_now;
         win_gen    = f_gen;
-        win_search = hold;
-        if (hold) begin
+        win_check  = dut.u_search.checking;
+        win_search = hold && !win_check;
+        if (win_check) begin
+          win_p = chk_p;
+          if (band != 6'(ms_best_code) || tail != 4'(AMP_TRIP))
+            model_disagrees($sformatf("check window on band %0d tail %0d, model %0d tail %0d", band, tail,
+                                      ms_best_code, AMP_TRIP));
+        end else if (hold) begin
           n_search_starts++;
           win_p = ms_p;
         end else begin
@@ -372,7 +404,10 @@ module tb_band_search;
         last_m       = mm;
         last_timeout = dut.fc_timeout;
         if (dut.fc_timeout) n_timeouts++;
-        if (win_search) begin
+        if (win_check) begin
+          n_check++;
+          if ((mm > chk_p ? mm - chk_p : chk_p - mm) > chk_thr) n_check_miss++;
+        end else if (win_search) begin
           n_win++;
           if (!hold) n_hold_bad++;
           model_search_window(mm);
@@ -404,6 +439,10 @@ module tb_band_search;
         A_BAND: begin
           sh.band_code = reg_wdata[5:0];
           sh.band_ovr  = reg_wdata[8];
+        end
+        A_TAIL: begin
+          sh.tail_code = reg_wdata[3:0];
+          sh.tail_ovr  = reg_wdata[8];
         end
         A_ICP:  sh.icp = reg_wdata[2:0];
         A_P:    sh.p   = reg_wdata;
@@ -555,8 +594,8 @@ module tb_band_search;
     if (d !== {8'd0, sh.thr}) bad++;
     reg_read(A_LOCK, d);
     if (d !== {4'd0, sh.k, sh.tol}) bad++;
-    reg_read(4'd5, d);
-    if (d !== 16'd0) bad++;
+    reg_read(A_TAIL, d);
+    if (d !== {tail, 3'd0, sh.tail_ovr, 4'd0, sh.tail_code}) bad++;
     reg_read(4'd15, d);
     if (d !== 16'd0) bad++;
     // STATUS and COUNT as the outputs stood when the read was taken
@@ -581,7 +620,7 @@ module tb_band_search;
   task automatic run_case(input string name, input string fn, input int expect_out,
                           input int want_code, input bit want_exact, input int scenario,
                           input int lock_windows, output int code, output bit failed_flag);
-    real   t_rel, t_hold, t_end, t_search, t_total, tmax, t_extra;
+    real   t_rel, t_hold, t_end, t_search, t_total, tmax, t_extra, t_check_min, t_check_max;
     int    ideal, nfail, restarts;
     bit    ok, wrote;
     string why;
@@ -605,6 +644,7 @@ module tb_band_search;
       why = {why, " reset-state"};
     end
     n_win = 0; n_lock = 0; n_lock_starts = 0; n_search_starts = 0; n_timeouts = 0;
+    n_check = 0; n_check_miss = 0;
     n_win_bad = 0; n_hold_bad = 0; n_unknown = 0; n_model_bad = 0; m_exact = P0; n_exact = 0;
     last_m = 0; last_timeout = 1'b0;
     sh = shadow_reset();
@@ -681,10 +721,15 @@ module tb_band_search;
       X_DONE: begin
         // a window that timed out (oscillator not started at that code) lasts 2P, not P
         t_extra = n_timeouts * P0 * T_CLK / 1000.0;
+        // the check window runs with P of its own start
+        t_check_min = (IDLE + chk_p) * T_CLK / 1000.0;
+        t_check_max = (IDLE + chk_p + 24) * T_CLK / 1000.0;
         if (!cal_done) begin nfail++; why = {why, " no-cal_done"}; end
         if (n_win != 7 || restarts != 0) begin nfail++; why = {why, " restart-or-windows"}; end
-        if (t_search < T_SEARCH_MIN + t_extra || t_search > T_SEARCH_MAX + t_extra ||
-            t_total > T_START + T_SEARCH_MAX + t_extra + 0.1) begin
+        if (n_check != 1 || n_check_miss != 0 || tail != 4'(AMP_TRIP)) begin nfail++; why = {why, " trim-or-check"}; end
+        if (t_search < T_SEARCH_MIN + T_TRIM + t_check_min + t_extra ||
+            t_search > T_SEARCH_MAX + T_TRIM + t_check_max + t_extra ||
+            t_total > T_START + T_SEARCH_MAX + T_TRIM + t_check_max + t_extra + 0.1) begin
           nfail++;
           why = {why, " time"};
         end
@@ -693,15 +738,21 @@ module tb_band_search;
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
         else if (expect_out == X_OUTSIDE) unreachable_flagged++;
         if (restarts != 1 || n_win != 14) begin nfail++; why = {why, " restart-or-windows"}; end
+        if (n_check != 0 || tail != 4'd15) begin nfail++; why = {why, " trim-or-check"}; end
       end
       X_DEAD: begin
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
         if (n_win != 14) begin nfail++; why = {why, " fail-windows"}; end
+        if (n_check != 0 || tail != 4'd15) begin nfail++; why = {why, " trim-or-check"}; end
         if (t_total > T_DEAD_MAX) begin nfail++; why = {why, " timeout-too-long"}; end
       end
       X_OVERRIDE: begin
         if (!cal_done || n_win != 0 || restarts != 0) begin nfail++; why = {why, " override"}; end
-        if (t_total > T_START + (IDLE + 16) * T_CLK / 1000.0) begin nfail++; why = {why, " time"}; end
+        if (n_check != 1 || tail != 4'(AMP_TRIP)) begin nfail++; why = {why, " trim-or-check"}; end
+        if (t_total > T_START + T_TRIM + T_CHECK_MAX + (IDLE + 16) * T_CLK / 1000.0) begin
+          nfail++;
+          why = {why, " time"};
+        end
       end
       default: ;
     endcase
@@ -728,9 +779,9 @@ module tb_band_search;
 
     failures += nfail;
     if (!quiet)
-      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
+      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d tail = %0d checks = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
                name, cal_done ? "cal_done" : "cal_fail", code, ideal, ftab[code], n_win, restarts,
-               t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
+               tail, n_check, t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
   endtask
 
   // ---- MAIN

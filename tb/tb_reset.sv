@@ -4,17 +4,18 @@ module tb_reset;
 
   localparam real T_CLK = 8.0;
 
-  logic        clk = 1'bx, rst_n = 1'bx, cnt_clk = 1'bx;
+  logic        clk = 1'bx, rst_n = 1'bx, cnt_clk = 1'bx, amp_hi = 1'bx;
   logic        reg_we = 1'bx;
   logic [3:0]  reg_addr = 4'bx;
   logic [15:0] reg_wdata = 16'bx, reg_rdata;
   logic        bias_en, hold, cal_done, cal_fail, locked, lol;
   logic [5:0]  band;
+  logic [3:0]  tail;
   logic [2:0]  icp;
 
   herzlock_ctrl dut (
-    .clk, .rst_n, .cnt_clk, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .hold, .band, .icp, .cal_done, .cal_fail, .locked, .lol
+    .clk, .rst_n, .cnt_clk, .amp_hi, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
   // ---- CLOCK
@@ -35,14 +36,19 @@ module tb_reset;
     #(64.0 / f_ghz) if (osc_run) cnt_clk = (cnt_clk === 1'b1) ? 1'b0 : 1'b1;
   end
 
-  // ---- MONITOR
-  logic [30:0] outs, seen;
-  bit          checking = 1'b0;
-  assign outs = {bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata};
+  // ---- PEAK DETECTOR
+  // over the trip from tail code 7 up once the oscillator runs, changing between clk edges
+  bit amp_run = 1'b0;
+  always @(tail or amp_run) if (amp_run) amp_hi <= #(2.3) (tail >= 4'd7);
 
-  function automatic logic [30:0] unknown_bits(input logic [30:0] v);
-    logic [30:0] u;
-    for (int i = 0; i < 31; i++) u[i] = (v[i] !== 1'b0 && v[i] !== 1'b1);
+  // ---- MONITOR
+  logic [34:0] outs, seen;
+  bit          checking = 1'b0;
+  assign outs = {bias_en, hold, band, tail, icp, cal_done, cal_fail, locked, lol, reg_rdata};
+
+  function automatic logic [34:0] unknown_bits(input logic [34:0] v);
+    logic [34:0] u;
+    for (int i = 0; i < 35; i++) u[i] = (v[i] !== 1'b0 && v[i] !== 1'b1);
     return u;
   endfunction
 
@@ -59,6 +65,7 @@ module tb_reset;
     reading   = 1'b0;
     clk_run   = 1'b0;
     osc_run   = 1'b0;
+    amp_run   = 1'b0;
     #(1.3);
     rst_n     = 1'b0;
     #(0.5);
@@ -68,6 +75,7 @@ module tb_reset;
     reg_we    = 1'bx;
     reg_addr  = 4'bx;
     reg_wdata = 16'bx;
+    amp_hi    = 1'bx;
     #(50.0);
     // X edges on cnt_clk, then clk running with the inputs still X
     repeat (4) begin
@@ -83,7 +91,9 @@ module tb_reset;
     reg_addr  = 4'd0;
     reg_wdata = 16'd0;
     cnt_clk   = 1'b0;
+    amp_hi    = 1'b0;
     osc_run   = 1'b1;
+    amp_run   = 1'b1;
     #(1.7);
     rst_n   = 1'b1;
     reading = 1'b1;

@@ -208,6 +208,22 @@ def test_writes_case_catches_live_values(tmp_path, slip):
     assert figures(proc.stdout)["failures"] > 0
 
 
+TRIM_SLIPS = {
+    "no step back up": ("seq.sv", "if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;", ""),
+    "trim blind to amp_hi": ("seq.sv", "if (amp_hi && tail != 4'd0) begin", "if (tail != 4'd0) begin"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(TRIM_SLIPS))
+def test_search_bench_catches_trim_slip(tmp_path, slip):
+    """The tail code the trim keeps (DR-34, DR-36)."""
+    vvp = compile_bench("tb_band_search", tmp_path / "tb.vvp",
+                        planted(tmp_path, *TRIM_SLIPS[slip], slip))
+    proc = run(vvp)
+    assert proc.returncode == 0
+    assert figures(proc.stdout)["failures"] > 0
+
+
 # ---- reset test
 
 def test_reset_leaves_no_unknown_output(tmp_path):

@@ -21,6 +21,10 @@ V_BUMP = 0.62         # V
 W_BUMP = 0.18         # V
 V_POINTS = [round(0.30 + 0.025 * k, 3) for k in range(25)]  # the fit's 25 mV steps
 
+# TAIL AND SWING: the table at tail code 5; at code 41 the trim keeps code 7 (0.52 V over the
+# 0.50 V trip, 0.47 V at code 6)
+TAIL_FIT = 5
+
 # PUMP: 240 uA at code 3, a few tenths of a per cent of slope and mismatch over the window
 CP_V = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 ICP = 240e-6
@@ -65,6 +69,14 @@ def main():
         f"osc_ldc = {row(ldc, '{:.9e}')}",
         f"osc_v = {row(V_POINTS, '{:.3f}')}",
         f"osc_lcv = {row(lcv, '{:.9e}')}",
+        "osc_df_tail_hz = -2e6    # a tail code step",
+        f"osc_tail_fit = {TAIL_FIT}",
+        "amp_max_v = 0.9          # tail code 15 at 16 GHz",
+        "amp_sat_v = 1.0",
+        "amp_trip_v = 0.50",
+        "tail_units_fixed = 12",
+        "tail_units_lsb = 3",
+        "tail_tau_s = 1.5e-9",
         "div_delay = 150e-12",
         "cnt_delay = 230e-12",
         "pfd_reset = 180e-12      # pfd cell at typical",

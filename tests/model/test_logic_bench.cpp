@@ -130,6 +130,21 @@ void test_lock_rules() {
     check(!z.locked() && z.lol(), "the same count against P 1024: outside");
 }
 
+// ---- TRIM REFERENCE
+void test_trim_rule() {
+    check(kept_tail([](int x) { return x >= 7; }) == 7, "amp_hi from code 7 up: code 7 kept (6 was low)");
+    check(kept_tail([](int) { return false; }) == 15, "amp_hi low at code 15 already: 15 kept");
+    check(kept_tail([](int) { return true; }) == 0, "amp_hi high down to code 0: 0 kept");
+    check(kept_tail([](int x) { return x >= 15; }) == 15, "amp_hi high at 15 alone: 15 kept (14 was low)");
+    check(kept_tail([](int x) { return x >= 1; }) == 1, "amp_hi low at code 0 alone: 1 kept");
+
+    const ModelParams p = read_params(params_path);
+    check(amp_hi_at(p, 41, 7) && !amp_hi_at(p, 41, 6), "the typical swing at code 41 trips from tail code 7 up");
+    check(!amp_hi_at(p, 41, 15, 0) && amp_hi_at(p, 41, 0, 1), "a stuck amp_hi overrides the swing");
+    check(kept_tail([&](int x) { return amp_hi_at(p, 0, x); }) < kept_tail([&](int x) { return amp_hi_at(p, 63, x); }),
+          "the swing grows as f^2: code 0 keeps a lower tail code than code 63");
+}
+
 // ---- TABLE
 void test_table() {
     ModelParams p = read_params(params_path);
@@ -182,6 +197,21 @@ void test_checker_fails() {
     const CaseResult e = run_case(no_lol);
     check(!e.pass && said(e, "lol rose"), "jump_after_lock expecting no lol is reported as FAIL");
 
+    BenchCase wrong_tail = find(cases, "trim");
+    wrong_tail.expect.tail = 8;
+    const CaseResult g = run_case(wrong_tail);
+    check(!g.pass && said(g, "expected 8"), "trim expecting tail code 8 is reported as FAIL");
+
+    BenchCase no_rerun = find(cases, "check_miss_searches_again");
+    no_rerun.expect.rerun = false;
+    const CaseResult h = run_case(no_rerun);
+    check(!h.pass && said(h, "search run again 1"), "a missed check expecting no search again is reported as FAIL");
+
+    BenchCase stuck_wrong = find(cases, "trim");
+    stuck_wrong.amp_stuck = 0;
+    const CaseResult k = run_case(stuck_wrong);
+    check(!k.pass && said(k, "expected 7"), "trim with amp_hi stuck low keeps 15, reported against its tail code 7");
+
     BenchCase broken = find(cases, "fit_tt");
     broken.setup_error = "test";
     check(!run_case(broken).pass, "a case whose set-up failed is reported as FAIL");
@@ -200,6 +230,7 @@ int main(int argc, char** argv) {
         test_search_tie();
         test_search_threshold();
         test_lock_rules();
+        test_trim_rule();
         test_table();
         test_checker_fails();
     } catch (const std::exception& e) {

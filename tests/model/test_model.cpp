@@ -413,6 +413,12 @@ void test_reader() {
     expect_reject(replace_line(good, "pump_gain_dn", ""), "missing key 'pump_gain_dn'", "missing pump gain");
     expect_reject(replace_line(good, "f_ref", "f_ref ="), "has no value", "empty value");
     expect_reject(replace_line(good, "n_div", "n_div = 32.5"), "whole number", "fractional divider");
+    for (const char* key : {"amp_max_v", "amp_sat_v", "amp_trip_v", "tail_units_fixed", "tail_units_lsb",
+                            "tail_tau_s", "osc_df_tail_hz", "osc_tail_fit"})
+        expect_reject(replace_line(good, key, ""), std::string("missing key '") + key + "'", std::string("missing ") + key);
+    expect_reject(replace_line(good, "amp_trip_v", "amp_trip_v = 1.2"), "amp_trip_v must lie", "trip over saturation");
+    expect_reject(replace_line(good, "osc_tail_fit", "osc_tail_fit = 16"), "osc_tail_fit must be", "tail code 16");
+    expect_reject(replace_line(good, "tail_tau_s", "tail_tau_s = 1e-6"), "tail_tau_s must lie", "tail slower than its settle");
 
     // The command exits 2 on a bad file or option.
     const std::string bad = "/tmp/herzlock_model_bad_params.txt";
@@ -497,13 +503,47 @@ void test_replay_frequency_scale() {
     check(refused, "an f_scale 2 % off is refused");
 }
 
+// ---- TAIL AND SWING
+void test_tail() {
+    const ModelParams p = typical();
+    const Oscillator osc(p);
+    const double f = osc.frequency(41, p.vmid);
+    check(std::abs(osc.frequency(41, p.vmid, p.osc_tail_fit) - f) < 1e-3 &&
+              std::abs(osc.frequency(41, p.vmid, 15) - f - p.osc_df_tail_hz * (15 - p.osc_tail_fit)) < 1e-3,
+          "the fitted f holds at osc_tail_fit and moves osc_df_tail_hz a tail code");
+    check(std::abs(osc.amplitude(15, 16e9) - p.amp_max_v) < 1e-12 &&
+              std::abs(osc.amplitude(5, 16e9) - p.amp_max_v * 27 / 57) < 1e-12,
+          "swing amp_max_v at code 15 and 16 GHz, u(5) / u(15) = 27 / 57 of it at code 5");
+    check(std::abs(osc.amplitude(7, 8e9) - p.amp_max_v * 33 / 57 / 4) < 1e-12 && osc.amplitude(15, 20e9) == p.amp_sat_v,
+          "swing as f^2, clipped at amp_sat_v");
+    check(osc.amp_hi(7, 16e9) && !osc.amp_hi(6, 16e9), "amp_hi from code 7 up at 16 GHz");
+
+    // a step of the tail from 15 to 5 at t = 40 ns settles with tail_tau_s
+    LoopOptions o;
+    LoopSim sim(p, o);
+    sim.set_reference(0.5 / p.f_ref);
+    sim.set_controls(Controls{true, true, 41, p.cp_code, 15});
+    sim.schedule_controls(40e-9, Controls{true, true, 41, p.cp_code, 5});
+    run_until(sim, 40e-9 + p.tail_tau_s);
+    const double one_tau = sim.tail_units();
+    const double after = sim.time() - 40e-9;
+    const double want = 27 + 30 * std::exp(-after / p.tail_tau_s);
+    check(after < 3 * p.tail_tau_s && std::abs(one_tau - want) < 0.01,
+          fmt("tail %.2f ns after the step: %.3f units (%.3f wanted)", after * 1e9, one_tau, want));
+    run_until(sim, 40e-9 + 10 * p.tail_tau_s);
+    check(std::abs(sim.frequency() - osc.frequency(41, p.vmid, 5)) < 1e3, "f after the tail's settle at tail code 5");
+}
+
 // ---- SEARCH TO LOCK
 void test_search() {
     const ModelParams p = typical();
     const SearchResult r = run_search(p, SearchOptions{});
     check(r.status.cal_done && !r.status.cal_fail && !r.status.restarted && r.lock,
           fmt("search reaches cal_done, no restart and lock at code %.0f", r.status.code));
-    check(r.lock_time_s > 60e-6 && r.lock_time_s < 66e-6, fmt("lock time %.2f us (61 us of search, then phase lock)", r.lock_time_s * 1e6));
+    check(r.lock_time_s > 66e-6 && r.lock_time_s <= 80e-6,
+          fmt("lock time %.2f us (61 us of search, the tail's trim, a check window, then phase lock; row 80 us)",
+              r.lock_time_s * 1e6));
+    check(r.controls.tail == 7, fmt("the trim keeps tail code 7 (%.0f)", r.controls.tail));
     check(r.status.code == 40 || r.status.code == 41, fmt("search picks code 40 or 41 (%.0f)", r.status.code));
 
     SearchOptions dead;
@@ -536,6 +576,7 @@ int main(int argc, char** argv) {
         test_loop_sign();
         test_replay_gain();
         test_replay_frequency_scale();
+        test_tail();
         test_search();
     } catch (const std::exception& e) {
         std::printf("FAIL  exception: %s\n", e.what());
