@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.herz import bands, decks, fits, jitter, measure, osc_level, settle, spice  # noqa: E402
+from benches.herz import bands, decks, fits, jitter, measure, osc_level, settle, spice, tail  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build/model/herzlock_model"
@@ -153,7 +153,8 @@ def fitted(env: dict, work: Path, code: int | None = None, bank: bool = True,
 
 def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
     """The code that the band search of rtl/ (tb/tb_band_search.sv in Icarus) picks on the
-    oscillator as it runs in hold at this corner, each code simulated when the search asks."""
+    oscillator as it runs in hold at this corner with the tail at its top code, each code
+    simulated when the search asks."""
     exe = compile_search(work)
     freqs: dict[int, float] = {}
     vmids: dict[int, float] = {}
@@ -169,7 +170,9 @@ def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
             return val, freqs, vmids[val]
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
-        run = osc_level.measure_run(env, work / f"band_c{val:02d}", val, osc_level.VMID, critical=True)
+        # the search runs at the tail's top code; the trim comes after it
+        run = osc_level.measure_run(env, work / f"band_c{val:02d}", val, osc_level.VMID,
+                                    critical=True, tail_code=tail.TOP)
         freqs[val], vmids[val] = run["f"], run["vmid"]
     raise measure.MeasureError("band search asked for more than 64 codes")
 
@@ -343,7 +346,7 @@ def bench_model(env: dict, work: Path) -> int:
     figs = run_model(path, "search", allow_fail=True)
     for name in ("lock_time_us", "restarts", "bandwidth_mhz", "peaking_db", "crossover_mhz",
                  "margin_deg", "kvco_lock_mhz_per_v", "icp_ua", "vtune_lock_v", "code",
-                 "bandwidth_step_mhz", "cal_done", "cal_fail", "locked", "lol"):
+                 "bandwidth_step_mhz", "cal_done", "cal_fail", "locked", "lol", "tail"):
         if name in figs:
             print(spice.figure(name, figs[name]))
     need(figs, "lock_time_us", "restarts", "bandwidth_mhz", "peaking_db")
@@ -374,6 +377,11 @@ def bench_loop(env: dict, work: Path) -> int:
     run of this bench at fast before this change)."""
     code, freqs, vmid = searched_code(env, work)
     print(spice.figure("code", code))
+    # the transistor runs take the tail table's code, which the trim keeps at the table's band
+    if code != tail.entry(env)["band"]:
+        raise measure.MeasureError(f"the search picked code {code}, the tail table's band is "
+                                   f"{tail.entry(env)['band']}: renew the tail table")
+    print(spice.figure("tail_code", tail.code_at(env)))
     print(spice.figure("f_code_vmid_ghz", freqs[code] / 1e9))
     v_pre = round(vmid + (fits.F_TARGET - freqs[code]) / KVCO_EST, 4)
     print(spice.figure("vtune_preset_v", v_pre))
