@@ -14,9 +14,9 @@ F_TARGET = 16e9
 ENDS = (-40.0, 105.0)
 
 
-def bracket(env: dict, work: Path, temp: float) -> dict[int, float]:
-    """The two adjacent codes that bracket 16 GHz at vtune = vmid with the tail at its top code,
-    as the search runs, by bisection (f falls as the code rises): {code: f} of the code just
+def bracket(env: dict, work: Path, temp: float, tail_code: int) -> dict[int, float]:
+    """The two adjacent codes that bracket 16 GHz at vtune = vmid with the tail at the search's
+    code (the coarse trim's, tail_code), by bisection (f falls as the code rises): {code: f} of the code just
     above 16 GHz and the one just below. The search may end on either, so both are frozen
     (DR-21), each with the tail code the trim keeps at that temperature."""
     seen: dict[int, float] = {}
@@ -25,7 +25,7 @@ def bracket(env: dict, work: Path, temp: float) -> dict[int, float]:
         if code not in seen:
             tag = f"t{temp:+.0f}_c{code:02d}_mid"
             seen[code] = osc_level.measure_run(env, work / tag, code, osc_level.VMID, temp=temp,
-                                               tail_code=tail.TOP)["f"]
+                                               tail_code=tail_code)["f"]
         return seen[code]
 
     lo, hi = 0, 63
@@ -42,8 +42,9 @@ def main() -> int:
     env = spice.environment()
     work = Path(env["dir"])
     t0, cpu0 = time.time(), os.times()
-    codes = dict(zip(ENDS, spice.run_many([lambda t=t: bracket(env, work, t) for t in ENDS],
-                                          workers=2)))
+    codes = dict(zip(ENDS, spice.run_many(
+        [lambda t=t: bracket(env, work, t, tail.entry(env, t)["coarse"]) for t in ENDS],
+        workers=2)))
     tails = {t: tail.code_at(env, t) for t in ENDS}
     jobs, keys = [], []
     for t_cal, t_run in (ENDS, ENDS[::-1]):

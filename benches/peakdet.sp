@@ -78,32 +78,36 @@ set trip_down = "$&peakdet_trip_down_v"
 let hyst = ($trip_up - $trip_down) / $trip_down * 100
 set hyst = "$&hyst"
 
-* Settling: the swing steps from 10 % above the falling trip to 10 % below it at 6 ns, and
-* from 10 % below the rising trip to 10 % above it. Supply and tank load are read before the
-* falling step, at 1.1 x the falling trip with amp_hi high.
+* Settling: the swing steps at 10 ns from 10 % above the falling trip to 10 % below it, and
+* from 10 % below the rising trip to 10 % above it. Supply and tank load are read just before
+* the falling step (amp_hi high), and supply again 10 ns after it (amp_hi low).
 let a0 = 1.1 * $trip_down
 let a1 = 0.9 * $trip_down
 set a0 = "$&a0"
 set a1 = "$&a1"
-alterparam tstep = 6n
+alterparam tstep = 10n
 alterparam amp0 = $a0
 alterparam amp = $a1
 reset
-tran 4p 16n 0 4p
-meas tran tfall when v(amp_hi)=$half fall=1 td=6n > /dev/null
-meas tran icc avg i(vccd) from=4n to=6n > /dev/null
-meas tran idd avg i(vddd) from=4n to=6n > /dev/null
+tran 4p 22n 0 4p
+meas tran tfall when v(amp_hi)=$half fall=1 td=10n > /dev/null
+meas tran icc avg i(vccd) from=8n to=10n > /dev/null
+meas tran idd avg i(vddd) from=8n to=10n > /dev/null
+meas tran icl avg i(vccd) from=20n to=22n > /dev/null
+meas tran idl avg i(vddd) from=20n to=22n > /dev/null
 let ic = i(vmtp) * cos(2 * pi * $freq * time)
-meas tran icq avg ic from=4n to=6n > /dev/null
-let settle = (tfall - 6n) * 1e9
+meas tran icq avg ic from=8n to=10n > /dev/null
+let settle = (tfall - 10n) * 1e9
 let ivcc = -icc * 1e6
 let ivdd = -idd * 1e6
 let isup = ivcc + ivdd
+let isupl = -(icl + idl) * 1e6
 let cload = 2 * icq / (2 * pi * $freq * 0.5 * $a0) * 1e15
 set settle = "$&settle"
 set ivcc = "$&ivcc"
 set ivdd = "$&ivdd"
 set isup = "$&isup"
+set isupl = "$&isupl"
 set cload = "$&cload"
 destroy all
 
@@ -114,9 +118,9 @@ set a1 = "$&a1"
 alterparam amp0 = $a0
 alterparam amp = $a1
 reset
-tran 4p 16n 0 4p
-meas tran trise when v(amp_hi)=$half rise=1 td=6n > /dev/null
-let settle_up = (trise - 6n) * 1e9
+tran 4p 20n 0 4p
+meas tran trise when v(amp_hi)=$half rise=1 td=10n > /dev/null
+let settle_up = (trise - 10n) * 1e9
 set settle_up = "$&settle_up"
 destroy all
 
@@ -137,6 +141,7 @@ echo "peakdet_trip_up_v = $trip_up"
 echo "peakdet_trip_down_v = $trip_down"
 echo "peakdet_hyst_pct = $hyst"
 echo "peakdet_supply_ua = $isup"
+echo "peakdet_supply_low_ua = $isupl"
 echo "peakdet_vcc_ua = $ivcc"
 echo "peakdet_vdd_ua = $ivdd"
 echo "peakdet_settle_ns = $settle"

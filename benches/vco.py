@@ -49,23 +49,29 @@ def amplitude(env: dict, work: Path, prio: int) -> None:
 
 
 def tail_table() -> int:
-    """The tail table's entries at this corner, each junction temperature of the rows (and 27 C
-    at typical): the band the search picks with the tail at TOP, then the whole trim at that
-    band and at band 0 (DR-36). Prints the entries to paste into benches/herz/tail.py."""
+    """The tail table's entries at this corner, at each junction temperature of the rows (and
+    27 C at typical), as the sequencer finds them: the whole coarse trim at band 0 from the top
+    tail code, the band nearest 16 GHz at vmid with the coarse code, and the whole fine trim
+    there from the top code. Prints the entries to paste into benches/herz/tail.py."""
     env = spice.environment()
     work = Path(env["dir"])
     t0, cpu0 = time.time(), os.times()
     temps = (-40.0, 27.0, 105.0) if env["corner"] == "tt" else (-40.0, 105.0)
-    full = list(range(tail.TOP - 1, -1, -1))
+    ladder = list(range(tail.TOP - 1, -1, -1))
 
-    def one(temp: float) -> dict:
+    def trim(temp: float, band: int) -> tuple[int, list[dict]]:
+        segs = osc_level.trim_run(env, work / f"trim_t{temp:+.0f}_c{band:02d}", band, ladder,
+                                  temp=temp)
+        return tail.kept([s["high"] for s in segs]), segs
+
+    def search(temp: float, coarse: int) -> int:
         seen: dict[int, float] = {}
 
         def f(code: int) -> float:
             if code not in seen:
-                seen[code] = osc_level.measure_run(env, work / f"t{temp:+.0f}_c{code:02d}_top", code,
-                                                   osc_level.VMID, temp=temp,
-                                                   tail_code=tail.TOP)["f"]
+                seen[code] = osc_level.measure_run(
+                    env, work / f"t{temp:+.0f}_c{code:02d}_k{coarse:02d}", code, osc_level.VMID,
+                    temp=temp, tail_code=coarse)["f"]
             return seen[code]
 
         lo, hi = 0, 63
@@ -75,23 +81,19 @@ def tail_table() -> int:
                 lo = mid
             else:
                 hi = mid
-        band = min((lo, hi), key=lambda c: abs(f(c) - F_TARGET))
-        return {"band": band, "f_top": f(band)}
+        return min((lo, hi), key=lambda c: abs(f(c) - F_TARGET))
 
-    picks = dict(zip(temps, spice.run_many([lambda t=t: one(t) for t in temps])))
-    jobs = [lambda t=t, b=b: osc_level.trim_run(env, work / f"trim_t{t:+.0f}_c{b:02d}", b, full,
-                                                 temp=t)
-            for t in temps for b in (picks[t]["band"], 0)]
-    trims = spice.run_many(jobs)
-    k = 0
-    for t in temps:
-        for b in (picks[t]["band"], 0):
-            segs = trims[k]
-            k += 1
-            kept = tail.kept([s["high"] for s in segs])
-            at = next(s for s in segs if s["code"] == kept)
+    def one(temp: float) -> dict:
+        coarse, segs0 = trim(temp, 0)
+        band = search(temp, coarse)
+        kept, segs = trim(temp, band)
+        return {"coarse": coarse, "band": band, "tail": kept, "segs0": segs0, "segs": segs}
+
+    for t, r in zip(temps, spice.run_many([lambda t=t: one(t) for t in temps])):
+        for b, k, segs in ((0, r["coarse"], r["segs0"]), (r["band"], r["tail"], r["segs"])):
+            at = next(s for s in segs if s["code"] == k)
             tag = f"t{t:+.0f}_c{b:02d}"
-            print(spice.figure(f"{tag}_tail_code", kept))
+            print(spice.figure(f"{tag}_tail_code", k))
             print(spice.figure(f"{tag}_swing_v", at["swing"]))
             print(spice.figure(f"{tag}_vbc_max_v", at["vbc"]))
             print(spice.figure(f"{tag}_f_ghz", at["f"] / 1e9))
@@ -100,9 +102,8 @@ def tail_table() -> int:
             for s in segs:
                 print(f"# {tag} code {s['code']:2d}: swing {s['swing']:.3f} V, vbc "
                       f"{s['vbc']:.3f} V, amp_hi {int(s['high'])}, f {s['f'] / 1e9:.4f} GHz")
-            if b == picks[t]["band"]:
-                print(f"# tail.CODE[{env['corner']!r}][{t}] = "
-                      f"{{'band': {b}, 'tail': {kept}}}")
+        print(f"# tail.CODE[{env['corner']!r}][{t}] = "
+              f"{{'coarse': {r['coarse']}, 'band': {r['band']}, 'tail': {r['tail']}}}")
     spice.print_cost(t0, cpu0)
     return 0
 

@@ -435,7 +435,7 @@ def test_fit_amplitude_known_answer():
     assert got["amp_sat_v"] == pytest.approx(0.80)
     assert got["amp_max_v"] == pytest.approx(0.55 * 57 / 30)
     assert got["amp_trip_v"] == pytest.approx(0.51)
-    assert got["osc_df_tail_hz"] == pytest.approx(-10e6 / 9)   # f falls as the tail rises
+    assert got["osc_df_tail_hz"] == pytest.approx(-1e6)   # f falls as the tail rises
     assert got["osc_tail_fit"] == 6
 
 

@@ -297,12 +297,12 @@ def test_drift_brackets_16ghz_known_answer(monkeypatch, tmp_path, offset):
     calls = []
 
     def fake(env, folder, code, vtune, chain=False, t_stop=None, temp=None, tail_code=None):
-        assert tail_code == 15            # the search runs at the tail's top code
+        assert tail_code == 4             # the search runs at the coarse trim's tail code
         calls.append(code)
         return {"f": 18.2e9 + offset - 50e6 * code, "div_ok": None}
 
     monkeypatch.setattr(osc_level, "measure_run", fake)
-    found = drift.bracket({}, tmp_path, -40.0)
+    found = drift.bracket({}, tmp_path, -40.0, 4)
     above = max(c for c in range(64) if 18.2e9 + offset - 50e6 * c > 16e9)
     assert sorted(found) == [above, above + 1]            # just above and just below 16 GHz
     assert found[above] > 16e9 >= found[above + 1]

@@ -33,8 +33,8 @@ def test_short_or_empty_readings_fail():
 
 
 def test_missing_entry_fails(monkeypatch):
-    monkeypatch.setattr(tail, "CODE", {"tt": {27.0: {"band": 24, "tail": 6}}})
-    assert tail.entry({"corner": "tt", "temp": 27.0}) == {"band": 24, "tail": 6}
+    monkeypatch.setattr(tail, "CODE", {"tt": {27.0: {"coarse": 3, "band": 24, "tail": 6}}})
+    assert tail.entry({"corner": "tt", "temp": 27.0}) == {"coarse": 3, "band": 24, "tail": 6}
     assert tail.code_at({"corner": "tt", "temp": 105.0}, 27) == 6
     with pytest.raises(MeasureError):
         tail.entry({"corner": "tt", "temp": 105.0})

@@ -874,8 +874,8 @@ def fit_amplitude(segments: list[dict], kept: int) -> dict:
     """The model's amplitude and tail keys from a trim run that shows the rule (osc_level's
     rule_steps and trim_run at the tail table's band): the swing at the top code is the
     pair's saturated swing, the swing at the kept code scales as the tail's units and as f^2
-    (the coil's series loss) to amp_max_v at 16 GHz, and the trip lies between the kept code's
-    swing and the one below's."""
+    (the coil's series loss) to amp_max_v at 16 GHz, the trip lies between the kept code's
+    swing and the one below's, and the frequency's pull a tail step is read there too."""
     by_code = {s["code"]: s for s in segments}
     if tail.TOP not in by_code or kept not in by_code:
         raise MeasureError(f"the trim run has no segment at code {tail.TOP} or {kept}")
@@ -887,7 +887,15 @@ def fit_amplitude(segments: list[dict], kept: int) -> dict:
         trip = 1.05 * top["swing"]     # above the top code's swing, which never set amp_hi
     else:
         trip = 0.95 * at["swing"]      # below code 0's swing, which kept amp_hi high
-    df = (top["f"] - at["f"]) / (tail.TOP - kept) if kept < tail.TOP else 0.0
+    # the pull a tail step from the swing's effect on the pair's capacitance, read between the
+    # kept code and the one below, where the pair is out of saturation; at the top code the
+    # pair saturates and the oscillator runs several band steps lower
+    if below is not None:
+        df = at["f"] - below["f"]
+    elif kept < tail.TOP:
+        df = (top["f"] - at["f"]) / (tail.TOP - kept)
+    else:
+        df = 0.0
     return {"amp_sat_v": top["swing"],
             "amp_max_v": at["swing"] * tail_units(tail.TOP) / tail_units(kept)
                          * (F_TARGET / at["f"]) ** 2,
