@@ -280,6 +280,42 @@ drift at slow from −99 to −154 MHz (code 30). Both come from the vco_core be
 vtune = 0.60 V at −40 and 105 °C (schematic, frequency over 2.5 to 4.2 ns, or over 18 to 19 ns
 where the core settles slowly).
 
+## Peak detector (peakdet)
+
+peakdet tells the logic whether the tank's differential swing is above about 0.5 V peak
+(amp_hi, a 1.2 V logic level). The logic trims the tail's code down until amp_hi falls and
+keeps one code above, so that the pair stays out of saturation (DR-34, DR-36).
+
+- Two npn13G2 followers on tp and tn charge a 0.1 pF hold node (pk) to the higher side's peak
+  less one VBE. A 5 uA copy of a PTAT core bleeds pk through Rh (32 kohm rppd and 17 kohm
+  rhigh), so the comparator's input ps sits I Rh, about 0.26 V, below pk.
+- A replica follower with its base on vcc runs at 8 times the followers' current density, so
+  pk less the replica follows the swing a side to within a few mV over temperature.
+- The trip is about delta-VBE Rh / Rc (Rc 4.2 kohm rsil and 1.0 kohm rppd), about 10.7 mV a
+  kohm of Rh; both Rh pieces scale together to keep the corners and temperatures balanced.
+- The comparator has three stages of modest gain and two inverters, the last the size of
+  sg13g2_inv_1. A 5 uA leg into the replica while amp_hi is high gives kT/q ln 1.25 of
+  hysteresis (2 to 4 %).
+- en low holds amp_hi low and the core off; a bleed of 3 to 9 uA keeps ps, xn1's gate, below
+  1.32 V with the tank running.
+
+The bench (benches/peakdet.sp) drives tp and tn with a 16 GHz sine through 150 ohm a side and
+finds each trip by six halvings of fixed-swing runs (1.9 mV). `signoff sim signoff/herzlock.toml
+peakdet --corner C`, schematic:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| falling trip, V (differential peak) | 0.509 | 0.498 | 0.492 |
+| rising trip, V | 0.522 | 0.517 | 0.502 |
+| hysteresis, % | 2.6 | 3.8 | 1.9 |
+| supply, uA (amp_hi high) | 92 | 86 | 101 |
+| settling after a 10 % swing step, falling / rising, ns | 4.0 / 3.2 | 4.9 / 3.9 | 3.2 / 2.7 |
+| load on each tank side, fF (2 fF of wire included) | 6.5 | 7.0 | 5.9 |
+
+At the temperature ends (same bench, `--at temp=-40,105`) the falling trip is 0.503 / 0.502 V
+at tt, 0.507 / 0.498 V at slow and 0.492 / 0.505 V at fast (-40 / 105 C); at 14.5 and 19 GHz
+(tt) it is 0.509 and 0.511 V. Mismatch has not been run.
+
 ## Capacitor bank (capbank)
 The bank is a 6-bit binary switched-capacitor bank across the oscillator's tank.
 

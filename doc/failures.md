@@ -178,3 +178,9 @@ At fast the tank drifts the other way: code 42 at vmid runs at 16.081 GHz at -40
 
 ## amplitude calibration (DR-34, DR-36, DR-37)
 - the tail DAC's first plan, 18 fixed emitter units with segments of 2, 4, 8 and 16 (48 units at code 15), gave a start-up loop gain of 2.99 at slow, 105 C, code 63 (vco_core bench, capbank extracted; 3.03 in a scratch rerun with the follower scaled to 48 units) | the top code carried only 4.8 mA, and the fixed part kept the least swing high | 12 fixed units with segments of 3, 6, 12 and 24 (57 units at code 15): 3.35 at slow (`signoff sim` of the vco_core bench at slow), and 0.45 V of differential swing at tail code 0 at the 16 GHz code at fast, -40 C, under the trim's trip.
+- the peak detector's first bench, a slow amplitude ramp, read 7 to 9 % of hysteresis against 2.5 % static | the detector and comparator lag 3 to 5 ns, which a ramp reads as trip offset | each trip is found by halving with fixed-swing runs of 16 to 20 ns.
+- peakdet drew about 90 uA from vdd at rest, and 27 uA with en low | the second stage's PMOS ran fully on while o1 sat low, and o1 floated low with en low | a series PMOS limiter on the mirror's gate line (xpsl), and xpo1 holding o1 at vdd with en low.
+- peakdet's comparator had about 6 mV of systematic offset | its 4:1 ratios were built from devices of unequal finger width | every ratio from 1 um fingers.
+- peakdet's operating point with en low did not converge, and amp_hi came valid only after 28 ns from en at tt and slow | the core's emitter feet were left open when off; the start-up pull-up was too weak against 0.5 pF on pg | the core's base line is pulled to vss instead; a 2 um pull-up and 0.2 pF on pg (amp_hi valid 6 to 14 ns after en).
+- with en low and the tank swinging, peakdet's hold node rose to about vcc plus the swing less one VBE, above the 1.32 V that xn1's gate may see | nothing bled it | a bleed of 3 to 9 uA with en low (xpdl): ps at most 1.28 V at fast, 105 C.
+- a band search with the tail at its top code would pick a band about seven codes low (tail_table runs at tt: code 30 nearest 16 GHz at 27 C with the tail at 15, where the pair swings 1.38 V with 0.85 V of collector-base forward bias) | the saturated pair's capacitance lowers the frequency by about 350 MHz; after the trim the confirming window would miss and the search would run twice, past search_lock_time's 80 us | a coarse trim at band 0 before the search (DR-36's fix), the search at its code, and the fine trim from the top code at the searched band; TAIL_SETTLE 8 cycles (64 ns) pays for the second trim.
