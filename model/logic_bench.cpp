@@ -21,7 +21,7 @@ constexpr int kIdleCycles = 32;        // herzlock_ctrl's IDLE
 constexpr int kOutcomeCycles = kIdleCycles + 6;  // last count to cal_done (after the bank's settle) or cal_fail
 constexpr int kBiasCycles = 3;         // reset release to bias_en, two synchroniser flops and seq
 constexpr int kLatchCycles = kBiasCycles + kSettleCycles;  // reset release to the overrides' latch
-constexpr int kTailSettle = 32;        // herzlock_ctrl's TAIL_SETTLE
+constexpr int kTailSettle = 8;         // herzlock_ctrl's TAIL_SETTLE
 constexpr int kTailTop = 15;
 constexpr double kLockPpm = 20.0;
 constexpr int kLockTailCycles = 60;
@@ -144,10 +144,14 @@ int kept_tail(const std::function<bool(int)>& amp_hi) {
     return code == kTailTop ? kTailTop : code + 1;
 }
 
-bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck) {
+bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck, double scale) {
     if (stuck >= 0) return stuck != 0;
     const Oscillator osc(p);
-    return osc.amp_hi(tail, osc.frequency(band, p.vmid, tail));
+    return osc.amp_hi(tail, scale * osc.frequency(band, p.vmid, tail));
+}
+
+int coarse_tail(const ModelParams& p, int stuck, double scale) {
+    return kept_tail([&](int x) { return amp_hi_at(p, 0, x, stuck, scale); });
 }
 
 double trip_margin(const ModelParams& p, int band) {
@@ -175,7 +179,9 @@ void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned 
 }
 
 // ---- TABLE
-double hold_frequency(const ModelParams& p, int code, int tail) { return Oscillator(p).frequency(code, p.vmid, tail); }
+double hold_frequency(const ModelParams& p, int code, int tail) {
+    return Oscillator(p).frequency(code, p.vmid, tail < 0 ? coarse_tail(p) : tail);
+}
 
 double target_frequency(const ModelParams& p) { return p.f_ref * p.n_div; }
 
@@ -256,8 +262,9 @@ void BenchRun::clear_after_reset() {
     tail_fixed_ = false;
     tail_seen_ = kTailTop;
     tail_step_cycle_ = -1;
-    trim_due_ = check_due_ = false;
-    check_band_ = kept_ = tail_frozen_ = -1;
+    trim_due_ = check_due_ = coarse_due_ = back_to_top_ = false;
+    check_band_ = kept_ = tail_frozen_ = trim_band_ = coarse_ = coarse_seen_ = -1;
+    search_tail_ = kTailTop;
     band_fixed_ = rerun_ = false;
     check_windows_ = 0;
     check_outcome_at_ = -1;
@@ -398,6 +405,14 @@ void BenchRun::watch() {
     // ---- SEARCH START
     if (probe.search_start) {
         if (!case_.expect.search) fail("the band search started with the override set");
+        if (coarse_due_) {
+            coarse_due_ = trim_due_ = false;
+            coarse_seen_ = search_tail_ = c.tail;
+            if (c.tail != coarse_)
+                fail(format("search started at tail %d, the coarse trim's rule keeps %d", c.tail, coarse_));
+        } else if (searches_ == 0 && !tail_fixed_) {
+            fail("the search started with no coarse trim");
+        }
         if (search_.active()) fail("the band search started again while running");
         search_.begin(shadow_.p, shadow_.threshold);
         ++searches_;
@@ -496,7 +511,7 @@ void BenchRun::window_done(const LogicProbe& probe) {
             check_due_ = true;
             check_band_ = search_.best_code();
         } else {
-            expect_trim(search_.best_code());
+            expect_trim(search_.best_code(), true);
         }
     }
 }
@@ -515,18 +530,32 @@ void BenchRun::check_done(unsigned m) {
     check_outcome_at_ = cycle_ + kOutcomeCycles;
 }
 
-void BenchRun::expect_trim(int band) {
+// The coarse trim at band 0, from the overrides' latch to the search's start.
+void BenchRun::expect_coarse() {
+    trim_due_ = coarse_due_ = true;
+    trim_band_ = 0;
+    coarse_ = coarse_tail(case_.params, case_.amp_stuck, sim_.frequency_scale());
+    tail_step_cycle_ = cycle_;
+}
+
+// The fine trim at `band` and the check after it. After the search the tail goes back to 15
+// first, a change that cannot be seen when the search ran at 15.
+void BenchRun::expect_trim(int band, bool after_search) {
     const ModelParams& p = case_.params;
     const int stuck = case_.amp_stuck;
     trim_due_ = check_due_ = true;
-    check_band_ = band;
-    kept_ = kept_tail([&](int x) { return amp_hi_at(p, band, x, stuck); });
-    tail_step_cycle_ = -1;
+    trim_band_ = check_band_ = band;
+    const double scale = sim_.frequency_scale();
+    kept_ = kept_tail([&](int x) { return amp_hi_at(p, band, x, stuck, scale); });
+    back_to_top_ = after_search && search_tail_ != kTailTop;
+    tail_step_cycle_ = after_search ? -1 : cycle_;
 }
 
 // The tail as the rule drives it: the override's code or 15 until the overrides' latch, then
-// frozen with the override, else 15 until the trim, one code down every TAIL_SETTLE cycles while
-// amp_hi is high and at most one back up, and frozen from the check's start.
+// frozen with the override. Else each trim steps one code down every TAIL_SETTLE cycles while
+// amp_hi is high at its band and at most one back up: the coarse trim at band 0 from the latch
+// (none with the band overridden), the search at its code, the fine trim from 15 again at the
+// searched or overriding code, and the tail frozen from the check's start.
 void BenchRun::watch_tail(const Controls& c, const LogicProbe& probe) {
     const ModelParams& p = case_.params;
     const long since = cycle_ - release_cycle_;
@@ -539,27 +568,41 @@ void BenchRun::watch_tail(const Controls& c, const LogicProbe& probe) {
         tail_fixed_ = shadow_before_.tail & 0x100;
         band_fixed_ = shadow_before_.band & 0x100;
         if (tail_fixed_) tail_frozen_ = c.tail;
-        if (band_fixed_ == probe.search_start)
-            fail(format("search start %d at the overrides' latch with the band override %d", probe.search_start, band_fixed_));
-        if (band_fixed_ && !tail_fixed_) expect_trim(static_cast<int>(shadow_before_.band & 0x3f));
+        const bool search_now = !band_fixed_ && tail_fixed_;
+        if (probe.search_start != search_now)
+            fail(format("search start %d at the overrides' latch with the band override %d and the tail override %d",
+                        probe.search_start, band_fixed_, tail_fixed_));
+        if (!tail_fixed_) {
+            if (band_fixed_) expect_trim(static_cast<int>(shadow_before_.band & 0x3f), false);
+            else expect_coarse();
+        }
     }
 
     if (tail_frozen_ >= 0) {
         if (c.tail != tail_frozen_) fail(format("tail moved from %d to %d after it was frozen", tail_frozen_, c.tail));
     } else if (trim_due_) {
         if (c.tail != tail_seen_) {
-            const bool down = c.tail == tail_seen_ - 1, up = c.tail == tail_seen_ + 1;
-            const bool high = amp_hi_at(p, check_band_, tail_seen_, case_.amp_stuck);
-            if (!down && !up) fail(format("tail stepped from %d to %d in the trim", tail_seen_, c.tail));
-            if (down && !high) fail(format("tail stepped down from %d where amp_hi is low", tail_seen_));
-            if (up && high) fail(format("tail stepped back up from %d where amp_hi is high", tail_seen_));
-            if (tail_step_cycle_ >= 0 && cycle_ - tail_step_cycle_ != kTailSettle)
-                fail(format("tail stepped %ld cycles after its last step, not TAIL_SETTLE (%d)", cycle_ - tail_step_cycle_,
-                            kTailSettle));
+            if (back_to_top_) {
+                if (c.tail != kTailTop) fail(format("the fine trim began at tail %d, not 15", c.tail));
+                back_to_top_ = false;
+            } else {
+                const bool down = c.tail == tail_seen_ - 1, up = c.tail == tail_seen_ + 1;
+                const bool high = amp_hi_at(p, trim_band_, tail_seen_, case_.amp_stuck, sim_.frequency_scale());
+                const char* which = coarse_due_ ? "coarse" : "fine";
+                if (!down && !up) fail(format("tail stepped from %d to %d in the %s trim", tail_seen_, c.tail, which));
+                if (down && !high) fail(format("tail stepped down from %d where amp_hi is low", tail_seen_));
+                if (up && high) fail(format("tail stepped back up from %d where amp_hi is high", tail_seen_));
+                if (tail_step_cycle_ >= 0 && cycle_ - tail_step_cycle_ != kTailSettle)
+                    fail(format("tail stepped %ld cycles after its last step, not TAIL_SETTLE (%d)",
+                                cycle_ - tail_step_cycle_, kTailSettle));
+            }
+            if (c.band != trim_band_)
+                fail(format("tail stepped on band %d in the %s trim at band %d", c.band, coarse_due_ ? "coarse" : "fine",
+                            trim_band_));
             tail_step_cycle_ = cycle_;
         }
-    } else if (since > kLatchCycles && c.tail != kTailTop) {
-        fail(format("tail %d outside the trim", c.tail));
+    } else if (since > kLatchCycles && c.tail != search_tail_) {
+        fail(format("tail %d outside the trims, the search's is %d", c.tail, search_tail_));
     }
     tail_seen_ = c.tail;
 }
@@ -575,7 +618,7 @@ CaseResult BenchRun::execute() {
     const double period = clock_period(p);
     const double limit = case_.limit_s > 0 ? case_.limit_s
                        : first_release_s_ + 20e-6 +
-                             (kSettleCycles + 4 * 7 * (2.0 * kWindow + kIdleCycles + 16) + 17 * kTailSettle +
+                             (kSettleCycles + 4 * 7 * (2.0 * kWindow + kIdleCycles + 16) + 2 * 17 * kTailSettle +
                               2 * (2.0 * kWindow + kIdleCycles + 16) + case_.watch_windows * (kWindow + 16.0)) *
                                  period;
     sim_.set_reference(0.5 / p.f_ref);
@@ -630,6 +673,11 @@ void BenchRun::judge_end(CaseResult& r) {
     if (rerun_ != x.rerun) fail(format("search run again %d, expected %d", rerun_, x.rerun));
     if (x.tail >= 0 && c.tail != x.tail) fail(format("ended on tail %d, expected %d", c.tail, x.tail));
     if (kept_ >= 0 && c.tail != kept_) fail(format("ended on tail %d, the trim's rule keeps %d", c.tail, kept_));
+    if (kept_ < 0 && coarse_ >= 0 && c.tail != coarse_)
+        fail(format("ended on tail %d after the search, the coarse trim's rule keeps %d", c.tail, coarse_));
+    if (x.coarse >= 0 && coarse_seen_ != x.coarse)
+        fail(format("the coarse trim kept %d, expected %d", coarse_seen_, x.coarse));
+    if (x.search && !tail_fixed_ && coarse_seen_ < 0) fail("no coarse trim before the search");
     if (x.ending == Ending::fail) {
         if (!f.cal_fail) fail("expected cal_fail");
         if (!c.hold) fail("hold low at the end after cal_fail");
@@ -672,6 +720,7 @@ void BenchRun::judge_end(CaseResult& r) {
     if (searches_ > 0) s += format(", best error %ld of P %u, %d search windows", search_.best_error(), search_.p(), search_windows_);
     if (timeouts_ > 0) s += format(" (%d timed out, longest %ld cycles)", timeouts_, max_timeout_cycles_);
     if (restarts_seen_ > 0) s += ", restarted";
+    if (coarse_seen_ >= 0) s += format(", coarse tail %d", coarse_seen_);
     s += format(", tail %d", c.tail);
     if (check_windows_ > 0) s += format(", check M %u", last_check_m_);
     if (rerun_) s += ", searched again";
@@ -946,13 +995,15 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(mid_window);
 
+    // P 512 puts the tie's code at exactly P + 1 in the check after the search, which takes the
+    // written values; at P 768 it counts P + 1.5, and the window's phase would decide the check.
     BenchCase mid_search = tie_case("writes_mid_search", tt);
     mid_search.on_clock = [once = std::make_shared<Once>()](BenchRun& run) {
         if (!once->done && run.search_windows() == 4 && !run.window_open()) {
             once->done = true;
-            run.write(kP, 768);
+            run.write(kP, 512);
             run.write(kThreshold, 1);
-            run.note("P 768 and threshold 1 written between search windows 4 and 5");
+            run.note("P 512 and threshold 1 written between search windows 4 and 5");
         }
     };
     cases.push_back(mid_search);
@@ -974,34 +1025,57 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(watch);
 
-    // ---- TAIL TRIM AND CHECK (DR-34, DR-36, DR-37)
-    // the kept code from the swing at the searched band, inside the DAC's range
+    // ---- TAIL TRIMS AND CHECK (DR-34, DR-36, DR-37)
+    // the coarse code from the swing at band 0 and the kept code from the swing at the searched
+    // band, both inside the DAC's range
     BenchCase trim;
     trim.name = "trim";
     trim.params = tt;
     trim.expect.codes = near;
+    const int coarse = coarse_tail(tt);
     const int trimmed = kept_tail([&](int x) { return amp_hi_at(tt, nearest, x); });
+    trim.expect.coarse = coarse;
     trim.expect.tail = trimmed;
-    if (trimmed <= 0 || trimmed >= 15) trim.setup_error = format("the swing keeps tail code %d, at an end", trimmed);
-    if (trip_margin(tt, nearest) < 0.01) trim.setup_error = "a tail code's swing lies within 1 % of the trip";
+    if (trimmed <= 0 || trimmed >= 15 || coarse <= 0 || coarse >= 15)
+        trim.setup_error = format("the swing keeps tail codes %d and %d, at an end", coarse, trimmed);
+    if (trip_margin(tt, nearest) < 0.01 || trip_margin(tt, 0) < 0.01)
+        trim.setup_error = "a tail code's swing lies within 1 % of the trip";
     cases.push_back(trim);
 
-    // a trip over the swing at code 15: amp_hi low at once, which keeps 15 and is no dead oscillator
+    // The searched code at the bank's bottom, where the swing is smaller than at band 0 by
+    // (f63 / f0)^2, about 0.61: the fine trim keeps a code well above the coarse one.
+    BenchCase apart;
+    apart.name = "coarse_apart_from_fine";
+    apart.params = with_target(tt, hold_frequency(tt, 63));
+    const int apart_fine = kept_tail([&](int x) { return amp_hi_at(tt, 63, x); });
+    apart.expect.code = 63;
+    apart.expect.coarse = coarse;
+    apart.expect.tail = apart_fine;
+    if (apart_fine - coarse < 3)
+        apart.setup_error = format("the fine code %d lies within 2 of the coarse code %d", apart_fine, coarse);
+    if (trip_margin(tt, 63) < 0.01 || trip_margin(tt, 0) < 0.01)
+        apart.setup_error = "a tail code's swing lies within 1 % of the trip";
+    cases.push_back(apart);
+
+    // a trip over the swing at code 15 of the searched band: amp_hi low at once there, which
+    // keeps 15 and is no dead oscillator; band 0's saturated swing still trips
     BenchCase top;
     top.name = "trim_keeps_15";
     top.params = tt;
     top.params.amp_trip_v = 0.5 * (tt.amp_max_v + tt.amp_sat_v);
     top.expect.codes = near;
+    top.expect.coarse = coarse_tail(top.params);
     top.expect.tail = 15;
     if (amp_hi_at(top.params, nearest, 15)) top.setup_error = "amp_hi high at tail code 15";
     cases.push_back(top);
 
-    // a trip under the swing at code 0: stepped down to 0 and kept there
+    // a trip under the swing at code 0: both trims step down to 0 and keep it
     BenchCase bottom;
     bottom.name = "trim_keeps_0";
     bottom.params = tt;
     bottom.params.amp_trip_v = 0.8 * tt.amp_max_v * tt.tail_units_fixed / (tt.tail_units_fixed + 15 * tt.tail_units_lsb);
     bottom.expect.codes = near;
+    bottom.expect.coarse = 0;
     bottom.expect.tail = 0;
     if (!amp_hi_at(bottom.params, nearest, 0)) bottom.setup_error = "amp_hi low at tail code 0";
     cases.push_back(bottom);
@@ -1037,7 +1111,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(miss_twice);
 
-    // tail code 9 written before the latch: the tail follows it, no trim and no check
+    // tail code 9 written before the latch: the tail follows it, no trims and no check
     BenchCase tail_override;
     tail_override.name = "tail_override";
     tail_override.params = tt;
@@ -1049,7 +1123,7 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     };
     cases.push_back(tail_override);
 
-    // the band fixed, the tail trimmed and checked at it
+    // the band fixed, no coarse trim, the tail trimmed from 15 and checked at the band
     BenchCase band_trim;
     band_trim.name = "band_override_trim";
     band_trim.params = tt;
@@ -1073,8 +1147,9 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     if (std::abs(ideal_error(tt, far, kWindow)) < 8) band_miss.setup_error = format("code %d lies within 8 counts", far);
     cases.push_back(band_miss);
 
-    // A dead oscillator is judged by the count alone: with amp_hi stuck either way every window
-    // times out (M = 0) and the search ends in cal_fail, with no trim.
+    // A dead oscillator is judged by the count alone: with amp_hi stuck either way the coarse
+    // trim keeps 15 (low) or 0 (high), every window times out (M = 0) and the search ends in
+    // cal_fail, with no fine trim.
     for (int stuck : {0, 1}) {
         BenchCase d;
         d.name = stuck ? "dead_amp_hi_high" : "dead_amp_hi_low";
@@ -1082,9 +1157,20 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
         d.amp_stuck = stuck;
         d.loop.cnt_dead_from_code = 0;
         d.expect = {Ending::fail, true, 0, {}, static_cast<long>(kWindow), false, false, true, false};
-        d.expect.tail = 15;
+        d.expect.coarse = d.expect.tail = stuck ? 0 : 15;
         cases.push_back(d);
     }
+
+    // the same with the swing itself gone, amp_hi low from the model at every code
+    BenchCase silent;
+    silent.name = "dead_no_swing";
+    silent.params = tt;
+    silent.params.amp_max_v = 1e-3 * tt.amp_trip_v;
+    silent.loop.cnt_dead_from_code = 0;
+    silent.expect = {Ending::fail, true, 0, {}, static_cast<long>(kWindow), false, false, true, false};
+    silent.expect.coarse = silent.expect.tail = 15;
+    if (amp_hi_at(silent.params, 0, 15)) silent.setup_error = "amp_hi high at band 0 and tail code 15";
+    cases.push_back(silent);
     return cases;
 }
 

@@ -71,12 +71,16 @@ private:
 // ---- REFERENCE OF THE TAIL TRIM
 // From code 15, one code down each settle while amp_hi is high at the code standing; the code
 // kept is the last one at which amp_hi was high, 15 when it was low there already and 0 when it
-// stays high down to 0.
+// stays high down to 0. The rule runs twice: the coarse trim at band 0 before the search, which
+// runs at its code, and the fine trim at the searched code after it, from 15 again.
 int kept_tail(const std::function<bool(int)>& amp_hi);
 
-// amp_hi at a tail code with the band held at vmid, from the swing of oscillator.hpp's (4), or
-// stuck at `stuck` (0 or 1) when that is not -1.
-bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck = -1);
+// amp_hi at a tail code with the band held at vmid, from the swing of oscillator.hpp's (4) with
+// f times `scale`, or stuck at `stuck` (0 or 1) when that is not -1.
+bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck = -1, double scale = 1.0);
+
+// The code the coarse trim keeps at band 0, from the swing or a stuck amp_hi.
+int coarse_tail(const ModelParams& p, int stuck = -1, double scale = 1.0);
 
 // The swing nearest the trip over the 16 tail codes at a band, as a share of the trip.
 double trip_margin(const ModelParams& p, int band);
@@ -97,6 +101,7 @@ struct Expectation {
     int checks = -1;             // check windows (-1: one with cal_done, none with cal_fail)
     bool rerun = false;          // the search runs again after a missed check
     int tail = -1;               // tail code at the end, beside the monitor's own (-1: any)
+    int coarse = -1;             // tail code of the coarse trim, beside the monitor's own (-1: any)
 };
 
 class BenchRun;
@@ -134,8 +139,8 @@ struct Corner {
 std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners);
 
 // ---- TABLE
-// the oscillator in hold with vtune at vmid, as the search sees it (tail code 15)
-double hold_frequency(const ModelParams& p, int code, int tail = 15);
+// the oscillator in hold with vtune at vmid, as the search sees it (tail -1: the coarse trim's code)
+double hold_frequency(const ModelParams& p, int code, int tail = -1);
 double target_frequency(const ModelParams& p);
 double ideal_error(const ModelParams& p, int code, unsigned window);  // counts, signed
 int least_error_code(const ModelParams& p);
@@ -192,7 +197,8 @@ private:
     void window_done(const LogicProbe& probe);
     void check_done(unsigned m);
     void watch_tail(const Controls& c, const LogicProbe& probe);
-    void expect_trim(int band);
+    void expect_coarse();
+    void expect_trim(int band, bool after_search);
     void check_reset_values(const char* when);
     void clear_after_reset();
     bool finished();
@@ -224,11 +230,16 @@ private:
     int timeouts_ = 0;
     double t_search_start_ = -1;
 
-    // tail trim and check
+    // tail trims and check
     bool tail_fixed_ = false;          // the tail override as the sequencer took it
     int tail_seen_ = 15;
     long tail_step_cycle_ = -1;        // edge of the tail's last step in the trim
-    bool trim_due_ = false;            // the trim runs now, the check next
+    bool trim_due_ = false;            // a trim runs now
+    int trim_band_ = -1;               // the band it runs at
+    bool coarse_due_ = false;          // the coarse trim runs now, the search next
+    int coarse_ = -1, coarse_seen_ = -1;  // its code by the rule, and the search's tail at its start
+    int search_tail_ = 15;             // the tail the search runs at
+    bool back_to_top_ = false;         // the fine trim's first tail change is back to 15
     bool check_due_ = false;           // a check window is the next thing the logic runs
     int check_band_ = -1, kept_ = -1;  // what it must measure and at which tail code
     int tail_frozen_ = -1;             // the tail from the check's start, or the override's

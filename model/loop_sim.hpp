@@ -84,6 +84,7 @@ public:
 
     // ---- DISTURBANCES (any time)
     void set_frequency_scale(double scale);                // f(code, vtune) times scale from now on
+    double frequency_scale() const { return f_scale_; }
     void set_cnt_dead_codes(std::uint64_t codes) { options_.cnt_dead_codes = codes; }
 
     // ---- STATE

@@ -200,8 +200,9 @@ void validate(const ModelParams& p) {
     check(p.amp_max_v > 0 && p.amp_sat_v > 0, "amp_max_v and amp_sat_v must be > 0 V");
     check(p.amp_trip_v > 0 && p.amp_trip_v < p.amp_sat_v, "amp_trip_v must lie in (0, amp_sat_v)");
     check(p.tail_units_fixed >= 0 && p.tail_units_lsb > 0, "tail_units_fixed must be >= 0 and tail_units_lsb > 0");
-    // five time constants within the sequencer's 32 cycles of tail settle
-    check(p.tail_tau_s >= 0 && p.tail_tau_s <= 50e-9, "tail_tau_s must lie in [0, 50 ns]");
+    // five time constants within the sequencer's 8 cycles of tail settle, less amp_hi's two
+    // synchroniser cycles
+    check(p.tail_tau_s >= 0 && p.tail_tau_s <= 9.6e-9, "tail_tau_s must lie in [0, 9.6 ns]");
     check(std::abs(p.osc_df_tail_hz) <= 50e6, "osc_df_tail_hz must lie within 50 MHz a code step");
     check(p.osc_tail_fit >= 0 && p.osc_tail_fit <= 15, "osc_tail_fit must be a tail code 0 to 15");
 }

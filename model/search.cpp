@@ -60,6 +60,7 @@ SearchResult run_search(const ModelParams& p, const SearchOptions& options) {
         // ---- JUDGEMENT
         r.status = logic.status();
         r.controls = sim.controls();
+        if (r.search_tail < 0 && logic.probe().search_start) r.search_tail = r.controls.tail;
         r.t_end = sim.time();
         if (r.status.cal_done && t_cal_done < 0) t_cal_done = sim.time();
         if (r.status.cal_fail || sim.time() >= options.until_s) break;

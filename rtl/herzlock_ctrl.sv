@@ -4,7 +4,10 @@
 module herzlock_ctrl #(
     parameter int SETTLE_CYC  = 250,   // 2 us oscillator start-up at 8 ns
     parameter int IDLE        = 32,    // oscillator settle after a code change, cycles
-    parameter int TAIL_SETTLE = 32     // tail settle after a tail step (about 5 ns), cycles
+    // 64 ns a tail step pays for the second trim. The tail settles to 2 % of a step in 4.4 ns
+    // and the peak detector follows in 3 to 5 ns, both over six times within it even after
+    // amp_hi's two synchroniser cycles.
+    parameter int TAIL_SETTLE = 8      // tail settle after a tail step, cycles
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,10 +1,10 @@
-// Start-up sequencer: bias, oscillator settle, hold, band search, tail trim and check, lock watch.
+// Start-up sequencer: bias, settle, hold, coarse trim, band search, fine trim and check, lock watch.
 `timescale 1ns / 1ps  // no delays here; for Icarus benches and co-simulation
 
 module seq #(
     parameter int SETTLE_CYC  = 250,   // oscillator start-up after bias_en, cycles
     parameter int IDLE        = 32,    // bank settle after the final code, before hold falls
-    parameter int TAIL_SETTLE = 32     // tail settle after a code step, cycles
+    parameter int TAIL_SETTLE = 8      // tail settle after a code step, cycles
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -44,6 +44,7 @@ module seq #(
   logic [5:0]    fixed_code;
   logic          tail_fixed;           // tail override in use
   logic          rerun;                // the search ran again after a missed check
+  logic          coarse;               // the trim at code 0, before the search
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -53,6 +54,7 @@ module seq #(
       fixed_code   <= '0;
       tail_fixed   <= 1'b0;
       rerun        <= 1'b0;
+      coarse       <= 1'b0;
       search_start <= 1'b0;
       check_start  <= 1'b0;
       check_code   <= '0;
@@ -93,9 +95,12 @@ module seq #(
               check_code <= band_code;
               if (tail_override) state <= Q_RELEASE;
               else               state <= Q_TRIM;
-            end else begin
+            end else if (tail_override) begin
               search_start <= 1'b1;
               state        <= Q_SEARCH;
+            end else begin
+              coarse <= 1'b1;
+              state  <= Q_TRIM;
             end
           end else begin
             cnt <= cnt + 1'b1;
@@ -104,6 +109,7 @@ module seq #(
 
         // On cal_fail hold stays high: vtune stays at vmid rather than run to a rail. The
         // search's done is a level from its last run, so it counts only after this run's start.
+        // The fine trim starts again from 15.
         Q_SEARCH: begin
           if (search_done && !search_start) begin
             cnt        <= '0;
@@ -112,7 +118,10 @@ module seq #(
             else if (rerun)  begin
               check_start <= 1'b1;
               state       <= Q_CHECK;
-            end else         state <= Q_TRIM;
+            end else begin
+              tail  <= 4'd15;
+              state <= Q_TRIM;
+            end
           end else if (search_fail && !search_start) begin
             cal_fail <= 1'b1;
             state    <= Q_FAIL;
@@ -120,7 +129,10 @@ module seq #(
         end
 
         // Down one code a settle while the swing stays over the trip, then the last code that
-        // tripped: 15 when none did, 0 when every one did.
+        // tripped: 15 when none did, 0 when every one did. The coarse trim at code 0 takes the
+        // pair out of saturation before the search, because saturation pulls f down by several
+        // band codes. At the searched code the swing is smaller by (f / f0)^2, so the coarse
+        // code is too low there and the fine trim sets the code that is kept.
         Q_TRIM: begin
           if (cnt == CW'(TAIL_SETTLE - 1)) begin
             cnt <= '0;
@@ -128,8 +140,14 @@ module seq #(
               tail <= tail - 1'b1;
             end else begin
               if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;
-              check_start <= 1'b1;
-              state       <= Q_CHECK;
+              coarse <= 1'b0;
+              if (coarse) begin
+                search_start <= 1'b1;
+                state        <= Q_SEARCH;
+              end else begin
+                check_start <= 1'b1;
+                state       <= Q_CHECK;
+              end
             end
           end else begin
             cnt <= cnt + 1'b1;

@@ -6,8 +6,10 @@ module tb_band_search;
   localparam int  P0         = 1024;       // reset value of P
   localparam int  IDLE       = 32;
   localparam int  SETTLE_CYC = 250;
-  localparam int  TAIL_SETTLE = 32;
-  localparam int  AMP_TRIP   = 7;          // least tail code with the swing over the trip
+  localparam int  TAIL_SETTLE = 8;
+  localparam real U_FIXED    = 12.0;       // tail units always on
+  localparam real U_LSB      = 3.0;        // tail units a code step
+  localparam real U_TRIP     = 31.5;       // units at 16 GHz for the trip: from tail code 7 up
   localparam real T_CLK      = 8.0;        // ns
   localparam real CLK_PHASE  = 1.734567;   // ns, against the oscillator's start
   localparam real F_TARGET   = 16.0;       // GHz
@@ -20,11 +22,11 @@ module tb_band_search;
   localparam real T_SEARCH_MIN = 7.0 * (IDLE + P0) * T_CLK / 1000.0;          // us
   localparam real T_SEARCH_MAX = 7.0 * (IDLE + P0 + 16) * T_CLK / 1000.0;
   localparam real T_START      = SETTLE_CYC * T_CLK / 1000.0;
-  // the trim settles at 15 down to AMP_TRIP - 1 and keeps AMP_TRIP, then one check window
-  localparam real T_TRIM       = (15 - AMP_TRIP + 2) * TAIL_SETTLE * T_CLK / 1000.0;
   localparam real T_CHECK_MAX  = (IDLE + P0 + 24) * T_CLK / 1000.0;
-  // dead oscillator, two searches of seven windows each ended by the 2P time-out
-  localparam real T_DEAD_MAX   = T_START + 2.0 * 7.0 * (IDLE + 2 * P0 + 16) * T_CLK / 1000.0;
+  // dead oscillator: the coarse trim keeps 15 at once, then two searches of seven windows each
+  // ended by the 2P time-out
+  localparam real T_DEAD_MAX   = T_START + (TAIL_SETTLE + 4) * T_CLK / 1000.0 +
+                                 2.0 * 7.0 * (IDLE + 2 * P0 + 16) * T_CLK / 1000.0;
 
   localparam logic [3:0] A_BAND = 4'd0, A_ICP = 4'd1, A_P = 4'd2, A_THR = 4'd3, A_LOCK = 4'd4;
   localparam logic [3:0] A_TAIL = 4'd5;
@@ -124,8 +126,30 @@ module tb_band_search;
   end
 
   // ---- PEAK DETECTOR
-  // over the trip from tail code AMP_TRIP up while the oscillator runs, 5 ns after a change
-  always @(tail or f_gen) amp_hi <= #(5.0) (f_now > 0.0 && tail >= 4'(AMP_TRIP));
+  // The swing goes as the tail's units and f^2: over the trip at 16 GHz from tail code 7 up, at
+  // band 0 (about 18.2 GHz) from code 5 up. It follows a change 5 ns later.
+  function automatic bit over_trip(input int x, input real f);
+    return f > 0.0 && (U_FIXED + U_LSB * x) * (f / F_TARGET) * (f / F_TARGET) >= U_TRIP;
+  endfunction
+
+  always @(tail or f_gen) amp_hi <= #(5.0) over_trip(tail, f_now);
+
+  // The trim's rule at f: from 15 down while over the trip, the last code over it kept (15 when
+  // none is, 0 when all are), and the time its decisions take.
+  function automatic int kept_tail(input real f);
+    int x;
+    x = 15;
+    while (x > 0 && over_trip(x, f)) x--;
+    if (over_trip(x, f)) return x;
+    return x == 15 ? 15 : x + 1;
+  endfunction
+
+  function automatic real trim_us(input real f);
+    int kept, steps;
+    kept  = kept_tail(f);
+    steps = (kept == 15 && !over_trip(15, f)) ? 1 : (kept == 0 && over_trip(0, f)) ? 16 : 17 - kept;
+    return steps * TAIL_SETTLE * T_CLK / 1000.0;
+  endfunction
 
   // ---- TABLE READER
   // Loop variables are declared apart, because a declaration with an initialiser inside this
@@ -240,8 +264,9 @@ module tb_band_search;
   // lock model
   int          lw_p, lw_tol, lw_k, ml_run;
   bit          ml_locked, ml_lol, lock_bad_seen;
-  // check window: P and THR taken at its start, the searched code at the trim's kept tail
+  // check window: P and THR taken at its start, the searched code at the fine trim's kept tail
   int          n_check, n_check_miss, chk_p, chk_thr;
+  int          coarse_tail;                // tail at the search's first start
   // window in flight
   real         win_f;
   int          win_gen, win_p;
@@ -282,6 +307,7 @@ module tb_band_search;
     win_check     = 1'b0;
     chk_p         = P0;
     chk_thr       = 4;
+    coarse_tail   = -1;
     win_f         = 0.0;
     win_gen       = 0;
   endfunction
@@ -345,6 +371,12 @@ module tb_band_search;
       // last one (hold is already high from the bias's rise).
       if ((dut.search_start || dut.u_seq.fixed) && !hold_seen) begin
         hold_seen   = 1'b1;
+        if (dut.search_start && !sh_prev.tail_ovr) begin
+          coarse_tail = tail;
+          if (tail != 4'(kept_tail(ftab[0])))
+            model_disagrees($sformatf("search started at tail %0d, the coarse trim at band 0 keeps %0d", tail,
+                                      kept_tail(ftab[0])));
+        end
         ms_p        = sh.p;
         ms_thr      = sh.thr;
         ms_override = sh_prev.band_ovr;
@@ -382,9 +414,9 @@ module tb_band_search;
         win_search = hold && !win_check;
         if (win_check) begin
           win_p = chk_p;
-          if (band != 6'(ms_best_code) || tail != 4'(AMP_TRIP))
+          if (band != 6'(ms_best_code) || tail != 4'(kept_tail(ftab[ms_best_code])))
             model_disagrees($sformatf("check window on band %0d tail %0d, model %0d tail %0d", band, tail,
-                                      ms_best_code, AMP_TRIP));
+                                      ms_best_code, kept_tail(ftab[ms_best_code])));
         end else if (hold) begin
           n_search_starts++;
           win_p = ms_p;
@@ -621,6 +653,8 @@ module tb_band_search;
                           input int want_code, input bit want_exact, input int scenario,
                           input int lock_windows, output int code, output bit failed_flag);
     real   t_rel, t_hold, t_end, t_search, t_total, tmax, t_extra, t_check_min, t_check_max;
+    real   t_coarse, t_fine;
+    int    fine;
     int    ideal, nfail, restarts;
     bit    ok, wrote;
     string why;
@@ -688,6 +722,9 @@ module tb_band_search;
     ideal     = ideal_code();
     code      = band;
     failed_flag = cal_fail;
+    fine      = kept_tail(ftab[code]);
+    t_coarse  = trim_us(ftab[0]);
+    t_fine    = trim_us(ftab[code]);
 
     // checks that need no expectation
     if (cal_done && cal_fail) begin nfail++; why = {why, " both-flags"}; end
@@ -726,10 +763,13 @@ module tb_band_search;
         t_check_max = (IDLE + chk_p + 24) * T_CLK / 1000.0;
         if (!cal_done) begin nfail++; why = {why, " no-cal_done"}; end
         if (n_win != 7 || restarts != 0) begin nfail++; why = {why, " restart-or-windows"}; end
-        if (n_check != 1 || n_check_miss != 0 || tail != 4'(AMP_TRIP)) begin nfail++; why = {why, " trim-or-check"}; end
-        if (t_search < T_SEARCH_MIN + T_TRIM + t_check_min + t_extra ||
-            t_search > T_SEARCH_MAX + T_TRIM + t_check_max + t_extra ||
-            t_total > T_START + T_SEARCH_MAX + T_TRIM + t_check_max + t_extra + 0.1) begin
+        if (n_check != 1 || n_check_miss != 0 || tail != 4'(fine) || coarse_tail != kept_tail(ftab[0])) begin
+          nfail++;
+          why = {why, " trim-or-check"};
+        end
+        if (t_search < T_SEARCH_MIN + t_fine + t_check_min + t_extra ||
+            t_search > T_SEARCH_MAX + t_fine + t_check_max + t_extra ||
+            t_total > T_START + t_coarse + T_SEARCH_MAX + t_fine + t_check_max + t_extra + 0.1) begin
           nfail++;
           why = {why, " time"};
         end
@@ -738,7 +778,7 @@ module tb_band_search;
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
         else if (expect_out == X_OUTSIDE) unreachable_flagged++;
         if (restarts != 1 || n_win != 14) begin nfail++; why = {why, " restart-or-windows"}; end
-        if (n_check != 0 || tail != 4'd15) begin nfail++; why = {why, " trim-or-check"}; end
+        if (n_check != 0 || tail != 4'(kept_tail(ftab[0]))) begin nfail++; why = {why, " trim-or-check"}; end
       end
       X_DEAD: begin
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
@@ -748,8 +788,8 @@ module tb_band_search;
       end
       X_OVERRIDE: begin
         if (!cal_done || n_win != 0 || restarts != 0) begin nfail++; why = {why, " override"}; end
-        if (n_check != 1 || tail != 4'(AMP_TRIP)) begin nfail++; why = {why, " trim-or-check"}; end
-        if (t_total > T_START + T_TRIM + T_CHECK_MAX + (IDLE + 16) * T_CLK / 1000.0) begin
+        if (n_check != 1 || tail != 4'(fine) || coarse_tail >= 0) begin nfail++; why = {why, " trim-or-check"}; end
+        if (t_total > T_START + t_fine + T_CHECK_MAX + (IDLE + 16) * T_CLK / 1000.0) begin
           nfail++;
           why = {why, " time"};
         end
@@ -779,9 +819,9 @@ module tb_band_search;
 
     failures += nfail;
     if (!quiet)
-      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d tail = %0d checks = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
+      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d coarse tail = %0d tail = %0d checks = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
                name, cal_done ? "cal_done" : "cal_fail", code, ideal, ftab[code], n_win, restarts,
-               tail, n_check, t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
+               coarse_tail, tail, n_check, t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
   endtask
 
   // ---- MAIN

@@ -211,12 +211,15 @@ def test_writes_case_catches_live_values(tmp_path, slip):
 TRIM_SLIPS = {
     "no step back up": ("seq.sv", "if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;", ""),
     "trim blind to amp_hi": ("seq.sv", "if (amp_hi && tail != 4'd0) begin", "if (tail != 4'd0) begin"),
+    "no coarse trim": ("seq.sv", "coarse <= 1'b1;\n              state  <= Q_TRIM;",
+                       "search_start <= 1'b1;\n              state  <= Q_SEARCH;"),
+    "fine trim from the coarse code": ("seq.sv", "tail  <= 4'd15;\n", ""),
 }
 
 
 @pytest.mark.parametrize("slip", sorted(TRIM_SLIPS))
 def test_search_bench_catches_trim_slip(tmp_path, slip):
-    """The tail code the trim keeps (DR-34, DR-36)."""
+    """The tail codes the coarse and fine trims keep (DR-34, DR-36)."""
     vvp = compile_bench("tb_band_search", tmp_path / "tb.vvp",
                         planted(tmp_path, *TRIM_SLIPS[slip], slip))
     proc = run(vvp)

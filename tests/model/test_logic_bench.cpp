@@ -143,6 +143,13 @@ void test_trim_rule() {
     check(!amp_hi_at(p, 41, 15, 0) && amp_hi_at(p, 41, 0, 1), "a stuck amp_hi overrides the swing");
     check(kept_tail([&](int x) { return amp_hi_at(p, 0, x); }) < kept_tail([&](int x) { return amp_hi_at(p, 63, x); }),
           "the swing grows as f^2: code 0 keeps a lower tail code than code 63");
+
+    const int coarse = coarse_tail(p), fine = kept_tail([&](int x) { return amp_hi_at(p, 41, x); });
+    check(coarse == 4 && fine == 7, "the coarse trim at band 0 keeps tail code 4, the fine trim at code 41 keeps 7");
+    check(coarse_tail(p, 0) == 15 && coarse_tail(p, 1) == 0, "amp_hi stuck low keeps 15 in the coarse trim, stuck high 0");
+    check(coarse_tail(p, -1, 1.1) < coarse, "an oscillator 10 % fast keeps a lower coarse code");
+    check(std::abs(hold_frequency(p, 41) - hold_frequency(p, 41, coarse)) < 1e-3,
+          "the search's table stands at the coarse trim's code");
 }
 
 // ---- TABLE
@@ -201,6 +208,12 @@ void test_checker_fails() {
     wrong_tail.expect.tail = 8;
     const CaseResult g = run_case(wrong_tail);
     check(!g.pass && said(g, "expected 8"), "trim expecting tail code 8 is reported as FAIL");
+
+    BenchCase wrong_coarse = find(cases, "trim");
+    wrong_coarse.expect.coarse = wrong_coarse.expect.tail;
+    const CaseResult m = run_case(wrong_coarse);
+    check(!m.pass && said(m, "the coarse trim kept 4, expected 7"),
+          "trim expecting the fine code from the coarse trim is reported as FAIL");
 
     BenchCase no_rerun = find(cases, "check_miss_searches_again");
     no_rerun.expect.rerun = false;

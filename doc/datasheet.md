@@ -49,7 +49,7 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | 2 | P | [15:0] count window, clock cycles (1024) | held for a whole search, and for each lock window |
 | 3 | THR | [7:0] search threshold, counts (4) | held for a whole search, restart included |
 | 4 | LOCK | [7:0] lock tolerance, counts (2); [11:8] windows K (4) | held for each lock window; K = 0 acts as 1 |
-| 5 | TAIL | [3:0] tail code (15), [8] override enable (0); read: [15:12] live tail code, [8], [3:0] as written (0xF00F after reset) | taken once, when the start-up settle ends: with the override the tail follows [3:0] from bias_en and the trim and its check are skipped |
+| 5 | TAIL | [3:0] tail code (15), [8] override enable (0); read: [15:12] live tail code, [8], [3:0] as written (0xF00F after reset) | taken once, when the start-up settle ends: with the override the tail follows [3:0] from bias_en and both trims and the check are skipped |
 | 8 | STATUS (read only) | [0] cal_done [1] cal_fail [2] restarted [3] locked [4] lol [5] search busy [6] last window timed out; [13:8] band code | lol is sticky until reset |
 | 9 | COUNT (read only) | [15:0] last count M | 0 after a time-out |
 
@@ -61,19 +61,20 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
   counter counts M edges of f/128 in P = 1024 clock cycles (f = 16 GHz x M / P, 15.6 MHz a
   count); a binary search over the six bits keeps the code of least error (the lower code on a
   tie). If the best error exceeds THR the search restarts once; if the target lies outside the
-  bank it ends in cal_fail, with hold left high. Start-up and the search run at the largest
-  tail code (15).
-- **Amplitude trim.** At the searched code the tail code steps down one code every 32 clock
-  cycles while amp_hi is high; at the first code where amp_hi is low, one code back up is kept
-  (15 if amp_hi is low at 15, 0 if it is still high at 0). One count window then confirms the
-  searched code at the kept tail code. A miss reruns the search with the tail code kept; a
-  second miss ends in cal_fail. Otherwise the bank gets 32 clock cycles (256 ns) to settle,
-  then hold falls and cal_done rises, with both codes frozen. A dead oscillator is judged by
-  the count's time-out, never by amp_hi.
-- **Band override.** With BAND[8] set, the sequencer skips the search, applies BAND[5:0], trims
-  the tail there (a check miss still releases, as there is no search to rerun) and releases
-  hold after the same 32 cycles. With TAIL[8] set, the tail follows TAIL[3:0] from bias_en,
-  with no trim and no check.
+  bank it ends in cal_fail, with hold left high. Start-up runs at the largest tail code (15),
+  the search at the coarse trim's code.
+- **Amplitude trim.** The tail code steps down one code every 8 clock cycles (64 ns) while
+  amp_hi is high; at the first code where amp_hi is low, one code back up is kept (15 if amp_hi
+  is low at 15, 0 if it is still high at 0). A coarse trim at band code 0 runs before the
+  search, and a fine trim from 15 again at the searched code after it sets the code that is
+  kept. One count window then confirms the searched code at the kept tail code. A miss reruns
+  the search with the tail code kept; a second miss ends in cal_fail. Otherwise the bank gets
+  32 clock cycles (256 ns) to settle, then hold falls and cal_done rises, with both codes
+  frozen. A dead oscillator is judged by the count's time-out, never by amp_hi.
+- **Band override.** With BAND[8] set, the sequencer skips the coarse trim and the search,
+  applies BAND[5:0], runs the fine trim there (a check miss still releases, as there is no
+  search to rerun) and releases hold after the same 32 cycles. With TAIL[8] set, the tail
+  follows TAIL[3:0] from bias_en, with no trims and no check.
 - **Lock watch.** After cal_done the counter keeps counting: locked rises after K windows
   within LOCK[7:0] counts of P; a window outside it raises lol, which stays high until reset.
 
