@@ -16,7 +16,7 @@ ENDS = (-40.0, 105.0)
 
 def bracket(env: dict, work: Path, temp: float, tail_code: int) -> dict[int, float]:
     """The two adjacent codes that bracket 16 GHz at vtune = vmid with the tail at the search's
-    code (the coarse trim's, tail_code), by bisection (f falls as the code rises): {code: f} of the code just
+    code (tail_code), by bisection (f falls as the code rises): {code: f} of the code just
     above 16 GHz and the one just below. The search may end on either, so both are frozen
     (DR-21), each with the tail code the trim keeps at that temperature."""
     seen: dict[int, float] = {}
@@ -43,7 +43,8 @@ def main() -> int:
     work = Path(env["dir"])
     t0, cpu0 = time.time(), os.times()
     codes = dict(zip(ENDS, spice.run_many(
-        [lambda t=t: bracket(env, work, t, tail.entry(env, t)["coarse"]) for t in ENDS],
+        [lambda t=t: bracket(env, work, t, tail.search_code(tail.entry(env, t)["coarse"]))
+         for t in ENDS],
         workers=2)))
     tails = {t: tail.code_at(env, t) for t in ENDS}
     jobs, keys = [], []

@@ -153,8 +153,8 @@ def fitted(env: dict, work: Path, code: int | None = None, bank: bool = True,
 
 def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
     """The code that the band search of rtl/ (tb/tb_band_search.sv in Icarus) picks on the
-    oscillator as it runs in hold at this corner with the tail at the coarse trim's code (the
-    tail table's), each code simulated when the search asks."""
+    oscillator as it runs in hold at this corner with the tail at the search's code (from the
+    tail table's coarse code), each code simulated when the search asks."""
     exe = compile_search(work)
     freqs: dict[int, float] = {}
     vmids: dict[int, float] = {}
@@ -170,9 +170,10 @@ def searched_code(env: dict, work: Path) -> tuple[int, dict, float]:
             return val, freqs, vmids[val]
         if val in freqs:
             raise measure.MeasureError(f"band search asked again for code {val}")
-        # the search runs at the coarse trim's tail code; the fine trim comes after it
+        # the search runs at its own tail code; the fine trim comes after it
         run = osc_level.measure_run(env, work / f"band_c{val:02d}", val, osc_level.VMID,
-                                    critical=True, tail_code=tail.entry(env)["coarse"])
+                                    critical=True,
+                                    tail_code=tail.search_code(tail.entry(env)["coarse"]))
         freqs[val], vmids[val] = run["f"], run["vmid"]
     raise measure.MeasureError("band search asked for more than 64 codes")
 

@@ -51,8 +51,8 @@ def amplitude(env: dict, work: Path, prio: int) -> None:
 def tail_table() -> int:
     """The tail table's entries at this corner, at each junction temperature of the rows (and
     27 C at typical), as the sequencer finds them: the whole coarse trim at band 0 from the top
-    tail code, the band nearest 16 GHz at vmid with the coarse code, and the whole fine trim
-    there from the top code. Prints the entries to paste into benches/herz/tail.py."""
+    tail code, the band nearest 16 GHz at vmid with the search's tail code (tail.search_code),
+    and the whole fine trim there from the top code. Prints the entries to paste into benches/herz/tail.py."""
     env = spice.environment()
     work = Path(env["dir"])
     t0, cpu0 = time.time(), os.times()
@@ -64,15 +64,15 @@ def tail_table() -> int:
                                   temp=temp)
         return tail.kept([s["high"] for s in segs]), segs
 
-    def search(temp: float, coarse: int) -> int:
+    def search(temp: float, code: int) -> int:
         seen: dict[int, float] = {}
 
-        def f(code: int) -> float:
-            if code not in seen:
-                seen[code] = osc_level.measure_run(
-                    env, work / f"t{temp:+.0f}_c{code:02d}_k{coarse:02d}", code, osc_level.VMID,
-                    temp=temp, tail_code=coarse)["f"]
-            return seen[code]
+        def f(band: int) -> float:
+            if band not in seen:
+                seen[band] = osc_level.measure_run(
+                    env, work / f"t{temp:+.0f}_c{band:02d}_k{code:02d}", band, osc_level.VMID,
+                    temp=temp, tail_code=code)["f"]
+            return seen[band]
 
         lo, hi = 0, 63
         while hi - lo > 1:
@@ -85,7 +85,7 @@ def tail_table() -> int:
 
     def one(temp: float) -> dict:
         coarse, segs0 = trim(temp, 0)
-        band = search(temp, coarse)
+        band = search(temp, tail.search_code(coarse))
         kept, segs = trim(temp, band)
         return {"coarse": coarse, "band": band, "tail": kept, "segs0": segs0, "segs": segs}
 

@@ -355,5 +355,6 @@ def test_level_at():
     v = np.array([0.0, 1.2, 0.0])
     assert measure.level_at(t, v, 0.5e-9) == pytest.approx(0.6)
     assert measure.level_at(t, v, 1.5e-9) == pytest.approx(0.6)
+    assert measure.level_at(t, v, 2e-9 * (1 + 1e-9)) == pytest.approx(0.0)   # the stop time
     with pytest.raises(MeasureError):
-        measure.level_at(t, v, 3e-9)
+        measure.level_at(t, v, 2.1e-9)

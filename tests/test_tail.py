@@ -70,3 +70,10 @@ def test_rule_steps_and_errors():
     assert osc_level.rule_errors(0, segments([(15, True), (0, True)])) == 0
     with pytest.raises(MeasureError):
         osc_level.rule_errors(7, segments([(15, True), (7, True)]))
+
+
+def test_search_code_is_lifted_and_clamped():
+    assert tail.search_code(1) == 3
+    assert tail.search_code(0) == 2
+    assert tail.search_code(14) == tail.TOP
+    assert tail.search_code(tail.TOP) == tail.TOP

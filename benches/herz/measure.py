@@ -98,7 +98,9 @@ def peak_swing(t, v, t_from: float, t_to: float | None = None, min_cycles: int =
 def level_at(t, v, at: float) -> float:
     """v at time `at` (linear interpolation); raises MeasureError outside the run."""
     t = np.asarray(t, dtype=float)
-    if not t[0] <= at <= t[-1]:
+    # a run's last point lies on its stop time to within ngspice's rounding
+    slack = 1e-6 * (t[-1] - t[0])
+    if not t[0] - slack <= at <= t[-1] + slack:
         raise MeasureError(f"{at:.4g} s is outside the run ({t[0]:.4g} .. {t[-1]:.4g} s)")
     return float(np.interp(at, t, np.asarray(v, dtype=float)))
 
