@@ -183,4 +183,5 @@ At fast the tank drifts the other way: code 42 at vmid runs at 16.081 GHz at -40
 - peakdet's comparator had about 6 mV of systematic offset | its 4:1 ratios were built from devices of unequal finger width | every ratio from 1 um fingers.
 - peakdet's operating point with en low did not converge, and amp_hi came valid only after 28 ns from en at tt and slow | the core's emitter feet were left open when off; the start-up pull-up was too weak against 0.5 pF on pg | the core's base line is pulled to vss instead; a 2 um pull-up and 0.2 pF on pg (amp_hi valid 6 to 14 ns after en).
 - with en low and the tank swinging, peakdet's hold node rose to about vcc plus the swing less one VBE, above the 1.32 V that xn1's gate may see | nothing bled it | a bleed of 3 to 9 uA with en low (xpdl): ps at most 1.28 V at fast, 105 C.
-- a band search with the tail at its top code would pick a band about seven codes low (tail_table runs at tt: code 30 nearest 16 GHz at 27 C with the tail at 15, where the pair swings 1.38 V with 0.85 V of collector-base forward bias) | the saturated pair's capacitance lowers the frequency by about 350 MHz; after the trim the confirming window would miss and the search would run twice, past search_lock_time's 80 us | a coarse trim at band 0 before the search (DR-36's fix), the search at its code, and the fine trim from the top code at the searched band; TAIL_SETTLE 8 cycles (64 ns) pays for the second trim.
+- a band search with the tail at its top code, as first planned, would miss its confirming window after the trim | at one band the oscillator runs about 100 MHz lower with the tail at 15, where the pair saturates, than at the kept code (tt, 27 C, band 31: 15.972 GHz at tail 15 with 1.41 V of swing and 0.83 V of collector-base forward bias, 16.070 GHz at tail 3; tail_table bench), about six counts against THR's four, so every calibration would search twice, past search_lock_time's 80 us | a coarse trim at band 0 before the search (DR-36's fix) and the fine trim from the top code at the searched band; TAIL_SETTLE 8 cycles (64 ns) pays for the second trim.
+- the search at the coarse trim's own code then sat about 50 to 60 MHz below the kept code's frequency (tt, 27 C, band 31: 16.012 GHz at tail 1, 16.070 at tail 3; tail_table bench) | band 0's tank resistance is about 1.32 times the 16 GHz band's, so the coarse trim keeps a code two lower (1, 2, 3, 1 against 3, 4, 5, 3 at tt 27 C, tt 105 C, slow 105 C, fast 105 C), and below saturation the frequency rises 20 to 30 MHz a code | the search runs two codes above the coarse code (COARSE_LIFT = 2, clamped at 15).
