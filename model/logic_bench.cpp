@@ -22,6 +22,7 @@ constexpr int kOutcomeCycles = kIdleCycles + 6;  // last count to cal_done (afte
 constexpr int kBiasCycles = 3;         // reset release to bias_en, two synchroniser flops and seq
 constexpr int kLatchCycles = kBiasCycles + kSettleCycles;  // reset release to the overrides' latch
 constexpr int kTailSettle = 8;         // herzlock_ctrl's TAIL_SETTLE
+constexpr int kCoarseLift = 2;         // herzlock_ctrl's COARSE_LIFT
 constexpr int kTailTop = 15;
 constexpr double kLockPpm = 20.0;
 constexpr int kLockTailCycles = 60;
@@ -154,6 +155,8 @@ int coarse_tail(const ModelParams& p, int stuck, double scale) {
     return kept_tail([&](int x) { return amp_hi_at(p, 0, x, stuck, scale); });
 }
 
+int lifted_tail(int coarse) { return std::min(kTailTop, coarse + kCoarseLift); }
+
 double trip_margin(const ModelParams& p, int band) {
     const Oscillator osc(p);
     double least = 1e300;
@@ -180,7 +183,7 @@ void LockReference::window(unsigned p, unsigned tolerance, unsigned k, unsigned 
 
 // ---- TABLE
 double hold_frequency(const ModelParams& p, int code, int tail) {
-    return Oscillator(p).frequency(code, p.vmid, tail < 0 ? coarse_tail(p) : tail);
+    return Oscillator(p).frequency(code, p.vmid, tail < 0 ? lifted_tail(coarse_tail(p)) : tail);
 }
 
 double target_frequency(const ModelParams& p) { return p.f_ref * p.n_div; }
@@ -407,9 +410,10 @@ void BenchRun::watch() {
         if (!case_.expect.search) fail("the band search started with the override set");
         if (coarse_due_) {
             coarse_due_ = trim_due_ = false;
-            coarse_seen_ = search_tail_ = c.tail;
-            if (c.tail != coarse_)
-                fail(format("search started at tail %d, the coarse trim's rule keeps %d", c.tail, coarse_));
+            search_tail_ = c.tail;
+            if (c.tail != lifted_tail(coarse_))
+                fail(format("search started at tail %d, the coarse trim's rule keeps %d, so the search runs at %d",
+                            c.tail, coarse_, lifted_tail(coarse_)));
         } else if (searches_ == 0 && !tail_fixed_) {
             fail("the search started with no coarse trim");
         }
@@ -580,6 +584,14 @@ void BenchRun::watch_tail(const Controls& c, const LogicProbe& probe) {
 
     if (tail_frozen_ >= 0) {
         if (c.tail != tail_frozen_) fail(format("tail moved from %d to %d after it was frozen", tail_frozen_, c.tail));
+    } else if (coarse_due_ && probe.search_start) {
+        // the coarse trim's end: the code it keeps by its last step, and the search lifted from it
+        const bool high = amp_hi_at(p, 0, tail_seen_, case_.amp_stuck, sim_.frequency_scale());
+        coarse_seen_ = high || tail_seen_ == kTailTop ? tail_seen_ : tail_seen_ + 1;
+        if (tail_step_cycle_ >= 0 && cycle_ - tail_step_cycle_ != kTailSettle)
+            fail(format("the coarse trim ended %ld cycles after its last step, not TAIL_SETTLE (%d)",
+                        cycle_ - tail_step_cycle_, kTailSettle));
+        if (c.band != 0) fail(format("the coarse trim ended on band %d", c.band));
     } else if (trim_due_) {
         if (c.tail != tail_seen_) {
             if (back_to_top_) {
@@ -673,8 +685,8 @@ void BenchRun::judge_end(CaseResult& r) {
     if (rerun_ != x.rerun) fail(format("search run again %d, expected %d", rerun_, x.rerun));
     if (x.tail >= 0 && c.tail != x.tail) fail(format("ended on tail %d, expected %d", c.tail, x.tail));
     if (kept_ >= 0 && c.tail != kept_) fail(format("ended on tail %d, the trim's rule keeps %d", c.tail, kept_));
-    if (kept_ < 0 && coarse_ >= 0 && c.tail != coarse_)
-        fail(format("ended on tail %d after the search, the coarse trim's rule keeps %d", c.tail, coarse_));
+    if (kept_ < 0 && coarse_ >= 0 && c.tail != lifted_tail(coarse_))
+        fail(format("ended on tail %d after the search, which runs at %d", c.tail, lifted_tail(coarse_)));
     if (x.coarse >= 0 && coarse_seen_ != x.coarse)
         fail(format("the coarse trim kept %d, expected %d", coarse_seen_, x.coarse));
     if (x.search && !tail_fixed_ && coarse_seen_ < 0) fail("no coarse trim before the search");
@@ -720,7 +732,7 @@ void BenchRun::judge_end(CaseResult& r) {
     if (searches_ > 0) s += format(", best error %ld of P %u, %d search windows", search_.best_error(), search_.p(), search_windows_);
     if (timeouts_ > 0) s += format(" (%d timed out, longest %ld cycles)", timeouts_, max_timeout_cycles_);
     if (restarts_seen_ > 0) s += ", restarted";
-    if (coarse_seen_ >= 0) s += format(", coarse tail %d", coarse_seen_);
+    if (coarse_seen_ >= 0) s += format(", coarse tail %d, search tail %d", coarse_seen_, search_tail_);
     s += format(", tail %d", c.tail);
     if (check_windows_ > 0) s += format(", check M %u", last_check_m_);
     if (rerun_) s += ", searched again";
@@ -1148,8 +1160,8 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
     cases.push_back(band_miss);
 
     // A dead oscillator is judged by the count alone: with amp_hi stuck either way the coarse
-    // trim keeps 15 (low) or 0 (high), every window times out (M = 0) and the search ends in
-    // cal_fail, with no fine trim.
+    // trim keeps 15 (low) or 0 (high), the search runs at 15 or 2, every window times out
+    // (M = 0) and the search ends in cal_fail, with no fine trim.
     for (int stuck : {0, 1}) {
         BenchCase d;
         d.name = stuck ? "dead_amp_hi_high" : "dead_amp_hi_low";
@@ -1157,7 +1169,8 @@ std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners) {
         d.amp_stuck = stuck;
         d.loop.cnt_dead_from_code = 0;
         d.expect = {Ending::fail, true, 0, {}, static_cast<long>(kWindow), false, false, true, false};
-        d.expect.coarse = d.expect.tail = stuck ? 0 : 15;
+        d.expect.coarse = stuck ? 0 : 15;
+        d.expect.tail = stuck ? 2 : 15;
         cases.push_back(d);
     }
 

@@ -72,7 +72,7 @@ private:
 // From code 15, one code down each settle while amp_hi is high at the code standing; the code
 // kept is the last one at which amp_hi was high, 15 when it was low there already and 0 when it
 // stays high down to 0. The rule runs twice: the coarse trim at band 0 before the search, which
-// runs at its code, and the fine trim at the searched code after it, from 15 again.
+// runs two codes above its code, and the fine trim at the searched code after it, from 15 again.
 int kept_tail(const std::function<bool(int)>& amp_hi);
 
 // amp_hi at a tail code with the band held at vmid, from the swing of oscillator.hpp's (4) with
@@ -81,6 +81,9 @@ bool amp_hi_at(const ModelParams& p, int band, int tail, int stuck = -1, double 
 
 // The code the coarse trim keeps at band 0, from the swing or a stuck amp_hi.
 int coarse_tail(const ModelParams& p, int stuck = -1, double scale = 1.0);
+
+// The search's tail code: the coarse code lifted by COARSE_LIFT, at most 15.
+int lifted_tail(int coarse);
 
 // The swing nearest the trip over the 16 tail codes at a band, as a share of the trip.
 double trip_margin(const ModelParams& p, int band);
@@ -139,7 +142,7 @@ struct Corner {
 std::vector<BenchCase> bench_cases(const std::vector<Corner>& corners);
 
 // ---- TABLE
-// the oscillator in hold with vtune at vmid, as the search sees it (tail -1: the coarse trim's code)
+// the oscillator in hold with vtune at vmid, as the search sees it (tail -1: the search's code)
 double hold_frequency(const ModelParams& p, int code, int tail = -1);
 double target_frequency(const ModelParams& p);
 double ideal_error(const ModelParams& p, int code, unsigned window);  // counts, signed
@@ -237,7 +240,7 @@ private:
     bool trim_due_ = false;            // a trim runs now
     int trim_band_ = -1;               // the band it runs at
     bool coarse_due_ = false;          // the coarse trim runs now, the search next
-    int coarse_ = -1, coarse_seen_ = -1;  // its code by the rule, and the search's tail at its start
+    int coarse_ = -1, coarse_seen_ = -1;  // its code by the rule, and by its last step
     int search_tail_ = 15;             // the tail the search runs at
     bool back_to_top_ = false;         // the fine trim's first tail change is back to 15
     bool check_due_ = false;           // a check window is the next thing the logic runs

@@ -16,7 +16,7 @@ struct SearchOptions {
 struct SearchResult {
     LogicStatus status{};
     Controls controls;
-    int search_tail = -1;       // tail code at the search's first start, the coarse trim's
+    int search_tail = -1;       // tail code at the search's first start, two over the coarse trim's
     bool lock = false;          // the logic's locked, and the frequency held within 20 ppm
     double lock_time_s = 0;     // reset to lock (the limit when there is none)
     double worst_hold_ppm = 0;  // worst 20-cycle error after lock_time_s, or over the last 60 cycles

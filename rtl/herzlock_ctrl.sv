@@ -7,7 +7,11 @@ module herzlock_ctrl #(
     // 64 ns a tail step pays for the second trim. The tail settles to 2 % of a step in 4.4 ns
     // and the peak detector follows in 3 to 5 ns, both over six times within it even after
     // amp_hi's two synchroniser cycles.
-    parameter int TAIL_SETTLE = 8      // tail settle after a tail step, cycles
+    parameter int TAIL_SETTLE = 8,     // tail settle after a tail step, cycles
+    // The tank's resistance at band 0 is about 1.32 times that at 16 GHz. With 12 + 3x tail
+    // units, 1.32 times the units of codes 1 to 3 lies two codes up (transistor runs: coarse
+    // 1, 2, 3, 1 against fine 3, 4, 5, 3), so the search runs near the code the fine trim keeps.
+    parameter int COARSE_LIFT = 2      // search's tail over the coarse code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -150,7 +154,7 @@ module herzlock_ctrl #(
   // SEQUENCER
   logic lock_start;
 
-  seq #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE)) u_seq (
+  seq #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE), .COARSE_LIFT(COARSE_LIFT)) u_seq (
     .clk           (clk),
     .rst_n         (rst_s_n),
     .band_override (r_band_override),

@@ -4,7 +4,8 @@
 module seq #(
     parameter int SETTLE_CYC  = 250,   // oscillator start-up after bias_en, cycles
     parameter int IDLE        = 32,    // bank settle after the final code, before hold falls
-    parameter int TAIL_SETTLE = 8      // tail settle after a code step, cycles
+    parameter int TAIL_SETTLE = 8,     // tail settle after a code step, cycles
+    parameter int COARSE_LIFT = 2      // search's tail over the coarse code
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,6 +46,11 @@ module seq #(
   logic          tail_fixed;           // tail override in use
   logic          rerun;                // the search ran again after a missed check
   logic          coarse;               // the trim at code 0, before the search
+  logic [3:0]    kept;                 // the trim's code at its end
+  logic [4:0]    lifted;
+
+  assign kept   = (!amp_hi && tail != 4'd15) ? tail + 1'b1 : tail;
+  assign lifted = {1'b0, kept} + 5'(COARSE_LIFT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -130,21 +136,23 @@ module seq #(
 
         // Down one code a settle while the swing stays over the trip, then the last code that
         // tripped: 15 when none did, 0 when every one did. The coarse trim at code 0 takes the
-        // pair out of saturation before the search, because saturation pulls f down by several
-        // band codes. At the searched code the swing is smaller by (f / f0)^2, so the coarse
-        // code is too low there and the fine trim sets the code that is kept.
+        // pair out of saturation before the search, because saturation pulls f down by 60 to
+        // 100 MHz between tail 15 and the kept code at one band, about two band codes. At the
+        // searched code the swing is smaller by (f / f0)^2, so the search runs COARSE_LIFT codes
+        // above the coarse code (at most 15) and the fine trim sets the code that is kept.
         Q_TRIM: begin
           if (cnt == CW'(TAIL_SETTLE - 1)) begin
             cnt <= '0;
             if (amp_hi && tail != 4'd0) begin
               tail <= tail - 1'b1;
             end else begin
-              if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;
               coarse <= 1'b0;
               if (coarse) begin
+                tail         <= lifted > 5'd15 ? 4'd15 : lifted[3:0];
                 search_start <= 1'b1;
                 state        <= Q_SEARCH;
               end else begin
+                tail        <= kept;
                 check_start <= 1'b1;
                 state       <= Q_CHECK;
               end

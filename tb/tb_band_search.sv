@@ -7,6 +7,7 @@ module tb_band_search;
   localparam int  IDLE       = 32;
   localparam int  SETTLE_CYC = 250;
   localparam int  TAIL_SETTLE = 8;
+  localparam int  COARSE_LIFT = 2;
   localparam real U_FIXED    = 12.0;       // tail units always on
   localparam real U_LSB      = 3.0;        // tail units a code step
   localparam real U_TRIP     = 31.5;       // units at 16 GHz for the trip: from tail code 7 up
@@ -56,7 +57,8 @@ module tb_band_search;
   logic [3:0]  tail;
   logic [2:0]  icp;
 
-  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE)) dut (
+  herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE),
+                  .COARSE_LIFT(COARSE_LIFT)) dut (
     .clk, .rst_n, .cnt_clk, .amp_hi, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
     .bias_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
   );
@@ -142,6 +144,13 @@ module tb_band_search;
     while (x > 0 && over_trip(x, f)) x--;
     if (over_trip(x, f)) return x;
     return x == 15 ? 15 : x + 1;
+  endfunction
+
+  // the search's tail, COARSE_LIFT codes above the coarse trim's at band 0 and at most 15
+  function automatic int lifted_tail();
+    int x;
+    x = kept_tail(ftab[0]) + COARSE_LIFT;
+    return x > 15 ? 15 : x;
   endfunction
 
   function automatic real trim_us(input real f);
@@ -266,7 +275,7 @@ module tb_band_search;
   bit          ml_locked, ml_lol, lock_bad_seen;
   // check window: P and THR taken at its start, the searched code at the fine trim's kept tail
   int          n_check, n_check_miss, chk_p, chk_thr;
-  int          coarse_tail;                // tail at the search's first start
+  int          search_tail;                // tail at the search's first start
   // window in flight
   real         win_f;
   int          win_gen, win_p;
@@ -307,7 +316,7 @@ module tb_band_search;
     win_check     = 1'b0;
     chk_p         = P0;
     chk_thr       = 4;
-    coarse_tail   = -1;
+    search_tail   = -1;
     win_f         = 0.0;
     win_gen       = 0;
   endfunction
@@ -372,10 +381,10 @@ module tb_band_search;
       if ((dut.search_start || dut.u_seq.fixed) && !hold_seen) begin
         hold_seen   = 1'b1;
         if (dut.search_start && !sh_prev.tail_ovr) begin
-          coarse_tail = tail;
-          if (tail != 4'(kept_tail(ftab[0])))
-            model_disagrees($sformatf("search started at tail %0d, the coarse trim at band 0 keeps %0d", tail,
-                                      kept_tail(ftab[0])));
+          search_tail = tail;
+          if (tail != 4'(lifted_tail()))
+            model_disagrees($sformatf("search started at tail %0d, the coarse trim at band 0 keeps %0d, so the search runs at %0d",
+                                      tail, kept_tail(ftab[0]), lifted_tail()));
         end
         ms_p        = sh.p;
         ms_thr      = sh.thr;
@@ -763,7 +772,7 @@ module tb_band_search;
         t_check_max = (IDLE + chk_p + 24) * T_CLK / 1000.0;
         if (!cal_done) begin nfail++; why = {why, " no-cal_done"}; end
         if (n_win != 7 || restarts != 0) begin nfail++; why = {why, " restart-or-windows"}; end
-        if (n_check != 1 || n_check_miss != 0 || tail != 4'(fine) || coarse_tail != kept_tail(ftab[0])) begin
+        if (n_check != 1 || n_check_miss != 0 || tail != 4'(fine) || search_tail != lifted_tail()) begin
           nfail++;
           why = {why, " trim-or-check"};
         end
@@ -778,7 +787,7 @@ module tb_band_search;
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
         else if (expect_out == X_OUTSIDE) unreachable_flagged++;
         if (restarts != 1 || n_win != 14) begin nfail++; why = {why, " restart-or-windows"}; end
-        if (n_check != 0 || tail != 4'(kept_tail(ftab[0]))) begin nfail++; why = {why, " trim-or-check"}; end
+        if (n_check != 0 || tail != 4'(lifted_tail())) begin nfail++; why = {why, " trim-or-check"}; end
       end
       X_DEAD: begin
         if (!cal_fail) begin nfail++; why = {why, " no-cal_fail"}; end
@@ -788,7 +797,7 @@ module tb_band_search;
       end
       X_OVERRIDE: begin
         if (!cal_done || n_win != 0 || restarts != 0) begin nfail++; why = {why, " override"}; end
-        if (n_check != 1 || tail != 4'(fine) || coarse_tail >= 0) begin nfail++; why = {why, " trim-or-check"}; end
+        if (n_check != 1 || tail != 4'(fine) || search_tail >= 0) begin nfail++; why = {why, " trim-or-check"}; end
         if (t_total > T_START + t_fine + T_CHECK_MAX + (IDLE + 16) * T_CLK / 1000.0) begin
           nfail++;
           why = {why, " time"};
@@ -819,9 +828,9 @@ module tb_band_search;
 
     failures += nfail;
     if (!quiet)
-      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d coarse tail = %0d tail = %0d checks = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
+      $display("case %-8s %s code = %0d (ideal %0d, %.4f GHz) windows = %0d restarts = %0d search tail = %0d tail = %0d checks = %0d t = %.3f us (search %.3f us) lock windows = %0d locked = %0b lol = %0b : %s%s",
                name, cal_done ? "cal_done" : "cal_fail", code, ideal, ftab[code], n_win, restarts,
-               coarse_tail, tail, n_check, t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
+               search_tail, tail, n_check, t_total, t_search, n_lock, locked, lol, nfail == 0 ? "pass" : "FAIL", why);
   endtask
 
   // ---- MAIN

@@ -209,11 +209,14 @@ def test_writes_case_catches_live_values(tmp_path, slip):
 
 
 TRIM_SLIPS = {
-    "no step back up": ("seq.sv", "if (!amp_hi && tail != 4'd15) tail <= tail + 1'b1;", ""),
+    "no step back up": ("seq.sv", "assign kept   = (!amp_hi && tail != 4'd15) ? tail + 1'b1 : tail;",
+                        "assign kept   = tail;"),
     "trim blind to amp_hi": ("seq.sv", "if (amp_hi && tail != 4'd0) begin", "if (tail != 4'd0) begin"),
     "no coarse trim": ("seq.sv", "coarse <= 1'b1;\n              state  <= Q_TRIM;",
                        "search_start <= 1'b1;\n              state  <= Q_SEARCH;"),
     "fine trim from the coarse code": ("seq.sv", "tail  <= 4'd15;\n", ""),
+    "search at the coarse code without the lift": ("seq.sv", "tail         <= lifted > 5'd15 ? 4'd15 : lifted[3:0];",
+                                                   "tail         <= kept;"),
 }
 
 

@@ -148,8 +148,10 @@ void test_trim_rule() {
     check(coarse == 4 && fine == 7, "the coarse trim at band 0 keeps tail code 4, the fine trim at code 41 keeps 7");
     check(coarse_tail(p, 0) == 15 && coarse_tail(p, 1) == 0, "amp_hi stuck low keeps 15 in the coarse trim, stuck high 0");
     check(coarse_tail(p, -1, 1.1) < coarse, "an oscillator 10 % fast keeps a lower coarse code");
-    check(std::abs(hold_frequency(p, 41) - hold_frequency(p, 41, coarse)) < 1e-3,
-          "the search's table stands at the coarse trim's code");
+    check(lifted_tail(coarse) == 6 && lifted_tail(14) == 15 && lifted_tail(15) == 15 && lifted_tail(0) == 2,
+          "the search runs two codes above the coarse code, at most 15");
+    check(std::abs(hold_frequency(p, 41) - hold_frequency(p, 41, lifted_tail(coarse))) < 1e-3,
+          "the search's table stands two codes above the coarse trim's code");
 }
 
 // ---- TABLE

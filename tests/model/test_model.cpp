@@ -543,7 +543,8 @@ void test_search() {
     check(r.lock_time_s > 66e-6 && r.lock_time_s <= 80e-6,
           fmt("lock time %.2f us (the coarse trim, 61 us of search, the fine trim, a check window, then phase "
               "lock; row 80 us)", r.lock_time_s * 1e6));
-    check(r.search_tail == 4, fmt("the coarse trim at band 0 keeps tail code 4 for the search (%.0f)", r.search_tail));
+    check(r.search_tail == 6,
+          fmt("the coarse trim at band 0 keeps tail code 4, the search runs two codes up (%.0f)", r.search_tail));
     check(r.controls.tail == 7, fmt("the fine trim keeps tail code 7 (%.0f)", r.controls.tail));
     check(r.status.code == 40 || r.status.code == 41, fmt("search picks code 40 or 41 (%.0f)", r.status.code));
 

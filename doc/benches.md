@@ -289,11 +289,11 @@ or an output it cannot read fails the bench.
 | bench | script | what it runs | figures |
 |---|---|---|---|
 | vco | benches/vco.py | the oscillator level with outbuf and the divider's first two stages as its load, every code at vtune 0.30 V, vmid and 0.90 V at tt and 27 °C, and the bank's ends and carries at the other corners and temperatures; the whole CML chain at code 0, 0.90 V and code 63, 0.30 V; 25 mV steps about the lock point at tt; at the code nearest 16 GHz with vtune held at vmid's value through the filter, four 3.5 ns runs (4 ns below 0 °C) with vdd and vcc each ±25 mV (benches/herz/pushing.py); at the tail table's band, vtune at vmid, the tail at 15 for 6 ns and then at the table's kept code and the code below for 10 ns each, as the fine trim runs, with the level's own peak detector (benches/herz/tail.py). Every run takes its tail code from the tail table | f_low_ghz, f_high_ghz, overlap_min_pct, step_min_mhz, divider_errors, kvco_*, reach_up_mhz, reach_down_mhz, pushing_vdd_mhz_per_v, pushing_vcc_mhz_per_v, swing_v and vcb_min_v (the differential peak swing and the pair's least collector-base voltage over the kept code's last 2 ns), tail_rule_errors (amp_hi not high at the kept code or not low one below), tail_code, swing_top_v |
-| tail_table | benches/vco.py tail | by hand, after a change of the oscillator: at each temperature end (and 27 °C at typical) the coarse trim at band 0 from the top code, 10 ns a code, the bisection for the band nearest 16 GHz at vmid with the coarse code, and the fine trim there | each trim's kept code, swing, forward bias and frequency; the entries of benches/herz/tail.py |
+| tail_table | benches/vco.py tail | by hand, after a change of the oscillator: at each temperature end (and 27 °C at typical) the coarse trim at band 0 from the top code, 10 ns a code, the bisection for the band nearest 16 GHz at vmid with the tail two codes above the coarse code (the search's), and the fine trim there | each trim's kept code, swing, forward bias and frequency; the entries of benches/herz/tail.py |
 | model | benches/loop.py model | the fits of every block at the corner (benches/herz/fits.py), then the C++ event model from reset through the search to lock; at slow, also the jitter estimate and its tail check (a 4 uA, 20 MHz tone at the pair's emitters in two oscillator transients of opposite sign, against the estimate's prediction) | lock_time_us, restarts, bandwidth_mhz, peaking_db, jitter_ps, osc_l1mhz_dbc, tail_check_db |
 | loop | benches/loop.py | the band search of rtl/ (Icarus) against oscillator runs in hold, the settling runs of each sign with the oscillator and dividers behavioural, 40 and 10 reference cycles of the whole transistor level from the lock voltage, and the model replaying the 40-cycle run's start | lock_ppm, lock_hold_ppm, step_ps, slips, correction_ok, power_mw, model_error_pct |
 | full | benches/loop.py full | the main job (`make loop`), the whole transistor level settling from the searched code, each sign | lock_ppm, lock_hold_ppm, step_ps, power_mw |
-| drift | benches/drift.py | the codes that bracket 16 GHz at vmid at one temperature end with the tail at the coarse trim's code, frozen with the fine trim's tail code of that end (the tail table's) and run at the window's ends at the other end | margin_mhz, and the swing and forward bias at the other end |
+| drift | benches/drift.py | the codes that bracket 16 GHz at vmid at one temperature end with the tail at the search's code, frozen with the fine trim's tail code of that end (the tail table's) and run at the window's ends at the other end | margin_mhz, and the swing and forward bias at the other end |
 | buf | benches/buf.py | the oscillator level with outbuf and its 50 fF a side at the code nearest 16 GHz, 20 output cycles | duty_pct, outbuf_mw |
 | spur | benches/spur.py | refbuf, pfd, cp, lpf and bias in lock as transistors, the oscillator and dividers behavioural at the corner's gain and at its own pushing from the die's vdd and vcc (four oscillator runs ±25 mV), supplies through the package model with the decap cell; the logic on its own supply | ref_spur_dbc, spur_250m_dbc, spur_125m_dbc (from the oscillator's whole frequency deviation), *_vtune_dbc (vtune's part alone), vdd_125m_mv, vdd_250m_mv, pushing_* |
 | jitter, jitter_plot | benches/herz/jitter.py | impulse sensitivity from charge kicks across the tank and at the pair's emitters (the tail's node), and .noise at frozen bias points of the cycle, each source through the fitted loop; `--tail-check` runs the fits and the tail check alone | jitter_ps and each source's share, osc_l1mhz_dbc, tail_check_db |

@@ -62,7 +62,7 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
   count); a binary search over the six bits keeps the code of least error (the lower code on a
   tie). If the best error exceeds THR the search restarts once; if the target lies outside the
   bank it ends in cal_fail, with hold left high. Start-up runs at the largest tail code (15),
-  the search at the coarse trim's code.
+  and the search runs two tail codes above the coarse trim's code (at most 15).
 - **Amplitude trim.** The tail code steps down one code every 8 clock cycles (64 ns) while
   amp_hi is high; at the first code where amp_hi is low, one code back up is kept (15 if amp_hi
   is low at 15, 0 if it is still high at 0). A coarse trim at band code 0 runs before the
