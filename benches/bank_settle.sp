@@ -1,7 +1,7 @@
 herzlock bank_settle: band 23 to 24 at a logic edge, tank frequency and swing over 300 ns (DR-38)
 .include levels/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vlock=0.60 tstep=10n tcode=TCODE
+.param vlock=0.60 tstep=10n tcode=5
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}

@@ -1,7 +1,7 @@
 herzlock vtune_step: the tank's frequency cycle by cycle across a 25 mV vtune step at code 24
 .include levels/vco.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=24 vt0=0.600 vt1=0.625 tstep=6n tcode=TCODE
+.param code=24 vt0=0.600 vt1=0.625 tstep=6n tcode=5
 vcc vcc 0 dc {vcc}
 vccl vccl 0 dc {vcc}
 vdd vdd 0 dc {vdd}

@@ -106,7 +106,8 @@ def test_deck_moves_vdd_and_the_logic_levels_only():
     up = osc_level.deck(ENV, 24, 0.6, 3.5e-9, dvdd=0.025)
     assert "vvdd vdd 0 {vdd+0.0250}\n" in up and "vvcc vcc 0 {vcc}\n" in up
     assert "{vdd}" not in up
-    assert up.count("{vdd+0.0250}") == base.count("{vdd}") == 4   # supply, en, bits 3 and 4
+    # supply, en, band bits 3 and 4, and the tail table's code at slow, 105 C (5: bits 0 and 2)
+    assert up.count("{vdd+0.0250}") == base.count("{vdd}") == 6
     assert re.search(r"\.ic v\(tp\)=1\.4750 v\(tn\)=1\.3750", up)
 
 

@@ -19,6 +19,8 @@ CODE: dict[str, dict[float, dict[str, int]]] = {
     "tt": {-40.0: {"coarse": 1, "band": 33, "tail": 2},
            27.0: {"coarse": 1, "band": 32, "tail": 3},
            105.0: {"coarse": 2, "band": 31, "tail": 4}},
+    "slow": {-40.0: {"coarse": 1, "band": 24, "tail": 2},
+             105.0: {"coarse": 3, "band": 21, "tail": 5}},
     "fast": {-40.0: {"coarse": 0, "band": 45, "tail": 1},
              105.0: {"coarse": 1, "band": 43, "tail": 3}},
 }
