@@ -16,8 +16,8 @@ from benches.herz.measure import MeasureError  # noqa: E402
 F_TARGET = 16e9
 # Band code nearest 16 GHz with vtune held at vmid, by corner, from the settled frequency (as
 # the band search counts it). Made by `buf.py codes` at each corner on the cells and levels of
-# commit a6b0f52 with the drawn bank's extraction.
-CODE_16G = {"tt": 37, "slow": 25, "fast": 49}
+# commit 88510cf with the drawn bank's extraction, the tail at the tail table's code.
+CODE_16G = {"tt": 32, "slow": 21, "fast": 45}
 T_SETTLED = 6.0e-9      # codes() lengthens the vco bench's run at vmid and reads f over its last ns
 STEP_HZ = 55e6          # band step near 16 GHz, for codes() to aim with
 # The table's code must run within F_NOMINAL of 16 GHz in the window, which is half a step and

@@ -46,7 +46,7 @@ R_WIRE = 0.1               # ohm a wire
 
 # ---- AT EACH CORNER
 # The drawn bank's extraction and the other cells' schematics, with code, vtune, kvco and step on
-# the cells of 7f43e06 and t_align and c3 on those of 2740f29.
+# the cells of 88510cf (the tail at the tail table's code) and t_align and c3 on those of 2740f29.
 # - code, vtune and kvco are the code the loop bench's band search picks on the oscillator in
 #   hold, the vtune where it meets 16 GHz and the gain there (spur_table bench).
 # - t_align is osc_div's feedback edge after the reference source's edge in lock, read as fb's
@@ -58,11 +58,11 @@ R_WIRE = 0.1               # ohm a wire
 # - c3 is the varactor's capacitance on vtune from the model fit's filter run (fits.fit_filter),
 #   less loop_core's 20 fF of wire on vtune, which the deck holds.
 TABLE = {
-    "tt": {"code": 37, "vtune": 0.545, "kvco": 472e6, "step": 54e6, "t_align": 120e-12,
+    "tt": {"code": 32, "vtune": 0.577, "kvco": 533e6, "step": 62e6, "t_align": 120e-12,
            "c3": 74e-15},
-    "slow": {"code": 25, "vtune": 0.512, "kvco": 523e6, "step": 64e6, "t_align": 185e-12,
+    "slow": {"code": 21, "vtune": 0.532, "kvco": 527e6, "step": 64e6, "t_align": 185e-12,
              "c3": 55e-15},
-    "fast": {"code": 49, "vtune": 0.602, "kvco": 363e6, "step": 45e6, "t_align": 80e-12,
+    "fast": {"code": 45, "vtune": 0.659, "kvco": 535e6, "step": 49e6, "t_align": 80e-12,
              "c3": 74e-15},
 }
 
