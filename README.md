@@ -169,6 +169,7 @@ valid one clock after the address. Unmapped addresses read 0.
 | 2 | P | [15:0] count window, clock cycles (1024) | held for a whole search, and for each lock window |
 | 3 | THR | [7:0] search threshold, counts (4) | held for a whole search, restart included |
 | 4 | LOCK | [7:0] lock tolerance, counts (2); [11:8] windows K (4) | held for each lock window; K = 0 acts as 1 |
+| 5 | TAIL | [3:0] tail code (15), [8] override enable (0); read: [15:12] live tail code | taken once, when the start-up settle ends; the trims and their check are skipped |
 | 8 | STATUS (read only) | [0] cal_done [1] cal_fail [2] restarted [3] locked [4] lol [5] search busy [6] last window timed out; [13:8] band code | lol is sticky until reset |
 | 9 | COUNT (read only) | [15:0] last count M | 0 after a time-out |
 

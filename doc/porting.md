@@ -50,9 +50,11 @@ at the corner, as the datasheet's results table says row by row.
   capacitance on the tank than a complementary MOS pair, and a current-source tail sets the
   swing over corners; the 1.5 V vcc holds one Vbe and the tail under the swing.
 - **Effect:** one npn13G2 pair with AC-coupled bases biased below vcc, a tail from the bias
-  cell. Measured: the start-up gain at code 63 at slow is 2.37 (vco_core bench, CI run of 88cd4a5), under its
-  row's 3 (signoff/pending gives the attempts); the core draws 4.5 mW at slow (vco_core bench,
-  `signoff sim` at ad49388). The free-running oscillator is estimated at -90.6 dBc/Hz at 1 MHz
+  cell switched in segments by a 4-bit code. The logic trims that code with a peak detector
+  (an amplitude calibration beside the band search, which the reference design does not
+  need, since its complementary core limits its own swing). Measured: the start-up gain at
+  code 63 at slow is 3.35 with the largest tail code (vco_core bench, `signoff sim` at
+  1050b1e), where the trimmed swing at the 16 GHz code is 0.51 to 0.59 V (tail_table bench). The free-running oscillator is estimated at -90.6 dBc/Hz at 1 MHz
   at slow, and the loop's integrated jitter at 0.455 ps there, most of it the pump's (model
   bench, CI run of 88cd4a5, an estimate from sensitivities and device noise).
 
