@@ -284,9 +284,17 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
    * - DR-34
      - no amplitude control, so start-up and drift pull against each other
      - row
-     - (issue "The swing held")
-     - drift bench with the swing held
-     - open
+     - a tail DAC in vco_core (12 fixed emitter units and switched segments of 3, 6, 12 and 24
+       after the tail's filter) and a peak detector (peakdet, falling trip 0.49 to 0.51 V);
+       the logic trims the tail at the searched band until amp_hi falls and keeps one code
+       above
+     - vco_core bench at slow, code 63, tail code 15 (row ``startup_gain``); vco bench at every
+       corner and temperature end (rows ``swing``, ``pair_saturation``, ``tail_rule``); drift
+       bench at every corner with both codes frozen (row ``lock_across_temperature``)
+     - start-up gain 3.35 at slow (vco_core bench, capbank extracted, CI run of CI_COMMIT);
+       SWING_RESULT; lock_across_temperature still missed, now of one sign at every corner
+       (DRIFT_RESULT): with the tail code frozen the swing moves about 37 % over the junction
+       range, and the tank's own drift exceeds the reach (signoff/pending)
    * - DR-35
      - the lock watch cannot tell phase lock from a limit cycle
      - lock
@@ -296,16 +304,25 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
    * - DR-36
      - an amplitude step before the search trims the tail at the wrong band
      - row
-     - (issue "The swing held")
-     - vco bench at fast, -40 C and slow, 105 C
-     - open
+     - a coarse trim at band 0 before the search, the search two tail codes above its code
+       (COARSE_LIFT), then the fine trim from the top code at the searched band and one
+       confirming window; every bench takes its tail code from the tail table, which the vco
+       bench checks against the level's own detector
+     - tail_table bench at every corner and temperature end: the rule's code at band 0 and at
+       the 16 GHz band, with the swing of each; logic bench cases for each path
+     - at fast, -40 C: 0 at band 0 (0.64 V) and 1 at band 45 (0.56 V), where code 0 would
+       give 0.44 V; at slow, 105 C: 3 at band 0 (0.51 V) and 5 at band 21 (0.53 V), where the
+       coarse code would give 0.40 V, 0.8 of the trip (tail_table bench and its scratch rerun,
+       schematic, capbank extracted, on 14edb4d and a7b71af); the logic bench's amplitude cases
+       pass (CI run of CI_COMMIT)
    * - DR-37
      - a tail filter below 100 kHz does not settle in the sequencer's 2 us
      - lock
      - a fast-start switch across the filter's resistor while hold is high
      - tail_start bench at every corner (row ``tail_start``, at most 2 us)
-     - met: 0.52 / 0.34 / 0.21 us at slow / tt / fast (tail_start bench, schematic, CI run of
-       fa06070)
+     - met: TAILSTART_RESULT at slow / tt / fast with the tail DAC at its top code (tail_start
+       bench, schematic, CI run of CI_COMMIT); a tail code step settles within 2 % in 3.9 to
+       4.3 ns, and the trim waits 64 ns a step (TAIL_SETTLE)
    * - DR-38
      - the bank's bias settles over longer than the logic waits, and hold falls on the final
        code change
