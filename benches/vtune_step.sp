@@ -44,7 +44,7 @@ vstep vtin 0 pwl(0 {vt0} {tstep} {vt0} {tstep+20p} {vt1})
 xlpf vtin vtune c1 0 lpf
 
 * ---- OSCILLATOR
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 en amp_hi vcc vdd 0 vco
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 0 amp_hi vcc vdd 0 vco   ; the peak detector off, as in lock
 xldamp ldamp amp_hi vdd 0 sg13g2_inv_1   ; the logic's synchroniser input
 
 * ---- LOADS

@@ -1,10 +1,10 @@
-.subckt vco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail hold t0 t1 t2 t3 en amp_hi vcc vdd vss
+.subckt vco tp tn vtune vvar b0 b1 b2 b3 b4 b5 itail hold t0 t1 t2 t3 amp_en amp_hi vcc vdd vss
 * ---- TANK
 xcoil tp tn vcc coil
 xcore tp tn itail hold t0 t1 t2 t3 vcc vss vco_core
 xbank tp tn b0 b1 b2 b3 b4 b5 vdd vss capbank
 xvar tp tn vtune vvar vss varactor
-xpd tp tn en amp_hi vcc vdd vss peakdet
+xpd tp tn amp_en amp_hi vcc vdd vss peakdet
 xcfix tp tn cap_cmim w=3.1u l=3.1u   ; 14 fF holds code 0 under the first divider's reach at slow, -40 C (18.5 GHz)
 
 * ---- WIRE

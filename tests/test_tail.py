@@ -77,3 +77,13 @@ def test_search_code_is_lifted_and_clamped():
     assert tail.search_code(0) == 2
     assert tail.search_code(14) == tail.TOP
     assert tail.search_code(tail.TOP) == tail.TOP
+
+
+def test_detector_is_off_but_in_the_trims():
+    from benches.herz import osc_level
+    env = {"corner": "tt", "temp": 27.0, "vdd": 1.2, "vcc": 1.5, "header": "h", "netlist": "n"}
+    lock = osc_level.deck(env, 32, osc_level.VMID, 2e-9, tail_code=3)
+    trim = osc_level.deck(env, 32, osc_level.VMID, 2e-9, tail_code=3, detector=True)
+    assert "vlg_amp_en lg_amp_en 0 0\n" in lock
+    assert "vlg_amp_en lg_amp_en 0 {vdd}\n" in trim
+    assert " t0 t1 t2 t3 amp_en amp_hi vcc vdd 0 vco" in lock

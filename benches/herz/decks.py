@@ -106,12 +106,13 @@ def herzlock_level(env: dict, title: str, code: int, icp_code: int, hold: str,
         txt += f"* junction temperature set by the bench, after the corner's header\n.temp {temp:g}\n"
     txt += logic_bit("en", 1) + logic_bit("rstb", pwl=[(0, 0), (rstb_at, 1)])
     txt += band_bits(code) + icp_bits(icp_code) + hold + tail.bits(tail.code_at(env, temp))
-    txt += logic_load("amp_hi")
+    # the peak detector is off after the trims, as in lock
+    txt += logic_bit("amp_en", 0) + logic_load("amp_hi")
     txt += ("* reference: 500 MHz, 0.8 V, 100 ps edges, from a 50 ohm source\n"
             f"vref rsrc 0 PULSE(0 0.8 {ref_delay:.6g} 100p 100p 900p 2n)\n"
             "rref rsrc ref 50\n")
     txt += ("xh ref op on fb cnt_clk clk vtune b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 hold t0 t1 t2 t3 "
-            "amp_hi en rstb vcc vdd 0 herzlock\n" + output_load())
+            "amp_en amp_hi en rstb vcc vdd 0 herzlock\n" + output_load())
     txt += f".ic v(xh.tp)={vcc + 0.05:.4f} v(xh.tn)={vcc - 0.05:.4f}\n"
     return txt
 

@@ -540,8 +540,9 @@ def osc_deck(env: dict, code: int, vtune: float, t_stop: float | None = None,
     txt += instance(env, "xlpf", "lpf", {"in": "vtin", "out": "vtune", "c1": "n1", "vss": "0"})
     # hold low, as in lock: the tail filter's fast-start switch open
     txt += decks.logic_bit("tailhold", 0) + tail.bits(tail.code_at(env))
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 en amp_hi vcc vdd 0 "
-            "vco\n" + decks.logic_load("amp_hi") +
+    txt += decks.logic_bit("amp_en", 0)     # the peak detector off, as in lock
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 amp_en amp_hi vcc vdd "
+            "0 vco\n" + decks.logic_load("amp_hi") +
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     names = {"tank": "v(tp)-v(tn)", "vmid_v": "v(vmid)"}
     saves = "v(tp) v(tn) v(vmid)"

@@ -35,7 +35,7 @@ DIV16_N = "v(xdiv.d4n)"
 def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
          shift: float = 0.0, direct: bool = False, chain: bool = False, dvdd: float = 0.0,
          dvcc: float = 0.0, klu: bool = True, tail_code: int | None = None,
-         tail_steps: list[tuple[float, int]] | None = None) -> str:
+         tail_steps: list[tuple[float, int]] | None = None, detector: bool = False) -> str:
     """One oscillator run at band `code`, the tank loaded by outbuf and the divider level
     (chain) or its first two cml_div2 stages, and its peak detector by a logic input.
 
@@ -44,7 +44,8 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
     sets vtune with no filter. dvdd and dvcc move the supplies from the corner's (V); the
     bench's logic levels follow vdd, as the logic that drives them runs from it. klu picks
     ngspice's KLU solver, else its default sparse solver. The tail code is tail_code, or a
-    waveform tail_steps [(time, code), ...], else the tail table's at the run's temperature."""
+    waveform tail_steps [(time, code), ...], else the tail table's at the run's temperature.
+    The peak detector is on with detector (as in the trims), else off (as in lock)."""
     # The hold switch carries no DC current, so its drop is left out. Without chain, the first
     # two stages are what the tank and the first stage see of the divider, and the bias cell's
     # other divider outputs go into their stages' input diodes.
@@ -74,8 +75,9 @@ def deck(env: dict, code: int, vtune, t_stop: float, temp: float | None = None,
         txt += tail.bits(pwl=tail_steps)
     else:
         txt += tail.bits(tail.code_at(env, temp) if tail_code is None else tail_code)
-    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 en amp_hi vcc vdd 0 "
-            "vco\n" + decks.logic_load("amp_hi") +
+    txt += decks.logic_bit("amp_en", int(detector))
+    txt += ("xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco tailhold t0 t1 t2 t3 amp_en amp_hi vcc vdd "
+            "0 vco\n" + decks.logic_load("amp_hi") +
             "xbuf tp tn op on ibuf vcc 0 outbuf\n" + decks.output_load())
     if chain:
         t_r = 0.3e-9 + shift
@@ -116,18 +118,19 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                 t_stop: float | None = None, temp: float | None = None, nice: int = 0,
                 direct: bool = False, critical: bool = False, prio: int = 1,
                 dvdd: float = 0.0, dvcc: float = 0.0, tail_code: int | None = None,
-                tail_steps: list[tuple[float, int]] | None = None) -> dict:
+                tail_steps: list[tuple[float, int]] | None = None, detector: bool = False) -> dict:
     """Frequency of one run (Hz) over its last T_MEAS and, with chain, whether the CML chain
     divides by 16 over its last whole period; also the differential swing (V, half its
     peak-to-peak), the pair's greatest collector-base forward bias (V) over that time and the
-    detector's output at the end. vtune, dvdd, dvcc and the tail as in deck(), nice, critical
-    and prio as in spice.run; with tail_steps the waveforms are returned too (data)."""
+    detector's output at the end. vtune, dvdd, dvcc, the tail and the detector as in deck(),
+    nice, critical and prio as in spice.run; with tail_steps the waveforms are returned too
+    (data)."""
     # nice is 0 by default, because signoff holds the oscillator's jobs in its slots and a
     # niced bench there would keep the rest waiting.
     t_stop = t_stop or (T_CHAIN if chain else run_length(env, temp))
     try:
         spice.run(deck(env, code, vtune, t_stop, temp, direct=direct, chain=chain, dvdd=dvdd,
-                       dvcc=dvcc, tail_code=tail_code, tail_steps=tail_steps),
+                       dvcc=dvcc, tail_code=tail_code, tail_steps=tail_steps, detector=detector),
                   folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     except spice.SpiceError as err:
         # ngspice can stop with "timestep too small" on a breakpoint while the kicked tank
@@ -143,7 +146,7 @@ def measure_run(env: dict, folder: Path, code: int, vtune, chain: bool = False,
                                           "with the reset released 7 ps later, without KLU\n")
         spice.run(deck(env, code, vtune, t_stop, temp, shift=7e-12, direct=direct, chain=chain,
                        dvdd=dvdd, dvcc=dvcc, klu=False, tail_code=tail_code,
-                       tail_steps=tail_steps),
+                       tail_steps=tail_steps, detector=detector),
                   folder, ["wave.txt"], nice=nice, critical=critical, prio=prio)
     data = measure.read_wrdata(folder / "wave.txt")
     t = data["time"]
@@ -242,7 +245,7 @@ def trim_run(env: dict, folder: Path, code: int, codes: list[int], temp: float |
     steps = [(0.0, tail.TOP)] + [(T_START + k * T_SEG, c) for k, c in enumerate(codes)]
     ends = [T_START] + [T_START + (k + 1) * T_SEG for k in range(len(codes))]
     run = measure_run(env, folder, code, VMID, t_stop=ends[-1], temp=temp, prio=prio,
-                      tail_steps=steps)
+                      tail_steps=steps, detector=True)
     data, out = run["data"], []
     vdd = env["vdd"]
     for (_, c), t_end in zip(steps, ends):

@@ -17,7 +17,7 @@ ref 500M ─► refbuf ─┬──► pfd ─up/dn─► cp ─► lpf ─vtune
                     │     ▲ (buffered   ▲hold ▲vmid ▲c1   capbank  ◄─ band[5:0]
                     │     │  inputs)    └─sense─────┘     vco_core ◄─ tail[3:0]   coil (pi model, Q = 10)
                     │     │ fb 500M                       tank ══► outbuf ══► 50 fF per side
-                    │     │                                ╠══► peakdet ─► amp_hi ─► herzlock_ctrl
+                    │     │                                ╠══► peakdet ─► amp_hi ─► herzlock_ctrl (amp_en)
                     │     │                                ║
                     │     │                                ╚══► cml_div2 ×4, 16 → 1 GHz
                     │     │                                     (AC-coupled inputs)

@@ -23,6 +23,7 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | icp0..icp2 | in | 1.2 V | pump current code, Icp = (1 + icp) x 60 uA |
 | hold | in | 1.2 V | ties vtune to vmid through the pump's hold switch (band search) and bypasses the oscillator tail's filter for start-up |
 | t0..t3 | in | 1.2 V | oscillator tail code (t0 the LSB): 12 + 3 x code emitter units of the tail, 15 the largest |
+| amp_en | in | 1.2 V | peak detector enable: on for the trims, off in lock (amp_hi then low) |
 | amp_hi | out | 1.2 V | peak detector's comparator: high while the tank's differential swing is above its trip (about 0.5 V peak) |
 | en | in | 1.2 V | bias enable |
 | rstb | in | 1.2 V | divider reset, active low |
