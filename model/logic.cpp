@@ -73,6 +73,7 @@ Controls Logic::controls() const {
     const auto& t = design_->top;
     Controls c;
     c.bias_en = t.bias_en;
+    c.amp_en = t.amp_en;
     c.hold = t.hold;
     c.band = t.band;
     c.icp = t.icp;

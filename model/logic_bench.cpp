@@ -269,6 +269,7 @@ void BenchRun::clear_after_reset() {
     check_band_ = kept_ = tail_frozen_ = trim_band_ = coarse_ = coarse_seen_ = -1;
     search_tail_ = kTailTop;
     band_fixed_ = rerun_ = false;
+    detector_off_ = amp_en_seen_ = false;
     check_windows_ = 0;
     check_outcome_at_ = -1;
     check_verdict_ = 0;
@@ -277,11 +278,11 @@ void BenchRun::clear_after_reset() {
 void BenchRun::check_reset_values(const char* when) {
     const Controls c = logic_.controls();
     const LogicFlags f = logic_.flags();
-    if (c.bias_en || c.hold || c.band != 0 || c.icp != 3 || c.tail != kTailTop || f.cal_done || f.cal_fail ||
-        f.locked || f.lol)
-        fail(format("outputs %s: bias_en %d hold %d band %d icp %d tail %d cal_done %d cal_fail %d locked %d lol %d, "
-                    "not their reset values", when, c.bias_en, c.hold, c.band, c.icp, c.tail, f.cal_done,
-                    f.cal_fail, f.locked, f.lol));
+    if (c.bias_en || c.amp_en || c.hold || c.band != 0 || c.icp != 3 || c.tail != kTailTop || f.cal_done ||
+        f.cal_fail || f.locked || f.lol)
+        fail(format("outputs %s: bias_en %d amp_en %d hold %d band %d icp %d tail %d cal_done %d cal_fail %d locked %d "
+                    "lol %d, not their reset values", when, c.bias_en, c.amp_en, c.hold, c.band, c.icp, c.tail,
+                    f.cal_done, f.cal_fail, f.locked, f.lol));
 }
 
 void BenchRun::clock_rise() {
@@ -354,6 +355,7 @@ void BenchRun::watch() {
                     cycle_ - band_change_cycle_, kIdleCycles));
     hold_seen_ = c.hold;
 
+    watch_detector(c, f, probe);
     watch_tail(c, probe);
 
     if (f.locked && t_locked_ < 0) t_locked_ = time();
@@ -617,6 +619,24 @@ void BenchRun::watch_tail(const Controls& c, const LogicProbe& probe) {
         fail(format("tail %d outside the trims, the search's is %d", c.tail, search_tail_));
     }
     tail_seen_ = c.tail;
+}
+
+// amp_en from bias_en's rise until the fine trim hands over to the check window: on at every
+// decision of both trims, off with the tail override from the overrides' latch, from the check
+// on (the search run again keeps the tail, with no trim), on cal_fail and in lock.
+void BenchRun::watch_detector(const Controls& c, const LogicFlags& f, const LogicProbe& probe) {
+    const long since = cycle_ - release_cycle_;
+    if (since == kLatchCycles && (shadow_before_.tail & 0x100)) detector_off_ = true;
+    if (probe.check_start || f.cal_done || f.cal_fail || f.locked) detector_off_ = true;
+    const bool want = since >= kBiasCycles && !detector_off_;
+    if (c.amp_en != want)
+        fail(want ? "amp_en low between bias_en's rise and the fine trim's end"
+                  : detector_off_ ? "amp_en high after the fine trim's end or with the tail override"
+                                  : "amp_en high before bias_en");
+    const bool deciding = trim_due_ && since > kLatchCycles && (probe.search_start || probe.check_start || c.tail != tail_seen_);
+    if (deciding && !amp_en_seen_) fail(format("a trim decision at tail %d with amp_en low", tail_seen_));
+    if (c.amp_en && !c.bias_en) fail("amp_en high with bias_en low");
+    amp_en_seen_ = c.amp_en;
 }
 
 bool BenchRun::finished() {

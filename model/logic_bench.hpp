@@ -200,6 +200,7 @@ private:
     void window_done(const LogicProbe& probe);
     void check_done(unsigned m);
     void watch_tail(const Controls& c, const LogicProbe& probe);
+    void watch_detector(const Controls& c, const LogicFlags& f, const LogicProbe& probe);
     void expect_coarse();
     void expect_trim(int band, bool after_search);
     void check_reset_values(const char* when);
@@ -248,6 +249,8 @@ private:
     int tail_frozen_ = -1;             // the tail from the check's start, or the override's
     bool band_fixed_ = false;
     bool rerun_ = false;
+    bool detector_off_ = false;        // the fine trim has ended, or the tail override was taken
+    bool amp_en_seen_ = false;         // amp_en at the last edge
     int check_windows_ = 0;
     unsigned check_p_ = 0, check_threshold_ = 0;
     long check_outcome_at_ = -1;

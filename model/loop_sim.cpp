@@ -112,7 +112,7 @@ double LoopSim::amplitude() const {
     return oscillator_.amplitude(oscillator_.tail_code(tail_units_at(t_)), frequency());
 }
 
-bool LoopSim::amp_hi() const { return amplitude() >= params_.amp_trip_v; }
+bool LoopSim::amp_hi() const { return controls_.amp_en && amplitude() >= params_.amp_trip_v; }
 
 // Eq. (1).
 double LoopSim::pump_current() const {

@@ -19,6 +19,7 @@ struct Controls {
     int band = 0;
     int icp = 3;
     int tail = -1;                   // tail code, -1: the fit's own (osc_tail_fit)
+    bool amp_en = true;              // peak detector; its output is low while off
 };
 
 enum class EventKind {

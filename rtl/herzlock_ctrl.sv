@@ -22,6 +22,7 @@ module herzlock_ctrl #(
     input  logic [15:0] reg_wdata,
     output logic [15:0] reg_rdata,
     output logic        bias_en,
+    output logic        amp_en,        // peak detector enable
     output logic        hold,
     output logic [5:0]  band,
     output logic [3:0]  tail,
@@ -172,6 +173,7 @@ module herzlock_ctrl #(
     .check_ok      (s_check_ok),
     .lock_start    (lock_start),
     .bias_en       (bias_en),
+    .amp_en        (amp_en),
     .hold          (hold),
     .band          (band),
     .tail          (tail),

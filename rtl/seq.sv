@@ -27,6 +27,9 @@ module seq #(
     output logic       lock_start,
     // outputs
     output logic       bias_en,
+    // The peak detector runs only for the trims: off in lock it neither draws current nor
+    // disturbs the tank.
+    output logic       amp_en,
     output logic       hold,
     output logic [5:0] band,
     output logic [3:0] tail,
@@ -66,6 +69,7 @@ module seq #(
       check_code   <= '0;
       lock_start   <= 1'b0;
       bias_en      <= 1'b0;
+      amp_en       <= 1'b0;
       hold         <= 1'b0;
       band         <= '0;
       tail         <= 4'd15;
@@ -82,6 +86,7 @@ module seq #(
         // oscillator starts at code 0.
         Q_OFF: begin
           bias_en <= 1'b1;
+          amp_en  <= 1'b1;
           hold    <= 1'b1;
           tail    <= tail_override ? tail_code : 4'd15;
           cnt     <= '0;
@@ -95,6 +100,7 @@ module seq #(
           if (cnt == CW'(SETTLE_CYC - 1)) begin
             cnt        <= '0;
             tail_fixed <= tail_override;
+            amp_en     <= !tail_override;
             if (band_override) begin
               fixed      <= 1'b1;
               fixed_code <= band_code;
@@ -129,6 +135,7 @@ module seq #(
               state <= Q_TRIM;
             end
           end else if (search_fail && !search_start) begin
+            amp_en   <= 1'b0;
             cal_fail <= 1'b1;
             state    <= Q_FAIL;
           end
@@ -153,6 +160,7 @@ module seq #(
                 state        <= Q_SEARCH;
               end else begin
                 tail        <= kept;
+                amp_en      <= 1'b0;
                 check_start <= 1'b1;
                 state       <= Q_CHECK;
               end

@@ -52,7 +52,7 @@ module tb_band_search;
   logic        reg_we = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0, reg_rdata;
-  logic        bias_en, hold, cal_done, cal_fail, locked, lol;
+  logic        bias_en, amp_en, hold, cal_done, cal_fail, locked, lol;
   logic [5:0]  band;
   logic [3:0]  tail;
   logic [2:0]  icp;
@@ -60,7 +60,7 @@ module tb_band_search;
   herzlock_ctrl #(.SETTLE_CYC(SETTLE_CYC), .IDLE(IDLE), .TAIL_SETTLE(TAIL_SETTLE),
                   .COARSE_LIFT(COARSE_LIFT)) dut (
     .clk, .rst_n, .cnt_clk, .amp_hi, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
+    .bias_en, .amp_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
   // ---- CLOCK
@@ -129,12 +129,13 @@ module tb_band_search;
 
   // ---- PEAK DETECTOR
   // The swing goes as the tail's units and f^2: over the trip at 16 GHz from tail code 7 up, at
-  // band 0 (about 18.2 GHz) from code 5 up. It follows a change 5 ns later.
+  // band 0 (about 18.2 GHz) from code 5 up. It follows a change 5 ns later, and its output is
+  // low while amp_en is low.
   function automatic bit over_trip(input int x, input real f);
     return f > 0.0 && (U_FIXED + U_LSB * x) * (f / F_TARGET) * (f / F_TARGET) >= U_TRIP;
   endfunction
 
-  always @(tail or f_gen) amp_hi <= #(5.0) over_trip(tail, f_now);
+  always @(tail or f_gen or amp_en) amp_hi <= #(5.0) amp_en === 1'b1 && over_trip(tail, f_now);
 
   // The trim's rule at f: from 15 down while over the trip, the last code over it kept (15 when
   // none is, 0 when all are), and the time its decisions take.
@@ -260,7 +261,7 @@ module tb_band_search;
   bit          monitoring = 1'b0;
   bit          quiet = 1'b0;
   int          n_win, n_lock, n_lock_starts, n_search_starts, n_timeouts;
-  int          n_win_bad, n_hold_bad, n_unknown, m_exact, n_exact, n_model_bad;
+  int          n_win_bad, n_hold_bad, n_unknown, m_exact, n_exact, n_model_bad, n_amp_bad;
   int          last_m;
   bit          last_timeout;
   bit          hold_seen;
@@ -373,8 +374,20 @@ module tb_band_search;
 
   always @(posedge clk) begin
     if (monitoring) begin
-      if ($isunknown({bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata}))
+      if ($isunknown({bias_en, amp_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata}))
         n_unknown++;
+
+      // Peak detector: on at every trim decision, off from the check window on, in lock, on
+      // cal_fail and with the tail override.
+      if (dut.u_seq.state == dut.u_seq.Q_TRIM && amp_en !== 1'b1) begin
+        n_amp_bad++;
+        if (!quiet) $display("  amp_en low in a trim (t = %.3f us)", $realtime / 1000.0);
+      end
+      if (amp_en !== 1'b0 && (dut.u_search.checking || dut.check_start || dut.u_seq.rerun || cal_done ||
+                              cal_fail || locked || dut.u_seq.tail_fixed)) begin
+        n_amp_bad++;
+        if (!quiet) $display("  amp_en high after the fine trim (t = %.3f us)", $realtime / 1000.0);
+      end
 
       // Search start. band_search takes P and THR at this edge and seq took the override at the
       // last one (hold is already high from the bias's rise).
@@ -677,18 +690,18 @@ module tb_band_search;
     slip     = 0.0;
     slip_gen++;
     #(37.123);
-    if ($isunknown({bias_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata})) begin
+    if ($isunknown({bias_en, amp_en, hold, band, icp, cal_done, cal_fail, locked, lol, reg_rdata})) begin
       reset_unknowns++;
       nfail++;
       why = {why, " unknown-after-reset"};
     end
-    if (bias_en || hold || cal_done || cal_fail || locked || lol) begin
+    if (bias_en || amp_en || hold || cal_done || cal_fail || locked || lol) begin
       nfail++;
       why = {why, " reset-state"};
     end
     n_win = 0; n_lock = 0; n_lock_starts = 0; n_search_starts = 0; n_timeouts = 0;
     n_check = 0; n_check_miss = 0;
-    n_win_bad = 0; n_hold_bad = 0; n_unknown = 0; n_model_bad = 0; m_exact = P0; n_exact = 0;
+    n_win_bad = 0; n_hold_bad = 0; n_unknown = 0; n_model_bad = 0; n_amp_bad = 0; m_exact = P0; n_exact = 0;
     last_m = 0; last_timeout = 1'b0;
     sh = shadow_reset();
     sh_prev = sh;
@@ -824,6 +837,7 @@ module tb_band_search;
     check_registers(nfail, why);
     monitoring = 1'b0;
     if (n_unknown != 0) begin nfail++; why = {why, " unknown-outputs"}; end
+    if (n_amp_bad != 0) begin nfail++; why = {why, " amp_en"}; end
     if (n_model_bad != 0) begin nfail += n_model_bad; why = {why, " model"}; end
 
     failures += nfail;

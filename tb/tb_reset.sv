@@ -8,14 +8,14 @@ module tb_reset;
   logic        reg_we = 1'bx;
   logic [3:0]  reg_addr = 4'bx;
   logic [15:0] reg_wdata = 16'bx, reg_rdata;
-  logic        bias_en, hold, cal_done, cal_fail, locked, lol;
+  logic        bias_en, amp_en, hold, cal_done, cal_fail, locked, lol;
   logic [5:0]  band;
   logic [3:0]  tail;
   logic [2:0]  icp;
 
   herzlock_ctrl dut (
     .clk, .rst_n, .cnt_clk, .amp_hi, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
+    .bias_en, .amp_en, .hold, .band, .tail, .icp, .cal_done, .cal_fail, .locked, .lol
   );
 
   // ---- CLOCK
@@ -37,18 +37,19 @@ module tb_reset;
   end
 
   // ---- PEAK DETECTOR
-  // over the trip from tail code 7 up once the oscillator runs, changing between clk edges
+  // over the trip from tail code 7 up once the oscillator runs and amp_en is high, changing
+  // between clk edges
   bit amp_run = 1'b0;
-  always @(tail or amp_run) if (amp_run) amp_hi <= #(2.3) (tail >= 4'd7);
+  always @(tail or amp_run or amp_en) if (amp_run) amp_hi <= #(2.3) (amp_en === 1'b1 && tail >= 4'd7);
 
   // ---- MONITOR
-  logic [34:0] outs, seen;
+  logic [35:0] outs, seen;
   bit          checking = 1'b0;
-  assign outs = {bias_en, hold, band, tail, icp, cal_done, cal_fail, locked, lol, reg_rdata};
+  assign outs = {bias_en, amp_en, hold, band, tail, icp, cal_done, cal_fail, locked, lol, reg_rdata};
 
-  function automatic logic [34:0] unknown_bits(input logic [34:0] v);
-    logic [34:0] u;
-    for (int i = 0; i < 35; i++) u[i] = (v[i] !== 1'b0 && v[i] !== 1'b1);
+  function automatic logic [35:0] unknown_bits(input logic [35:0] v);
+    logic [35:0] u;
+    for (int i = 0; i < 36; i++) u[i] = (v[i] !== 1'b0 && v[i] !== 1'b1);
     return u;
   endfunction
 

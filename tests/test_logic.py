@@ -230,6 +230,16 @@ def test_search_bench_catches_trim_slip(tmp_path, slip):
     assert figures(proc.stdout)["failures"] > 0
 
 
+def test_search_bench_catches_detector_left_on(tmp_path):
+    """amp_en falls when the fine trim ends and stays low in the check window and lock."""
+    rtl = planted(tmp_path, "seq.sv", "tail        <= kept;\n                amp_en      <= 1'b0;\n",
+                  "tail        <= kept;\n", "detector left on in lock")
+    proc = run(compile_bench("tb_band_search", tmp_path / "tb.vvp", rtl))
+    assert proc.returncode == 0
+    assert figures(proc.stdout)["failures"] > 0
+    assert re.search(r"^case typical .* : FAIL.* amp_en", proc.stdout, re.M)
+
+
 # ---- reset test
 
 def test_reset_leaves_no_unknown_output(tmp_path):

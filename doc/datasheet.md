@@ -38,7 +38,7 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
 | reg_we, reg_addr[3:0], reg_wdata[15:0] | in | register write, clk domain |
 | reg_rdata[15:0] | out | read data, registered: valid one clock after the address |
 | amp_hi | in | from the analog level's peak detector, asynchronous (synchronised inside) |
-| bias_en, hold, band[5:0], icp[2:0], tail[3:0] | out | to the analog level (en, hold, b0..b5, icp0..icp2, t0..t3) |
+| bias_en, amp_en, hold, band[5:0], icp[2:0], tail[3:0] | out | to the analog level (en, amp_en, hold, b0..b5, icp0..icp2, t0..t3) |
 | cal_done, cal_fail, locked, lol | out | status |
 
 ## Registers
@@ -71,7 +71,10 @@ Magic's extraction) or the C++ event model fitted at the corner, and each names 
   kept. One count window then confirms the searched code at the kept tail code. A miss reruns
   the search with the tail code kept; a second miss ends in cal_fail. Otherwise the bank gets
   32 clock cycles (256 ns) to settle, then hold falls and cal_done rises, with both codes
-  frozen. A dead oscillator is judged by the count's time-out, never by amp_hi.
+  frozen. A dead oscillator is judged by the count's time-out, never by amp_hi. The peak
+  detector is enabled (amp_en) from bias_en until the fine trim ends, and is off in the check,
+  in lock, on cal_fail and with the tail override, so that in lock it neither draws its 0.1 mA
+  nor disturbs the tank.
 - **Band override.** With BAND[8] set, the sequencer skips the coarse trim and the search,
   applies BAND[5:0], runs the fine trim there (a check miss still releases, as there is no
   search to rerun) and releases hold after the same 32 cycles. With TAIL[8] set, the tail
