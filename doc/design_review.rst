@@ -291,9 +291,9 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
      - vco_core bench at slow, code 63, tail code 15 (row ``startup_gain``); vco bench at every
        corner and temperature end (rows ``swing``, ``pair_saturation``, ``tail_rule``); drift
        bench at every corner with both codes frozen (row ``lock_across_temperature``)
-     - start-up gain 3.35 at slow (vco_core bench, capbank extracted, CI run of CI_COMMIT);
-       SWING_RESULT; lock_across_temperature still missed, now of one sign at every corner
-       (DRIFT_RESULT): with the tail code frozen the swing moves about 37 % over the junction
+     - start-up gain 3.33 at slow (vco_core bench, capbank extracted, CI run of 194dec2);
+       swing 0.51 to 0.59 V at the 16 GHz code at every corner and temperature end, at most 0.35 V of collector-base forward bias, and the table's codes confirmed by the level's own detector (vco bench, same run); lock_across_temperature still missed, now of one sign at every corner
+       (-104.3 / -108.2 / -91.9 MHz at tt / slow / fast, drift bench, same run): with the tail code frozen the swing moves about 37 % over the junction
        range, and the tank's own drift exceeds the reach (signoff/pending)
    * - DR-35
      - the lock watch cannot tell phase lock from a limit cycle
@@ -314,14 +314,14 @@ would fail or pass falsely), *margin* (a budget is thinner than planned).
        give 0.44 V; at slow, 105 C: 3 at band 0 (0.51 V) and 5 at band 21 (0.53 V), where the
        coarse code would give 0.40 V, 0.8 of the trip (tail_table bench and its scratch rerun,
        schematic, capbank extracted, on 14edb4d and a7b71af); the logic bench's amplitude cases
-       pass (CI run of CI_COMMIT)
+       pass (CI run of 194dec2)
    * - DR-37
      - a tail filter below 100 kHz does not settle in the sequencer's 2 us
      - lock
      - a fast-start switch across the filter's resistor while hold is high
      - tail_start bench at every corner (row ``tail_start``, at most 2 us)
-     - met: TAILSTART_RESULT at slow / tt / fast with the tail DAC at its top code (tail_start
-       bench, schematic, CI run of CI_COMMIT); a tail code step settles within 2 % in 3.9 to
+     - met: 0.52 / 0.34 / 0.21 us at slow / tt / fast with the tail DAC at its top code (tail_start
+       bench, schematic, CI run of 194dec2); a tail code step settles within 2 % in 3.9 to
        4.3 ns, and the trim waits 64 ns a step (TAIL_SETTLE)
    * - DR-38
      - the bank's bias settles over longer than the logic waits, and hold falls on the final
