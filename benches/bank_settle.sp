@@ -47,7 +47,10 @@ xlpf vtin vtune c1 0 lpf
 
 * ---- OSCILLATOR: hold low through 5 kohm, its switch open as in lock
 xrhold hold 0 0 rppd w=0.5u l=9.6u b=0
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 0 amp_hi vcc vdd 0 vco   ; the peak detector off, as in lock
+* the peak detector off, as in lock, behind the logic's output driver
+vlgae lg_amp_en 0 dc 0
+xlgae amp_en lg_amp_en vdd 0 sg13g2_buf_2
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 amp_en amp_hi vcc vdd 0 vco
 xldamp ldamp amp_hi vdd 0 sg13g2_inv_1   ; the logic's synchroniser input
 
 * ---- LOADS

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches import drift  # noqa: E402
 from benches.herz import bands, osc_level, pushing, spice, tail  # noqa: E402
 from benches.herz.osc_level import V_HI, V_LO, VMID, measure_run, supply_pushing  # noqa: E402
 
@@ -65,23 +66,8 @@ def tail_table() -> int:
         return tail.kept([s["high"] for s in segs]), segs
 
     def search(temp: float, code: int) -> int:
-        seen: dict[int, float] = {}
-
-        def f(band: int) -> float:
-            if band not in seen:
-                seen[band] = osc_level.measure_run(
-                    env, work / f"t{temp:+.0f}_c{band:02d}_k{code:02d}", band, osc_level.VMID,
-                    temp=temp, tail_code=code)["f"]
-            return seen[band]
-
-        lo, hi = 0, 63
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if f(mid) > F_TARGET:
-                lo = mid
-            else:
-                hi = mid
-        return min((lo, hi), key=lambda c: abs(f(c) - F_TARGET))
+        pair = drift.bracket(env, work, temp, code)
+        return min(pair, key=lambda c: abs(pair[c] - F_TARGET))
 
     def one(temp: float) -> dict:
         coarse, segs0 = trim(temp, 0)

@@ -44,7 +44,10 @@ vstep vtin 0 pwl(0 {vt0} {tstep} {vt0} {tstep+20p} {vt1})
 xlpf vtin vtune c1 0 lpf
 
 * ---- OSCILLATOR
-xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 0 amp_hi vcc vdd 0 vco   ; the peak detector off, as in lock
+* the peak detector off, as in lock, behind the logic's output driver
+vlgae lg_amp_en 0 dc 0
+xlgae amp_en lg_amp_en vdd 0 sg13g2_buf_2
+xvco tp tn vtune vvar b0 b1 b2 b3 b4 b5 ivco hold t0 t1 t2 t3 amp_en amp_hi vcc vdd 0 vco
 xldamp ldamp amp_hi vdd 0 sg13g2_inv_1   ; the logic's synchroniser input
 
 * ---- LOADS

@@ -261,4 +261,5 @@ Pending (signoff/pending, as it stands):
 - `make_loop`: the main job (`make loop`: the whole transistor settling run at typical from the searched code, each sign, about 280 ns a sign at about 21 s of CPU a ns, some 2 hours on 3 cores) has not been rerun on the drawn bank's extraction, nor with the hold start of 46e1670; both starts of it were stopped when the pump under them changed. lock_typical and lock_corners stand on CI's two-run form
 - `herzlock:spec:osc_phase_noise`: -93.0 dBc/Hz at slow (model bench's jitter estimate, drawn bank extracted, CI runs of ff14a97 and 194dec2, with the tail DAC and the peak detector; -93.5 in the CI run of fa06070; -89.8 on the first cut's tail in the CI run of 571e07f), against -100. By source at 1 MHz (jitter bench, bank schematic, on ecfb010 with the tail path mended): varactor_bias -94.2 (the varactor's gate levels), osc_tail -102.1, osc_pair -106.4, osc_tank -107.3 dBc/Hz. Attempts: 1) the tail through an 8 kHz filter behind PMOS followers (579cb0a): its noise at 1 MHz fell from 1.84 to 0.14 nA/rtHz (tail_start bench at slow); 2) the estimate's tail path mended (the tail node's own impulse sensitivity, tail_conversion -0.03 dB), which showed the varactor's gate bias as the largest source. 3) each gate level through an rhigh and MIM filter of 25 to 64 kHz, bypassed at start-up by switches on a timer from vvar (a worktree patch on 8bde5af, extracted bank): the varactor's gate noise at 1 MHz fell from -94.4 to -107.5 dBc/Hz and L(1 MHz) from -93.4 to -99.7, the pair, tank and tail together -100.5; not taken, because the timer needs about 15 us with vvar low to start afresh, so a short bias_en low would leave the levels slow after it. Open: the same filters bypassed by hold (a hold port on the varactor), then the tail's own -102 dBc/Hz
 - `herzlock:spec:osc_band_step`: 39.3 MHz at tt, code 62 (14.39 GHz), against 40 (vco bench, drawn bank extracted, CI runs of ff14a97 and 194dec2; 42.1 in the CI run of fa06070): with the tail trimmed and the peak detector on the tank the band plan reaches lower (f_low 14.39 GHz at tt, 14.66 before), and the step falls as f^3 toward the low end. No attempt yet. Open: a smaller xcfix by the detector's load (about 3 fF across the tank), which moves the searched codes and so the tail, spur and buffer tables
+- `logic_writes_mid_search_p768`: the logic bench's writes_mid_search case was changed from P 768 to P 512 when the amplitude trim came in (doc/failures.md, amplitude calibration): at P 768 and a written THR of 1 the tie code counts P + 1.5 and the confirming window's verdict depends on its phase against cnt_clk. The P 768 case is to be restored as a listed miss that does not fail CI, with issue "The loop centred over its whole window" (DR-39)
 <!-- end of pending -->

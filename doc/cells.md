@@ -216,7 +216,7 @@ where the tail's base current is largest; at code 0 vbt sits 3.7 mV higher at sl
 | tail current at fast (mA) | 1.329 | 1.652 | 3.588 | 3.911 | 6.160 |
 
 *Operating points of the tail_start bench's circuit (collectors on vcc, bias_en high) at each
-code, schematic.* The current rises by 0.26 to 0.28 mA a code at slow and by 0.32 mA at fast.
+code, schematic, on 1050b1e's cells.* The current rises by 0.26 to 0.28 mA a code at slow and by 0.32 mA at fast.
 At code 0 the core starts with a loop gain of 1.11 at slow, 105 °C, code 63, and at fast,
 −40 °C, code 44 (16.06 GHz at vtune 0.60 V) it swings 0.45 V differential peak, against 0.68 V
 at code 2 (vco_core bench's deck, schematic with the drawn bank extracted, run to 12 ns, the
@@ -232,7 +232,7 @@ its 2 kΩ driver.
 | tail_noise_1mhz_na, the tail's collector current noise at 1 MHz (nA/√Hz), code 15 | 0.180 | 0.181 | 0.179 |
 | tail_step_settle_ns, code 15 to 7, within 2 % | 4.3 | 4.1 | 3.9 |
 
-*tail_start bench, schematic, `signoff sim` at each corner with the tail DAC. The first cut's
+*tail_start bench, schematic, `signoff sim` at each corner on 1050b1e's cells. The first cut's
 tail carried 1.84 nA/√Hz at slow and 3.16 at fast, and the ×36 tail without the DAC 0.143 and
 0.136 (a .noise of the same circuit, not committed, and the bench on 579cb0a's cells).*
 
@@ -263,7 +263,8 @@ With the tail DAC the bench runs at tail code 15 (its parameter tcode), the star
 | fast, −40 °C | 11.07 | 6.65 | 10.48 | 1.51 | 0.93 | 0.486 | 14.91 |
 
 *vco_core bench, schematic with the drawn bank extracted, `signoff sim signoff/herzlock.toml
-vco_core --corner C`; slow, −40 °C is the same deck with `.temp -40`.* At code 15 the pair's
+vco_core --corner C` on 1050b1e's cells, before the peak detector joined the level; slow, −40 °C is
+the same deck with `.temp -40`. With the detector the CI run of 194dec2 reads 3.33 at slow.* At code 15 the pair's
 collector-base junctions forward-bias by 0.77 to 0.93 V except at slow, 105 °C, so the pair
 saturates there, as a start-up code may. The trim then lowers the tail at the searched band
 code. The emitters sit 74 mV lower at slow, 105 °C than with the ×36
@@ -301,7 +302,7 @@ keeps one code above, so that the pair stays out of saturation (DR-34, DR-36).
 
 The bench (benches/peakdet.sp) drives tp and tn with a 16 GHz sine through 150 ohm a side and
 finds each trip by six halvings of fixed-swing runs (1.9 mV). `signoff sim signoff/herzlock.toml
-peakdet --corner C`, schematic:
+peakdet --corner C` on f12b137's cell, schematic:
 
 | figure | tt | slow | fast |
 |---|---|---|---|

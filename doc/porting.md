@@ -54,7 +54,7 @@ at the corner, as the datasheet's results table says row by row.
   (an amplitude calibration beside the band search, which the reference design does not
   need, since its complementary core limits its own swing). Measured: the start-up gain at
   code 63 at slow is 3.35 with the largest tail code (vco_core bench, `signoff sim` at
-  1050b1e), where the trimmed swing at the 16 GHz code is 0.51 to 0.59 V (tail_table bench). The free-running oscillator is estimated at -90.6 dBc/Hz at 1 MHz
+  1050b1e), where the trimmed swing at the 16 GHz code is 0.51 to 0.59 V (vco bench, CI run of 194dec2). The free-running oscillator is estimated at -90.6 dBc/Hz at 1 MHz
   at slow, and the loop's integrated jitter at 0.455 ps there, most of it the pump's (model
   bench, CI run of 88cd4a5, an estimate from sensitivities and device noise).
 
