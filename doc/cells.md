@@ -10,7 +10,9 @@ block table.
 - `vdd` (parameter `{vdd}`): 1.2 V domain, pump, detector, CMOS logic. 1.14 to 1.26 V.
 - Every bench feeds its supplies from `{vdd}` and `{vcc}`, never from a number, so that the
   corners reach the circuit. Junction range −40 to 105 °C.
-- No sg13_lv device sees more than 1.32 V between any two terminals in operation.
+- With the tank running, the varactor's gates rise above 1.32 V to the substrate, and at the
+  start-up tail code at band 0 the bank's off switches pass 1.32 V from drain to gate at the
+  fast corner (see Capacitor bank). The bias cell's own limits are under Bias, Voltage limits.
 
 ## Kit devices and how they are written
     xm1 d g s b sg13_lv_nmos w=2u l=0.13u ng=2 as=.. ad=.. ps=.. pd=..   ; reason for the size
@@ -334,8 +336,11 @@ nb (the inverted bit) feeds the bias, and g (the bit again) the switches' gates.
   across the tank.
 - Bit off: the gate is at vss and a and b are pulled to 0.75 vdd = 0.9 V by an rppd divider from
   nb. The off junctions then stay reverse-biased by 0.9 V less the coupled swing (at most
-  0.35 V), which also lowers their capacitance, and no terminal pair of the switch sees more
-  than 1.25 V (gate to drain at the swing's top).
+  0.35 V in lock), which also lowers their capacitance. In lock at the kept tail code no
+  terminal pair of the switch sees more than about 1.25 V (gate to drain at the swing's top).
+  The start-up tail code at band 0, which the sequencer holds from bias_en into the coarse
+  trim, swings the tank harder, and at the fast corner the off switches then pass 1.32 V from
+  drain to gate.
 
 a and b each return through one rppd to the bit's bias node nbias. Since a and b swing in
 antiphase, nbias is a differential AC ground and the divider below it loads nothing.
