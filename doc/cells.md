@@ -10,9 +10,33 @@ block table.
 - `vdd` (parameter `{vdd}`): 1.2 V domain, pump, detector, CMOS logic. 1.14 to 1.26 V.
 - Every bench feeds its supplies from `{vdd}` and `{vcc}`, never from a number, so that the
   corners reach the circuit. Junction range −40 to 105 °C.
-- With the tank running, the varactor's gates rise above 1.32 V to the substrate, and at the
-  start-up tail code at band 0 the bank's off switches pass 1.32 V from drain to gate at the
-  fast corner (see Capacitor bank). The bias cell's own limits are under Bias, Voltage limits.
+- With the tank running, sg13_lv devices on the tank see more than 1.32 V between two
+  terminals (below). The bias cell's own limits are under Bias, Voltage limits.
+
+The swing rides on the varactor's gates and on the bank's switch nodes. The varactor's gates
+pass 1.32 V to the substrate at every corner, in lock as well. Their gate to source/drain
+voltage reaches 1.10 V in lock, and 1.20 V at the start-up tail code with vtune at vmid, where
+hold keeps it (1.52 V if vtune sat at 0.30 V). At the start-up tail code at band 0, which the
+sequencer holds from bias_en into the coarse trim, the bank's off switches pass 1.32 V at tt
+(−40 and 27 °C) and at fast, from drain to gate and from source and drain to the substrate.
+
+| corner, junction | varactor gate to substrate, lock / start-up (V) | bank switch, largest pair, lock / start-up (V) |
+|---|---|---|
+| tt, 27 °C | 1.44 / 1.84 | 1.22 / 1.34 |
+| tt, −40 °C | 1.47 / 1.91 | 1.22 / 1.38 |
+| tt, 105 °C | 1.41 / 1.75 | 1.22 / 1.29 |
+| slow, −40 °C | 1.44 / 1.86 | 1.16 / 1.30 |
+| slow, 105 °C | 1.41 / 1.68 | 1.16 / 1.20 |
+| fast, −40 °C | 1.44 / 1.95 | 1.28 / 1.46 |
+| fast, 105 °C | 1.40 / 1.82 | 1.28 / 1.39 |
+
+*Run by hand on the cells of a81b3f3, schematic with the drawn bank extracted: the vco bench's
+oscillator deck (benches/herz/osc_level.py: bias cell, outbuf with 50 fF a side and the first
+two cml_div2 stages on the tank, tail code and hold behind kit buffer cells) with the
+varactor's and the bank's nodes saved, 6 ns a run, peaks over the last 3 ns. Lock is the tail
+table's band and kept tail code with hold low, the worst of vtune 0.30, 0.60 and 0.90 V
+through the filter. Start-up is band 0 and tail code 15 with hold and amp_en high and vtune
+at vmid.*
 
 ## Kit devices and how they are written
     xm1 d g s b sg13_lv_nmos w=2u l=0.13u ng=2 as=.. ad=.. ps=.. pd=..   ; reason for the size
@@ -335,12 +359,11 @@ nb (the inverted bit) feeds the bias, and g (the bit again) the switches' gates.
 - Bit on: the gate is at vdd and a and b are pulled to vss, so the switch is on and Cu/2 lies
   across the tank.
 - Bit off: the gate is at vss and a and b are pulled to 0.75 vdd = 0.9 V by an rppd divider from
-  nb. The off junctions then stay reverse-biased by 0.9 V less the coupled swing (at most
-  0.35 V in lock), which also lowers their capacitance. In lock at the kept tail code no
-  terminal pair of the switch sees more than about 1.25 V (gate to drain at the swing's top).
-  The start-up tail code at band 0, which the sequencer holds from bias_en into the coarse
-  trim, swings the tank harder, and at the fast corner the off switches then pass 1.32 V from
-  drain to gate.
+  nb. The off junctions then stay reverse-biased by 0.9 V less the coupled swing (about
+  0.15 V in lock), which also lowers their capacitance. In lock an off switch sees at most
+  1.09 V, and the largest pair in the bank is an on switch's gate at vdd. The start-up tail
+  code at band 0 swings the tank harder (0.34 to 0.51 V coupled), and there the off switches
+  pass 1.32 V at tt and fast (figures and run under Supplies and parameters).
 
 a and b each return through one rppd to the bit's bias node nbias. Since a and b swing in
 antiphase, nbias is a differential AC ground and the divider below it loads nothing.

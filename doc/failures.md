@@ -190,3 +190,4 @@ At fast the tank drifts the other way: code 42 at vmid runs at 16.081 GHz at -40
 - tests/faults/logic_tie_rule.patch no longer applied once the check entered band_search's measure state | the patch's context changed | the check window has a state of its own, and the search's measure state is unchanged.
 - on the search's rerun, seq could have taken the previous search's done, which is still a level | done counts only after the new run's start (`!search_start`); built in, not seen failing.
 - adding amp_en in the middle of the model's Controls broke tests/model/test_model.cpp, which builds it by position (narrowing errors) | positional initialisation | new fields go at the end of the struct.
+- the cell contract said that no sg13_lv device sees more than 1.32 V between two terminals and no bank switch more than 1.25 V, but the varactor's gates pass 1.32 V to the substrate in lock, and at the start-up tail code at band 0 the bank's off switches pass it at tt and fast (doc/cells.md, Supplies and parameters: run by hand on a81b3f3's cells) | the 1.32 V came from the bias cell's operating points with no swing on the tank, and the start-up code's larger swing was never run | the contract states the run's figures; the devices are unchanged, as no row of the specification bounds these voltages.
